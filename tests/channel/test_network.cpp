@@ -1,0 +1,164 @@
+// Written network against the analytic line in ngspice
+#include "route.hpp"
+
+#include <catch2/catch_test_macros.hpp>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+const std::string source_dir = TRUCE_SOURCE_DIR;
+const std::filesystem::path work_dir = std::filesystem::path(TRUCE_WORK_DIR) / "network";
+
+constexpr double width = 333e-12;
+constexpr double rise = 20e-12;
+
+// Rows of numbers from a wrdata file
+std::vector<std::vector<double>> read_rows(const std::filesystem::path& path)
+{
+    std::vector<std::vector<double>> rows;
+    std::ifstream in(path);
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::vector<double> row;
+        double value = 0.0;
+        while (fields >> value) {
+            row.push_back(value);
+        }
+        if (!row.empty()) {
+            rows.push_back(row);
+        }
+    }
+    return rows;
+}
+
+// Runs one deck in batch mode and returns the rows it wrote to result.txt
+std::vector<std::vector<double>> simulate(const std::string& name, const truce::Route& route,
+                                          const std::string& body)
+{
+    const std::filesystem::path folder = work_dir / name;
+    std::filesystem::create_directories(folder);
+    std::filesystem::remove(folder / "result.txt");
+
+    std::ofstream deck(folder / "deck.sp");
+    deck << "* Route check " << name << '\n';
+    truce::write_spice(deck, route, "route");
+    deck << "Rp outp 0 50\nRn outn 0 50\n"
+         << "Xroute inp inn outp outn 0 route\n"
+         << body << ".end\n";
+    deck.close();
+
+    const std::string command =
+        "cd '" + folder.string() + "' && ngspice -b deck.sp > deck.log 2>&1";
+    const int status = std::system(command.c_str());
+    INFO("ngspice log: " << (folder / "deck.log").string());
+    REQUIRE(status == 0);
+    const std::vector<std::vector<double>> rows = read_rows(folder / "result.txt");
+    REQUIRE(!rows.empty());
+    return rows;
+}
+
+void check_ac(const std::string& name)
+{
+    const truce::Route route = truce::read_route(source_dir + "/channel/" + name + ".toml");
+    std::cout << "network: " << name << " route, " << truce::network_size(route).elements
+              << " elements, running ac\n";
+
+    // Drive the pair differentially, 2 V behind 50 ohm gives a 1 V incident wave
+    const std::vector<std::vector<double>> rows = simulate(
+        name + "_ac", route,
+        "Vp sp 0 dc 0 ac 2\nRsp sp inp 50\nVn sn 0 dc 0 ac -2\nRsn sn inn 50\n"
+        ".control\nset num_threads=1\nset wr_singlescale\n"
+        "ac dec 40 10meg 6g\nwrdata result.txt v(outp) v(outn)\n.endc\n");
+
+    double worst = 0.0;
+    for (const std::vector<double>& row : rows) {
+        REQUIRE(row.size() == 5);
+        const double exact = std::abs(truce::s21_analytic(route, row[0]));
+        const double positive = std::hypot(row[1], row[2]);
+        const double negative = std::hypot(row[3], row[4]);
+        worst = std::max({worst, std::abs(20 * std::log10(positive / exact)),
+                          std::abs(20 * std::log10(negative / exact))});
+    }
+    std::cout << "network: " << name << " route, " << rows.size()
+              << " frequencies, worst |S21| error " << worst << " dB\n";
+    CHECK(rows.front()[0] <= 10.01e6);
+    CHECK(rows.back()[0] >= 5.99e9);
+    CHECK(worst <= 0.3);
+}
+
+void check_pulse(const std::string& name)
+{
+    const truce::Route route = truce::read_route(source_dir + "/channel/" + name + ".toml");
+    const double stop = truce::route_delay(route) * 1.2 + 4e-9;
+    std::cout << "network: " << name << " route, running a " << width * 1e12 << " ps pulse for "
+              << stop * 1e9 << " ns\n";
+
+    // Opposite pulses on the two sides, 0 to 2 V behind 50 ohm
+    std::ostringstream body;
+    body << "Vp sp 0 pwl(0 0 " << rise << ' ' << 2 << ' ' << width << ' ' << 2 << ' '
+         << width + rise << " 0)\nRsp sp inp 50\n"
+         << "Vn sn 0 pwl(0 0 " << rise << ' ' << -2 << ' ' << width << ' ' << -2 << ' '
+         << width + rise << " 0)\nRsn sn inn 50\n"
+         << ".control\nset num_threads=1\nset wr_singlescale\n"
+         << "tran 1p " << stop << " 0 1p\nwrdata result.txt v(outp) v(outn)\n.endc\n";
+    const std::vector<std::vector<double>> rows = simulate(name + "_pulse", route, body.str());
+
+    // Reference from the inverse FFT of the analytic S21, finer than the run
+    const double step = 0.25e-12;
+    const std::size_t count = static_cast<std::size_t>(stop / step) + 2;
+    const std::vector<double> reference = truce::pulse_response(route, width, rise, step, count);
+    const double peak = *std::max_element(reference.begin(), reference.end());
+
+    double positive_peak = 0.0;
+    double negative_peak = 0.0;
+    double squares = 0.0;
+    for (const std::vector<double>& row : rows) {
+        REQUIRE(row.size() == 3);
+        const double x = row[0] / step;
+        const std::size_t i = std::min(static_cast<std::size_t>(x), count - 2);
+        const double expected = reference[i] + (x - i) * (reference[i + 1] - reference[i]);
+        positive_peak = std::max(positive_peak, row[1]);
+        negative_peak = std::max(negative_peak, -row[2]);
+        squares += std::pow(row[1] - expected, 2) + std::pow(-row[2] - expected, 2);
+    }
+    const double rms = std::sqrt(squares / (2.0 * rows.size()));
+    const double peak_error = std::max(std::abs(positive_peak - peak), std::abs(negative_peak - peak));
+
+    std::cout << "network: " << name << " route, peak " << peak << " expected, outp "
+              << positive_peak << " and outn " << -negative_peak << " simulated, rms error "
+              << 100 * rms / peak << " % of peak\n";
+    CHECK(peak_error <= 0.02 * peak);
+    CHECK(rms <= 0.01 * peak);
+}
+
+}  // namespace
+
+TEST_CASE("Short route network follows the analytic S21 in ac")
+{
+    check_ac("short");
+}
+
+TEST_CASE("Long route network follows the analytic S21 in ac")
+{
+    check_ac("long");
+}
+
+TEST_CASE("Short route network carries a pulse as the analytic S21 does")
+{
+    check_pulse("short");
+}
+
+TEST_CASE("Long route network carries a pulse as the analytic S21 does")
+{
+    check_pulse("long");
+}

@@ -1,0 +1,153 @@
+// Route reading and analytic line
+#include "route.hpp"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <numbers>
+#include <sstream>
+#include <stdexcept>
+
+namespace {
+
+const std::string source_dir = TRUCE_SOURCE_DIR;
+const std::filesystem::path work_dir = std::filesystem::path(TRUCE_WORK_DIR) / "route";
+
+double loss_db(const truce::Route& route, double f_hz)
+{
+    return -20 * std::log10(std::abs(truce::s21_analytic(route, f_hz)));
+}
+
+std::string write_file(const std::string& name, const std::string& text)
+{
+    std::filesystem::create_directories(work_dir);
+    const std::filesystem::path path = work_dir / name;
+    std::ofstream(path) << text;
+    return path.string();
+}
+
+const std::string good_trace = R"(
+[[trace]]
+name = "board"
+dc_resistance = 11.4
+skin_resistance = 62.0
+inductance = 341.8e-9
+capacitance = 136.7e-12
+loss_tangent = 0.022
+length = 0.1
+)";
+
+truce::Route lossless(double length)
+{
+    truce::Trace trace;
+    trace.inductance = 250e-9;
+    trace.capacitance = 100e-12;
+    trace.length = length;
+    truce::Route route;
+    route.name = "lossless";
+    route.traces = {trace};
+    return route;
+}
+
+}  // namespace
+
+TEST_CASE("Routes give their stated loss at 1.5 GHz")
+{
+    const truce::Route short_route = truce::read_route(source_dir + "/channel/short.toml");
+    const truce::Route long_route = truce::read_route(source_dir + "/channel/long.toml");
+    std::cout << "route: short loses " << loss_db(short_route, 1.5e9) << " dB, long loses "
+              << loss_db(long_route, 1.5e9) << " dB at 1.5 GHz\n";
+    CHECK(std::abs(loss_db(short_route, 1.5e9) - 4.0) <= 0.1);
+    CHECK(std::abs(loss_db(long_route, 1.5e9) - 14.0) <= 0.1);
+
+    // Loss must rise with frequency
+    CHECK(loss_db(long_route, 3e9) > loss_db(long_route, 1.5e9) + 3.0);
+    CHECK(loss_db(short_route, 3e9) > loss_db(short_route, 1.5e9));
+}
+
+TEST_CASE("A missing or garbled route file throws")
+{
+    std::cout << "route: checking bad files\n";
+    CHECK_THROWS_AS(truce::read_route(source_dir + "/channel/no_such_route.toml"),
+                    std::runtime_error);
+
+    // Broken TOML
+    CHECK_THROWS_AS(truce::read_route(write_file("syntax.toml", "name = \"x\n[[trace]\n")),
+                    std::runtime_error);
+
+    // No traces
+    CHECK_THROWS_AS(truce::read_route(write_file("empty.toml", "name = \"empty\"\n")),
+                    std::runtime_error);
+
+    // Missing, misspelt, wrongly typed and out-of-range keys
+    std::string text = good_trace;
+    CHECK_NOTHROW(truce::read_route(write_file("good.toml", text)));
+    CHECK_THROWS_AS(truce::read_route(write_file("missing.toml",
+                                                 text.substr(0, text.find("length")))),
+                    std::runtime_error);
+    CHECK_THROWS_AS(truce::read_route(write_file("misspelt.toml", text + "lenght = 0.2\n")),
+                    std::runtime_error);
+    std::string typed = text;
+    typed.replace(typed.find("0.022"), 5, "\"0.022\"");
+    CHECK_THROWS_AS(truce::read_route(write_file("typed.toml", typed)), std::runtime_error);
+    std::string negative = text;
+    negative.replace(negative.find("length = 0.1"), 12, "length = -0.1");
+    CHECK_THROWS_AS(truce::read_route(write_file("negative.toml", negative)),
+                    std::runtime_error);
+}
+
+TEST_CASE("A lossless line has unit gain and delay length * sqrt(LC)")
+{
+    const truce::Route route = lossless(0.3);
+    const double delay = 0.3 * std::sqrt(250e-9 * 100e-12);
+    std::cout << "route: lossless line, expected delay " << delay * 1e12 << " ps\n";
+    CHECK(truce::route_delay(route) == Catch::Approx(delay).epsilon(1e-12));
+
+    for (double f : {1e7, 1e8, 1e9, 3e9, 6e9}) {
+        CHECK(std::abs(truce::s21_analytic(route, f)) == Catch::Approx(1.0).margin(1e-9));
+        CHECK(std::abs(truce::s21_network(route, f)) == Catch::Approx(1.0).margin(1e-9));
+    }
+
+    // Group delay from the phase slope near 1 GHz
+    const double df = 1e6;
+    const double slope =
+        std::arg(truce::s21_analytic(route, 1e9 + df) / truce::s21_analytic(route, 1e9));
+    const double group_delay = -slope / (2 * std::numbers::pi * df);
+    std::cout << "route: lossless line, group delay " << group_delay * 1e12 << " ps\n";
+    CHECK(group_delay == Catch::Approx(delay).epsilon(1e-3));
+
+    // The pulse arrives whole and late by the delay
+    const double step = 1e-12;
+    const std::vector<double> pulse = truce::pulse_response(route, 333e-12, 20e-12, step, 4000);
+    const std::size_t arrival = static_cast<std::size_t>(std::round(delay / step));
+    CHECK(std::abs(pulse[arrival - 5]) < 0.01);
+    CHECK(pulse[arrival + 177] == Catch::Approx(1.0).margin(0.01));
+    CHECK(std::abs(pulse[arrival + 365]) < 0.01);
+}
+
+TEST_CASE("A resistive line divides as its resistance does at low frequency")
+{
+    truce::Route route = lossless(0.2);
+    route.traces[0].dc_resistance = 250.0;
+    const double expected = 100.0 / (100.0 + 250.0 * 0.2);
+    const double gain = std::abs(truce::s21_analytic(route, 1e3));
+    std::cout << "route: resistive line gain " << gain << ", expected " << expected << '\n';
+    CHECK(gain == Catch::Approx(expected).epsilon(1e-4));
+}
+
+TEST_CASE("The written network has the agreed ports")
+{
+    const truce::Route route = truce::read_route(source_dir + "/channel/short.toml");
+    std::ostringstream out;
+    truce::write_spice(out, route, "route_short");
+    const std::string text = out.str();
+    std::cout << "route: short network has " << truce::network_size(route).elements
+              << " elements\n";
+    CHECK(text.find(".subckt route_short inp inn outp outn ref\n") != std::string::npos);
+    CHECK(text.find(".ends route_short") != std::string::npos);
+    CHECK(text.find("rel=10") != std::string::npos);
+}
