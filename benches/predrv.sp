@@ -5,7 +5,7 @@
 * Supplies and static levels
 vhi hi 0 {vdd}
 vpad pad 0 1.3
-vcom com 0 0.65
+vcom com 0 0.6
 
 * Streams, PRBS4 at 3 Gb/s, aligned so every cell sees the same edges
 * The scale set gets its own copy of main to keep the load equal on the three tap streams.
@@ -56,35 +56,35 @@ xscale32 dpre dpreb dscale dscaleb dpost dpostb 0 hi 0 0 0 gp_scale32 gn_scale32
 xoff dpre dpreb dmain dmainb dpost dpostb 0 0 0 0 0 gp_off gn_off cen_off vdd_off 0 predrv scale=1
 xsense dpre dpreb dmain dmainb dpost dpostb 0 hi 0 0 hi gp_sense gn_sense cen_sense vdd_sense 0 predrv scale=1
 
-* Switch pairs, drains at the pad level and sources on the common node
-xswp_prepos pad gp_prepos com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswn_prepos pad gn_prepos com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswp_preneg pad gp_preneg com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswn_preneg pad gn_preneg com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswp_mainpos pad gp_mainpos com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswn_mainpos pad gn_mainpos com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswp_mainneg pad gp_mainneg com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswn_mainneg pad gn_mainneg com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswp_postpos pad gp_postpos com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswn_postpos pad gn_postpos com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswp_postneg pad gp_postneg com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswn_postneg pad gn_postneg com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswp_scale1 pad gp_scale1 com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswn_scale1 pad gn_scale1 com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswp_scale2 pad gp_scale2 com 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
-xswn_scale2 pad gn_scale2 com 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=9.16
-xswp_scale4 pad gp_scale4 com 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn_scale4 pad gn_scale4 com 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswp_scale8 pad gp_scale8 com 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswn_scale8 pad gn_scale8 com 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswp_scale16 pad gp_scale16 com 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xswn_scale16 pad gn_scale16 com 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xswp_scale32 pad gp_scale32 com 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xswn_scale32 pad gn_scale32 com 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xswp_off pad gp_off com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswn_off pad gn_off com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswp_sense pad gp_sense com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
-xswn_sense pad gn_sense com 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=9.74
+* Switch pairs as in the output array, drains at the pad level and sources on the common node
+xswp_prepos pad gp_prepos com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswn_prepos pad gn_prepos com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswp_preneg pad gp_preneg com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswn_preneg pad gn_preneg com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswp_mainpos pad gp_mainpos com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswn_mainpos pad gn_mainpos com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswp_mainneg pad gp_mainneg com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswn_mainneg pad gn_mainneg com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswp_postpos pad gp_postpos com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswn_postpos pad gn_postpos com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswp_postneg pad gp_postneg com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswn_postneg pad gn_postneg com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswp_scale1 pad gp_scale1 com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswn_scale1 pad gn_scale1 com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswp_scale2 pad gp_scale2 com 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xswn_scale2 pad gn_scale2 com 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xswp_scale4 pad gp_scale4 com 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xswn_scale4 pad gn_scale4 com 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xswp_scale8 pad gp_scale8 com 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xswn_scale8 pad gn_scale8 com 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xswp_scale16 pad gp_scale16 com 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xswn_scale16 pad gn_scale16 com 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xswp_scale32 pad gp_scale32 com 0 sky130_fd_pr__nfet_01v8_lvt w=0.625 l=0.15 ad=0.1812 as=0.1812 pd=1.83 ps=1.83
+xswn_scale32 pad gn_scale32 com 0 sky130_fd_pr__nfet_01v8_lvt w=0.625 l=0.15 ad=0.1812 as=0.1812 pd=1.83 ps=1.83
+xswp_off pad gp_off com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswn_off pad gn_off com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswp_sense pad gp_sense com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswn_sense pad gn_sense com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Predriver wiring
 xwl_prepos gp_prepos gn_prepos cen_prepos 0 wl_predrv
@@ -120,7 +120,7 @@ vsense vdd_sense 0 {vdd}
 
 .control
 echo "predrv: transient, one PRBS4 period after warm-up"
-tran 0.5p 5.3n
+tran 0.5p 5.6n
 
 * Measure from 3.75 UI on, four rising and four falling edges per stream
 let vsup = mean(v(hi))

@@ -2,15 +2,16 @@
 .subckt predrv dpre dpreb dmain dmainb dpost dpostb selpre selmain selpost sign sense gp gn cen vdd vss scale=1
 
 * Gate load against a unit cell
-* The 8 fF of wire does not scale with the cell, so the chain is sized by its load and not by scale.
-* The switch gate counts as 5 fF per unit, a value fitted so that every scale has the same delay.
-.param load = {(8 + 5*max(scale, 0.0525)) / 13}
-.param wn2 = {max(1.9*load, 0.42)}
-.param wp2 = {max(1.7*load, 0.42)}
-.param wn3 = {max(1.3*load, 0.42)}
-.param wp3 = {max(6*load, 0.42)}
-.param wtrimn = {2.32 - wn2}
-.param wtrimp = {2.12 - wp2}
+* Each switch gate takes 18.9 fF per unit, the gate charge of the 20 um low-threshold switch
+* from 0 to 1.8 V with its source at 0.6 V and drain at 1.3 V (tt, within 4 % at ss and ff).
+* The 8 fF of wire does not scale with the cell, so the chain follows this load and not scale.
+.param load = {(8 + 18.9*scale) / 26.9}
+.param wn2 = {max(2.2*load, 0.42)}
+.param wp2 = {max(2.0*load, 0.42)}
+.param wn3 = {max(2.7*load, 0.42)}
+.param wp3 = {max(12.4*load, 0.42)}
+.param wtrimn = {2.62 - wn2}
+.param wtrimp = {2.42 - wp2}
 
 * Decode tap and sign, minimum devices since every input is static
 xsense_b_n sense_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -127,13 +128,16 @@ xpark_gp gp_mux active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * low because the pass gates pull up more slowly than they pull down.
 xgn_first_n gn_first gn_mux vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgn_first_p gn_first gn_mux vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Gate-only trim makes the first stage load the same at every scale
+* Gate-only trim tops the second stage up to its unit size, so the first stage sees the
+* same load and adds the same delay at every scale.
 xgn_trim_n vss gn_first vss vss sky130_fd_pr__nfet_01v8 w={wtrimn} l=0.15 ad={0.29*wtrimn} as={0.29*wtrimn} pd={2*(wtrimn+0.29)} ps={2*(wtrimn+0.29)}
 xgn_trim_p vdd gn_first vdd vdd sky130_fd_pr__pfet_01v8 w={wtrimp} l=0.15 ad={0.29*wtrimp} as={0.29*wtrimp} pd={2*(wtrimp+0.29)} ps={2*(wtrimp+0.29)}
-* The second stage pulls down hard and the last stage pulls up hard, so gn rises fast and falls
-* late and the pair crosses near the top rail with both switches on.
+* Second stage at fan-out 3.6 into the last, with a strong pull-down so the last stage turns on early
 xgn_second_n gn_second gn_first vss vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 xgn_second_p gn_second gn_first vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={0.29*wp2} as={0.29*wp2} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
+* The last stage pulls up with 12.4 um per unit (27 fF in about 27 ps, 20-80 %) and down with only
+* 2.7 um (about 42 ps), so gn rises fast and falls late and the pair crosses near 0.87 of vdd
+* with both switches on.
 xgn_last_n gn gn_second vss vss sky130_fd_pr__nfet_01v8 w={wn3} l=0.15 ad={0.29*wn3} as={0.29*wn3} pd={2*(wn3+0.29)} ps={2*(wn3+0.29)}
 xgn_last_p gn gn_second vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l=0.15 ad={0.29*wp3} as={0.29*wp3} pd={2*(wp3+0.29)} ps={2*(wp3+0.29)}
 
