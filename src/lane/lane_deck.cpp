@@ -1,0 +1,269 @@
+// Lane transient deck
+#include "lane_deck.hpp"
+
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "prbs.hpp"
+
+namespace truce {
+
+namespace {
+
+// Run phases in ckpar periods and edges
+constexpr double rst_hold_words = 1.0;
+constexpr double settle_words = 2.5;
+constexpr double div_rst_ck_edge = 0.0;
+constexpr double clock_edge = 30e-12;
+constexpr double control_edge = 100e-12;
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string seconds(double t)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4fp", t * 1e12);
+    return text;
+}
+
+int cell_index(const std::string& port, const std::string& prefix)
+{
+    if (port.rfind(prefix, 0) != 0 || port.size() == prefix.size())
+        return -1;
+    std::string digits = port.substr(prefix.size());
+    for (char c : digits)
+        if (!std::isdigit(static_cast<unsigned char>(c)))
+            return -1;
+    return std::stoi(digits);
+}
+
+enum class Tap { none, pre, main, post };
+
+struct Cell {
+    Tap tap;
+    bool sign;
+};
+
+Cell preset(int cell, Mode mode)
+{
+    if (mode == Mode::long_route) {
+        if (cell <= 4 || (cell >= 9 && cell <= 11))
+            return {Tap::main, false};
+        if (cell == 5 || cell == 6)
+            return {Tap::post, true};
+        if (cell == 7 || cell == 8)
+            return {Tap::pre, true};
+        return {Tap::none, false};
+    }
+    if (cell <= 2)
+        return {Tap::main, false};
+    if (cell == 7)
+        return {Tap::post, true};
+    return {Tap::none, false};
+}
+
+}  // namespace
+
+LaneTiming lane_timing(std::size_t bits, double route_delay)
+{
+    if (bits < static_cast<std::size_t>(prbs7_period))
+        throw std::invalid_argument("a lane run compares at least one PRBS7 period");
+    if (route_delay < 0.0)
+        throw std::invalid_argument("negative route delay");
+
+    // Release div_rst halfway between two ck rising edges
+    LaneTiming timing{};
+    double first_edge = clock_edge / 2.0;
+    timing.div_rst_fall = first_edge + (div_rst_ck_edge + 0.5) * ck_period - control_edge / 2.0;
+    timing.ckpar_rise = first_edge + (div_rst_ck_edge + ckpar_first_edge) * ck_period + ckpar_delay;
+    timing.first_launch = timing.ckpar_rise + word_period / 2.0;
+    timing.rst_fall = timing.ckpar_rise + (rst_hold_words + 0.5) * word_period;
+
+    // Compare after the tree, the latch bank and the route have filled
+    timing.compare_start = timing.rst_fall + settle_words * word_period + route_delay;
+    std::size_t periods = bits / prbs7_period;
+    timing.energy_end = timing.compare_start + static_cast<double>(periods * prbs7_period) * unit_interval;
+    timing.stop = timing.compare_start + (static_cast<double>(bits) + 2.0) * unit_interval;
+    timing.words = static_cast<std::size_t>(std::ceil((timing.stop - timing.first_launch) / word_period)) + 1;
+    return timing;
+}
+
+std::vector<std::string> subckt_ports(const std::string& path, const std::string& subckt)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open " + path);
+
+    // Join the .subckt line with its continuation lines
+    std::vector<std::string> ports;
+    std::string line;
+    bool inside = false;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::string first;
+        if (!(fields >> first))
+            continue;
+        if (!inside) {
+            std::string name;
+            if (lower(first) == ".subckt" && (fields >> name) && lower(name) == lower(subckt))
+                inside = true;
+            else
+                continue;
+        } else if (first == "+") {
+        } else if (first[0] == '+') {
+            fields.str(line.substr(line.find('+') + 1));
+            fields.clear();
+        } else if (first[0] == '*') {
+            continue;
+        } else
+            break;
+
+        std::string field;
+        while (fields >> field) {
+            if (field[0] == '*' || field[0] == ';' || field.find('=') != std::string::npos)
+                break;
+            ports.push_back(lower(field));
+        }
+    }
+    if (!inside)
+        throw std::runtime_error(path + " holds no subcircuit " + subckt);
+    if (ports.empty())
+        throw std::runtime_error("subcircuit " + subckt + " in " + path + " has no ports");
+    return ports;
+}
+
+bool control_high(const std::string& port, Mode mode)
+{
+    // Reject cells, units and legs the lane does not have
+    auto check = [&](int index, int count) {
+        if (index >= count)
+            throw std::invalid_argument("lane port " + port + " is out of range");
+        return index;
+    };
+
+    int cell;
+    for (const char* tap : {"pre", "main", "post", "sign"})
+        if ((cell = cell_index(port, tap)) >= 0)
+            check(cell, 12);
+    if ((cell = cell_index(port, "pre")) >= 0)
+        return preset(cell, mode).tap == Tap::pre;
+    if ((cell = cell_index(port, "main")) >= 0)
+        return preset(cell, mode).tap == Tap::main;
+    if ((cell = cell_index(port, "post")) >= 0)
+        return preset(cell, mode).tap == Tap::post;
+    if ((cell = cell_index(port, "sign")) >= 0)
+        return preset(cell, mode).sign;
+    if (port == "short_mode")
+        return mode == Mode::short_route;
+    if (port == "bias_en")
+        return true;
+    if ((cell = cell_index(port, "sense")) >= 0) {
+        check(cell, 7);
+        return false;
+    }
+    if (port == "trim_en" || port == "cmp_ck")
+        return false;
+
+    // Trim code 5 on every unit: legs 0..4 on
+    std::smatch match;
+    static const std::regex trim("trim([0-9])_([0-9])");
+    if (std::regex_match(port, match, trim)) {
+        check(std::stoi(match[1]), 7);
+        return std::stoi(match[2]) < 5;
+    }
+    throw std::invalid_argument("no static level for lane port " + port);
+}
+
+void write_lane_deck(std::ostream& out, const LaneDeck& deck)
+{
+    const LaneTiming& t = deck.timing;
+    const std::set<std::string> driven = {"vdd", "vss", "iref", "ck", "ckb", "div_rst", "rst", "padp", "padn",
+                                          "ckpar", "cmp_done", "cmp_out"};
+
+    out << "* Truce lane, " << (deck.mode == Mode::long_route ? "long" : "short") << " route\n\n";
+    out << ".include " << deck.header << "\n";
+    out << ".include " << deck.netlist << "\n";
+    for (const auto& file : deck.level_files)
+        out << ".include " << file << "\n";
+    out << "\n" << deck.route_network << "\n";
+
+    // Lane with every port on a net of its own name
+    out << "xlane";
+    for (const auto& port : deck.lane_ports)
+        out << ' ' << (port == "vss" ? "0" : port);
+    out << " lane\n\n";
+
+    // Supplies
+    out << "vsupply vdd 0 {vdd}\n";
+    out << "iiref 0 iref_src 100u\n";
+    out << "riref iref_src 0 1meg\n";
+    out << "vmeter_iref iref_src iref 0\n\n";
+
+    // Half-rate clock pair
+    std::string pulse = seconds(clock_edge) + ' ' + seconds(clock_edge) + ' ' +
+                        seconds(ck_period / 2.0 - clock_edge) + ' ' + seconds(ck_period);
+    out << "vck ck_src 0 pulse(0 {vdd} 0 " << pulse << ")\n";
+    out << "rck ck_src ck 50\n";
+    out << "vckb ckb_src 0 pulse({vdd} 0 0 " << pulse << ")\n";
+    out << "rckb ckb_src ckb 50\n\n";
+
+    // Resets
+    out << "vdiv_rst div_rst_src 0 pwl(0 {vdd} " << seconds(t.div_rst_fall) << " {vdd} "
+        << seconds(t.div_rst_fall + control_edge) << " 0)\n";
+    out << "rdiv_rst div_rst_src div_rst 1k\n";
+    out << "vrst rst_src 0 pwl(0 {vdd} " << seconds(t.rst_fall) << " {vdd} " << seconds(t.rst_fall + control_edge)
+        << " 0)\n";
+    out << "rrst rst_src rst 1k\n\n";
+
+    // Data words
+    PwlTiming data;
+    data.t0 = t.first_launch;
+    data.period = word_period;
+    data.edge = 100e-12;
+    data.rsrc = 200.0;
+    write_word_sources(out, deck.words, data);
+    out << "\n";
+
+    // Static controls
+    out << "vhigh high 0 {vdd}\n";
+    for (const auto& port : deck.lane_ports) {
+        if (driven.count(port))
+            continue;
+        if (int bit = cell_index(port, "d"); bit >= 0) {
+            if (bit >= word_bits)
+                throw std::invalid_argument("lane port " + port + " has no data source");
+            continue;
+        }
+        out << "r" << port << ' ' << (control_high(port, deck.mode) ? "high" : "0") << ' ' << port << " 1k\n";
+    }
+    out << "\n";
+
+    // Pads, route and far end
+    out << "cpadp padp 0 200f\n";
+    out << "cpadn padn 0 200f\n";
+    out << "xroute padp padn farp farn 0 route\n";
+    out << "cfarp farp 0 200f\n";
+    out << "cfarn farn 0 200f\n";
+    out << "rfar farp farn 100\n\n";
+
+    // Device bypass saves a quarter of the CPU time and moves the far end by under 1 mV.
+    // Gmin stepping is skipped because at ff it converged to a false operating point with the bias
+    // enable inverter at mid-rail and the bias off; the transient operating point finds the started bias.
+    out << ".options method=gear klu bypass=1 gminsteps=0\n";
+    out << ".save v(farp) v(farn) v(ckpar) i(vsupply) i(vmeter_iref)\n";
+    out << ".tran 1p " << seconds(t.stop) << " 0 " << seconds(deck.max_step) << "\n";
+    out << ".end\n";
+}
+
+}  // namespace truce

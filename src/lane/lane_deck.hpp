@@ -1,0 +1,58 @@
+// Lane transient deck
+#pragma once
+
+#include <cstddef>
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace truce {
+
+constexpr double ck_period = 1.0 / 1.5e9;
+constexpr double unit_interval = ck_period / 2.0;
+constexpr double word_period = 8.0 * ck_period;
+constexpr double bit_rate = 3e9;
+
+// ckpar rises on this ck rising edge after div_rst falls (1 = the first one)
+// The divide-by-4 and divide-by-8 stages toggle on falling edges of the stage before, so it is the fourth.
+constexpr int ckpar_first_edge = 4;
+// ck at the bench to ckpar at the lane port, a typical-corner estimate
+constexpr double ckpar_delay = 420e-12;
+
+enum class Mode { long_route, short_route };
+
+struct LaneTiming {
+    double div_rst_fall;   // start of the 100 ps div_rst ramp
+    double ckpar_rise;     // expected first rising edge of ckpar
+    double first_launch;   // word 0, half a ckpar period after ckpar rises
+    double rst_fall;
+    double compare_start;  // compared bit 0 at phase 0
+    double energy_end;     // end of the whole PRBS7 periods after compare_start
+    double stop;
+    std::size_t words;
+};
+
+LaneTiming lane_timing(std::size_t bits, double route_delay);
+
+// Ports of a subcircuit in order, from a SPICE file
+std::vector<std::string> subckt_ports(const std::string& path, const std::string& subckt);
+
+struct LaneDeck {
+    std::string header;
+    std::string netlist;
+    std::vector<std::string> level_files;
+    std::string route_network;     // ".subckt route inp inn outp outn ref"
+    std::vector<std::string> lane_ports;
+    Mode mode = Mode::long_route;
+    std::vector<std::vector<int>> words;
+    LaneTiming timing{};
+    // Keep the step at 10 ps, because 5 ps doubles the CPU time of a lane run
+    double max_step = 10e-12;
+};
+
+// Static level of a control port in a mode (taps, signs, trims, enables)
+bool control_high(const std::string& port, Mode mode);
+
+void write_lane_deck(std::ostream& out, const LaneDeck& deck);
+
+}  // namespace truce

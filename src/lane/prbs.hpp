@@ -1,0 +1,37 @@
+// PRBS7 data and PWL sources
+#pragma once
+
+#include <cstddef>
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace truce {
+
+constexpr int prbs7_period = 127;
+constexpr int word_bits = 16;
+
+// x^7 + x^6 + 1, seed all ones: b[n] = b[n-6] xor b[n-7]
+std::vector<int> prbs7(std::size_t count);
+
+// serial bit n goes to d[n % 16] of word n / 16
+std::vector<std::vector<int>> pack_words(const std::vector<int>& bits);
+
+struct PwlTiming {
+    double t0 = 0.0;
+    double period = 16.0 / 3e9;
+    double edge = 100e-12;
+    double rsrc = 200.0;
+};
+
+// Sources vd<k> behind rd<k> into nets d0..d15, levels 0 and {vdd}
+void write_word_sources(std::ostream& out, const std::vector<std::vector<int>>& words,
+                        const PwlTiming& timing);
+
+// ngspice control line with the serial bits in send order
+void write_expect(std::ostream& out, const std::vector<int>& bits);
+
+// SPICE number with an optional scale suffix (5.333n, 100p, 1meg)
+double parse_spice_number(const std::string& text);
+
+}  // namespace truce
