@@ -1,0 +1,158 @@
+Design failures
+===============
+
+Each entry is a failure met while the first-cut lane was designed, with its cause and the fix that was
+taken. They come from schematic runs through ``signoff sim`` or from scratch ngspice runs of the same
+decks.
+
+Output stage
+------------
+
+Source finger that stops ngspice
+   A 6.25 um source drawn as three 2.08 um fingers at L = 0.5 um stopped ngspice with "Pclm is not
+   positive". That finger width falls in a bad bin of the model. The finger counts now avoid it.
+
+Trim legs 25 % weak
+   Legs of two 2 um fingers carried about 15 % less current per finger than the 90-finger unit, because
+   they sat across a model bin edge, so a leg gave about 30 uA instead of 40 uA. Every source, bias
+   replica and leg now uses 4 um fingers.
+
+Switch too small for the headroom
+   An 8 um low-threshold switch held the common node at only about 0.3 V at 2 mA (ss, 125 C, gate at
+   1.71 V, pad at 1.01 V), well below the 0.5 V the source and cascode need. The unit switch is now 20 um,
+   and the far side of the pad still sees about 133 fF with wire.
+
+Fine-cell cascodes too narrow
+   Cascodes of 3.75 and 1.875 um on the two smallest cells needed more VGS, which left their sources
+   only 40 mV above VDSsat at ss and 125 C. They were widened to 5 and 3.75 um.
+
+Triode device in the cascode bias
+   A 2.8 um triode device under the cascode diode left the worst source 47.5 mV above VDSsat at ss and
+   -40 C. Narrowing it to 2.4 um gives 62.8 mV at -40 C and 97 mV at 125 C.
+
+Slow bias settling
+   With 5.4 pF on vbc the bias took 206 ns to settle at ss, because vbn overshot while vbc lagged. Cutting
+   the capacitor to 1.8 pF gives 143 ns and a vbc kick of 1.6 mV.
+
+Predriver
+---------
+
+Skew spread over every stage
+   The first chain had a weak pass-gate pull-up, a weak PMOS in its second stage and a weak NMOS in its
+   last stage. The gp gate then fell 170 ps after gn rose, and a one-UI low pulse shrank to about
+   100 ps. The early stages are now balanced and the skew sits in the last two.
+
+Tristate input stage
+   A tristate input stage was tried for a constant 2.4 fF load on each stream pin. Two minimum PMOS in
+   series and six junctions on the shared node gave 320 ps of delay and over 100 ps between gn rising
+   and gp falling. A NAND-gated buffer gave 290 ps. Plain pass gates were kept.
+
+Crossing level set by the pass gates
+   While the skew came from the slow pull-up through the pass gates, the gate crossing moved from 0.88
+   of vdd at ss to 0.67 at ff. A lower first-stage threshold with the skew moved into the second and
+   last stages holds it between 0.84 and 0.92.
+
+Chain sized for the wrong switch
+   The chain was first sized for an 8 um switch, with a fitted 5 fF of gate a unit. The array's 20 um
+   switch measures 18.9 fF, so the last stage was undersized about two-fold. The chain is now sized for
+   8 fF of wire plus 18.9 fF times the cell's scale, from the gate charge measured at the switch's bias.
+
+Bench run too short at ss
+   The predriver bench failed 18 measurements at ss, because the slower chain pushed the fourth output
+   edge past the 5.3 ns end of the run. The run now ends at 5.6 ns.
+
+Latch bank and final muxes
+--------------------------
+
+Latch too slow to capture
+   The first latch had a clocked-inverter input, a NOR output with reset and a keeper fed from q. Its
+   delay was about 80 ps and the keeper waited on the loaded output, so with the tree at its slow limit
+   (560 ps) every stream had 22 errors at tt. The latch is now a transmission-gate latch with a NAND
+   input for reset, a keeper driven by its own small inverter and wide PMOS devices.
+
+Final mux edge too slow
+   With a p/n ratio of 2.2 the mux output took 70 ps (20 to 80 %) into about 70 fF at tt, over the 60 ps
+   budget. An output stage of 12/4 um with p/n near 3 throughout gives 44.9 ps.
+
+Clock gate asymmetry
+   The NOR and NAND clock gate of the final mux spread its four clock-to-output edges by 18 ps at tt, a
+   duty-cycle error. A NOR with a 7 um pull-up and a 1.75 um pull-down brings that to 2.2 ps at tt. About
+   13 ps remains at ss.
+
+Clock divider and tree
+----------------------
+
+Tree delay too long
+   The first tree delay was 433 to 507 ps at tt, heading past 560 ps at ss. The divide-by-2 was clocked
+   from the buffered ck, and its single slave fed a phase splitter and a two-inverter driver. Clocking it
+   from the input pins and driving ck750 and ck750b from two slaves, one inverter each, gives 273 to
+   312 ps at tt.
+
+Setup at the last tree stage
+   Setup of the second stage's outputs at ck750 was 287 ps at tt and heading for about 120 ps at ss,
+   because the divide-by-4 was clocked from the buffered ck750b. Clocking it from the divide-by-2 slave
+   nodes gives 383 ps at tt and 284 ps at ss.
+
+Duty cycle of a one-inverter clock spine
+   A single inverter per phase was 54 ps faster than the two-stage buffer, but its duty-cycle error was
+   +8.8 ps at ss and -6 ps at ff because the p/n strength ratio moves with corner and temperature. A
+   cross-coupled pair did not help. Two larger inverters per phase hold the error within 2.3 ps.
+
+Hold at the latch bank at ff
+   Hold of e and o at cko was 83 ps at ff, because the four edges of e differed by up to 45 ps. Narrower
+   NMOS devices in the divide-by-2 slave and the mux select raised the shortest delay without raising the
+   longest, giving 121 ps at ff.
+
+Divider phase after reset
+   A toggle flip-flop reset only in its slave would let q rise at once when div_rst falls while ck is
+   high, so the divided phase would depend on the moment of release. This was found on paper before the
+   first run. The master is held low as well, and the ``r2_clkdiv`` deck shows the same first ckpar edge
+   for releases at four points of the ck period.
+
+Trim comparator
+---------------
+
+cmp_done ahead of cmp_out
+   cmp_done rose 15 to 60 ps before cmp_out had settled, because the done path was faster than the SR
+   latch. Two inverters of 0.5 um channel length in the done path delay it by about 0.2 ns.
+
+Bench measurements
+   The comparator bench first measured the resistors at the last time point of a short transient, which
+   failed as out of interval, and read the off current in a window where the floating tail node was
+   still charging (445 nA). The resistors are now measured at 4.5 ns of a 5 ns run, and the off current
+   is taken from the operating point (1.6 nA at tt).
+
+Routes
+------
+
+Periodic loss lumps
+   Loss lumped at even spacing between lossless line pieces formed a periodic structure with stopbands of
+   up to 13 dB wherever the spacing reached half a wavelength below 6 GHz. The route network is now a
+   cascade of matched bridged-T sections fitted to S21 with the delay taken out, followed by one lossless
+   line.
+
+Delay taken out at the wrong frequency
+   Taking the delay out at the dielectric model's 1 THz limit left about 130 ps of linear phase in band,
+   and no fit came within 0.23 rad. The removed delay is now found by a golden-section search for each
+   section and pole count.
+
+Ripple from the route's own mismatch
+   About 0.08 dB of ripple near 10 MHz on the long route comes from the route's own impedance and cannot be
+   represented by a matched network. The fit tolerance is 0.015 rather than 0.01, which had needed 522
+   elements.
+
+Plot colour
+   gnuplot 6 did not know the colour name "firebrick" and wrote an empty PNG. The plot uses "dark-red".
+
+Sizing tables
+-------------
+
+Control-language names
+   The ngspice control language does not expand ``$$type`` as an indirect variable and inserted the
+   process number instead, so the tables came out empty. Instances are named ``x<type>_<length>`` so one
+   loop serves every type. ``foreach`` also turned tokens such as ``015`` into ``15``, so lengths are
+   written ``l015``.
+
+Model output file
+   BSIM4 writes ``bsim4v5.out`` into the working folder. The decks run in ``build/tables`` and only the
+   CSVs are copied back.
