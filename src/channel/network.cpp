@@ -23,7 +23,8 @@ struct Branch {
 };
 
 // Series arm Za of one constant-resistance bridged-T. The shunt arm is its
-// dual R0^2 / Za, so each section is matched to 50 ohm at every frequency.
+// dual R0^2 / Za, so each section is matched to 50 ohm at every frequency in
+// the differential mode.
 // Reflections from the route's own impedance are therefore not reproduced,
 // only their effect on S21 between matched ports.
 struct Section {
@@ -334,22 +335,22 @@ std::string format(double value)
     return text;
 }
 
-// Writes one single-ended line, counting its elements and nodes
-class LineWriter {
+// Writes the elements of one group, counting them and its nodes
+class GroupWriter {
 public:
-    LineWriter(std::ostream& out, std::string side) : out_(out), side_(std::move(side)) {}
+    GroupWriter(std::ostream& out, std::string prefix) : out_(out), prefix_(std::move(prefix)) {}
 
-    std::string node() { return side_ + std::to_string(++nodes_); }
+    std::string node() { return prefix_ + std::to_string(++nodes_); }
 
     void element(char kind, const std::string& a, const std::string& b, double value)
     {
-        out_ << kind << side_ << ++elements_ << ' ' << a << ' ' << b << ' ' << format(value)
+        out_ << kind << prefix_ << ++elements_ << ' ' << a << ' ' << b << ' ' << format(value)
              << '\n';
     }
 
     void line(const std::string& from, const std::string& to, double delay)
     {
-        out_ << 'T' << side_ << ++elements_ << ' ' << from << " ref " << to
+        out_ << 'T' << prefix_ << ++elements_ << ' ' << from << " ref " << to
              << " ref z0=" << format(port_impedance) << " td=" << format(delay) << " rel=10\n";
     }
 
@@ -358,64 +359,64 @@ public:
 
 private:
     std::ostream& out_;
-    std::string side_;
+    std::string prefix_;
     int elements_ = 0;
     int nodes_ = 0;
 };
 
-void write_line(LineWriter& writer, const Network& network, const std::string& input,
-                const std::string& output)
+// Through path of one bridged-T section, returns the middle node
+std::string write_through(GroupWriter& writer, const Section& arm, const std::string& at,
+                          const std::string& next)
 {
     const double r0 = port_impedance;
-    const Section& arm = network.section;
-    std::string at = input;
+    const std::string middle = writer.node();
 
-    for (int s = 0; s < network.sections; ++s) {
-        const std::string next = writer.node();
-        const std::string middle = writer.node();
+    // Bridged-T resistors
+    writer.element('R', at, middle, r0);
+    writer.element('R', middle, next, r0);
 
-        // Bridged-T resistors
-        writer.element('R', at, middle, r0);
-        writer.element('R', middle, next, r0);
-
-        // Series arm
-        std::string from = at;
-        auto step = [&](bool last) { return last ? next : writer.node(); };
-        const std::size_t parts = (arm.resistance > 0) + (arm.inductance > 0) + arm.branches.size();
-        std::size_t done = 0;
-        if (arm.resistance > 0) {
-            const std::string to = step(++done == parts);
-            writer.element('R', from, to, arm.resistance);
-            from = to;
-        }
-        if (arm.inductance > 0) {
-            const std::string to = step(++done == parts);
-            writer.element('L', from, to, arm.inductance);
-            from = to;
-        }
-        for (const Branch& branch : arm.branches) {
-            const std::string to = step(++done == parts);
-            writer.element('R', from, to, branch.resistance);
-            writer.element('L', from, to, branch.inductance);
-            from = to;
-        }
-
-        // Shunt arm, the dual of the series arm
-        if (arm.resistance > 0) {
-            writer.element('R', middle, "ref", r0 * r0 / arm.resistance);
-        }
-        if (arm.inductance > 0) {
-            writer.element('C', middle, "ref", arm.inductance / (r0 * r0));
-        }
-        for (const Branch& branch : arm.branches) {
-            const std::string inner = writer.node();
-            writer.element('R', middle, inner, r0 * r0 / branch.resistance);
-            writer.element('C', inner, "ref", branch.inductance / (r0 * r0));
-        }
-        at = next;
+    // Series arm
+    std::string from = at;
+    auto step = [&](bool last) { return last ? next : writer.node(); };
+    const std::size_t parts = (arm.resistance > 0) + (arm.inductance > 0) + arm.branches.size();
+    std::size_t done = 0;
+    if (arm.resistance > 0) {
+        const std::string to = step(++done == parts);
+        writer.element('R', from, to, arm.resistance);
+        from = to;
     }
+    if (arm.inductance > 0) {
+        const std::string to = step(++done == parts);
+        writer.element('L', from, to, arm.inductance);
+        from = to;
+    }
+    for (const Branch& branch : arm.branches) {
+        const std::string to = step(++done == parts);
+        writer.element('R', from, to, branch.resistance);
+        writer.element('L', from, to, branch.inductance);
+        from = to;
+    }
+    return middle;
+}
 
-    writer.line(at, output, network.delay);
+// Place one shunt arm across the pair at twice the dual impedance instead of one
+// to ref a side, to avoid a DC path to ground. This is exact for the differential
+// mode, whose midpoint is a virtual ground.
+void write_shunt(GroupWriter& writer, const Section& arm, const std::string& positive,
+                 const std::string& negative)
+{
+    const double r0 = port_impedance;
+    if (arm.resistance > 0) {
+        writer.element('R', positive, negative, 2 * r0 * r0 / arm.resistance);
+    }
+    if (arm.inductance > 0) {
+        writer.element('C', positive, negative, arm.inductance / (2 * r0 * r0));
+    }
+    for (const Branch& branch : arm.branches) {
+        const std::string inner = writer.node();
+        writer.element('R', positive, inner, 2 * r0 * r0 / branch.resistance);
+        writer.element('C', inner, negative, branch.inductance / (2 * r0 * r0));
+    }
 }
 
 NetworkSize emit(std::ostream& out, const Route& route, const std::string& subckt)
@@ -423,18 +424,36 @@ NetworkSize emit(std::ostream& out, const Route& route, const std::string& subck
     const Network network = cached_build(route);
 
     out << "* Route " << route.name << " (generated), " << network.sections << " bridged-T section"
-        << (network.sections == 1 ? "" : "s") << " and a 50 ohm lossless line\n";
+        << (network.sections == 1 ? "" : "s") << " and 50 ohm lossless lines\n";
     out << ".subckt " << subckt << " inp inn outp outn ref\n";
-    LineWriter positive(out, "p");
-    write_line(positive, network, "inp", "outp");
-    LineWriter negative(out, "n");
-    write_line(negative, network, "inn", "outn");
+    GroupWriter positive(out, "p");
+    GroupWriter negative(out, "n");
+    GroupWriter shunt(out, "d");
+
+    // Sections in cascade, shunt arms across the pair
+    std::string at_positive = "inp";
+    std::string at_negative = "inn";
+    for (int s = 0; s < network.sections; ++s) {
+        const std::string next_positive = positive.node();
+        const std::string next_negative = negative.node();
+        const std::string middle_positive =
+            write_through(positive, network.section, at_positive, next_positive);
+        const std::string middle_negative =
+            write_through(negative, network.section, at_negative, next_negative);
+        write_shunt(shunt, network.section, middle_positive, middle_negative);
+        at_positive = next_positive;
+        at_negative = next_negative;
+    }
+
+    // Delay lines
+    positive.line(at_positive, "outp", network.delay);
+    negative.line(at_negative, "outn", network.delay);
     out << ".ends " << subckt << '\n';
 
     NetworkSize size;
     size.sections = network.sections;
-    size.elements = positive.elements() + negative.elements();
-    size.nodes = positive.nodes() + negative.nodes();
+    size.elements = positive.elements() + negative.elements() + shunt.elements();
+    size.nodes = positive.nodes() + negative.nodes() + shunt.nodes();
     return size;
 }
 

@@ -36,13 +36,16 @@ Route read_route(const std::string& path);
 // Matched 50 ohm single-ended ports
 std::complex<double> s21_analytic(const Route& route, double f_hz);
 
-// Writes ".subckt <subckt> inp inn outp outn ref": two identical
-// single-ended lines, inp to outp and inn to outn, ref is ground. Each line is
-// a cascade of 50 ohm bridged-T sections fitted to S21 with the delay taken
-// out, followed by a lossless T line carrying that delay.
+// Writes ".subckt <subckt> inp inn outp outn ref": a balanced pair, inp to
+// outp and inn to outn, ref is ground. The pair is a cascade of 100 ohm
+// differential bridged-T sections fitted to S21 with the delay taken out, with
+// their shunt arms across the pair, followed by a lossless T line a side
+// carrying that delay. The differential S21 between 100 ohm ports equals the
+// single-ended S21 of one line. Neither line has a DC path to ref.
 void write_spice(std::ostream& out, const Route& route, const std::string& subckt);
 
-// Exact S21 of the network that write_spice writes, matched 50 ohm ports
+// Exact differential S21 of the network that write_spice writes, matched
+// 100 ohm differential ports
 std::complex<double> s21_network(const Route& route, double f_hz);
 
 struct NetworkSize {

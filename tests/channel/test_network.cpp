@@ -43,7 +43,7 @@ std::vector<std::vector<double>> read_rows(const std::filesystem::path& path)
 
 // Runs one deck in batch mode and returns the rows it wrote to result.txt
 std::vector<std::vector<double>> simulate(const std::string& name, const truce::Route& route,
-                                          const std::string& body)
+                                          const std::string& body, bool loaded = true)
 {
     const std::filesystem::path folder = work_dir / name;
     std::filesystem::create_directories(folder);
@@ -52,9 +52,10 @@ std::vector<std::vector<double>> simulate(const std::string& name, const truce::
     std::ofstream deck(folder / "deck.sp");
     deck << "* Route check " << name << '\n';
     truce::write_spice(deck, route, "route");
-    deck << "Rp outp 0 50\nRn outn 0 50\n"
-         << "Xroute inp inn outp outn 0 route\n"
-         << body << ".end\n";
+    if (loaded) {
+        deck << "Rp outp 0 50\nRn outn 0 50\n";
+    }
+    deck << "Xroute inp inn outp outn 0 route\n" << body << ".end\n";
     deck.close();
 
     const std::string command =
@@ -73,27 +74,32 @@ void check_ac(const std::string& name)
     std::cout << "network: " << name << " route, " << truce::network_size(route).elements
               << " elements, running ac\n";
 
-    // Drive the pair differentially, 2 V behind 50 ohm gives a 1 V incident wave
+    // Drive the pair differentially, +1 V and -1 V behind 50 ohm a side give a 1 V
+    // differential incident wave, so the differential output is S21 itself
     const std::vector<std::vector<double>> rows = simulate(
         name + "_ac", route,
-        "Vp sp 0 dc 0 ac 2\nRsp sp inp 50\nVn sn 0 dc 0 ac -2\nRsn sn inn 50\n"
+        "Vp sp 0 dc 0 ac 1\nRsp sp inp 50\nVn sn 0 dc 0 ac -1\nRsn sn inn 50\n"
         ".control\nset num_threads=1\nset wr_singlescale\n"
-        "ac dec 40 10meg 6g\nwrdata result.txt v(outp) v(outn)\n.endc\n");
+        "ac dec 40 10meg 6g\nlet differential = v(outp) - v(outn)\n"
+        "let common = (v(outp) + v(outn)) / 2\n"
+        "wrdata result.txt differential common\n.endc\n");
 
     double worst = 0.0;
+    double converted = 0.0;
     for (const std::vector<double>& row : rows) {
         REQUIRE(row.size() == 5);
         const double exact = std::abs(truce::s21_analytic(route, row[0]));
-        const double positive = std::hypot(row[1], row[2]);
-        const double negative = std::hypot(row[3], row[4]);
-        worst = std::max({worst, std::abs(20 * std::log10(positive / exact)),
-                          std::abs(20 * std::log10(negative / exact))});
+        const double differential = std::hypot(row[1], row[2]);
+        worst = std::max(worst, std::abs(20 * std::log10(differential / exact)));
+        converted = std::max(converted, std::hypot(row[3], row[4]));
     }
     std::cout << "network: " << name << " route, " << rows.size()
-              << " frequencies, worst |S21| error " << worst << " dB\n";
+              << " frequencies, worst differential |S21| error " << worst
+              << " dB, largest common-mode output " << converted << " V\n";
     CHECK(rows.front()[0] <= 10.01e6);
     CHECK(rows.back()[0] >= 5.99e9);
     CHECK(worst <= 0.3);
+    CHECK(converted <= 1e-6);
 }
 
 void check_pulse(const std::string& name)
@@ -103,14 +109,15 @@ void check_pulse(const std::string& name)
     std::cout << "network: " << name << " route, running a " << width * 1e12 << " ps pulse for "
               << stop * 1e9 << " ns\n";
 
-    // Opposite pulses on the two sides, 0 to 2 V behind 50 ohm
+    // Opposite pulses on the two sides, 0 to 1 V behind 50 ohm, a unit differential wave
     std::ostringstream body;
-    body << "Vp sp 0 pwl(0 0 " << rise << ' ' << 2 << ' ' << width << ' ' << 2 << ' '
-         << width + rise << " 0)\nRsp sp inp 50\n"
-         << "Vn sn 0 pwl(0 0 " << rise << ' ' << -2 << ' ' << width << ' ' << -2 << ' '
-         << width + rise << " 0)\nRsn sn inn 50\n"
+    body << "Vp sp 0 pwl(0 0 " << rise << " 1 " << width << " 1 " << width + rise
+         << " 0)\nRsp sp inp 50\n"
+         << "Vn sn 0 pwl(0 0 " << rise << " -1 " << width << " -1 " << width + rise
+         << " 0)\nRsn sn inn 50\n"
          << ".control\nset num_threads=1\nset wr_singlescale\n"
-         << "tran 1p " << stop << " 0 1p\nwrdata result.txt v(outp) v(outn)\n.endc\n";
+         << "tran 1p " << stop << " 0 1p\nlet differential = v(outp) - v(outn)\n"
+         << "wrdata result.txt differential\n.endc\n";
     const std::vector<std::vector<double>> rows = simulate(name + "_pulse", route, body.str());
 
     // Reference from the inverse FFT of the analytic S21, finer than the run
@@ -119,26 +126,46 @@ void check_pulse(const std::string& name)
     const std::vector<double> reference = truce::pulse_response(route, width, rise, step, count);
     const double peak = *std::max_element(reference.begin(), reference.end());
 
-    double positive_peak = 0.0;
-    double negative_peak = 0.0;
+    double simulated_peak = 0.0;
     double squares = 0.0;
     for (const std::vector<double>& row : rows) {
-        REQUIRE(row.size() == 3);
+        REQUIRE(row.size() == 2);
         const double x = row[0] / step;
         const std::size_t i = std::min(static_cast<std::size_t>(x), count - 2);
         const double expected = reference[i] + (x - i) * (reference[i + 1] - reference[i]);
-        positive_peak = std::max(positive_peak, row[1]);
-        negative_peak = std::max(negative_peak, -row[2]);
-        squares += std::pow(row[1] - expected, 2) + std::pow(-row[2] - expected, 2);
+        simulated_peak = std::max(simulated_peak, row[1]);
+        squares += std::pow(row[1] - expected, 2);
     }
-    const double rms = std::sqrt(squares / (2.0 * rows.size()));
-    const double peak_error = std::max(std::abs(positive_peak - peak), std::abs(negative_peak - peak));
+    const double rms = std::sqrt(squares / rows.size());
 
-    std::cout << "network: " << name << " route, peak " << peak << " expected, outp "
-              << positive_peak << " and outn " << -negative_peak << " simulated, rms error "
-              << 100 * rms / peak << " % of peak\n";
-    CHECK(peak_error <= 0.02 * peak);
+    std::cout << "network: " << name << " route, differential peak " << peak << " expected, "
+              << simulated_peak << " simulated, rms error " << 100 * rms / peak
+              << " % of peak\n";
+    CHECK(std::abs(simulated_peak - peak) <= 0.02 * peak);
     CHECK(rms <= 0.01 * peak);
+}
+
+void check_open(const std::string& name)
+{
+    const truce::Route route = truce::read_route(source_dir + "/channel/" + name + ".toml");
+    std::cout << "network: " << name << " route, running op with 1 V common mode and open outputs\n";
+
+    // Both inputs at 1 V behind 50 ohm, nothing on the outputs
+    const std::vector<std::vector<double>> rows = simulate(
+        name + "_open", route,
+        "Vcm s 0 dc 1\nRsp s inp 50\nRsn s inn 50\n"
+        ".control\nset num_threads=1\nset wr_singlescale\n"
+        "op\nwrdata result.txt i(vcm) v(outp) v(outn)\n.endc\n",
+        false);
+
+    REQUIRE(rows.size() == 1);
+    REQUIRE(rows.front().size() == 4);
+    const double drawn = std::abs(rows.front()[1]);
+    std::cout << "network: " << name << " route, " << drawn * 1e9 << " nA drawn, outputs at "
+              << rows.front()[2] << " V and " << rows.front()[3] << " V\n";
+    CHECK(drawn < 1e-9);
+    CHECK(std::abs(rows.front()[2] - 1.0) < 1e-6);
+    CHECK(std::abs(rows.front()[3] - 1.0) < 1e-6);
 }
 
 }  // namespace
@@ -161,4 +188,14 @@ TEST_CASE("Short route network carries a pulse as the analytic S21 does")
 TEST_CASE("Long route network carries a pulse as the analytic S21 does")
 {
     check_pulse("long");
+}
+
+TEST_CASE("Short route network draws no DC current to ground")
+{
+    check_open("short");
+}
+
+TEST_CASE("Long route network draws no DC current to ground")
+{
+    check_open("long");
 }

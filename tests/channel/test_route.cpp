@@ -4,13 +4,17 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
+#include <cctype>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <numbers>
 #include <sstream>
 #include <stdexcept>
+#include <string>
+#include <vector>
 
 namespace {
 
@@ -40,6 +44,59 @@ capacitance = 136.7e-12
 loss_tangent = 0.022
 length = 0.1
 )";
+
+// Nodes joined by DC paths (R, L and T line conductors) in a written subcircuit
+class DcGroups {
+public:
+    explicit DcGroups(const std::string& text)
+    {
+        std::istringstream lines(text);
+        std::string line;
+        while (std::getline(lines, line)) {
+            std::istringstream fields(line);
+            std::vector<std::string> words;
+            std::string word;
+            while (fields >> word) {
+                words.push_back(word);
+            }
+            if (words.empty() || words[0][0] == '*' || words[0][0] == '.') {
+                continue;
+            }
+            const char kind = static_cast<char>(std::toupper(words[0][0]));
+            kinds_ += kind;
+            if ((kind == 'R' || kind == 'L') && words.size() >= 3) {
+                join(words[1], words[2]);
+            } else if (kind == 'T' && words.size() >= 5) {
+                join(words[1], words[3]);
+                join(words[2], words[4]);
+            }
+        }
+    }
+
+    bool joined(const std::string& a, const std::string& b) { return root(a) == root(b); }
+    const std::string& kinds() const { return kinds_; }
+
+private:
+    std::string root(const std::string& node)
+    {
+        auto found = parent_.find(node);
+        if (found == parent_.end()) {
+            parent_[node] = node;
+            return node;
+        }
+        if (found->second == node) {
+            return node;
+        }
+        const std::string top = root(found->second);
+        parent_[node] = top;
+        return top;
+    }
+
+    void join(const std::string& a, const std::string& b) { parent_[root(a)] = root(b); }
+
+    std::map<std::string, std::string> parent_;
+    std::string kinds_;
+};
 
 truce::Route lossless(double length)
 {
@@ -150,4 +207,26 @@ TEST_CASE("The written network has the agreed ports")
     CHECK(text.find(".subckt route_short inp inn outp outn ref\n") != std::string::npos);
     CHECK(text.find(".ends route_short") != std::string::npos);
     CHECK(text.find("rel=10") != std::string::npos);
+}
+
+TEST_CASE("The written network has no DC path from either line to ref")
+{
+    for (const char* name : {"short", "long"}) {
+        const truce::Route route =
+            truce::read_route(source_dir + "/channel/" + name + ".toml");
+        std::ostringstream out;
+        truce::write_spice(out, route, "route");
+        DcGroups groups(out.str());
+        std::cout << "route: " << name << " network, checking DC paths of "
+                  << groups.kinds().size() << " elements\n";
+
+        // Only passive elements and delay lines
+        CHECK(groups.kinds().find_first_not_of("RLCT") == std::string::npos);
+
+        // Each line conducts end to end, neither reaches ref
+        CHECK(groups.joined("inp", "outp"));
+        CHECK(groups.joined("inn", "outn"));
+        CHECK_FALSE(groups.joined("inp", "ref"));
+        CHECK_FALSE(groups.joined("inn", "ref"));
+    }
 }
