@@ -92,6 +92,63 @@ First review
        gates stay on vbn, and rst waits for the bias after every change of the enabled set.
      - Enable-step deck and logic bench check. *Not built yet*.
 
+Results of the review decks
+---------------------------
+
+Each deck was run on the schematic with ``signoff sim signoff/truce.toml DECK --corner C``. Its figures
+are rows of ``signoff/truce.toml``, so every sign-off run repeats them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 14 14 14
+
+   * - Finding
+     - Figure
+     - tt
+     - ss
+     - ff
+   * - R2
+     - ckpar rising edges while rst is high (21.3 ns window), ck edge of the first ckpar rise after each
+       of four div_rst releases
+     - 4, edge 4 each time
+     - 4, edge 4 each time
+     - 4, edge 4 each time
+   * - R3
+     - errors of pre, main and post over 127 bits against the sent bits shifted by -1, 0 and +1 UI
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+   * - R3
+     - setup / hold of e and o at the latch bank
+     - 466 / 180 ps
+     - 343 / 227 ps
+     - 514 / 129 ps
+   * - R3
+     - setup / hold of the latch outputs at the final muxes
+     - 244 / 60 ps
+     - 204 / 78 ps
+     - 264 / 45 ps
+   * - R4
+     - errors of main and post in short-route mode, pre mux output moving while gated
+     - 0 / 0, 0
+     - 0 / 0, 0
+     - 0 / 0, 0
+   * - R8
+     - worst source / cascode / switch above VDSsat, all current on one side, at -40 and 125 C
+     -
+     - 62.8 / 247 / 235 mV at -40 C, 97.3 / 56.8 / 79.7 mV at 125 C
+     -
+   * - R9
+     - lowest common node, peak kick on vbn / vbc, twelve cells under PRBS7
+     -
+     - 589 mV, 0.82 / 0.49 mV
+     -
+
+In trim, the sense switch drops about 0.32 V at code 10, far more than 0.07 V. The R8 deck shows that the
+source and cascode stay saturated at that drain voltage (59 and 374 mV above VDSsat at -40 C, 90 and
+159 mV at 125 C), which is the other option of R10. The trim-to-mission current difference across units
+waits for the trim bench.
+
 Second review
 -------------
 

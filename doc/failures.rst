@@ -141,8 +141,36 @@ Ripple from the route's own mismatch
    represented by a matched network. The fit tolerance is 0.015 rather than 0.01, which had needed 522
    elements.
 
+Route drew current to ground
+   The fitted route put each bridged-T shunt arm from the line to ground, so each side drew about 6 mA
+   per volt at DC. The driver's pads then sat at 1.07 V instead of about 1.4 V and the terminations
+   carried about 13 mA extra. Each pair of shunt arms is now one arm of twice the impedance across the
+   pair, which is exact for the differential mode, and a test requires under 1 nA drawn from the route
+   at 1 V of common mode.
+
 Plot colour
    gnuplot 6 did not know the colour name "firebrick" and wrote an empty PNG. The plot uses "dark-red".
+
+Lane bench
+----------
+
+Lane run too slow
+   The first transistor lane deck took 16 CPU seconds for each ns simulated, about 38 minutes for 300
+   bits. Device evaluation of about 2,900 transistors took 76 % of the time, made worse by the default
+   sparse solver and a 5 ps step. KLU, a 10 ps maximum step and device bypass bring it to 4 to 5.6 s a
+   ns. Over a 26 ns check, bypass moved the far end by less than 0.5 mV.
+
+Word launch near the ckpar edge
+   The bench first assumed that ckpar rises on the first ck edge after div_rst falls. It rises on the
+   fourth, so word launches fell within about 0.7 ns of a ckpar edge. The bench checks the launch
+   margin against the simulated ckpar and fails below 2 ns, which caught this. The edge number is now 4.
+
+False operating point at ff
+   At ff the lane's operating point came out of gmin stepping with the bias enable inverter at 0.79 V and
+   vbn at 9 mV. The bias then charged its 16 pF of source gates from iref over about 70 ns, the first
+   40 bits had almost no swing, and the lane read 19 errors. The bias alone finds the right operating
+   point. The lane deck now skips gmin stepping, so ngspice falls back to its transient operating point,
+   which starts the bias.
 
 Sizing tables
 -------------

@@ -46,8 +46,8 @@ struct LaneDeck {
     Mode mode = Mode::long_route;
     std::vector<std::vector<int>> words;
     LaneTiming timing{};
-    // Keep the step at 10 ps, because 5 ps doubles the CPU time of a lane run
-    double max_step = 10e-12;
+    // Cap the step at 20 ps. At tt, 10 ps cost 10 % more CPU time and moved the eye by 0.5 mV.
+    double max_step = 20e-12;
 };
 
 // Static level of a control port in a mode (taps, signs, trims, enables)

@@ -37,7 +37,7 @@ LANE_TABLE
 | clkdiv | ck edge of the first ckpar rise after each of four div_rst releases (`r2_clkdiv`) | 4, spread 0 | 4, spread 0 | 4, spread 0 | equal |
 | ser16 | ck edge to e and o settled, worst bit (`ser16`) | 322 ps | 478 ps | 226 ps (shortest) | ≤ 560 ps at ss, ≥ 60 ps at ff |
 | ser16 + ffe_streams | errors of pre, main and post over 127 bits (`r3_streams`) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 |
-| ser16 + ffe_streams | setup / hold of e and o at the latch bank (`r3_streams`) | 478 / 143 ps | 353 / 224 ps | 514 / 129 ps | ≥ 100 ps |
+| ser16 + ffe_streams | setup / hold of e and o at the latch bank (`r3_streams`) | 466 / 180 ps | 343 / 227 ps | 514 / 129 ps | ≥ 100 ps |
 | mux2_fr | output 20–80 % (`ffe_streams`) | 44.9 ps | 55.5 ps | 37.5 ps | ≤ 60 ps at tt |
 | predrv | delay spread over taps and signs (`predrv`) | 0.62 ps | 0.66 ps | 0.52 ps | ±3 ps |
 | predrv | gate crossing, share of vdd (`predrv`) | 0.88 | 0.91 | 0.84 | near the top rail |
