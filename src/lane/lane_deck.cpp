@@ -260,7 +260,8 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
     // Device bypass saves a quarter of the CPU time and moves the far end by under 1 mV.
     // Gmin stepping is skipped because at ff it converged to a false operating point with the bias
     // enable inverter at mid-rail and the bias off; the transient operating point finds the started bias.
-    out << ".options method=gear klu bypass=1 gminsteps=0\n";
+    // A relative tolerance of 2e-3 saves a third of the CPU time and moved the tt eye by under 0.1 mV.
+    out << ".options method=gear klu bypass=1 gminsteps=0 reltol=2e-3\n";
     out << ".save v(farp) v(farn) v(ckpar) i(vsupply) i(vmeter_iref)\n";
     out << ".tran 1p " << seconds(t.stop) << " 0 " << seconds(deck.max_step) << "\n";
     out << ".end\n";
