@@ -158,7 +158,9 @@ Lane run too slow
    The first transistor lane deck took 16 CPU seconds for each ns simulated, about 38 minutes for 300
    bits. Device evaluation of about 2,900 transistors took 76 % of the time, made worse by the default
    sparse solver and a 5 ps step. KLU, a 10 ps maximum step and device bypass bring it to 4 to 5.6 s a
-   ns. Over a 26 ns check, bypass moved the far end by less than 0.5 mV.
+   ns. Over a 26 ns check, bypass moved the far end by less than 0.5 mV. After the route fix the tt run
+   still took 600 s of CPU, at the 10-minute budget, and 700 s at ff. A 20 ps step cap and a relative
+   tolerance of 2e-3 bring tt to about 380 s, and moved the tt eye by under 0.5 mV.
 
 Word launch near the ckpar edge
    The bench first assumed that ckpar rises on the first ck edge after div_rst falls. It rises on the

@@ -27,7 +27,18 @@ PRBS7 and the long-route preset. Bit counts are simulated bits, so they prove no
 
 ### Lane, long route
 
-LANE_TABLE
+| Corner | Errors | Bits compared | Eye height | Eye width | Energy | ngspice CPU | Limit |
+|---|---|---|---|---|---|---|---|
+| tt (1.8 V, 27 °C) | 0 | 300 | 121.8 mV | 0.87 UI | 12.47 pJ/bit | 379 s | |
+| ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 131.3 mV | 0.81 UI | 11.80 pJ/bit | 326 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
+| ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 112.6 mV | 0.87 UI | 13.20 pJ/bit | 487 s | |
+
+The specification's limits are no errors in at least 127 bits at every corner and at most 45 pJ/bit. Its
+eye and PRBS rows call for the extracted output array, which is not drawn yet, so these schematic
+figures do not close them. The far-end eye at tt is in `doc/eye_long_tt.png`, and the insertion loss of
+both routes in `doc/channel_loss.png`. Eye height is the inner differential eye at the best sampling
+phase, and eye width the share of the UI, in steps of 1/100 UI, over which it stays open. Energy is the
+mean current into vdd and iref over whole PRBS7 periods, times vdd, over 3 Gb/s.
 
 ### Blocks
 
