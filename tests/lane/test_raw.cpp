@@ -21,13 +21,15 @@ const fs::path cases = fs::path(TRUCE_SOURCE_DIR) / "tests" / "cases" / "lane";
 const fs::path work = fs::path(TRUCE_WORK_DIR);
 
 // RC step from ngspice, written as a binary raw file
-fs::path simulate_rc()
+// Each test gets its own folder, because ctest runs them in parallel.
+fs::path simulate_rc(const std::string& folder)
 {
-    fs::create_directories(work);
-    fs::path deck = work / "rc.sp";
-    fs::path raw = work / "rc.raw";
+    const fs::path run = work / folder;
+    fs::create_directories(run);
+    fs::path deck = run / "rc.sp";
+    fs::path raw = run / "rc.raw";
     {
-        std::ofstream init(work / ".spiceinit");
+        std::ofstream init(run / ".spiceinit");
         init << "set num_threads=1\n";
         std::ofstream out(deck);
         out << "* rc step\n"
@@ -39,7 +41,7 @@ fs::path simulate_rc()
                ".end\n";
     }
     fs::remove(raw);
-    std::string command = "cd '" + work.string() + "' && ngspice -b -r rc.raw rc.sp > rc.log 2>&1";
+    std::string command = "cd '" + run.string() + "' && ngspice -b -r rc.raw rc.sp > rc.log 2>&1";
     REQUIRE(std::system(command.c_str()) == 0);
     return raw;
 }
@@ -48,7 +50,7 @@ fs::path simulate_rc()
 
 TEST_CASE("binary raw file from ngspice")
 {
-    auto plot = truce::read_raw(simulate_rc().string());
+    auto plot = truce::read_raw(simulate_rc("binary").string());
     CHECK(plot.name.find("Transient") != std::string::npos);
     const auto& time = plot.vector("time");
     const auto& out = plot.vector("V(OUT)");
@@ -67,7 +69,7 @@ TEST_CASE("binary raw file from ngspice")
 
 TEST_CASE("cut binary raw file fails")
 {
-    fs::path raw = simulate_rc();
+    fs::path raw = simulate_rc("cut");
     fs::path cut = work / "rc_cut.raw";
     fs::copy_file(raw, cut, fs::copy_options::overwrite_existing);
     fs::resize_file(cut, fs::file_size(raw) - 12);
