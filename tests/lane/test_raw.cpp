@@ -78,7 +78,7 @@ TEST_CASE("cut binary raw file fails")
 
 TEST_CASE("ASCII raw file and branch names")
 {
-    auto plot = truce::read_raw((cases / "ascii_tran.raw").string());
+    auto plot = truce::read_raw((cases / "ascii_tran_raw.txt").string());
     REQUIRE(plot.variables.size() == 3);
     CHECK(plot.vector("v(out)")[1] == 0.5);
     CHECK(plot.vector("i(vin)")[2] == -5e-4);
@@ -88,7 +88,7 @@ TEST_CASE("ASCII raw file and branch names")
 
 TEST_CASE("garbled raw files fail")
 {
-    for (const char* name : {"garbled_count.raw", "short_values.raw", "backwards_time.raw", "absent.raw"}) {
+    for (const char* name : {"garbled_count_raw.txt", "short_values_raw.txt", "backwards_time_raw.txt", "absent_raw.txt"}) {
         INFO(name);
         CHECK_THROWS_AS(truce::read_raw((cases / name).string()), std::runtime_error);
     }
