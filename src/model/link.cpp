@@ -1,0 +1,360 @@
+// Route network and bit-by-bit far end
+//
+// Line and network: D. M. Pozar, Microwave Engineering, 4th ed., section 2.1 (the
+// lumped-element model of a line, R, L, G, C per length) and section 4.4 (the ABCD
+// matrix, cascade of two-ports, input impedance of a loaded two-port). The line's
+// skin and Djordjevic-Sarkar dielectric terms are those of line.hpp.
+#include "link.hpp"
+
+#include "line.hpp"
+
+#include <fftw3.h>
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+#include <string>
+
+namespace truce::model {
+
+namespace {
+
+using Complex = std::complex<double>;
+
+constexpr double lowest_impedance_frequency = 100e6;
+constexpr double highest_impedance_frequency = 6e9;
+constexpr int tail_ui = 96;
+constexpr std::size_t most_samples = 100'000'000;
+
+[[noreturn]] void fail(const std::string& what)
+{
+    throw std::invalid_argument("link model: " + what);
+}
+
+bool finite(double value) { return std::isfinite(value); }
+
+// The pair is two equal uncoupled lines driven in antiphase: Vd = 2 V, Id = I
+Abcd differential(const Abcd& line)
+{
+    return {line[0], 2.0 * line[1], line[2] / 2.0, line[3]};
+}
+
+void check_edge(const EdgeResponse& edge, int scale)
+{
+    const std::string name = "edge response of scale " + std::to_string(scale);
+    if (!(edge.step > 0.0) || !finite(edge.step))
+        fail(name + " has no positive step");
+    if (edge.rise.size() < 2 || edge.fall.size() < 2)
+        fail(name + " is empty");
+    for (const auto* wave : {&edge.rise, &edge.fall})
+        for (double value : *wave)
+            if (!finite(value))
+                fail(name + " holds a value that is not finite");
+    if (!(edge.rise.back() > edge.rise.front()))
+        fail(name + ": the rise does not rise");
+    if (!(edge.fall.back() < edge.fall.front()))
+        fail(name + ": the fall does not fall");
+}
+
+void check_blocks(const Blocks& blocks)
+{
+    if (blocks.edge_code < 0 || blocks.edge_code >= code_count)
+        fail("edge code " + std::to_string(blocks.edge_code) + " is not a trim code");
+    for (int unit = 0; unit < unit_count; ++unit) {
+        for (double current : blocks.unit_current[unit])
+            if (!finite(current) || current < 0.0)
+                fail("unit " + std::to_string(unit) + " has a negative or non-finite current");
+        if (!(blocks.unit_current[unit][blocks.edge_code] > 0.0))
+            fail("unit " + std::to_string(unit) + " carries no current at the edge code");
+    }
+    if (!(blocks.pad_farads >= 0.0) || !finite(blocks.pad_farads))
+        fail("the characterisation pad capacitance is negative or not finite");
+    if (!(blocks.load_ohms > 0.0) || !finite(blocks.load_ohms))
+        fail("the characterisation load is not a positive resistance");
+    for (int scale = 0; scale < scale_count; ++scale)
+        check_edge(blocks.edge[scale], scale);
+
+    // Array impedance over a band that covers the data
+    const auto& frequency = blocks.frequency;
+    if (frequency.size() < 2 || frequency.size() != blocks.array_impedance.size())
+        fail("the array impedance needs at least two frequencies, one value each");
+    for (std::size_t i = 0; i < frequency.size(); ++i) {
+        if (!(frequency[i] > 0.0) || !finite(frequency[i]))
+            fail("the array impedance has a frequency that is not positive");
+        if (i > 0 && !(frequency[i] > frequency[i - 1]))
+            fail("the array impedance frequencies do not rise");
+        const Complex z = blocks.array_impedance[i];
+        if (!finite(z.real()) || !finite(z.imag()) || std::abs(z) == 0.0)
+            fail("the array impedance holds a zero or non-finite value");
+    }
+    if (frequency.front() > lowest_impedance_frequency || frequency.back() < highest_impedance_frequency)
+        fail("the array impedance must span 100 MHz to 6 GHz");
+}
+
+// Interpolated linearly in time, held at both ends
+double at(const std::vector<double>& wave, double step, double t)
+{
+    const double position = t / step;
+    if (position <= 0.0)
+        return wave.front();
+    const auto index = static_cast<std::size_t>(position);
+    if (index + 1 >= wave.size())
+        return wave.back();
+    const double weight = position - static_cast<double>(index);
+    return wave[index] + weight * (wave[index + 1] - wave[index]);
+}
+
+// Held at zero before the first sample and at the last after it
+double held(const std::vector<double>& wave, long index)
+{
+    if (index < 0)
+        return 0.0;
+    if (static_cast<std::size_t>(index) >= wave.size())
+        return wave.back();
+    return wave[static_cast<std::size_t>(index)];
+}
+
+double cell_scale(const Blocks& blocks, const TrimCodes& codes, int cell)
+{
+    if (cell >= unit_count)
+        return 1.0;
+    return blocks.unit_current[cell][codes[cell]] / blocks.unit_current[cell][blocks.edge_code];
+}
+
+// Shift of the stream of a tap against main, in UI (pre leads)
+int tap_lead(Tap tap)
+{
+    switch (tap) {
+    case Tap::pre: return 1;
+    case Tap::main: return 0;
+    case Tap::post: return -1;
+    case Tap::off: break;
+    }
+    return 0;
+}
+
+void check_codes(const TrimCodes& codes)
+{
+    for (int unit = 0; unit < unit_count; ++unit)
+        if (codes[unit] < 0 || codes[unit] >= code_count)
+            fail("trim code " + std::to_string(codes[unit]) + " of unit " + std::to_string(unit) +
+                 " is out of range");
+}
+
+}  // namespace
+
+Link::Link(const Blocks& blocks, const Route& route) : blocks_(blocks), route_(route)
+{
+    check_blocks(blocks_);
+    if (route_.traces.empty())
+        fail("the route has no traces");
+    delay_ = truce::route_delay(route_);
+
+    // Size the record for the edge, the route and its tail, then leave room for no wrap
+    double record = 0.0;
+    for (const auto& edge : blocks_.edge)
+        record = std::max(record, edge.step * static_cast<double>(std::max(edge.rise.size(), edge.fall.size())));
+    const auto keep = static_cast<std::size_t>(std::ceil((record + delay_ + tail_ui * unit_interval) / grid_step));
+    std::size_t points = 1024;
+    while (points < 4 * keep)
+        points *= 2;
+    const std::size_t bins = points / 2 + 1;
+
+    // Tabulate the transfer once for every response
+    std::vector<Complex> transfer_table(bins);
+    const double resolution = 1.0 / (static_cast<double>(points) * grid_step);
+    for (std::size_t k = 0; k < bins; ++k)
+        transfer_table[k] = transfer(static_cast<double>(k) * resolution);
+    transfer_table.back() = transfer_table.back().real();
+    const double dc_gain = transfer_table.front().real();
+
+    double* samples = fftw_alloc_real(points);
+    fftw_complex* spectrum = fftw_alloc_complex(bins);
+    fftw_plan forward = fftw_plan_dft_r2c_1d(static_cast<int>(points), samples, spectrum, FFTW_ESTIMATE);
+    fftw_plan backward = fftw_plan_dft_c2r_1d(static_cast<int>(points), spectrum, samples, FFTW_ESTIMATE);
+
+    // Pass the derivative of an edge through the route, then integrate it back
+    auto through_route = [&](const std::vector<double>& pad_change, double step) {
+        std::fill(samples, samples + points, 0.0);
+        double previous = 0.0;
+        for (std::size_t j = 0; j < keep; ++j) {
+            const double now = at(pad_change, step, static_cast<double>(j) * grid_step);
+            samples[j] = now - previous;
+            previous = now;
+        }
+        fftw_execute(forward);
+        for (std::size_t k = 0; k < bins; ++k) {
+            const Complex value = Complex(spectrum[k][0], spectrum[k][1]) * transfer_table[k];
+            spectrum[k][0] = value.real();
+            spectrum[k][1] = value.imag();
+        }
+        fftw_execute(backward);
+        std::vector<double> far(keep);
+        double sum = 0.0;
+        for (std::size_t j = 0; j < keep; ++j) {
+            sum += samples[j] / static_cast<double>(points);
+            far[j] = sum;
+        }
+        return far;
+    };
+
+    for (int scale = 0; scale < scale_count; ++scale) {
+        const EdgeResponse& edge = blocks_.edge[scale];
+
+        // Settled pad levels, so that a rise and a fall undo each other exactly
+        const double low = 0.5 * (edge.rise.front() + edge.fall.back());
+        const double high = 0.5 * (edge.fall.front() + edge.rise.back());
+        std::vector<double> rise(edge.rise.size());
+        std::vector<double> fall(edge.fall.size());
+        const double rise_gain = (high - low) / (edge.rise.back() - edge.rise.front());
+        const double fall_gain = (low - high) / (edge.fall.back() - edge.fall.front());
+        for (std::size_t j = 0; j < rise.size(); ++j)
+            rise[j] = (edge.rise[j] - edge.rise.front()) * rise_gain;
+        for (std::size_t j = 0; j < fall.size(); ++j)
+            fall[j] = (edge.fall[j] - edge.fall.front()) * fall_gain;
+
+        rise_[scale] = through_route(rise, edge.step);
+        fall_[scale] = through_route(fall, edge.step);
+        low_[scale] = low * dc_gain;
+        high_[scale] = high * dc_gain;
+    }
+
+    fftw_destroy_plan(forward);
+    fftw_destroy_plan(backward);
+    fftw_free(spectrum);
+    fftw_free(samples);
+}
+
+// Admittance into the array, linear in frequency between samples. Outside the
+// samples the array is taken as a conductance and a capacitance, because its
+// impedance turns capacitive above the band and resistive below it.
+Complex Link::array_admittance(double f_hz) const
+{
+    const auto& frequency = blocks_.frequency;
+    if (f_hz <= frequency.front()) {
+        const Complex y = 1.0 / blocks_.array_impedance.front();
+        return {y.real(), y.imag() * f_hz / frequency.front()};
+    }
+    if (f_hz >= frequency.back()) {
+        const Complex y = 1.0 / blocks_.array_impedance.back();
+        return {y.real(), y.imag() * f_hz / frequency.back()};
+    }
+    const auto upper = std::upper_bound(frequency.begin(), frequency.end(), f_hz);
+    const auto i = static_cast<std::size_t>(upper - frequency.begin());
+    const double weight = (f_hz - frequency[i - 1]) / (frequency[i] - frequency[i - 1]);
+    const Complex below = 1.0 / blocks_.array_impedance[i - 1];
+    const Complex above = 1.0 / blocks_.array_impedance[i];
+    return below + weight * (above - below);
+}
+
+// The cell is a Norton current I = V_char / Z_char into the characterisation
+// load. The pad then sees I (Z_array || pins || Z_route) and the route carries
+// it to the far end. Every impedance here is differential: a pin capacitance
+// to ground counts half across the pair.
+Complex Link::transfer(double f_hz) const
+{
+    const Complex s(0.0, 2.0 * pi * f_hz);
+
+    // Route as a differential cascade
+    Abcd route = {1.0, 0.0, 0.0, 1.0};
+    for (const Trace& trace : route_.traces)
+        route = multiply(route, differential(line_abcd(trace, f_hz)));
+
+    // Far end and the admittance looking into the route
+    const Complex far_load = 1.0 / (1.0 / far_end_ohms + s * pin_farads / 2.0);
+    const Complex across = route[0] * far_load + route[1];
+    const Complex route_admittance = (route[2] * far_load + route[3]) / across;
+    const Complex route_gain = far_load / across;
+
+    // Norton current of the cell, then the pad voltage on the real network
+    const Complex array = array_admittance(f_hz);
+    const Complex characterised = array + s * blocks_.pad_farads / 2.0 + 1.0 / blocks_.load_ohms;
+    const Complex near = array + s * pin_farads / 2.0 + route_admittance;
+    return characterised / near * route_gain;
+}
+
+BitEdges Link::bit_edges(const Taps& taps, const TrimCodes& codes) const
+{
+    check_codes(codes);
+    BitEdges edges;
+    const std::size_t length = rise_[0].size() + 2 * phases_per_ui;
+    edges.rise.assign(length, 0.0);
+    edges.fall.assign(length, 0.0);
+
+    for (int cell = 0; cell < cell_count; ++cell) {
+        const CellTap& setting = taps[cell];
+        if (setting.tap == Tap::off)
+            continue;
+        const int scale = cell < unit_count ? 0 : cell - unit_count + 1;
+        const double weight = cell_scale(blocks_, codes, cell);
+
+        // A set sign swaps the switch pair, so a rising stream gives the falling edge
+        const auto& on_rise = setting.sign ? fall_[scale] : rise_[scale];
+        const auto& on_fall = setting.sign ? rise_[scale] : fall_[scale];
+        edges.low += weight * (setting.sign ? high_[scale] : low_[scale]);
+        edges.high += weight * (setting.sign ? low_[scale] : high_[scale]);
+
+        // Sample 0 lies a UI before the bit's ck edge, where pre changes
+        const long offset = static_cast<long>(1 - tap_lead(setting.tap)) * phases_per_ui;
+        for (std::size_t j = 0; j < length; ++j) {
+            edges.rise[j] += weight * held(on_rise, static_cast<long>(j) - offset);
+            edges.fall[j] += weight * held(on_fall, static_cast<long>(j) - offset);
+        }
+    }
+    return edges;
+}
+
+Waveform Link::far_end(const std::vector<int>& bits, const Taps& taps, const TrimCodes& codes,
+                       double step) const
+{
+    if (!(step > 0.0) || !finite(step))
+        fail("the far-end step must be positive");
+    if (bits.empty())
+        fail("no bits to send");
+    for (int bit : bits)
+        if (bit != 0 && bit != 1)
+            fail("a bit is neither 0 nor 1");
+
+    const BitEdges edges = bit_edges(taps, codes);
+    const double end = edges.start + static_cast<double>(edges.rise.size() - 1) * edges.step;
+    const double span = static_cast<double>(bits.size()) * unit_interval + end;
+    const auto count = static_cast<std::size_t>(std::floor(span / step)) + 1;
+    if (count > most_samples)
+        fail("the far-end record would exceed " + std::to_string(most_samples) + " samples");
+
+    // Bits outside the sequence are 0
+    const long last = static_cast<long>(bits.size());
+    auto bit = [&](long m) { return m >= 0 && m < last ? bits[static_cast<std::size_t>(m)] : 0; };
+    const double swing = edges.high - edges.low;
+
+    Waveform wave;
+    wave.time.resize(count);
+    wave.value.resize(count);
+    for (std::size_t i = 0; i < count; ++i) {
+        const double t = static_cast<double>(i) * step;
+
+        // Edges older than the record have settled
+        const long newest = std::min(last, static_cast<long>(std::floor((t - edges.start) / unit_interval)));
+        const long oldest = std::max(0L, static_cast<long>(std::ceil((t - end) / unit_interval)));
+        double value = edges.low + swing * bit(oldest - 1);
+
+        // Add every edge still moving
+        for (long m = oldest; m <= newest; ++m) {
+            const int change = bit(m) - bit(m - 1);
+            if (change == 0)
+                continue;
+            const double since = t - static_cast<double>(m) * unit_interval - edges.start;
+            value += at(change > 0 ? edges.rise : edges.fall, edges.step, since);
+        }
+        wave.time[i] = t;
+        wave.value[i] = value;
+    }
+    return wave;
+}
+
+StatEye Link::stat_eye(const Taps& taps, const TrimCodes& codes, const Noise& noise) const
+{
+    return statistical_eye(bit_edges(taps, codes), noise);
+}
+
+}  // namespace truce::model

@@ -1,0 +1,138 @@
+// Link model
+#pragma once
+
+#include <complex>
+#include <cstdint>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "blocks.hpp"
+#include "eye.hpp"
+#include "route.hpp"
+#include "settings.hpp"
+
+namespace truce::model {
+
+constexpr double unit_interval = 1.0 / 3e9;
+constexpr int phases_per_ui = 128;
+constexpr double grid_step = unit_interval / phases_per_ui;
+constexpr double pin_farads = 200e-15;     // pad and ESD at every pin of the route
+constexpr double far_end_ohms = 100.0;
+constexpr double target_ber = 1e-12;
+constexpr double target_q = 7.0345;         // Gaussian tail of 1e-12
+constexpr double ber_floor = 1e-40;         // lowest rate a bathtub prints
+
+struct Noise {
+    double volts_rms = 2e-3;
+    double jitter_rms = 2e-12;
+};
+
+// Every figure here is an estimate of the model under the Noise it was given.
+// Heights are signed: a closed eye has a negative height.
+struct StatEye {
+    double height_1e12 = 0.0;            // V, inner eye at the best phase at BER 1e-12
+    double best_phase = 0.0;             // s after the start of the UI
+    std::vector<double> phase;           // bathtub: s
+    std::vector<double> log10_ber;       // at a 0 V threshold, each phase
+    std::vector<double> height;          // V at 1e-12, each phase
+    double delay = 0.0;                  // s from the ck edge of a bit to the start of its UI at the far end
+};
+
+// Far-end response to one edge of the serial data, every cell on its tap and
+// sign. Sample j lies at start + j * step after the ck edge of the bit that
+// changes; rise and fall hold the change from the settled level before it.
+struct BitEdges {
+    double step = grid_step;
+    double start = -unit_interval;
+    std::vector<double> rise;
+    std::vector<double> fall;
+    double low = 0.0;                    // V, settled far end for a run of zeros
+    double high = 0.0;                   // V, settled far end for a run of ones
+};
+
+class Link {
+public:
+    Link(const Blocks& blocks, const Route& route);
+
+    // Far-end differential voltage for these serial bits (bit 0 leaves first)
+    // with the cells on their taps and signs and the units at their trim codes,
+    // sampled every step s. Bits before the first and after the last are 0.
+    Waveform far_end(const std::vector<int>& bits, const Taps& taps, const TrimCodes& codes,
+                     double step) const;
+    StatEye stat_eye(const Taps& taps, const TrimCodes& codes, const Noise& noise = {}) const;
+
+    BitEdges bit_edges(const Taps& taps, const TrimCodes& codes) const;
+
+    // Far-end voltage over the pad voltage of the characterisation load
+    std::complex<double> transfer(double f_hz) const;
+    double route_delay() const { return delay_; }
+
+private:
+    Blocks blocks_;
+    Route route_;
+    double delay_ = 0.0;
+
+    // Far-end change after one edge of each scale on main, from t = 0 at its ck edge
+    std::array<std::vector<double>, scale_count> rise_;
+    std::array<std::vector<double>, scale_count> fall_;
+    std::array<double, scale_count> low_{};
+    std::array<double, scale_count> high_{};
+
+    std::complex<double> array_admittance(double f_hz) const;
+};
+
+// Statistical eye of a set of bit edges over phases first to last of the UI
+// (0 to phases_per_ui - 1); heights outside that span are left at 0
+StatEye statistical_eye(const BitEdges& edges, const Noise& noise);
+StatEye statistical_eye(const BitEdges& edges, const Noise& noise, int first, int last);
+
+// Worst-case eye over every pattern, noise at 1e-12 and no jitter (peak
+// distortion), with its phase index, for ranking settings quickly
+struct PeakEye {
+    double height = 0.0;
+    int phase = 0;
+};
+PeakEye peak_distortion(const BitEdges& edges, double volts_rms);
+
+struct TrainingStep {
+    Taps taps;
+    double eye_1e12 = 0.0;
+};
+
+struct Training {
+    Taps taps;
+    double eye_1e12 = 0.0;
+    std::vector<TrainingStep> trace;
+};
+
+Training train(const Link& link, const TrimCodes& codes, const Taps& start, const Noise& noise = {});
+
+// x^31 + x^28 + 1, seed all ones: b[n] = b[n-28] xor b[n-31]
+std::vector<int> prbs31(std::size_t count);
+
+struct LongRun {
+    std::size_t bits = 0;
+    std::size_t errors = 0;
+    double sample_time = 0.0;            // s after each bit's ck edge
+    Noise noise;
+};
+
+constexpr std::uint64_t long_run_seed = 20261219;
+
+// PRBS31 through the model bit by bit, sliced at 0 V sample_time after each
+// bit's ck edge, with seeded Gaussian noise and jitter
+LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, std::size_t bits,
+                 double sample_time, const Noise& noise = {}, std::uint64_t seed = long_run_seed);
+
+// The same at the best phase of the statistical eye
+LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, std::size_t bits,
+                 const Noise& noise = {}, std::uint64_t seed = long_run_seed);
+
+// Labels and plot data
+std::string estimate_label(const Noise& noise);
+void write_bathtub_csv(std::ostream& out, const StatEye& eye);
+void write_training_csv(std::ostream& out, const Training& training);
+std::string describe(const Taps& taps);
+
+}  // namespace truce::model

@@ -1,0 +1,92 @@
+// Long PRBS31 runs
+#include "link.hpp"
+
+#include <cmath>
+#include <random>
+#include <stdexcept>
+
+namespace truce::model {
+
+// ITU-T Recommendation O.150, section 5.8: the 2^31 - 1 pattern
+std::vector<int> prbs31(std::size_t count)
+{
+    std::vector<int> bits;
+    bits.reserve(count);
+    std::uint32_t state = 0x7fffffffu;
+    for (std::size_t n = 0; n < count; ++n) {
+        const int bit = static_cast<int>(((state >> 27) ^ (state >> 30)) & 1u);
+        state = ((state << 1) | static_cast<std::uint32_t>(bit)) & 0x7fffffffu;
+        bits.push_back(bit);
+    }
+    return bits;
+}
+
+LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, std::size_t bits,
+                 double sample_time, const Noise& noise, std::uint64_t seed)
+{
+    if (bits == 0)
+        throw std::invalid_argument("long run: no bits");
+    if (!std::isfinite(sample_time))
+        throw std::invalid_argument("long run: the sample time is not finite");
+    if (!(noise.volts_rms >= 0.0) || !(noise.jitter_rms >= 0.0))
+        throw std::invalid_argument("long run: negative noise or jitter");
+
+    const BitEdges edges = link.bit_edges(taps, codes);
+    const double swing = edges.high - edges.low;
+
+    // Edge values and slopes at the sample, k bits after each edge
+    const auto length = static_cast<long>(edges.rise.size());
+    const double first = (sample_time - edges.start) / edges.step;
+    const long newest = static_cast<long>(std::floor(-first / phases_per_ui)) + 1;
+    const long oldest = static_cast<long>(std::ceil((length - 1 - first) / phases_per_ui));
+    std::vector<std::array<double, 4>> cursor;   // rise, fall, rise slope, fall slope
+    for (long k = newest; k <= oldest; ++k) {
+        const double position = first + static_cast<double>(k * phases_per_ui);
+        std::array<double, 4> values{};
+        if (position >= 0.0) {
+            const long index = std::min(static_cast<long>(position), length - 2);
+            const double weight = std::min(position - static_cast<double>(index), 1.0);
+            const auto i = static_cast<std::size_t>(index);
+            values[0] = edges.rise[i] + weight * (edges.rise[i + 1] - edges.rise[i]);
+            values[1] = edges.fall[i] + weight * (edges.fall[i + 1] - edges.fall[i]);
+            values[2] = (edges.rise[i + 1] - edges.rise[i]) / edges.step;
+            values[3] = (edges.fall[i + 1] - edges.fall[i]) / edges.step;
+        }
+        cursor.push_back(values);
+    }
+
+    // Send the pattern with zeros before it, sample bit by bit
+    const std::vector<int> pattern = prbs31(bits + static_cast<std::size_t>(std::max(0L, -newest)) + 1);
+    auto bit = [&](long m) { return m >= 0 ? pattern[static_cast<std::size_t>(m)] : 0; };
+    std::mt19937_64 random(seed);
+    std::normal_distribution<double> gauss(0.0, 1.0);
+
+    LongRun run;
+    run.bits = bits;
+    run.sample_time = sample_time;
+    run.noise = noise;
+    for (long n = 0; n < static_cast<long>(bits); ++n) {
+        const double jitter = noise.jitter_rms * gauss(random);
+        double value = edges.low + swing * bit(n - oldest - 1) + noise.volts_rms * gauss(random);
+        for (long k = newest; k <= oldest; ++k) {
+            const long m = n - k;
+            const int change = bit(m) - bit(m - 1);
+            if (change == 0)
+                continue;
+            const auto& c = cursor[static_cast<std::size_t>(k - newest)];
+            value += change > 0 ? c[0] + jitter * c[2] : c[1] + jitter * c[3];
+        }
+        if ((value > 0.0) != (bit(n) != 0))
+            ++run.errors;
+    }
+    return run;
+}
+
+LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, std::size_t bits,
+                 const Noise& noise, std::uint64_t seed)
+{
+    const StatEye eye = link.stat_eye(taps, codes, noise);
+    return long_run(link, taps, codes, bits, eye.delay + eye.best_phase, noise, seed);
+}
+
+}  // namespace truce::model

@@ -1,0 +1,140 @@
+// Tap training
+#include "link.hpp"
+
+#include <algorithm>
+#include <cstdlib>
+#include <tuple>
+
+namespace truce::model {
+
+namespace {
+
+constexpr int window_phases = 8;       // each side of the ranked best phase
+constexpr int finalists = 8;
+constexpr int most_sweeps = 4;
+constexpr double least_gain = 1e-5;    // V of eye that counts as a gain
+
+const std::array<CellTap, 7> choices = {{{Tap::off, false},
+                                         {Tap::pre, false},
+                                         {Tap::pre, true},
+                                         {Tap::main, false},
+                                         {Tap::main, true},
+                                         {Tap::post, false},
+                                         {Tap::post, true}}};
+
+class Judge {
+public:
+    Judge(const Link& link, const TrimCodes& codes, const Noise& noise) :
+        link_(link), codes_(codes), noise_(noise)
+    {
+    }
+
+    PeakEye rank(const Taps& taps) const { return peak_distortion(link_.bit_edges(taps, codes_), noise_.volts_rms); }
+
+    // Statistical eye near the phase that ranks best
+    double eye(const Taps& taps) const
+    {
+        const BitEdges edges = link_.bit_edges(taps, codes_);
+        if (!(edges.high > edges.low))
+            return -(edges.low - edges.high) - 1.0;
+        const int centre = peak_distortion(edges, noise_.volts_rms).phase;
+        const int first = std::max(0, centre - window_phases);
+        const int last = std::min(phases_per_ui - 1, centre + window_phases);
+        return statistical_eye(edges, noise_, first, last).height_1e12;
+    }
+
+private:
+    const Link& link_;
+    const TrimCodes& codes_;
+    const Noise& noise_;
+};
+
+// Units by signed count on each tap, the fine cells as given
+Taps with_units(const Taps& base, int pre, int main, int post)
+{
+    Taps taps = base;
+    int cell = 0;
+    for (auto [tap, count] : {std::tuple{Tap::main, main}, std::tuple{Tap::pre, pre}, std::tuple{Tap::post, post}})
+        for (int n = 0; n < std::abs(count); ++n)
+            taps[cell++] = {tap, count < 0};
+    for (; cell < unit_count; ++cell)
+        taps[cell] = {Tap::off, false};
+    return taps;
+}
+
+}  // namespace
+
+Training train(const Link& link, const TrimCodes& codes, const Taps& start, const Noise& noise)
+{
+    const Judge judge(link, codes, noise);
+    Training result;
+    result.taps = start;
+    result.eye_1e12 = judge.eye(start);
+    result.trace.push_back({start, result.eye_1e12});
+
+    auto accept = [&](const Taps& taps, double eye) {
+        if (eye <= result.eye_1e12 + least_gain)
+            return false;
+        result.taps = taps;
+        result.eye_1e12 = eye;
+        result.trace.push_back({taps, eye});
+        return true;
+    };
+
+    // Rank every split of the units over the taps by peak distortion
+    std::vector<std::pair<double, Taps>> ranked;
+    for (int main = 1; main <= unit_count; ++main)
+        for (int pre = -(unit_count - main); pre <= unit_count - main; ++pre)
+            for (int post = -(unit_count - main - std::abs(pre)); post <= unit_count - main - std::abs(pre); ++post) {
+                const Taps taps = with_units(start, pre, main, post);
+                ranked.emplace_back(judge.rank(taps).height, taps);
+            }
+    std::partial_sort(ranked.begin(), ranked.begin() + std::min<std::ptrdiff_t>(finalists, ranked.size()),
+                      ranked.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
+
+    // Judge the leaders on the statistical eye
+    double best_eye = -1e9;
+    Taps best = start;
+    for (std::size_t n = 0; n < std::min<std::size_t>(finalists, ranked.size()); ++n) {
+        const double eye = judge.eye(ranked[n].second);
+        if (eye > best_eye) {
+            best_eye = eye;
+            best = ranked[n].second;
+        }
+    }
+    accept(best, best_eye);
+
+    // Move one cell at a time, fine cells first, while the eye grows
+    for (int sweep = 0; sweep < most_sweeps; ++sweep) {
+        bool moved = false;
+        for (int cell = cell_count - 1; cell >= 0; --cell) {
+            // Units on one setting are alike, so try only the first of each
+            if (cell < unit_count) {
+                bool seen = false;
+                for (int other = 0; other < cell; ++other)
+                    seen = seen || result.taps[other] == result.taps[cell];
+                if (seen)
+                    continue;
+            }
+            Taps best_move = result.taps;
+            double best_move_eye = result.eye_1e12;
+            for (const CellTap& choice : choices) {
+                if (choice == result.taps[cell])
+                    continue;
+                Taps taps = result.taps;
+                taps[cell] = choice;
+                const double eye = judge.eye(taps);
+                if (eye > best_move_eye) {
+                    best_move_eye = eye;
+                    best_move = taps;
+                }
+            }
+            moved = accept(best_move, best_move_eye) || moved;
+        }
+        if (!moved)
+            break;
+    }
+    return result;
+}
+
+}  // namespace truce::model

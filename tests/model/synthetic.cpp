@@ -1,0 +1,90 @@
+// Block figures with known shapes
+#include "synthetic.hpp"
+
+#include <cmath>
+#include <numbers>
+
+namespace synthetic {
+
+double smooth_step(double t)
+{
+    const double start = 100e-12;
+    const double duration = 97.5e-12;
+    if (t <= start)
+        return -1.0;
+    if (t >= start + duration)
+        return 1.0;
+    return -std::cos(std::numbers::pi * (t - start) / duration);
+}
+
+Shape ideal_step(double at)
+{
+    return [at](double t) { return t < at ? -1.0 : 1.0; };
+}
+
+Shape single_pole(double at, double tau)
+{
+    return [at, tau](double t) { return t < at ? -1.0 : 1.0 - 2.0 * std::exp(-(t - at) / tau); };
+}
+
+Shape ramp(double at, double duration)
+{
+    return [at, duration](double t) {
+        if (t <= at)
+            return -1.0;
+        if (t >= at + duration)
+            return 1.0;
+        return -1.0 + 2.0 * (t - at) / duration;
+    };
+}
+
+truce::model::Blocks blocks(const Shape& rise, const Shape& fall)
+{
+    truce::model::Blocks result;
+    result.corner = "synthetic";
+    result.vdd = 1.8;
+    result.temp = 27.0;
+
+    // Units at 90 % with 2 % legs
+    for (int unit = 0; unit < truce::unit_count; ++unit)
+        for (int code = 0; code < truce::code_count; ++code)
+            result.unit_current[unit][code] = 2e-3 * (0.9 + 0.02 * code);
+    for (int fine = 0; fine < truce::model::fine_count; ++fine)
+        result.fine_current[fine] = 2e-3 / (2 << fine);
+
+    // Edges scaled by the weight of each scale
+    for (int scale = 0; scale < truce::model::scale_count; ++scale) {
+        const double volts = unit_volts / (scale == 0 ? 1.0 : static_cast<double>(1 << scale));
+        auto& edge = result.edge[scale];
+        edge.step = edge_step;
+        for (std::size_t j = 0; j < edge_samples; ++j) {
+            const double t = static_cast<double>(j) * edge_step;
+            edge.rise.push_back(volts * rise(t));
+            edge.fall.push_back(-volts * fall(t));
+        }
+    }
+
+    // Resistive array from 1 MHz to 20 GHz
+    for (double f = 1e6; f < 20.1e9; f *= 1.2) {
+        result.frequency.push_back(f);
+        result.array_impedance.emplace_back(100.0, 0.0);
+    }
+    return result;
+}
+
+truce::model::Blocks blocks()
+{
+    return blocks(smooth_step, smooth_step);
+}
+
+truce::Route matched_line(double delay)
+{
+    truce::Trace trace;
+    trace.name = "matched";
+    trace.inductance = 300e-9;
+    trace.capacitance = 120e-12;
+    trace.length = delay / std::sqrt(trace.inductance * trace.capacitance);
+    return {"matched", {trace}};
+}
+
+}  // namespace synthetic

@@ -1,0 +1,125 @@
+// Training and long runs
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
+#include <cmath>
+#include <ctime>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include "link.hpp"
+#include "synthetic.hpp"
+
+using truce::model::Link;
+
+namespace {
+
+const std::filesystem::path source_dir = TRUCE_SOURCE_DIR;
+
+truce::TrimCodes edge_codes()
+{
+    truce::TrimCodes codes;
+    codes.fill(truce::reset_code);
+    return codes;
+}
+
+double cpu_seconds()
+{
+    return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
+}
+
+double loss_db(const truce::Route& route)
+{
+    return -20 * std::log10(std::abs(truce::s21_analytic(route, 1.5e9)));
+}
+
+struct Case {
+    std::filesystem::path route;
+    bool long_mode;
+};
+
+}  // namespace
+
+TEST_CASE("training opens the eye on the project's and the test routes")
+{
+    const Case cases[] = {{source_dir / "channel/long.toml", true},
+                          {source_dir / "channel/short.toml", false},
+                          {source_dir / "tests/cases/routes/board_14db.toml", true},
+                          {source_dir / "tests/cases/routes/long_16db.toml", true}};
+    const auto blocks = synthetic::blocks();
+    const truce::model::Noise noise;
+    std::cout << "training with synthetic blocks, " << truce::model::estimate_label(noise) << std::endl;
+    for (const Case& c : cases) {
+        const truce::Route route = truce::read_route(c.route.string());
+        const Link link(blocks, route);
+        const truce::Taps preset = c.long_mode ? truce::long_preset() : truce::short_preset();
+
+        const double before = cpu_seconds();
+        const auto training = truce::model::train(link, edge_codes(), preset, noise);
+        const double spent = cpu_seconds() - before;
+        const double preset_eye = training.trace.front().eye_1e12;
+        std::cout << "  " << route.name << " (" << loss_db(route) << " dB at 1.5 GHz): preset "
+                  << preset_eye * 1e3 << " mV, trained " << training.eye_1e12 * 1e3 << " mV in "
+                  << training.trace.size() << " steps, " << spent << " s CPU\n"
+                  << "    trained taps " << truce::model::describe(training.taps) << std::endl;
+
+        REQUIRE(training.trace.front().taps == preset);
+        REQUIRE(training.trace.back().taps == training.taps);
+        REQUIRE(training.eye_1e12 >= preset_eye);
+        for (std::size_t n = 1; n < training.trace.size(); ++n)
+            REQUIRE(training.trace[n].eye_1e12 > training.trace[n - 1].eye_1e12);
+        REQUIRE(training.eye_1e12 > 0.0);
+
+        // The trained eye holds on the whole bathtub
+        const auto eye = link.stat_eye(training.taps, edge_codes(), noise);
+        REQUIRE(eye.height_1e12 >= training.eye_1e12 - 0.5e-3);
+    }
+}
+
+TEST_CASE("the training trace is written with a header and one row a step")
+{
+    truce::model::Training training;
+    training.trace = {{truce::long_preset(), 0.0312}, {truce::long_preset(), 0.0456}};
+    std::ostringstream out;
+    truce::model::write_training_csv(out, training);
+    REQUIRE(out.str() == "step,eye_1e12_mv_estimate\n0,31.2000\n1,45.6000\n");
+}
+
+TEST_CASE("PRBS31 follows its recurrence")
+{
+    const auto bits = truce::model::prbs31(4000);
+    for (std::size_t n = 31; n < bits.size(); ++n)
+        REQUIRE(bits[n] == (bits[n - 28] ^ bits[n - 31]));
+    std::size_t ones = 0;
+    for (int bit : bits)
+        ones += static_cast<std::size_t>(bit);
+    REQUIRE(ones > 1800);
+    REQUIRE(ones < 2200);
+}
+
+TEST_CASE("a million PRBS31 bits through the long route")
+{
+    const Link link(synthetic::blocks(), truce::read_route((source_dir / "channel/long.toml").string()));
+    const truce::model::Noise noise;
+    const auto taps = truce::long_preset();
+
+    const double before = cpu_seconds();
+    const auto run = truce::model::long_run(link, taps, edge_codes(), 1'000'000, noise);
+    std::cout << "long route, long preset: " << run.errors << " errors in " << run.bits << " PRBS31 bits, sampled "
+              << run.sample_time * 1e9 << " ns after each ck edge (" << truce::model::estimate_label(noise) << "), "
+              << cpu_seconds() - before << " s CPU" << std::endl;
+    REQUIRE(run.bits == 1'000'000);
+    REQUIRE(run.errors == 0);
+
+    // A sample on the crossing of the edges errs about half the time it changes
+    const auto eye = link.stat_eye(taps, edge_codes(), noise);
+    const double crossing = eye.delay + eye.best_phase - 0.5 * truce::model::unit_interval;
+    const auto bad = truce::model::long_run(link, taps, edge_codes(), 100'000, crossing, noise);
+    std::cout << "  sampled on the crossing: " << bad.errors << " errors in " << bad.bits << " bits" << std::endl;
+    REQUIRE(bad.errors > 10'000);
+    REQUIRE(bad.errors < 40'000);
+
+    REQUIRE_THROWS_AS(truce::model::long_run(link, taps, edge_codes(), 0, noise), std::invalid_argument);
+}
