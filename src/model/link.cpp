@@ -1,9 +1,4 @@
 // Route network and bit-by-bit far end
-//
-// Line and network: D. M. Pozar, Microwave Engineering, 4th ed., section 2.1 (the
-// lumped-element model of a line, R, L, G, C per length) and section 4.4 (the ABCD
-// matrix, cascade of two-ports, input impedance of a loaded two-port). The line's
-// skin and Djordjevic-Sarkar dielectric terms are those of line.hpp.
 #include "link.hpp"
 
 #include "line.hpp"
@@ -33,7 +28,10 @@ constexpr std::size_t most_samples = 100'000'000;
 
 bool finite(double value) { return std::isfinite(value); }
 
-// The pair is two equal uncoupled lines driven in antiphase: Vd = 2 V, Id = I
+// The pair is two equal uncoupled lines driven in antiphase: Vd = 2 V, Id = I.
+// Each line is the RLGC line of line.hpp (D. M. Pozar, Microwave Engineering,
+// 4th ed., section 2.1, lumped-element model, with skin and Djordjevic-Sarkar
+// dielectric terms), as an ABCD matrix (section 4.4).
 Abcd differential(const Abcd& line)
 {
     return {line[0], 2.0 * line[1], line[2] / 2.0, line[3]};
@@ -173,7 +171,8 @@ Link::Link(const Blocks& blocks, const Route& route) : blocks_(blocks), route_(r
     fftw_plan forward = fftw_plan_dft_r2c_1d(static_cast<int>(points), samples, spectrum, FFTW_ESTIMATE);
     fftw_plan backward = fftw_plan_dft_c2r_1d(static_cast<int>(points), spectrum, samples, FFTW_ESTIMATE);
 
-    // Pass the derivative of an edge through the route, then integrate it back
+    // Pass the derivative of an edge through the route, then integrate it back.
+    // The derivative ends once the edge has settled, so the record does not wrap.
     auto through_route = [&](const std::vector<double>& pad_change, double step) {
         std::fill(samples, samples + points, 0.0);
         double previous = 0.0;
@@ -250,7 +249,9 @@ Complex Link::array_admittance(double f_hz) const
 // The cell is a Norton current I = V_char / Z_char into the characterisation
 // load. The pad then sees I (Z_array || pins || Z_route) and the route carries
 // it to the far end. Every impedance here is differential: a pin capacitance
-// to ground counts half across the pair.
+// to ground counts half across the pair. The cascade, the input admittance
+// (C Z_L + D) / (A Z_L + B) and the gain Z_L / (A Z_L + B) of the loaded route
+// follow Pozar, Microwave Engineering, section 4.4.
 Complex Link::transfer(double f_hz) const
 {
     const Complex s(0.0, 2.0 * pi * f_hz);

@@ -57,7 +57,8 @@ public:
 
     // Far-end differential voltage for these serial bits (bit 0 leaves first)
     // with the cells on their taps and signs and the units at their trim codes,
-    // sampled every step s. Bits before the first and after the last are 0.
+    // sampled every step s from t = 0 at the ck edge of bit 0. Bits before the
+    // first and after the last are 0.
     Waveform far_end(const std::vector<int>& bits, const Taps& taps, const TrimCodes& codes,
                      double step) const;
     StatEye stat_eye(const Taps& taps, const TrimCodes& codes, const Noise& noise = {}) const;

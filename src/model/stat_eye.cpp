@@ -1,14 +1,4 @@
 // Statistical eye
-//
-// The distribution of the sampled far-end voltage over random data, after B. K.
-// Casper, M. Haycock and R. Mooney, "An accurate and efficient analysis method
-// for multi-Gb/s chip-to-chip signaling schemes", Symposium on VLSI Circuits
-// 2002, section II (ISI distribution by convolution of cursor distributions,
-// noise and jitter added by convolution). Because rise and fall differ here, the
-// cursors are not independent: an edge adds x S + |x| C with x = b[m] - b[m-1],
-// S the odd and C the even part of the rise and fall responses. The distribution
-// is built bit by bit as a two-state Markov chain on the last bit. Jitter is a
-// Gaussian mixture over sampling phases, noise a Gaussian on the voltage.
 #include "link.hpp"
 
 #include <algorithm>
@@ -180,7 +170,15 @@ void reach(const Cursors& cursors, double low, double swing, double& lowest, dou
     highest = std::max({highest, above[0], above[1]});
 }
 
-// Distribution of the sample given the cursor bit, bit by bit from the oldest
+// Distribution of the sample given the cursor bit, bit by bit from the oldest.
+// V. Stojanovic and M. Horowitz, "Modeling and analysis of high-speed links",
+// Custom Integrated Circuits Conference 2003, in its statistical analysis,
+// convolve one distribution per cursor. Rise and fall differ here (their
+// separate step responses as in R. Shi et al., "Efficient and accurate eye
+// diagram prediction for high speed signaling", ICCAD 2008), so an edge adds
+// x S + |x| C with x = b[m] - b[m-1], S the odd and C the even part of rise and
+// fall, and the cursors are not independent. The convolution runs instead as a
+// two-state Markov chain on the last bit.
 Mass distribution(const Cursors& cursors, int cursor_bit, double low, double swing, const Grid& grid)
 {
     std::array<Mass, 2> state;
@@ -257,6 +255,13 @@ public:
                 mass_[index + 1] += upper * value;
         }
 
+        cumulative_.resize(mass_.size());
+        double running = 0.0;
+        for (std::size_t b = 0; b < mass_.size(); ++b) {
+            running += mass_[b];
+            cumulative_[b] = running;
+        }
+
         // Noise kernel in coarse steps
         reach_ = sigma > 0.0 ? static_cast<int>(std::ceil(noise_reach * sigma / step_)) : 0;
         kernel_.resize(static_cast<std::size_t>(2 * reach_ + 1));
@@ -268,29 +273,19 @@ public:
     // P(sample + noise < v) at coarse point a and P(sample + noise > v)
     double below(int a) const
     {
-        double sum = 0.0;
         const int count = static_cast<int>(mass_.size());
-        for (int b = 0; b < count; ++b) {
-            const int d = a - b;
-            if (d > reach_)
-                sum += mass_[static_cast<std::size_t>(b)];
-            else if (d >= -reach_)
-                sum += mass_[static_cast<std::size_t>(b)] * kernel_[static_cast<std::size_t>(d + reach_)];
-        }
+        double sum = total(std::min(a - reach_ - 1, count - 1));
+        for (int b = std::max(0, a - reach_); b <= std::min(count - 1, a + reach_); ++b)
+            sum += mass_[static_cast<std::size_t>(b)] * kernel_[static_cast<std::size_t>(a - b + reach_)];
         return sum;
     }
 
     double above(int a) const
     {
-        double sum = 0.0;
         const int count = static_cast<int>(mass_.size());
-        for (int b = 0; b < count; ++b) {
-            const int d = b - a;
-            if (d > reach_)
-                sum += mass_[static_cast<std::size_t>(b)];
-            else if (d >= -reach_)
-                sum += mass_[static_cast<std::size_t>(b)] * kernel_[static_cast<std::size_t>(d + reach_)];
-        }
+        double sum = total(count - 1) - total(std::min(a + reach_, count - 1));
+        for (int b = std::max(0, a - reach_); b <= std::min(count - 1, a + reach_); ++b)
+            sum += mass_[static_cast<std::size_t>(b)] * kernel_[static_cast<std::size_t>(b - a + reach_)];
         return sum;
     }
 
@@ -330,7 +325,7 @@ public:
         double sum = 0.0;
         for (std::size_t b = 0; b < mass_.size(); ++b) {
             const double x = volts(static_cast<int>(b));
-            sum += mass_[b] * (sigma_ > 0.0 ? normal_below((v - x) / sigma_) : (x < v ? 1.0 : 0.0));
+            sum += mass_[b] * share_below(v - x);
         }
         return sum;
     }
@@ -340,13 +335,14 @@ public:
         double sum = 0.0;
         for (std::size_t b = 0; b < mass_.size(); ++b) {
             const double x = volts(static_cast<int>(b));
-            sum += mass_[b] * (sigma_ > 0.0 ? normal_below((x - v) / sigma_) : (x > v ? 1.0 : 0.0));
+            sum += mass_[b] * share_below(x - v);
         }
         return sum;
     }
 
 private:
     std::vector<double> mass_;
+    std::vector<double> cumulative_;
     std::vector<double> kernel_;
     double origin_ = 0.0;
     double step_ = 1.0;
@@ -354,6 +350,22 @@ private:
     int reach_ = 0;
 
     double volts(int a) const { return origin_ + a * step_; }
+
+    // Mass up to and including coarse point b
+    double total(int b) const { return b < 0 ? 0.0 : cumulative_[static_cast<std::size_t>(b)]; }
+
+    // Share of the noise below d volts; far out it is 0 or 1 within the floor of the bathtub
+    double share_below(double d) const
+    {
+        if (sigma_ <= 0.0)
+            return d > 0.0 ? 1.0 : 0.0;
+        const double x = d / sigma_;
+        if (x > 15.0)
+            return 1.0;
+        if (x < -15.0)
+            return 0.0;
+        return normal_below(x);
+    }
 
     // Share of a step at which the tail crosses the rate, log-linear
     static double fraction(double from, double to, double rate)
@@ -380,7 +392,10 @@ long phase_origin(const Chain& chain, std::size_t length)
     return std::max(0L, static_cast<long>(peak) - phases_per_ui / 2);
 }
 
-// Extremes of the sample over every pattern with the cursor bit given
+// Extremes of the sample over every pattern with the cursor bit given: the
+// peak distortion analysis of B. K. Casper, M. Haycock and R. Mooney, "An
+// accurate and efficient analysis method for multi-Gb/s chip-to-chip signaling
+// schemes", Symposium on VLSI Circuits 2002, on the same two-state chain
 std::array<double, 2> extremes(const Cursors& cursors, int cursor_bit, double low, double swing)
 {
     const double none = std::numeric_limits<double>::infinity();
@@ -509,7 +524,8 @@ StatEye statistical_eye(const BitEdges& edges, const Noise& noise, int first, in
 
     eye.height_1e12 = -std::numeric_limits<double>::infinity();
     for (int i = first; i <= last; ++i) {
-        // Mix the neighbouring phases by the jitter weights
+        // Mix the neighbouring phases by the jitter weights, Gaussian jitter of the
+    // sampling instant as in Stojanovic and Horowitz
         std::array<Mass, 2> mixed;
         for (int bit = 0; bit < 2; ++bit) {
             Mass& mass = mixed[static_cast<std::size_t>(bit)];

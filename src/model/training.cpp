@@ -13,6 +13,7 @@ constexpr int window_phases = 8;       // each side of the ranked best phase
 constexpr int finalists = 8;
 constexpr int most_sweeps = 4;
 constexpr double least_gain = 1e-5;    // V of eye that counts as a gain
+constexpr double closed = -1.0;        // V, eye of a setting with no eye at all
 
 const std::array<CellTap, 7> choices = {{{Tap::off, false},
                                          {Tap::pre, false},
@@ -29,14 +30,21 @@ public:
     {
     }
 
-    PeakEye rank(const Taps& taps) const { return peak_distortion(link_.bit_edges(taps, codes_), noise_.volts_rms); }
+    // A setting whose low frequencies come out inverted ranks last
+    double rank(const Taps& taps) const
+    {
+        const BitEdges edges = link_.bit_edges(taps, codes_);
+        if (!(edges.high > edges.low))
+            return closed;
+        return peak_distortion(edges, noise_.volts_rms).height;
+    }
 
     // Statistical eye near the phase that ranks best
     double eye(const Taps& taps) const
     {
         const BitEdges edges = link_.bit_edges(taps, codes_);
         if (!(edges.high > edges.low))
-            return -(edges.low - edges.high) - 1.0;
+            return closed;
         const int centre = peak_distortion(edges, noise_.volts_rms).phase;
         const int first = std::max(0, centre - window_phases);
         const int last = std::min(phases_per_ui - 1, centre + window_phases);
@@ -87,13 +95,13 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
         for (int pre = -(unit_count - main); pre <= unit_count - main; ++pre)
             for (int post = -(unit_count - main - std::abs(pre)); post <= unit_count - main - std::abs(pre); ++post) {
                 const Taps taps = with_units(start, pre, main, post);
-                ranked.emplace_back(judge.rank(taps).height, taps);
+                ranked.emplace_back(judge.rank(taps), taps);
             }
     std::partial_sort(ranked.begin(), ranked.begin() + std::min<std::ptrdiff_t>(finalists, ranked.size()),
                       ranked.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
 
     // Judge the leaders on the statistical eye
-    double best_eye = -1e9;
+    double best_eye = closed;
     Taps best = start;
     for (std::size_t n = 0; n < std::min<std::size_t>(finalists, ranked.size()); ++n) {
         const double eye = judge.eye(ranked[n].second);
