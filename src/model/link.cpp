@@ -102,16 +102,6 @@ double at(const std::vector<double>& wave, double step, double t)
     return wave[index] + weight * (wave[index + 1] - wave[index]);
 }
 
-// Held at zero before the first sample and at the last after it
-double held(const std::vector<double>& wave, long index)
-{
-    if (index < 0)
-        return 0.0;
-    if (static_cast<std::size_t>(index) >= wave.size())
-        return wave.back();
-    return wave[static_cast<std::size_t>(index)];
-}
-
 double cell_scale(const Blocks& blocks, const TrimCodes& codes, int cell)
 {
     if (cell >= unit_count)
@@ -282,26 +272,41 @@ BitEdges Link::bit_edges(const Taps& taps, const TrimCodes& codes) const
     edges.rise.assign(length, 0.0);
     edges.fall.assign(length, 0.0);
 
+    // Sum the weights of cells that share a scale, a tap and a sign
+    std::array<std::array<std::array<double, 2>, 3>, scale_count> weight{};
     for (int cell = 0; cell < cell_count; ++cell) {
         const CellTap& setting = taps[cell];
         if (setting.tap == Tap::off)
             continue;
         const int scale = cell < unit_count ? 0 : cell - unit_count + 1;
-        const double weight = cell_scale(blocks_, codes, cell);
-
-        // A set sign swaps the switch pair, so a rising stream gives the falling edge
-        const auto& on_rise = setting.sign ? fall_[scale] : rise_[scale];
-        const auto& on_fall = setting.sign ? rise_[scale] : fall_[scale];
-        edges.low += weight * (setting.sign ? high_[scale] : low_[scale]);
-        edges.high += weight * (setting.sign ? low_[scale] : high_[scale]);
-
-        // Sample 0 lies a UI before the bit's ck edge, where pre changes
-        const long offset = static_cast<long>(1 - tap_lead(setting.tap)) * phases_per_ui;
-        for (std::size_t j = 0; j < length; ++j) {
-            edges.rise[j] += weight * held(on_rise, static_cast<long>(j) - offset);
-            edges.fall[j] += weight * held(on_fall, static_cast<long>(j) - offset);
-        }
+        weight[scale][static_cast<std::size_t>(1 - tap_lead(setting.tap))][setting.sign] += cell_scale(blocks_, codes, cell);
     }
+
+    for (int scale = 0; scale < scale_count; ++scale)
+        for (std::size_t lag = 0; lag < 3; ++lag)
+            for (int sign = 0; sign < 2; ++sign) {
+                const double w = weight[scale][lag][static_cast<std::size_t>(sign)];
+                if (w == 0.0)
+                    continue;
+
+                // A set sign swaps the switch pair, so a rising stream gives the falling edge
+                const auto& on_rise = sign ? fall_[scale] : rise_[scale];
+                const auto& on_fall = sign ? rise_[scale] : fall_[scale];
+                edges.low += w * (sign ? high_[scale] : low_[scale]);
+                edges.high += w * (sign ? low_[scale] : high_[scale]);
+
+                // Sample 0 lies a UI before the bit's ck edge, where pre changes
+                const std::size_t offset = lag * phases_per_ui;
+                const std::size_t end = std::min(length, offset + on_rise.size());
+                for (std::size_t j = offset; j < end; ++j) {
+                    edges.rise[j] += w * on_rise[j - offset];
+                    edges.fall[j] += w * on_fall[j - offset];
+                }
+                for (std::size_t j = end; j < length; ++j) {
+                    edges.rise[j] += w * on_rise.back();
+                    edges.fall[j] += w * on_fall.back();
+                }
+            }
     return edges;
 }
 

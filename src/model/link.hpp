@@ -89,12 +89,13 @@ StatEye statistical_eye(const BitEdges& edges, const Noise& noise);
 StatEye statistical_eye(const BitEdges& edges, const Noise& noise, int first, int last);
 
 // Worst-case eye over every pattern, noise at 1e-12 and no jitter (peak
-// distortion), with its phase index, for ranking settings quickly
+// distortion), with its phase index, for ranking settings quickly; every
+// stride-th phase is tried
 struct PeakEye {
     double height = 0.0;
     int phase = 0;
 };
-PeakEye peak_distortion(const BitEdges& edges, double volts_rms);
+PeakEye peak_distortion(const BitEdges& edges, double volts_rms, int stride = 1);
 
 struct TrainingStep {
     Taps taps;

@@ -435,8 +435,10 @@ void check_edges(const BitEdges& edges)
 
 }  // namespace
 
-PeakEye peak_distortion(const BitEdges& edges, double volts_rms)
+PeakEye peak_distortion(const BitEdges& edges, double volts_rms, int stride)
 {
+    if (stride < 1 || stride > phases_per_ui)
+        fail("the phase stride must lie within a UI");
     check_edges(edges);
     const Chain chain(edges);
     const long origin = phase_origin(chain, edges.rise.size());
@@ -444,7 +446,7 @@ PeakEye peak_distortion(const BitEdges& edges, double volts_rms)
 
     PeakEye result;
     result.height = -std::numeric_limits<double>::infinity();
-    for (int i = 0; i < phases_per_ui; ++i) {
+    for (int i = 0; i < phases_per_ui; i += stride) {
         const Cursors cursors = chain.cursors(origin + i);
         const double one = extremes(cursors, 1, chain.low(), chain.swing())[0];
         const double zero = extremes(cursors, 0, chain.low(), chain.swing())[1];

@@ -10,7 +10,9 @@ namespace truce::model {
 namespace {
 
 constexpr int window_phases = 8;       // each side of the ranked best phase
+constexpr int rank_stride = 4;         // phases apart that a ranking tries
 constexpr int finalists = 8;
+constexpr std::size_t moves_judged = 2;   // settings of one cell judged on the statistical eye
 constexpr int most_sweeps = 4;
 constexpr double least_gain = 1e-5;    // V of eye that counts as a gain
 constexpr double closed = -1.0;        // V, eye of a setting with no eye at all
@@ -36,7 +38,7 @@ public:
         const BitEdges edges = link_.bit_edges(taps, codes_);
         if (!(edges.high > edges.low))
             return closed;
-        return peak_distortion(edges, noise_.volts_rms).height;
+        return peak_distortion(edges, noise_.volts_rms, rank_stride).height;
     }
 
     // Statistical eye near the phase that ranks best
@@ -101,16 +103,36 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
                       ranked.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
 
     // Judge the leaders on the statistical eye
-    double best_eye = closed;
-    Taps best = start;
-    for (std::size_t n = 0; n < std::min<std::size_t>(finalists, ranked.size()); ++n) {
-        const double eye = judge.eye(ranked[n].second);
-        if (eye > best_eye) {
-            best_eye = eye;
-            best = ranked[n].second;
-        }
+    for (std::size_t n = 0; n < std::min<std::size_t>(finalists, ranked.size()); ++n)
+        accept(ranked[n].second, judge.eye(ranked[n].second));
+
+    // Rank every spread of the fine cells over the taps, each tap keeping the sign of its units
+    bool pre_sign = true;
+    bool post_sign = true;
+    for (int cell = 0; cell < unit_count; ++cell) {
+        if (result.taps[cell].tap == Tap::pre)
+            pre_sign = result.taps[cell].sign;
+        if (result.taps[cell].tap == Tap::post)
+            post_sign = result.taps[cell].sign;
     }
-    accept(best, best_eye);
+    const std::array<CellTap, 4> fine_choices = {{{Tap::off, false}, {Tap::pre, pre_sign}, {Tap::main, false}, {Tap::post, post_sign}}};
+    ranked.clear();
+    int spreads = 1;
+    for (int cell = unit_count; cell < cell_count; ++cell)
+        spreads *= static_cast<int>(fine_choices.size());
+    for (int spread = 0; spread < spreads; ++spread) {
+        Taps taps = result.taps;
+        int rest = spread;
+        for (int cell = unit_count; cell < cell_count; ++cell) {
+            taps[cell] = fine_choices[static_cast<std::size_t>(rest % 4)];
+            rest /= 4;
+        }
+        ranked.emplace_back(judge.rank(taps), taps);
+    }
+    std::partial_sort(ranked.begin(), ranked.begin() + std::min<std::ptrdiff_t>(finalists, ranked.size()),
+                      ranked.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
+    for (std::size_t n = 0; n < std::min<std::size_t>(finalists, ranked.size()); ++n)
+        accept(ranked[n].second, judge.eye(ranked[n].second));
 
     // Move one cell at a time, fine cells first, while the eye grows
     for (int sweep = 0; sweep < most_sweeps; ++sweep) {
@@ -124,17 +146,23 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
                 if (seen)
                     continue;
             }
-            Taps best_move = result.taps;
-            double best_move_eye = result.eye_1e12;
+            // Rank the other settings of the cell, then judge the leaders
+            std::vector<std::pair<double, Taps>> moves;
             for (const CellTap& choice : choices) {
                 if (choice == result.taps[cell])
                     continue;
                 Taps taps = result.taps;
                 taps[cell] = choice;
-                const double eye = judge.eye(taps);
+                moves.emplace_back(judge.rank(taps), taps);
+            }
+            std::sort(moves.begin(), moves.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
+            Taps best_move = result.taps;
+            double best_move_eye = result.eye_1e12;
+            for (std::size_t n = 0; n < std::min<std::size_t>(moves_judged, moves.size()); ++n) {
+                const double eye = judge.eye(moves[n].second);
                 if (eye > best_move_eye) {
                     best_move_eye = eye;
-                    best_move = taps;
+                    best_move = moves[n].second;
                 }
             }
             moved = accept(best_move, best_move_eye) || moved;
