@@ -127,7 +127,11 @@ constexpr std::uint64_t long_run_seed = 20261219;
 LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, std::size_t bits,
                  double sample_time, const Noise& noise = {}, std::uint64_t seed = long_run_seed);
 
-// The same at the best phase of the statistical eye
+// The same with any pattern
+LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, const std::vector<int>& pattern,
+                 double sample_time, const Noise& noise = {}, std::uint64_t seed = long_run_seed);
+
+// PRBS31 at the best phase of the statistical eye
 LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, std::size_t bits,
                  const Noise& noise = {}, std::uint64_t seed = long_run_seed);
 

@@ -26,6 +26,18 @@ LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, std
 {
     if (bits == 0)
         throw std::invalid_argument("long run: no bits");
+    return long_run(link, taps, codes, prbs31(bits), sample_time, noise, seed);
+}
+
+LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, const std::vector<int>& pattern,
+                 double sample_time, const Noise& noise, std::uint64_t seed)
+{
+    const std::size_t bits = pattern.size();
+    if (bits == 0)
+        throw std::invalid_argument("long run: no bits");
+    for (int bit : pattern)
+        if (bit != 0 && bit != 1)
+            throw std::invalid_argument("long run: a bit is neither 0 nor 1");
     if (!std::isfinite(sample_time))
         throw std::invalid_argument("long run: the sample time is not finite");
     if (!(noise.volts_rms >= 0.0) || !(noise.jitter_rms >= 0.0))
@@ -55,9 +67,9 @@ LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, std
         cursor.push_back(values);
     }
 
-    // Send the pattern with zeros before it, sample bit by bit
-    const std::vector<int> pattern = prbs31(bits + static_cast<std::size_t>(std::max(0L, -newest)) + 1);
-    auto bit = [&](long m) { return m >= 0 ? pattern[static_cast<std::size_t>(m)] : 0; };
+    // Send the pattern with zeros around it, sample bit by bit
+    const auto last = static_cast<long>(bits);
+    auto bit = [&](long m) { return m >= 0 && m < last ? pattern[static_cast<std::size_t>(m)] : 0; };
     std::mt19937_64 random(seed);
     std::normal_distribution<double> gauss(0.0, 1.0);
 

@@ -3,6 +3,7 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include <cmath>
+#include <iostream>
 #include <stdexcept>
 #include <vector>
 
@@ -154,6 +155,7 @@ TEST_CASE("the far end of the long route is attenuated and late")
 {
     const Link link(synthetic::blocks(), truce::read_route(std::string(TRUCE_SOURCE_DIR) + "/channel/long.toml"));
     const double loss = -20 * std::log10(std::abs(link.transfer(1.5e9) / link.transfer(1e6)));
+    std::cout << "long route: pad to far end " << loss << " dB down at 1.5 GHz against 1 MHz" << std::endl;
     INFO("pad to far end at 1.5 GHz: " << loss << " dB below 1 MHz, route delay " << link.route_delay() * 1e9 << " ns");
     REQUIRE(loss > 8.0);
     REQUIRE(loss < 16.0);
