@@ -186,3 +186,12 @@ Control-language names
 Model output file
    BSIM4 writes ``bsim4v5.out`` into the working folder. The decks run in ``build/tables`` and only the
    CSVs are copied back.
+
+Link model
+----------
+
+Voltage grid too small for the ISI
+   The statistical eye splits each shifted probability between two voltage bins, so the span of every
+   distribution can grow by one bin a cursor. With about 120 cursors on the long route it ran past the
+   8-bin margin of the grid, and the eye stopped with an error. The grid now keeps one bin a cursor
+   each side.

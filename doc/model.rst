@@ -1,0 +1,174 @@
+Link model
+==========
+
+The link model predicts the far-end signal of the lane bit by bit, estimates its eye at a bit error rate
+of 1e-12, trains the tap settings and counts errors over long PRBS31 runs. It is the C++ library
+``truce_model`` in ``src/model`` (header ``link.hpp``). It takes the block figures that the
+characterisation decks measure at one corner (``truce::model::Blocks`` in ``blocks.hpp``) and a route
+file of the form of ``channel/long.toml``. The program that serves the ``model``, ``lane`` and
+``lane_short`` benches links it.
+
+Every eye height, error rate and error count from the model is an estimate under the noise and jitter it
+was given (2 mV rms and 2 ps rms by default, as the specification assumes). The library labels them so
+in its CSV headers and in ``estimate_label``, and you must keep that label wherever you print them.
+
+Network
+-------
+
+The route is a cascade of the project's RLGC lines (``truce::line_abcd``, with skin and
+Djordjevic-Sarkar dielectric loss), described in D. M. Pozar, *Microwave Engineering*, 4th ed.,
+section 2.1, and cascaded as ABCD matrices after section 4.4 of the same book. The traces are
+single-ended lines of about 50 ohm and the pair is balanced and uncoupled, so the differential matrix of
+a trace is
+
+.. math::
+
+   \begin{pmatrix} A & 2B \\ C/2 & D \end{pmatrix}
+
+and a capacitance to ground at a pin counts half across the pair. Every pin of the route carries
+200 fF of pad and ESD, and the far end is 100 ohm across the pair.
+
+The edge responses of the blocks were measured with the pads loaded by the array's terminations,
+``pad_farads`` a pad and ``load_ohms`` across the pair in place of the route. A cell is therefore taken
+as a Norton current into that load, and the far-end voltage over the measured pad voltage is
+
+.. math::
+
+   H(f) = \frac{Y_\mathrm{array} + j\omega C_\mathrm{pad}/2 + 1/R_\mathrm{load}}
+               {Y_\mathrm{array} + j\omega C_\mathrm{pin}/2 + Y_\mathrm{route}}
+          \cdot \frac{Z_L}{A Z_L + B},
+   \qquad
+   Y_\mathrm{route} = \frac{C Z_L + D}{A Z_L + B},
+
+with :math:`Z_L` the far-end 100 ohm in parallel with its pins. The array admittance is interpolated
+linearly in frequency. Its samples must rise strictly and span 100 MHz to 6 GHz. Outside them the array
+is taken as a conductance and a capacitance, because it turns resistive below the band and capacitive
+above it.
+
+Each measured edge is first scaled so that a rise and a fall end exactly on the settled levels of the
+other, then differentiated, passed through :math:`H(f)` by FFT on a grid of 1/128 UI (2.6 ps), and
+integrated back. The record runs 96 UI past the route delay and the FFT is four times longer, so the
+line's tail does not wrap.
+
+Far end
+-------
+
+A cell on pre carries bit n+1 while main carries bit n, and post carries bit n-1. A set sign swaps the
+switch pair, so the cell gives its falling edge for a rising bit. An off cell carries nothing. Unit u
+scales its response by ``unit_current[u][code] / unit_current[u][edge_code]``, and each fine cell uses
+the response measured at its own scale. Summed over the cells, every change of the serial data adds a
+rise response or a fall response of the whole driver at its bit time, so rise and fall stay separate.
+``Link::far_end`` samples that sum from the ck edge of bit 0, with zeros before and after the bits.
+
+Statistical eye
+---------------
+
+The sampled voltage is the settled level of an old bit plus, for each newer bit m, :math:`x S + |x| C`,
+where :math:`x = b_m - b_{m-1}` and S and C are the odd and even parts of the rise and fall responses.
+With equal rise and fall, C vanishes and this is the usual convolution of cursor distributions
+(V. Stojanovic and M. Horowitz, "Modeling and analysis of high-speed links", Custom Integrated Circuits
+Conference 2003). With unequal edges the cursors are no longer independent, so the distribution is built
+as a two-state Markov chain on the last bit, on a grid of 4096 voltage bins. Jitter is a Gaussian mixture
+of neighbouring phases out to 8 sigma, and noise a Gaussian on the voltage. The eye is read at 128
+phases a UI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Field of ``StatEye``
+     - Meaning
+   * - ``height_1e12``
+     - Inner eye at the best phase, where each tail holds 1e-12 of its bit. Negative when closed.
+   * - ``best_phase``
+     - Phase of that height, after the start of the UI
+   * - ``delay``
+     - Start of a bit's UI at the far end after its ck edge, half a UI before the peak of an isolated 1
+   * - ``phase``, ``log10_ber``, ``height``
+     - Bathtub: error rate at a 0 V threshold (floored at 1e-40) and height at each phase
+
+``peak_distortion`` gives the worst case over every pattern with noise at 1e-12 and no jitter (the peak
+distortion analysis of B. K. Casper, M. Haycock and R. Mooney, "An accurate and efficient analysis method
+for multi-Gb/s chip-to-chip signaling schemes", Symposium on VLSI Circuits 2002). It is a lower bound on
+the eye and is used to rank settings.
+
+Training
+--------
+
+``train`` searches the register space for the largest eye at 1e-12 in three stages:
+
+1. Every split of the seven units over pre, main and post with a sign, main positive, is ranked by peak
+   distortion with the fine cells as given, and the best eight are judged on the statistical eye.
+2. Every spread of the five fine cells over off, pre, main and post, each tap keeping the sign of its
+   units, is ranked the same way and the best eight are judged.
+3. One cell at a time tries its six other settings, of which the two that rank best are judged, while
+   the eye grows, for at most four sweeps.
+
+Every setting that raises the eye by more than 10 uV is kept as a step of the trace. The statistical eye of a step is read over 8 phases either side of the phase that ranks best. The trace
+starts with the preset, so you can print the preset's eye (review finding R5) and the trained eye from
+one call. ``write_training_csv`` writes the trace and ``write_bathtub_csv`` the bathtub, each with a
+header line, for gnuplot.
+
+Long runs
+---------
+
+``long_run`` sends PRBS31 (x^31 + x^28 + 1, ITU-T Recommendation O.150, the 2^31 - 1 pattern) through the
+model bit by bit and slices it at 0 V at a given time after each ck edge, or at the best phase of the
+statistical eye, with seeded Gaussian noise and jitter (seed ``long_run_seed``). Jitter moves each sample
+along the local slope of the edges. An overload takes any pattern.
+
+Note that PRBS31 ties every bit to the bits 28 and 31 before it, which lie within the long route's memory.
+Where errors are common (the bathtub's edge near 1e-3), PRBS31 gives about 15 % more errors than the
+bathtub estimates, while independent random bits agree with it within their count's spread.
+
+Tests
+-----
+
+The tests in ``tests/model`` run under ``make test`` with synthetic block figures: a unit of ±50 mV at the
+pads with a raised-cosine edge of 40 ps (20 to 80 %) after 150 ps, and a resistive 100 ohm array. They
+check known answers (a lossless matched line with ideal steps, a single-pole pulse, an eye with no ISI,
+jitter on a ramp), the taps, signs and trim scaling, unequal rise and fall in both orders, the bathtub
+against a long run, and that missing or garbled inputs throw. The test routes in ``tests/cases/routes``
+are a board-dominated route of 14.0 dB at 1.5 GHz with 1.1 dB of DC loss and the long route with a longer
+board at 16.0 dB.
+
+The figures below are estimates of the model with these synthetic blocks, 2 mV rms noise and 2 ps rms
+jitter, printed by ``build/bin/test_model "*training opens*"``. They are not figures of the lane, which
+needs the blocks characterised at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Loss at 1.5 GHz
+     - Preset
+     - Eye at 1e-12, preset
+     - Eye at 1e-12, trained
+     - Trained taps (units)
+   * - ``channel/long.toml``
+     - 14.0 dB
+     - long
+     - 97.4 mV
+     - 137.6 mV
+     - pre −1/32, main 5 and 11/16, post −2 1/4
+   * - ``channel/short.toml``
+     - 4.0 dB
+     - short
+     - 157.3 mV
+     - 498.3 mV
+     - main 7 and 21/32, post −5/16
+   * - ``board_14db``
+     - 14.0 dB
+     - long
+     - 124.2 mV
+     - 145.5 mV
+     - pre −1/8, main 5 and 11/32, post −2 1/2
+   * - ``long_16db``
+     - 16.0 dB
+     - long
+     - 82.4 mV
+     - 103.6 mV
+     - pre −3/32, main 5 and 3/8, post −2 1/2
+
+Training takes about 1 to 2 CPU seconds a route on this machine, and a million PRBS31 bits about 1 CPU
+second.

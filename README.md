@@ -75,8 +75,10 @@ make all
 make test
 ```
 
-`make test` is the project's test command. It runs the C++ unit tests of the route tool and of the lane
-measurement under ctest.
+`make test` is the project's test command. It runs the C++ unit tests of the route tool, of the lane
+measurement and of the link model under ctest. The link model (`src/model`, described in
+`doc/model.rst`) estimates the far-end eye at 1e-12, trains the taps and counts errors over long PRBS31
+runs from the block figures of a corner.
 
 The lane itself is run through signoff, one bench at one corner:
 
