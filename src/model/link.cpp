@@ -162,7 +162,7 @@ Link::Link(const Blocks& blocks, const Route& route) : blocks_(blocks), route_(r
     fftw_plan backward = fftw_plan_dft_c2r_1d(static_cast<int>(points), spectrum, samples, FFTW_ESTIMATE);
 
     // Pass the derivative of an edge through the route, then integrate it back.
-    // The derivative ends once the edge has settled, so the record does not wrap.
+    // The transform is four times the kept span, so the tail of the route does not wrap onto it.
     auto through_route = [&](const std::vector<double>& pad_change, double step) {
         std::fill(samples, samples + points, 0.0);
         double previous = 0.0;

@@ -498,6 +498,7 @@ StatEye statistical_eye(const BitEdges& edges, const Noise& noise, int first, in
         cursors[static_cast<std::size_t>(n)] = chain.cursors(origin + lowest_phase + n);
         reach(cursors[static_cast<std::size_t>(n)], chain.low(), chain.swing(), lowest, highest);
     }
+
     // Each split may widen the span by a bin, so leave a bin a cursor each side
     std::size_t most_cursors = 0;
     for (const Cursors& c : cursors)
@@ -527,7 +528,7 @@ StatEye statistical_eye(const BitEdges& edges, const Noise& noise, int first, in
     eye.height_1e12 = -std::numeric_limits<double>::infinity();
     for (int i = first; i <= last; ++i) {
         // Mix the neighbouring phases by the jitter weights, Gaussian jitter of the
-    // sampling instant as in Stojanovic and Horowitz
+        // sampling instant as in Stojanovic and Horowitz
         std::array<Mass, 2> mixed;
         for (int bit = 0; bit < 2; ++bit) {
             Mass& mass = mixed[static_cast<std::size_t>(bit)];
