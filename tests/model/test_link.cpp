@@ -163,6 +163,29 @@ TEST_CASE("the far end of the long route is attenuated and late")
     REQUIRE(crossing(wave, 0.0) > 4 * unit_interval + link.route_delay());
 }
 
+TEST_CASE("the DC gain follows the Norton current into the differential route")
+{
+    // Each side of the pair carries the route's series resistance, so the pair carries twice it
+    const auto route = truce::read_route(std::string(TRUCE_SOURCE_DIR) + "/channel/long.toml");
+    double series = 0.0;
+    for (const auto& trace : route.traces)
+        series += 2.0 * trace.dc_resistance * trace.length;
+    const double route_conductance = 1.0 / (series + truce::model::far_end_ohms);
+    const double route_gain = truce::model::far_end_ohms / (series + truce::model::far_end_ohms);
+
+    for (double array_ohms : {100.0, 200.0}) {
+        auto figures = synthetic::blocks();
+        for (auto& z : figures.array_impedance)
+            z = array_ohms;
+        const Link link(figures, route);
+        const double expected = (1.0 / array_ohms + 1.0 / figures.load_ohms) /
+                                (1.0 / array_ohms + route_conductance) * route_gain;
+        INFO("array of " << array_ohms << " ohm");
+        REQUIRE_THAT(link.transfer(0.0).real(), WithinAbs(expected, 1e-9));
+        REQUIRE_THAT(link.transfer(0.0).imag(), WithinAbs(0.0, 1e-12));
+    }
+}
+
 TEST_CASE("missing or garbled block figures throw")
 {
     const truce::Route route = synthetic::matched_line(line_delay);
