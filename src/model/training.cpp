@@ -91,6 +91,15 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
         return true;
     };
 
+    // Judge the settings that rank best on the statistical eye
+    auto judge_leaders = [&](std::vector<std::pair<double, Taps>>& ranked) {
+        const auto count = std::min<std::ptrdiff_t>(finalists, static_cast<std::ptrdiff_t>(ranked.size()));
+        std::partial_sort(ranked.begin(), ranked.begin() + count, ranked.end(),
+                          [](const auto& a, const auto& b) { return a.first > b.first; });
+        for (std::ptrdiff_t n = 0; n < count; ++n)
+            accept(ranked[static_cast<std::size_t>(n)].second, judge.eye(ranked[static_cast<std::size_t>(n)].second));
+    };
+
     // Rank every split of the units over the taps by peak distortion
     std::vector<std::pair<double, Taps>> ranked;
     for (int main = 1; main <= unit_count; ++main)
@@ -99,12 +108,7 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
                 const Taps taps = with_units(start, pre, main, post);
                 ranked.emplace_back(judge.rank(taps), taps);
             }
-    std::partial_sort(ranked.begin(), ranked.begin() + std::min<std::ptrdiff_t>(finalists, ranked.size()),
-                      ranked.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
-
-    // Judge the leaders on the statistical eye
-    for (std::size_t n = 0; n < std::min<std::size_t>(finalists, ranked.size()); ++n)
-        accept(ranked[n].second, judge.eye(ranked[n].second));
+    judge_leaders(ranked);
 
     // Rank every spread of the fine cells over the taps, each tap keeping the sign of its units
     bool pre_sign = true;
@@ -115,7 +119,8 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
         if (result.taps[cell].tap == Tap::post)
             post_sign = result.taps[cell].sign;
     }
-    const std::array<CellTap, 4> fine_choices = {{{Tap::off, false}, {Tap::pre, pre_sign}, {Tap::main, false}, {Tap::post, post_sign}}};
+    const std::array<CellTap, 4> fine_choices = {
+        {{Tap::off, false}, {Tap::pre, pre_sign}, {Tap::main, false}, {Tap::post, post_sign}}};
     ranked.clear();
     int spreads = 1;
     for (int cell = unit_count; cell < cell_count; ++cell)
@@ -124,15 +129,13 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
         Taps taps = result.taps;
         int rest = spread;
         for (int cell = unit_count; cell < cell_count; ++cell) {
-            taps[cell] = fine_choices[static_cast<std::size_t>(rest % 4)];
-            rest /= 4;
+            taps[cell] = fine_choices[static_cast<std::size_t>(rest) % fine_choices.size()];
+            rest /= static_cast<int>(fine_choices.size());
         }
         ranked.emplace_back(judge.rank(taps), taps);
     }
-    std::partial_sort(ranked.begin(), ranked.begin() + std::min<std::ptrdiff_t>(finalists, ranked.size()),
-                      ranked.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
-    for (std::size_t n = 0; n < std::min<std::size_t>(finalists, ranked.size()); ++n)
-        accept(ranked[n].second, judge.eye(ranked[n].second));
+    judge_leaders(ranked);
+    judge_leaders(ranked);
 
     // Move one cell at a time, fine cells first, while the eye grows
     for (int sweep = 0; sweep < most_sweeps; ++sweep) {
@@ -146,6 +149,7 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
                 if (seen)
                     continue;
             }
+
             // Rank the other settings of the cell, then judge the leaders
             std::vector<std::pair<double, Taps>> moves;
             for (const CellTap& choice : choices) {
