@@ -127,8 +127,10 @@ Tests
 The tests in ``tests/model`` run under ``make test`` with synthetic block figures: a unit of ±50 mV at the
 pads with a raised-cosine edge of 40 ps (20 to 80 %) after 150 ps, and a resistive 100 ohm array. They
 check known answers (a lossless matched line with ideal steps, a single-pole pulse, an eye with no ISI,
-jitter on a ramp), the taps, signs and trim scaling, unequal rise and fall in both orders, the bathtub
-against a long run, and that missing or garbled inputs throw. The test routes in ``tests/cases/routes``
+jitter on a ramp, the DC gain of the network), the taps, signs and trim scaling, unequal rise and fall
+in both orders, and that missing or garbled inputs throw. The bathtub is also checked against long runs
+of a million random bits at the phases where it estimates 1e-3, on both sides of the eye, with equal
+edges and with a rise three times faster than the fall, and the counts agree within 15 %. The test routes in ``tests/cases/routes``
 are a board-dominated route of 14.0 dB at 1.5 GHz with 1.1 dB of DC loss and the long route with a longer
 board at 16.0 dB.
 

@@ -136,28 +136,40 @@ TEST_CASE("a million PRBS31 bits through the long route")
 
 TEST_CASE("the bathtub and a long run of random bits agree where errors are common")
 {
-    const Link link(synthetic::blocks(), truce::read_route((source_dir / "channel/long.toml").string()));
+    const auto route = truce::read_route((source_dir / "channel/long.toml").string());
     const truce::model::Noise noise;
     const auto taps = truce::long_preset();
-    const auto eye = link.stat_eye(taps, edge_codes(), noise);
-
-    // Take the phase whose estimate lies nearest 1e-3, after the best phase
-    std::size_t chosen = 0;
-    for (std::size_t i = 0; i < eye.phase.size(); ++i)
-        if (eye.phase[i] > eye.best_phase &&
-            std::abs(eye.log10_ber[i] + 3.0) < std::abs(eye.log10_ber[chosen] + 3.0))
-            chosen = i;
-    REQUIRE(std::abs(eye.log10_ber[chosen] + 3.0) < 0.5);
 
     // Independent bits, because PRBS31 ties bits 28 and 31 apart within the route's memory
     std::vector<int> bits(1'000'000);
     std::mt19937 random(truce::model::long_run_seed);
     for (int& bit : bits)
         bit = static_cast<int>(random() & 1u);
-    const auto run = truce::model::long_run(link, taps, edge_codes(), bits, eye.delay + eye.phase[chosen], noise);
-    const double expected = std::pow(10.0, eye.log10_ber[chosen]) * static_cast<double>(bits.size());
-    std::cout << "long route at " << eye.phase[chosen] * 1e12 << " ps: " << run.errors << " errors in " << run.bits
-              << " random bits against " << expected << " from the bathtub" << std::endl;
-    REQUIRE(run.errors > 0.85 * expected);
-    REQUIRE(run.errors < 1.15 * expected);
+
+    // Equal edges, then a rise three times faster than the fall
+    const auto fast = synthetic::single_pole(150e-12, 30e-12);
+    const auto slow = synthetic::single_pole(150e-12, 90e-12);
+    for (const auto& figures : {synthetic::blocks(), synthetic::blocks(fast, slow)}) {
+        const Link link(figures, route);
+        const auto eye = link.stat_eye(taps, edge_codes(), noise);
+
+        // Take the phase whose estimate lies nearest 1e-3 on each side of the best phase
+        for (int side : {-1, 1}) {
+            std::size_t chosen = 0;
+            double distance = 1e9;
+            for (std::size_t i = 0; i < eye.phase.size(); ++i)
+                if ((eye.phase[i] - eye.best_phase) * side > 0 && std::abs(eye.log10_ber[i] + 3.0) < distance) {
+                    distance = std::abs(eye.log10_ber[i] + 3.0);
+                    chosen = i;
+                }
+            REQUIRE(distance < 0.5);
+
+            const auto run = truce::model::long_run(link, taps, edge_codes(), bits, eye.delay + eye.phase[chosen], noise);
+            const double expected = std::pow(10.0, eye.log10_ber[chosen]) * static_cast<double>(bits.size());
+            std::cout << "long route at " << eye.phase[chosen] * 1e12 << " ps: " << run.errors << " errors in "
+                      << run.bits << " random bits against " << expected << " from the bathtub" << std::endl;
+            REQUIRE(run.errors > 0.85 * expected);
+            REQUIRE(run.errors < 1.15 * expected);
+        }
+    }
 }
