@@ -172,5 +172,5 @@ needs the blocks characterised at each corner.
      - 103.6 mV
      - pre −3/32, main 5 and 3/8, post −2 1/2
 
-Training takes 1 to 3 CPU seconds a route on this shared machine, and a million PRBS31 bits about 1 CPU
+Training takes 1 to 2 CPU seconds a route on this shared machine, and a million PRBS31 bits about 1 CPU
 second.

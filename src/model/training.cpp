@@ -135,7 +135,6 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
         ranked.emplace_back(judge.rank(taps), taps);
     }
     judge_leaders(ranked);
-    judge_leaders(ranked);
 
     // Move one cell at a time, fine cells first, while the eye grows
     for (int sweep = 0; sweep < most_sweeps; ++sweep) {
