@@ -1,0 +1,122 @@
+// Lane register block
+`timescale 1ns / 1ps
+
+module truce_regs (
+    input  logic        ckpar,
+    input  logic        areset,
+
+    // Register bus, read data one cycle after the address
+    input  logic [4:0]  address,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [15:0] write_data,   // bits 15 to 9 are ignored
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic        write,
+    output logic [15:0] read_data,
+
+    // Preset load from the sequencer
+    input  logic        load_preset,
+    input  logic        preset_short,
+
+    // Code updates from the trim loop
+    input  logic        code_write,
+    input  logic [2:0]  code_unit,
+    input  logic [3:0]  code_value,
+
+    input  logic [15:0] status,
+    input  logic [6:0]  timeout_units,
+
+    output logic [23:0] tap,
+    output logic [11:0] sign,
+    output logic        mode_short,
+    output logic [1:0]  pattern,
+    output logic [6:0]  test_sense,
+    output logic        test_trim_en,
+    output logic        test_cmp_ck,
+    output logic [27:0] codes
+);
+
+    // Two bits a cell: 0 off, 1 pre, 2 main, 3 post
+    localparam logic [23:0] LONG_TAP = 24'hA97EAA;
+    localparam logic [11:0] LONG_SIGN = 12'h1E0;
+    localparam logic [23:0] SHORT_TAP = 24'h00C02A;
+    localparam logic [11:0] SHORT_SIGN = 12'h080;
+
+    localparam logic [4:0] MODE = 5'h0C;
+    localparam logic [4:0] PATTERN = 5'h0D;
+    localparam logic [4:0] TEST = 5'h0E;
+    localparam logic [4:0] TRIM0 = 5'h10;
+    localparam logic [4:0] STATUS = 5'h17;
+    localparam logic [4:0] TIMEOUTS = 5'h18;
+
+    localparam logic [3:0] RESET_CODE = 4'd5;
+    localparam logic [3:0] TOP_CODE = 4'd10;
+
+    logic [3:0] written_code;
+
+    // Clamp bus writes to the top code
+    assign written_code = (write_data[3:0] > TOP_CODE) ? TOP_CODE : write_data[3:0];
+
+    always_ff @(posedge ckpar or posedge areset) begin
+        if (areset) begin
+            tap          <= LONG_TAP;
+            sign         <= LONG_SIGN;
+            mode_short   <= 1'b0;
+            pattern      <= 2'd0;
+            test_sense   <= 7'd0;
+            test_trim_en <= 1'b0;
+            test_cmp_ck  <= 1'b0;
+            codes        <= {7{RESET_CODE}};
+        end else begin
+            // Bus writes
+            if (write) begin
+                if (address < 5'd12) begin
+                    tap[2 * address +: 2] <= write_data[1:0];
+                    sign[address[3:0]]    <= write_data[2];
+                end
+                if (address == MODE)
+                    mode_short <= write_data[0];
+                if (address == PATTERN)
+                    pattern <= write_data[1:0];
+                if (address == TEST) begin
+                    test_sense   <= write_data[6:0];
+                    test_trim_en <= write_data[7];
+                    test_cmp_ck  <= write_data[8];
+                end
+                if (address >= TRIM0 && address < TRIM0 + 5'd7)
+                    codes[4 * (address - TRIM0) +: 4] <= written_code;
+            end
+
+            // Sequencer and trim loop override the bus
+            if (load_preset) begin
+                tap  <= preset_short ? SHORT_TAP : LONG_TAP;
+                sign <= preset_short ? SHORT_SIGN : LONG_SIGN;
+            end
+            if (code_write)
+                codes[4 * code_unit +: 4] <= code_value;
+        end
+    end
+
+    // Read back
+    always_ff @(posedge ckpar or posedge areset) begin
+        if (areset) begin
+            read_data <= 16'h0000;
+        end else begin
+            read_data <= 16'h0000;
+            if (address < 5'd12)
+                read_data <= {13'd0, sign[address[3:0]], tap[2 * address +: 2]};
+            else if (address == MODE)
+                read_data <= {15'd0, mode_short};
+            else if (address == PATTERN)
+                read_data <= {14'd0, pattern};
+            else if (address == TEST)
+                read_data <= {7'd0, test_cmp_ck, test_trim_en, test_sense};
+            else if (address >= TRIM0 && address < TRIM0 + 5'd7)
+                read_data <= {12'd0, codes[4 * (address - TRIM0) +: 4]};
+            else if (address == STATUS)
+                read_data <= status;
+            else if (address == TIMEOUTS)
+                read_data <= {9'd0, timeout_units};
+        end
+    end
+
+endmodule

@@ -1,0 +1,300 @@
+// Unit trim loop
+`timescale 1ns / 1ps
+
+module truce_trim #(
+    parameter int SETTLE_CYCLES = 16,
+    parameter int DECISION_TIMEOUT = 64,
+    parameter int LOOP_TIMEOUT = 16384
+) (
+    input  logic       ckpar,
+    input  logic       areset,
+    input  logic       start,
+    input  logic       settled,
+    input  logic       cmp_done,
+    input  logic       cmp_out,
+
+    output logic [6:0] sense,
+    output logic       trim_en,
+    output logic       cmp_ck,
+    output logic       code_write,
+    output logic [2:0] code_unit,
+    output logic [3:0] code_value,
+
+    output logic       done,
+    output logic       decision_timeout,
+    output logic       loop_timeout,
+    output logic [6:0] failed,
+    output logic [6:0] timeout_units,
+    output logic       done_seen,
+    output logic       out_seen
+);
+
+    localparam logic [3:0] RESET_CODE = 4'd5;
+    localparam logic [3:0] TOP_CODE = 4'd10;
+    localparam logic [2:0] LAST_UNIT = 3'd6;
+    localparam int COUNT_BITS = $clog2(SETTLE_CYCLES + 1);
+    localparam int TIMER_BITS = $clog2(DECISION_TIMEOUT + 1);
+    localparam int LOOP_BITS = $clog2(LOOP_TIMEOUT + 1);
+
+    typedef enum logic [3:0] {
+        IDLE, UNIT, BIAS, SETTLE, WAIT_HIGH, HOLD, WAIT_LOW, FINISH, DONE
+    } state_t;
+
+    typedef enum logic [1:0] { NONE, UP, DOWN } direction_t;
+
+    typedef enum logic [1:0] { AGAIN, STEP, END } action_t;
+
+    state_t                 state;
+    direction_t             direction;
+    action_t                action;
+    logic [3:0]             code, target;
+    logic [1:0]             votes, ones;
+    logic [COUNT_BITS-1:0]  count;
+    logic [TIMER_BITS-1:0]  timer;
+    logic [LOOP_BITS-1:0]   loop_count;
+    logic                   done_meta, out_meta;
+
+    // Two-flop synchronisers on the comparator
+    always_ff @(posedge ckpar or posedge areset) begin
+        if (areset) begin
+            done_meta <= 1'b0;
+            done_seen <= 1'b0;
+            out_meta  <= 1'b0;
+            out_seen  <= 1'b0;
+        end else begin
+            done_meta <= cmp_done;
+            done_seen <= done_meta;
+            out_meta  <= cmp_out;
+            out_seen  <= out_meta;
+        end
+    end
+
+    // Vote and decision at the current code
+    logic       continue_value, triple, result;
+    logic [1:0] votes_next, ones_next;
+    action_t    action_next;
+    logic [3:0] target_next;
+
+    always_comb begin
+        continue_value = (direction == DOWN);
+        triple = (direction == NONE) || (votes != 2'd0) || (out_seen != continue_value);
+        votes_next = votes + 2'd1;
+        ones_next = ones + {1'b0, out_seen};
+        result = triple ? ones_next >= 2'd2 : out_seen;
+        action_next = STEP;
+        target_next = code;
+
+        if (triple && votes_next != 2'd3) begin
+            action_next = AGAIN;
+        end else if (direction == NONE || direction == UP) begin
+            // Below the reference: step up; above: keep the code below
+            if (!result && code == TOP_CODE)
+                action_next = END;
+            else if (!result)
+                target_next = code + 4'd1;
+            else begin
+                if (direction != NONE)
+                    action_next = END;
+                target_next = code - 4'd1;
+            end
+        end else begin
+            // Above the reference: step down; below: keep this code
+            if (result) begin
+                target_next = code - 4'd1;
+                if (code == 4'd1)
+                    action_next = END;
+            end else begin
+                action_next = END;
+            end
+        end
+
+        // A start code below the bottom can only end there
+        if (direction == NONE && action_next == STEP && target_next == 4'd0)
+            action_next = END;
+    end
+
+    always_ff @(posedge ckpar or posedge areset) begin
+        if (areset) begin
+            state            <= IDLE;
+            direction        <= NONE;
+            action           <= AGAIN;
+            code             <= RESET_CODE;
+            target           <= RESET_CODE;
+            votes            <= 2'd0;
+            ones             <= 2'd0;
+            count            <= '0;
+            timer            <= '0;
+            loop_count       <= '0;
+            sense            <= 7'd0;
+            trim_en          <= 1'b0;
+            cmp_ck           <= 1'b0;
+            code_write       <= 1'b0;
+            code_unit        <= 3'd0;
+            code_value       <= RESET_CODE;
+            done             <= 1'b0;
+            decision_timeout <= 1'b0;
+            loop_timeout     <= 1'b0;
+            failed           <= 7'd0;
+            timeout_units    <= 7'd0;
+        end else begin
+            code_write <= 1'b0;
+            if (state != IDLE && state != DONE)
+                loop_count <= loop_count + 1'b1;
+
+            if (state != IDLE && state != DONE && loop_count == LOOP_BITS'(LOOP_TIMEOUT - 1)) begin
+                // Give up on the whole loop and leave the unit at its reset code
+                loop_timeout <= 1'b1;
+                sense        <= 7'd0;
+                trim_en      <= 1'b0;
+                cmp_ck       <= 1'b0;
+                code         <= RESET_CODE;
+                code_write   <= 1'b1;
+                code_value   <= RESET_CODE;
+                done         <= 1'b1;
+                state        <= DONE;
+            end else begin
+                case (state)
+                    IDLE: begin
+                        if (start) begin
+                            trim_en    <= 1'b1;
+                            code_unit  <= 3'd0;
+                            loop_count <= '0;
+                            state      <= UNIT;
+                        end
+                    end
+
+                    // Steer the unit into the sense resistor at the start code
+                    UNIT: begin
+                        sense      <= 7'd1 << code_unit;
+                        code       <= RESET_CODE;
+                        code_write <= 1'b1;
+                        code_value <= RESET_CODE;
+                        direction  <= NONE;
+                        votes      <= 2'd0;
+                        ones       <= 2'd0;
+                        state      <= BIAS;
+                    end
+
+                    BIAS: begin
+                        if (settled) begin
+                            count <= COUNT_BITS'(SETTLE_CYCLES - 1);
+                            timer <= '0;
+                            state <= SETTLE;
+                        end
+                    end
+
+                    // Clock the comparator once the code has settled and cmp_done is low
+                    SETTLE: begin
+                        if (count != '0) begin
+                            count <= count - 1'b1;
+                        end else if (!done_seen) begin
+                            cmp_ck <= 1'b1;
+                            timer  <= '0;
+                            state  <= WAIT_HIGH;
+                        end else if (timer == TIMER_BITS'(DECISION_TIMEOUT - 1)) begin
+                            state <= FINISH;
+                            decision_timeout         <= 1'b1;
+                            timeout_units[code_unit] <= 1'b1;
+                            code       <= RESET_CODE;
+                            code_write <= 1'b1;
+                            code_value <= RESET_CODE;
+                        end else begin
+                            timer <= timer + 1'b1;
+                        end
+                    end
+
+                    // cmp_out lags cmp_done, so read it two cycles after cmp_done is seen
+                    WAIT_HIGH: begin
+                        if (done_seen) begin
+                            count <= COUNT_BITS'(1);
+                            state <= HOLD;
+                        end else if (timer == TIMER_BITS'(DECISION_TIMEOUT - 1)) begin
+                            cmp_ck <= 1'b0;
+                            state  <= FINISH;
+                            decision_timeout         <= 1'b1;
+                            timeout_units[code_unit] <= 1'b1;
+                            code       <= RESET_CODE;
+                            code_write <= 1'b1;
+                            code_value <= RESET_CODE;
+                        end else begin
+                            timer <= timer + 1'b1;
+                        end
+                    end
+
+                    HOLD: begin
+                        if (count != '0) begin
+                            count <= count - 1'b1;
+                        end else begin
+                            cmp_ck <= 1'b0;
+                            timer  <= '0;
+                            action <= action_next;
+                            target <= target_next;
+                            if (action_next == AGAIN) begin
+                                votes <= votes_next;
+                                ones  <= ones_next;
+                            end else begin
+                                votes <= 2'd0;
+                                ones  <= 2'd0;
+                            end
+                            if (direction == NONE && action_next != AGAIN && result)
+                                direction <= DOWN;
+                            else if (direction == NONE && action_next != AGAIN)
+                                direction <= UP;
+                            state <= WAIT_LOW;
+                        end
+                    end
+
+                    WAIT_LOW: begin
+                        if (!done_seen) begin
+                            case (action)
+                                AGAIN: count <= '0;
+                                STEP: begin
+                                    count      <= COUNT_BITS'(SETTLE_CYCLES - 1);
+                                    code       <= target;
+                                    code_write <= 1'b1;
+                                    code_value <= target;
+                                end
+                                default: begin
+                                    code       <= target;
+                                    code_write <= 1'b1;
+                                    code_value <= target;
+                                    if (target == 4'd0 || target == TOP_CODE)
+                                        failed[code_unit] <= 1'b1;
+                                end
+                            endcase
+                            timer <= '0;
+                            if (action == END)
+                                state <= FINISH;
+                            else
+                                state <= SETTLE;
+                        end else if (timer == TIMER_BITS'(DECISION_TIMEOUT - 1)) begin
+                            state <= FINISH;
+                            decision_timeout         <= 1'b1;
+                            timeout_units[code_unit] <= 1'b1;
+                            code       <= RESET_CODE;
+                            code_write <= 1'b1;
+                            code_value <= RESET_CODE;
+                        end else begin
+                            timer <= timer + 1'b1;
+                        end
+                    end
+
+                    FINISH: begin
+                        if (code_unit == LAST_UNIT) begin
+                            sense   <= 7'd0;
+                            trim_en <= 1'b0;
+                            done    <= 1'b1;
+                            state   <= DONE;
+                        end else begin
+                            code_unit <= code_unit + 3'd1;
+                            state     <= UNIT;
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule
