@@ -46,8 +46,9 @@ module truce_prbs (
     assign next7 = word7[31:25];
     assign next31 = word31[31:1];
 
+    // Switch on the cycle the generators restart, so the next word starts at bit 0
     always_comb begin
-        case (pattern)
+        case (pattern_seen)
             PRBS7:   word = word7;
             PRBS31:  word = word31;
             default: word = user_word;

@@ -1,0 +1,644 @@
+// Logic bench cases
+#include "cases.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "prbs.hpp"
+
+namespace truce::logic {
+
+namespace {
+
+constexpr std::size_t mission_limit = 100000;
+constexpr std::size_t misses_shown = 3;
+
+std::vector<std::string> split(const std::string& text)
+{
+    std::istringstream stream(text);
+    std::vector<std::string> fields;
+    std::string field;
+    while (stream >> field)
+        fields.push_back(field);
+    return fields;
+}
+
+double number(const std::string& text, const std::string& key)
+{
+    std::size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || !std::isfinite(value))
+        throw std::invalid_argument(key + ": '" + text + "' is not a number");
+    return value;
+}
+
+long integer(const std::string& text, const std::string& key, long low, long high)
+{
+    double value = number(text, key);
+    if (value != std::floor(value) || value < low || value > high)
+        throw std::invalid_argument(key + ": '" + text + "' is not a whole number from " + std::to_string(low) +
+                                    " to " + std::to_string(high));
+    return static_cast<long>(value);
+}
+
+bool yes_no(const std::string& text, const std::string& key)
+{
+    if (text == "yes")
+        return true;
+    if (text == "no")
+        return false;
+    throw std::invalid_argument(key + ": '" + text + "' is neither yes nor no");
+}
+
+bool mode_name(const std::string& text, const std::string& key)
+{
+    if (text == "short")
+        return true;
+    if (text == "long")
+        return false;
+    throw std::invalid_argument(key + ": '" + text + "' is neither long nor short");
+}
+
+std::string bits_text(const TrimCodes& codes)
+{
+    std::string text;
+    for (int code : codes)
+        text += (text.empty() ? "" : " ") + std::to_string(code);
+    return text;
+}
+
+std::string hex(unsigned value)
+{
+    std::ostringstream text;
+    text << "0x" << std::hex << value;
+    return text.str();
+}
+
+Taps preset(bool short_mode) { return short_mode ? short_preset() : long_preset(); }
+
+std::uint8_t range_ends(const TrimCodes& codes)
+{
+    std::uint8_t mask = 0;
+    for (int unit = 0; unit < unit_count; ++unit)
+        if (codes[unit] == 0 || codes[unit] == code_count - 1)
+            mask |= static_cast<std::uint8_t>(1u << unit);
+    return mask;
+}
+
+std::vector<int> serial_bits(const std::vector<std::uint16_t>& words)
+{
+    std::vector<int> bits;
+    for (std::uint16_t word : words)
+        for (int bit = 0; bit < 16; ++bit)
+            bits.push_back((word >> bit) & 1);
+    return bits;
+}
+
+// Watches every period for the bias wait and the comparator handshake
+class Monitor {
+public:
+    explicit Monitor(std::size_t bias_wait) : bias_wait_(bias_wait) {}
+
+    void operator()(const Pins& pins)
+    {
+        if (pins.edge == last_edge_ && !first_)
+            return;
+        first_ = false;
+        last_edge_ = pins.edge;
+
+        // The enabled set: twelve cells, the reference cell and the bias
+        std::uint32_t on = cells_on(pins) | (pins.trim_en ? 1u << 12 : 0u) | (pins.bias_en ? 1u << 13 : 0u);
+        if (on != on_) {
+            on_ = on;
+            ++changes;
+            hold_until_ = pins.edge + bias_wait_;
+        }
+        if (!pins.rst && pins.edge < hold_until_)
+            miss(rst_misses_, "rst low at edge " + std::to_string(pins.edge) + ", " +
+                                  std::to_string(bias_wait_ - (hold_until_ - pins.edge)) +
+                                  " edges after the enabled set changed");
+
+        // Lengths of rst-high runs, and edges counted while rst is high
+        if (pins.rst) {
+            ++rst_run_;
+            ++rst_high_edges;
+        } else if (rst_run_ > 0) {
+            rst_runs.push_back(rst_run_);
+            rst_run_ = 0;
+        }
+
+        // Comparator handshake of the design review's S1
+        if (pins.cmp_ck && !ck_) {
+            if (pins.cmp_done)
+                miss(ck_misses_, "cmp_ck rose at edge " + std::to_string(pins.edge) + " with cmp_done still high");
+            done_edge_ = 0;
+        }
+        if (pins.cmp_ck && pins.cmp_done && done_edge_ == 0)
+            done_edge_ = pins.edge;
+        if (!pins.cmp_ck && ck_ && done_edge_ != 0 && pins.edge < done_edge_ + 4)
+            miss(ck_misses_, "cmp_out read " + std::to_string(pins.edge - done_edge_ - 2) +
+                                 " cycles after cmp_done was seen (edge " + std::to_string(pins.edge) + ")");
+        ck_ = pins.cmp_ck;
+
+        try {
+            decode_taps(pins);
+            decode_codes(pins);
+        } catch (const std::exception& error) {
+            miss(pin_misses_, error.what());
+        }
+    }
+
+    std::vector<std::string> misses() const
+    {
+        std::vector<std::string> all;
+        for (const auto* group : {&rst_misses_, &ck_misses_, &pin_misses_}) {
+            for (std::size_t n = 0; n < group->size() && n < misses_shown; ++n)
+                all.push_back((*group)[n]);
+            if (group->size() > misses_shown)
+                all.push_back("and " + std::to_string(group->size() - misses_shown) + " more of the kind above");
+        }
+        return all;
+    }
+
+    std::size_t changes = 0;
+    std::size_t rst_high_edges = 0;
+    std::vector<std::size_t> rst_runs;
+
+private:
+    static void miss(std::vector<std::string>& group, const std::string& text) { group.push_back(text); }
+
+    std::size_t bias_wait_;
+    bool first_ = true;
+    std::uint64_t last_edge_ = 0;
+    std::uint32_t on_ = 0;
+    std::uint64_t hold_until_ = 0;
+    std::size_t rst_run_ = 0;
+    bool ck_ = false;
+    std::uint64_t done_edge_ = 0;
+    std::vector<std::string> rst_misses_, ck_misses_, pin_misses_;
+};
+
+class Checks {
+public:
+    explicit Checks(const std::string& name) : name_(name) {}
+
+    void check(bool good, const std::string& what)
+    {
+        if (!good)
+            misses.push_back(what);
+    }
+
+    void note(const std::string& text) const { std::cout << "logic case " << name_ << ": " << text << std::endl; }
+
+    std::vector<std::string> misses;
+
+private:
+    std::string name_;
+};
+
+// Divider and logic held, divider released first, then the logic
+void release(Lane& lane, bool short_mode, Pattern pattern)
+{
+    lane.set_divider_reset(true);
+    lane.set_logic_reset(true);
+    lane.step(4);
+    lane.set_divider_reset(false);
+    lane.step(4);
+    lane.set_logic_reset(false);
+    lane.step(3);
+    if (pattern != Pattern::prbs7)
+        lane.select(pattern);
+    if (short_mode)
+        lane.write(address::mode, 1);
+}
+
+Taps read_taps(Lane& lane)
+{
+    Taps taps{};
+    for (int cell = 0; cell < cell_count; ++cell) {
+        unsigned value = lane.read(address::cell0 + cell);
+        taps[cell].tap = static_cast<Tap>(value & 3u);
+        taps[cell].sign = value & 4u;
+    }
+    return taps;
+}
+
+void run_trim(const Case& test, Lane& lane, Checks& checks)
+{
+    TrimPlant plant = lane.plant();
+    Status status = lane.bring_up(test.short_mode);
+    TrimCodes codes = test.codes ? *test.codes : expected_codes(plant);
+    std::uint8_t failed = test.failed ? *test.failed : range_ends(codes);
+
+    checks.note("codes " + bits_text(status.codes) + ", failed " + hex(status.failed) + ", " +
+                std::to_string(lane.decisions()) + " decisions, mission after " + std::to_string(status.cycles) +
+                " cycles");
+    checks.check(status.mission == test.mission, std::string("mission data ") +
+                                                     (status.mission ? "reached" : "not reached"));
+    checks.check(status.done, "the trim loop did not report done");
+    checks.check(status.codes == codes, "codes " + bits_text(status.codes) + ", expected " + bits_text(codes));
+    checks.check(lane.status().codes == status.codes, "trim registers differ from the trim outputs");
+    checks.check(status.failed == failed, "failed units " + hex(status.failed) + ", expected " + hex(failed));
+    checks.check(status.decision_timeout == test.decision_timeout,
+                 std::string("decision time-out ") + (status.decision_timeout ? "reported" : "not reported"));
+    checks.check(status.loop_timeout == test.loop_timeout,
+                 std::string("loop time-out ") + (status.loop_timeout ? "reported" : "not reported"));
+
+    // Every unit in range ends below the reference with the next code above it
+    for (int unit = 0; unit < unit_count && !test.codes; ++unit) {
+        int code = status.codes[unit];
+        if (code == 0 || code == code_count - 1)
+            continue;
+        auto volts = [&](int at) {
+            return plant.sense_current[unit][at] * plant.sense_ohms -
+                   plant.reference_current * plant.reference_ohms + plant.offset_volts;
+        };
+        checks.check(volts(code) <= 0.0 && volts(code + 1) > 0.0,
+                     "unit " + std::to_string(unit) + " at code " + std::to_string(code) +
+                         " is not the highest code below the reference");
+    }
+
+    if (status.mission) {
+        checks.check(lane.taps() == preset(test.short_mode), "taps in mission are not the mode's preset");
+        checks.check(!lane.pins().trim_en && lane.pins().sense == 0, "trim_en or sense left on in mission");
+        checks.check(lane.pins().short_mode == test.short_mode, "short_mode does not follow the mode");
+    }
+}
+
+void run_modes(const Case& test, Lane& lane, Checks& checks, const Monitor& monitor)
+{
+    Status status = lane.bring_up(test.short_mode);
+    checks.check(status.mission, "bring-up did not reach mission data");
+    TrimCodes codes = lane.codes();
+    for (bool short_mode : test.modes) {
+        std::size_t changes = monitor.changes;
+        std::uint64_t start = lane.pins().edge;
+        lane.set_mode(short_mode);
+        std::string mode = short_mode ? "short" : "long";
+        checks.note("mode " + mode + " after " + std::to_string(lane.pins().edge - start) + " cycles");
+        checks.check(lane.taps() == preset(short_mode), "taps after the change to " + mode + " are not its preset");
+        checks.check(read_taps(lane) == preset(short_mode), "cell registers after the change to " + mode +
+                                                                 " are not its preset");
+        checks.check(lane.pins().short_mode == short_mode, "short_mode is not " + mode);
+        checks.check(lane.codes() == codes, "trim codes changed with the mode");
+        checks.check(monitor.changes > changes, "the change to " + mode + " did not change the enabled set");
+    }
+}
+
+void run_taps(const Case& test, Lane& lane, Checks& checks, const Monitor& monitor)
+{
+    Status status = lane.bring_up(false);
+    checks.check(status.mission, "bring-up did not reach mission data");
+    for (int cell : test.toggle_cells) {
+        for (bool off : {true, false}) {
+            Taps taps = long_preset();
+            if (off)
+                taps[cell].tap = Tap::off;
+            std::size_t changes = monitor.changes;
+            std::size_t runs = monitor.rst_runs.size();
+            lane.write_taps(taps);
+            std::size_t held = monitor.rst_runs.size() > runs ? monitor.rst_runs.back() : 0;
+            checks.note("cell " + std::to_string(cell) + (off ? " off" : " on") + ", rst held " +
+                        std::to_string(held) + " cycles");
+            checks.check(lane.taps() == taps, "taps after the write differ from those written");
+            checks.check(monitor.changes > changes, "the write did not change the enabled set");
+            checks.check(held >= test.bias_wait_cycles, "rst held " + std::to_string(held) + " cycles, less than " +
+                                                            std::to_string(test.bias_wait_cycles));
+        }
+    }
+}
+
+void run_presets(const Case& test, Lane& lane, Checks& checks)
+{
+    release(lane, false, Pattern::prbs7);
+    checks.check(read_taps(lane) == long_preset(), "cell registers at reset are not the long-route preset");
+    for (int unit = 0; unit < unit_count; ++unit)
+        checks.check(lane.read(address::trim0 + unit) == reset_code,
+                     "trim register " + std::to_string(unit) + " is not the reset code");
+    checks.check(lane.read(address::mode) == 0, "mode register is not long at reset");
+    checks.check(lane.read(address::pattern) == 0, "pattern register is not PRBS7 at reset");
+    checks.check(lane.taps() == Taps{}, "cells are on before the preset is loaded");
+
+    checks.check(lane.run_to_mission(mission_limit), "bring-up did not reach mission data");
+    checks.check(lane.taps() == long_preset(), "taps in long-route mode are not the long-route preset");
+    lane.set_mode(true);
+    checks.check(lane.taps() == short_preset(), "taps in short-route mode are not the short-route preset");
+    checks.check(read_taps(lane) == short_preset(), "cell registers in short-route mode are not its preset");
+    checks.check(short_preset() != long_preset(), "the two presets are equal");
+    checks.note("presets read back from the registers and the tap outputs");
+    (void)test;
+}
+
+void run_prbs(const Case& test, Lane& lane, Checks& checks)
+{
+    release(lane, test.short_mode, test.pattern);
+    checks.check(lane.run_to_mission(mission_limit), "bring-up did not reach mission data");
+
+    std::vector<int> bits = serial_bits(lane.words(test.words));
+    std::vector<int> expected =
+        test.pattern == Pattern::prbs31 ? lfsr_bits(28, 31, bits.size()) : lfsr_bits(6, 7, bits.size());
+    checks.check(bits == expected, "words from the start of mission data differ from the reference LFSR");
+    if (test.pattern == Pattern::prbs7)
+        checks.check(bits == prbs7(bits.size()), "words differ from the transistor lane's PRBS7");
+
+    // Switching pattern restarts the new one at bit 0 within a word
+    Pattern other = test.pattern == Pattern::prbs31 ? Pattern::prbs7 : Pattern::prbs31;
+    std::vector<int> other_bits = other == Pattern::prbs31 ? lfsr_bits(28, 31, bits.size())
+                                                           : lfsr_bits(6, 7, bits.size());
+    lane.select(other);
+    std::vector<int> after = serial_bits(lane.words(test.words + 3));
+    bool found = false;
+    for (std::size_t skip = 0; skip <= 3 && !found; ++skip)
+        found = std::equal(other_bits.begin(), other_bits.end(), after.begin() + 16 * skip);
+    checks.check(found, "the other pattern does not start at bit 0 within three cycles of its selection");
+    checks.note(std::to_string(bits.size()) + " bits compared from the start of mission data");
+}
+
+void run_words(const Case& test, Lane& lane, Checks& checks)
+{
+    std::vector<std::uint32_t> presented;
+    std::uint32_t next = 0x0123abcdu;
+    lane.set_user_word([&]() {
+        next = next * 1664525u + 1013904223u;
+        presented.push_back(next);
+        return next;
+    });
+    release(lane, test.short_mode, Pattern::user);
+    checks.check(lane.run_to_mission(mission_limit), "bring-up did not reach mission data");
+
+    // rst falls with the low half of the word taken last, and the next one is presented
+    if (presented.size() < 2)
+        throw std::runtime_error("no user word was taken at the start of mission data");
+    std::size_t first = presented.size() - 2;
+    std::size_t takes = 0;
+    lane.watch([&](const Pins& pins) { takes += pins.word_take; });
+    std::vector<std::uint16_t> d = lane.words(test.words);
+
+    std::vector<std::uint16_t> expected;
+    std::vector<int> expected_bits;
+    for (std::size_t n = first; expected.size() < d.size(); ++n) {
+        expected.push_back(static_cast<std::uint16_t>(presented.at(n) & 0xffff));
+        expected.push_back(static_cast<std::uint16_t>(presented.at(n) >> 16));
+        for (int bit = 0; bit < 32; ++bit)
+            expected_bits.push_back((presented[n] >> bit) & 1);
+    }
+    expected.resize(d.size());
+    expected_bits.resize(16 * d.size());
+    checks.check(d == expected, "d does not carry word[15:0] and then word[31:16] of each word in turn");
+    checks.check(serial_bits(d) == expected_bits, "the serial bits, d0 first, are not the words' bits from bit 0");
+    checks.check(takes == d.size() / 2, "words taken on " + std::to_string(takes) + " of " +
+                                            std::to_string(d.size()) + " cycles, not every other one");
+    checks.note(std::to_string(d.size()) + " words on d, " + std::to_string(takes) + " user words taken");
+}
+
+void run_divider(const Case& test, Lane& lane, Checks& checks, const Monitor& monitor)
+{
+    // Nothing moves while the divider holds ckpar
+    lane.set_divider_reset(true);
+    lane.set_logic_reset(true);
+    lane.step(64);
+    lane.set_logic_reset(false);
+    lane.step(64);
+    checks.check(lane.pins().edge == 0, "ckpar ran while div_rst was high");
+    checks.check(lane.pins().rst && !lane.pins().bias_en, "the logic left reset with ckpar stopped");
+
+    // ckpar runs while rst is held, so the sequencer reaches mission data
+    lane.set_divider_reset(false);
+    bool mission = lane.run_to_mission(mission_limit);
+    checks.check(mission, "the sequencer did not release rst");
+    checks.check(monitor.rst_high_edges >= test.bias_wait_cycles,
+                 std::to_string(monitor.rst_high_edges) + " ckpar edges while rst was high at bring-up");
+    std::size_t before = monitor.rst_high_edges;
+    lane.set_mode(true);
+    std::size_t during = monitor.rst_high_edges - before;
+    checks.check(during >= test.bias_wait_cycles,
+                 std::to_string(during) + " ckpar edges while rst was high at the mode change");
+    checks.note(std::to_string(before) + " ckpar edges with rst high at bring-up, " + std::to_string(during) +
+                " at the mode change");
+}
+
+}  // namespace
+
+Case parse_case(const std::string& text, const std::string& name)
+{
+    Case test;
+    test.name = name;
+    std::set<std::string> seen;
+    std::istringstream lines(text);
+    std::string line;
+    int number_of_line = 0;
+    while (std::getline(lines, line)) {
+        ++number_of_line;
+        if (auto hash = line.find('#'); hash != std::string::npos)
+            line.erase(hash);
+        std::vector<std::string> fields = split(line);
+        if (fields.empty())
+            continue;
+        const std::string key = fields[0];
+        std::vector<std::string> values(fields.begin() + 1, fields.end());
+        std::string where = name + " line " + std::to_string(number_of_line) + ": ";
+        try {
+            if (!seen.insert(key).second)
+                throw std::invalid_argument(key + " given twice");
+            if (values.empty())
+                throw std::invalid_argument(key + " has no value");
+            auto one = [&]() -> const std::string& {
+                if (values.size() != 1)
+                    throw std::invalid_argument(key + " takes one value");
+                return values[0];
+            };
+            auto seven = [&]() {
+                if (values.size() != unit_count)
+                    throw std::invalid_argument(key + " takes seven values, one a unit");
+            };
+            if (key == "about") {
+                std::string rest = line.substr(line.find("about") + 5);
+                test.about = rest.substr(rest.find_first_not_of(" \t"));
+                test.about.erase(test.about.find_last_not_of(" \t\r") + 1);
+            } else if (key == "listed_miss") {
+                std::string rest = line.substr(line.find("listed_miss") + 11);
+                test.listed_miss = rest.substr(rest.find_first_not_of(" \t"));
+            } else if (key == "kind") {
+                static const std::map<std::string, CaseKind> kinds = {
+                    {"trim", CaseKind::trim},       {"modes", CaseKind::modes}, {"taps", CaseKind::taps},
+                    {"presets", CaseKind::presets}, {"prbs", CaseKind::prbs},   {"words", CaseKind::words},
+                    {"divider", CaseKind::divider}};
+                auto found = kinds.find(one());
+                if (found == kinds.end())
+                    throw std::invalid_argument("unknown kind '" + values[0] + "'");
+                test.kind = found->second;
+            } else if (key == "mode") {
+                test.short_mode = mode_name(one(), key);
+            } else if (key == "crossings") {
+                seven();
+                for (int unit = 0; unit < unit_count; ++unit)
+                    test.crossings[unit] = number(values[unit], key);
+            } else if (key == "reference_amps") {
+                test.reference_amps = number(one(), key);
+                if (test.reference_amps <= 0.0)
+                    throw std::invalid_argument("reference_amps must be positive");
+            } else if (key == "step_amps") {
+                test.step_amps = number(one(), key);
+                if (test.step_amps <= 0.0)
+                    throw std::invalid_argument("step_amps must be positive");
+            } else if (key == "offset_volts") {
+                test.offset_volts = number(one(), key);
+            } else if (key == "noise_volts") {
+                test.noise_volts = number(one(), key);
+                if (test.noise_volts < 0.0)
+                    throw std::invalid_argument("noise_volts must not be negative");
+            } else if (key == "seed") {
+                test.seed = static_cast<std::uint64_t>(integer(one(), key, 0, 1L << 40));
+            } else if (key == "decision_cycles") {
+                test.decision_cycles = one() == "never" ? -1.0 : number(values[0], key);
+                if (values[0] != "never" && test.decision_cycles < 0.0)
+                    throw std::invalid_argument("decision_cycles must be positive or never");
+            } else if (key == "out_delay_cycles") {
+                test.out_delay_cycles = number(one(), key);
+                if (test.out_delay_cycles < 0.0)
+                    throw std::invalid_argument("out_delay_cycles must not be negative");
+            } else if (key == "reset_cycles") {
+                test.reset_cycles = number(one(), key);
+                if (test.reset_cycles < 0.0)
+                    throw std::invalid_argument("reset_cycles must not be negative");
+            } else if (key == "expect_codes") {
+                seven();
+                TrimCodes codes{};
+                for (int unit = 0; unit < unit_count; ++unit)
+                    codes[unit] = static_cast<int>(integer(values[unit], key, 0, code_count - 1));
+                test.codes = codes;
+            } else if (key == "expect_failed") {
+                std::uint8_t mask = 0;
+                if (!(values.size() == 1 && values[0] == "none"))
+                    for (const auto& value : values)
+                        mask |= static_cast<std::uint8_t>(1u << integer(value, key, 0, unit_count - 1));
+                test.failed = mask;
+            } else if (key == "expect_decision_timeout") {
+                test.decision_timeout = yes_no(one(), key);
+            } else if (key == "expect_loop_timeout") {
+                test.loop_timeout = yes_no(one(), key);
+            } else if (key == "expect_mission") {
+                test.mission = yes_no(one(), key);
+            } else if (key == "bias_wait_cycles") {
+                test.bias_wait_cycles = static_cast<std::size_t>(integer(one(), key, 1, 1000000));
+            } else if (key == "modes") {
+                for (const auto& value : values)
+                    test.modes.push_back(mode_name(value, key));
+            } else if (key == "toggle_cells") {
+                for (const auto& value : values)
+                    test.toggle_cells.push_back(static_cast<int>(integer(value, key, 0, cell_count - 1)));
+            } else if (key == "pattern") {
+                if (one() == "prbs7")
+                    test.pattern = Pattern::prbs7;
+                else if (values[0] == "prbs31")
+                    test.pattern = Pattern::prbs31;
+                else
+                    throw std::invalid_argument("pattern '" + values[0] + "' is neither prbs7 nor prbs31");
+            } else if (key == "words") {
+                test.words = static_cast<std::size_t>(integer(one(), key, 2, 100000));
+            } else {
+                throw std::invalid_argument("unknown key '" + key + "'");
+            }
+        } catch (const std::invalid_argument& error) {
+            throw std::invalid_argument(where + error.what());
+        }
+    }
+    if (!seen.count("kind"))
+        throw std::invalid_argument(name + ": no kind");
+    if (!seen.count("about"))
+        throw std::invalid_argument(name + ": no about line");
+    return test;
+}
+
+Case read_case(const std::filesystem::path& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path.string());
+    std::stringstream text;
+    text << file.rdbuf();
+    return parse_case(text.str(), path.stem().string());
+}
+
+TrimPlant make_plant(const Case& test)
+{
+    TrimPlant plant;
+    plant.reference_current = test.reference_amps;
+    for (int unit = 0; unit < unit_count; ++unit)
+        for (int code = 0; code < code_count; ++code)
+            plant.sense_current[unit][code] = test.reference_amps + (code - test.crossings[unit]) * test.step_amps;
+    plant.offset_volts = test.offset_volts;
+    plant.noise_volts = test.noise_volts;
+    plant.seed = test.seed;
+    plant.decision_cycles = test.decision_cycles;
+    plant.out_delay_cycles = test.out_delay_cycles;
+    plant.reset_cycles = test.reset_cycles;
+    return plant;
+}
+
+TrimCodes expected_codes(const TrimPlant& plant)
+{
+    TrimCodes codes{};
+    for (int unit = 0; unit < unit_count; ++unit) {
+        codes[unit] = 0;
+        for (int code = 0; code < code_count; ++code) {
+            double volts = plant.sense_current[unit][code] * plant.sense_ohms -
+                           plant.reference_current * plant.reference_ohms + plant.offset_volts;
+            if (volts <= 0.0)
+                codes[unit] = code;
+        }
+    }
+    return codes;
+}
+
+std::vector<int> lfsr_bits(int a, int b, std::size_t count)
+{
+    if (a < 1 || b <= a)
+        throw std::invalid_argument("lfsr_bits needs 0 < a < b");
+    std::vector<int> history(static_cast<std::size_t>(b), 1);
+    for (std::size_t n = 0; n < count; ++n) {
+        std::size_t at = history.size();
+        history.push_back(history[at - a] ^ history[at - b]);
+    }
+    return {history.begin() + b, history.end()};
+}
+
+std::vector<std::string> run_case(const Case& test)
+{
+    Checks checks(test.name);
+    checks.note(test.about);
+    Lane lane(make_plant(test));
+    Monitor monitor(test.bias_wait_cycles);
+    Monitor* watched = &monitor;
+    lane.watch([watched](const Pins& pins) { (*watched)(pins); });
+
+    try {
+        switch (test.kind) {
+        case CaseKind::trim: run_trim(test, lane, checks); break;
+        case CaseKind::modes: run_modes(test, lane, checks, monitor); break;
+        case CaseKind::taps: run_taps(test, lane, checks, monitor); break;
+        case CaseKind::presets: run_presets(test, lane, checks); break;
+        case CaseKind::prbs: run_prbs(test, lane, checks); break;
+        case CaseKind::words: run_words(test, lane, checks); break;
+        case CaseKind::divider: run_divider(test, lane, checks, monitor); break;
+        }
+    } catch (const std::exception& error) {
+        checks.misses.push_back(std::string("stopped: ") + error.what());
+    }
+    for (const auto& miss : monitor.misses())
+        checks.misses.push_back(miss);
+    return checks.misses;
+}
+
+}  // namespace truce::logic

@@ -1,0 +1,64 @@
+// Logic bench cases
+#pragma once
+
+#include <cstdint>
+#include <filesystem>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "logic.hpp"
+
+namespace truce::logic {
+
+enum class CaseKind { trim, modes, taps, presets, prbs, words, divider };
+
+struct Case {
+    std::string name;
+    std::string about;
+    CaseKind kind = CaseKind::trim;
+    bool short_mode = false;
+
+    // Plant: unit u meets the reference at code crossings[u]
+    std::array<double, unit_count> crossings{5.3, 4.7, 5.45, 4.6, 5.2, 5.7, 4.2};
+    double reference_amps = 2e-3;
+    double step_amps = 40e-6;
+    double offset_volts = 0.0;
+    double noise_volts = 0.0;
+    std::uint64_t seed = 1;
+    double decision_cycles = 0.4;      // negative: never decides
+    double out_delay_cycles = 0.05;
+    double reset_cycles = 0.2;
+
+    // Expected results
+    std::optional<TrimCodes> codes;    // default: the highest code below the reference, noise aside
+    std::optional<std::uint8_t> failed;
+    bool decision_timeout = false;
+    bool loop_timeout = false;
+    bool mission = true;
+    std::size_t bias_wait_cycles = 256;
+
+    std::vector<bool> modes;           // mode changes after bring-up, true for short
+    std::vector<int> toggle_cells;     // cells turned off and back on in mission
+    Pattern pattern = Pattern::prbs7;
+    std::size_t words = 64;
+
+    std::string listed_miss;           // reason a failing case stays listed
+};
+
+// Reads "key value" lines; '#' starts a comment. Throws on anything it does not know.
+Case parse_case(const std::string& text, const std::string& name);
+Case read_case(const std::filesystem::path& path);
+
+TrimPlant make_plant(const Case& test);
+
+// Highest code at which the unit reads below the reference without noise
+TrimCodes expected_codes(const TrimPlant& plant);
+
+// Bits of x^a + x^b + 1 with an all-ones seed, from a bit history (b[n] = b[n-a] ^ b[n-b])
+std::vector<int> lfsr_bits(int a, int b, std::size_t count);
+
+// Runs one case and returns its misses, printing progress
+std::vector<std::string> run_case(const Case& test);
+
+}  // namespace truce::logic
