@@ -24,15 +24,15 @@ First review
        3.6 % apart.
      - misses the trim row
      - Every unit keeps the highest code at which cmp_out still reads below the reference.
-     - Logic bench cases with units 0.1 step either side, trim rows at 8 samples and three corners.
-       *Not built yet* (logic, trim bench).
+     - Logic bench cases ``r1_either_side`` and ``r1_noise_offset`` (both end below the reference).
+       The trim rows at 8 samples and three corners are *not built yet* (trim bench).
    * - R2
      - A shared reset stopped clkdiv, so ckpar, the logic's only clock, stopped with rst and the
        sequencer could never release it.
      - blocks the lane
      - clkdiv has its own div_rst, released first. rst holds only ser16 and the latch bank.
-     - ``r2_clkdiv`` deck at tt, ss and ff (results below). The logic bench with a divider model is
-       *not built yet*.
+     - ``r2_clkdiv`` deck at tt, ss and ff (results below), and logic bench case ``r2_divider`` with a
+       divider model that stops ckpar while div_rst is high.
    * - R3
      - E and O changed together and were sampled on opposite clock edges. Their delay spans more than
        half a period over corners, so bit pairs leave swapped at some corner.
@@ -50,20 +50,23 @@ First review
      - The first long-route preset summed to 1/32 unit of low-frequency level, about 2 mV of eye.
      - degrades margin
      - Preset of pre -3/4 unit, main 5 units with the 1/8 to 1/32 cells, post -2 units.
-     - The transistor lane runs on this preset. The model run with training off is *not built yet*.
+     - The transistor lane runs on this preset, and logic bench case ``r5_presets`` checks the reset
+       values of both presets. The model run with training off is *not built yet*.
    * - R6
      - Codes that end at 0 or 10 fail, so only 4 steps each way are usable, and the budget left out
        the sense and reference resistor pair.
      - degrades trim margin
      - Range budgeted by root sum of squares at ff against 4 steps, resistor pair sigma at most 0.5 %.
-     - Trim bench with every final code and logic cases at the range ends. *Not built yet*.
+     - Logic bench cases ``r6_cross_1_2``, ``r6_cross_9_10`` (pass), ``r6_cross_0_1``, ``r6_end_at_0``
+       and ``r6_end_at_10`` (reported as failed). The trim bench with every final code is *not built
+       yet*.
    * - R7
      - The comparator gave only a latch level, so a comparator that never fires leaves an old answer
        and the time-out has nothing to wait for.
      - blocks the error path
      - trim_comp has cmp_done and the loop times out on it.
-     - ``trim_comp`` block bench prints cmp_done timing. The logic case where cmp_done never rises is
-       *not built yet*.
+     - ``trim_comp`` block bench prints cmp_done timing. Logic bench case ``r7_done_never_rises``
+       reports the time-out of every unit and still reaches mission data.
    * - R8
      - Headroom used nominal resistors. At ss with hot resistors the pad falls to about 1.01 V, and a
        plain diode stack leaves the cascode in triode.
@@ -90,7 +93,8 @@ First review
      - blocks trim
      - A unit is on while a tap or its sense bit is set. Cells turn off at the cascode gate, so source
        gates stay on vbn, and rst waits for the bias after every change of the enabled set.
-     - Enable-step deck and logic bench check. *Not built yet*.
+     - Logic bench cases ``r11_bias_hold`` and the mode cases, whose monitor holds rst high for
+       256 cycles after every change of the enabled set. The enable-step deck is *not built yet*.
 
 Results of the review decks
 ---------------------------
@@ -168,13 +172,15 @@ Second review
      - misses the trim row
      - Synchronise cmp_done as well, sample the synchronised cmp_out at least two cycles after
        cmp_done is seen high, and require cmp_done low before the next comparison starts.
-     - Logic bench case with a comparator model whose decision ends at each phase of ckpar.
-       *Not built yet* (the logic is not written).
+     - Logic bench cases ``s1_decision_early``, ``s1_decision_middle`` and ``s1_decision_late``, whose
+       comparator model decides early, midway and late in a ckpar cycle, with a monitor on every
+       handshake.
    * - S2
      - The order of the 32-bit word on the wire was never fixed between the logic, the tree and the
        user, so two self-consistent benches could pass while the halves of every word are swapped.
      - corrupts user data
      - One order for the whole lane: word bit 0 is sent first, word[15:0] before word[31:16], and d0
        before d15. ser16 and the lane bench follow it.
-     - The lane bench sends d0 first and compares in that order. Driving the transistor lane with d
+     - The lane bench sends d0 first and compares in that order, and logic bench case
+       ``s2_word_order`` checks the order of user words on d. Driving the transistor lane with d
        recorded from the Verilated logic is *not built yet*.

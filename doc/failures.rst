@@ -186,3 +186,33 @@ Control-language names
 Model output file
    BSIM4 writes ``bsim4v5.out`` into the working folder. The decks run in ``build/tables`` and only the
    CSVs are copied back.
+
+Logic
+-----
+
+Enum choices in conditional expressions
+   Icarus 13 refused ``state <= cond ? A : B`` on enum-typed registers and asked for a cast, while
+   Verilator took it. Those assignments are now written as ``if`` and ``else``.
+
+Random start hid the reset
+   With Verilator's registers started at random, the reset synchroniser could already hold ones, so
+   reset gave its output no rising edge and no asynchronous reset reached the other flops before the
+   first ckpar edge. The bench monitor then read trim legs that were not thermometric. Silicon resets on
+   the level, so the Verilated lane now starts every register at zero and asserts reset from low.
+   The Icarus reset bench starts from unknown values and still reads every output known.
+
+Writes lost in reset release
+   The first bench wrote the mode and pattern registers on the first ckpar edge after reset fell, while
+   the two synchroniser flops still held the logic in reset, so every short-route and PRBS31 case came
+   up in long-route PRBS7. The bench now waits three cycles after releasing reset.
+
+Bus inputs left at random
+   The Verilated model's inputs start at random values, so reg_write stayed high with a random address
+   until the first bus access and overwrote six trim codes with 7. Every input is now driven from the
+   start.
+
+Pattern switch inside a word
+   A first pattern select switched the word mux on the cycle of the register write, while the
+   generators restarted one cycle later. A word taken on that cycle came from the old PRBS31 state, not
+   the seed. The mux now follows the registered select, so the first word after the switch starts at
+   bit 0.

@@ -67,7 +67,8 @@ cover the design review's findings, listed in `doc/design_review.rst`. Their fig
 ## Running it
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command on PATH, plus the
-Debian packages that `.ci/run` installs (cmake, g++, Catch2, FFTW 3, toml++, Eigen 3, gnuplot).
+Debian packages that `.ci/run` installs (cmake, g++, Catch2, FFTW 3, toml++, Eigen 3, gnuplot), and
+Verilator 5.046 and Icarus Verilog 13 on PATH.
 On a fresh machine of that kind, build everything and run the tests with:
 
 ```
@@ -75,8 +76,8 @@ make all
 make test
 ```
 
-`make test` is the project's test command. It runs the C++ unit tests of the route tool and of the lane
-measurement under ctest.
+`make test` is the project's test command. It runs the C++ unit tests of the route tool, of the lane
+measurement and of the logic bench, and the Verilator lint of `rtl/`, under ctest.
 
 The lane itself is run through signoff, one bench at one corner:
 
@@ -123,6 +124,63 @@ The long-route preset puts cells 0 to 4 and 9 to 11 on main, cells 5 and 6 on po
 7 and 8 on pre with sign 1 (pre −3/4 unit, main 5 units and 7/32, post −2 units). The short-route preset
 puts cells 0 to 2 on main and cell 7 on post with sign 1, and turns every other cell off.
 
+## Logic
+
+The logic in `rtl/` runs on ckpar alone. After you release div_rst and then the logic reset (asynchronous,
+released through two flops), the sequencer turns the bias on, waits for it, trims the seven units, loads
+the preset of the mode, waits for the bias again and releases rst. The ckpar edge that lowers rst also
+launches bits 0 to 15 of the selected pattern on d. PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1)
+start from an all-ones seed, so PRBS7 matches the transistor lane's own sequence from its first bit. A
+user word is taken on each cycle with word_take high, so you must hold it on user_word until then.
+
+The bias wait is 256 ckpar cycles (1.37 µs). It follows every change of the set of cells that are on, and
+rst stays high for the whole of it. The driver bench at ss
+(`signoff sim signoff/truce.toml driver --corner ss`, schematic) settles the bias in 145 ns, and the design
+review estimates about 0.4 µs for vbn to recover when source gates return to it.
+
+Each unit starts at code 5. The loop steps up until cmp_out rises and then back one code, or steps down
+until it falls, so every unit keeps the highest code at which it reads below the reference. It takes a
+majority of three decisions at code 5 and wherever a decision would end the search. Both comparator
+outputs pass through two-flop synchronisers, cmp_out is read two cycles after cmp_done is seen high, and
+cmp_done must be seen low before cmp_ck rises again. The loop leaves 16 cycles after every code step. A
+decision times out after 64 cycles and the whole loop after 16384 cycles. A unit that ends at code 0 or 10
+is reported as failed, a unit whose decision timed out is left at code 5, and the loop goes on to the
+next unit either way.
+
+| Port | Direction | Function |
+|---|---|---|
+| ckpar | in | 187.5 MHz clock from clkdiv |
+| reset | in | asynchronous logic reset, active high |
+| cmp_done, cmp_out | in | comparator outputs |
+| reg_address[4:0], reg_write_data[15:0], reg_write | in | register bus, written on the rising edge of ckpar |
+| reg_read_data[15:0] | out | register at reg_address, one cycle later |
+| user_word[31:0] | in | user data, bit 0 sent first |
+| word_take | out | user_word is taken at the end of this cycle |
+| rst, short_mode, bias_en, pre, main, post, sign, trim, sense, trim_en, cmp_ck, d | out | the lane's controls and data, as in "Ports" |
+
+### Registers
+
+| Address | Register | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0x00 to 0x0B | CELL0 to CELL11 | [1:0] tap (0 off, 1 pre, 2 main, 3 post), [2] sign | long-route preset | read, write |
+| 0x0C | MODE | [0] short-route mode | 0 | read, write |
+| 0x0D | PATTERN | [1:0] 0 PRBS7, 1 PRBS31, 2 or 3 user word | 0 | read, write |
+| 0x0E | TEST | [6:0] sense, [7] trim_en, [8] cmp_ck | 0 | read, write |
+| 0x10 to 0x16 | TRIM0 to TRIM6 | [3:0] code of the unit (a write above 10 gives 10) | 5 | read, write for test |
+| 0x17 | STATUS | [0] trim done, [1] decision time-out, [2] loop time-out, [3] mission data, [4] cmp_done and [5] cmp_out after their synchronisers, [14:8] failed units | 0 | read |
+| 0x18 | TIMEOUTS | [6:0] units with a decision time-out | 0 | read |
+
+A write that turns a cell on or off (a tap to or from off, or a TEST sense or trim_en bit) is applied by
+the sequencer. rst rises, the new cells turn on or off a cycle later, and rst falls again after the bias
+wait. A change of tap or sign that leaves the same cells on is applied at once. A MODE write raises rst
+and loads the preset of the new mode into the CELL registers, while the trim codes are kept. A PATTERN
+write restarts the new pattern from its seed at the next word.
+
+The logic benches simulate RTL, which no analog corner bears on. `signoff sim signoff/truce.toml logic
+--corner tt` runs the Verilator bench, whose 21 cases in `tests/cases/logic/` close the trim loop around
+a comparator model with offset, noise and sub-cycle decision times, and the Icarus reset bench. Both
+end with 0 failures and 0 unknown outputs in about 3 s of CPU.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -132,6 +190,8 @@ puts cells 0 to 2 on main and cell 7 on post with sign 1, and turns every other 
 | `channel/` | the short and long routes as RLGC text |
 | `src/channel/` | route library and `truce_route`, which writes a route as a SPICE network |
 | `src/lane/` | the `truce_lane` command bench, its measurement and `truce_pwl` |
+| `rtl/` | the SystemVerilog logic, one module a file |
+| `src/logic/` | the Verilated logic as the `truce_logic` library, and the `truce_logic` command bench |
 | `tables/` | gm/ID and inverter-delay tables with their decks |
 | `tests/` | unit tests, with the inputs they need in `tests/cases/` |
 | `doc/` | design review, design failures and plots |
