@@ -147,7 +147,7 @@ public:
         if (pins.cmp_ck && pins.cmp_done && done_edge_ == 0)
             done_edge_ = pins.edge;
         if (!pins.cmp_ck && ck_ && done_edge_ != 0 && pins.edge < done_edge_ + 4)
-            miss(ck_misses_, "cmp_out read " + std::to_string(pins.edge - done_edge_ - 2) +
+            miss(ck_misses_, "cmp_out read " + std::to_string(static_cast<long long>(pins.edge - done_edge_) - 2) +
                                  " cycles after cmp_done was seen (edge " + std::to_string(pins.edge) + ")");
         ck_ = pins.cmp_ck;
 
