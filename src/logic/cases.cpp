@@ -105,90 +105,6 @@ std::vector<int> serial_bits(const std::vector<std::uint16_t>& words)
     return bits;
 }
 
-// Watches every period for the bias wait and the comparator handshake
-class Monitor {
-public:
-    explicit Monitor(std::size_t bias_wait) : bias_wait_(bias_wait) {}
-
-    void operator()(const Pins& pins)
-    {
-        if (pins.edge == last_edge_ && !first_)
-            return;
-        first_ = false;
-        last_edge_ = pins.edge;
-
-        // The enabled set: twelve cells, the reference cell and the bias
-        std::uint32_t on = cells_on(pins) | (pins.trim_en ? 1u << 12 : 0u) | (pins.bias_en ? 1u << 13 : 0u);
-        if (on != on_) {
-            on_ = on;
-            ++changes;
-            hold_until_ = pins.edge + bias_wait_;
-        }
-        if (!pins.rst && pins.edge < hold_until_)
-            miss(rst_misses_, "rst low at edge " + std::to_string(pins.edge) + ", " +
-                                  std::to_string(bias_wait_ - (hold_until_ - pins.edge)) +
-                                  " edges after the enabled set changed");
-
-        // Lengths of rst-high runs, and edges counted while rst is high
-        if (pins.rst) {
-            ++rst_run_;
-            ++rst_high_edges;
-        } else if (rst_run_ > 0) {
-            rst_runs.push_back(rst_run_);
-            rst_run_ = 0;
-        }
-
-        // Comparator handshake of the design review's S1
-        if (pins.cmp_ck && !ck_) {
-            if (pins.cmp_done)
-                miss(ck_misses_, "cmp_ck rose at edge " + std::to_string(pins.edge) + " with cmp_done still high");
-            done_edge_ = 0;
-        }
-        if (pins.cmp_ck && pins.cmp_done && done_edge_ == 0)
-            done_edge_ = pins.edge;
-        if (!pins.cmp_ck && ck_ && done_edge_ != 0 && pins.edge < done_edge_ + 4)
-            miss(ck_misses_, "cmp_out read " + std::to_string(static_cast<long long>(pins.edge - done_edge_) - 2) +
-                                 " cycles after cmp_done was seen (edge " + std::to_string(pins.edge) + ")");
-        ck_ = pins.cmp_ck;
-
-        try {
-            decode_taps(pins);
-            decode_codes(pins);
-        } catch (const std::exception& error) {
-            miss(pin_misses_, error.what());
-        }
-    }
-
-    std::vector<std::string> misses() const
-    {
-        std::vector<std::string> all;
-        for (const auto* group : {&rst_misses_, &ck_misses_, &pin_misses_}) {
-            for (std::size_t n = 0; n < group->size() && n < misses_shown; ++n)
-                all.push_back((*group)[n]);
-            if (group->size() > misses_shown)
-                all.push_back("and " + std::to_string(group->size() - misses_shown) + " more of the kind above");
-        }
-        return all;
-    }
-
-    std::size_t changes = 0;
-    std::size_t rst_high_edges = 0;
-    std::vector<std::size_t> rst_runs;
-
-private:
-    static void miss(std::vector<std::string>& group, const std::string& text) { group.push_back(text); }
-
-    std::size_t bias_wait_;
-    bool first_ = true;
-    std::uint64_t last_edge_ = 0;
-    std::uint32_t on_ = 0;
-    std::uint64_t hold_until_ = 0;
-    std::size_t rst_run_ = 0;
-    bool ck_ = false;
-    std::uint64_t done_edge_ = 0;
-    std::vector<std::string> rst_misses_, ck_misses_, pin_misses_;
-};
-
 class Checks {
 public:
     explicit Checks(const std::string& name) : name_(name) {}
@@ -429,6 +345,69 @@ void run_divider(const Case& test, Lane& lane, Checks& checks, const Monitor& mo
 }
 
 }  // namespace
+
+Monitor::Monitor(std::size_t bias_wait) : bias_wait_(bias_wait) {}
+
+void Monitor::operator()(const Pins& pins)
+{
+    if (pins.edge == last_edge_ && !first_)
+        return;
+    first_ = false;
+    last_edge_ = pins.edge;
+
+    // The enabled set: twelve cells, the reference cell and the bias
+    std::uint32_t on = cells_on(pins) | (pins.trim_en ? 1u << 12 : 0u) | (pins.bias_en ? 1u << 13 : 0u);
+    if (on != on_) {
+        on_ = on;
+        ++changes;
+        hold_until_ = pins.edge + bias_wait_;
+    }
+    if (!pins.rst && pins.edge < hold_until_)
+        rst_misses_.push_back("rst low at edge " + std::to_string(pins.edge) + ", " +
+                              std::to_string(bias_wait_ - (hold_until_ - pins.edge)) +
+                              " edges after the enabled set changed");
+
+    // Lengths of rst-high runs, and edges counted while rst is high
+    if (pins.rst) {
+        ++rst_run_;
+        ++rst_high_edges;
+    } else if (rst_run_ > 0) {
+        rst_runs.push_back(rst_run_);
+        rst_run_ = 0;
+    }
+
+    // Comparator handshake of the design review's S1
+    if (pins.cmp_ck && !ck_) {
+        if (pins.cmp_done)
+            ck_misses_.push_back("cmp_ck rose at edge " + std::to_string(pins.edge) + " with cmp_done still high");
+        done_edge_ = 0;
+    }
+    if (pins.cmp_ck && pins.cmp_done && done_edge_ == 0)
+        done_edge_ = pins.edge;
+    if (!pins.cmp_ck && ck_ && done_edge_ != 0 && pins.edge < done_edge_ + 4)
+        ck_misses_.push_back("cmp_out read " + std::to_string(static_cast<long long>(pins.edge - done_edge_) - 2) +
+                             " cycles after cmp_done was seen (edge " + std::to_string(pins.edge) + ")");
+    ck_ = pins.cmp_ck;
+
+    try {
+        decode_taps(pins);
+        decode_codes(pins);
+    } catch (const std::exception& error) {
+        pin_misses_.push_back(error.what());
+    }
+}
+
+std::vector<std::string> Monitor::misses() const
+{
+    std::vector<std::string> all;
+    for (const auto* group : {&rst_misses_, &ck_misses_, &pin_misses_}) {
+        for (std::size_t n = 0; n < group->size() && n < misses_shown; ++n)
+            all.push_back((*group)[n]);
+        if (group->size() > misses_shown)
+            all.push_back("and " + std::to_string(group->size() - misses_shown) + " more of the kind above");
+    }
+    return all;
+}
 
 Case parse_case(const std::string& text, const std::string& name)
 {

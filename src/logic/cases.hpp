@@ -46,6 +46,30 @@ struct Case {
     std::string listed_miss;           // reason a failing case stays listed
 };
 
+// Watches every ckpar edge: rst held for the bias wait after every change of the enabled set,
+// cmp_ck clocked only with cmp_done low, cmp_out read two cycles after cmp_done is seen, pins decodable
+class Monitor {
+public:
+    explicit Monitor(std::size_t bias_wait);
+    void operator()(const Pins& pins);
+    std::vector<std::string> misses() const;
+
+    std::size_t changes = 0;             // changes of the enabled set
+    std::size_t rst_high_edges = 0;
+    std::vector<std::size_t> rst_runs;   // edges in each finished run of rst high
+
+private:
+    std::size_t bias_wait_;
+    bool first_ = true;
+    std::uint64_t last_edge_ = 0;
+    std::uint32_t on_ = 0;
+    std::uint64_t hold_until_ = 0;
+    std::size_t rst_run_ = 0;
+    bool ck_ = false;
+    std::uint64_t done_edge_ = 0;
+    std::vector<std::string> rst_misses_, ck_misses_, pin_misses_;
+};
+
 // Reads "key value" lines; '#' starts a comment. Throws on anything it does not know.
 Case parse_case(const std::string& text, const std::string& name);
 Case read_case(const std::filesystem::path& path);
