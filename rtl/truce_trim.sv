@@ -69,7 +69,7 @@ module truce_trim #(
         end
     end
 
-    // Vote and decision at the current code
+    // Decide at this code, by a majority of three at the start code and where the search would stop
     logic       continue_value, triple, result;
     logic [1:0] votes_next, ones_next;
     action_t    action_next;
@@ -107,10 +107,6 @@ module truce_trim #(
                 action_next = END;
             end
         end
-
-        // A start code below the bottom can only end there
-        if (direction == NONE && action_next == STEP && target_next == 4'd0)
-            action_next = END;
     end
 
     always_ff @(posedge ckpar or posedge areset) begin
