@@ -27,6 +27,7 @@ public:
     bool done(double time) const { return time >= done_at_ && time < reset_at_; }
     bool out(double time) const { return time >= out_at_ ? decided_ : held_; }
     std::size_t decisions() const { return decisions_; }
+    bool clocked() const { return high_; }
 
     // cmp_ck after the edge at time
     void clock(bool high, double time, double volts)
@@ -54,7 +55,7 @@ public:
         }
     }
 
-    // Input-referred difference with noise
+    // Input-referred noise of one decision
     double noise()
     {
         if (plant_.noise_volts <= 0.0)
@@ -166,12 +167,10 @@ struct Lane::Impl {
         now = edge;
         sample();
 
-        // The comparator sees cmp_ck just after the edge, while the trim loop keeps it off otherwise
-        double volts = (pins.cmp_ck && pins.trim_en) ? difference_volts() + comparator.noise() : 0.0;
-        if (pins.cmp_ck && !pins.trim_en)
-            comparator.clock(false, now, 0.0);
-        else
-            comparator.clock(pins.cmp_ck, now, volts);
+        // The comparator sees cmp_ck just after the edge, and only while trim_en turns it on
+        bool clock = pins.cmp_ck && pins.trim_en;
+        double volts = clock && !comparator.clocked() ? difference_volts() + comparator.noise() : 0.0;
+        comparator.clock(clock, now, volts);
 
         // Present the next user word once the logic has taken this one
         if (taking && pins.edge > 0 && next_word && !divider_held)
