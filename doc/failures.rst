@@ -195,6 +195,7 @@ Voltage grid too small for the ISI
    distribution can grow by one bin a cursor. With about 120 cursors on the long route it ran past the
    8-bin margin of the grid, and the eye stopped with an error. The grid now keeps one bin a cursor
    each side.
+
 Logic
 -----
 
