@@ -178,3 +178,26 @@ Second review
        before d15. ser16 and the lane bench follow it.
      - The lane bench sends d0 first and compares in that order. Driving the transistor lane with d
        recorded from the Verilated logic is *not built yet*.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L2
+     - ``truce_route`` wrote no network for 2 cm of package and 1 m of the long route's board, nor for
+       lossier boards past 14.5 dB at 1.5 GHz.
+     - blocks a user's own route
+     - Each shape is screened at a delay tuned for its own group, and pole sections carry the phase
+       above the band, so a few fitted sections suffice. Routes of 1.5 m of board and 22.4 dB fit in
+       236 elements, and the long route's network went from 274 to 100 elements.
+     - ``test_channel`` runs ac, pulse and DC checks in ngspice on ``fit_board_1m`` (15.5 dB),
+       ``fit_board_1m5`` (22.4 dB) and ``fit_lossy_board`` (14.6 dB), and caps both project routes at
+       their present network size.

@@ -151,6 +151,20 @@ Route drew current to ground
 Plot colour
    gnuplot 6 did not know the colour name "firebrick" and wrote an empty PNG. The plot uses "dark-red".
 
+No network for a lossier route
+   ``truce_route`` wrote no network for 2 cm of package and 1 m of the long route's board (15.5 dB at
+   1.5 GHz, closest 0.067 of ln S21 against 0.015), nor for a lossier board at 14.6 dB. Two causes
+   added up. Every shape was first screened at one delay tuned for four sections of four poles, and on
+   these routes no shape came within the screen at that delay, so none was ever tuned. With the delay
+   tuned for each shape, 2 cm and 1 m did fit, but only with 12 copies of a five-pole arm (482
+   elements). Copies of one arm carry loss and phase in a fixed ratio, and each copy must stay positive
+   real, so the phase that goes with the loss above 6 GHz needed many copies.
+   The network now ends in pole sections, bridged-T sections whose series arm is one inductor, at
+   10 or 14 GHz. These carry that phase at 7 elements each, and two or three fitted copies carry the
+   loss shape. The search screens each shape at a delay tuned for its own pole group. The long route
+   went from 274 to 100 elements, 2 cm and 1 m fits in 126 and 2 cm and 1.5 m (22.4 dB) in 236. Three
+   routes in ``tests/cases/routes`` run the ac, pulse and DC tests.
+
 Lane bench
 ----------
 

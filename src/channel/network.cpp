@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <limits>
+#include <map>
 #include <mutex>
 #include <ostream>
 #include <sstream>
@@ -33,11 +34,24 @@ struct Section {
     std::vector<Branch> branches;
 };
 
+// Loss sections in cascade: copies of one fitted arm, then pole sections whose
+// series arm is a single inductor, then the delay line
 struct Network {
     double delay = 0.0;
     int sections = 0;
     Section section;
-    double error = 0.0;  // worst |ln S21 error| over the check band
+    int poles = 0;
+    double pole_frequency = 0.0;  // Hz, of each pole section, R0 / (2 pi L)
+    double error = 0.0;           // worst |ln S21 error| over the check band
+};
+
+// One shape of network tried by the search
+struct Shape {
+    int sections = 0;
+    int count = 0;  // poles of the fitted arm
+    int poles = 0;
+    double pole_frequency = 0.0;
+    int elements = 0;
 };
 
 constexpr double check_low = 10e6;
@@ -45,8 +59,11 @@ constexpr double check_high = 6e9;
 constexpr double fit_low = 1e6;
 constexpr double fit_high = 10e9;
 constexpr double tolerance = 0.015;  // Np and rad of S21
-constexpr int most_poles = 8;
-constexpr int most_sections = 16;
+constexpr int most_poles = 6;
+constexpr int most_sections = 8;
+constexpr int most_pole_sections = 32;
+constexpr int most_elements = 700;
+constexpr double pole_frequencies[] = {10e9, 14e9};
 
 std::vector<double> log_grid(double low, double high, int points)
 {
@@ -85,9 +102,23 @@ double delay_at(const Route& route, double f_hz)
     return delay;
 }
 
-// ln S21 with the delay taken out, phase unwrapped upward from the lowest frequency
+// Elements of the whole subcircuit at most, both lines and the shunt arms
+int element_count(int sections, int count, int poles)
+{
+    return sections * (10 + 6 * count) + 7 * poles + 2;
+}
+
+// ln S21 of one pole section, 1 / (1 + j f / pole_frequency)
+Complex log_pole(double f_hz, double pole_frequency)
+{
+    return -std::log(Complex(1.0, f_hz / pole_frequency));
+}
+
+// ln S21 with the delay and the pole sections taken out, phase unwrapped upward
+// from the lowest frequency
 std::vector<Complex> log_transfer(const Route& route, double delay,
-                                  const std::vector<double>& freqs)
+                                  const std::vector<double>& freqs, int poles = 0,
+                                  double pole_frequency = 1.0)
 {
     std::vector<Complex> result;
     double previous = 0.0;
@@ -96,7 +127,11 @@ std::vector<Complex> log_transfer(const Route& route, double delay,
         double phase = std::arg(h);
         phase += 2 * pi * std::round((previous - phase) / (2 * pi));
         previous = phase;
-        result.emplace_back(std::log(std::abs(h)), phase);
+        Complex value(std::log(std::abs(h)), phase);
+        if (poles > 0) {
+            value -= double(poles) * log_pole(f, pole_frequency);
+        }
+        result.push_back(value);
     }
     return result;
 }
@@ -106,10 +141,36 @@ bool fit_arm(const std::vector<double>& freqs, const std::vector<Complex>& targe
              const std::vector<double>& weight, const std::vector<double>& poles, Section& arm)
 {
     const int columns = static_cast<int>(poles.size()) + 2;
-    std::vector<bool> active(columns, true);
     const int rows = 2 * static_cast<int>(freqs.size());
 
+    // Weighted basis, j*omega scaled to nH
+    Eigen::MatrixXd a(rows, columns);
+    Eigen::VectorXd b(rows);
+    for (std::size_t i = 0; i < freqs.size(); ++i) {
+        for (int c = 0; c < columns; ++c) {
+            Complex basis;
+            if (c == 0) {
+                basis = 1.0;
+            } else if (c == 1) {
+                basis = Complex(0.0, 2 * pi * freqs[i] * 1e-9);
+            } else {
+                basis = pole_shape(freqs[i], poles[c - 2]);
+            }
+            a(2 * i, c) = weight[i] * basis.real();
+            a(2 * i + 1, c) = weight[i] * basis.imag();
+        }
+        b(2 * i) = weight[i] * target[i].real();
+        b(2 * i + 1) = weight[i] * target[i].imag();
+    }
+
+    // Normal equations with unit columns, small enough to solve again each round
+    const Eigen::VectorXd scale = a.colwise().norm().cwiseMax(1e-300).cwiseInverse();
+    a = a * scale.asDiagonal();
+    const Eigen::MatrixXd gram = a.transpose() * a;
+    const Eigen::VectorXd right = a.transpose() * b;
+
     // Drop the most negative weight and solve again until none is negative
+    std::vector<bool> active(columns, true);
     for (int round = 0; round < columns; ++round) {
         std::vector<int> used;
         for (int c = 0; c < columns; ++c) {
@@ -117,30 +178,26 @@ bool fit_arm(const std::vector<double>& freqs, const std::vector<Complex>& targe
                 used.push_back(c);
             }
         }
-        Eigen::MatrixXd a(rows, used.size());
-        Eigen::VectorXd b(rows);
-        for (std::size_t i = 0; i < freqs.size(); ++i) {
-            for (std::size_t k = 0; k < used.size(); ++k) {
-                const int c = used[k];
-                Complex basis;
-                if (c == 0) {
-                    basis = 1.0;
-                } else if (c == 1) {
-                    basis = Complex(0.0, 2 * pi * freqs[i] * 1e-9);
-                } else {
-                    basis = pole_shape(freqs[i], poles[c - 2]);
-                }
-                a(2 * i, k) = weight[i] * basis.real();
-                a(2 * i + 1, k) = weight[i] * basis.imag();
+        const int size = static_cast<int>(used.size());
+        Eigen::MatrixXd g(size, size);
+        Eigen::VectorXd h(size);
+        for (int j = 0; j < size; ++j) {
+            h(j) = right(used[j]);
+            for (int k = 0; k < size; ++k) {
+                g(j, k) = gram(used[j], used[k]);
             }
-            b(2 * i) = weight[i] * target[i].real();
-            b(2 * i + 1) = weight[i] * target[i].imag();
         }
-        const Eigen::VectorXd x = a.colPivHouseholderQr().solve(b);
+        Eigen::VectorXd x = g.ldlt().solve(h);
+        for (int k = 0; k < size; ++k) {
+            x(k) *= scale(used[k]);
+        }
+        if (!x.allFinite()) {
+            return false;
+        }
 
         int worst = -1;
         double lowest = 0.0;
-        for (std::size_t k = 0; k < used.size(); ++k) {
+        for (int k = 0; k < size; ++k) {
             if (x(k) < lowest) {
                 lowest = x(k);
                 worst = used[k];
@@ -151,9 +208,9 @@ bool fit_arm(const std::vector<double>& freqs, const std::vector<Complex>& targe
             continue;
         }
 
-        // Keep the solution, the j*omega column is scaled to nH
+        // Keep the solution
         arm = Section();
-        for (std::size_t k = 0; k < used.size(); ++k) {
+        for (int k = 0; k < size; ++k) {
             const int c = used[k];
             if (c == 0) {
                 arm.resistance = x(k);
@@ -215,12 +272,16 @@ double fit_sections(const std::vector<double>& freqs, const std::vector<Complex>
     return lowest;
 }
 
-// Golden-section search of the delay taken out, for one section and pole count
-double best_delay(const Route& route, const std::vector<double>& freqs, int sections, int count)
+// Golden-section search of the delay taken out, for one shape (Kiefer, "Sequential
+// minimax search for a maximum", Proceedings of the AMS 4, 1953)
+double best_delay(const Route& route, const std::vector<double>& freqs, const Shape& shape,
+                  double resolution = 0.2e-12)
 {
     auto error_at = [&](double delay) {
         Section arm;
-        return fit_sections(freqs, log_transfer(route, delay, freqs), sections, count, arm);
+        return fit_sections(
+            freqs, log_transfer(route, delay, freqs, shape.poles, shape.pole_frequency),
+            shape.sections, shape.count, arm);
     };
     const double ratio = (std::sqrt(5.0) - 1) / 2;
     double low = delay_at(route, fit_high * 1e3);
@@ -229,7 +290,7 @@ double best_delay(const Route& route, const std::vector<double>& freqs, int sect
     double right = low + ratio * (high - low);
     double left_error = error_at(left);
     double right_error = error_at(right);
-    while (high - low > 0.2e-12) {
+    while (high - low > resolution) {
         if (left_error < right_error) {
             high = right;
             right = left;
@@ -247,6 +308,15 @@ double best_delay(const Route& route, const std::vector<double>& freqs, int sect
     return (low + high) / 2;
 }
 
+// Fit the route as a cascade of matched sections, smallest network first.
+// Copies of one fitted arm carry loss and phase in a fixed ratio, and each copy
+// must stay positive real, so a lossy route would need many copies of a many-pole
+// arm. Most of that phase is the minimum phase of the route's loss above the band
+// (Bode, "Network Analysis and Feedback Amplifier Design", 1945, chapter 14).
+// Pole sections, one inductor in the series arm, carry it at 7 elements each, and
+// a few fitted copies carry the loss shape. Both are constant-resistance bridged-T
+// sections (Zobel, "Distortion correction in electrical circuits with constant
+// resistance recurrent networks", Bell System Technical Journal 7, 1928).
 Network build(const Route& route)
 {
     const std::vector<double> freqs = log_grid(fit_low, fit_high, 160);
@@ -262,36 +332,59 @@ Network build(const Route& route)
         return network;
     }
 
-    // Try section and pole counts by growing element count, each with its own delay
-    std::vector<std::pair<int, int>> counts;
+    // List shapes by growing element count
+    std::vector<Shape> shapes;
     for (int sections = 1; sections <= most_sections; ++sections) {
         for (int count = 1; count <= most_poles; ++count) {
-            counts.emplace_back(sections, count);
+            for (int poles = 0; poles <= most_pole_sections; poles += 2) {
+                for (double pole_frequency : pole_frequencies) {
+                    const int elements = element_count(sections, count, poles);
+                    if (elements <= most_elements) {
+                        shapes.push_back({sections, count, poles, pole_frequency, elements});
+                    }
+                    if (poles == 0) {
+                        break;
+                    }
+                }
+            }
         }
     }
-    std::stable_sort(counts.begin(), counts.end(), [](const auto& a, const auto& b) {
-        return a.first * (6 + 4 * a.second) < b.first * (6 + 4 * b.second);
+    std::stable_sort(shapes.begin(), shapes.end(), [](const Shape& a, const Shape& b) {
+        return a.elements < b.elements;
     });
 
+    // Screen each shape at a rough delay of its pole group, then tune the delay.
+    // The delay moves by tens of ps with the pole group, so one rough delay for
+    // all shapes screened out every shape of some lossy routes.
+    std::map<std::pair<int, double>, std::vector<Complex>> rough;
     double closest = std::numeric_limits<double>::infinity();
-    double delay = best_delay(route, freqs, 4, 4);
-    const std::vector<Complex> rough = log_transfer(route, delay, freqs);
-    for (const auto& [sections, count] : counts) {
-        // Skip counts that are far off even before their delay is tuned
+    for (const Shape& shape : shapes) {
+        const auto group = std::make_pair(shape.poles, shape.pole_frequency);
+        if (rough.count(group) == 0) {
+            Shape probe = shape;
+            probe.sections = shape.poles == 0 ? 4 : 2;
+            probe.count = 4;
+            rough[group] = log_transfer(route, best_delay(route, freqs, probe, 2e-12), freqs,
+                                        shape.poles, shape.pole_frequency);
+        }
         Section arm;
-        double error = fit_sections(freqs, rough, sections, count, arm);
+        double error = fit_sections(freqs, rough[group], shape.sections, shape.count, arm);
         closest = std::min(closest, error);
         if (error > 4 * tolerance) {
             continue;
         }
 
-        delay = best_delay(route, freqs, sections, count);
-        error = fit_sections(freqs, log_transfer(route, delay, freqs), sections, count, arm);
+        const double delay = best_delay(route, freqs, shape);
+        error = fit_sections(
+            freqs, log_transfer(route, delay, freqs, shape.poles, shape.pole_frequency),
+            shape.sections, shape.count, arm);
         closest = std::min(closest, error);
         if (error < tolerance) {
             network.delay = delay;
-            network.sections = sections;
+            network.sections = shape.sections;
             network.section = arm;
+            network.poles = shape.poles;
+            network.pole_frequency = shape.pole_frequency;
             network.error = error;
             break;
         }
@@ -419,28 +512,39 @@ void write_shunt(GroupWriter& writer, const Section& arm, const std::string& pos
     }
 }
 
+// Series arm of a pole section
+Section pole_arm(const Network& network)
+{
+    Section arm;
+    arm.inductance = port_impedance / (2 * pi * network.pole_frequency);
+    return arm;
+}
+
 NetworkSize emit(std::ostream& out, const Route& route, const std::string& subckt)
 {
     const Network network = cached_build(route);
+    const int total = network.sections + network.poles;
 
-    out << "* Route " << route.name << " (generated), " << network.sections << " bridged-T section"
-        << (network.sections == 1 ? "" : "s") << " and 50 ohm lossless lines\n";
+    out << "* Route " << route.name << " (generated), " << total << " bridged-T section"
+        << (total == 1 ? "" : "s") << " and 50 ohm lossless lines\n";
     out << ".subckt " << subckt << " inp inn outp outn ref\n";
     GroupWriter positive(out, "p");
     GroupWriter negative(out, "n");
     GroupWriter shunt(out, "d");
 
     // Sections in cascade, shunt arms across the pair
+    std::vector<Section> arms(network.sections, network.section);
+    arms.insert(arms.end(), network.poles, pole_arm(network));
     std::string at_positive = "inp";
     std::string at_negative = "inn";
-    for (int s = 0; s < network.sections; ++s) {
+    for (const Section& arm : arms) {
         const std::string next_positive = positive.node();
         const std::string next_negative = negative.node();
         const std::string middle_positive =
-            write_through(positive, network.section, at_positive, next_positive);
+            write_through(positive, arm, at_positive, next_positive);
         const std::string middle_negative =
-            write_through(negative, network.section, at_negative, next_negative);
-        write_shunt(shunt, network.section, middle_positive, middle_negative);
+            write_through(negative, arm, at_negative, next_negative);
+        write_shunt(shunt, arm, middle_positive, middle_negative);
         at_positive = next_positive;
         at_negative = next_negative;
     }
@@ -451,7 +555,7 @@ NetworkSize emit(std::ostream& out, const Route& route, const std::string& subck
     out << ".ends " << subckt << '\n';
 
     NetworkSize size;
-    size.sections = network.sections;
+    size.sections = total;
     size.elements = positive.elements() + negative.elements() + shunt.elements();
     size.nodes = positive.nodes() + negative.nodes() + shunt.nodes();
     return size;
@@ -465,6 +569,9 @@ std::complex<double> s21_network(const Route& route, double f_hz)
     Complex s21 = std::exp(Complex(0.0, -2 * pi * f_hz * network.delay));
     for (int s = 0; s < network.sections; ++s) {
         s21 /= 1.0 + series_arm(network.section, f_hz) / port_impedance;
+    }
+    if (network.poles > 0) {
+        s21 *= std::exp(double(network.poles) * log_pole(f_hz, network.pole_frequency));
     }
     return s21;
 }

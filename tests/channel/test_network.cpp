@@ -68,9 +68,19 @@ std::vector<std::vector<double>> simulate(const std::string& name, const truce::
     return rows;
 }
 
-void check_ac(const std::string& name)
+truce::Route project_route(const std::string& name)
 {
-    const truce::Route route = truce::read_route(source_dir + "/channel/" + name + ".toml");
+    return truce::read_route(source_dir + "/channel/" + name + ".toml");
+}
+
+truce::Route case_route(const std::string& name)
+{
+    return truce::read_route(source_dir + "/tests/cases/routes/" + name + ".toml");
+}
+
+// Returns the worst differential |S21| error in dB
+double check_ac(const std::string& name, const truce::Route& route)
+{
     std::cout << "network: " << name << " route, " << truce::network_size(route).elements
               << " elements, running ac\n";
 
@@ -100,11 +110,11 @@ void check_ac(const std::string& name)
     CHECK(rows.back()[0] >= 5.99e9);
     CHECK(worst <= 0.3);
     CHECK(converted <= 1e-6);
+    return worst;
 }
 
-void check_pulse(const std::string& name)
+void check_pulse(const std::string& name, const truce::Route& route)
 {
-    const truce::Route route = truce::read_route(source_dir + "/channel/" + name + ".toml");
     const double stop = truce::route_delay(route) * 1.2 + 4e-9;
     std::cout << "network: " << name << " route, running a " << width * 1e12 << " ps pulse for "
               << stop * 1e9 << " ns\n";
@@ -145,9 +155,8 @@ void check_pulse(const std::string& name)
     CHECK(rms <= 0.01 * peak);
 }
 
-void check_open(const std::string& name)
+void check_open(const std::string& name, const truce::Route& route)
 {
-    const truce::Route route = truce::read_route(source_dir + "/channel/" + name + ".toml");
     std::cout << "network: " << name << " route, running op with 1 V common mode and open outputs\n";
 
     // Both inputs at 1 V behind 50 ohm, nothing on the outputs
@@ -168,34 +177,65 @@ void check_open(const std::string& name)
     CHECK(std::abs(rows.front()[3] - 1.0) < 1e-6);
 }
 
+// Runs every network check on one of the routes in tests/cases/routes
+void check_case(const std::string& name)
+{
+    const truce::Route route = case_route(name);
+    const double loss = -20 * std::log10(std::abs(truce::s21_analytic(route, 1.5e9)));
+    const truce::NetworkSize size = truce::network_size(route);
+    std::cout << "network: " << name << " route, " << loss << " dB at 1.5 GHz, " << size.sections
+              << " sections, " << size.elements << " elements\n";
+
+    const double worst = check_ac(name, route);
+    check_pulse(name, route);
+    check_open(name, route);
+    std::cout << "network: " << name << " route, " << loss << " dB at 1.5 GHz, worst |S21| error "
+              << worst << " dB, " << size.elements << " elements\n";
+}
+
 }  // namespace
 
 TEST_CASE("Short route network follows the analytic S21 in ac")
 {
-    check_ac("short");
+    check_ac("short", project_route("short"));
 }
 
 TEST_CASE("Long route network follows the analytic S21 in ac")
 {
-    check_ac("long");
+    check_ac("long", project_route("long"));
 }
 
 TEST_CASE("Short route network carries a pulse as the analytic S21 does")
 {
-    check_pulse("short");
+    check_pulse("short", project_route("short"));
 }
 
 TEST_CASE("Long route network carries a pulse as the analytic S21 does")
 {
-    check_pulse("long");
+    check_pulse("long", project_route("long"));
 }
 
 TEST_CASE("Short route network draws no DC current to ground")
 {
-    check_open("short");
+    check_open("short", project_route("short"));
 }
 
 TEST_CASE("Long route network draws no DC current to ground")
 {
-    check_open("long");
+    check_open("long", project_route("long"));
+}
+
+TEST_CASE("A route of package and 1 m of board gets a network that follows it")
+{
+    check_case("fit_board_1m");
+}
+
+TEST_CASE("A route of package and 1.5 m of board gets a network that follows it")
+{
+    check_case("fit_board_1m5");
+}
+
+TEST_CASE("A route on a lossier board gets a network that follows it")
+{
+    check_case("fit_lossy_board");
 }

@@ -230,3 +230,16 @@ TEST_CASE("The written network has no DC path from either line to ref")
         CHECK_FALSE(groups.joined("inn", "ref"));
     }
 }
+
+TEST_CASE("The project routes keep their small networks")
+{
+    // Cap both at their present size, the lane's CPU time grows with the element count
+    const std::map<std::string, int> largest = {{"short", 24}, {"long", 100}};
+    for (const auto& [name, elements] : largest) {
+        const truce::Route route = truce::read_route(source_dir + "/channel/" + name + ".toml");
+        const truce::NetworkSize size = truce::network_size(route);
+        std::cout << "route: " << name << " network has " << size.sections << " sections and "
+                  << size.elements << " elements, at most " << elements << " allowed\n";
+        CHECK(size.elements <= elements);
+    }
+}

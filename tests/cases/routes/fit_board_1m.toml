@@ -1,0 +1,28 @@
+# Package and 1 m of board, 15.5 dB at 1.5 GHz
+name = "fit_board_1m"
+
+# Fine-line package stripline, 6 um by 5 um copper in build-up film (er 3.3)
+[[trace]]
+name = "package"
+dc_resistance = 573.0          # ohm/m
+skin_resistance = 420.0         # ohm/m at 1 GHz
+inductance = 303.0e-9          # H/m
+capacitance = 121.2e-12        # F/m at reference_frequency
+loss_tangent = 0.020
+reference_frequency = 1.0e9    # Hz
+dielectric_low = 1.0e3         # Hz
+dielectric_high = 1.0e12       # Hz
+length = 0.020                 # m
+
+# Board stripline of the long route, 89 um by 17 um copper in FR-4 (er 4.2)
+[[trace]]
+name = "board"
+dc_resistance = 11.4           # ohm/m
+skin_resistance = 62.0         # ohm/m at 1 GHz
+inductance = 341.8e-9          # H/m
+capacitance = 136.7e-12        # F/m at reference_frequency
+loss_tangent = 0.022
+reference_frequency = 1.0e9    # Hz
+dielectric_low = 1.0e3         # Hz
+dielectric_high = 1.0e12       # Hz
+length = 1.0                   # m
