@@ -272,4 +272,7 @@ echo "settle_vbn_ns = $&settle_vbn_ns"
 echo "settle_vbc_ns = $&settle_vbc_ns"
 echo "settle_out_ns = $&settle_out_ns"
 .endc
+
+.include benches/cpu.inc
+
 .end

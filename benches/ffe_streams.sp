@@ -1,5 +1,8 @@
 * FFE stream bank testbench
 
+* KLU, bypass and reltol 2e-3 as in the stream decks, with a 10 ps step cap to resolve the output edges
+.options klu bypass=1 reltol=2e-3
+
 .include circuits/wire_loads.spice
 .include circuits/ffe_streams.spice
 
@@ -117,6 +120,8 @@ xload18 postbs vdd_load 0 stream_load
 
 .control
 set num_threads=1
+set bench = ffe_streams
+set even_odd = ( main60 mainb60 )
 save v(ck) v(vdd_load) i(vlong60) i(vshort)
 save v(e60) v(o60) v(e560) v(o560)
 save v(pre60) v(preb60) v(main60) v(mainb60) v(post60) v(postb60)
@@ -127,7 +132,7 @@ save v(xlong560.em) v(xlong560.os) v(xlong560.ol) v(xlong560.es) v(xlong560.el) 
 
 * simulate 51 ck periods
 echo "ffe_streams: transient"
-tran 5p 35n
+tran 5p 35n 0 10p
 
 * resample on the 5 ps step
 echo "ffe_streams: resampling"
@@ -323,5 +328,8 @@ print errors_pre errors_main errors_post errors_short_main errors_short_post sho
 print setup_slack_bank_ps hold_slack_bank_ps setup_slack_mux_ps hold_slack_mux_ps
 print out_2080_ps delay_ps skew_ps jitter_pp_ps power_long_mw power_short_mw
 .endc
+
+.include benches/even_odd.inc
+.include benches/cpu.inc
 
 .end

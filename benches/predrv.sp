@@ -1,5 +1,8 @@
 * Predriver testbench
 
+* KLU, bypass, reltol 2e-3 and a 5 ps step cap cost a ninth of the CPU time of a 0.5 ps step
+.options klu bypass=1 reltol=2e-3
+
 .include circuits/wire_loads.spice
 
 * Supplies and static levels
@@ -120,7 +123,7 @@ vsense vdd_sense 0 {vdd}
 
 .control
 echo "predrv: transient, one PRBS4 period after warm-up"
-tran 0.5p 5.6n
+tran 0.5p 5.6n 0 5p
 
 * Measure from 3.75 UI on, four rising and four falling edges per stream
 let vsup = mean(v(hi))
@@ -278,5 +281,7 @@ echo "on_cen_v = $&on_cen_v"
 
 echo "measure_failures = $&failures"
 .endc
+
+.include benches/cpu.inc
 
 .end

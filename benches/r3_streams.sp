@@ -7,6 +7,7 @@ rmode modes short_mode 1k
 .control
 set bench = r3_streams
 set streams = ( pre main post )
+set even_odd = ( main mainb )
 let first = 0
 .endc
 
@@ -21,5 +22,8 @@ print errors_pre errors_main errors_post bits_compared
 print setup_slack_bank_ps hold_slack_bank_ps setup_slack_mux_ps hold_slack_mux_ps
 print errors_main_off_by_one d_max_ps d_min_ps skew_ps power_bank_mw
 .endc
+
+.include benches/even_odd.inc
+.include benches/cpu.inc
 
 .end

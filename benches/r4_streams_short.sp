@@ -7,6 +7,7 @@ rmode modes short_mode 1k
 .control
 set bench = r4_streams_short
 set streams = ( main post )
+set even_odd = ( main mainb )
 let first = 1
 .endc
 
@@ -25,5 +26,8 @@ print errors_main errors_post pre_not_held bits_compared
 print setup_slack_bank_ps hold_slack_bank_ps setup_slack_mux_ps hold_slack_mux_ps
 print errors_main_off_by_one d_max_ps d_min_ps skew_ps power_bank_mw
 .endc
+
+.include benches/even_odd.inc
+.include benches/cpu.inc
 
 .end

@@ -230,4 +230,7 @@ echo "trim_drop_mv = $&trim_drop_mv"
 echo "trim_src_margin_mv = $&trim_src_margin_mv"
 echo "trim_cas_margin_mv = $&trim_cas_margin_mv"
 .endc
+
+.include benches/cpu.inc
+
 .end

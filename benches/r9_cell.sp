@@ -1,4 +1,8 @@
 * Driver cell under PRBS7 with its predrivers
+
+* KLU and a 20 ps step cap, but no device bypass, which skips the small kicks this deck measures
+.options klu
+
 .include circuits/wire_loads.spice
 
 * feed the supplies and the bias
@@ -127,7 +131,7 @@ rref vdd ref 300
 .control
 set num_threads=1
 echo "r9_cell: 127 bits of PRBS7 at 3 Gb/s"
-tran 10p 43.5n 1n
+tran 10p 43.5n 1n 20p
 
 * find the lowest common node and source drain
 let com_min_mv = 1000 * vecmin(v(xarray.com0))
@@ -152,4 +156,7 @@ let out_min_mv = 1000 * vecmin(vout)
 echo "out_max_mv = $&out_max_mv"
 echo "out_min_mv = $&out_min_mv"
 .endc
+
+.include benches/cpu.inc
+
 .end

@@ -1,5 +1,8 @@
 * ser16 block bench
 
+* KLU, bypass, reltol 2e-3 and a 20 ps step cap, as in the stream decks
+.options klu bypass=1 reltol=2e-3
+
 .include circuits/wire_loads.spice
 .include circuits/ser16.spice
 
@@ -53,7 +56,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn
 * run through nine words
 echo "ser16: transient through nine PRBS7 words"
 let tstop = tstart + 92*tck
-tran 2p $&tstop
+tran 2p $&tstop 0 20p
 let npts = length(time)
 let vsup = mean(v(vddt))
 let vh = vsup/2
@@ -211,4 +214,7 @@ echo "hold_eo_cko_ps = $&hold_eo_cko_ps"
 echo "power_clkdiv_mw = $&power_clkdiv_mw"
 echo "power_tree_mw = $&power_tree_mw"
 .endc
+
+.include benches/cpu.inc
+
 .end

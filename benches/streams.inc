@@ -1,6 +1,10 @@
 * Tree and latch bank under PRBS7
-* The including deck sets short_mode, and in .control the variables bench and streams and the vector
-* first, the index of the first stream it checks (0 for pre, 1 for main).
+* The including deck sets short_mode, and in .control the variables bench, streams and even_odd and the
+* vector first, the index of the first stream it checks (0 for pre, 1 for main).
+
+* KLU, bypass, a 20 ps step cap and reltol 2e-3 cut the CPU time about threefold and move no slack
+* by more than 4 ps against KLU at a 5 ps step with the default tolerances
+.options klu bypass=1 reltol=2e-3
 
 .include circuits/wire_loads.spice
 .include circuits/ser16.spice
@@ -59,10 +63,10 @@ save v(ck) v(cko) v(vddb) v(e) v(o) i(vddb)
 save v(pre) v(preb) v(main) v(mainb) v(post) v(postb)
 save v(xbank.em) v(xbank.os) v(xbank.ol) v(xbank.es) v(xbank.el) v(xbank.oh)
 
-* simulate nine words
-echo "$bench: transient through nine PRBS7 words"
-let tstop = tstart + 102*tck
-tran 5p $&tstop
+* simulate until the last post bit has left
+echo "$bench: transient through the compared bits"
+let tstop = tstart + 95*tck
+tran 5p $&tstop 0 20p
 
 * resample on the 5 ps step
 echo "$bench: resampling"

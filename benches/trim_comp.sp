@@ -112,4 +112,6 @@ echo "ioff_na = $ioff_na"
 echo "off_high_outputs = $&off_high_outputs"
 .endc
 
+.include benches/cpu.inc
+
 .end

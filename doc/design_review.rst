@@ -120,14 +120,14 @@ are rows of ``signoff/truce.toml``, so every sign-off run repeats them.
      - 0 / 0 / 0
    * - R3
      - setup / hold of e and o at the latch bank
-     - 466 / 180 ps
-     - 343 / 227 ps
-     - 514 / 129 ps
+     - 469 / 176 ps
+     - 345 / 223 ps
+     - 517 / 127 ps
    * - R3
      - setup / hold of the latch outputs at the final muxes
-     - 244 / 60 ps
-     - 204 / 78 ps
-     - 264 / 45 ps
+     - 240 / 64 ps
+     - 203 / 81 ps
+     - 262 / 46 ps
    * - R4
      - errors of main and post in short-route mode, pre mux output moving while gated
      - 0 / 0, 0
@@ -141,7 +141,7 @@ are rows of ``signoff/truce.toml``, so every sign-off run repeats them.
    * - R9
      - lowest common node, peak kick on vbn / vbc, twelve cells under PRBS7
      -
-     - 589 mV, 0.82 / 0.49 mV
+     - 586 mV, 0.76 / 0.36 mV
      -
 
 In trim, the sense switch drops about 0.32 V at code 10, far more than 0.07 V. The R8 deck shows that the
@@ -178,3 +178,134 @@ Second review
        before d15. ser16 and the lane bench follow it.
      - The lane bench sends d0 first and compares in that order. Driving the transistor lane with d
        recorded from the Verilated logic is *not built yet*.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - CI on a fresh clone ended SIGNOFF FAIL after 30.6 minutes and 150 CPU-minutes. With eight runs
+       sharing the cores, ``r3_streams`` at every corner and ``r4_streams_short`` at tt did not finish
+       within their 15 minutes (no KLU, a 5 ps step over 68 ns).
+     - blocks every landing on a busy or 2-core machine
+     - The transient block and review decks run with KLU, device bypass, reltol 2e-3 and a step cap
+       that still resolves their edges, and the stream decks stop at 63.5 ns. Every bench has a
+       ``minutes`` that holds with every core busy, and every deck prints its own ``cpu_s``.
+     - ``signoff sim signoff/truce.toml BENCH --corner C`` for every bench at tt and ss (results
+       below). The whole ``.ci/run`` on a fresh clone has not been repeated.
+   * - L4
+     - The clock gate of ``mux2_fr``, a NOR for ckg and a NAND for ckgb, was balanced at tt only and
+       left about 13 ps of even and odd UI error at ss against the 5 ps duty budget. No row held it.
+     - degrades margin
+     - ckg and ckgb come from the same stacked inverter, with the enables at the rails and a forcing
+       device and an off dummy on each output, so ck and ckb see the same path and load.
+     - Row ``r3_even_odd_ui`` on ``r3_streams`` at tt, ss and ff, at most 5 ps (results below).
+
+Each figure below comes from the schematic through ``signoff sim signoff/truce.toml DECK --corner C``.
+The even and odd figure is the even UI less the odd UI on main and mainb, taken between crossings of
+the same polarity and the same bit two UIs back. With the former NOR and NAND gate the same deck read
+13.1 ps at ss in a scratch run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 14 14 14
+
+   * - Finding
+     - Figure
+     - tt
+     - ss
+     - ff
+   * - L4
+     - even UI less odd UI on main, long-route mode (``r3_streams``)
+     - 1.1 ps
+     - 2.3 ps
+     - 0.7 ps
+   * - L4
+     - the same in short-route mode (``r4_streams_short``)
+     - 2.2 ps
+     - 3.6 ps
+     - 2.0 ps
+   * - L4
+     - output 20-80 % of the final mux (``ffe_streams``)
+     - 46.5 ps
+     - 56.1 ps
+     - 39.4 ps
+
+The CPU time of each deck is its own ``cpu_s``, from runs on a machine shared with other work, and
+``minutes`` is the limit set in ``signoff/truce.toml``. The decks marked with a dash were not run at
+that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 14
+
+   * - Deck
+     - tt
+     - ss
+     - ff
+     - minutes
+   * - ``r3_streams``
+     - 161 s
+     - 134 s
+     - 189 s
+     - 10
+   * - ``r4_streams_short``
+     - 190 s
+     - 131 s
+     - 207 s
+     - 11
+   * - ``ser16``
+     - 183 s
+     - 144 s
+     - 177 s
+     - 10
+   * - ``r9_cell``
+     - 118 s
+     - 118 s
+     - \-
+     - 6
+   * - ``ffe_streams``
+     - 79 s
+     - 78 s
+     - 105 s
+     - 6
+   * - ``predrv``
+     - 73 s
+     - 56 s
+     - 59 s
+     - 5
+   * - ``r2_clkdiv``
+     - 21 s
+     - 34 s
+     - 24 s
+     - 2
+   * - ``driver``
+     - 23 s
+     - 19 s
+     - \-
+     - 2
+   * - ``trim_comp``
+     - 10 s
+     - 7 s
+     - \-
+     - 2
+   * - ``r8_headroom``, two temperatures
+     - 5 s
+     - 4 s
+     - \-
+     - 2
+
+All block and review decks together take about 40 CPU-minutes at three corners. That is still well
+above the few CPU-minutes that the CI budget leaves them beside the lane benches, so L1 is not closed.
+The stream decks simulate about 1,300 transistors over 63.5 ns, with about four Newton iterations of
+about 6 ms each for every time point. Larger step caps and looser tolerances moved their figures by
+several picoseconds and were not taken. The ``ser16`` deck simulates the same tree over the same words
+as ``r3_streams``, so measuring its boundaries inside ``r3_streams`` would save about 8 CPU-minutes.

@@ -70,6 +70,23 @@ Latch too slow to capture
    (560 ps) every stream had 22 errors at tt. The latch is now a transmission-gate latch with a NAND
    input for reset, a keeper driven by its own small inverter and wide PMOS devices.
 
+Bank with the tree at its slow limit
+   With e and o arriving at the tree's 560 ps limit at ss, the final muxes must still see 80 ps of
+   setup. The pre mux reads em, the latch that is transparent while ck is low, so em settles one latch
+   delay after e. That leaves the latch about 27 ps at ss, less than one inverter with a fan-out of one
+   there (30 to 34 ps in ``tables/inverter_ss.csv``). Three attempts are recorded, each from the
+   ``ffe_streams`` bench at ss:
+
+   #. The transmission-gate latch above gave a pre mux setup of -17.5 ps and 11 errors on preb.
+   #. The matched clock gate of the final mux gives -14.5 ps and 11 complement errors.
+   #. A second em latch that drives only the pre mux, free of the next latch's input NAND, gave 4.4 ps
+      and no errors in a scratch copy of the bench. It was not kept, because it misses the 80 ps by far
+      and adds a latch input to e.
+
+   The real tree reaches 426 ps at ss (``r3_streams``), where the mux setup is 203 ps, so the budget
+   stays listed as missed. Meeting it would take a tree limit of about 450 ps at ss or a retimed pre
+   stream, which delays every stream by one ck period.
+
 Final mux edge too slow
    With a p/n ratio of 2.2 the mux output took 70 ps (20 to 80 %) into about 70 fF at tt, over the 60 ps
    budget. An output stage of 12/4 um with p/n near 3 throughout gives 44.9 ps.
@@ -78,6 +95,26 @@ Clock gate asymmetry
    The NOR and NAND clock gate of the final mux spread its four clock-to-output edges by 18 ps at tt, a
    duty-cycle error. A NOR with a 7 um pull-up and a 1.75 um pull-down brings that to 2.2 ps at tt. About
    13 ps remains at ss.
+
+Clock gate matched at tt only
+   The NOR for ckg and the NAND for ckgb were balanced against each other at tt. Their pull-ups and
+   pull-downs are different stacks, so the balance moved with the p/n strength ratio and left about
+   13 ps of even and odd UI error at ss. ckg and ckgb now come from the same stacked inverter, driven by
+   ckb and ck, with the enables at the rails. Each output carries one small forcing device and an off
+   dummy of the other type, so both gates drive the same load. ck and ckb now each see 10 um of gate
+   in every mux, where the NAND gave ck 5 um and the NOR gave ckb 8.75 um. The gate outputs match within
+   0.7 ps at tt in a scratch run of one mux. ``r3_streams`` reads 1.1, 2.3 and 0.7 ps of even and odd UI
+   error at tt, ss and ff, where a scratch copy with the former gate reads 13.1 ps at ss.
+
+Even and odd UIs read through pattern jitter
+   The first even and odd measurement averaged every crossing of main in each half period and read
+   17 ps on the ``ffe_streams`` bench at tt. A scratch run of one mux showed that the delay of each edge
+   depends on the bit two UIs back (13 ps on falling and 7 ps on rising edges), because the internal
+   node of the select stack keeps the charge of the previous bit on that input. With PRBS the even and
+   odd halves hold different shares of each history, so the averages differed. The measurement now
+   compares only crossings of the same polarity and the same bit n-2, and its test includes a pattern
+   with this history and no even and odd error. The 13 ps history effect itself remains in the output
+   jitter (``jitter_pp_ps``).
 
 Clock divider and tree
 ----------------------
@@ -173,6 +210,58 @@ False operating point at ff
    40 bits had almost no swing, and the lane read 19 errors. The bias alone finds the right operating
    point. The lane deck now skips gmin stepping, so ngspice falls back to its transient operating point,
    which starts the bias.
+
+Block and review decks
+----------------------
+
+Review decks too slow for CI
+   ``r3_streams`` ran without KLU at a 5 ps step over 68 ns and had not finished after 15 minutes, with
+   12.8 CPU-minutes spent, at tt on a nearly idle machine. In a scratch copy with the matched mux gate,
+   KLU alone took 558 s at tt. Device bypass, reltol 2e-3 and a 20 ps step cap brought that to 198 s and
+   moved no figure by more than 4 ps: setup at the muxes went from 243.5 to 239.5 ps, hold at the muxes
+   from 61.1 to 63.5 ps, d_max from 278.3 to 280.4 ps and the even and odd UI figure from 0.95 to
+   1.07 ps. A 50 ps cap saved another 11 % but moved the even and odd figure by 0.9 ps, and reltol 5e-3
+   with vntol 1e-4 and abstol 1e-10 on top of it moved d_max by 9 ps, so neither was taken. The stream
+   decks now stop at 95 ck periods instead of 102, about 2 ns after the last compared post bit.
+
+Block benches too slow for CI
+   Each block bench was run at tt before and after its change, in scratch copies or through
+   ``signoff sim``. The settings kept and their effect on the figures:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 14 30 14 42
+
+      * - Bench
+        - Settings
+        - CPU at tt
+        - Effect on the figures at tt
+      * - ``ffe_streams``
+        - KLU, bypass, reltol 2e-3, 10 ps cap (was 5 ps, no KLU)
+        - 273 s to 79 s
+        - Output 20-80 % 44.8 to 46.5 ps, mux setup 11.8 to 13.0 ps. A 20 ps cap read 51.8 ps for
+          the output edge, which it no longer resolves, and a 5 ps cap with KLU took 160 s with no
+          change.
+      * - ``predrv``
+        - KLU, bypass, reltol 2e-3, 5 ps cap (was 0.5 ps, no KLU)
+        - 648 s to 69 s
+        - Tap spread 0.62 to 0.60 ps, scale spread 3.03 to 3.01 ps, gate crossing 0.883 to 0.882 of
+          vdd, gn rise 26.5 to 27.5 ps.
+      * - ``ser16``
+        - KLU, bypass, reltol 2e-3, 20 ps cap (was 2 ps, no KLU)
+        - 183 s, the old deck not run
+        - Worst D 322 to 326 ps at tt and 478 to 484 ps at ss.
+      * - ``r2_clkdiv``
+        - KLU, bypass, reltol 2e-3, 5 ps cap (was 2 ps, no KLU)
+        - 99 s to 21 s
+        - Duty cycle of cko 50.17 to 50.13 %, cko to ckbo skew 1.29 to 1.07 ps.
+      * - ``r9_cell``
+        - KLU, 20 ps cap (was 10 ps, no KLU), no bypass
+        - 202 s with KLU alone to 118 s
+        - Kick on vbn 1.61 mV and on vbc 0.60 to 0.62 mV, lowest common node 692.7 to 687.5 mV. With
+          bypass as well the kick on vbc read 1.65 mV, because bypass skips the small moves.
+
+   ``driver`` (23 s), ``trim_comp`` (10 s) and ``r8_headroom`` (3 s) were left as they were.
 
 Sizing tables
 -------------

@@ -44,25 +44,31 @@ mean current into vdd and iref over whole PRBS7 periods, times vdd, over 3 Gb/s.
 
 | Block | Figure (bench) | tt | ss | ff | Budget |
 |---|---|---|---|---|---|
-| clkdiv | duty cycle of cko (`r2_clkdiv`) | 50.17 % | 49.67 % | 49.65 % | 50 ± 1.5 % |
+| clkdiv | duty cycle of cko (`r2_clkdiv`) | 50.13 % | 49.65 % | 49.63 % | 50 ± 1.5 % |
 | clkdiv | ck edge of the first ckpar rise after each of four div_rst releases (`r2_clkdiv`) | 4, spread 0 | 4, spread 0 | 4, spread 0 | equal |
-| ser16 | ck edge to e and o settled, worst bit (`ser16`) | 322 ps | 478 ps | 226 ps (shortest) | ≤ 560 ps at ss, ≥ 60 ps at ff |
+| ser16 | ck edge to e and o settled, worst bit (`ser16`) | 326 ps | 484 ps | 230 ps (shortest) | ≤ 560 ps at ss, ≥ 60 ps at ff |
 | ser16 + ffe_streams | errors of pre, main and post over 127 bits (`r3_streams`) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 |
-| ser16 + ffe_streams | setup / hold of e and o at the latch bank (`r3_streams`) | 466 / 180 ps | 343 / 227 ps | 514 / 129 ps | ≥ 100 ps |
-| mux2_fr | output 20–80 % (`ffe_streams`) | 44.9 ps | 55.5 ps | 37.5 ps | ≤ 60 ps at tt |
-| predrv | delay spread over taps and signs (`predrv`) | 0.62 ps | 0.66 ps | 0.52 ps | ±3 ps |
-| predrv | gate crossing, share of vdd (`predrv`) | 0.88 | 0.91 | 0.84 | near the top rail |
+| ser16 + ffe_streams | setup / hold of e and o at the latch bank (`r3_streams`) | 469 / 176 ps | 345 / 223 ps | 517 / 127 ps | ≥ 100 ps |
+| clkdiv + mux2_fr | even UI less odd UI on main, long / short-route mode (`r3_streams`, `r4_streams_short`) | 1.1 / 2.2 ps | 2.3 / 3.6 ps | 0.7 / 2.0 ps | ≤ 5 ps |
+| mux2_fr | output 20–80 % (`ffe_streams`) | 46.5 ps | 56.1 ps | 39.4 ps | ≤ 60 ps at tt |
+| predrv | delay spread over taps and signs (`predrv`) | 0.60 ps | 0.68 ps | 0.53 ps | ±3 ps |
+| predrv | gate crossing, share of vdd (`predrv`) | 0.88 | 0.91 | 0.83 | near the top rail |
 | drv_sources | unit cell at trim code 5 (`driver`) | 2.004 mA | 2.006 mA | 2.020 mA | 2 mA |
 | drv_array | swing into 50 Ω ends and a 100 Ω far end (`driver`) | 798 mVppd | 865 mVppd | 736 mVppd | 730 to 870 mVppd |
 | drv_array | off-side pad capacitance with wire (`driver`) | 133 fF | 138 fF | 128 fF | ≤ 400 fF |
 | bias | settling after enable, to 0.5 % (`driver`) | 124 ns | 145 ns | 112 ns | ≤ 200 ns |
 | drv_array | worst source / cascode above VDSsat, all current on one side (`r8_headroom`, ss at −40 and 125 °C) | | 62.8 / 56.8 mV | | ≥ 50 mV |
-| bias | peak kick on vbn / vbc, twelve cells under PRBS7 (`r9_cell`, ss) | | 0.82 / 0.49 mV | | < 5 mV |
+| bias | peak kick on vbn / vbc, twelve cells under PRBS7 (`r9_cell`, ss) | | 0.76 / 0.36 mV | | < 5 mV |
 | trim_comp | decision time for 5 mV (`trim_comp`) | 1.38 ns | 2.12 ns | 0.97 ns | ≤ 5 ns |
 
 The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom` and `r9_cell` decks are the runs that
 cover the design review's findings, listed in `doc/design_review.rst`. Their figures are rows of
 `signoff/truce.toml`, so CI holds them at every corner they name.
+
+Every deck prints its own ngspice CPU time as `cpu_s`. At tt the stream decks take about 3 minutes
+each, and the other block and review decks between 3 s and 2 minutes. The design review lists the CPU
+time of each deck (section "Review of the first lane"), and the design failures list the simulator
+settings that keep it low with their effect on the figures (section "Block and review decks").
 
 ## Running it
 
@@ -76,7 +82,7 @@ make test
 ```
 
 `make test` is the project's test command. It runs the C++ unit tests of the route tool and of the lane
-measurement under ctest.
+measurement under ctest, and an ngspice test of the even and odd UI measurement of the stream decks.
 
 The lane itself is run through signoff, one bench at one corner:
 
