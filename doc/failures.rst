@@ -215,18 +215,18 @@ Block and review decks
 ----------------------
 
 Review decks too slow for CI
-   ``r3_streams`` ran without KLU at a 5 ps step over 68 ns and had not finished after 15 minutes, with
-   12.8 CPU-minutes spent, at tt on a nearly idle machine. In a scratch copy with the matched mux gate,
-   KLU alone took 558 s at tt. Device bypass, reltol 2e-3 and a 20 ps step cap brought that to 198 s and
-   moved no figure by more than 4 ps: setup at the muxes went from 243.5 to 239.5 ps, hold at the muxes
-   from 61.1 to 63.5 ps, d_max from 278.3 to 280.4 ps and the even and odd UI figure from 0.95 to
-   1.07 ps. A 50 ps cap saved another 11 % but moved the even and odd figure by 0.9 ps, and reltol 5e-3
-   with vntol 1e-4 and abstol 1e-10 on top of it moved d_max by 9 ps, so neither was taken. The stream
-   decks now stop at 95 ck periods instead of 102, about 2 ns after the last compared post bit.
+   ``r3_streams`` ran without KLU at a 5 ps step over 68 ns. At tt, with about five other jobs on the
+   machine, it had not finished after 15 minutes and 12.8 CPU-minutes. In a scratch copy with the matched
+   mux gate, KLU alone took 558 s at tt. Device bypass, reltol 2e-3 and a 20 ps step cap brought that to
+   198 s and moved no figure by more than 4 ps: setup at the muxes went from 243.5 to 239.5 ps, hold at
+   the muxes from 61.1 to 63.5 ps, d_max from 278.3 to 280.4 ps and the even and odd UI figure from 0.95
+   to 1.07 ps. A 50 ps cap saved another 11 % but moved the even and odd figure by 0.9 ps, and reltol
+   5e-3 with vntol 1e-4 and abstol 1e-10 on top of it moved d_max by 9 ps, so neither was taken. The
+   stream decks now stop at 95 ck periods instead of 102, about 2 ns after the last compared post bit.
 
 Block benches too slow for CI
-   Each block bench was run at tt before and after its change, in scratch copies or through
-   ``signoff sim``. The settings kept and their effect on the figures:
+   Each block bench was run at tt after its change and, where the table gives two times, before it, in
+   scratch copies or through ``signoff sim``. The settings kept and their effect on the figures:
 
    .. list-table::
       :header-rows: 1
@@ -257,7 +257,7 @@ Block benches too slow for CI
         - Duty cycle of cko 50.17 to 50.13 %, cko to ckbo skew 1.29 to 1.07 ps.
       * - ``r9_cell``
         - KLU, 20 ps cap (was 10 ps, no KLU), no bypass
-        - 202 s with KLU alone to 118 s
+        - 118 s (202 s with KLU alone), the old deck not run
         - Kick on vbn 1.61 mV and on vbc 0.60 to 0.62 mV, lowest common node 692.7 to 687.5 mV. With
           bypass as well the kick on vbc read 1.65 mV, because bypass skips the small moves.
 

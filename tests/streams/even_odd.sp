@@ -31,12 +31,29 @@ vp out 0 pwl(0 0
 + {12*ui} 0) r=0
 .ends history
 
+* Pattern 0010100101 has rising edges after a 0 and after a 1 two bits back on both halves of the ck
+* period. Its odd rising edges can be moved apart, late0 after a 0 and late1 after a 1.
+.subckt history2 out late0=0 late1=0
+vp out 0 pwl(0 {vdd}
++ {base-ramp/2} {vdd} {base+ramp/2} 0
++ {2*ui+base-ramp/2} 0 {2*ui+base+ramp/2} {vdd}
++ {3*ui+base-ramp/2} {vdd} {3*ui+base+ramp/2} 0
++ {4*ui+base-ramp/2} 0 {4*ui+base+ramp/2} {vdd}
++ {5*ui+base-ramp/2} {vdd} {5*ui+base+ramp/2} 0
++ {7*ui+base+late0-ramp/2} 0 {7*ui+base+late0+ramp/2} {vdd}
++ {8*ui+base-ramp/2} {vdd} {8*ui+base+ramp/2} 0
++ {9*ui+base+late1-ramp/2} 0 {9*ui+base+late1+ramp/2} {vdd}
++ {10*ui} {vdd}) r=0
+.ends history2
+
 x1 s1 pattern dbr=3p
 x2 s2 pattern daf=4p
 x3 s3 pattern
 x7 s7 pattern dbr=2p dbf=2p
 x8 s8 history
 x9 s9 history odd=3p
+x10 s10 history2 late1=3p
+x11 s11 history2 late0=4p
 * s6 is read against a grid moved onto its crossings
 x6 s6 pattern dar=2p dbr=-2p
 * flat
@@ -218,8 +235,42 @@ else
 end
 .endc
 .control
+set even_odd = ( s10 )
+echo "even_odd_test: case 10, odd rises after a 1 two bits back 3 ps late"
+.endc
+.include benches/even_odd.inc
+.control
+let want = 6
+if even_odd_measured eq 0
+  echo "even_odd_test: FAIL, no figure"
+  let failures = failures + 1
+else
+  if abs(even_odd_ui_ps - want) gt 0.3
+    echo "even_odd_test: FAIL, want $&want ps"
+    let failures = failures + 1
+  end
+end
+.endc
+.control
+set even_odd = ( s11 )
+echo "even_odd_test: case 11, odd rises after a 0 two bits back 4 ps late"
+.endc
+.include benches/even_odd.inc
+.control
+let want = 8
+if even_odd_measured eq 0
+  echo "even_odd_test: FAIL, no figure"
+  let failures = failures + 1
+else
+  if abs(even_odd_ui_ps - want) gt 0.3
+    echo "even_odd_test: FAIL, want $&want ps"
+    let failures = failures + 1
+  end
+end
+.endc
+.control
 set even_odd = ( s4 )
-echo "even_odd_test: case 10, flat stream"
+echo "even_odd_test: case 12, flat stream"
 .endc
 .include benches/even_odd.inc
 .control
@@ -230,7 +281,7 @@ end
 .endc
 .control
 set even_odd = ( s5 )
-echo "even_odd_test: case 11, crossings in group a only"
+echo "even_odd_test: case 13, crossings in group a only"
 .endc
 .include benches/even_odd.inc
 .control
@@ -241,7 +292,7 @@ end
 .endc
 .control
 set even_odd = ( s1 s4 )
-echo "even_odd_test: case 12, good stream then flat stream"
+echo "even_odd_test: case 14, good stream then flat stream"
 .endc
 .include benches/even_odd.inc
 .control
