@@ -207,7 +207,8 @@ Review of the first lane
      - degrades margin
      - ckg and ckgb come from the same stacked inverter, with the enables at the rails and a forcing
        device and an off dummy on each output, so ck and ckb see the same path and load.
-     - Row ``r3_even_odd_ui`` on ``r3_streams`` at tt, ss and ff, at most 5 ps (results below).
+     - Rows ``r3_even_odd_ui`` and ``r4_even_odd_ui`` on ``r3_streams`` and ``r4_streams_short`` at tt,
+       ss and ff, at most 5 ps each (results below).
 
 Each figure below comes from the schematic through ``signoff sim signoff/truce.toml DECK --corner C``.
 The even and odd figure is the even UI less the odd UI on main and mainb, taken between crossings of
@@ -240,8 +241,7 @@ the same polarity and the same bit two UIs back. With the former NOR and NAND ga
      - 39.4 ps
 
 The CPU time of each deck is its own ``cpu_s``, from runs on a machine shared with other work, and
-``minutes`` is the limit set in ``signoff/truce.toml``. The decks marked with a dash were not run at
-that corner.
+``minutes`` is the limit set in the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +270,7 @@ that corner.
    * - ``r9_cell``
      - 118 s
      - 118 s
-     - \-
+     - 132 s
      - 6
    * - ``ffe_streams``
      - 79 s
@@ -290,17 +290,17 @@ that corner.
    * - ``driver``
      - 23 s
      - 19 s
-     - \-
+     - 21 s
      - 2
    * - ``trim_comp``
      - 10 s
      - 7 s
-     - \-
+     - 7 s
      - 2
    * - ``r8_headroom``, two temperatures
      - 5 s
      - 4 s
-     - \-
+     - 8 s
      - 2
 
 All block and review decks together take about 40 CPU-minutes at three corners. That is still well
