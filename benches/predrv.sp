@@ -8,7 +8,8 @@ vpad pad 0 1.3
 vcom com 0 0.6
 
 * Streams, PRBS4 at 3 Gb/s, aligned so every cell sees the same edges
-* The scale set gets its own copy of main to keep the load equal on the three tap streams.
+* The scale set runs on its own copy of main with its pre and post pins held, so the three tap
+* streams carry eight cells each.
 vpre spre 0 pwl(0 0 40p {vdd} 1333.3p {vdd} 1373.3p 0 2333.3p 0 2373.3p {vdd} 2666.7p {vdd} 2706.7p 0 3333.3p 0 3373.3p {vdd} 4000p {vdd} 4040p 0 4333.3p 0 4373.3p {vdd} 4666.7p {vdd} 4706.7p 0 5000p 0) r=0
 vpreb spreb 0 pwl(0 {vdd} 40p 0 1333.3p 0 1373.3p {vdd} 2333.3p {vdd} 2373.3p 0 2666.7p 0 2706.7p {vdd} 3333.3p {vdd} 3373.3p 0 4000p 0 4040p {vdd} 4333.3p {vdd} 4373.3p 0 4666.7p 0 4706.7p {vdd} 5000p {vdd}) r=0
 vmain smain 0 pwl(0 0 40p {vdd} 1333.3p {vdd} 1373.3p 0 2333.3p 0 2373.3p {vdd} 2666.7p {vdd} 2706.7p 0 3333.3p 0 3373.3p {vdd} 4000p {vdd} 4040p 0 4333.3p 0 4373.3p {vdd} 4666.7p {vdd} 4706.7p 0 5000p 0) r=0
@@ -45,12 +46,12 @@ xpostpos dpre dpreb dmain dmainb dpost dpostb 0 0 hi 0 0 gp_postpos gn_postpos c
 xpostneg dpre dpreb dmain dmainb dpost dpostb 0 0 hi hi 0 gp_postneg gn_postneg cen_postneg vdd_postneg 0 predrv scale=1
 
 * Every scale on the copy of main
-xscale1 dpre dpreb dscale dscaleb dpost dpostb 0 hi 0 0 0 gp_scale1 gn_scale1 cen_scale1 vdd_scale1 0 predrv scale=1
-xscale2 dpre dpreb dscale dscaleb dpost dpostb 0 hi 0 0 0 gp_scale2 gn_scale2 cen_scale2 vdd_scale2 0 predrv scale=0.5
-xscale4 dpre dpreb dscale dscaleb dpost dpostb 0 hi 0 0 0 gp_scale4 gn_scale4 cen_scale4 vdd_scale4 0 predrv scale=0.25
-xscale8 dpre dpreb dscale dscaleb dpost dpostb 0 hi 0 0 0 gp_scale8 gn_scale8 cen_scale8 vdd_scale8 0 predrv scale=0.125
-xscale16 dpre dpreb dscale dscaleb dpost dpostb 0 hi 0 0 0 gp_scale16 gn_scale16 cen_scale16 vdd_scale16 0 predrv scale=0.0625
-xscale32 dpre dpreb dscale dscaleb dpost dpostb 0 hi 0 0 0 gp_scale32 gn_scale32 cen_scale32 vdd_scale32 0 predrv scale=0.03125
+xscale1 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale1 gn_scale1 cen_scale1 vdd_scale1 0 predrv scale=1
+xscale2 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale2 gn_scale2 cen_scale2 vdd_scale2 0 predrv scale=0.5
+xscale4 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale4 gn_scale4 cen_scale4 vdd_scale4 0 predrv scale=0.25
+xscale8 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale8 gn_scale8 cen_scale8 vdd_scale8 0 predrv scale=0.125
+xscale16 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale16 gn_scale16 cen_scale16 vdd_scale16 0 predrv scale=0.0625
+xscale32 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale32 gn_scale32 cen_scale32 vdd_scale32 0 predrv scale=0.03125
 
 * Cells with no tap and under sense
 xoff dpre dpreb dmain dmainb dpost dpostb 0 0 0 0 0 gp_off gn_off cen_off vdd_off 0 predrv scale=1
@@ -118,11 +119,14 @@ vscale32 vdd_scale32 0 {vdd}
 voff vdd_off 0 {vdd}
 vsense vdd_sense 0 {vdd}
 
+.options klu
 .control
 echo "predrv: transient, one PRBS4 period after warm-up"
 tran 0.5p 5.6n
 
 * Measure from 3.75 UI on, four rising and four falling edges per stream
+* The streams are quiet for 1.3 ns before the first counted edge, so edges pair up for any
+* delay under 2 UI. The chain passes one UI at ss.
 let vsup = mean(v(hi))
 let t0 = 1.25n
 let ui = 333.333p
@@ -158,7 +162,7 @@ while i <= 12
     let fall = -1
     meas tran rise trig din val=0 td=$&t0 rise=$&k targ dout val=0 td=$&t0 rise=$&k
     meas tran fall trig din val=0 td=$&t0 fall=$&k targ dout val=0 td=$&t0 fall=$&k
-    if rise < 0 or rise > ui or fall < 0 or fall > ui
+    if rise < 0 or rise > 2 * ui or fall < 0 or fall > 2 * ui
       let failures = failures + 1
     end
     let rise_sum = rise_sum + rise
@@ -277,6 +281,7 @@ echo "sense_cen_v = $&sense_cen_v"
 echo "on_cen_v = $&on_cen_v"
 
 echo "measure_failures = $&failures"
+rusage time
 .endc
 
 .end

@@ -8,10 +8,12 @@ iref vdd iref 100u
 ven enin 0 {vdd}
 ren enin en 100
 
-* set trim code 5, with unit 0 on its own lines
+* set trim code 5, with legs 5 to 8 on their own lines for code 9 and unit 0 on its own lines
 vthi thi 0 {vdd}
+vtmid tmid 0 0
 vtlo tlo 0 0
 vt0hi t0hi 0 {vdd}
+vt0mid t0mid 0 0
 vt0lo t0lo 0 0
 
 * steer every cell into padn
@@ -85,13 +87,13 @@ rforce force padn 1e12
 xbias iref en vbn vbc vdd 0 bias
 xwl_bias vbn vbc 0 wl_bias
 xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
-+ t0hi t0hi t0hi t0hi t0hi t0lo t0lo t0lo t0lo t0lo
-+ thi thi thi thi thi tlo tlo tlo tlo tlo
-+ thi thi thi thi thi tlo tlo tlo tlo tlo
-+ thi thi thi thi thi tlo tlo tlo tlo tlo
-+ thi thi thi thi thi tlo tlo tlo tlo tlo
-+ thi thi thi thi thi tlo tlo tlo tlo tlo
-+ thi thi thi thi thi tlo tlo tlo tlo tlo
++ t0hi t0hi t0hi t0hi t0hi t0mid t0mid t0mid t0mid t0lo
++ thi thi thi thi thi tmid tmid tmid tmid tlo
++ thi thi thi thi thi tmid tmid tmid tmid tlo
++ thi thi thi thi thi tmid tmid tmid tmid tlo
++ thi thi thi thi thi tmid tmid tmid tmid tlo
++ thi thi thi thi thi tmid tmid tmid tmid tlo
++ thi thi thi thi thi tmid tmid tmid tmid tlo
 + vdd 0 drv_sources
 xwl_sources src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref 0 wl_drv_sources
 xarray src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
@@ -105,71 +107,66 @@ xwl_array padp padn sns ref 0 wl_drv_array
 .control
 set num_threads=1
 
-* measure full scale on padn
+* measure full scale on padn at codes 5 and 9
+* Code 9 is the highest code the trim loop can keep, so it sets the worst headroom.
 echo "r8_headroom: all cells on, full scale into padn"
 op
 let vh = v(vdd)
 set vhigh = "$&vh"
-let pad_mv = 1000 * v(padn)
-let i_total_ma = -1000 * i(varr)
-echo "pad_mv = $&pad_mv"
-echo "i_total_ma = $&i_total_ma"
+set sources = ( xunit0 xunit1 xunit2 xunit3 xunit4 xunit5 xunit6 xfine7 xfine8 xfine9 xfine10 xfine11 )
+foreach code 5 9
+  echo "r8_headroom: code $code"
+  if $code = 9
+    alter vtmid = $vhigh
+    alter vt0mid = $vhigh
+    op
+  end
+  let pad_mv = 1000 * v(padn)
+  let i_total_ma = -1000 * i(varr)
+  let com_mv = 1000 * v(xarray.com0)
+  echo "pad_code{$code}_mv = $&pad_mv"
+  echo "i_total_code{$code}_ma = $&i_total_ma"
+  echo "com_code{$code}_mv = $&com_mv"
 
-* compute margins above VDSsat on every cell
-let src_mv = vector(12)
-let cas_mv = vector(12)
-let sw_mv = vector(12)
-let src_mv[0] = 1000 * (v(src0) - @m.xsources.xunit0.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[0] = 1000 * (v(xarray.com0) - v(src0) - @m.xarray.xcas0.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[0] = 1000 * (v(padn) - v(xarray.com0) - @m.xarray.xswn0.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let src_mv[1] = 1000 * (v(src1) - @m.xsources.xunit1.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[1] = 1000 * (v(xarray.com1) - v(src1) - @m.xarray.xcas1.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[1] = 1000 * (v(padn) - v(xarray.com1) - @m.xarray.xswn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let src_mv[2] = 1000 * (v(src2) - @m.xsources.xunit2.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[2] = 1000 * (v(xarray.com2) - v(src2) - @m.xarray.xcas2.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[2] = 1000 * (v(padn) - v(xarray.com2) - @m.xarray.xswn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let src_mv[3] = 1000 * (v(src3) - @m.xsources.xunit3.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[3] = 1000 * (v(xarray.com3) - v(src3) - @m.xarray.xcas3.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[3] = 1000 * (v(padn) - v(xarray.com3) - @m.xarray.xswn3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let src_mv[4] = 1000 * (v(src4) - @m.xsources.xunit4.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[4] = 1000 * (v(xarray.com4) - v(src4) - @m.xarray.xcas4.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[4] = 1000 * (v(padn) - v(xarray.com4) - @m.xarray.xswn4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let src_mv[5] = 1000 * (v(src5) - @m.xsources.xunit5.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[5] = 1000 * (v(xarray.com5) - v(src5) - @m.xarray.xcas5.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[5] = 1000 * (v(padn) - v(xarray.com5) - @m.xarray.xswn5.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let src_mv[6] = 1000 * (v(src6) - @m.xsources.xunit6.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[6] = 1000 * (v(xarray.com6) - v(src6) - @m.xarray.xcas6.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[6] = 1000 * (v(padn) - v(xarray.com6) - @m.xarray.xswn6.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let src_mv[7] = 1000 * (v(src7) - @m.xsources.xfine7.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[7] = 1000 * (v(xarray.com7) - v(src7) - @m.xarray.xcas7.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[7] = 1000 * (v(padn) - v(xarray.com7) - @m.xarray.xswn7.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let src_mv[8] = 1000 * (v(src8) - @m.xsources.xfine8.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[8] = 1000 * (v(xarray.com8) - v(src8) - @m.xarray.xcas8.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[8] = 1000 * (v(padn) - v(xarray.com8) - @m.xarray.xswn8.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let src_mv[9] = 1000 * (v(src9) - @m.xsources.xfine9.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[9] = 1000 * (v(xarray.com9) - v(src9) - @m.xarray.xcas9.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[9] = 1000 * (v(padn) - v(xarray.com9) - @m.xarray.xswn9.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let src_mv[10] = 1000 * (v(src10) - @m.xsources.xfine10.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[10] = 1000 * (v(xarray.com10) - v(src10) - @m.xarray.xcas10.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[10] = 1000 * (v(padn) - v(xarray.com10) - @m.xarray.xswn10.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let src_mv[11] = 1000 * (v(src11) - @m.xsources.xfine11.msky130_fd_pr__nfet_01v8[vdsat])
-let cas_mv[11] = 1000 * (v(xarray.com11) - v(src11) - @m.xarray.xcas11.msky130_fd_pr__nfet_01v8[vdsat])
-let sw_mv[11] = 1000 * (v(padn) - v(xarray.com11) - @m.xarray.xswn11.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let com_mv = 1000 * v(xarray.com0)
-let src_margin_mv = src_mv[0]
-let cas_margin_mv = cas_mv[0]
-let sw_margin_mv = sw_mv[0]
-print src_mv cas_mv sw_mv
-let worst_src_margin_mv = vecmin(src_mv)
-let worst_cas_margin_mv = vecmin(cas_mv)
-let worst_sw_margin_mv = vecmin(sw_mv)
-echo "com_mv = $&com_mv"
-echo "src_margin_mv = $&src_margin_mv"
-echo "cas_margin_mv = $&cas_margin_mv"
-echo "sw_margin_mv = $&sw_margin_mv"
+  * compute margins above VDSsat on every cell
+  let src_mv = vector(12)
+  let cas_mv = vector(12)
+  let sw_mv = vector(12)
+  let i = 0
+  while i < 12
+    let j = i + 1
+    set s = $sources[$&j]
+    set c = "$&i"
+    let src_mv[i] = 1000 * (v(src{$c}) - @m.xsources.{$s}.msky130_fd_pr__nfet_01v8[vdsat])
+    let cas_mv[i] = 1000 * (v(xarray.com{$c}) - v(src{$c}) - @m.xarray.xcas{$c}.msky130_fd_pr__nfet_01v8[vdsat])
+    let sw_mv[i] = 1000 * (v(padn) - v(xarray.com{$c}) - @m.xarray.xswn{$c}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let i = i + 1
+  end
+  print src_mv cas_mv sw_mv
+  let src_min = vecmin(src_mv)
+  let cas_min = vecmin(cas_mv)
+  let sw_min = vecmin(sw_mv)
+  echo "worst_src_margin_code{$code}_mv = $&src_min"
+  echo "worst_cas_margin_code{$code}_mv = $&cas_min"
+  echo "worst_sw_margin_code{$code}_mv = $&sw_min"
+
+  * keep the worst of both codes
+  if $code = 5
+    set src_first = "$&src_min"
+    set cas_first = "$&cas_min"
+    set sw_first = "$&sw_min"
+  end
+end
+let worst_src_margin_mv = min($src_first, src_min)
+let worst_cas_margin_mv = min($cas_first, cas_min)
+let worst_sw_margin_mv = min($sw_first, sw_min)
 echo "worst_src_margin_mv = $&worst_src_margin_mv"
 echo "worst_cas_margin_mv = $&worst_cas_margin_mv"
 echo "worst_sw_margin_mv = $&worst_sw_margin_mv"
+
+* return to code 5
+alter vtmid = 0
+alter vt0mid = 0
 
 * sweep unit 0 current against a forced pad
 echo "r8_headroom: unit 0 current against pad voltage"
@@ -219,6 +216,7 @@ alter rforce = 1e12
 echo "r8_headroom: unit 0 in trim at code 10"
 alter vgn = 0
 alter vsense = $vhigh
+alter vt0mid = $vhigh
 alter vt0lo = $vhigh
 op
 let trim_com_mv = 1000 * v(xarray.com0)
@@ -229,5 +227,6 @@ echo "trim_com_mv = $&trim_com_mv"
 echo "trim_drop_mv = $&trim_drop_mv"
 echo "trim_src_margin_mv = $&trim_src_margin_mv"
 echo "trim_cas_margin_mv = $&trim_cas_margin_mv"
+rusage time
 .endc
 .end

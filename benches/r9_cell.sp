@@ -10,6 +10,9 @@ vhi hiin 0 {vdd}
 rhi hiin hi 200
 vlo loin 0 0
 rlo loin lo 200
+vmid midin 0 {vdd*code9}
+rmid midin mid 200
+.param code9=0
 
 * drive one PRBS7 period at 3 Gb/s from 1 ns, with 35 ps edges
 vsmain smain 0 pwl(0 0 1000.00p 0 1035.00p {vdd} 3333.33p {vdd} 3368.33p 0 5333.33p 0 5368.33p {vdd}
@@ -101,17 +104,17 @@ cpadp padp 0 200f
 cpadn padn 0 200f
 rfar padp padn 100
 
-* place the output stage at trim code 5
+* place the output stage at trim code 5, or at code 9 with legs 5 to 8 on mid
 xbias iref en vbn vbc vdd 0 bias
 xwl_bias vbn vbc 0 wl_bias
 xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
-+ hi hi hi hi hi lo lo lo lo lo
-+ hi hi hi hi hi lo lo lo lo lo
-+ hi hi hi hi hi lo lo lo lo lo
-+ hi hi hi hi hi lo lo lo lo lo
-+ hi hi hi hi hi lo lo lo lo lo
-+ hi hi hi hi hi lo lo lo lo lo
-+ hi hi hi hi hi lo lo lo lo lo
++ hi hi hi hi hi mid mid mid mid lo
++ hi hi hi hi hi mid mid mid mid lo
++ hi hi hi hi hi mid mid mid mid lo
++ hi hi hi hi hi mid mid mid mid lo
++ hi hi hi hi hi mid mid mid mid lo
++ hi hi hi hi hi mid mid mid mid lo
++ hi hi hi hi hi mid mid mid mid lo
 + vdd 0 drv_sources
 xwl_sources src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref 0 wl_drv_sources
 xarray src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
@@ -124,32 +127,57 @@ xwl_array padp padn sns ref 0 wl_drv_array
 rsns vdd sns 300
 rref vdd ref 300
 
+.options klu
 .control
 set num_threads=1
-echo "r9_cell: 127 bits of PRBS7 at 3 Gb/s"
-tran 10p 43.5n 1n
 
-* find the lowest common node and source drain
-let com_min_mv = 1000 * vecmin(v(xarray.com0))
-let com11_min_mv = 1000 * vecmin(v(xarray.com11))
-let src_min_mv = 1000 * vecmin(v(src0))
+* run PRBS7 at codes 5 and 9
+foreach code 5 9
+  if $code = 9
+    alterparam code9 = 1
+    reset
+  end
+  echo "r9_cell: 127 bits of PRBS7 at 3 Gb/s, trim code $code"
+  tran 10p 43.5n 1n
+
+  * find the lowest common node and source drain
+  let com_min_mv = 1000 * vecmin(v(xarray.com0))
+  let com11_min_mv = 1000 * vecmin(v(xarray.com11))
+  let src_min_mv = 1000 * vecmin(v(src0))
+  echo "com_min_code{$code}_mv = $&com_min_mv"
+  echo "com11_min_code{$code}_mv = $&com11_min_mv"
+  echo "src_min_code{$code}_mv = $&src_min_mv"
+
+  * measure the kick against the level before the first edge
+  let kick_vbn_mv = 1000 * vecmax(abs(v(vbn) - v(vbn)[0]))
+  let kick_vbc_mv = 1000 * vecmax(abs(v(vbc) - v(vbc)[0]))
+  let kick_cg_mv = 1000 * vecmax(abs(v(xarray.cg0) - v(xarray.cg0)[0]))
+  echo "kick_vbn_code{$code}_mv = $&kick_vbn_mv"
+  echo "kick_vbc_code{$code}_mv = $&kick_vbc_mv"
+  echo "kick_cg_code{$code}_mv = $&kick_cg_mv"
+
+  * check the output swing
+  let vout = v(padp) - v(padn)
+  let out_max_mv = 1000 * vecmax(vout)
+  let out_min_mv = 1000 * vecmin(vout)
+  echo "out_max_code{$code}_mv = $&out_max_mv"
+  echo "out_min_code{$code}_mv = $&out_min_mv"
+
+  * keep code 5 for the worst of both
+  if $code = 5
+    set com_first = "$&com_min_mv"
+    set vbn_first = "$&kick_vbn_mv"
+    set vbc_first = "$&kick_vbc_mv"
+  end
+end
+
+* report the worst of both codes
+let com_min_mv = min($com_first, com_min_mv)
+let kick_vbn_mv = max($vbn_first, kick_vbn_mv)
+let kick_vbc_mv = max($vbc_first, kick_vbc_mv)
 echo "com_min_mv = $&com_min_mv"
-echo "com11_min_mv = $&com11_min_mv"
-echo "src_min_mv = $&src_min_mv"
-
-* measure the kick against the level before the first edge
-let kick_vbn_mv = 1000 * vecmax(abs(v(vbn) - v(vbn)[0]))
-let kick_vbc_mv = 1000 * vecmax(abs(v(vbc) - v(vbc)[0]))
-let kick_cg_mv = 1000 * vecmax(abs(v(xarray.cg0) - v(xarray.cg0)[0]))
 echo "kick_vbn_mv = $&kick_vbn_mv"
 echo "kick_vbc_mv = $&kick_vbc_mv"
-echo "kick_cg_mv = $&kick_cg_mv"
-
-* check the output swing
-let vout = v(padp) - v(padn)
-let out_max_mv = 1000 * vecmax(vout)
-let out_min_mv = 1000 * vecmin(vout)
-echo "out_max_mv = $&out_max_mv"
-echo "out_min_mv = $&out_min_mv"
+rusage time
 .endc
 .end

@@ -137,7 +137,9 @@ xcinvp11 cenb11 cen11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xcpassn11 cg11 cen11 vbc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcpassp11 cg11 cenb11 vbc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcoff11 cg11 cenb11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcas11 com11 cg11 src11 vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08
+* 2.5 um sits between the 1.875 um that starves the source and the 3.75 um that starves
+* the cascode at code 9 (ss, 125 C).
+xcas11 com11 cg11 src11 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xswp11 padp gp11 com11 vss sky130_fd_pr__nfet_01v8_lvt w=0.625 l=0.15 ad=0.1812 as=0.1812 pd=1.83 ps=1.83
 xswn11 padn gn11 com11 vss sky130_fd_pr__nfet_01v8_lvt w=0.625 l=0.15 ad=0.1812 as=0.1812 pd=1.83 ps=1.83
 

@@ -5,11 +5,16 @@
 * Each switch gate takes 18.9 fF per unit, the gate charge of the 20 um low-threshold switch
 * from 0 to 1.8 V with its source at 0.6 V and drain at 1.3 V (tt, within 4 % at ss and ff).
 * The 8 fF of wire does not scale with the cell, so the chain follows this load and not scale.
-.param load = {(8 + 18.9*scale) / 26.9}
-.param wn2 = {max(2.2*load, 0.42)}
-.param wp2 = {max(2.0*load, 0.42)}
-.param wn3 = {max(2.7*load, 0.42)}
-.param wp3 = {max(12.4*load, 0.42)}
+* The small cells still ran late at the gates, the rising edge more than the falling one, so
+* the last pull-up is sized as if 6 fF more were fixed and the last pull-down 2.5 fF more.
+* That holds the 24 gate edges within 2.4 ps at tt and 6.1 ps at ss (l3_gate_skew).
+.param loadr = {(14 + 18.9*scale) / 32.9}
+.param loadf = {(10.5 + 18.9*scale) / 29.4}
+.param load2 = {(12.4*loadr + 2.7*loadf) / 15.1}
+.param wn2 = {max(2.2*load2, 0.42)}
+.param wp2 = {max(2.0*load2, 0.42)}
+.param wn3 = {max(2.7*loadf, 0.42)}
+.param wp3 = {max(12.4*loadr, 0.42)}
 .param wtrimn = {2.62 - wn2}
 .param wtrimp = {2.42 - wp2}
 
@@ -89,34 +94,52 @@ xcen_nb cen_n1 sense_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xcen_pa cen no_tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcen_pb cen sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Buffer every stream pin
+* Each pin sees one inverter gate in every cell whatever its tap, so the load on a stream
+* does not depend on the preset. The inverters run in cells that are off as well.
+* At 0.6/1.2 um a pin takes 2.3 fF, so a stream carries about 58 fF with its wire. Minimum
+* inverters gave 16 ps more delay and twice the pattern jitter through the pass gates.
+xin_pre_n ypre dpre vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin_pre_p ypre dpre vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xin_preb_n ypreb dpreb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin_preb_p ypreb dpreb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xin_main_n ymain dmain vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin_main_p ymain dmain vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xin_mainb_n ymainb dmainb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin_mainb_p ymainb dmainb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xin_post_n ypost dpost vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin_post_p ypost dpost vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xin_postb_n ypostb dpostb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xin_postb_p ypostb dpostb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
 * Select the stream for gn
-* Minimum gates hold the load on the idle pins of the twelve cells near 1 fF each.
-xgn_dpreb_n gn_mux pre_true dpreb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn_dpreb_p gn_mux pre_true_b dpreb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn_dpre_n gn_mux pre_swap dpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn_dpre_p gn_mux pre_swap_b dpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn_dmainb_n gn_mux main_true dmainb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn_dmainb_p gn_mux main_true_b dmainb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn_dmain_n gn_mux main_swap dmain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn_dmain_p gn_mux main_swap_b dmain vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn_dpostb_n gn_mux post_true dpostb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn_dpostb_p gn_mux post_true_b dpostb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn_dpost_n gn_mux post_swap dpost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgn_dpost_p gn_mux post_swap_b dpost vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The buffers invert, so each pass gate takes the buffer of the other pin of the pair.
+xgn_ypre_n gn_mux pre_true ypre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_ypre_p gn_mux pre_true_b ypre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_ypreb_n gn_mux pre_swap ypreb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_ypreb_p gn_mux pre_swap_b ypreb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_ymain_n gn_mux main_true ymain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_ymain_p gn_mux main_true_b ymain vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_ymainb_n gn_mux main_swap ymainb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_ymainb_p gn_mux main_swap_b ymainb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_ypost_n gn_mux post_true ypost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_ypost_p gn_mux post_true_b ypost vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_ypostb_n gn_mux post_swap ypostb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn_ypostb_p gn_mux post_swap_b ypostb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Select the stream for gp, minimum gates
-xgp_dpre_n gp_mux pre_true dpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp_dpre_p gp_mux pre_true_b dpre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp_dpreb_n gp_mux pre_swap dpreb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp_dpreb_p gp_mux pre_swap_b dpreb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp_dmain_n gp_mux main_true dmain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp_dmain_p gp_mux main_true_b dmain vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp_dmainb_n gp_mux main_swap dmainb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp_dmainb_p gp_mux main_swap_b dmainb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp_dpost_n gp_mux post_true dpost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp_dpost_p gp_mux post_true_b dpost vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp_dpostb_n gp_mux post_swap dpostb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp_dpostb_p gp_mux post_swap_b dpostb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ypreb_n gp_mux pre_true ypreb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ypreb_p gp_mux pre_true_b ypreb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ypre_n gp_mux pre_swap ypre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ypre_p gp_mux pre_swap_b ypre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ymainb_n gp_mux main_true ymainb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ymainb_p gp_mux main_true_b ymainb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ymain_n gp_mux main_swap ymain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ymain_p gp_mux main_swap_b ymain vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ypostb_n gp_mux post_true ypostb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ypostb_p gp_mux post_true_b ypostb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ypost_n gp_mux post_swap ypost vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp_ypost_p gp_mux post_swap_b ypost vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Hold both gates low when no tap is selected or sense is set
 * The chain inputs would float with every pass gate off, so they are pulled high.
@@ -124,10 +147,11 @@ xpark_gn gn_mux active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xpark_gp gp_mux active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Drive gn
-* The first stage is fixed so the stream pin load is the same at every scale. Its threshold sits
-* low because the pass gates pull up more slowly than they pull down.
-xgn_first_n gn_first gn_mux vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgn_first_p gn_first gn_mux vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The first stage is fixed so the buffers see the same load at every scale. Its threshold sits
+* near mid-rail, because a low one let the slow tail of the mux node set the delay (7.7 ps of
+* pattern jitter at ss against 2.9 ps here).
+xgn_first_n gn_first gn_mux vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xgn_first_p gn_first gn_mux vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * Gate-only trim tops the second stage up to its unit size, so the first stage sees the
 * same load and adds the same delay at every scale.
 xgn_trim_n vss gn_first vss vss sky130_fd_pr__nfet_01v8 w={wtrimn} l=0.15 ad={0.29*wtrimn} as={0.29*wtrimn} pd={2*(wtrimn+0.29)} ps={2*(wtrimn+0.29)}
@@ -136,14 +160,14 @@ xgn_trim_p vdd gn_first vdd vdd sky130_fd_pr__pfet_01v8 w={wtrimp} l=0.15 ad={0.
 xgn_second_n gn_second gn_first vss vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}
 xgn_second_p gn_second gn_first vdd vdd sky130_fd_pr__pfet_01v8 w={wp2} l=0.15 ad={0.29*wp2} as={0.29*wp2} pd={2*(wp2+0.29)} ps={2*(wp2+0.29)}
 * The last stage pulls up with 12.4 um per unit (27 fF in about 27 ps, 20-80 %) and down with only
-* 2.7 um (about 42 ps), so gn rises fast and falls late and the pair crosses near 0.87 of vdd
+* 2.7 um (about 42 ps), so gn rises fast and falls late and the pair crosses near 0.99 of vdd
 * with both switches on.
 xgn_last_n gn gn_second vss vss sky130_fd_pr__nfet_01v8 w={wn3} l=0.15 ad={0.29*wn3} as={0.29*wn3} pd={2*(wn3+0.29)} ps={2*(wn3+0.29)}
 xgn_last_p gn gn_second vdd vdd sky130_fd_pr__pfet_01v8 w={wp3} l=0.15 ad={0.29*wp3} as={0.29*wp3} pd={2*(wp3+0.29)} ps={2*(wp3+0.29)}
 
 * Drive gp
-xgp_first_n gp_first gp_mux vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgp_first_p gp_first gp_mux vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgp_first_n gp_first gp_mux vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xgp_first_p gp_first gp_mux vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xgp_trim_n vss gp_first vss vss sky130_fd_pr__nfet_01v8 w={wtrimn} l=0.15 ad={0.29*wtrimn} as={0.29*wtrimn} pd={2*(wtrimn+0.29)} ps={2*(wtrimn+0.29)}
 xgp_trim_p vdd gp_first vdd vdd sky130_fd_pr__pfet_01v8 w={wtrimp} l=0.15 ad={0.29*wtrimp} as={0.29*wtrimp} pd={2*(wtrimp+0.29)} ps={2*(wtrimp+0.29)}
 xgp_second_n gp_second gp_first vss vss sky130_fd_pr__nfet_01v8 w={wn2} l=0.15 ad={0.29*wn2} as={0.29*wn2} pd={2*(wn2+0.29)} ps={2*(wn2+0.29)}

@@ -2,8 +2,10 @@
 .subckt trim_comp sns ref cmp_ck trim_en cmp_out cmp_done vdd vss
 
 * load the unit and the reference
-* Two 600 ohm devices in parallel a side. The kit's mismatch terms (body 2.06 %.um, head
-* 6.3 %.um^0.5) give sigma 0.26 % a side and 0.36 % for the pair, within the specification's 0.5 %.
+* Two 600 ohm devices in parallel a side. The kit's res_high_po model draws the body with
+* body_pelgrom = 0.03552 over sqrt(w*l) (0.49 % here) and the 59 ohm head with head_pelgrom = 0.0761
+* over sqrt((w+0.525)*num_con_row) (0.79 %, 15 contact rows). That gives sigma 0.45 % a device,
+* 0.31 % a side and 0.44 % for the pair, within the specification's 0.5 %.
 xrs0 vdd sns vss sky130_fd_pr__res_high_po w=5.73 l=9.3
 xrs1 vdd sns vss sky130_fd_pr__res_high_po w=5.73 l=9.3
 xrr0 vdd ref vss sky130_fd_pr__res_high_po w=5.73 l=9.3

@@ -178,3 +178,86 @@ Second review
        before d15. ser16 and the lane bench follow it.
      - The lane bench sends d0 first and compares in that order. Driving the transistor lane with d
        recorded from the Verilated logic is *not built yet*.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was reviewed as a whole, with its CI run on a fresh clone. The findings below
+are those of the driver cell and the output stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L3
+     - A selected cell loaded its stream with about 8 fF through the pass gates, so with the long preset
+       main carried about 110 fF and pre and post about 63 fF, against 55 fF in the block benches. Tap
+       skew of 15 to 25 ps was possible.
+     - degrades margin
+     - Every stream pin drives one 0.6/1.2 um inverter in every cell, and the pass gates choose among
+       the inverter outputs. The small cells' last stage is sized for the fixed load it meets.
+     - ``l3_gate_skew`` deck at tt and ss (results below), rows ``l3_gate_skew_typical`` and
+       ``l3_gate_skew_slow``. The ``predrv`` bench reads the load of a selected and an idle pin.
+   * - L5
+     - The headroom rows ran only at trim code 5. At code 9, the highest code the loop keeps, the
+       cascode of the 1/32 cell was 48.2 mV above VDSsat at ss and 125 C.
+     - degrades margin
+     - That cascode is 2.5 um instead of 3.75 um.
+     - ``r8_headroom`` and ``r9_cell`` run codes 5 and 9 and print the worst, at ss at -40 and
+       125 C (results below).
+   * - L6
+     - The comment on the trim_comp resistor pair quoted mismatch terms that the kit does not hold.
+     - wrong record
+     - The comment now gives the kit's body_pelgrom and head_pelgrom terms of res_high_po, which give
+       0.44 % for the pair.
+     - Read from the kit's res_high_po model. The trim bench that measures it is *not built yet*.
+
+Each deck was run on the schematic with ``signoff sim signoff/truce.toml DECK --corner C``, ``r8_headroom``
+with ``--at temp=-40,125``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 14 14 14
+
+   * - Finding
+     - Figure
+     - tt
+     - ss
+     - ff
+   * - L3
+     - spread of the 24 switch gate edges at half supply, long preset / twelve cells on main
+       (``l3_gate_skew``, budget 5 ps at tt and 8 ps at ss)
+     - 2.40 / 1.03 ps
+     - 6.10 / 4.28 ps
+     -
+   * - L3
+     - load on a selected / idle stream pin (``predrv``)
+     - 2.29 / 2.29 fF
+     - 2.28 / 2.31 fF
+     - 2.31 / 2.31 fF
+   * - L5
+     - worst source / cascode above VDSsat at code 5, then at code 9, -40 C
+     -
+     - 62.8 / 277 mV, 59.6 / 273 mV
+     -
+   * - L5
+     - worst source / cascode above VDSsat at code 5, then at code 9, 125 C
+     -
+     - 97.3 / 82.6 mV, 90.2 / 75.5 mV
+     -
+   * - L5
+     - lowest common node, peak kick on vbn / vbc, twelve cells under PRBS7, code 5 then code 9
+       (``r9_cell``)
+     -
+     - 618 mV, 2.73 / 2.96 mV; 590 mV, 3.14 / 3.29 mV
+     -
+
+The kicks on vbn and vbc are about four times those of the first lane (0.82 and 0.49 mV) and within the
+5 mV budget. Both now push the bias lines up. The gates cross at 0.99 of vdd instead of 0.91 at ss,
+and the lowest common node rose from 589 to 618 mV at code 5.
+

@@ -34,6 +34,12 @@ Slow bias settling
    With 5.4 pF on vbc the bias took 206 ns to settle at ss, because vbn overshot while vbc lagged. Cutting
    the capacitor to 1.8 pF gives 143 ns and a vbc kick of 1.6 mV.
 
+Smallest cascode starved at code 9
+   At trim code 9 the units pull the pad about 45 mV lower than at code 5 (ss, 125 C). The 3.75 um
+   cascode of the 1/32 cell ran at half the unit's current density, so its source sat high and the
+   cascode was left 48.2 mV above VDSsat (``r8_headroom`` at code 9). At 2.5 um it keeps 74 mV, and the
+   worst source is still a unit source.
+
 Predriver
 ---------
 
@@ -60,6 +66,37 @@ Chain sized for the wrong switch
 Bench run too short at ss
    The predriver bench failed 18 measurements at ss, because the slower chain pushed the fourth output
    edge past the 5.3 ns end of the run. The run now ends at 5.6 ns.
+
+Stream load set by the preset
+   The pass gates joined a selected stream pin to the cell's first stage, so a selected cell loaded its
+   stream with about 8 fF and an idle one with about 1 fF. With the long preset main carried about
+   110 fF and pre and post about 63 fF. Every pin now drives one 0.6/1.2 um inverter in every cell,
+   whatever its tap, and the pass gates choose among the inverter outputs. The bench reads the same
+   2.3 fF on a selected and an idle pin, so a stream carries about 58 fF with its wire in every preset.
+   Minimum inverters (1.6 fF a pin) were tried first. Through the pass gates they added 16 ps of delay
+   and 2.7 ps of pattern jitter at tt, against 1.4 ps at 0.6/1.2 um.
+
+Pattern jitter from the first-stage threshold
+   The first stage kept the low threshold that had suited the strong stream drivers. Behind the pin
+   inverters the falling tail of the mux node then set the delay, and the predriver bench read 7.7 ps
+   of pattern jitter at ss, against 2.6 ps before the inverters. A first stage of 0.7/1.2 um switches
+   near mid-rail and reads 2.9 ps. 0.6/1.4 um read 1.7 ps but moved the gate crossing to 0.998 of vdd
+   and added 18 ps of delay.
+
+Bench streams loaded unequally
+   Once every pin carried the same load, the predriver bench showed 1.1 ps of spread between taps. Its
+   scale cells sat on pre and post as well as on their own copy of main, so pre and post carried 14 cells
+   and main 8. The scale cells now hold their pre and post pins, and the tap spread is under 0.01 ps.
+
+Small cells late at the switch gates
+   With the chain scaled for 8 fF of wire plus the switch gate, the gates of the 1/32 cell rose 6.7 ps
+   and fell 2.8 ps after those of a unit at tt (``l3_gate_skew``), which misses the 5 ps budget. A
+   common allowance for more fixed load was tried next. At 3 fF the rising edges were still 3.7 ps late
+   and the falling ones 3.3 ps early, and sizing the second stage from the falling allowance alone made
+   the falling edges 25 ps late. The last pull-up is now sized for 6 fF more fixed load, the last
+   pull-down for 2.5 fF more and the second stage for the sum of the last stage's gates. The gate skew
+   is 2.4 ps at tt and 6.1 ps at ss, and the predriver bench's delay spread over the six scales, 8.5 ps
+   at ss before, is 4.25 ps.
 
 Latch bank and final muxes
 --------------------------

@@ -1,0 +1,2 @@
+* Small cells late by up to 3.875 ps in both windows
+.param skew_scale=4p extra_sign=0 extra_mid=0 dead_below=0

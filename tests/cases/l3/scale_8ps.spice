@@ -1,0 +1,2 @@
+* Small cells late by up to 7.75 ps in both windows
+.param skew_scale=8p extra_sign=0 extra_mid=0 dead_below=0

@@ -1,0 +1,2 @@
+* Cells with sign set late by 6 ps, so only the long-preset window is skewed
+.param skew_scale=0 extra_sign=6p extra_mid=0 dead_below=0

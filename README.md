@@ -29,7 +29,7 @@ PRBS7 and the long-route preset. Bit counts are simulated bits, so they prove no
 
 | Corner | Errors | Bits compared | Eye height | Eye width | Energy | ngspice CPU | Limit |
 |---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 °C) | 0 | 300 | 121.8 mV | 0.87 UI | 12.47 pJ/bit | 379 s | |
+| tt (1.8 V, 27 °C) | 0 | 300 | 126.8 mV | 0.88 UI | 12.72 pJ/bit | 833 s | |
 | ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 131.3 mV | 0.81 UI | 11.80 pJ/bit | 326 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
 | ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 112.6 mV | 0.87 UI | 13.20 pJ/bit | 487 s | |
 
@@ -39,6 +39,9 @@ figures do not close them. The far-end eye at tt is in `doc/eye_long_tt.png`, an
 both routes in `doc/channel_loss.png`. Eye height is the inner differential eye at the best sampling
 phase, and eye width the share of the UI, in steps of 1/100 UI, over which it stays open. Energy is the
 mean current into vdd and iref over whole PRBS7 periods, times vdd, over 3 Gb/s.
+
+The tt row was run after every stream pin of the predriver got its own inverter. Its 833 s of CPU was
+taken on a machine with every core busy. The ss and ff rows come from the lane before that change.
 
 ### Blocks
 
@@ -50,17 +53,20 @@ mean current into vdd and iref over whole PRBS7 periods, times vdd, over 3 Gb/s.
 | ser16 + ffe_streams | errors of pre, main and post over 127 bits (`r3_streams`) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 |
 | ser16 + ffe_streams | setup / hold of e and o at the latch bank (`r3_streams`) | 466 / 180 ps | 343 / 227 ps | 514 / 129 ps | ≥ 100 ps |
 | mux2_fr | output 20–80 % (`ffe_streams`) | 44.9 ps | 55.5 ps | 37.5 ps | ≤ 60 ps at tt |
-| predrv | delay spread over taps and signs (`predrv`) | 0.62 ps | 0.66 ps | 0.52 ps | ±3 ps |
-| predrv | gate crossing, share of vdd (`predrv`) | 0.88 | 0.91 | 0.84 | near the top rail |
+| predrv | delay spread over taps and signs (`predrv`) | 0.0005 ps | 0.004 ps | 0.0002 ps | ±3 ps |
+| predrv | delay spread over the six cell scales (`predrv`) | 1.40 ps | 4.25 ps | 3.86 ps | 5 ps at tt, 8 ps at ss |
+| predrv | load on a selected / idle stream pin (`predrv`) | 2.29 / 2.29 fF | 2.28 / 2.31 fF | 2.31 / 2.31 fF | equal |
+| predrv | gate crossing, share of vdd (`predrv`) | 0.99 | 0.99 | 0.99 | near the top rail |
+| predrv | skew of the 24 switch gates, long preset and twelve cells on main (`l3_gate_skew`) | 2.40 ps | 6.10 ps | | 5 ps at tt, 8 ps at ss |
 | drv_sources | unit cell at trim code 5 (`driver`) | 2.004 mA | 2.006 mA | 2.020 mA | 2 mA |
 | drv_array | swing into 50 Ω ends and a 100 Ω far end (`driver`) | 798 mVppd | 865 mVppd | 736 mVppd | 730 to 870 mVppd |
 | drv_array | off-side pad capacitance with wire (`driver`) | 133 fF | 138 fF | 128 fF | ≤ 400 fF |
 | bias | settling after enable, to 0.5 % (`driver`) | 124 ns | 145 ns | 112 ns | ≤ 200 ns |
-| drv_array | worst source / cascode above VDSsat, all current on one side (`r8_headroom`, ss at −40 and 125 °C) | | 62.8 / 56.8 mV | | ≥ 50 mV |
-| bias | peak kick on vbn / vbc, twelve cells under PRBS7 (`r9_cell`, ss) | | 0.82 / 0.49 mV | | < 5 mV |
+| drv_array | worst source / cascode above VDSsat, all current on one side, trim codes 5 and 9 (`r8_headroom`, ss at −40 and 125 °C) | | 59.6 / 75.5 mV | | ≥ 50 mV |
+| bias | peak kick on vbn / vbc, twelve cells under PRBS7, trim codes 5 and 9 (`r9_cell`, ss) | | 3.14 / 3.29 mV | | < 5 mV |
 | trim_comp | decision time for 5 mV (`trim_comp`) | 1.38 ns | 2.12 ns | 0.97 ns | ≤ 5 ns |
 
-The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom` and `r9_cell` decks are the runs that
+The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom`, `r9_cell` and `l3_gate_skew` decks are the runs that
 cover the design review's findings, listed in `doc/design_review.rst`. Their figures are rows of
 `signoff/truce.toml`, so CI holds them at every corner they name.
 
