@@ -218,7 +218,8 @@ are those of the driver cell and the output stage.
      - Read from the kit's res_high_po model. The trim bench that measures it is *not built yet*.
 
 Each deck was run on the schematic with ``signoff sim signoff/truce.toml DECK --corner C``, ``r8_headroom``
-with ``--at temp=-40,125``.
+with ``--at temp=-40,125``. The ``r9_cell`` rows are judged at ss and 125 C only, because each run of
+its two codes costs about 6 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -252,9 +253,14 @@ with ``--at temp=-40,125``.
      -
    * - L5
      - lowest common node, peak kick on vbn / vbc, twelve cells under PRBS7, code 5 then code 9
-       (``r9_cell``)
+       (``r9_cell``), 125 C
      -
      - 618 mV, 2.73 / 2.96 mV; 590 mV, 3.14 / 3.29 mV
+     -
+   * - L5
+     - the same at -40 C (``--at temp=-40``, not a row of the configuration)
+     -
+     - 643 mV, 3.21 / 2.02 mV; 626 mV, 3.59 / 2.16 mV
      -
 
 The kicks on vbn and vbc are about four times those of the first lane (0.82 and 0.49 mV) and within the

@@ -92,8 +92,9 @@ Small cells late at the switch gates
    With the chain scaled for 8 fF of wire plus the switch gate, the gates of the 1/32 cell rose 6.7 ps
    and fell 2.8 ps after those of a unit at tt (``l3_gate_skew``), which misses the 5 ps budget. A
    common allowance for more fixed load was tried next. At 3 fF the rising edges were still 3.7 ps late
-   and the falling ones 3.3 ps early, and sizing the second stage from the falling allowance alone made
-   the falling edges 25 ps late. The last pull-up is now sized for 6 fF more fixed load, the last
+   and the falling ones 3.3 ps early. Separate allowances for the pull-ups and pull-downs of both stages
+   made the falling edges 25 ps late, because the second stage's pull-up then drove a last stage sized
+   for the larger allowance. The last pull-up is now sized for 6 fF more fixed load, the last
    pull-down for 2.5 fF more and the second stage for the sum of the last stage's gates. The gate skew
    is 2.4 ps at tt and 6.1 ps at ss, and the predriver bench's delay spread over the six scales, 8.5 ps
    at ss before, is 4.25 ps.

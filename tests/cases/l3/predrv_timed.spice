@@ -1,7 +1,8 @@
 * Predriver stand-in with set gate delays
-* The delay from stream to gates is 300 ps, near the chain's own, plus skew_scale times (1 - scale), plus extra_sign
-* while sign is set, plus extra_mid while sign is clear on cells of scale 1/4 and 1/2. A cell
-* whose scale is below dead_below never moves its gates.
+* The delay from stream to gates is 300 ps, near the chain's own, plus skew_scale times
+* (1 - scale), plus extra_sign while sign is set, plus extra_mid while sign is clear on cells of
+* scale 1/4 and 1/2. With sign set, the bit takes extra_rise more on its rising edges and
+* extra_fall more on its falling ones. A cell whose scale is below dead_below never moves its gates.
 .subckt predrv dpre dpreb dmain dmainb dpost dpostb selpre selmain selpost sign sense gp gn cen vdd vss scale=1
 .param dbase = {300p + skew_scale * (1 - scale)}
 .param dsigned = {dbase + extra_sign}
@@ -36,7 +37,7 @@ aout [dgp dgn dcen] [gp gn cen] tpd_dac
 
 .model tpd_adc adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
 .model tpd_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40p t_fall=40p)
-.model tpd_signed d_buffer(rise_delay={dsigned} fall_delay={dsigned})
+.model tpd_signed d_buffer(rise_delay={dsigned + extra_rise} fall_delay={dsigned + extra_fall})
 .model tpd_mid d_buffer(rise_delay={dmid} fall_delay={dmid})
 .model tpd_and d_and(rise_delay=1p fall_delay=1p)
 .model tpd_or d_or(rise_delay=1p fall_delay=1p)

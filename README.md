@@ -30,7 +30,7 @@ PRBS7 and the long-route preset. Bit counts are simulated bits, so they prove no
 | Corner | Errors | Bits compared | Eye height | Eye width | Energy | ngspice CPU | Limit |
 |---|---|---|---|---|---|---|---|
 | tt (1.8 V, 27 °C) | 0 | 300 | 126.8 mV | 0.88 UI | 12.72 pJ/bit | 833 s | |
-| ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 131.3 mV | 0.81 UI | 11.80 pJ/bit | 326 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
+| ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 139.2 mV | 0.83 UI | 12.01 pJ/bit | 784 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
 | ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 112.6 mV | 0.87 UI | 13.20 pJ/bit | 487 s | |
 
 The specification's limits are no errors in at least 127 bits at every corner and at most 45 pJ/bit. Its
@@ -40,8 +40,8 @@ both routes in `doc/channel_loss.png`. Eye height is the inner differential eye 
 phase, and eye width the share of the UI, in steps of 1/100 UI, over which it stays open. Energy is the
 mean current into vdd and iref over whole PRBS7 periods, times vdd, over 3 Gb/s.
 
-The tt row was run after every stream pin of the predriver got its own inverter. Its 833 s of CPU was
-taken on a machine with every core busy. The ss and ff rows come from the lane before that change.
+The tt and ss rows were run after every stream pin of the predriver got its own inverter, on a machine
+with every core busy, which inflates their CPU times. The ff row comes from the lane before that change.
 
 ### Blocks
 
@@ -82,7 +82,8 @@ make test
 ```
 
 `make test` is the project's test command. It runs the C++ unit tests of the route tool and of the lane
-measurement under ctest.
+measurement under ctest, and the gate-skew measurement of the `l3_gate_skew` deck on stand-ins with set
+delays (`tests/l3/run_cases.sh`, which needs ngspice).
 
 The lane itself is run through signoff, one bench at one corner:
 
