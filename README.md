@@ -69,7 +69,9 @@ with every core busy, which inflates their CPU times. The ff row comes from the 
 
 The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom`, `r9_cell` and `l3_gate_skew` decks are the runs that
 cover the design review's findings, listed in `doc/design_review.rst`. Their figures are rows of
-`signoff/truce.toml`, so CI holds them at every corner they name.
+`signoff/truce.toml`, so CI holds them at every corner they name. The `ser16`, `ffe_streams`, `predrv`,
+`driver` and `trim_comp` benches hold no row of the specification, so they stay out of CI and run with
+`make block-benches` (configuration `benches/blocks.toml`, the same three corners), about 17 CPU-minutes.
 
 Every deck prints its own ngspice CPU time as `cpu_s`. At tt the stream decks take about 3 minutes
 each, and the other block and review decks between 3 s and 2 minutes. The design review lists the CPU
