@@ -31,7 +31,7 @@ PRBS7 and the long-route preset. Bit counts are simulated bits, so they prove no
 |---|---|---|---|---|---|---|---|
 | tt (1.8 V, 27 °C) | 0 | 300 | 126.8 mV | 0.88 UI | 12.72 pJ/bit | 833 s | |
 | ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 139.2 mV | 0.83 UI | 12.01 pJ/bit | 784 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
-| ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 112.6 mV | 0.87 UI | 13.20 pJ/bit | 487 s | |
+| ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 116.5 mV | 0.89 UI | 13.51 pJ/bit | 1197 s | |
 
 The specification's limits are no errors in at least 127 bits at every corner and at most 45 pJ/bit. Its
 eye and PRBS rows call for the extracted output array, which is not drawn yet, so these schematic
@@ -40,8 +40,10 @@ both routes in `doc/channel_loss.png`. Eye height is the inner differential eye 
 phase, and eye width the share of the UI, in steps of 1/100 UI, over which it stays open. Energy is the
 mean current into vdd and iref over whole PRBS7 periods, times vdd, over 3 Gb/s.
 
-The tt and ss rows were run after every stream pin of the predriver got its own inverter, on a machine
-with every core busy, which inflates their CPU times. The ff row comes from the lane before that change.
+The rows were run after every stream pin of the predriver got its own inverter, on a machine with every
+core busy. Their CPU times are two to two and a half times those recorded before that change, and how
+much of that comes from the new inverters and how much from the load was not separated. The eye plot
+in `doc/eye_long_tt.png` was not redrawn and still shows the lane before the change.
 
 ### Blocks
 
