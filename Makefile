@@ -34,3 +34,4 @@ clean:
 -include tables/tables.mk
 -include channel/channel.mk
 -include benches/lane.mk
+-include benches/crossed/crossed.mk

@@ -174,6 +174,23 @@ False operating point at ff
    point. The lane deck now skips gmin stepping, so ngspice falls back to its transient operating point,
    which starts the bias.
 
+Crossed corners
+---------------
+
+Tree bench past its time-out
+   At ss_cold and ff_hot of ``benches/crossed/crossed.toml`` the ``ser16`` bench had not finished after
+   the 15 minutes that the sign-off configuration gives it (849 s and 900 s of CPU). The crossed
+   configuration gives it 45 minutes.
+
+Swing window at the passive crossings
+   At ss with the resistors low, -40 C and 1.71 V, the ``driver`` bench gave 728.3 mVppd, under the
+   730 mVppd floor. The terminations are at their lowest there while the unit current is at its nominal
+   2.00 mA. At the top end (ss, 1.89 V, 125 C, resistors high) the unit current is 0.5 % higher and the
+   swing is 868.4 mVppd. The two ends are a ratio of 1.1923 apart against the window's 1.1918, so a
+   longer termination strip brings the floor in only by pushing the top out. The terminations were
+   left as they are and the miss is listed as pending. Holding the unit current against the supply
+   would close it.
+
 Sizing tables
 -------------
 

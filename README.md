@@ -64,6 +64,48 @@ The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom` and `r9_cell` d
 cover the design review's findings, listed in `doc/design_review.rst`. Their figures are rows of
 `signoff/truce.toml`, so CI holds them at every corner they name.
 
+### Crossed corners
+
+The specification's ranges also allow corners that cross the locked ones. `make crossed-corners` runs
+the shortest bench of each block once at these crossings, through
+`signoff sim benches/crossed/crossed.toml BENCH --corner C`, and prints every figure, the rows it
+judges and the CPU time of each run. The configuration holds the project's review rows and the block
+budgets of the lane architecture. It lies outside `signoff/`, so CI does not run it. The figures below
+come from the schematic.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | −40 °C | high |
+| ff_hot | ff | 1.71 V | 125 °C | low |
+| ss_rclow_cold, ss_rclow_hot | ss | 1.71 V | −40 °C, 125 °C | low |
+| ff_rchigh_cold, ff_rchigh_hot | ff | 1.71 V | −40 °C, 125 °C | high |
+| ff_rchigh_hot_hv, ss_hot_hv | ff, ss | 1.89 V | 125 °C | high |
+
+Only bias, drv_array and trim_comp contain kit resistors or capacitors. For the other blocks the
+passive crossings are the same decks as the locked ss and ff corners, so they are not run again.
+`r8_headroom` is the shortest bench of bias, drv_sources and drv_array, and `driver` is run beside it
+because the passive crossings move the swing.
+
+| Block | Bench | Crossing | Figure | Budget | Result |
+|---|---|---|---|---|---|
+| clkdiv | `r2_clkdiv` | ss_cold | cko / ckbo duty 50.55 / 50.57 %, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
+| clkdiv | `r2_clkdiv` | ff_hot | cko / ckbo duty 50.42 / 50.42 %, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
+SER16_ROWS
+| hr_latch, mux2_fr | `ffe_streams` | ss_cold | mux setup −19.1 ps, 12 complement errors | ≥ 80 ps, 0 | miss |
+| hr_latch, mux2_fr | `ffe_streams` | ff_hot | mux setup 11.2 ps, no errors | ≥ 80 ps | miss |
+| predrv | `predrv` | ss_cold | delay spread over scales 13.7 ps, over taps 0.82 ps | ≤ 8 ps, ≤ 3 ps | miss |
+| predrv | `predrv` | ff_hot | delay spread over scales 4.84 ps, over taps 0.52 ps | ≤ 8 ps, ≤ 3 ps | pass |
+| drv_array, bias | `r8_headroom` | all six at 1.71 V | worst source 62.8 mV (ss_cold), worst cascode 73.6 mV (ss_rclow_hot) | ≥ 50 mV | pass |
+| drv_array | `driver` | ss_rclow_cold | swing 728.3 mVppd | 730 to 870 mVppd | miss |
+| drv_array | `driver` | the seven others | swing 752.1 (ff_hot) to 868.4 mVppd (ss_hot_hv) | 730 to 870 mVppd | pass |
+| bias | `driver` | all eight | settling of vbc at most 139.6 ns (ss_hot_hv) | ≤ 200 ns | pass |
+| trim_comp | `trim_comp` | ss_cold, ff_hot, ss_rclow_hot, ff_rchigh_hot | decision time 1.42 to 1.85 ns, no wrong sign | ≤ 5 ns | pass |
+
+The `ffe_streams` bench feeds its banks at both limits of the tree delay (60 and 560 ps) and prints
+the worse mux setup of the two, which at the locked ss corner comes from the 560 ps bank. The swing cannot be centred by the termination value, because its two ends (728.3 and
+868.4 mVppd) are further apart than the 730 to 870 mVppd window allows. Each miss is a row of
+`signoff/pending`.
+
 ## Running it
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command on PATH, plus the
