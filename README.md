@@ -90,7 +90,8 @@ because the passive crossings move the swing.
 |---|---|---|---|---|---|
 | clkdiv | `r2_clkdiv` | ss_cold | cko / ckbo duty 50.55 / 50.57 %, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
 | clkdiv | `r2_clkdiv` | ff_hot | cko / ckbo duty 50.42 / 50.42 %, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
-SER16_ROWS
+| clkdiv, ser_mux2 | `ser16` | ss_cold | 32 / 29 errors on e / o in 64 bits each, ck to e and o 368.7 to 434.7 ps | no errors, 60 to 560 ps | miss |
+| clkdiv, ser_mux2 | `ser16` | ff_hot | no errors, ck to e and o 281.1 to 326.3 ps, hold of e and o at cko 156.1 ps | no errors, 60 to 560 ps | pass |
 | hr_latch, mux2_fr | `ffe_streams` | ss_cold | mux setup −19.1 ps, 12 complement errors | ≥ 80 ps, 0 | miss |
 | hr_latch, mux2_fr | `ffe_streams` | ff_hot | mux setup 11.2 ps, no errors | ≥ 80 ps | miss |
 | predrv | `predrv` | ss_cold | delay spread over scales 13.7 ps, over taps 0.82 ps | ≤ 8 ps, ≤ 3 ps | miss |
@@ -102,9 +103,11 @@ SER16_ROWS
 | trim_comp | `trim_comp` | ss_cold, ff_hot, ss_rclow_hot, ff_rchigh_hot | decision time 1.42 to 1.85 ns, no wrong sign | ≤ 5 ns | pass |
 
 The `ffe_streams` bench feeds its banks at both limits of the tree delay (60 and 560 ps) and prints
-the worse mux setup of the two, which at the locked ss corner comes from the 560 ps bank. The swing cannot be centred by the termination value, because its two ends (728.3 and
-868.4 mVppd) are further apart than the 730 to 870 mVppd window allows. Each miss is a row of
-`signoff/pending`.
+the worse mux setup of the two, which at the locked ss corner comes from the 560 ps bank. The swing
+cannot be centred by the termination value, because its two ends (728.3 and 868.4 mVppd) are further
+apart than the 730 to 870 mVppd window allows. Each miss is a row of `signoff/pending`. The `ser16`
+runs took 1081 s (ss_cold) and 1319 s (ff_hot) of CPU, so the configuration gives that bench 45
+minutes. The other runs took 3 to 715 s each.
 
 ## Running it
 
