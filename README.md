@@ -105,7 +105,10 @@ because the passive crossings move the swing.
 The `ffe_streams` bench feeds its banks at both limits of the tree delay (60 and 560 ps) and prints
 the worse mux setup of the two, which at the locked ss corner comes from the 560 ps bank. The swing
 cannot be centred by the termination value, because its two ends (728.3 and 868.4 mVppd) are further
-apart than the 730 to 870 mVppd window allows. Each miss is a row of `signoff/pending`. The `ser16`
+apart than the 730 to 870 mVppd window allows. At ss_cold the tree's bits are right but arrive two ck
+periods later than the `ser16` bench expects, found by reading e and o at shifted edges in a scratch
+run of the same deck, so the tree does not capture on its stated edges there. Each miss is a row of
+`signoff/pending`. The `ser16`
 runs took 1081 s (ss_cold) and 1319 s (ff_hot) of CPU, so the configuration gives that bench 45
 minutes. The other runs took 3 to 715 s each.
 
