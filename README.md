@@ -93,7 +93,7 @@ because the passive crossings move the swing.
 | clkdiv, ser_mux2 | `ser16` | ss_cold | 32 / 29 errors on e / o in 64 bits each, ck to e and o 368.7 to 434.7 ps | no errors, 60 to 560 ps | miss |
 | clkdiv, ser_mux2 | `ser16` | ff_hot | no errors, ck to e and o 281.1 to 326.3 ps, hold of e and o at cko 156.1 ps | no errors, 60 to 560 ps | pass |
 | hr_latch, mux2_fr | `ffe_streams` | ss_cold | mux setup −19.1 ps, 12 complement errors | ≥ 80 ps, 0 | miss |
-| hr_latch, mux2_fr | `ffe_streams` | ff_hot | mux setup 11.2 ps, no errors | ≥ 80 ps | miss |
+| hr_latch, mux2_fr | `ffe_streams` | ff_hot | mux setup 11.2 ps (31.7 ps at the locked ff corner), no errors | ≥ 80 ps, stated at ss | miss |
 | predrv | `predrv` | ss_cold | delay spread over scales 13.7 ps, over taps 0.82 ps | ≤ 8 ps, ≤ 3 ps | miss |
 | predrv | `predrv` | ff_hot | delay spread over scales 4.84 ps, over taps 0.52 ps | ≤ 8 ps, ≤ 3 ps | pass |
 | drv_array, bias | `r8_headroom` | all six at 1.71 V | worst source 62.8 mV (ss_cold), worst cascode 73.6 mV (ss_rclow_hot) | ≥ 50 mV | pass |
