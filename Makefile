@@ -35,3 +35,4 @@ clean:
 -include channel/channel.mk
 -include benches/lane.mk
 -include benches/blocks.mk
+-include benches/crossed/crossed.mk
