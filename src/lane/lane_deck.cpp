@@ -48,31 +48,6 @@ int cell_index(const std::string& port, const std::string& prefix)
     return std::stoi(digits);
 }
 
-enum class Tap { none, pre, main, post };
-
-struct Cell {
-    Tap tap;
-    bool sign;
-};
-
-Cell preset(int cell, Mode mode)
-{
-    if (mode == Mode::long_route) {
-        if (cell <= 4 || (cell >= 9 && cell <= 11))
-            return {Tap::main, false};
-        if (cell == 5 || cell == 6)
-            return {Tap::post, true};
-        if (cell == 7 || cell == 8)
-            return {Tap::pre, true};
-        return {Tap::none, false};
-    }
-    if (cell <= 2)
-        return {Tap::main, false};
-    if (cell == 7)
-        return {Tap::post, true};
-    return {Tap::none, false};
-}
-
 }  // namespace
 
 LaneTiming lane_timing(std::size_t bits, double route_delay)
@@ -143,7 +118,17 @@ std::vector<std::string> subckt_ports(const std::string& path, const std::string
     return ports;
 }
 
-bool control_high(const std::string& port, Mode mode)
+LaneSettings preset_settings(Mode mode)
+{
+    LaneSettings settings;
+    settings.short_mode = mode == Mode::short_route;
+    settings.taps = settings.short_mode ? short_preset() : long_preset();
+    return settings;
+}
+
+bool control_high(const std::string& port, Mode mode) { return control_high(port, preset_settings(mode)); }
+
+bool control_high(const std::string& port, const LaneSettings& settings)
 {
     // Reject cells, units and legs the lane does not have
     auto check = [&](int index, int count) {
@@ -156,16 +141,17 @@ bool control_high(const std::string& port, Mode mode)
     for (const char* tap : {"pre", "main", "post", "sign"})
         if ((cell = cell_index(port, tap)) >= 0)
             check(cell, 12);
+    const Taps& taps = settings.taps;
     if ((cell = cell_index(port, "pre")) >= 0)
-        return preset(cell, mode).tap == Tap::pre;
+        return taps[cell].tap == Tap::pre;
     if ((cell = cell_index(port, "main")) >= 0)
-        return preset(cell, mode).tap == Tap::main;
+        return taps[cell].tap == Tap::main;
     if ((cell = cell_index(port, "post")) >= 0)
-        return preset(cell, mode).tap == Tap::post;
+        return taps[cell].tap == Tap::post;
     if ((cell = cell_index(port, "sign")) >= 0)
-        return preset(cell, mode).sign;
+        return taps[cell].sign;
     if (port == "short_mode")
-        return mode == Mode::short_route;
+        return settings.short_mode;
     if (port == "bias_en")
         return true;
     if ((cell = cell_index(port, "sense")) >= 0) {
@@ -175,12 +161,16 @@ bool control_high(const std::string& port, Mode mode)
     if (port == "trim_en" || port == "cmp_ck")
         return false;
 
-    // Trim code 5 on every unit: legs 0..4 on
+    // Thermometric legs: code k has legs 0 to k-1 on
     std::smatch match;
     static const std::regex trim("trim([0-9])_([0-9])");
     if (std::regex_match(port, match, trim)) {
-        check(std::stoi(match[1]), 7);
-        return std::stoi(match[2]) < 5;
+        int unit = check(std::stoi(match[1]), 7);
+        int code = settings.codes[unit];
+        if (code < 0 || code >= code_count)
+            throw std::invalid_argument("trim code " + std::to_string(code) + " of unit " + std::to_string(unit) +
+                                        " is out of range");
+        return std::stoi(match[2]) < code;
     }
     throw std::invalid_argument("no static level for lane port " + port);
 }
@@ -191,7 +181,8 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
     const std::set<std::string> driven = {"vdd", "vss", "iref", "ck", "ckb", "div_rst", "rst", "padp", "padn",
                                           "ckpar", "cmp_done", "cmp_out"};
 
-    out << "* Truce lane, " << (deck.mode == Mode::long_route ? "long" : "short") << " route\n\n";
+    out << "* Truce lane, " << (deck.mode == Mode::long_route ? "long" : "short") << " route, "
+        << (deck.settings.short_mode ? "short" : "long") << "-route mode\n\n";
     out << ".include " << deck.header << "\n";
     out << ".include " << deck.netlist << "\n";
     for (const auto& file : deck.level_files)
@@ -245,7 +236,7 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
                 throw std::invalid_argument("lane port " + port + " has no data source");
             continue;
         }
-        out << "r" << port << ' ' << (control_high(port, deck.mode) ? "high" : "0") << ' ' << port << " 1k\n";
+        out << "r" << port << ' ' << (control_high(port, deck.settings) ? "high" : "0") << ' ' << port << " 1k\n";
     }
     out << "\n";
 

@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include "settings.hpp"
+
 namespace truce {
 
 constexpr double ck_period = 1.0 / 1.5e9;
@@ -20,6 +22,16 @@ constexpr int ckpar_first_edge = 4;
 constexpr double ckpar_delay = 420e-12;
 
 enum class Mode { long_route, short_route };
+
+// Register state that the lane's static ports carry
+struct LaneSettings {
+    Taps taps = long_preset();
+    TrimCodes codes = {reset_code, reset_code, reset_code, reset_code, reset_code, reset_code, reset_code};
+    bool short_mode = false;
+};
+
+// Preset taps of a mode, every unit at the reset code
+LaneSettings preset_settings(Mode mode);
 
 struct LaneTiming {
     double div_rst_fall;   // start of the 100 ps div_rst ramp
@@ -44,13 +56,15 @@ struct LaneDeck {
     std::string route_network;     // ".subckt route inp inn outp outn ref"
     std::vector<std::string> lane_ports;
     Mode mode = Mode::long_route;
+    LaneSettings settings = preset_settings(Mode::long_route);
     std::vector<std::vector<int>> words;
     LaneTiming timing{};
     // Cap the step at 20 ps. At tt, 10 ps cost 10 % more CPU time and moved the eye by 0.5 mV.
     double max_step = 20e-12;
 };
 
-// Static level of a control port in a mode (taps, signs, trims, enables)
+// Static level of a control port (taps, signs, trims, enables)
+bool control_high(const std::string& port, const LaneSettings& settings);
 bool control_high(const std::string& port, Mode mode);
 
 void write_lane_deck(std::ostream& out, const LaneDeck& deck);

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cstddef>
+#include <cstdint>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -16,6 +17,13 @@ std::vector<int> prbs7(std::size_t count);
 
 // serial bit n goes to d[n % 16] of word n / 16
 std::vector<std::vector<int>> pack_words(const std::vector<int>& bits);
+
+// d[15:0] words as the lane sends them, d0 first
+std::vector<std::vector<int>> unpack_words(const std::vector<std::uint16_t>& words);
+std::vector<int> serial_bits(const std::vector<std::vector<int>>& words);
+
+// Offset into prbs7() at which bits start; throws unless every bit follows PRBS7
+int prbs7_phase(const std::vector<int>& bits);
 
 struct PwlTiming {
     double t0 = 0.0;

@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -15,8 +16,10 @@
 #include <string>
 #include <vector>
 
+#include "characterise.hpp"
 #include "eye.hpp"
 #include "lane_deck.hpp"
+#include "link_bench.hpp"
 #include "prbs.hpp"
 #include "raw.hpp"
 #include "route.hpp"
@@ -46,6 +49,15 @@ double ngspice_cpu_seconds()
            1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
+double own_cpu_seconds()
+{
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    return static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+           1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+// An empty raw name leaves the raw file to the deck's own write commands
 void run_ngspice(const fs::path& dir, const std::string& deck, const std::string& raw, const std::string& log)
 {
     pid_t child = fork();
@@ -60,7 +72,10 @@ void run_ngspice(const fs::path& dir, const std::string& deck, const std::string
         dup2(fd, STDOUT_FILENO);
         dup2(fd, STDERR_FILENO);
         close(fd);
-        execlp("ngspice", "ngspice", "-b", "-r", raw.c_str(), deck.c_str(), static_cast<char*>(nullptr));
+        if (raw.empty())
+            execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char*>(nullptr));
+        else
+            execlp("ngspice", "ngspice", "-b", "-r", raw.c_str(), deck.c_str(), static_cast<char*>(nullptr));
         _exit(127);
     }
     int status = 0;
@@ -91,6 +106,20 @@ std::vector<double> rising_edges(const truce::Waveform& wave, double level)
     return edges;
 }
 
+double parse_number(const std::string& text, const std::string& what)
+{
+    std::size_t used = 0;
+    double value = NAN;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || !std::isfinite(value))
+        throw std::runtime_error("garbled " + what + " '" + text + "'");
+    return value;
+}
+
 double parse_positive(const std::string& text, const std::string& what)
 {
     std::size_t used = 0;
@@ -105,13 +134,64 @@ double parse_positive(const std::string& text, const std::string& what)
     return value;
 }
 
+
+void write_file(const fs::path& path, const std::function<void(std::ostream&)>& writer)
+{
+    std::ofstream out(path);
+    writer(out);
+    if (!out)
+        throw std::runtime_error("cannot write " + path.string());
+}
+
+// Measure the corner's blocks in two ngspice runs
+truce::model::Blocks characterise(const fs::path& dir, const truce::CharacterisationDeck& deck)
+{
+    double start = ngspice_cpu_seconds();
+    truce::model::Blocks blocks;
+
+    // Currents, resistors and impedance
+    write_file(dir / "currents.sp", [&](std::ostream& out) { truce::write_current_deck(out, deck); });
+    fs::remove(dir / deck.raw);
+    progress("characterising currents and impedance (currents.sp)");
+    run_ngspice(dir, "currents.sp", "", "currents.log");
+    truce::read_currents(truce::read_raw_plots((dir / deck.raw).string()), blocks);
+
+    // Pad edges of every cell scale
+    auto plan = truce::edge_plan();
+    write_file(dir / "edges.sp", [&](std::ostream& out) { truce::write_edge_deck(out, deck, plan); });
+    fs::remove(dir / "edges.raw");
+    progress("characterising pad edges (edges.sp)");
+    run_ngspice(dir, "edges.sp", "edges.raw", "edges.log");
+    truce::read_edges(truce::read_raw((dir / "edges.raw").string()), deck.vdd, plan, blocks);
+
+    // Summary
+    char line[200];
+    std::snprintf(line, sizeof line, "unit 0 %.4f / %.4f / %.4f mA at codes 0 / 5 / 10, fine cells %.4f to %.4f mA",
+                  blocks.unit_current[0][0] * 1e3, blocks.unit_current[0][5] * 1e3, blocks.unit_current[0][10] * 1e3,
+                  blocks.fine_current.front() * 1e3, blocks.fine_current.back() * 1e3);
+    progress(line);
+    std::snprintf(line, sizeof line, "sense %.4f mA at code 5, reference %.4f mA, resistors %.1f / %.1f ohm",
+                  blocks.sense_current[0][5] * 1e3, blocks.reference_current * 1e3, blocks.sense_ohms,
+                  blocks.reference_ohms);
+    progress(line);
+    const auto& unit = blocks.edge[0];
+    std::snprintf(line, sizeof line, "unit edge %.1f to %.1f mV, |Z| %.1f ohm at %.0f MHz and %.1f ohm at %.1f GHz",
+                  unit.rise.front() * 1e3, unit.rise.back() * 1e3, std::abs(blocks.array_impedance.front()),
+                  blocks.frequency.front() * 1e-6, std::abs(blocks.array_impedance.back()),
+                  blocks.frequency.back() * 1e-9);
+    progress(line);
+    progress("characterisation took " + std::to_string(ngspice_cpu_seconds() - start) + " s of ngspice CPU");
+    return blocks;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     try {
-        std::string route_path;
-        std::string mode_name = "long";
+        std::string bench = "lane";
+        std::string long_path = "channel/long.toml";
+        std::string short_path = "channel/short.toml";
         std::size_t bits = 300;
 
         // Parse options
@@ -120,20 +200,21 @@ int main(int argc, char** argv)
             if (i + 1 >= argc)
                 throw std::runtime_error("missing value after " + option);
             std::string value = argv[++i];
-            if (option == "--route")
-                route_path = value;
-            else if (option == "--mode")
-                mode_name = value;
+            if (option == "--bench")
+                bench = value;
+            else if (option == "--long-route")
+                long_path = value;
+            else if (option == "--short-route")
+                short_path = value;
             else if (option == "--bits")
                 bits = static_cast<std::size_t>(parse_positive(value, "bit count"));
             else
                 throw std::runtime_error("unknown option " + option);
         }
-        if (route_path.empty())
-            throw std::runtime_error("--route is required");
-        if (mode_name != "long" && mode_name != "short")
-            throw std::runtime_error("--mode must be long or short");
-        truce::Mode mode = mode_name == "long" ? truce::Mode::long_route : truce::Mode::short_route;
+        if (bench != "model" && bench != "lane" && bench != "lane_short")
+            throw std::runtime_error("--bench must be model, lane or lane_short");
+        const bool short_mode = bench == "lane_short";
+        truce::Mode mode = short_mode ? truce::Mode::short_route : truce::Mode::long_route;
 
         // Read the run's environment
         fs::path root = fs::current_path();
@@ -143,54 +224,90 @@ int main(int argc, char** argv)
         double vdd = parse_positive(environment("SIGNOFF_VDD"), "SIGNOFF_VDD");
         std::string temp = environment("SIGNOFF_TEMP");
         std::string corner = environment("SIGNOFF_CORNER");
-        progress("corner " + corner + ", vdd " + std::to_string(vdd) + " V, " + temp + " C, " + mode_name +
-                 " mode, " + std::to_string(bits) + " bits");
+        progress("bench " + bench + ", corner " + corner + ", vdd " + std::to_string(vdd) + " V, " + temp + " C");
 
-        // Collect the level files and the lane's ports
-        truce::LaneDeck deck;
-        deck.header = header;
-        deck.netlist = netlist;
-        deck.mode = mode;
+        // Collect the level files
+        std::vector<std::string> level_files;
         for (const char* name : {"wire_loads", "ser16", "ffe_streams", "lane"}) {
             fs::path file = root / "circuits" / (std::string(name) + ".spice");
             if (!fs::exists(file))
                 throw std::runtime_error("missing level file " + file.string());
-            deck.level_files.push_back(file.string());
+            level_files.push_back(file.string());
         }
-        deck.lane_ports = truce::subckt_ports(deck.level_files.back(), "lane");
+        fs::create_directories(dir);
+        write_file(dir / ".spiceinit", [](std::ostream& out) {
+            out << "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
+        });
+        progress("run folder " + dir.string());
+
+        // Characterise the corner's blocks
+        truce::CharacterisationDeck chars;
+        chars.header = header;
+        chars.netlist = netlist;
+        chars.wire_loads = level_files.front();
+        chars.vdd = vdd;
+        auto blocks = characterise(dir, chars);
+        blocks.corner = corner;
+        blocks.vdd = vdd;
+        blocks.temp = parse_number(temp, "SIGNOFF_TEMP");
+
+        truce::Route long_route = truce::read_route(long_path);
+        truce::Route short_route = truce::read_route(short_path);
+        if (bench == "model") {
+            truce::model_figures(blocks, long_route, short_route);
+            progress("model bench took " + std::to_string(own_cpu_seconds()) + " s of its own CPU and " +
+                     std::to_string(ngspice_cpu_seconds()) + " s of ngspice CPU");
+            return 0;
+        }
 
         // Write the route network
-        truce::Route route = truce::read_route(route_path);
+        const truce::Route& route = short_mode ? short_route : long_route;
+        truce::LaneDeck deck;
+        deck.header = header;
+        deck.netlist = netlist;
+        deck.mode = mode;
+        deck.level_files = level_files;
+        deck.lane_ports = truce::subckt_ports(deck.level_files.back(), "lane");
         std::ostringstream network;
         truce::write_spice(network, route, "route");
         deck.route_network = network.str();
         double delay = truce::route_delay(route);
-        progress("route " + route_path + ", delay " + std::to_string(delay * 1e9) + " ns");
-
-        // Lay out the run and its data
+        progress("route " + route.name + ", delay " + std::to_string(delay * 1e9) + " ns");
         deck.timing = truce::lane_timing(bits, delay);
         const auto& timing = deck.timing;
-        auto sent = truce::prbs7(timing.words * truce::word_bits);
-        deck.words = truce::pack_words(sent);
 
-        fs::create_directories(dir);
-        {
-            std::ofstream init(dir / ".spiceinit");
-            init << "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
-            std::ofstream out(dir / "lane.sp");
-            truce::write_lane_deck(out, deck);
-            if (!init || !out)
-                throw std::runtime_error("cannot write the deck in " + dir.string());
+        // Take the codes, taps and words from the logic on the model
+        if (truce::link_built()) {
+            auto logic = truce::logic_on_model(blocks, route, short_mode, timing.words);
+            deck.settings = logic.settings;
+            deck.words = logic.words;
+            int phase = truce::prbs7_phase(truce::serial_bits(deck.words));
+            progress("the logic's words follow PRBS7 from bit " + std::to_string(phase));
+        } else {
+            progress("the link model and the logic are not in this build: preset taps, reset codes and the "
+                     "bench's own PRBS7, and no model_error_pct");
+            deck.settings = truce::preset_settings(mode);
+            deck.words = truce::pack_words(truce::prbs7(timing.words * truce::word_bits));
         }
-        progress("run folder " + dir.string());
+        if (deck.words.size() != timing.words)
+            throw std::runtime_error("the logic gave " + std::to_string(deck.words.size()) + " words, the run needs " +
+                                     std::to_string(timing.words));
+        auto sent = truce::serial_bits(deck.words);
+        std::string codes;
+        for (int code : deck.settings.codes)
+            codes += " " + std::to_string(code);
+        progress("trim codes" + codes + ", " + (deck.settings.short_mode ? "short" : "long") + "-route mode");
+
+        write_file(dir / "lane.sp", [&](std::ostream& out) { truce::write_lane_deck(out, deck); });
         progress("deck lane.sp, " + std::to_string(timing.words) + " words, stop at " +
                  std::to_string(timing.stop * 1e9) + " ns");
 
         // Simulate
+        double before = ngspice_cpu_seconds();
         fs::remove(dir / "lane.raw");
-        progress("running ngspice");
+        progress("running the lane");
         run_ngspice(dir, "lane.sp", "lane.raw", "lane.log");
-        progress("ngspice took " + std::to_string(ngspice_cpu_seconds()) + " s of CPU");
+        progress("the lane took " + std::to_string(ngspice_cpu_seconds() - before) + " s of ngspice CPU");
 
         auto plot = truce::read_raw((dir / "lane.raw").string());
         if (plot.columns[0].empty() || plot.columns[0].back() < timing.stop * (1.0 - 1e-6))
@@ -226,12 +343,7 @@ int main(int argc, char** argv)
         progress("aligned on sent bit " + std::to_string(result.shift) + " with " +
                  std::to_string(result.aligned_fraction * 100.0) + " % matching, best phase " +
                  std::to_string(result.best_offset / truce::unit_interval) + " UI");
-        {
-            std::ofstream csv(dir / "eye.csv");
-            truce::write_eye_csv(csv, eye, setup, result);
-            if (!csv)
-                throw std::runtime_error("cannot write eye.csv");
-        }
+        write_file(dir / "eye.csv", [&](std::ostream& out) { truce::write_eye_csv(out, eye, setup, result); });
 
         // Average the supply and reference currents over whole PRBS7 periods
         double supply = truce::mean_over(column(plot, "i(vsupply)", -1.0), timing.compare_start, timing.energy_end);
@@ -242,11 +354,28 @@ int main(int argc, char** argv)
         if (!std::isfinite(energy) || energy <= 0.0)
             throw std::runtime_error("energy is not a positive number");
 
+        // Same bits, taps and codes on the model
+        double model_error = NAN;
+        if (truce::link_built()) {
+            truce::EyeSetup model_setup = setup;
+            model_setup.start = (std::ceil(delay / truce::unit_interval) + 16.0) * truce::unit_interval;
+            auto far = truce::model_far_end(blocks, route, sent, deck.settings, truce::unit_interval / 100.0);
+            auto model_eye = truce::measure_eye(far, sent, model_setup);
+            model_error = 100.0 * (model_eye.height - result.height) / result.height;
+            progress("model eye " + std::to_string(model_eye.height * 1e3) + " mV with " +
+                     std::to_string(model_eye.errors) + " errors, transistors " + std::to_string(result.height * 1e3) +
+                     " mV");
+        }
+
         std::printf("errors = %zu\n", result.errors);
         std::printf("bits = %zu\n", result.bits);
         std::printf("eye_height_mv = %.1f\n", result.height * 1e3);
         std::printf("eye_width_ui = %.2f\n", result.width);
         std::printf("energy_pj_per_bit = %.2f\n", energy * 1e12);
+        if (std::isfinite(model_error))
+            std::printf("model_error_pct = %.1f\n", std::fabs(model_error));
+        progress("bench took " + std::to_string(own_cpu_seconds()) + " s of its own CPU and " +
+                 std::to_string(ngspice_cpu_seconds()) + " s of ngspice CPU");
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "truce_lane: " << error.what() << std::endl;

@@ -100,6 +100,36 @@ TEST_CASE("run timing")
     CHECK_THROWS(truce::lane_timing(100, 1e-9));
 }
 
+TEST_CASE("trained taps and codes reach the ports")
+{
+    using truce::control_high;
+    truce::LaneSettings settings;
+    settings.taps = truce::short_preset();
+    settings.taps[4] = {truce::Tap::pre, true};
+    settings.codes = {0, 1, 2, 3, 9, 10, 5};
+    settings.short_mode = true;
+
+    CHECK(control_high("pre4", settings));
+    CHECK(control_high("sign4", settings));
+    CHECK_FALSE(control_high("main4", settings));
+    CHECK(control_high("main2", settings));
+    CHECK_FALSE(control_high("main3", settings));
+    CHECK(control_high("short_mode", settings));
+
+    // Thermometric legs: code k has legs 0 to k-1 on
+    for (int unit = 0; unit < truce::unit_count; ++unit)
+        for (int leg = 0; leg < 10; ++leg) {
+            INFO("unit " << unit << " leg " << leg);
+            CHECK(control_high("trim" + std::to_string(unit) + "_" + std::to_string(leg), settings) ==
+                  (leg < settings.codes[unit]));
+        }
+
+    settings.codes[2] = 11;
+    CHECK_THROWS_AS(control_high("trim2_0", settings), std::invalid_argument);
+    settings.codes[2] = -1;
+    CHECK_THROWS_AS(control_high("trim2_0", settings), std::invalid_argument);
+}
+
 TEST_CASE("deck drives every lane port")
 {
     truce::LaneDeck deck;
@@ -115,7 +145,7 @@ TEST_CASE("deck drives every lane port")
     std::ostringstream out;
     truce::write_lane_deck(out, deck);
     std::string text = out.str();
-    CHECK(text.rfind("* Truce lane, long route\n", 0) == 0);
+    CHECK(text.rfind("* Truce lane, long route, long-route mode\n", 0) == 0);
     CHECK(contains(text, ".include /run/header.spice\n.include /run/netlist.spice\n"));
     CHECK(contains(text, "xlane vdd 0 iref bias_en ck ckb div_rst rst short_mode d0 d15 ckpar main0 sign5 trim2_7 "
                          "padp padn lane\n"));

@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
+#include <cstdint>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -97,4 +98,34 @@ TEST_CASE("spice numbers take scale suffixes")
     CHECK_THROWS(truce::parse_spice_number("10x"));
     CHECK_THROWS(truce::parse_spice_number("10n5"));
     CHECK_THROWS(truce::parse_spice_number(""));
+}
+
+TEST_CASE("logic words are checked against PRBS7")
+{
+    // Words from a later phase unpack d0 first and match at that phase
+    auto bits = truce::prbs7(40 + 16 * 20);
+    std::vector<int> late(bits.begin() + 40, bits.end());
+    std::vector<std::uint16_t> words;
+    for (std::size_t w = 0; w < late.size() / 16; ++w) {
+        std::uint16_t word = 0;
+        for (int n = 0; n < 16; ++n)
+            word |= static_cast<std::uint16_t>(late[16 * w + n] << n);
+        words.push_back(word);
+    }
+    auto unpacked = truce::serial_bits(truce::unpack_words(words));
+    CHECK(unpacked == late);
+    CHECK(truce::prbs7_phase(unpacked) == 40);
+
+    // One flipped bit, bits in reverse word order, or too few bits fail
+    auto flipped = unpacked;
+    flipped[200] ^= 1;
+    CHECK_THROWS_AS(truce::prbs7_phase(flipped), std::runtime_error);
+    for (auto& word : words) {
+        std::uint16_t reversed = 0;
+        for (int n = 0; n < 16; ++n)
+            reversed |= static_cast<std::uint16_t>(((word >> n) & 1) << (15 - n));
+        word = reversed;
+    }
+    CHECK_THROWS_AS(truce::prbs7_phase(truce::serial_bits(truce::unpack_words(words))), std::runtime_error);
+    CHECK_THROWS_AS(truce::prbs7_phase(std::vector<int>(100, 1)), std::runtime_error);
 }

@@ -1,0 +1,488 @@
+// Block characterisation for the link model
+#include "characterise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+
+#include "eye.hpp"
+#include "lane_deck.hpp"
+
+namespace truce {
+
+namespace {
+
+constexpr double clock_edge = 30e-12;
+constexpr double data_edge = 50e-12;
+constexpr double pad_farads = 200e-15;
+constexpr double load_ohms = 100.0;
+
+// Stream edges fall on ck falling edges, a whole number of ck periods apart
+constexpr double rise_periods = 3.5;
+constexpr double fall_periods = 6.5;
+constexpr double stop_periods = 9.5;
+
+// Fine cell scales as the lane places them
+const char* const fine_scales[] = {"0.5", "0.25", "0.125", "0.0625", "0.03125"};
+
+std::string number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string seconds(double t)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4fp", t * 1e12);
+    return text;
+}
+
+std::string list(const std::string& prefix, int count, const std::string& suffix = "")
+{
+    std::string text;
+    for (int i = 0; i < count; ++i)
+        text += (i ? " " : "") + prefix + std::to_string(i) + suffix;
+    return text;
+}
+
+// Static control behind its own source, so that alter can move it
+void control(std::ostream& out, const std::string& port, bool high, double vdd, const std::string& ohms = "1k")
+{
+    out << "v" << port << " " << port << "_src 0 " << (high ? number(vdd) : "0") << "\n";
+    out << "r" << port << " " << port << "_src " << port << " " << ohms << "\n";
+}
+
+void set(std::ostream& out, const std::string& port, bool high, double vdd)
+{
+    out << "alter v" << port << " = " << (high ? number(vdd) : "0") << "\n";
+}
+
+void set_code(std::ostream& out, int unit, int code, double vdd)
+{
+    for (int leg = 0; leg < code_count - 1; ++leg)
+        set(out, "trim" + std::to_string(unit) + "_" + std::to_string(leg), leg < code, vdd);
+}
+
+// Switch gates for a held stream of 1: gn carries a sign-0 cell's current, gp a sign-1 cell's
+bool gate_high(const CellTap& tap, bool gp) { return tap.tap != Tap::off && (tap.sign == gp); }
+
+// Crossing of level nearest to a nominal time, within a window either side
+double crossing(const Waveform& wave, double level, bool rising, double nominal, double window)
+{
+    double best = NAN;
+    for (std::size_t i = 1; i < wave.time.size(); ++i) {
+        double a = wave.value[i - 1] - level;
+        double b = wave.value[i] - level;
+        bool crossed = rising ? (a < 0.0 && b >= 0.0) : (a > 0.0 && b <= 0.0);
+        if (!crossed)
+            continue;
+        double t = wave.time[i - 1] + (wave.time[i] - wave.time[i - 1]) * a / (a - b);
+        if (std::fabs(t - nominal) <= window && (std::isnan(best) || std::fabs(t - nominal) < std::fabs(best - nominal)))
+            best = t;
+    }
+    return best;
+}
+
+const RawPlot& checked_op(const std::vector<RawPlot>& plots, std::size_t index)
+{
+    const RawPlot& plot = plots[index];
+    if (plot.complex() || plot.name.find("Operating Point") == std::string::npos)
+        throw std::runtime_error("plot " + std::to_string(index) + " of the current deck is '" + plot.name +
+                                 "', not an operating point");
+    const auto& tag = plot.vector("index");
+    if (tag.size() != 1 || tag[0] != static_cast<double>(index))
+        throw std::runtime_error("plot " + std::to_string(index) + " of the current deck is out of order");
+    return plot;
+}
+
+double op_value(const RawPlot& plot, const std::string& name)
+{
+    const auto& values = plot.vector(name);
+    if (values.size() != 1)
+        throw std::runtime_error("vector " + name + " of an operating point holds " + std::to_string(values.size()) +
+                                 " values");
+    return values[0];
+}
+
+double source_current(const RawPlot& plot, const std::string& cell)
+{
+    return op_value(plot, "i(vmeter_src" + cell + ")");
+}
+
+}  // namespace
+
+std::vector<CurrentCase> current_cases()
+{
+    std::vector<CurrentCase> cases;
+    for (int code = 0; code < code_count; ++code)
+        cases.push_back({false, -1, code});
+    for (int unit = 0; unit < unit_count; ++unit)
+        for (int code = 0; code < code_count; ++code)
+            cases.push_back({true, unit, code});
+    return cases;
+}
+
+EdgePlan edge_plan()
+{
+    EdgePlan plan;
+    plan.rise_edge = clock_edge / 2.0 + rise_periods * ck_period;
+    plan.fall_edge = clock_edge / 2.0 + fall_periods * ck_period;
+    plan.stop = stop_periods * ck_period;
+    plan.step = unit_interval / 100.0;
+    plan.samples = static_cast<std::size_t>(std::floor(0.9 * (plan.fall_edge - plan.rise_edge) / plan.step));
+    return plan;
+}
+
+void write_current_deck(std::ostream& out, const CharacterisationDeck& deck)
+{
+    const double vdd = deck.vdd;
+    const Taps taps = long_preset();
+
+    out << "* Truce characterisation, cell currents and output impedance\n\n";
+    out << ".include " << deck.header << "\n";
+    out << ".include " << deck.netlist << "\n";
+    out << ".include " << deck.wire_loads << "\n\n";
+
+    // Supplies
+    out << "vsupply vdd 0 " << number(vdd) << "\n";
+    out << "iiref 0 iref 100u\n";
+    out << "riref iref 0 1meg\n\n";
+
+    // Bias and sources, with a meter on every source drain
+    out << "xbias iref bias_en vbn vbc vdd 0 bias\n";
+    out << "xwl_bias vbn vbc 0 wl_bias\n";
+    out << "xsources vbn " << list("src", cell_count) << " srcref";
+    for (int unit = 0; unit < unit_count; ++unit)
+        out << " " << list("trim" + std::to_string(unit) + "_", code_count - 1);
+    out << " vdd 0 drv_sources\n";
+    out << "xwl_sources " << list("src", cell_count) << " srcref 0 wl_drv_sources\n";
+    for (int cell = 0; cell < cell_count; ++cell)
+        out << "vmeter_src" << cell << " cas" << cell << " src" << cell << " 0\n";
+    out << "vmeter_srcref casref srcref 0\n\n";
+
+    // Array, comparator loads and the near-end network
+    out << "xarray " << list("cas", cell_count) << " casref\n";
+    out << "+ " << list("gp", cell_count) << "\n";
+    out << "+ " << list("gn", cell_count) << "\n";
+    out << "+ " << list("cen", cell_count) << "\n";
+    out << "+ " << list("sense", unit_count) << " trim_en vbc sns ref padp padn vdd 0 drv_array\n";
+    out << "xwl_array padp padn sns ref 0 wl_drv_array\n";
+    out << "xcomp sns ref cmp_ck trim_en cmp_out cmp_done vdd 0 trim_comp\n";
+    out << "xwl_comp cmp_out cmp_done 0 wl_trim_comp\n";
+    out << "cpadp padp 0 " << number(pad_farads) << "\n";
+    out << "cpadn padn 0 " << number(pad_farads) << "\n";
+    out << "rload padp padn " << number(load_ohms) << "\n";
+    out << "iacp 0 padp dc 0 ac 1\n";
+    out << "iacn padn 0 dc 0 ac 1\n\n";
+
+    // Mission state: long preset, every stream held at 1, every unit at the reset code
+    control(out, "bias_en", true, vdd);
+    control(out, "trim_en", false, vdd);
+    control(out, "cmp_ck", false, vdd);
+    for (int cell = 0; cell < cell_count; ++cell) {
+        control(out, "gp" + std::to_string(cell), gate_high(taps[cell], true), vdd, "200");
+        control(out, "gn" + std::to_string(cell), gate_high(taps[cell], false), vdd, "200");
+        control(out, "cen" + std::to_string(cell), taps[cell].tap != Tap::off, vdd, "200");
+    }
+    for (int unit = 0; unit < unit_count; ++unit) {
+        control(out, "sense" + std::to_string(unit), false, vdd, "200");
+        for (int leg = 0; leg < code_count - 1; ++leg)
+            control(out, "trim" + std::to_string(unit) + "_" + std::to_string(leg), leg < reset_code, vdd);
+    }
+
+    std::string saved = "index v(vdd) v(sns) v(ref) v(padp) v(padn)";
+    for (int cell = 0; cell < cell_count; ++cell)
+        saved += " vmeter_src" + std::to_string(cell) + "#branch";
+    saved += " vmeter_srcref#branch";
+
+    out << "\n.options method=gear klu\n";
+    out << ".control\n";
+    out << "set appendwrite\n";
+    std::size_t index = 0;
+    auto solve = [&]() {
+        out << "op\n";
+        out << "let index = " << index++ << "\n";
+        out << "write " << deck.raw << " " << saved << "\n";
+    };
+
+    // Step every unit through the codes in mission state
+    out << "* mission state\n";
+    for (int code = 0; code < code_count; ++code) {
+        for (int unit = 0; unit < unit_count; ++unit)
+            set_code(out, unit, code, vdd);
+        solve();
+    }
+
+    // Take the pads and the load off for the array's own impedance
+    out << "* output impedance\n";
+    for (int unit = 0; unit < unit_count; ++unit)
+        set_code(out, unit, reset_code, vdd);
+    out << "alter cpadp = 1e-21\n";
+    out << "alter cpadn = 1e-21\n";
+    out << "alter rload = 1e12\n";
+    out << "ac dec 20 10meg 20g\n";
+    out << "write " << deck.raw << " v(padp) v(padn)\n";
+    ++index;
+
+    // Trim state: every cell off but the unit under trim, which the sense bit steers into sns
+    out << "* trim state\n";
+    set(out, "trim_en", true, vdd);
+    for (int cell = 0; cell < cell_count; ++cell)
+        for (const char* port : {"gp", "gn", "cen"})
+            set(out, port + std::to_string(cell), false, vdd);
+    for (int unit = 0; unit < unit_count; ++unit) {
+        set(out, "sense" + std::to_string(unit), true, vdd);
+        set(out, "cen" + std::to_string(unit), true, vdd);
+        for (int code = 0; code < code_count; ++code) {
+            set_code(out, unit, code, vdd);
+            solve();
+        }
+        set_code(out, unit, reset_code, vdd);
+        set(out, "sense" + std::to_string(unit), false, vdd);
+        set(out, "cen" + std::to_string(unit), false, vdd);
+    }
+    out << "quit\n";
+    out << ".endc\n";
+    out << ".end\n";
+}
+
+void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan)
+{
+    const double vdd = deck.vdd;
+    const Taps taps = long_preset();
+
+    out << "* Truce characterisation, pad edges of each cell scale\n\n";
+    out << ".include " << deck.header << "\n";
+    out << ".include " << deck.netlist << "\n";
+    out << ".include " << deck.wire_loads << "\n\n";
+
+    // Supplies and static levels
+    out << "vsupply vdd 0 " << number(vdd) << "\n";
+    out << "vhigh high 0 " << number(vdd) << "\n";
+    out << "rtie_high high tie_high 1k\n";
+    out << "rtie_low 0 tie_low 1k\n\n";
+
+    // Half-rate clock through the clock buffer of clkdiv, dividers held in reset
+    std::string pulse = seconds(clock_edge) + ' ' + seconds(clock_edge) + ' ' +
+                        seconds(ck_period / 2.0 - clock_edge) + ' ' + seconds(ck_period);
+    out << "vck ck_src 0 pulse(0 " << number(vdd) << " 0 " << pulse << ")\n";
+    out << "rck ck_src ck 50\n";
+    out << "vckb ckb_src 0 pulse(" << number(vdd) << " 0 0 " << pulse << ")\n";
+    out << "rckb ckb_src ckb 50\n";
+    out << "xclkdiv ck ckb tie_high ck_b ckb_b ck750 ck750b ck375 ck375b ck187 ck187b ckpar vdd 0 clkdiv\n";
+    out << "xwl_clkdiv ck_b ckb_b ck750 ck750b ck375 ck375b ck187 ck187b ckpar 0 wl_clkdiv\n\n";
+
+    // The mux selects hi while ck is high and lo while it is low, so each input changes
+    // while the other one is selected and the stream moves on a ck falling edge.
+    auto level = [&](double t, int bit) { return seconds(t) + " " + (bit ? number(vdd) : "0"); };
+    double lo_rise = plan.rise_edge - ck_period / 4.0;
+    double hi_rise = plan.rise_edge + ck_period / 4.0;
+    double lo_fall = plan.fall_edge - ck_period / 4.0;
+    double hi_fall = plan.fall_edge + ck_period / 4.0;
+    out << "vlo lo_src 0 pwl(0 0 " << level(lo_rise, 0) << " " << level(lo_rise + data_edge, 1) << " "
+        << level(lo_fall, 1) << " " << level(lo_fall + data_edge, 0) << ")\n";
+    out << "rlo lo_src lo 200\n";
+    out << "vhi hi_src 0 pwl(0 0 " << level(hi_rise, 0) << " " << level(hi_rise + data_edge, 1) << " "
+        << level(hi_fall, 1) << " " << level(hi_fall + data_edge, 0) << ")\n";
+    out << "rhi hi_src hi 200\n\n";
+
+    // The pre and post streams stay low
+    out << "rpre 0 spre 1k\nrpreb high spreb 1k\nrpost 0 spost 1k\nrpostb high spostb 1k\n\n";
+
+    for (std::size_t copy = 0; copy < edge_cells.size(); ++copy) {
+        const int tested = edge_cells[copy];
+        const std::string s = "_" + std::to_string(copy);
+        out << "* scale " << copy << ", cell " << tested << " alone on main\n";
+
+        // Main stream and its wire
+        out << "xmain" << s << " hi lo ck_b ckb_b 0 smain" << s << " smainb" << s << " vdd 0 mux2_fr\n";
+        out << "xwl_main" << s << " smain" << s << " smainb" << s << " 0 wl_mux2_fr\n";
+
+        // Twelve predrivers load the stream with the long preset's selections. Only the cell
+        // under test drives the array; the others drive their own wire alone.
+        for (int cell = 0; cell < cell_count; ++cell) {
+            CellTap tap = cell == tested ? CellTap{Tap::main, false} : taps[cell];
+            std::string c = std::to_string(cell) + s;
+            std::string outputs = cell == tested ? "gp" + c + " gn" + c + " cen" + c
+                                                 : "pgp" + c + " pgn" + c + " pcen" + c;
+            auto pin = [](bool high) { return high ? " tie_high" : " tie_low"; };
+            out << "xpredrv" << c << " spre spreb smain" << s << " smainb" << s << " spost spostb"
+                << pin(tap.tap == Tap::pre) << pin(tap.tap == Tap::main) << pin(tap.tap == Tap::post) << pin(tap.sign)
+                << (cell < unit_count ? " tie_low " : " 0 ") << outputs << " vdd 0 predrv scale="
+                << (cell < unit_count ? "1" : fine_scales[cell - unit_count]) << "\n";
+            out << "xwl_predrv" << c << " " << outputs << " 0 wl_predrv\n";
+        }
+
+        // Output stage at the reset code, every other cell off
+        out << "iiref" << s << " 0 iref" << s << " 100u\n";
+        out << "riref" << s << " iref" << s << " 0 1meg\n";
+        out << "xbias" << s << " iref" << s << " tie_high vbn" << s << " vbc" << s << " vdd 0 bias\n";
+        out << "xwl_bias" << s << " vbn" << s << " vbc" << s << " 0 wl_bias\n";
+        out << "xsources" << s << " vbn" << s << " " << list("src", cell_count, s) << " srcref" << s;
+        for (int unit = 0; unit < unit_count; ++unit)
+            for (int leg = 0; leg < code_count - 1; ++leg)
+                out << (leg < reset_code ? " tie_high" : " tie_low");
+        out << " vdd 0 drv_sources\n";
+        out << "xwl_sources" << s << " " << list("src", cell_count, s) << " srcref" << s << " 0 wl_drv_sources\n";
+        out << "xarray" << s << " " << list("src", cell_count, s) << " srcref" << s << "\n";
+        for (const char* port : {"gp", "gn", "cen"}) {
+            out << "+";
+            for (int cell = 0; cell < cell_count; ++cell)
+                out << " " << (cell == tested ? port + std::to_string(cell) + s : std::string("tie_low"));
+            out << "\n";
+        }
+        out << "+";
+        for (int unit = 0; unit < unit_count; ++unit)
+            out << " tie_low";
+        out << " tie_low vbc" << s << " sns" << s << " ref" << s << " padp" << s << " padn" << s
+            << " vdd 0 drv_array\n";
+        out << "xwl_array" << s << " padp" << s << " padn" << s << " sns" << s << " ref" << s << " 0 wl_drv_array\n";
+        out << "xcomp" << s << " sns" << s << " ref" << s << " tie_low tie_low cmp_out" << s << " cmp_done" << s
+            << " vdd 0 trim_comp\n";
+        out << "xwl_comp" << s << " cmp_out" << s << " cmp_done" << s << " 0 wl_trim_comp\n";
+        out << "cpadp" << s << " padp" << s << " 0 " << number(pad_farads) << "\n";
+        out << "cpadn" << s << " padn" << s << " 0 " << number(pad_farads) << "\n";
+        out << "rload" << s << " padp" << s << " padn" << s << " " << number(load_ohms) << "\n\n";
+    }
+
+    // The finest cell swings 3 mV, so the tolerance is tighter than the lane's.
+    out << ".options method=gear klu gminsteps=0 reltol=1e-4\n";
+    out << ".save v(ck)";
+    for (std::size_t copy = 0; copy < edge_cells.size(); ++copy)
+        out << " v(smain_" << copy << ") v(padp_" << copy << ") v(padn_" << copy << ")";
+    out << "\n";
+    out << ".tran 1p " << seconds(plan.stop) << " 0 5p\n";
+    out << ".end\n";
+}
+
+void read_currents(const std::vector<RawPlot>& plots, model::Blocks& blocks)
+{
+    const auto cases = current_cases();
+    if (plots.size() != cases.size() + 1)
+        throw std::runtime_error("current deck wrote " + std::to_string(plots.size()) + " plots, expected " +
+                                 std::to_string(cases.size() + 1));
+
+    // Mission currents, and the fine cells at the reset code
+    for (int code = 0; code < code_count; ++code) {
+        const RawPlot& plot = checked_op(plots, static_cast<std::size_t>(code));
+        for (int unit = 0; unit < unit_count; ++unit)
+            blocks.unit_current[unit][code] = source_current(plot, std::to_string(unit));
+        if (code == reset_code)
+            for (int fine = 0; fine < model::fine_count; ++fine)
+                blocks.fine_current[fine] = source_current(plot, std::to_string(unit_count + fine));
+    }
+
+    // Output impedance
+    const RawPlot& ac = plots[impedance_plot];
+    if (!ac.complex() || ac.name.find("AC") == std::string::npos)
+        throw std::runtime_error("plot " + std::to_string(impedance_plot) + " of the current deck is '" + ac.name +
+                                 "', not the ac run");
+    const auto frequency = ac.complex_vector("frequency");
+    const auto padp = ac.complex_vector("v(padp)");
+    const auto padn = ac.complex_vector("v(padn)");
+    if (frequency.size() < 20 || frequency.front().real() > 10.5e6 || frequency.back().real() < 12e9)
+        throw std::runtime_error("ac run does not span 10 MHz to 12 GHz");
+    blocks.frequency.clear();
+    blocks.array_impedance.clear();
+    for (std::size_t i = 0; i < frequency.size(); ++i) {
+        if (i > 0 && !(frequency[i].real() > frequency[i - 1].real()))
+            throw std::runtime_error("ac frequencies do not increase");
+        blocks.frequency.push_back(frequency[i].real());
+        blocks.array_impedance.push_back(padp[i] - padn[i]);
+    }
+
+    // Trim currents and the two resistors
+    double sense_ohms = 0.0;
+    double reference_ohms = 0.0;
+    double reference = 0.0;
+    for (std::size_t index = impedance_plot + 1; index < plots.size(); ++index) {
+        const CurrentCase& c = cases[index - 1];
+        const RawPlot& plot = checked_op(plots, index);
+        double current = source_current(plot, std::to_string(c.unit));
+        double current_ref = source_current(plot, "ref");
+        blocks.sense_current[c.unit][c.code] = current;
+        reference += current_ref;
+        if (c.code == reset_code) {
+            double vdd = op_value(plot, "v(vdd)");
+            sense_ohms += (vdd - op_value(plot, "v(sns)")) / current;
+            reference_ohms += (vdd - op_value(plot, "v(ref)")) / current_ref;
+        }
+    }
+    blocks.reference_current = reference / static_cast<double>(unit_count * code_count);
+    blocks.sense_ohms = sense_ohms / unit_count;
+    blocks.reference_ohms = reference_ohms / unit_count;
+
+    // Every current flows and grows with the code
+    auto check_codes = [](const std::array<double, code_count>& row, const std::string& what) {
+        for (int code = 0; code < code_count; ++code) {
+            if (!(row[code] > 0.0) || !std::isfinite(row[code]))
+                throw std::runtime_error(what + " at code " + std::to_string(code) + " is not a positive current");
+            if (code > 0 && !(row[code] > row[code - 1]))
+                throw std::runtime_error(what + " does not grow from code " + std::to_string(code - 1) + " to " +
+                                         std::to_string(code));
+        }
+    };
+    for (int unit = 0; unit < unit_count; ++unit) {
+        check_codes(blocks.unit_current[unit], "mission current of unit " + std::to_string(unit));
+        check_codes(blocks.sense_current[unit], "sense current of unit " + std::to_string(unit));
+    }
+    for (int fine = 0; fine < model::fine_count; ++fine)
+        if (!(blocks.fine_current[fine] > 0.0))
+            throw std::runtime_error("fine cell " + std::to_string(unit_count + fine) + " carries no current");
+    for (double value : {blocks.reference_current, blocks.sense_ohms, blocks.reference_ohms})
+        if (!(value > 0.0) || !std::isfinite(value))
+            throw std::runtime_error("reference current or resistor is not positive");
+}
+
+void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, model::Blocks& blocks)
+{
+    if (plan.samples < 2 || !(plan.step > 0.0))
+        throw std::invalid_argument("edge plan holds no samples");
+    const auto& time = plot.vector("time");
+    if (time.empty() || time.back() < plan.fall_edge + static_cast<double>(plan.samples) * plan.step)
+        throw std::runtime_error("edge transient stopped early");
+    Waveform ck{time, plot.vector("v(ck)")};
+
+    // Reference both edges to ck falling through half the supply at the lane's clock pin
+    const double window = ck_period / 4.0;
+    double rise_edge = crossing(ck, vdd / 2.0, false, plan.rise_edge, window);
+    double fall_edge = crossing(ck, vdd / 2.0, false, plan.fall_edge, window);
+    if (std::isnan(rise_edge) || std::isnan(fall_edge))
+        throw std::runtime_error("ck does not fall near the selecting edges");
+
+    blocks.edge_code = reset_code;
+    blocks.pad_farads = pad_farads;
+    blocks.load_ohms = load_ohms;
+    for (std::size_t copy = 0; copy < edge_cells.size(); ++copy) {
+        const std::string s = "_" + std::to_string(copy);
+        const std::string name = "scale " + std::to_string(copy);
+
+        // The stream must follow the selecting edge, not the data
+        Waveform stream{time, plot.vector("v(smain" + s + ")")};
+        double stream_rise = crossing(stream, vdd / 2.0, true, rise_edge + window, window);
+        double stream_fall = crossing(stream, vdd / 2.0, false, fall_edge + window, window);
+        if (std::isnan(stream_rise) || std::isnan(stream_fall))
+            throw std::runtime_error(name + ": the main stream does not follow the selecting ck edges");
+
+        Waveform pad = difference(Waveform{time, plot.vector("v(padp" + s + ")")},
+                                  Waveform{time, plot.vector("v(padn" + s + ")")});
+        model::EdgeResponse& edge = blocks.edge[copy];
+        edge.step = plan.step;
+        edge.rise.resize(plan.samples);
+        edge.fall.resize(plan.samples);
+        for (std::size_t k = 0; k < plan.samples; ++k) {
+            edge.rise[k] = sample(pad, rise_edge + static_cast<double>(k) * plan.step);
+            edge.fall[k] = sample(pad, fall_edge + static_cast<double>(k) * plan.step);
+        }
+
+        // A rise goes from low to high and a fall back again
+        if (!(edge.rise.front() < 0.0 && edge.rise.back() > 0.0 && edge.fall.front() > 0.0 && edge.fall.back() < 0.0))
+            throw std::runtime_error(name + ": pad edges have the wrong sign");
+    }
+}
+
+}  // namespace truce

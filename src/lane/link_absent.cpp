@@ -1,0 +1,25 @@
+// Build without the link model and the logic
+#include <stdexcept>
+
+#include "link_bench.hpp"
+
+namespace truce {
+
+namespace {
+
+[[noreturn]] void absent() { throw std::runtime_error("the link model and the Verilated logic are not in this build"); }
+
+}  // namespace
+
+bool link_built() { return false; }
+
+LogicRun logic_on_model(const model::Blocks&, const Route&, bool, std::size_t) { absent(); }
+
+void model_figures(const model::Blocks&, const Route&, const Route&) { absent(); }
+
+Waveform model_far_end(const model::Blocks&, const Route&, const std::vector<int>&, const LaneSettings&, double)
+{
+    absent();
+}
+
+}  // namespace truce
