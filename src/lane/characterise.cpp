@@ -126,6 +126,19 @@ std::vector<CurrentCase> current_cases()
     return cases;
 }
 
+std::vector<int> edge_groups()
+{
+    // Copies whose cell the preset already has on main with sign 0 share a stream
+    const Taps taps = long_preset();
+    std::vector<int> groups;
+    int next = 1;
+    for (int cell : edge_cells) {
+        bool preset_main = taps[cell].tap == Tap::main && !taps[cell].sign;
+        groups.push_back(preset_main ? 0 : next++);
+    }
+    return groups;
+}
+
 EdgePlan edge_plan()
 {
     EdgePlan plan;
@@ -293,31 +306,39 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
     // The pre and post streams stay low
     out << "rpre 0 spre 1k\nrpreb high spreb 1k\nrpost 0 spost 1k\nrpostb high spostb 1k\n\n";
 
-    for (std::size_t copy = 0; copy < edge_cells.size(); ++copy) {
-        const int tested = edge_cells[copy];
-        const std::string s = "_" + std::to_string(copy);
-        out << "* scale " << copy << ", cell " << tested << " alone on main\n";
-
-        // Main stream and its wire
-        out << "xmain" << s << " hi lo ck_b ckb_b 0 smain" << s << " smainb" << s << " vdd 0 mux2_fr\n";
-        out << "xwl_main" << s << " smain" << s << " smainb" << s << " 0 wl_mux2_fr\n";
-
-        // Twelve predrivers load the stream with the long preset's selections. Only the cell
-        // under test drives the array; the others drive their own wire alone.
+    // Each stream carries the long preset's selections with its cells under test on main, sign 0.
+    // Only a cell under test drives an array; the other predrivers drive their own wire alone.
+    const auto groups = edge_groups();
+    const int group_count = *std::max_element(groups.begin(), groups.end()) + 1;
+    for (int group = 0; group < group_count; ++group) {
+        const std::string g = "_g" + std::to_string(group);
+        out << "* stream " << group << "\n";
+        out << "xmain" << g << " hi lo ck_b ckb_b 0 smain" << g << " smainb" << g << " vdd 0 mux2_fr\n";
+        out << "xwl_main" << g << " smain" << g << " smainb" << g << " 0 wl_mux2_fr\n";
         for (int cell = 0; cell < cell_count; ++cell) {
-            CellTap tap = cell == tested ? CellTap{Tap::main, false} : taps[cell];
-            std::string c = std::to_string(cell) + s;
-            std::string outputs = cell == tested ? "gp" + c + " gn" + c + " cen" + c
-                                                 : "pgp" + c + " pgn" + c + " pcen" + c;
+            int copy = -1;
+            for (std::size_t j = 0; j < edge_cells.size(); ++j)
+                if (groups[j] == group && edge_cells[j] == cell)
+                    copy = static_cast<int>(j);
+            CellTap tap = copy >= 0 ? CellTap{Tap::main, false} : taps[cell];
+            std::string c = std::to_string(cell);
+            std::string outputs = copy >= 0 ? "gp" + c + "_" + std::to_string(copy) + " gn" + c + "_" +
+                                                  std::to_string(copy) + " cen" + c + "_" + std::to_string(copy)
+                                            : "pgp" + c + g + " pgn" + c + g + " pcen" + c + g;
             auto pin = [](bool high) { return high ? " tie_high" : " tie_low"; };
-            out << "xpredrv" << c << " spre spreb smain" << s << " smainb" << s << " spost spostb"
+            out << "xpredrv" << c << g << " spre spreb smain" << g << " smainb" << g << " spost spostb"
                 << pin(tap.tap == Tap::pre) << pin(tap.tap == Tap::main) << pin(tap.tap == Tap::post) << pin(tap.sign)
                 << (cell < unit_count ? " tie_low " : " 0 ") << outputs << " vdd 0 predrv scale="
                 << (cell < unit_count ? "1" : fine_scales[cell - unit_count]) << "\n";
-            out << "xwl_predrv" << c << " " << outputs << " 0 wl_predrv\n";
+            out << "xwl_predrv" << c << g << " " << outputs << " 0 wl_predrv\n";
         }
+        out << "\n";
+    }
 
-        // Output stage at the reset code, every other cell off
+    for (std::size_t copy = 0; copy < edge_cells.size(); ++copy) {
+        const int tested = edge_cells[copy];
+        const std::string s = "_" + std::to_string(copy);
+        out << "* scale " << copy << ", cell " << tested << " alone, at the reset code\n";
         out << "iiref" << s << " 0 iref" << s << " 100u\n";
         out << "riref" << s << " iref" << s << " 0 1meg\n";
         out << "xbias" << s << " iref" << s << " tie_high vbn" << s << " vbc" << s << " vdd 0 bias\n";
@@ -352,8 +373,10 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
     // The finest cell swings 3 mV, so the tolerance is tighter than the lane's.
     out << ".options method=gear klu gminsteps=0 reltol=1e-4\n";
     out << ".save v(ck)";
+    for (int group = 0; group < group_count; ++group)
+        out << " v(smain_g" << group << ")";
     for (std::size_t copy = 0; copy < edge_cells.size(); ++copy)
-        out << " v(smain_" << copy << ") v(padp_" << copy << ") v(padn_" << copy << ")";
+        out << " v(padp_" << copy << ") v(padn_" << copy << ")";
     out << "\n";
     out << ".tran 1p " << seconds(plan.stop) << " 0 5p\n";
     out << ".end\n";
@@ -454,6 +477,7 @@ void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, model::Bl
     if (std::isnan(rise_edge) || std::isnan(fall_edge))
         throw std::runtime_error("ck does not fall near the selecting edges");
 
+    const auto groups = edge_groups();
     blocks.edge_code = reset_code;
     blocks.pad_farads = pad_farads;
     blocks.load_ohms = load_ohms;
@@ -462,7 +486,7 @@ void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, model::Bl
         const std::string name = "scale " + std::to_string(copy);
 
         // The stream must follow the selecting edge, not the data
-        Waveform stream{time, plot.vector("v(smain" + s + ")")};
+        Waveform stream{time, plot.vector("v(smain_g" + std::to_string(groups[copy]) + ")")};
         double stream_rise = crossing(stream, vdd / 2.0, true, rise_edge + window, window);
         double stream_fall = crossing(stream, vdd / 2.0, false, fall_edge + window, window);
         if (std::isnan(stream_rise) || std::isnan(stream_fall))

@@ -30,8 +30,11 @@ std::vector<CurrentCase> current_cases();
 // Plot of the ac run, between the mission and the trim cases
 constexpr std::size_t impedance_plot = code_count;
 
-// Cells measured by the edge deck, one copy of the stream and output stage each
+// Cells measured by the edge deck, one output stage each
 constexpr std::array<int, model::scale_count> edge_cells = {0, 7, 8, 9, 10, 11};
+
+// Stream of each copy: the long preset's selections with the cells under test on main
+std::vector<int> edge_groups();
 
 struct EdgePlan {
     double rise_edge = 0.0;   // nominal ck falling edge that selects the rising stream
@@ -45,7 +48,7 @@ EdgePlan edge_plan();
 // Op loop over codes and the ac run, written into raw with appendwrite
 void write_current_deck(std::ostream& out, const CharacterisationDeck& deck);
 
-// Six copies of a final mux, twelve predrivers and the output stage on one clock
+// Final muxes with their twelve predrivers, and six output stages, on one clock
 void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan);
 
 // Fill the currents, resistors and impedance from the plots of the current deck

@@ -97,9 +97,9 @@ truce::RawPlot edge_plot(const truce::EdgePlan& plan, double stream_delay, doubl
 {
     truce::RawPlot plot;
     plot.name = "Transient Analysis";
-    plot.variables = {"time", "v(ck)"};
+    plot.variables = {"time", "v(ck)", "v(smain_g0)", "v(smain_g1)", "v(smain_g2)"};
     for (std::size_t copy = 0; copy < truce::edge_cells.size(); ++copy)
-        for (const char* net : {"v(smain_", "v(padp_", "v(padn_"})
+        for (const char* net : {"v(padp_", "v(padn_"})
             plot.variables.push_back(net + std::to_string(copy) + ")");
     plot.columns.assign(plot.variables.size(), {});
 
@@ -112,12 +112,13 @@ truce::RawPlot edge_plot(const truce::EdgePlan& plan, double stream_delay, doubl
                      ramp(t, plan.fall_edge + stream_delay + 100e-12, 60e-12);
         plot.columns[0].push_back(t);
         plot.columns[1].push_back(ck);
+        for (int group = 0; group < 3; ++group)
+            plot.columns[2 + group].push_back(1.8 * data);
         for (std::size_t copy = 0; copy < truce::edge_cells.size(); ++copy) {
             double weight = 1.0 / (1 << copy);
             double half = sign * weight * 0.05 * (2.0 * pad - 1.0);
-            plot.columns[2 + 3 * copy].push_back(1.8 * data);
-            plot.columns[3 + 3 * copy].push_back(1.5 + half);
-            plot.columns[4 + 3 * copy].push_back(1.5 - half);
+            plot.columns[5 + 2 * copy].push_back(1.5 + half);
+            plot.columns[6 + 2 * copy].push_back(1.5 - half);
         }
     }
     return plot;
@@ -258,7 +259,7 @@ TEST_CASE("swapped or early edges fail")
 
     // A pad missing
     auto plot = edge_plot(plan, 60e-12, 1.0);
-    plot.variables[4] = "v(other)";
+    plot.variables[8] = "v(other)";
     CHECK_THROWS_AS(truce::read_edges(plot, 1.8, plan, blocks), std::runtime_error);
 
     // Cut short
@@ -268,7 +269,7 @@ TEST_CASE("swapped or early edges fail")
     CHECK_THROWS_AS(truce::read_edges(plot, 1.8, plan, blocks), std::runtime_error);
 }
 
-TEST_CASE("edge deck places one copy of each scale")
+TEST_CASE("edge deck places one output stage for each scale")
 {
     truce::CharacterisationDeck deck;
     deck.header = "/run/header.spice";
@@ -278,21 +279,27 @@ TEST_CASE("edge deck places one copy of each scale")
     truce::write_edge_deck(out, deck, truce::edge_plan());
     std::string text = out.str();
 
-    CHECK(count(text, " mux2_fr\n") == 6);
-    CHECK(count(text, " predrv scale=") == 72);
+    CHECK(count(text, " mux2_fr\n") == 3);
+    CHECK(count(text, " predrv scale=") == 36);
     CHECK(count(text, " drv_array\n") == 6);
     CHECK(contains(text, "rck ck_src ck 50\n"));
     CHECK(contains(text, "xclkdiv ck ckb tie_high ck_b ckb_b "));
+    REQUIRE(truce::edge_groups() == std::vector<int>{0, 1, 2, 0, 0, 0});
 
-    // The cell under test is on main with sign 0 and drives the array; cell 8 keeps its preset elsewhere
-    CHECK(contains(text, "xpredrv8_2 spre spreb smain_2 smainb_2 spost spostb tie_low tie_high tie_low tie_low 0 "
+    // The cell under test is on main with sign 0 and drives its array; elsewhere cell 8 keeps its preset
+    CHECK(contains(text, "xpredrv8_g2 spre spreb smain_g2 smainb_g2 spost spostb tie_low tie_high tie_low tie_low 0 "
                          "gp8_2 gn8_2 cen8_2 vdd 0 predrv scale=0.25\n"));
-    CHECK(contains(text, "xpredrv8_0 spre spreb smain_0 smainb_0 spost spostb tie_high tie_low tie_low tie_high 0 "
-                         "pgp8_0 pgn8_0 pcen8_0 vdd 0 predrv scale=0.25\n"));
-    CHECK(contains(text, "xpredrv0_0 spre spreb smain_0 smainb_0 spost spostb tie_low tie_high tie_low tie_low "
+    CHECK(contains(text, "xpredrv8_g0 spre spreb smain_g0 smainb_g0 spost spostb tie_high tie_low tie_low tie_high 0 "
+                         "pgp8_g0 pgn8_g0 pcen8_g0 vdd 0 predrv scale=0.25\n"));
+    CHECK(contains(text, "xpredrv0_g0 spre spreb smain_g0 smainb_g0 spost spostb tie_low tie_high tie_low tie_low "
                          "tie_low gp0_0 gn0_0 cen0_0 vdd 0 predrv scale=1\n"));
-    CHECK(contains(text, "xpredrv5_0 spre spreb smain_0 smainb_0 spost spostb tie_low tie_low tie_high tie_high "
-                         "tie_low pgp5_0 pgn5_0 pcen5_0 vdd 0 predrv scale=1\n"));
+    CHECK(contains(text, "xpredrv11_g0 spre spreb smain_g0 smainb_g0 spost spostb tie_low tie_high tie_low tie_low "
+                         "0 gp11_5 gn11_5 cen11_5 vdd 0 predrv scale=0.03125\n"));
+    CHECK(contains(text, "xpredrv5_g0 spre spreb smain_g0 smainb_g0 spost spostb tie_low tie_low tie_high tie_high "
+                         "tie_low pgp5_g0 pgn5_g0 pcen5_g0 vdd 0 predrv scale=1\n"));
+    CHECK(contains(text, "xarray_3 src0_3 src1_3 src2_3 src3_3 src4_3 src5_3 src6_3 src7_3 src8_3 src9_3 src10_3 "
+                         "src11_3 srcref_3\n+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low "
+                         "gp9_3 tie_low tie_low\n"));
     CHECK(contains(text, "cpadp_5 padp_5 0 2e-13\n"));
     CHECK(contains(text, "rload_5 padp_5 padn_5 100\n"));
 }

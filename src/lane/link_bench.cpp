@@ -1,0 +1,159 @@
+// Logic and link model around the characterised blocks
+#include "link_bench.hpp"
+
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+
+#include "link.hpp"
+#include "logic.hpp"
+#include "prbs.hpp"
+
+namespace truce {
+
+namespace {
+
+// The model's long run, in bits
+constexpr std::size_t long_run_bits = 1'000'000;
+
+void progress(const std::string& text) { std::cout << "truce_lane: " << text << std::endl; }
+
+// The comparator is ideal here: a corner run has no mismatch, and its noise is below a code's step.
+logic::TrimPlant trim_plant(const model::Blocks& blocks)
+{
+    logic::TrimPlant plant;
+    plant.sense_current = blocks.sense_current;
+    plant.reference_current = blocks.reference_current;
+    plant.sense_ohms = blocks.sense_ohms;
+    plant.reference_ohms = blocks.reference_ohms;
+    plant.offset_volts = 0.0;
+    plant.noise_volts = 0.0;
+    plant.seed = 1;
+    return plant;
+}
+
+std::string code_list(const TrimCodes& codes)
+{
+    std::string text;
+    for (int code : codes)
+        text += (text.empty() ? "" : " ") + std::to_string(code);
+    return text;
+}
+
+// Bring-up with its trim loop; every unit must trim inside the range
+TrimCodes bring_up(logic::Lane& lane, bool short_mode)
+{
+    auto status = lane.bring_up(short_mode);
+    if (!status.done || status.decision_timeout || status.loop_timeout)
+        throw std::runtime_error("bring-up on the model did not finish (decision time-out " +
+                                 std::to_string(status.decision_timeout) + ", loop time-out " +
+                                 std::to_string(status.loop_timeout) + ")");
+    if (status.failed != 0)
+        throw std::runtime_error("the trim loop left units at a range limit (mask " + std::to_string(status.failed) +
+                                 ")");
+    TrimCodes codes = lane.codes();
+    if (codes != status.codes)
+        throw std::runtime_error("trim outputs " + code_list(codes) + " differ from the status codes " +
+                                 code_list(status.codes));
+    progress("bring-up in " + std::to_string(status.cycles) + " ckpar cycles, trim codes " + code_list(codes));
+
+    Taps preset = short_mode ? short_preset() : long_preset();
+    if (lane.taps() != preset)
+        throw std::runtime_error("the logic does not hold the mode's preset after bring-up");
+    return codes;
+}
+
+// Train on the model, then write the taps into the logic and read them back from its outputs
+Taps train_into(logic::Lane& lane, const model::Link& link, const TrimCodes& codes, const Taps& start,
+                const std::string& file)
+{
+    auto training = model::train(link, codes, start);
+    progress("training on " + std::to_string(training.trace.size()) + " steps found " +
+             model::describe(training.taps));
+    if (!file.empty()) {
+        std::ofstream out(file);
+        model::write_training_csv(out, training);
+        if (!out)
+            throw std::runtime_error("cannot write " + file);
+    }
+    lane.write_taps(training.taps);
+    Taps held = lane.taps();
+    if (held != training.taps)
+        throw std::runtime_error("the logic's tap outputs differ from the trained taps written into it");
+    return held;
+}
+
+std::string run_file(const std::string& name)
+{
+    const char* dir = std::getenv("SIGNOFF_DIR");
+    return dir && *dir ? std::string(dir) + "/" + name : std::string();
+}
+
+}  // namespace
+
+bool link_built() { return true; }
+
+LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool short_mode, std::size_t words)
+{
+    logic::Lane lane(trim_plant(blocks));
+    LogicRun run;
+    run.settings.short_mode = short_mode;
+    run.settings.codes = bring_up(lane, short_mode);
+
+    model::Link link(blocks, route);
+    Taps start = short_mode ? short_preset() : long_preset();
+    run.settings.taps = train_into(lane, link, run.settings.codes, start, run_file("training.csv"));
+    if (lane.codes() != run.settings.codes)
+        throw std::runtime_error("the trim codes moved while the taps were written");
+
+    lane.select(logic::Pattern::prbs7);
+    run.words = unpack_words(lane.words(words));
+    return run;
+}
+
+void model_figures(const model::Blocks& blocks, const Route& long_route, const Route& short_route)
+{
+    const model::Noise noise;
+    progress("eyes at 1e-12 are " + model::estimate_label(noise));
+
+    for (bool short_mode : {false, true}) {
+        const std::string name = short_mode ? "short" : "long";
+        logic::Lane lane(trim_plant(blocks));
+        TrimCodes codes = bring_up(lane, short_mode);
+        model::Link link(blocks, short_mode ? short_route : long_route);
+
+        Taps preset = short_mode ? short_preset() : long_preset();
+        auto preset_eye = link.stat_eye(preset, codes, noise);
+        Taps trained = train_into(lane, link, codes, preset, run_file("training_" + name + ".csv"));
+        auto trained_eye = link.stat_eye(trained, codes, noise);
+        {
+            std::ofstream out(run_file("bathtub_" + name + ".csv"));
+            model::write_bathtub_csv(out, trained_eye);
+        }
+        std::printf("preset_eye_1e12_%s_mv = %.1f\n", name.c_str(), preset_eye.height_1e12 * 1e3);
+        std::printf("eye_1e12_%s_mv = %.1f\n", name.c_str(), trained_eye.height_1e12 * 1e3);
+
+        // PRBS31 through the model on the long route, trained
+        if (!short_mode) {
+            auto run = model::long_run(link, trained, codes, long_run_bits, noise);
+            progress("PRBS31 on the model, long route: " + std::to_string(run.errors) + " errors in " +
+                     std::to_string(run.bits) + " bits, " + model::estimate_label(noise));
+            if (run.bits < long_run_bits)
+                throw std::runtime_error("the long run compared too few bits");
+            std::printf("prbs31_bits = %zu\n", run.bits);
+            std::printf("prbs31_errors = %zu\n", run.errors);
+        }
+    }
+}
+
+Waveform model_far_end(const model::Blocks& blocks, const Route& route, const std::vector<int>& bits,
+                       const LaneSettings& settings, double step)
+{
+    model::Link link(blocks, route);
+    return link.far_end(bits, settings.taps, settings.codes, step);
+}
+
+}  // namespace truce
