@@ -20,9 +20,9 @@ constexpr double pad_farads = 200e-15;
 constexpr double load_ohms = 100.0;
 
 // Stream edges fall on ck falling edges, a whole number of ck periods apart
-constexpr double rise_periods = 3.5;
-constexpr double fall_periods = 6.5;
-constexpr double stop_periods = 9.5;
+constexpr double rise_periods = 2.5;
+constexpr double fall_periods = 4.5;
+constexpr double stop_periods = 6.5;
 
 // Fine cell scales as the lane places them
 const char* const fine_scales[] = {"0.5", "0.25", "0.125", "0.0625", "0.03125"};
@@ -87,57 +87,29 @@ double crossing(const Waveform& wave, double level, bool rising, double nominal,
     return best;
 }
 
-const RawPlot& checked_op(const std::vector<RawPlot>& plots, std::size_t index)
+// A dc sweep over codes 0 to 10
+const RawPlot& checked_sweep(const std::vector<RawPlot>& plots, std::size_t index)
 {
     const RawPlot& plot = plots[index];
-    if (plot.complex() || plot.name.find("Operating Point") == std::string::npos)
+    if (plot.complex() || plot.name.find("DC") == std::string::npos)
         throw std::runtime_error("plot " + std::to_string(index) + " of the current deck is '" + plot.name +
-                                 "', not an operating point");
-    const auto& tag = plot.vector("index");
-    if (tag.size() != 1 || tag[0] != static_cast<double>(index))
-        throw std::runtime_error("plot " + std::to_string(index) + " of the current deck is out of order");
+                                 "', not a code sweep");
+    const auto& codes = plot.columns[0];
+    if (codes.size() != static_cast<std::size_t>(code_count))
+        throw std::runtime_error("plot " + std::to_string(index) + " holds " + std::to_string(codes.size()) +
+                                 " codes, expected 11");
+    for (int code = 0; code < code_count; ++code)
+        if (std::fabs(codes[code] - code) > 1e-9)
+            throw std::runtime_error("plot " + std::to_string(index) + " does not step codes 0 to 10");
     return plot;
 }
 
-double op_value(const RawPlot& plot, const std::string& name)
+const std::vector<double>& source_current(const RawPlot& plot, const std::string& cell)
 {
-    const auto& values = plot.vector(name);
-    if (values.size() != 1)
-        throw std::runtime_error("vector " + name + " of an operating point holds " + std::to_string(values.size()) +
-                                 " values");
-    return values[0];
-}
-
-double source_current(const RawPlot& plot, const std::string& cell)
-{
-    return op_value(plot, "i(vmeter_src" + cell + ")");
+    return plot.vector("i(vmeter_src" + cell + ")");
 }
 
 }  // namespace
-
-std::vector<CurrentCase> current_cases()
-{
-    std::vector<CurrentCase> cases;
-    for (int code = 0; code < code_count; ++code)
-        cases.push_back({false, -1, code});
-    for (int unit = 0; unit < unit_count; ++unit)
-        for (int code = 0; code < code_count; ++code)
-            cases.push_back({true, unit, code});
-    return cases;
-}
-
-std::vector<int> edge_groups()
-{
-    // Copies whose cell the preset already has on main with sign 0 share a stream
-    const Taps taps = long_preset();
-    std::vector<int> groups;
-    int next = 1;
-    for (int cell : edge_cells) {
-        bool preset_main = taps[cell].tap == Tap::main && !taps[cell].sign;
-        groups.push_back(preset_main ? 0 : next++);
-    }
-    return groups;
-}
 
 EdgePlan edge_plan()
 {
@@ -201,13 +173,24 @@ void write_current_deck(std::ostream& out, const CharacterisationDeck& deck)
         control(out, "gn" + std::to_string(cell), gate_high(taps[cell], false), vdd, "200");
         control(out, "cen" + std::to_string(cell), taps[cell].tap != Tap::off, vdd, "200");
     }
-    for (int unit = 0; unit < unit_count; ++unit) {
+    for (int unit = 0; unit < unit_count; ++unit)
         control(out, "sense" + std::to_string(unit), false, vdd, "200");
-        for (int leg = 0; leg < code_count - 1; ++leg)
-            control(out, "trim" + std::to_string(unit) + "_" + std::to_string(leg), leg < reset_code, vdd);
+
+    // Thermometric legs follow a code source, so that a dc sweep steps the code and each
+    // point starts from the last one's solution. Mission sweeps every unit, trim one unit.
+    out << "vcode code 0 " << reset_code << "\n";
+    for (int unit = 0; unit < unit_count; ++unit) {
+        std::string u = std::to_string(unit);
+        out << "vcode" << u << " code" << u << " 0 0\n";
+        for (int leg = 0; leg < code_count - 1; ++leg) {
+            std::string port = "trim" + u + "_" + std::to_string(leg);
+            out << "b" << port << " " << port << "_src 0 v = (v(code) + v(code" << u << ")) > " << leg << ".5 ? "
+                << number(vdd) << " : 0\n";
+            out << "r" << port << " " << port << "_src " << port << " 1k\n";
+        }
     }
 
-    std::string saved = "index v(vdd) v(sns) v(ref) v(padp) v(padn)";
+    std::string saved = "v(vdd) v(sns) v(ref) v(padp) v(padn)";
     for (int cell = 0; cell < cell_count; ++cell)
         saved += " vmeter_src" + std::to_string(cell) + "#branch";
     saved += " vmeter_srcref#branch";
@@ -215,48 +198,33 @@ void write_current_deck(std::ostream& out, const CharacterisationDeck& deck)
     out << "\n.options method=gear klu\n";
     out << ".control\n";
     out << "set appendwrite\n";
-    std::size_t index = 0;
-    auto solve = [&]() {
-        out << "op\n";
-        out << "let index = " << index++ << "\n";
-        out << "write " << deck.raw << " " << saved << "\n";
-    };
 
     // Step every unit through the codes in mission state
-    out << "* mission state\n";
-    for (int code = 0; code < code_count; ++code) {
-        for (int unit = 0; unit < unit_count; ++unit)
-            set_code(out, unit, code, vdd);
-        solve();
-    }
+    out << "dc vcode 0 " << code_count - 1 << " 1\n";
+    out << "write " << deck.raw << " " << saved << "\n";
 
     // Take the pads and the load off for the array's own impedance
-    out << "* output impedance\n";
-    for (int unit = 0; unit < unit_count; ++unit)
-        set_code(out, unit, reset_code, vdd);
+    out << "alter vcode = " << reset_code << "\n";
     out << "alter cpadp = 1e-21\n";
     out << "alter cpadn = 1e-21\n";
     out << "alter rload = 1e12\n";
     out << "ac dec 20 10meg 20g\n";
     out << "write " << deck.raw << " v(padp) v(padn)\n";
-    ++index;
 
     // Trim state: every cell off but the unit under trim, which the sense bit steers into sns
-    out << "* trim state\n";
+    out << "alter vcode = 0\n";
     set(out, "trim_en", true, vdd);
     for (int cell = 0; cell < cell_count; ++cell)
         for (const char* port : {"gp", "gn", "cen"})
             set(out, port + std::to_string(cell), false, vdd);
     for (int unit = 0; unit < unit_count; ++unit) {
-        set(out, "sense" + std::to_string(unit), true, vdd);
-        set(out, "cen" + std::to_string(unit), true, vdd);
-        for (int code = 0; code < code_count; ++code) {
-            set_code(out, unit, code, vdd);
-            solve();
-        }
-        set_code(out, unit, reset_code, vdd);
-        set(out, "sense" + std::to_string(unit), false, vdd);
-        set(out, "cen" + std::to_string(unit), false, vdd);
+        std::string u = std::to_string(unit);
+        set(out, "sense" + u, true, vdd);
+        set(out, "cen" + u, true, vdd);
+        out << "dc vcode" << u << " 0 " << code_count - 1 << " 1\n";
+        out << "write " << deck.raw << " " << saved << "\n";
+        set(out, "sense" + u, false, vdd);
+        set(out, "cen" + u, false, vdd);
     }
     out << "quit\n";
     out << ".endc\n";
@@ -306,34 +274,27 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
     // The pre and post streams stay low
     out << "rpre 0 spre 1k\nrpreb high spreb 1k\nrpost 0 spost 1k\nrpostb high spostb 1k\n\n";
 
-    // Each stream carries the long preset's selections with its cells under test on main, sign 0.
-    // Only a cell under test drives an array; the other predrivers drive their own wire alone.
-    const auto groups = edge_groups();
-    const int group_count = *std::max_element(groups.begin(), groups.end()) + 1;
-    for (int group = 0; group < group_count; ++group) {
-        const std::string g = "_g" + std::to_string(group);
-        out << "* stream " << group << "\n";
-        out << "xmain" << g << " hi lo ck_b ckb_b 0 smain" << g << " smainb" << g << " vdd 0 mux2_fr\n";
-        out << "xwl_main" << g << " smain" << g << " smainb" << g << " 0 wl_mux2_fr\n";
-        for (int cell = 0; cell < cell_count; ++cell) {
-            int copy = -1;
-            for (std::size_t j = 0; j < edge_cells.size(); ++j)
-                if (groups[j] == group && edge_cells[j] == cell)
-                    copy = static_cast<int>(j);
-            CellTap tap = copy >= 0 ? CellTap{Tap::main, false} : taps[cell];
-            std::string c = std::to_string(cell);
-            std::string outputs = copy >= 0 ? "gp" + c + "_" + std::to_string(copy) + " gn" + c + "_" +
-                                                  std::to_string(copy) + " cen" + c + "_" + std::to_string(copy)
-                                            : "pgp" + c + g + " pgn" + c + g + " pcen" + c + g;
-            auto pin = [](bool high) { return high ? " tie_high" : " tie_low"; };
-            out << "xpredrv" << c << g << " spre spreb smain" << g << " smainb" << g << " spost spostb"
-                << pin(tap.tap == Tap::pre) << pin(tap.tap == Tap::main) << pin(tap.tap == Tap::post) << pin(tap.sign)
-                << (cell < unit_count ? " tie_low " : " 0 ") << outputs << " vdd 0 predrv scale="
-                << (cell < unit_count ? "1" : fine_scales[cell - unit_count]) << "\n";
-            out << "xwl_predrv" << c << g << " " << outputs << " 0 wl_predrv\n";
-        }
-        out << "\n";
+    // One stream with the long preset's selections, except that cells 7 and 8 move from pre to
+    // main, so it carries ten selected predrivers where the preset has eight. A cell under test
+    // drives its own output stage; the other predrivers drive their own wire alone.
+    out << "xmain hi lo ck_b ckb_b 0 smain smainb vdd 0 mux2_fr\n";
+    out << "xwl_main smain smainb 0 wl_mux2_fr\n";
+    for (int cell = 0; cell < cell_count; ++cell) {
+        auto found = std::find(edge_cells.begin(), edge_cells.end(), cell);
+        bool tested = found != edge_cells.end();
+        CellTap tap = tested ? CellTap{Tap::main, false} : taps[cell];
+        std::string c = std::to_string(cell);
+        std::string copy = tested ? "_" + std::to_string(found - edge_cells.begin()) : "";
+        std::string outputs = tested ? "gp" + c + copy + " gn" + c + copy + " cen" + c + copy
+                                     : "pgp" + c + " pgn" + c + " pcen" + c;
+        auto pin = [](bool high) { return high ? " tie_high" : " tie_low"; };
+        out << "xpredrv" << c << " spre spreb smain smainb spost spostb" << pin(tap.tap == Tap::pre)
+            << pin(tap.tap == Tap::main) << pin(tap.tap == Tap::post) << pin(tap.sign)
+            << (cell < unit_count ? " tie_low " : " 0 ") << outputs << " vdd 0 predrv scale="
+            << (cell < unit_count ? "1" : fine_scales[cell - unit_count]) << "\n";
+        out << "xwl_predrv" << c << " " << outputs << " 0 wl_predrv\n";
     }
+    out << "\n";
 
     for (std::size_t copy = 0; copy < edge_cells.size(); ++copy) {
         const int tested = edge_cells[copy];
@@ -371,33 +332,29 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
     }
 
     // The finest cell swings 3 mV, so the tolerance is tighter than the lane's.
-    out << ".options method=gear klu gminsteps=0 reltol=1e-4\n";
-    out << ".save v(ck)";
-    for (int group = 0; group < group_count; ++group)
-        out << " v(smain_g" << group << ")";
+    out << ".options method=gear klu bypass=1 gminsteps=0 reltol=1e-4\n";
+    out << ".save v(ck) v(smain)";
     for (std::size_t copy = 0; copy < edge_cells.size(); ++copy)
         out << " v(padp_" << copy << ") v(padn_" << copy << ")";
     out << "\n";
-    out << ".tran 1p " << seconds(plan.stop) << " 0 5p\n";
+    out << ".tran 1p " << seconds(plan.stop) << " 0 10p\n";
     out << ".end\n";
 }
 
 void read_currents(const std::vector<RawPlot>& plots, model::Blocks& blocks)
 {
-    const auto cases = current_cases();
-    if (plots.size() != cases.size() + 1)
+    if (plots.size() != current_plots)
         throw std::runtime_error("current deck wrote " + std::to_string(plots.size()) + " plots, expected " +
-                                 std::to_string(cases.size() + 1));
+                                 std::to_string(current_plots));
 
     // Mission currents, and the fine cells at the reset code
-    for (int code = 0; code < code_count; ++code) {
-        const RawPlot& plot = checked_op(plots, static_cast<std::size_t>(code));
-        for (int unit = 0; unit < unit_count; ++unit)
-            blocks.unit_current[unit][code] = source_current(plot, std::to_string(unit));
-        if (code == reset_code)
-            for (int fine = 0; fine < model::fine_count; ++fine)
-                blocks.fine_current[fine] = source_current(plot, std::to_string(unit_count + fine));
+    const RawPlot& mission = checked_sweep(plots, 0);
+    for (int unit = 0; unit < unit_count; ++unit) {
+        const auto& current = source_current(mission, std::to_string(unit));
+        std::copy(current.begin(), current.end(), blocks.unit_current[unit].begin());
     }
+    for (int fine = 0; fine < model::fine_count; ++fine)
+        blocks.fine_current[fine] = source_current(mission, std::to_string(unit_count + fine))[reset_code];
 
     // Output impedance
     const RawPlot& ac = plots[impedance_plot];
@@ -418,22 +375,27 @@ void read_currents(const std::vector<RawPlot>& plots, model::Blocks& blocks)
         blocks.array_impedance.push_back(padp[i] - padn[i]);
     }
 
-    // Trim currents and the two resistors
+    // Trim currents and the two resistors, one sweep a unit
     double sense_ohms = 0.0;
     double reference_ohms = 0.0;
     double reference = 0.0;
-    for (std::size_t index = impedance_plot + 1; index < plots.size(); ++index) {
-        const CurrentCase& c = cases[index - 1];
-        const RawPlot& plot = checked_op(plots, index);
-        double current = source_current(plot, std::to_string(c.unit));
-        double current_ref = source_current(plot, "ref");
-        blocks.sense_current[c.unit][c.code] = current;
-        reference += current_ref;
-        if (c.code == reset_code) {
-            double vdd = op_value(plot, "v(vdd)");
-            sense_ohms += (vdd - op_value(plot, "v(sns)")) / current;
-            reference_ohms += (vdd - op_value(plot, "v(ref)")) / current_ref;
-        }
+    for (int unit = 0; unit < unit_count; ++unit) {
+        const RawPlot& plot = checked_sweep(plots, impedance_plot + 1 + static_cast<std::size_t>(unit));
+        const auto& current = source_current(plot, std::to_string(unit));
+        const auto& current_ref = source_current(plot, "ref");
+
+        // Only the unit under trim may carry current, which also pins the order of the sweeps
+        for (int other = 0; other < unit_count; ++other)
+            if (other != unit && std::fabs(source_current(plot, std::to_string(other))[reset_code]) > 1e-3 * current[reset_code])
+                throw std::runtime_error("unit " + std::to_string(other) + " carries current in the sweep of unit " +
+                                         std::to_string(unit));
+
+        std::copy(current.begin(), current.end(), blocks.sense_current[unit].begin());
+        for (double value : current_ref)
+            reference += value;
+        double vdd = plot.vector("v(vdd)")[reset_code];
+        sense_ohms += (vdd - plot.vector("v(sns)")[reset_code]) / current[reset_code];
+        reference_ohms += (vdd - plot.vector("v(ref)")[reset_code]) / current_ref[reset_code];
     }
     blocks.reference_current = reference / static_cast<double>(unit_count * code_count);
     blocks.sense_ohms = sense_ohms / unit_count;
@@ -477,7 +439,6 @@ void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, model::Bl
     if (std::isnan(rise_edge) || std::isnan(fall_edge))
         throw std::runtime_error("ck does not fall near the selecting edges");
 
-    const auto groups = edge_groups();
     blocks.edge_code = reset_code;
     blocks.pad_farads = pad_farads;
     blocks.load_ohms = load_ohms;
@@ -486,7 +447,7 @@ void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, model::Bl
         const std::string name = "scale " + std::to_string(copy);
 
         // The stream must follow the selecting edge, not the data
-        Waveform stream{time, plot.vector("v(smain_g" + std::to_string(groups[copy]) + ")")};
+        Waveform stream{time, plot.vector("v(smain)")};
         double stream_rise = crossing(stream, vdd / 2.0, true, rise_edge + window, window);
         double stream_fall = crossing(stream, vdd / 2.0, false, fall_edge + window, window);
         if (std::isnan(stream_rise) || std::isnan(stream_fall))

@@ -19,22 +19,12 @@ struct CharacterisationDeck {
     std::string raw = "currents.raw";
 };
 
-// Operating points of the current deck, in the order it writes them
-struct CurrentCase {
-    bool sense = false;   // trim state with the unit's sense bit set, else mission state
-    int unit = -1;        // unit under trim; -1 in mission state, where every unit is at code
-    int code = reset_code;
-};
-std::vector<CurrentCase> current_cases();
-
-// Plot of the ac run, between the mission and the trim cases
-constexpr std::size_t impedance_plot = code_count;
+// Plots of the current deck: the mission sweep over codes, the ac run, then one trim sweep a unit
+constexpr std::size_t impedance_plot = 1;
+constexpr std::size_t current_plots = 2 + unit_count;
 
 // Cells measured by the edge deck, one output stage each
 constexpr std::array<int, model::scale_count> edge_cells = {0, 7, 8, 9, 10, 11};
-
-// Stream of each copy: the long preset's selections with the cells under test on main
-std::vector<int> edge_groups();
 
 struct EdgePlan {
     double rise_edge = 0.0;   // nominal ck falling edge that selects the rising stream
@@ -45,10 +35,10 @@ struct EdgePlan {
 };
 EdgePlan edge_plan();
 
-// Op loop over codes and the ac run, written into raw with appendwrite
+// Code sweeps and the ac run, written into one raw file with appendwrite
 void write_current_deck(std::ostream& out, const CharacterisationDeck& deck);
 
-// Final muxes with their twelve predrivers, and six output stages, on one clock
+// One final mux with its twelve predrivers, and an output stage for each cell under test
 void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan);
 
 // Fill the currents, resistors and impedance from the plots of the current deck

@@ -34,39 +34,38 @@ std::size_t count(const std::string& text, const std::string& part)
 double mission(int unit, int code) { return 1.8e-3 + code * 40e-6 + unit * 1e-6; }
 double sensed(int unit, int code) { return 0.99 * mission(unit, code); }
 
-truce::RawPlot op_plot(std::size_t index, const truce::CurrentCase& c)
+// Sweep of codes 0 to 10: in mission every unit and fine cell, in trim the one unit into sns
+truce::RawPlot sweep_plot(int trimmed)
 {
     truce::RawPlot plot;
-    plot.name = "Operating Point";
-    auto add = [&](const std::string& name, double value) {
+    plot.name = "DC transfer characteristic";
+    auto add = [&](const std::string& name, auto value) {
         plot.variables.push_back(name);
-        plot.columns.push_back({value});
+        plot.columns.emplace_back();
+        for (int code = 0; code < truce::code_count; ++code)
+            plot.columns.back().push_back(value(code));
     };
-    add("index", static_cast<double>(index));
-    add("v(vdd)", 1.8);
-    double sense = c.sense ? sensed(c.unit, c.code) : 0.0;
-    add("v(sns)", 1.8 - 300.0 * sense);
-    add("v(ref)", c.sense ? 1.8 - 310.0 * 2e-3 : 1.8);
-    for (int cell = 0; cell < truce::cell_count; ++cell) {
-        double current = 0.0;
-        if (!c.sense && cell < truce::unit_count)
-            current = mission(cell, c.code);
-        else if (!c.sense)
-            current = 2e-3 / (1 << (cell - truce::unit_count + 1));
-        else if (cell == c.unit)
-            current = sense;
-        add("vmeter_src" + std::to_string(cell) + "#branch", current);
-    }
-    add("vmeter_srcref#branch", c.sense ? 2e-3 : 0.0);
+    const bool sense = trimmed >= 0;
+    add("v(v-sweep)", [](int code) { return static_cast<double>(code); });
+    add("v(vdd)", [](int) { return 1.8; });
+    add("v(sns)", [&](int code) { return sense ? 1.8 - 300.0 * sensed(trimmed, code) : 1.8; });
+    add("v(ref)", [&](int) { return sense ? 1.8 - 310.0 * 2e-3 : 1.8; });
+    for (int cell = 0; cell < truce::cell_count; ++cell)
+        add("vmeter_src" + std::to_string(cell) + "#branch", [&](int code) {
+            if (sense)
+                return cell == trimmed ? sensed(cell, code) : 0.0;
+            if (cell < truce::unit_count)
+                return mission(cell, code);
+            return 2e-3 / (1 << (cell - truce::unit_count + 1));
+        });
+    add("vmeter_srcref#branch", [&](int) { return sense ? 2e-3 : 0.0; });
     return plot;
 }
 
 std::vector<truce::RawPlot> current_plots()
 {
-    auto all = truce::current_cases();
     std::vector<truce::RawPlot> plots;
-    for (std::size_t i = 0; i < truce::impedance_plot; ++i)
-        plots.push_back(op_plot(i, all[i]));
+    plots.push_back(sweep_plot(-1));
 
     // 40 ohm and 1 pF differential, 10 MHz to 20 GHz
     truce::RawPlot ac;
@@ -86,8 +85,8 @@ std::vector<truce::RawPlot> current_plots()
     }
     plots.push_back(ac);
 
-    for (std::size_t i = truce::impedance_plot; i < all.size(); ++i)
-        plots.push_back(op_plot(i + 1, all[i]));
+    for (int unit = 0; unit < truce::unit_count; ++unit)
+        plots.push_back(sweep_plot(unit));
     return plots;
 }
 
@@ -97,7 +96,7 @@ truce::RawPlot edge_plot(const truce::EdgePlan& plan, double stream_delay, doubl
 {
     truce::RawPlot plot;
     plot.name = "Transient Analysis";
-    plot.variables = {"time", "v(ck)", "v(smain_g0)", "v(smain_g1)", "v(smain_g2)"};
+    plot.variables = {"time", "v(ck)", "v(smain)"};
     for (std::size_t copy = 0; copy < truce::edge_cells.size(); ++copy)
         for (const char* net : {"v(padp_", "v(padn_"})
             plot.variables.push_back(net + std::to_string(copy) + ")");
@@ -112,13 +111,12 @@ truce::RawPlot edge_plot(const truce::EdgePlan& plan, double stream_delay, doubl
                      ramp(t, plan.fall_edge + stream_delay + 100e-12, 60e-12);
         plot.columns[0].push_back(t);
         plot.columns[1].push_back(ck);
-        for (int group = 0; group < 3; ++group)
-            plot.columns[2 + group].push_back(1.8 * data);
+        plot.columns[2].push_back(1.8 * data);
         for (std::size_t copy = 0; copy < truce::edge_cells.size(); ++copy) {
             double weight = 1.0 / (1 << copy);
             double half = sign * weight * 0.05 * (2.0 * pad - 1.0);
-            plot.columns[5 + 2 * copy].push_back(1.5 + half);
-            plot.columns[6 + 2 * copy].push_back(1.5 - half);
+            plot.columns[3 + 2 * copy].push_back(1.5 + half);
+            plot.columns[4 + 2 * copy].push_back(1.5 - half);
         }
     }
     return plot;
@@ -126,7 +124,7 @@ truce::RawPlot edge_plot(const truce::EdgePlan& plan, double stream_delay, doubl
 
 }  // namespace
 
-TEST_CASE("current deck steps every unit through every code")
+TEST_CASE("current deck sweeps every unit through every code")
 {
     truce::CharacterisationDeck deck;
     deck.header = "/run/header.spice";
@@ -150,21 +148,26 @@ TEST_CASE("current deck steps every unit through every code")
     }
     for (int unit = 0; unit < truce::unit_count; ++unit)
         for (int leg = 0; leg < 10; ++leg)
-            CHECK(contains(text, "rtrim" + std::to_string(unit) + "_" + std::to_string(leg) + " trim"));
+            CHECK(contains(text, "\nbtrim" + std::to_string(unit) + "_" + std::to_string(leg) + " trim"));
 
     // Long preset held at 1: main cells on gn, sign-1 cells on gp
     CHECK(contains(text, "vgn0 gn0_src 0 1.71\n"));
     CHECK(contains(text, "vgp0 gp0_src 0 0\n"));
     CHECK(contains(text, "vgp5 gp5_src 0 1.71\n"));
     CHECK(contains(text, "vgn7 gn7_src 0 0\n"));
-    CHECK(contains(text, "vtrim3_4 trim3_4_src 0 1.71\n"));
-    CHECK(contains(text, "vtrim3_5 trim3_5_src 0 0\n"));
 
-    // 88 operating points and one ac run to 20 GHz
-    CHECK(count(text, "\nop\n") == truce::current_cases().size());
+    // Legs follow the code sources: leg 4 of unit 3 is on from code 5
+    CHECK(contains(text, "btrim3_4 trim3_4_src 0 v = (v(code) + v(code3)) > 4.5 ? 1.71 : 0\n"));
+    CHECK(contains(text, "rtrim3_4 trim3_4_src trim3_4 1k\n"));
+    CHECK(contains(text, "vcode code 0 5\n"));
+
+    // One mission sweep, one ac run to 20 GHz, then a trim sweep of each unit with its sense bit set
+    CHECK(count(text, "\ndc vcode 0 10 1\n") == 1);
     CHECK(count(text, "\nac dec 20 10meg 20g\n") == 1);
-    CHECK(contains(text, "let index = 87\n"));
-    CHECK(contains(text, "alter vsense6 = 1.71\n"));
+    for (int unit = 0; unit < truce::unit_count; ++unit)
+        CHECK(contains(text, "alter vsense" + std::to_string(unit) + " = 1.71\nalter vcen" + std::to_string(unit) +
+                                 " = 1.71\ndc vcode" + std::to_string(unit) + " 0 10 1\n"));
+    CHECK(count(text, "\nwrite currents.raw ") == truce::current_plots);
     CHECK(contains(text, "alter vtrim_en = 1.71\n"));
 }
 
@@ -198,19 +201,25 @@ TEST_CASE("missing, reordered or garbled current plots fail")
     plots.pop_back();
     CHECK_THROWS_AS(truce::read_currents(plots, blocks), std::runtime_error);
 
-    // Two trim cases swapped
+    // Two trim sweeps swapped
     plots = current_plots();
-    std::swap(plots[20], plots[21]);
+    std::swap(plots[3], plots[4]);
     CHECK_THROWS_AS(truce::read_currents(plots, blocks), std::runtime_error);
 
     // A meter missing
     plots = current_plots();
-    plots[3].variables[6] = "vmeter_other#branch";
+    plots[0].variables[6] = "vmeter_other#branch";
     CHECK_THROWS_AS(truce::read_currents(plots, blocks), std::runtime_error);
 
     // A current that falls with the code, as swapped legs would give
     plots = current_plots();
-    plots[30].columns[5] = {1.7e-3};
+    plots[4].columns[6][7] = 1.7e-3;
+    CHECK_THROWS_AS(truce::read_currents(plots, blocks), std::runtime_error);
+
+    // A sweep that stops short of code 10
+    plots = current_plots();
+    for (auto& column : plots[5].columns)
+        column.pop_back();
     CHECK_THROWS_AS(truce::read_currents(plots, blocks), std::runtime_error);
 
     // No ac run where it belongs
@@ -222,7 +231,7 @@ TEST_CASE("missing, reordered or garbled current plots fail")
 TEST_CASE("edge responses start at the selecting ck edge")
 {
     auto plan = truce::edge_plan();
-    CHECK_THAT(plan.fall_edge - plan.rise_edge, WithinAbs(3 * truce::ck_period, 1e-15));
+    CHECK_THAT(plan.fall_edge - plan.rise_edge, WithinAbs(2 * truce::ck_period, 1e-15));
     CHECK(plan.samples * plan.step < plan.fall_edge - plan.rise_edge);
 
     truce::model::Blocks blocks;
@@ -259,7 +268,7 @@ TEST_CASE("swapped or early edges fail")
 
     // A pad missing
     auto plot = edge_plot(plan, 60e-12, 1.0);
-    plot.variables[8] = "v(other)";
+    plot.variables[6] = "v(other)";
     CHECK_THROWS_AS(truce::read_edges(plot, 1.8, plan, blocks), std::runtime_error);
 
     // Cut short
@@ -279,24 +288,23 @@ TEST_CASE("edge deck places one output stage for each scale")
     truce::write_edge_deck(out, deck, truce::edge_plan());
     std::string text = out.str();
 
-    CHECK(count(text, " mux2_fr\n") == 3);
-    CHECK(count(text, " predrv scale=") == 36);
+    CHECK(count(text, " mux2_fr\n") == 1);
+    CHECK(count(text, " predrv scale=") == 12);
     CHECK(count(text, " drv_array\n") == 6);
     CHECK(contains(text, "rck ck_src ck 50\n"));
     CHECK(contains(text, "xclkdiv ck ckb tie_high ck_b ckb_b "));
-    REQUIRE(truce::edge_groups() == std::vector<int>{0, 1, 2, 0, 0, 0});
 
-    // The cell under test is on main with sign 0 and drives its array; elsewhere cell 8 keeps its preset
-    CHECK(contains(text, "xpredrv8_g2 spre spreb smain_g2 smainb_g2 spost spostb tie_low tie_high tie_low tie_low 0 "
+    // Cells under test are on main with sign 0 and drive their own stage; the rest keep the preset
+    CHECK(contains(text, "xpredrv8 spre spreb smain smainb spost spostb tie_low tie_high tie_low tie_low 0 "
                          "gp8_2 gn8_2 cen8_2 vdd 0 predrv scale=0.25\n"));
-    CHECK(contains(text, "xpredrv8_g0 spre spreb smain_g0 smainb_g0 spost spostb tie_high tie_low tie_low tie_high 0 "
-                         "pgp8_g0 pgn8_g0 pcen8_g0 vdd 0 predrv scale=0.25\n"));
-    CHECK(contains(text, "xpredrv0_g0 spre spreb smain_g0 smainb_g0 spost spostb tie_low tie_high tie_low tie_low "
+    CHECK(contains(text, "xpredrv0 spre spreb smain smainb spost spostb tie_low tie_high tie_low tie_low "
                          "tie_low gp0_0 gn0_0 cen0_0 vdd 0 predrv scale=1\n"));
-    CHECK(contains(text, "xpredrv11_g0 spre spreb smain_g0 smainb_g0 spost spostb tie_low tie_high tie_low tie_low "
+    CHECK(contains(text, "xpredrv11 spre spreb smain smainb spost spostb tie_low tie_high tie_low tie_low "
                          "0 gp11_5 gn11_5 cen11_5 vdd 0 predrv scale=0.03125\n"));
-    CHECK(contains(text, "xpredrv5_g0 spre spreb smain_g0 smainb_g0 spost spostb tie_low tie_low tie_high tie_high "
-                         "tie_low pgp5_g0 pgn5_g0 pcen5_g0 vdd 0 predrv scale=1\n"));
+    CHECK(contains(text, "xpredrv5 spre spreb smain smainb spost spostb tie_low tie_low tie_high tie_high "
+                         "tie_low pgp5 pgn5 pcen5 vdd 0 predrv scale=1\n"));
+    CHECK(contains(text, "xpredrv3 spre spreb smain smainb spost spostb tie_low tie_high tie_low tie_low "
+                         "tie_low pgp3 pgn3 pcen3 vdd 0 predrv scale=1\n"));
     CHECK(contains(text, "xarray_3 src0_3 src1_3 src2_3 src3_3 src4_3 src5_3 src6_3 src7_3 src8_3 src9_3 src10_3 "
                          "src11_3 srcref_3\n+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low "
                          "gp9_3 tie_low tie_low\n"));
