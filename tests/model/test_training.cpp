@@ -1,0 +1,175 @@
+// Training and long runs
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_floating_point.hpp>
+
+#include <cmath>
+#include <ctime>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <random>
+#include <sstream>
+
+#include "link.hpp"
+#include "synthetic.hpp"
+
+using truce::model::Link;
+
+namespace {
+
+const std::filesystem::path source_dir = TRUCE_SOURCE_DIR;
+
+truce::TrimCodes edge_codes()
+{
+    truce::TrimCodes codes;
+    codes.fill(truce::reset_code);
+    return codes;
+}
+
+double cpu_seconds()
+{
+    return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
+}
+
+double loss_db(const truce::Route& route)
+{
+    return -20 * std::log10(std::abs(truce::s21_analytic(route, 1.5e9)));
+}
+
+struct Case {
+    std::filesystem::path route;
+    bool long_mode;
+};
+
+}  // namespace
+
+TEST_CASE("training opens the eye on the project's and the test routes")
+{
+    const Case cases[] = {{source_dir / "channel/long.toml", true},
+                          {source_dir / "channel/short.toml", false},
+                          {source_dir / "tests/cases/routes/board_14db.toml", true},
+                          {source_dir / "tests/cases/routes/long_16db.toml", true}};
+    const auto blocks = synthetic::blocks();
+    const truce::model::Noise noise;
+    std::cout << "training with synthetic blocks, " << truce::model::estimate_label(noise) << std::endl;
+    for (const Case& c : cases) {
+        const truce::Route route = truce::read_route(c.route.string());
+        const Link link(blocks, route);
+        const truce::Taps preset = c.long_mode ? truce::long_preset() : truce::short_preset();
+
+        const double before = cpu_seconds();
+        const auto training = truce::model::train(link, edge_codes(), preset, noise);
+        const double spent = cpu_seconds() - before;
+        const double preset_eye = training.trace.front().eye_1e12;
+        std::cout << "  " << route.name << " (" << loss_db(route) << " dB at 1.5 GHz): preset "
+                  << preset_eye * 1e3 << " mV, trained " << training.eye_1e12 * 1e3 << " mV in "
+                  << training.trace.size() << " steps, " << spent << " s CPU\n"
+                  << "    trained taps " << truce::model::describe(training.taps) << std::endl;
+
+        REQUIRE(training.trace.front().taps == preset);
+        REQUIRE(training.trace.back().taps == training.taps);
+        REQUIRE(training.eye_1e12 >= preset_eye);
+        for (std::size_t n = 1; n < training.trace.size(); ++n)
+            REQUIRE(training.trace[n].eye_1e12 > training.trace[n - 1].eye_1e12);
+        REQUIRE(preset_eye >= 25e-3);
+
+        // The trained eye holds on the whole bathtub
+        const auto eye = link.stat_eye(training.taps, edge_codes(), noise);
+        REQUIRE(eye.height_1e12 >= training.eye_1e12 - 0.5e-3);
+    }
+}
+
+TEST_CASE("the training trace is written with a header and one row a step")
+{
+    truce::model::Training training;
+    training.trace = {{truce::long_preset(), 0.0312}, {truce::long_preset(), 0.0456}};
+    std::ostringstream out;
+    truce::model::write_training_csv(out, training);
+    REQUIRE(out.str() == "step,eye_1e12_mv_estimate\n0,31.2000\n1,45.6000\n");
+}
+
+TEST_CASE("settings and estimates are labelled")
+{
+    REQUIRE(truce::model::describe(truce::long_preset()) ==
+            "pre -0.75, main +5.219, post -2 units (cells main main main main main post- post- pre- pre- main main main)");
+    REQUIRE(truce::model::describe(truce::short_preset()) ==
+            "pre +0, main +3, post -0.5 units (cells main main main off off off off post- off off off off)");
+    REQUIRE(truce::model::estimate_label({}) == "estimate from the link model, 2 mV rms noise and 2 ps rms jitter");
+}
+
+TEST_CASE("PRBS31 follows its recurrence")
+{
+    const auto bits = truce::model::prbs31(4000);
+    for (std::size_t n = 31; n < bits.size(); ++n)
+        REQUIRE(bits[n] == (bits[n - 28] ^ bits[n - 31]));
+    std::size_t ones = 0;
+    for (int bit : bits)
+        ones += static_cast<std::size_t>(bit);
+    REQUIRE(ones > 1800);
+    REQUIRE(ones < 2200);
+}
+
+TEST_CASE("a million PRBS31 bits through the long route")
+{
+    const Link link(synthetic::blocks(), truce::read_route((source_dir / "channel/long.toml").string()));
+    const truce::model::Noise noise;
+    const auto taps = truce::long_preset();
+
+    const double before = cpu_seconds();
+    const auto run = truce::model::long_run(link, taps, edge_codes(), 1'000'000, noise);
+    std::cout << "long route, long preset: " << run.errors << " errors in " << run.bits << " PRBS31 bits, sampled "
+              << run.sample_time * 1e9 << " ns after each ck edge (" << truce::model::estimate_label(noise) << "), "
+              << cpu_seconds() - before << " s CPU" << std::endl;
+    REQUIRE(run.bits == 1'000'000);
+    REQUIRE(run.errors == 0);
+
+    // A sample half a UI from the best phase errs often
+    const auto eye = link.stat_eye(taps, edge_codes(), noise);
+    const double crossing = eye.delay + eye.best_phase - 0.5 * truce::model::unit_interval;
+    const auto bad = truce::model::long_run(link, taps, edge_codes(), 100'000, crossing, noise);
+    std::cout << "  sampled half a UI off: " << bad.errors << " errors in " << bad.bits << " bits" << std::endl;
+    REQUIRE(bad.errors > 1'000);
+    REQUIRE(bad.errors < 40'000);
+
+    REQUIRE_THROWS_AS(truce::model::long_run(link, taps, edge_codes(), 0, noise), std::invalid_argument);
+}
+
+TEST_CASE("the bathtub and a long run of random bits agree where errors are common")
+{
+    const auto route = truce::read_route((source_dir / "channel/long.toml").string());
+    const truce::model::Noise noise;
+    const auto taps = truce::long_preset();
+
+    // Independent bits, because PRBS31 ties bits 28 and 31 apart within the route's memory
+    std::vector<int> bits(1'000'000);
+    std::mt19937 random(truce::model::long_run_seed);
+    for (int& bit : bits)
+        bit = static_cast<int>(random() & 1u);
+
+    // Equal edges, then a rise three times faster than the fall
+    const auto fast = synthetic::single_pole(150e-12, 30e-12);
+    const auto slow = synthetic::single_pole(150e-12, 90e-12);
+    for (const auto& figures : {synthetic::blocks(), synthetic::blocks(fast, slow)}) {
+        const Link link(figures, route);
+        const auto eye = link.stat_eye(taps, edge_codes(), noise);
+
+        // Take the phase whose estimate lies nearest 1e-3 on each side of the best phase
+        for (int side : {-1, 1}) {
+            std::size_t chosen = 0;
+            double distance = 1e9;
+            for (std::size_t i = 0; i < eye.phase.size(); ++i)
+                if ((eye.phase[i] - eye.best_phase) * side > 0 && std::abs(eye.log10_ber[i] + 3.0) < distance) {
+                    distance = std::abs(eye.log10_ber[i] + 3.0);
+                    chosen = i;
+                }
+            REQUIRE(distance < 0.5);
+
+            const auto run = truce::model::long_run(link, taps, edge_codes(), bits, eye.delay + eye.phase[chosen], noise);
+            const double expected = std::pow(10.0, eye.log10_ber[chosen]) * static_cast<double>(bits.size());
+            std::cout << "long route at " << eye.phase[chosen] * 1e12 << " ps: " << run.errors << " errors in "
+                      << run.bits << " random bits against " << expected << " from the bathtub" << std::endl;
+            REQUIRE(run.errors > 0.85 * expected);
+            REQUIRE(run.errors < 1.15 * expected);
+        }
+    }
+}
