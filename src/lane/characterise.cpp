@@ -20,9 +20,9 @@ constexpr double pad_farads = 200e-15;
 constexpr double load_ohms = 100.0;
 
 // Stream edges fall on ck falling edges, a whole number of ck periods apart
-constexpr double rise_periods = 2.5;
-constexpr double fall_periods = 4.5;
-constexpr double stop_periods = 6.5;
+constexpr double rise_periods = 1.5;
+constexpr double fall_periods = 3.5;
+constexpr double stop_periods = 5.5;
 
 // Fine cell scales as the lane places them
 const char* const fine_scales[] = {"0.5", "0.25", "0.125", "0.0625", "0.03125"};
@@ -296,21 +296,31 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
     }
     out << "\n";
 
+    // One bias and one source block at the reset code feed the six arrays
+    out << "iiref 0 iref 100u\n";
+    out << "riref iref 0 1meg\n";
+    out << "xbias iref tie_high vbn vbc vdd 0 bias\n";
+    out << "xwl_bias vbn vbc 0 wl_bias\n";
+    out << "xsources vbn " << list("src", cell_count) << " srcref";
+    for (int unit = 0; unit < unit_count; ++unit)
+        for (int leg = 0; leg < code_count - 1; ++leg)
+            out << (leg < reset_code ? " tie_high" : " tie_low");
+    out << " vdd 0 drv_sources\n";
+    out << "xwl_sources " << list("src", cell_count) << " srcref 0 wl_drv_sources\n\n";
+
+    // Each array carries its cell under test alone. The sources of cells 1 to 6 and the
+    // reference cell end in the first array, where those cells are off; every other source
+    // input sits at ground, as an off cell's source node does.
     for (std::size_t copy = 0; copy < edge_cells.size(); ++copy) {
         const int tested = edge_cells[copy];
         const std::string s = "_" + std::to_string(copy);
-        out << "* scale " << copy << ", cell " << tested << " alone, at the reset code\n";
-        out << "iiref" << s << " 0 iref" << s << " 100u\n";
-        out << "riref" << s << " iref" << s << " 0 1meg\n";
-        out << "xbias" << s << " iref" << s << " tie_high vbn" << s << " vbc" << s << " vdd 0 bias\n";
-        out << "xwl_bias" << s << " vbn" << s << " vbc" << s << " 0 wl_bias\n";
-        out << "xsources" << s << " vbn" << s << " " << list("src", cell_count, s) << " srcref" << s;
-        for (int unit = 0; unit < unit_count; ++unit)
-            for (int leg = 0; leg < code_count - 1; ++leg)
-                out << (leg < reset_code ? " tie_high" : " tie_low");
-        out << " vdd 0 drv_sources\n";
-        out << "xwl_sources" << s << " " << list("src", cell_count, s) << " srcref" << s << " 0 wl_drv_sources\n";
-        out << "xarray" << s << " " << list("src", cell_count, s) << " srcref" << s << "\n";
+        out << "* scale " << copy << ", cell " << tested << "\n";
+        out << "xarray" << s;
+        for (int cell = 0; cell < cell_count; ++cell) {
+            bool parked = copy == 0 && cell >= 1 && cell < unit_count;
+            out << " " << (cell == tested || parked ? "src" + std::to_string(cell) : std::string("0"));
+        }
+        out << (copy == 0 ? " srcref\n" : " 0\n");
         for (const char* port : {"gp", "gn", "cen"}) {
             out << "+";
             for (int cell = 0; cell < cell_count; ++cell)
@@ -320,8 +330,7 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
         out << "+";
         for (int unit = 0; unit < unit_count; ++unit)
             out << " tie_low";
-        out << " tie_low vbc" << s << " sns" << s << " ref" << s << " padp" << s << " padn" << s
-            << " vdd 0 drv_array\n";
+        out << " tie_low vbc sns" << s << " ref" << s << " padp" << s << " padn" << s << " vdd 0 drv_array\n";
         out << "xwl_array" << s << " padp" << s << " padn" << s << " sns" << s << " ref" << s << " 0 wl_drv_array\n";
         out << "xcomp" << s << " sns" << s << " ref" << s << " tie_low tie_low cmp_out" << s << " cmp_done" << s
             << " vdd 0 trim_comp\n";
@@ -331,8 +340,8 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
         out << "rload" << s << " padp" << s << " padn" << s << " " << number(load_ohms) << "\n\n";
     }
 
-    // The finest cell swings 3 mV, so the tolerance is tighter than the lane's.
-    out << ".options method=gear klu bypass=1 gminsteps=0 reltol=1e-4\n";
+    // The finest cell swings 3 mV, so the tolerance is tighter than the lane's 2e-3.
+    out << ".options method=gear klu bypass=1 gminsteps=0 reltol=1e-3\n";
     out << ".save v(ck) v(smain)";
     for (std::size_t copy = 0; copy < edge_cells.size(); ++copy)
         out << " v(padp_" << copy << ") v(padn_" << copy << ")";

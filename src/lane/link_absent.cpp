@@ -13,7 +13,7 @@ namespace {
 
 bool link_built() { return false; }
 
-LogicRun logic_on_model(const model::Blocks&, const Route&, bool, std::size_t) { absent(); }
+LogicRun logic_on_model(const model::Blocks&, const Route&, bool, std::size_t, bool) { absent(); }
 
 void model_figures(const model::Blocks&, const Route&, const Route&) { absent(); }
 

@@ -96,7 +96,8 @@ std::string run_file(const std::string& name)
 
 bool link_built() { return true; }
 
-LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool short_mode, std::size_t words)
+LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool short_mode, std::size_t words,
+                        bool trained)
 {
     logic::Lane lane(trim_plant(blocks));
     LogicRun run;
@@ -105,7 +106,12 @@ LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool sh
 
     model::Link link(blocks, route);
     Taps start = short_mode ? short_preset() : long_preset();
-    run.settings.taps = train_into(lane, link, run.settings.codes, start, run_file("training.csv"));
+    if (trained)
+        run.settings.taps = train_into(lane, link, run.settings.codes, start, run_file("training.csv"));
+    else {
+        run.settings.taps = lane.taps();
+        progress("training off: the logic keeps the preset " + model::describe(run.settings.taps));
+    }
     if (lane.codes() != run.settings.codes)
         throw std::runtime_error("the trim codes moved while the taps were written");
 
@@ -136,10 +142,12 @@ void model_figures(const model::Blocks& blocks, const Route& long_route, const R
         std::printf("preset_eye_1e12_%s_mv = %.1f\n", name.c_str(), preset_eye.height_1e12 * 1e3);
         std::printf("eye_1e12_%s_mv = %.1f\n", name.c_str(), trained_eye.height_1e12 * 1e3);
 
-        // PRBS31 through the model on the long route, trained
+        // The logic's PRBS31 through the model on the long route, trained
         if (!short_mode) {
-            auto run = model::long_run(link, trained, codes, long_run_bits, noise);
-            progress("PRBS31 on the model, long route: " + std::to_string(run.errors) + " errors in " +
+            lane.select(logic::Pattern::prbs31);
+            auto bits = serial_bits(unpack_words(lane.words(long_run_bits / word_bits)));
+            auto run = model::long_run(link, trained, codes, bits, trained_eye.delay + trained_eye.best_phase, noise);
+            progress("the logic's PRBS31 on the model, long route: " + std::to_string(run.errors) + " errors in " +
                      std::to_string(run.bits) + " bits, " + model::estimate_label(noise));
             if (run.bits < long_run_bits)
                 throw std::runtime_error("the long run compared too few bits");

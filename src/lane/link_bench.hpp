@@ -20,8 +20,10 @@ struct LogicRun {
 };
 
 // Bring up the logic on the model (trim against the characterised sense currents), train the
-// FFE on the route, write the taps into the logic and read them back, then record its words
-LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool short_mode, std::size_t words);
+// FFE on the route unless told to keep the preset, write the taps into the logic and read them
+// back, then record its words
+LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool short_mode, std::size_t words,
+                        bool trained = true);
 
 // Trained and preset eyes at 1e-12 on both routes and a PRBS31 run, printed as figures
 void model_figures(const model::Blocks& blocks, const Route& long_route, const Route& short_route);

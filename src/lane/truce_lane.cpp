@@ -193,6 +193,7 @@ int main(int argc, char** argv)
         std::string long_path = "channel/long.toml";
         std::string short_path = "channel/short.toml";
         std::size_t bits = 300;
+        bool trained = true;
 
         // Parse options
         for (int i = 1; i < argc; ++i) {
@@ -206,6 +207,8 @@ int main(int argc, char** argv)
                 long_path = value;
             else if (option == "--short-route")
                 short_path = value;
+            else if (option == "--taps" && (value == "trained" || value == "preset"))
+                trained = value == "trained";
             else if (option == "--bits")
                 bits = static_cast<std::size_t>(parse_positive(value, "bit count"));
             else
@@ -278,7 +281,7 @@ int main(int argc, char** argv)
 
         // Take the codes, taps and words from the logic on the model
         if (truce::link_built()) {
-            auto logic = truce::logic_on_model(blocks, route, short_mode, timing.words);
+            auto logic = truce::logic_on_model(blocks, route, short_mode, timing.words, trained);
             deck.settings = logic.settings;
             deck.words = logic.words;
             int phase = truce::prbs7_phase(truce::serial_bits(deck.words));

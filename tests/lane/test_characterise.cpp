@@ -305,9 +305,10 @@ TEST_CASE("edge deck places one output stage for each scale")
                          "tie_low pgp5 pgn5 pcen5 vdd 0 predrv scale=1\n"));
     CHECK(contains(text, "xpredrv3 spre spreb smain smainb spost spostb tie_low tie_high tie_low tie_low "
                          "tie_low pgp3 pgn3 pcen3 vdd 0 predrv scale=1\n"));
-    CHECK(contains(text, "xarray_3 src0_3 src1_3 src2_3 src3_3 src4_3 src5_3 src6_3 src7_3 src8_3 src9_3 src10_3 "
-                         "src11_3 srcref_3\n+ tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low "
-                         "gp9_3 tie_low tie_low\n"));
+    CHECK(count(text, " drv_sources\n") == 1);
+    CHECK(contains(text, "xarray_0 src0 src1 src2 src3 src4 src5 src6 0 0 0 0 0 srcref\n+ gp0_0 tie_low "));
+    CHECK(contains(text, "xarray_3 0 0 0 0 0 0 0 0 0 src9 0 0 0\n+ tie_low tie_low tie_low tie_low tie_low tie_low "
+                         "tie_low tie_low tie_low gp9_3 tie_low tie_low\n"));
     CHECK(contains(text, "cpadp_5 padp_5 0 2e-13\n"));
     CHECK(contains(text, "rload_5 padp_5 padn_5 100\n"));
 }
