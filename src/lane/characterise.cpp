@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -23,9 +24,6 @@ constexpr double load_ohms = 100.0;
 constexpr double rise_periods = 1.5;
 constexpr double fall_periods = 3.5;
 constexpr double stop_periods = 5.5;
-
-// Fine cell scales as the lane places them
-const char* const fine_scales[] = {"0.5", "0.25", "0.125", "0.0625", "0.03125"};
 
 std::string number(double value)
 {
@@ -231,8 +229,54 @@ void write_current_deck(std::ostream& out, const CharacterisationDeck& deck)
     out << ".end\n";
 }
 
+std::array<std::string, cell_count> predriver_scales(const std::string& lane_path)
+{
+    std::ifstream in(lane_path);
+    if (!in)
+        throw std::runtime_error("cannot open " + lane_path);
+    std::array<std::string, cell_count> scales{};
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::string name;
+        fields >> name;
+        if (name.rfind("xpredrv", 0) != 0)
+            continue;
+        int cell = -1;
+        try {
+            cell = std::stoi(name.substr(7));
+        } catch (const std::exception&) {
+            continue;
+        }
+        if (cell < 0 || cell >= cell_count || std::to_string(cell) != name.substr(7))
+            continue;
+        for (std::string field; fields >> field;)
+            if (field.rfind("scale=", 0) == 0)
+                scales[cell] = field.substr(6);
+    }
+    for (int cell = 0; cell < cell_count; ++cell) {
+        const std::string& scale = scales[cell];
+        if (scale.empty())
+            throw std::runtime_error(lane_path + " gives no predriver scale for cell " + std::to_string(cell));
+        std::size_t used = 0;
+        double value = 0.0;
+        try {
+            value = std::stod(scale, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != scale.size() || !(value > 0.0 && value <= 1.0))
+            throw std::runtime_error("garbled predriver scale '" + scale + "' of cell " + std::to_string(cell));
+    }
+    return scales;
+}
+
 void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan)
 {
+    for (int cell = 0; cell < cell_count; ++cell)
+        if (deck.scales[cell].empty())
+            throw std::invalid_argument("no predriver scale for cell " + std::to_string(cell));
+
     const double vdd = deck.vdd;
     const Taps taps = long_preset();
 
@@ -291,7 +335,7 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
         out << "xpredrv" << c << " spre spreb smain smainb spost spostb" << pin(tap.tap == Tap::pre)
             << pin(tap.tap == Tap::main) << pin(tap.tap == Tap::post) << pin(tap.sign)
             << (cell < unit_count ? " tie_low " : " 0 ") << outputs << " vdd 0 predrv scale="
-            << (cell < unit_count ? "1" : fine_scales[cell - unit_count]) << "\n";
+            << deck.scales[cell] << "\n";
         out << "xwl_predrv" << c << " " << outputs << " 0 wl_predrv\n";
     }
     out << "\n";

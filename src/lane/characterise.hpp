@@ -17,7 +17,11 @@ struct CharacterisationDeck {
     std::string wire_loads;
     double vdd = 1.8;
     std::string raw = "currents.raw";
+    std::array<std::string, cell_count> scales{};   // predriver scale of each cell in the lane
 };
+
+// Predriver scale of every cell, as the lane level places them
+std::array<std::string, cell_count> predriver_scales(const std::string& lane_path);
 
 // Plots of the current deck: the mission sweep over codes, the ac run, then one trim sweep a unit
 constexpr std::size_t impedance_plot = 1;

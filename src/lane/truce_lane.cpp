@@ -248,6 +248,7 @@ int main(int argc, char** argv)
         chars.header = header;
         chars.netlist = netlist;
         chars.wire_loads = level_files.front();
+        chars.scales = truce::predriver_scales(level_files.back());
         chars.vdd = vdd;
         auto blocks = characterise(dir, chars);
         blocks.corner = corner;

@@ -278,9 +278,25 @@ TEST_CASE("swapped or early edges fail")
     CHECK_THROWS_AS(truce::read_edges(plot, 1.8, plan, blocks), std::runtime_error);
 }
 
+TEST_CASE("predriver scales come from the lane level")
+{
+    auto scales = truce::predriver_scales((fs::path(TRUCE_SOURCE_DIR) / "circuits" / "lane.spice").string());
+    std::array<std::string, truce::cell_count> expected = {"1", "1", "1", "1", "1", "1", "1",
+                                                           "0.5", "0.25", "0.125", "0.0625", "0.03125"};
+    CHECK(scales == expected);
+    CHECK_THROWS_AS(truce::predriver_scales((cases / "ports.spice").string()), std::runtime_error);
+    CHECK_THROWS_AS(truce::predriver_scales((cases / "absent.spice").string()), std::runtime_error);
+
+    // A deck without scales is refused
+    truce::CharacterisationDeck deck;
+    std::ostringstream out;
+    CHECK_THROWS_AS(truce::write_edge_deck(out, deck, truce::edge_plan()), std::invalid_argument);
+}
+
 TEST_CASE("edge deck places one output stage for each scale")
 {
     truce::CharacterisationDeck deck;
+    deck.scales = {"1", "1", "1", "1", "1", "1", "1", "0.5", "0.25", "0.125", "0.0625", "0.03125"};
     deck.header = "/run/header.spice";
     deck.netlist = "/run/cells.spice";
     deck.wire_loads = "/project/circuits/wire_loads.spice";
