@@ -187,6 +187,22 @@ Model output file
    BSIM4 writes ``bsim4v5.out`` into the working folder. The decks run in ``build/tables`` and only the
    CSVs are copied back.
 
+Characterisation
+----------------
+
+Edge deck too slow
+   The first edge deck gave each of the six cell scales its own final mux, twelve predrivers and output
+   stage, about 5,000 transistors, and ran at a relative tolerance of 1e-4. It took 155 to 230 s of CPU at
+   tt against a budget of about 90 s for the whole characterisation. One mux and one set of twelve
+   predrivers now feed the six cells under test, one bias and one source block feed the six arrays, and
+   the run is 3.7 ns long at a tolerance of 1e-3. The edge deck takes about 60 s at tt. The finest cell's
+   response (±1.6 mV) stayed clean at 1e-3, and the unit's edge moved by about 4 ps.
+
+Operating points one at a time
+   The current deck first solved 88 operating points, each from scratch, which took 45 s of CPU at tt.
+   The trim legs now follow a code source, so dc sweeps step the codes and each point starts from the
+   last one's solution. The deck takes 16 s.
+
 Link model
 ----------
 

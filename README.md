@@ -87,6 +87,35 @@ The lane itself is run through signoff, one bench at one corner:
 signoff sim signoff/truce.toml lane --corner tt
 ```
 
+### Characterisation, model and lane benches
+
+The `model`, `lane` and `lane_short` benches are one program, `build/bin/truce_lane --bench NAME`. Every
+run starts from the sources, characterises the corner's blocks, brings the Verilated logic up on the link
+model and, for `lane` and `lane_short`, goes on to the whole transistor lane. Two characterisation decks
+are written into the run folder around the corner's header and netlist, and read back from their raw
+files into the model's block figures.
+
+| Deck | Blocks | Measures |
+|---|---|---|
+| `currents.sp` | bias, drv_sources, drv_array, trim_comp, wire loads | dc sweeps of codes 0 to 10: each unit's mission current (long preset, data held at 1) and, with its sense bit set and trim_en on, its current into the sense resistor; the fine cells and the reference cell; both resistors; the differential impedance of the array and terminations from 10 MHz to 20 GHz (ac, data held, pads and load removed) |
+| `edges.sp` | clkdiv, mux2_fr, twelve predrivers, bias, drv_sources, six drv_array copies, trim_comp, wire loads | the rising and falling differential pad voltage of each cell scale (unit, 1/2 to 1/32), alone on main at code 5, into its array's terminations, 200 fF a pad and 100 Ω across the pair, from the ck falling edge at the lane's clock pin that selects the edge |
+
+The edge deck has one final mux whose stream carries the long preset's selections, except that cells 7
+and 8 move from pre to main so that every scale is on the stream (ten selected predrivers where the
+preset has eight). Only the cell under test of each array copy carries current. Units are not
+mismatched at a corner run, so one unit stands for all seven in the edge deck, while the current deck
+measures every unit.
+
+The logic is then brought up on the model, with its trim loop closed around the characterised sense
+currents and an ideal comparator. The taps are trained on the route, written into the logic's registers
+and read back from its outputs. `model` prints the trained eye at 1e-12 on both routes, the preset eyes
+beside them, and the errors of 10⁶ bits of the logic's PRBS31 through the model on the long route. `lane`
+and `lane_short` drive the transistor lane with the codes and taps that the logic holds and with its
+PRBS7 words, which are checked bit for bit against the bench's own PRBS7. They print `model_error_pct`,
+the difference between the far-end eye height of the model and of the transistors for the same bits,
+taps and codes, in % of the transistors'. `--taps preset` keeps the preset taps for a check of the
+model without training.
+
 Other targets are `make lane-eye` (the lane at tt and its far-end eye in `doc/eye_long_tt.png`),
 `make channel-plot` (`doc/channel_loss.png`), `make tables` (the sizing tables in `tables/`) and
 `make signoff` (the whole sign-off, as CI runs it).
