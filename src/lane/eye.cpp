@@ -99,6 +99,13 @@ Phase judge(const std::vector<double>& values, const std::vector<int>& sent, std
 
 }  // namespace
 
+double model_error_pct(double model_height, double transistor_height)
+{
+    if (!(transistor_height > 0.0) || !std::isfinite(model_height))
+        throw std::runtime_error("model agreement needs an open transistor eye and a finite model eye");
+    return 100.0 * std::fabs(model_height - transistor_height) / transistor_height;
+}
+
 EyeResult measure_eye(const Waveform& eye, const std::vector<int>& sent, const EyeSetup& setup)
 {
     if (setup.bits == 0 || setup.phases < 4 || !(setup.unit_interval > 0.0))

@@ -40,6 +40,9 @@ struct EyeResult {
 
 EyeResult measure_eye(const Waveform& eye, const std::vector<int>& sent, const EyeSetup& setup);
 
+// Model eye height against the transistors', in % of the transistors', unsigned
+double model_error_pct(double model_height, double transistor_height);
+
 // Fold compared bits into a 2 UI window with the best phase at 1 UI
 void write_eye_csv(std::ostream& out, const Waveform& eye, const EyeSetup& setup, const EyeResult& result);
 

@@ -365,7 +365,7 @@ int main(int argc, char** argv)
             model_setup.start = (std::ceil(delay / truce::unit_interval) + 16.0) * truce::unit_interval;
             auto far = truce::model_far_end(blocks, route, sent, deck.settings, truce::unit_interval / 100.0);
             auto model_eye = truce::measure_eye(far, sent, model_setup);
-            model_error = 100.0 * (model_eye.height - result.height) / result.height;
+            model_error = truce::model_error_pct(model_eye.height, result.height);
             progress("model eye " + std::to_string(model_eye.height * 1e3) + " mV with " +
                      std::to_string(model_eye.errors) + " errors, transistors " + std::to_string(result.height * 1e3) +
                      " mV");
@@ -377,7 +377,7 @@ int main(int argc, char** argv)
         std::printf("eye_width_ui = %.2f\n", result.width);
         std::printf("energy_pj_per_bit = %.2f\n", energy * 1e12);
         if (std::isfinite(model_error))
-            std::printf("model_error_pct = %.1f\n", std::fabs(model_error));
+            std::printf("model_error_pct = %.1f\n", model_error);
         progress("bench took " + std::to_string(own_cpu_seconds()) + " s of its own CPU and " +
                  std::to_string(ngspice_cpu_seconds()) + " s of ngspice CPU");
         return 0;

@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
+#include <cmath>
 #include <random>
 #include <sstream>
 #include <stdexcept>
@@ -11,6 +12,7 @@
 #include "prbs.hpp"
 
 using Catch::Matchers::WithinAbs;
+using Catch::Matchers::WithinRel;
 
 namespace {
 
@@ -252,4 +254,15 @@ TEST_CASE("eye data folds each compared bit into 2 UI")
     }
     CHECK(traces == 300);
     CHECK(points == 300 * 201);
+}
+
+TEST_CASE("model agreement in percent of the transistors")
+{
+    CHECK_THAT(truce::model_error_pct(0.110, 0.100), WithinRel(10.0, 1e-9));
+    CHECK_THAT(truce::model_error_pct(0.100, 0.110), WithinRel(100.0 / 11.0, 1e-9));
+    CHECK_THAT(truce::model_error_pct(0.050, 0.100), WithinRel(50.0, 1e-9));
+    CHECK(truce::model_error_pct(0.100, 0.100) == 0.0);
+    CHECK_THROWS_AS(truce::model_error_pct(0.100, 0.0), std::runtime_error);
+    CHECK_THROWS_AS(truce::model_error_pct(0.100, -0.02), std::runtime_error);
+    CHECK_THROWS_AS(truce::model_error_pct(NAN, 0.1), std::runtime_error);
 }

@@ -3,11 +3,13 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include <cmath>
+#include <complex>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "raw.hpp"
 
@@ -95,4 +97,78 @@ TEST_CASE("garbled raw files fail")
 
     // Plain text is no raw file
     CHECK_THROWS_AS(truce::read_raw((cases / "ports.spice").string()), std::runtime_error);
+}
+
+TEST_CASE("every plot of an ASCII raw file, complex ones too")
+{
+    auto plots = truce::read_raw_plots((cases / "ascii_plots_raw.txt").string());
+    REQUIRE(plots.size() == 2);
+    CHECK(plots[0].name == "DC transfer characteristic");
+    CHECK_FALSE(plots[0].complex());
+    CHECK(plots[0].vector("i(vmeter)")[2] == 2e-3);
+
+    REQUIRE(plots[1].complex());
+    auto pad = plots[1].complex_vector("v(pad)");
+    REQUIRE(pad.size() == 2);
+    CHECK(pad[1] == std::complex<double>(40.0, -20.0));
+    CHECK(plots[1].complex_vector("frequency")[1].real() == 1e9);
+
+    // A transient reader refuses a file that starts with a sweep
+    CHECK_THROWS_AS(truce::read_raw((cases / "ascii_plots_raw.txt").string()), std::runtime_error);
+}
+
+TEST_CASE("garbled or cut multi-plot raw files fail")
+{
+    for (const char* name : {"garbled_complex_raw.txt", "garbled_count_raw.txt", "short_values_raw.txt",
+                             "absent_raw.txt"}) {
+        INFO(name);
+        CHECK_THROWS_AS(truce::read_raw_plots((cases / name).string()), std::runtime_error);
+    }
+    CHECK_THROWS_AS(truce::read_raw_plots((cases / "ports.spice").string()), std::runtime_error);
+}
+
+TEST_CASE("dc sweep and ac run appended by ngspice")
+{
+    // 1 mA per volt into 1 kohm, then an RC of 1 kohm and 1 pF
+    const fs::path run = work / "appended";
+    fs::create_directories(run);
+    {
+        std::ofstream init(run / ".spiceinit");
+        init << "set num_threads=1\n";
+        std::ofstream out(run / "sweep.sp");
+        out << "* sweep and ac\n"
+               "vin in 0 dc 0 ac 1\n"
+               "r1 in out 1k\n"
+               "c1 out 0 1p\n"
+               ".control\n"
+               "set appendwrite\n"
+               "dc vin 0 2 1\n"
+               "write sweep.raw v(out) i(vin)\n"
+               "ac dec 10 1meg 1g\n"
+               "write sweep.raw v(out)\n"
+               ".endc\n"
+               ".end\n";
+    }
+    fs::remove(run / "sweep.raw");
+    std::string command = "cd '" + run.string() + "' && ngspice -b sweep.sp > sweep.log 2>&1";
+    REQUIRE(std::system(command.c_str()) == 0);
+
+    auto plots = truce::read_raw_plots((run / "sweep.raw").string());
+    REQUIRE(plots.size() == 2);
+    CHECK(plots[0].vector("v(out)") == std::vector<double>{0.0, 1.0, 2.0});
+    CHECK_THAT(plots[0].vector("i(vin)")[2], WithinAbs(0.0, 1e-12));
+
+    // At the pole the output is 1 / (1 + j)
+    auto out = plots[1].complex_vector("v(out)");
+    auto frequency = plots[1].complex_vector("frequency");
+    REQUIRE(frequency.size() == 31);
+    std::size_t pole = 0;
+    double corner = 1.0 / (2.0 * M_PI * 1e3 * 1e-12);
+    for (std::size_t i = 0; i < frequency.size(); ++i)
+        if (std::fabs(std::log(frequency[i].real() / corner)) < std::fabs(std::log(frequency[pole].real() / corner)))
+            pole = i;
+    std::complex<double> expected = 1.0 / std::complex<double>(1.0, frequency[pole].real() / corner);
+    CHECK_THAT(out[pole].real(), WithinAbs(expected.real(), 1e-6));
+    CHECK_THAT(out[pole].imag(), WithinAbs(expected.imag(), 1e-6));
+    CHECK(out[pole].imag() < 0.0);
 }
