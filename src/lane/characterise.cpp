@@ -22,8 +22,8 @@ constexpr double load_ohms = 100.0;
 
 // Stream edges fall on ck falling edges, a whole number of ck periods apart
 constexpr double rise_periods = 1.5;
-constexpr double fall_periods = 3.5;
-constexpr double stop_periods = 5.5;
+constexpr double fall_periods = 4.5;
+constexpr double stop_periods = 7.5;
 
 std::string number(double value)
 {
@@ -499,12 +499,18 @@ void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, model::Bl
         const std::string s = "_" + std::to_string(copy);
         const std::string name = "scale " + std::to_string(copy);
 
-        // The stream must follow the selecting edge, not the data
+        // The stream must follow the selecting edge within 3/4 of a ck period, and must not move in
+        // the half period before it, where a data change would show
         Waveform stream{time, plot.vector("v(smain)")};
-        double stream_rise = crossing(stream, vdd / 2.0, true, rise_edge + window, window);
-        double stream_fall = crossing(stream, vdd / 2.0, false, fall_edge + window, window);
+        const double late = 0.375 * ck_period;
+        const double early = 0.25 * ck_period;
+        double stream_rise = crossing(stream, vdd / 2.0, true, rise_edge + late, late);
+        double stream_fall = crossing(stream, vdd / 2.0, false, fall_edge + late, late);
         if (std::isnan(stream_rise) || std::isnan(stream_fall))
             throw std::runtime_error(name + ": the main stream does not follow the selecting ck edges");
+        if (!std::isnan(crossing(stream, vdd / 2.0, true, rise_edge - early, early)) ||
+            !std::isnan(crossing(stream, vdd / 2.0, false, fall_edge - early, early)))
+            throw std::runtime_error(name + ": the main stream moves ahead of the selecting ck edges");
 
         Waveform pad = difference(Waveform{time, plot.vector("v(padp" + s + ")")},
                                   Waveform{time, plot.vector("v(padn" + s + ")")});

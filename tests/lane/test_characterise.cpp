@@ -231,7 +231,7 @@ TEST_CASE("missing, reordered or garbled current plots fail")
 TEST_CASE("edge responses start at the selecting ck edge")
 {
     auto plan = truce::edge_plan();
-    CHECK_THAT(plan.fall_edge - plan.rise_edge, WithinAbs(2 * truce::ck_period, 1e-15));
+    CHECK_THAT(plan.fall_edge - plan.rise_edge, WithinAbs(3 * truce::ck_period, 1e-15));
     CHECK(plan.samples * plan.step < plan.fall_edge - plan.rise_edge);
 
     truce::model::Blocks blocks;
@@ -263,8 +263,14 @@ TEST_CASE("swapped or early edges fail")
     // Pads swapped
     CHECK_THROWS_AS(truce::read_edges(edge_plot(plan, 60e-12, -1.0), 1.8, plan, blocks), std::runtime_error);
 
-    // Stream moving ahead of the selecting edge, as data changed while selected would
+    // Stream moving ahead of the selecting edge, as data changed while selected would, or a
+    // half period late, as the other phase of the mux would select it
     CHECK_THROWS_AS(truce::read_edges(edge_plot(plan, -100e-12, 1.0), 1.8, plan, blocks), std::runtime_error);
+    CHECK_THROWS_AS(truce::read_edges(edge_plot(plan, -250e-12, 1.0), 1.8, plan, blocks), std::runtime_error);
+    CHECK_THROWS_AS(truce::read_edges(edge_plot(plan, 520e-12, 1.0), 1.8, plan, blocks), std::runtime_error);
+
+    // A slow corner's 400 ps from the ck pin to the stream is accepted
+    CHECK_NOTHROW(truce::read_edges(edge_plot(plan, 400e-12, 1.0), 1.8, plan, blocks));
 
     // A pad missing
     auto plot = edge_plot(plan, 60e-12, 1.0);
