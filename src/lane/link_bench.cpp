@@ -123,7 +123,7 @@ LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool sh
 void model_figures(const model::Blocks& blocks, const Route& long_route, const Route& short_route)
 {
     const model::Noise noise;
-    progress("eyes at 1e-12 are " + model::estimate_label(noise));
+    progress("eyes at 1e-12 and PRBS31 errors: " + model::estimate_label(noise));
 
     for (bool short_mode : {false, true}) {
         const std::string name = short_mode ? "short" : "long";
