@@ -198,6 +198,12 @@ Edge deck too slow
    the run is 3.7 ns long at a tolerance of 1e-3. The edge deck takes about 60 s at tt. The finest cell's
    response (±1.6 mV) stayed clean at 1e-3, and the unit's edge moved by about 4 ps.
 
+Stream too slow for the edge check at ss
+   The edge deck checks that the main stream moves after the selecting ck edge and not with the data.
+   It first allowed half a ck period from the edge at the lane's clock pin, and at ss the clock buffer
+   and the mux took longer, so the model bench stopped. The stream may now take three quarters of a
+   period, must not move in the half period before the edge, and each record is three ck periods long.
+
 Operating points one at a time
    The current deck first solved 88 operating points, each from scratch, which took 45 s of CPU at tt.
    The trim legs now follow a code source, so dc sweeps step the codes and each point starts from the

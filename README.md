@@ -40,6 +40,26 @@ both routes in `doc/channel_loss.png`. Eye height is the inner differential eye 
 phase, and eye width the share of the UI, in steps of 1/100 UI, over which it stays open. Energy is the
 mean current into vdd and iref over whole PRBS7 periods, times vdd, over 3 Gb/s.
 
+### Link model
+
+These figures come from `signoff sim signoff/truce.toml model --corner C`: the corner's blocks are
+characterised on the schematic, the logic is brought up and trained on the link model, and the eyes are
+the model's. Eye heights at 1e-12 are estimates that assume 2 mV rms noise and 2 ps rms jitter. The
+PRBS31 count is 10⁶ bits of the logic's PRBS31 through the model on the long route with the trained taps,
+sliced at the best phase with the same noise and jitter, so it proves no rate below about 1e-6. Every
+unit trimmed to code 5 at each corner.
+
+| Corner | Long route, preset | Long route, trained | Short route, preset | Short route, trained | PRBS31 errors | Characterisation CPU |
+|---|---|---|---|---|---|---|
+| tt | 96.4 mV | 140.5 mV | 156.3 mV | 501.0 mV | 0 in 10⁶ | 91 s |
+| ss | 109.1 mV | 156.4 mV | 177.0 mV | 551.9 mV | 0 in 10⁶ | 90 s |
+| ff | 84.6 mV | 125.2 mV | 137.4 mV | 453.0 mV | 0 in 10⁶ | 129 s |
+
+The specification asks for at least 25 mV on both routes. On the long route, training moves cells 7 and
+8 from pre to main and two or three of the 1/8 to 1/32 cells to post, and leaves no pre tap but 1/32 at
+ff. On the short route it puts the seven units and the 1/2 cell on main and two or three smaller fine
+cells on post, so the short-route lane then draws about the long route's tail current.
+
 ### Blocks
 
 | Block | Figure (bench) | tt | ss | ff | Budget |
