@@ -202,7 +202,8 @@ Stream too slow for the edge check at ss
    The edge deck checks that the main stream moves after the selecting ck edge and not with the data.
    It first allowed half a ck period from the edge at the lane's clock pin, and at ss the clock buffer
    and the mux took longer, so the model bench stopped. The stream may now take three quarters of a
-   period, must not move in the half period before the edge, and each record is three ck periods long.
+   period, must not move in the half period before the edge, and the rise and fall lie three ck periods
+   apart.
 
 Operating points one at a time
    The current deck first solved 88 operating points, each from scratch, which took 45 s of CPU at tt.
