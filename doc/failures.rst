@@ -200,8 +200,8 @@ Edge deck too slow
 
 Stream too slow for the edge check at ss
    The edge deck checks that the main stream moves after the selecting ck edge and not with the data.
-   It first allowed half a ck period from the edge at the lane's clock pin, and at ss the clock buffer
-   and the mux took longer, so the model bench stopped. The stream may now take three quarters of a
+   It first allowed half a ck period from the edge at the lane's clock pin, and at ss the stream crossed
+   later than that, so the model bench stopped. The stream may now take three quarters of a
    period, must not move in the half period before the edge, and the rise and fall lie three ck periods
    apart.
 
