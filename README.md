@@ -109,7 +109,8 @@ signoff sim signoff/truce.toml lane --corner tt
 
 ### Characterisation, model and lane benches
 
-The `model`, `lane` and `lane_short` benches are one program, `build/bin/truce_lane --bench NAME`. Every
+The `model`, `lane` and `lane_short` benches are one program, `build/bin/truce_lane --bench NAME`, which
+you run through signoff like any bench (`signoff sim signoff/truce.toml model --corner tt`). Every
 run starts from the sources, characterises the corner's blocks, brings the Verilated logic up on the link
 model and, for `lane` and `lane_short`, goes on to the whole transistor lane. Two characterisation decks
 are written into the run folder around the corner's header and netlist, and read back from their raw
