@@ -45,13 +45,15 @@ First review
      - Short-route mode gated latches that main and post also use, so main's odd slots froze.
      - blocks short-route mode
      - Only the pre mux clock and the pre cells are gated. Every latch stays clocked.
-     - ``r4_streams_short`` deck at tt, ss and ff. The lane_short PRBS rows are *not built yet*.
+     - ``r4_streams_short`` deck at tt, ss and ff, and the ``lane_short`` bench (PRBS7 on the short
+       route in short-route mode) at tt, ss and ff.
    * - R5
      - The first long-route preset summed to 1/32 unit of low-frequency level, about 2 mV of eye.
      - degrades margin
      - Preset of pre -3/4 unit, main 5 units with the 1/8 to 1/32 cells, post -2 units.
-     - The transistor lane runs on this preset, and logic bench case ``r5_presets`` checks the reset
-       values of both presets. The model run with training off is *not built yet*.
+     - Logic bench case ``r5_presets`` checks the reset values of both presets. The ``model`` bench
+       prints the eye at 1e-12 of each preset, and the lane with training off
+       (``truce_lane --bench lane --taps preset``) compares the model with the transistors on it.
    * - R6
      - Codes that end at 0 or 10 fail, so only 4 steps each way are usable, and the budget left out
        the sense and reference resistor pair.
@@ -181,6 +183,7 @@ Second review
      - corrupts user data
      - One order for the whole lane: word bit 0 is sent first, word[15:0] before word[31:16], and d0
        before d15. ser16 and the lane bench follow it.
-     - The lane bench sends d0 first and compares in that order, and logic bench case
-       ``s2_word_order`` checks the order of user words on d. Driving the transistor lane with d
-       recorded from the Verilated logic is *not built yet*.
+     - Logic bench case ``s2_word_order`` checks the order of user words on d. The ``lane`` and
+       ``lane_short`` benches drive the transistor lane with d recorded from the Verilated logic, send
+       d0 first, compare in that order, and fail unless the logic's words follow the bench's own
+       PRBS7 bit for bit.
