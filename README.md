@@ -22,16 +22,24 @@ ngspice makes from the kit models.
 
 Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire
 loads, no layout), simulated by ngspice through `signoff sim signoff/truce.toml BENCH --corner C`. The
-lane figures come from the `lane` bench, which runs the whole transistor lane on the long route with
-PRBS7 and the long-route preset. Bit counts are simulated bits, so they prove no error rate.
+lane figures come from the `lane` bench, which runs the whole transistor lane on the long route with the
+trim codes and taps that the logic holds after training on the link model and with the logic's PRBS7
+words. Bit counts are simulated bits, so they prove no error rate. The model column is the far-end eye
+of the link model for the same bits, taps and codes, against the schematic's, in % of the schematic's.
+CPU times were taken on a shared machine with about seven busy cores. The lane alone has run in about
+380 s at tt on a less loaded machine.
 
 ### Lane, long route
 
-| Corner | Errors | Bits compared | Eye height | Eye width | Energy | ngspice CPU | Limit |
-|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 °C) | 0 | 300 | 121.8 mV | 0.87 UI | 12.47 pJ/bit | 379 s | |
-| ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 131.3 mV | 0.81 UI | 11.80 pJ/bit | 326 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
-| ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 112.6 mV | 0.87 UI | 13.20 pJ/bit | 487 s | |
+| Corner | Errors | Bits compared | Eye height | Eye width | Energy | Model against schematic | ngspice CPU, characterisation and lane | Limit |
+|---|---|---|---|---|---|---|---|---|
+| tt (1.8 V, 27 °C) | 0 | 300 | 175.4 mV | 0.91 UI | 12.49 pJ/bit | 0.8 % | 101 s and 794 s | |
+| ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 183.7 mV | 0.86 UI | 11.81 pJ/bit | 6.7 % | 73 s and 678 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
+| ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 154.3 mV | 0.87 UI | 13.22 pJ/bit | 2.0 % | 94 s and 1127 s | |
+
+With training off (long preset, every unit at code 5, `build/bin/truce_lane --bench lane --taps preset`
+in a tt run folder), the schematic's far-end eye was 126.7 mV and the model's 130.9 mV, 3.3 %
+apart. The trained taps open the tt eye from 126.7 mV to 175.4 mV.
 
 The specification's limits are no errors in at least 127 bits at every corner and at most 45 pJ/bit. Its
 eye and PRBS rows call for the extracted output array, which is not drawn yet, so these schematic
@@ -39,6 +47,21 @@ figures do not close them. The far-end eye at tt is in `doc/eye_long_tt.png`, an
 both routes in `doc/channel_loss.png`. Eye height is the inner differential eye at the best sampling
 phase, and eye width the share of the UI, in steps of 1/100 UI, over which it stays open. Energy is the
 mean current into vdd and iref over whole PRBS7 periods, times vdd, over 3 Gb/s.
+
+### Lane, short route
+
+The `lane_short` bench runs the same lane on the short route in short-route mode, with the taps that the
+logic holds after training on the short route. Those taps put every cell on, so the energy is close to
+the long route's. The short-route preset (3 units on main, 1/2 unit on post, every other cell off at its
+cascode gate and predriver, the pre mux clock gated) gave 6.25 pJ/bit, no errors in 300 bits and a
+183.5 mV eye at tt, in a `signoff sim signoff/truce.toml lane_short --corner tt` run made before the
+bench took its taps from the logic.
+
+| Corner | Errors | Bits compared | Eye height | Eye width | Energy | Model against schematic | ngspice CPU, characterisation and lane | Limit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 300 | 538.2 mV | 0.94 UI | 12.31 pJ/bit | 1.2 % | 69 s and 746 s | energy ≤ 30 pJ/bit (20 stretch) |
+| ss | 0 | 300 | 555.0 mV | 0.87 UI | 11.64 pJ/bit | 2.0 % | 88 s and 625 s | |
+| ff | 0 | 300 | 501.0 mV | 0.96 UI | 13.06 pJ/bit | 3.6 % | 106 s and 1072 s | |
 
 ### Link model
 
