@@ -1,0 +1,54 @@
+// Block characterisation for the link model
+#pragma once
+
+#include <array>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "blocks.hpp"
+#include "raw.hpp"
+
+namespace truce {
+
+struct CharacterisationDeck {
+    std::string header;
+    std::string netlist;
+    std::string wire_loads;
+    double vdd = 1.8;
+    std::string raw = "currents.raw";
+    std::array<std::string, cell_count> scales{};   // predriver scale of each cell in the lane
+};
+
+// Predriver scale of every cell, as the lane level places them
+std::array<std::string, cell_count> predriver_scales(const std::string& lane_path);
+
+// Plots of the current deck: the mission sweep over codes, the ac run, then one trim sweep a unit
+constexpr std::size_t impedance_plot = 1;
+constexpr std::size_t current_plots = 2 + unit_count;
+
+// Cells measured by the edge deck, one output stage each
+constexpr std::array<int, model::scale_count> edge_cells = {0, 7, 8, 9, 10, 11};
+
+struct EdgePlan {
+    double rise_edge = 0.0;   // nominal ck falling edge that selects the rising stream
+    double fall_edge = 0.0;
+    double stop = 0.0;
+    double step = 0.0;        // sample step of the responses
+    std::size_t samples = 0;
+};
+EdgePlan edge_plan();
+
+// Code sweeps and the ac run, written into one raw file with appendwrite
+void write_current_deck(std::ostream& out, const CharacterisationDeck& deck);
+
+// One final mux with its twelve predrivers, and an output stage for each cell under test
+void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan);
+
+// Fill the currents, resistors and impedance from the plots of the current deck
+void read_currents(const std::vector<RawPlot>& plots, model::Blocks& blocks);
+
+// Fill the edge responses from the transient of the edge deck
+void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, model::Blocks& blocks);
+
+}  // namespace truce

@@ -22,16 +22,24 @@ ngspice makes from the kit models.
 
 Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire
 loads, no layout), simulated by ngspice through `signoff sim signoff/truce.toml BENCH --corner C`. The
-lane figures come from the `lane` bench, which runs the whole transistor lane on the long route with
-PRBS7 and the long-route preset. Bit counts are simulated bits, so they prove no error rate.
+lane figures come from the `lane` bench, which runs the whole transistor lane on the long route with the
+trim codes and taps that the logic holds after training on the link model and with the logic's PRBS7
+words. Bit counts are simulated bits, so they prove no error rate. The model column is the far-end eye
+of the link model for the same bits, taps and codes, against the schematic's, in % of the schematic's.
+CPU times were taken on a shared machine with about seven busy cores. The lane alone has run in about
+380 s at tt on a less loaded machine.
 
 ### Lane, long route
 
-| Corner | Errors | Bits compared | Eye height | Eye width | Energy | ngspice CPU | Limit |
-|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 °C) | 0 | 300 | 126.8 mV | 0.88 UI | 12.72 pJ/bit | 833 s | |
-| ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 139.2 mV | 0.83 UI | 12.01 pJ/bit | 784 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
-| ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 116.5 mV | 0.89 UI | 13.51 pJ/bit | 1197 s | |
+| Corner | Errors | Bits compared | Eye height | Eye width | Energy | Model against schematic | ngspice CPU, characterisation and lane | Limit |
+|---|---|---|---|---|---|---|---|---|
+| tt (1.8 V, 27 °C) | 0 | 300 | 175.4 mV | 0.91 UI | 12.49 pJ/bit | 0.8 % | 101 s and 794 s | |
+| ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 183.7 mV | 0.86 UI | 11.81 pJ/bit | 6.7 % | 73 s and 678 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
+| ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 154.3 mV | 0.87 UI | 13.22 pJ/bit | 2.0 % | 94 s and 1127 s | |
+
+With training off (long preset, every unit at code 5, `build/bin/truce_lane --bench lane --taps preset`
+in a tt run folder), the schematic's far-end eye was 126.7 mV and the model's 130.9 mV, 3.3 %
+apart. The trained taps open the tt eye from 126.7 mV to 175.4 mV.
 
 The specification's limits are no errors in at least 127 bits at every corner and at most 45 pJ/bit. Its
 eye and PRBS rows call for the extracted output array, which is not drawn yet, so these schematic
@@ -40,10 +48,40 @@ both routes in `doc/channel_loss.png`. Eye height is the inner differential eye 
 phase, and eye width the share of the UI, in steps of 1/100 UI, over which it stays open. Energy is the
 mean current into vdd and iref over whole PRBS7 periods, times vdd, over 3 Gb/s.
 
-The rows were run after every stream pin of the predriver got its own inverter, on a machine with every
-core busy. Their CPU times are two to two and a half times those recorded before that change, and how
-much of that comes from the new inverters and how much from the load was not separated. The eye plot
-in `doc/eye_long_tt.png` was not redrawn and still shows the lane before the change.
+### Lane, short route
+
+The `lane_short` bench runs the same lane on the short route in short-route mode, with the taps that the
+logic holds after training on the short route. Those taps put every cell on, so the energy is close to
+the long route's. The short-route preset (3 units on main, 1/2 unit on post, every other cell off at its
+cascode gate and predriver, the pre mux clock gated) gave 6.25 pJ/bit, no errors in 300 bits and a
+183.5 mV eye at tt, in a `signoff sim signoff/truce.toml lane_short --corner tt` run made before the
+bench took its taps from the logic.
+
+| Corner | Errors | Bits compared | Eye height | Eye width | Energy | Model against schematic | ngspice CPU, characterisation and lane | Limit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 300 | 538.2 mV | 0.94 UI | 12.31 pJ/bit | 1.2 % | 69 s and 746 s | energy ≤ 30 pJ/bit (20 stretch) |
+| ss | 0 | 300 | 555.0 mV | 0.87 UI | 11.64 pJ/bit | 2.0 % | 88 s and 625 s | |
+| ff | 0 | 300 | 501.0 mV | 0.96 UI | 13.06 pJ/bit | 3.6 % | 106 s and 1072 s | |
+
+### Link model
+
+These figures come from `signoff sim signoff/truce.toml model --corner C`: the corner's blocks are
+characterised on the schematic, the logic is brought up and trained on the link model, and the eyes are
+the model's. Eye heights at 1e-12 are estimates that assume 2 mV rms noise and 2 ps rms jitter. The
+PRBS31 count is 10⁶ bits of the logic's PRBS31 through the model on the long route with the trained taps,
+sliced at the best phase with the same noise and jitter, so it proves no rate below about 1e-6. Every
+unit trimmed to code 5 at each corner.
+
+| Corner | Long route, preset | Long route, trained | Short route, preset | Short route, trained | PRBS31 errors | Characterisation CPU |
+|---|---|---|---|---|---|---|
+| tt | 96.4 mV | 140.5 mV | 156.3 mV | 501.0 mV | 0 in 10⁶ | 91 s |
+| ss | 109.1 mV | 156.4 mV | 177.0 mV | 551.9 mV | 0 in 10⁶ | 90 s |
+| ff | 84.6 mV | 125.2 mV | 137.4 mV | 453.0 mV | 0 in 10⁶ | 129 s |
+
+The specification asks for at least 25 mV on both routes. On the long route, training moves cells 7 and
+8 from pre to main and two or three of the 1/8 to 1/32 cells to post, and leaves no pre tap but 1/32 at
+ff. On the short route it puts the seven units and the 1/2 cell on main and two or three smaller fine
+cells on post, so the short-route lane then draws about the long route's tail current.
 
 ### Blocks
 
@@ -152,6 +190,36 @@ The lane itself is run through signoff, one bench at one corner:
 ```
 signoff sim signoff/truce.toml lane --corner tt
 ```
+
+### Characterisation, model and lane benches
+
+The `model`, `lane` and `lane_short` benches are one program, `build/bin/truce_lane --bench NAME`, which
+you run through signoff like any bench (`signoff sim signoff/truce.toml model --corner tt`). Every
+run starts from the sources, characterises the corner's blocks, brings the Verilated logic up on the link
+model and, for `lane` and `lane_short`, goes on to the whole transistor lane. Two characterisation decks
+are written into the run folder around the corner's header and netlist, and read back from their raw
+files into the model's block figures.
+
+| Deck | Blocks | Measures |
+|---|---|---|
+| `currents.sp` | bias, drv_sources, drv_array, trim_comp, wire loads | dc sweeps of codes 0 to 10: each unit's mission current (long preset, data held at 1) and, with its sense bit set and trim_en on, its current into the sense resistor; the fine cells and the reference cell; both resistors; the differential impedance of the array and terminations from 10 MHz to 20 GHz (ac, data held, pads and load removed) |
+| `edges.sp` | clkdiv, mux2_fr, twelve predrivers, bias, drv_sources, six drv_array copies, trim_comp, wire loads | the rising and falling differential pad voltage of each cell scale (unit, 1/2 to 1/32), alone on main at code 5, into its array's terminations, 200 fF a pad and 100 Ω across the pair, from the ck falling edge at the lane's clock pin that selects the edge |
+
+The edge deck has one final mux whose stream carries the long preset's selections, except that cells 7
+and 8 move from pre to main so that every scale is on the stream (ten selected predrivers where the
+preset has eight). Only the cell under test of each array copy carries current. Units are not
+mismatched at a corner run, so one unit stands for all seven in the edge deck, while the current deck
+measures every unit.
+
+The logic is then brought up on the model, with its trim loop closed around the characterised sense
+currents and an ideal comparator. The taps are trained on the route, written into the logic's registers
+and read back from its outputs. `model` prints the trained eye at 1e-12 on both routes, the preset eyes
+beside them, and the errors of 10⁶ bits of the logic's PRBS31 through the model on the long route. `lane`
+and `lane_short` drive the transistor lane with the codes and taps that the logic holds and with its
+PRBS7 words, which are checked bit for bit against the bench's own PRBS7. They print `model_error_pct`,
+the difference between the far-end eye height of the model and of the transistors for the same bits,
+taps and codes, in % of the transistors'. `--taps preset` keeps the preset taps for a check of the
+model without training.
 
 Other targets are `make lane-eye` (the lane at tt and its far-end eye in `doc/eye_long_tt.png`),
 `make channel-plot` (`doc/channel_loss.png`), `make tables` (the sizing tables in `tables/`) and
