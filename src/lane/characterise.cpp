@@ -59,12 +59,6 @@ void set(std::ostream& out, const std::string& port, bool high, double vdd)
     out << "alter v" << port << " = " << (high ? number(vdd) : "0") << "\n";
 }
 
-void set_code(std::ostream& out, int unit, int code, double vdd)
-{
-    for (int leg = 0; leg < code_count - 1; ++leg)
-        set(out, "trim" + std::to_string(unit) + "_" + std::to_string(leg), leg < code, vdd);
-}
-
 // Switch gates for a held stream of 1: gn carries a sign-0 cell's current, gp a sign-1 cell's
 bool gate_high(const CellTap& tap, bool gp) { return tap.tap != Tap::off && (tap.sign == gp); }
 
