@@ -68,9 +68,10 @@ TrimCodes bring_up(logic::Lane& lane, bool short_mode)
 
 // Train on the model, then write the taps into the logic and read them back from its outputs
 Taps train_into(logic::Lane& lane, const model::Link& link, const TrimCodes& codes, const Taps& start,
-                const std::string& file)
+                bool short_mode, const std::string& file)
 {
-    auto training = model::train(link, codes, start);
+    const model::TrainingSpace space = short_mode ? model::short_route_space() : model::TrainingSpace{};
+    auto training = model::train(link, codes, start, model::Noise{}, space);
     progress("training on " + std::to_string(training.trace.size()) + " steps found " +
              model::describe(training.taps));
     if (!file.empty()) {
@@ -107,7 +108,7 @@ LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool sh
     model::Link link(blocks, route);
     Taps start = short_mode ? short_preset() : long_preset();
     if (trained)
-        run.settings.taps = train_into(lane, link, run.settings.codes, start, run_file("training.csv"));
+        run.settings.taps = train_into(lane, link, run.settings.codes, start, short_mode, run_file("training.csv"));
     else {
         run.settings.taps = lane.taps();
         progress("training off: the logic keeps the preset " + model::describe(run.settings.taps));
@@ -133,7 +134,7 @@ void model_figures(const model::Blocks& blocks, const Route& long_route, const R
 
         Taps preset = short_mode ? short_preset() : long_preset();
         auto preset_eye = link.stat_eye(preset, codes, noise);
-        Taps trained = train_into(lane, link, codes, preset, run_file("training_" + name + ".csv"));
+        Taps trained = train_into(lane, link, codes, preset, short_mode, run_file("training_" + name + ".csv"));
         auto trained_eye = link.stat_eye(trained, codes, noise);
         {
             std::ofstream out(run_file("bathtub_" + name + ".csv"));

@@ -108,7 +108,16 @@ struct Training {
     std::vector<TrainingStep> trace;
 };
 
-Training train(const Link& link, const TrimCodes& codes, const Taps& start, const Noise& noise = {});
+// Cells and taps that training may use. Short-route mode keeps the cells of its preset and gates the
+// pre mux clock, so training there never turns on another cell or uses the pre tap.
+struct TrainingSpace {
+    std::array<bool, cell_count> cells{true, true, true, true, true, true, true, true, true, true, true, true};
+    bool pre = true;
+};
+TrainingSpace short_route_space();
+
+Training train(const Link& link, const TrimCodes& codes, const Taps& start, const Noise& noise = {},
+               const TrainingSpace& space = {});
 
 // x^31 + x^28 + 1, seed all ones: b[n] = b[n-28] xor b[n-31]
 std::vector<int> prbs31(std::size_t count);

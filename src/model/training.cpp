@@ -3,7 +3,9 @@
 
 #include <algorithm>
 #include <cstdlib>
+#include <stdexcept>
 #include <tuple>
+#include <vector>
 
 namespace truce::model {
 
@@ -59,23 +61,45 @@ private:
     const Noise& noise_;
 };
 
-// Units by signed count on each tap, the fine cells as given
-Taps with_units(const Taps& base, int pre, int main, int post)
+// Units by signed count on each tap, over the usable units in order, the fine cells as given
+Taps with_units(const Taps& base, const std::vector<int>& units, int pre, int main, int post)
 {
     Taps taps = base;
-    int cell = 0;
+    for (int cell = 0; cell < unit_count; ++cell)
+        taps[cell] = {Tap::off, false};
+    std::size_t next = 0;
     for (auto [tap, count] : {std::tuple{Tap::main, main}, std::tuple{Tap::pre, pre}, std::tuple{Tap::post, post}})
         for (int n = 0; n < std::abs(count); ++n)
-            taps[cell++] = {tap, count < 0};
-    for (; cell < unit_count; ++cell)
-        taps[cell] = {Tap::off, false};
+            taps[units.at(next++)] = {tap, count < 0};
     return taps;
+}
+
+bool allowed(const TrainingSpace& space, int cell, const CellTap& choice)
+{
+    if (choice.tap == Tap::off)
+        return true;
+    return space.cells[cell] && (space.pre || choice.tap != Tap::pre);
 }
 
 }  // namespace
 
-Training train(const Link& link, const TrimCodes& codes, const Taps& start, const Noise& noise)
+TrainingSpace short_route_space()
 {
+    TrainingSpace space;
+    const Taps preset = short_preset();
+    for (int cell = 0; cell < cell_count; ++cell)
+        space.cells[cell] = preset[cell].tap != Tap::off;
+    space.pre = false;
+    return space;
+}
+
+Training train(const Link& link, const TrimCodes& codes, const Taps& start, const Noise& noise,
+               const TrainingSpace& space)
+{
+    for (int cell = 0; cell < cell_count; ++cell)
+        if (!allowed(space, cell, start[cell]))
+            throw std::invalid_argument("the starting taps use a cell or tap outside the training space");
+
     const Judge judge(link, codes, noise);
     Training result;
     result.taps = start;
@@ -100,12 +124,18 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
             accept(ranked[static_cast<std::size_t>(n)].second, judge.eye(ranked[static_cast<std::size_t>(n)].second));
     };
 
-    // Rank every split of the units over the taps by peak distortion
+    // Rank every split of the usable units over the taps by peak distortion
+    std::vector<int> units;
+    for (int cell = 0; cell < unit_count; ++cell)
+        if (space.cells[cell])
+            units.push_back(cell);
+    const int unit_total = static_cast<int>(units.size());
+    const int pre_most = space.pre ? unit_total : 0;
     std::vector<std::pair<double, Taps>> ranked;
-    for (int main = 1; main <= unit_count; ++main)
-        for (int pre = -(unit_count - main); pre <= unit_count - main; ++pre)
-            for (int post = -(unit_count - main - std::abs(pre)); post <= unit_count - main - std::abs(pre); ++post) {
-                const Taps taps = with_units(start, pre, main, post);
+    for (int main = 1; main <= unit_total; ++main)
+        for (int pre = -std::min(pre_most, unit_total - main); pre <= std::min(pre_most, unit_total - main); ++pre)
+            for (int post = -(unit_total - main - std::abs(pre)); post <= unit_total - main - std::abs(pre); ++post) {
+                const Taps taps = with_units(start, units, pre, main, post);
                 ranked.emplace_back(judge.rank(taps), taps);
             }
     judge_leaders(ranked);
@@ -124,15 +154,21 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
     ranked.clear();
     int spreads = 1;
     for (int cell = unit_count; cell < cell_count; ++cell)
-        spreads *= static_cast<int>(fine_choices.size());
+        if (space.cells[cell])
+            spreads *= static_cast<int>(fine_choices.size());
     for (int spread = 0; spread < spreads; ++spread) {
         Taps taps = result.taps;
         int rest = spread;
+        bool usable = true;
         for (int cell = unit_count; cell < cell_count; ++cell) {
+            if (!space.cells[cell])
+                continue;
             taps[cell] = fine_choices[static_cast<std::size_t>(rest) % fine_choices.size()];
             rest /= static_cast<int>(fine_choices.size());
+            usable = usable && allowed(space, cell, taps[cell]);
         }
-        ranked.emplace_back(judge.rank(taps), taps);
+        if (usable)
+            ranked.emplace_back(judge.rank(taps), taps);
     }
     judge_leaders(ranked);
 
@@ -152,7 +188,7 @@ Training train(const Link& link, const TrimCodes& codes, const Taps& start, cons
             // Rank the other settings of the cell, then judge the leaders
             std::vector<std::pair<double, Taps>> moves;
             for (const CellTap& choice : choices) {
-                if (choice == result.taps[cell])
+                if (choice == result.taps[cell] || !allowed(space, cell, choice))
                     continue;
                 Taps taps = result.taps;
                 taps[cell] = choice;

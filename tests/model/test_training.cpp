@@ -173,3 +173,35 @@ TEST_CASE("the bathtub and a long run of random bits agree where errors are comm
         }
     }
 }
+
+TEST_CASE("short-route training keeps to the cells and taps of its mode")
+{
+    const auto blocks = synthetic::blocks();
+    const truce::Route route = truce::read_route((source_dir / "channel/short.toml").string());
+    const Link link(blocks, route);
+    const auto space = truce::model::short_route_space();
+    const truce::Taps preset = truce::short_preset();
+
+    // Check the space against the preset
+    for (int cell = 0; cell < truce::cell_count; ++cell)
+        CHECK(space.cells[cell] == (preset[cell].tap != truce::Tap::off));
+    CHECK_FALSE(space.pre);
+
+    // Train within it
+    const auto training = truce::model::train(link, edge_codes(), preset, {}, space);
+    std::cout << "short route, short-route space: " << truce::model::describe(training.taps) << ", "
+              << training.eye_1e12 * 1e3 << " mV" << std::endl;
+    CHECK(training.eye_1e12 >= training.trace.front().eye_1e12);
+    for (int cell = 0; cell < truce::cell_count; ++cell) {
+        CHECK(training.taps[cell].tap != truce::Tap::pre);
+        if (!space.cells[cell])
+            CHECK(training.taps[cell].tap == truce::Tap::off);
+    }
+
+    // The whole space turns more cells on and opens the eye further
+    const auto free = truce::model::train(link, edge_codes(), preset);
+    CHECK(free.eye_1e12 > training.eye_1e12);
+
+    // A start outside the space is refused
+    CHECK_THROWS(truce::model::train(link, edge_codes(), truce::long_preset(), {}, space));
+}
