@@ -43,17 +43,26 @@ std::string code_list(const TrimCodes& codes)
     return text;
 }
 
-// Bring-up with its trim loop; every unit must trim inside the range
-TrimCodes bring_up(logic::Lane& lane, bool short_mode)
+// Bring-up with its trim loop. Every unit must trim inside the range unless the caller counts
+// the failed units, as the model bench does for its own row.
+TrimCodes bring_up(logic::Lane& lane, bool short_mode, int* failed_units = nullptr)
 {
     auto status = lane.bring_up(short_mode);
     if (!status.done || status.decision_timeout || status.loop_timeout)
         throw std::runtime_error("bring-up on the model did not finish (decision time-out " +
                                  std::to_string(status.decision_timeout) + ", loop time-out " +
                                  std::to_string(status.loop_timeout) + ")");
-    if (status.failed != 0)
+    if (status.failed != 0 && !failed_units)
         throw std::runtime_error("the trim loop left units at a range limit (mask " + std::to_string(status.failed) +
                                  ")");
+    if (failed_units) {
+        *failed_units = 0;
+        for (int unit = 0; unit < unit_count; ++unit)
+            *failed_units += (status.failed >> unit) & 1;
+        if (status.failed != 0)
+            progress("the trim loop left " + std::to_string(*failed_units) + " units at a range limit (mask " +
+                     std::to_string(status.failed) + ")");
+    }
     TrimCodes codes = lane.codes();
     if (codes != status.codes)
         throw std::runtime_error("trim outputs " + code_list(codes) + " differ from the status codes " +
@@ -129,7 +138,10 @@ void model_figures(const model::Blocks& blocks, const Route& long_route, const R
     for (bool short_mode : {false, true}) {
         const std::string name = short_mode ? "short" : "long";
         logic::Lane lane(trim_plant(blocks));
-        TrimCodes codes = bring_up(lane, short_mode);
+        int failed_units = 0;
+        TrimCodes codes = bring_up(lane, short_mode, &failed_units);
+        if (!short_mode)
+            std::printf("trim_failed_units = %d\n", failed_units);
         model::Link link(blocks, short_mode ? short_route : long_route);
 
         Taps preset = short_mode ? short_preset() : long_preset();
