@@ -205,15 +205,17 @@ Review of the first lane
      - The clock gate of ``mux2_fr``, a NOR for ckg and a NAND for ckgb, was balanced at tt only and
        left about 13 ps of even and odd UI error at ss against the 5 ps duty budget. No row held it.
      - degrades margin
-     - ckg and ckgb come from the same stacked inverter, with the enables at the rails and a forcing
-       device and an off dummy on each output, so ck and ckb see the same path and load.
+     - ckg and ckgb come from the same stacked inverter, with the enables at the rails and a small
+       forcing device on each output, so ck and ckb see the same path and load.
      - Rows ``r3_even_odd_ui`` and ``r4_even_odd_ui`` on ``r3_streams`` and ``r4_streams_short`` at tt,
        ss and ff, at most 5 ps each (results below).
 
 Each figure below comes from the schematic through ``signoff sim signoff/truce.toml DECK --corner C``.
 The even and odd figure is the even UI less the odd UI on main and mainb, taken between crossings of
 the same polarity and the same bit two UIs back. With the former NOR and NAND gate the same deck read
-13.1 ps at ss in a scratch run.
+13.1 ps at ss in a scratch run. The figures at ss of ``r3_streams`` come from the final gate. The
+others were taken with the off dummies that the design failures describe (section "Lane operating
+point lost at ss"), and with them ``r3_streams`` read 2.3 ps at ss.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +229,7 @@ the same polarity and the same bit two UIs back. With the former NOR and NAND ga
    * - L4
      - even UI less odd UI on main, long-route mode (``r3_streams``)
      - 1.1 ps
-     - 2.3 ps
+     - 1.5 ps
      - 0.7 ps
    * - L4
      - the same in short-route mode (``r4_streams_short``)

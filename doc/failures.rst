@@ -100,11 +100,17 @@ Clock gate matched at tt only
    The NOR for ckg and the NAND for ckgb were balanced against each other at tt. Their pull-ups and
    pull-downs are different stacks, so the balance moved with the p/n strength ratio and left about
    13 ps of even and odd UI error at ss. ckg and ckgb now come from the same stacked inverter, driven by
-   ckb and ck, with the enables at the rails. Each output carries one small forcing device and an off
-   dummy of the other type, so both gates drive the same load. ck and ckb now each see 10 um of gate
-   in every mux, where the NAND gave ck 5 um and the NOR gave ckb 8.75 um. The gate outputs match within
-   0.7 ps at tt in a scratch run of one mux. ``r3_streams`` reads 1.1, 2.3 and 0.7 ps of even and odd UI
-   error at tt, ss and ff, where a scratch copy with the former gate reads 13.1 ps at ss.
+   ckb and ck, with the enables at the rails, and each output has one small forcing device. ck and ckb
+   now each see 10 um of gate in every mux, where the NAND gave ck 5 um and the NOR gave ckb 8.75 um. The gate outputs match within
+   0.7 ps at tt in a scratch run of one mux. ``r3_streams`` reads 1.5 ps of even and odd UI error at ss,
+   where a scratch copy with the former gate reads 13.1 ps.
+
+Lane operating point lost at ss
+   An off dummy of the other type first sat beside each forcing device of the new clock gate, to match
+   the junctions on ckg and ckgb. With them the lane deck at ss found no DC solution by Newton or source
+   stepping, and its transient operating point had not finished after 21 minutes. A scratch copy of the
+   same deck without the dummies converged at once, as it did with the former gate, so the dummies were
+   removed. The outputs now differ by one minimum junction, about 1 % of their load.
 
 Even and odd UIs read through pattern jitter
    The first even and odd measurement averaged every crossing of main in each half period and read
