@@ -97,13 +97,13 @@ Clock gate asymmetry
    13 ps remains at ss.
 
 Clock gate matched at tt only
-   The NOR for ckg and the NAND for ckgb were balanced against each other at tt. Their pull-ups and pull-
-   downs are different stacks, so the balance moved with the p/n strength ratio and left about 13 ps of
-   even and odd UI error at ss. ckg and ckgb now come from the same stacked inverter, driven by ckb and
-   ck, with the enables at the rails, and each output has one small forcing device. ck and ckb now each
-   see 10 um of gate in every mux, where the NAND gave ck 5 um and the NOR gave ckb 8.75 um. The gate
-   outputs match within 0.7 ps at tt in a scratch run of one mux. ``r3_streams`` reads 1.5 ps of even and
-   odd UI error at ss, where a scratch copy with the former gate reads 13.1 ps.
+   The NOR for ckg and the NAND for ckgb were balanced against each other at tt. Their pull-ups and
+   pull-downs are different stacks, so the balance moved with the p/n strength ratio and left about 13 ps
+   of even and odd UI error at ss. ckg and ckgb now come from the same stacked inverter, driven by ckb
+   and ck, with the enables at the rails, and each output has one small forcing device. ck and ckb now
+   each see 10 um of gate in every mux, where the NAND gave ck 5 um and the NOR gave ckb 8.75 um. The
+   gate outputs match within 0.7 ps at tt in a scratch run of one mux. ``r3_streams`` reads 1.5 ps of
+   even and odd UI error at ss, where a scratch copy with the former gate reads 13.1 ps.
 
 Lane operating point lost at ss
    An off dummy of the other type first sat beside each forcing device of the new clock gate, to match
