@@ -213,9 +213,9 @@ Review of the first lane
 Each figure below comes from the schematic through ``signoff sim signoff/truce.toml DECK --corner C``.
 The even and odd figure is the even UI less the odd UI on main and mainb, taken between crossings of
 the same polarity and the same bit two UIs back. With the former NOR and NAND gate the same deck read
-13.1 ps at ss in a scratch run. The figures at ss of ``r3_streams`` come from the final gate. The
-others were taken with the off dummies that the design failures describe (section "Lane operating
-point lost at ss"), and with them ``r3_streams`` read 2.3 ps at ss.
+13.1 ps at ss in a scratch run. The figures at ss of ``r3_streams`` and ``r4_streams_short`` come
+from the final gate. The others were taken with the off dummies that the design failures describe
+(section "Lane operating point lost at ss"), with which the two decks read 2.3 and 3.6 ps at ss.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +234,7 @@ point lost at ss"), and with them ``r3_streams`` read 2.3 ps at ss.
    * - L4
      - the same in short-route mode (``r4_streams_short``)
      - 2.2 ps
-     - 3.6 ps
+     - 2.7 ps
      - 2.0 ps
    * - L4
      - output 20-80 % of the final mux (``ffe_streams``)
