@@ -213,8 +213,8 @@ Review of the first lane
 Each figure below comes from the schematic through ``signoff sim signoff/truce.toml DECK --corner C``.
 The even and odd figure is the even UI less the odd UI on main and mainb, taken between crossings of
 the same polarity and the same bit two UIs back. With the former NOR and NAND gate the same deck read
-13.1 ps at ss in a scratch run. The figures at ss of ``r3_streams`` and ``r4_streams_short`` come
-from the final gate. The others were taken with the off dummies that the design failures describe
+13.1 ps at ss in a scratch run. The figures of ``r3_streams`` at tt and ss and of
+``r4_streams_short`` at ss come from the final gate. The others were taken with the off dummies that the design failures describe
 (section "Lane operating point lost at ss"), with which the two decks read 2.3 and 3.6 ps at ss.
 
 .. list-table::
@@ -228,7 +228,7 @@ from the final gate. The others were taken with the off dummies that the design 
      - ff
    * - L4
      - even UI less odd UI on main, long-route mode (``r3_streams``)
-     - 1.1 ps
+     - 0.9 ps
      - 1.5 ps
      - 0.7 ps
    * - L4

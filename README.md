@@ -49,7 +49,7 @@ mean current into vdd and iref over whole PRBS7 periods, times vdd, over 3 Gb/s.
 | ser16 | ck edge to e and o settled, worst bit (`ser16`) | 326 ps | 484 ps | 230 ps (shortest) | ≤ 560 ps at ss, ≥ 60 ps at ff |
 | ser16 + ffe_streams | errors of pre, main and post over 127 bits (`r3_streams`) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 |
 | ser16 + ffe_streams | setup / hold of e and o at the latch bank (`r3_streams`) | 469 / 176 ps | 345 / 223 ps | 517 / 127 ps | ≥ 100 ps |
-| clkdiv + mux2_fr | even UI less odd UI on main, long / short-route mode (`r3_streams`, `r4_streams_short`) | 1.1 / 2.2 ps | 1.5 / 2.7 ps | 0.7 / 2.0 ps | ≤ 5 ps |
+| clkdiv + mux2_fr | even UI less odd UI on main, long / short-route mode (`r3_streams`, `r4_streams_short`) | 0.9 / 2.2 ps | 1.5 / 2.7 ps | 0.7 / 2.0 ps | ≤ 5 ps |
 | mux2_fr | output 20–80 % (`ffe_streams`) | 46.5 ps | 56.1 ps | 39.4 ps | ≤ 60 ps at tt |
 | predrv | delay spread over taps and signs (`predrv`) | 0.60 ps | 0.68 ps | 0.53 ps | ±3 ps |
 | predrv | gate crossing, share of vdd (`predrv`) | 0.88 | 0.91 | 0.83 | near the top rail |
