@@ -92,7 +92,7 @@ cells on post, so the short-route lane then draws about the long route's tail cu
 | ser16 | ck edge to e and o settled, worst bit (`ser16`) | 326 ps | 484 ps | 230 ps (shortest) | ≤ 560 ps at ss, ≥ 60 ps at ff |
 | ser16 + ffe_streams | errors of pre, main and post over 127 bits (`r3_streams`) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 |
 | ser16 + ffe_streams | setup / hold of e and o at the latch bank (`r3_streams`) | 469 / 176 ps | 345 / 223 ps | 517 / 127 ps | ≥ 100 ps |
-| clkdiv + mux2_fr | even UI less odd UI on main, long / short-route mode (`r3_streams`, `r4_streams_short`) | 1.1 / 2.2 ps | 2.3 / 3.6 ps | 0.7 / 2.0 ps | ≤ 5 ps |
+| clkdiv + mux2_fr | even UI less odd UI on main, long / short-route mode (`r3_streams`, `r4_streams_short`) | 0.9 / 2.2 ps | 1.5 / 2.7 ps | 0.7 / 2.0 ps | ≤ 5 ps |
 | mux2_fr | output 20–80 % (`ffe_streams`) | 46.5 ps | 56.1 ps | 39.4 ps | ≤ 60 ps at tt |
 | predrv | delay spread over taps and signs (`predrv`) | 0.0005 ps | 0.004 ps | 0.0002 ps | ±3 ps |
 | predrv | delay spread over the six cell scales (`predrv`) | 1.40 ps | 4.25 ps | 3.86 ps | 5 ps at tt, 8 ps at ss |
