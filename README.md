@@ -108,25 +108,43 @@ because the passive crossings move the swing.
 | clkdiv | `r2_clkdiv` | ff_hot | cko / ckbo duty 50.42 / 50.42 %, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
 | clkdiv, ser_mux2 | `ser16` | ss_cold | 32 / 29 errors on e / o in 64 bits each, ck to e and o 368.7 to 434.7 ps | no errors, 60 to 560 ps | miss |
 | clkdiv, ser_mux2 | `ser16` | ff_hot | no errors, ck to e and o 281.1 to 326.3 ps, hold of e and o at cko 156.1 ps | no errors, 60 to 560 ps | pass |
-| hr_latch, mux2_fr | `ffe_streams` | ss_cold | mux setup −19.1 ps, 12 complement errors | ≥ 80 ps, 0 | miss |
-| hr_latch, mux2_fr | `ffe_streams` | ff_hot | mux setup 11.2 ps (31.7 ps at the locked ff corner), no errors | ≥ 80 ps, stated at ss | miss |
-| predrv | `predrv` | ss_cold | delay spread over scales 13.7 ps, over taps 0.82 ps | ≤ 8 ps, ≤ 3 ps | miss |
-| predrv | `predrv` | ff_hot | delay spread over scales 4.84 ps, over taps 0.52 ps | ≤ 8 ps, ≤ 3 ps | pass |
-| drv_array, bias | `r8_headroom` | all six at 1.71 V | worst source 62.8 mV (ss_cold), worst cascode 73.6 mV (ss_rclow_hot) | ≥ 50 mV | pass |
-| drv_array | `driver` | ss_rclow_cold | swing 728.3 mVppd | 730 to 870 mVppd | miss |
-| drv_array | `driver` | the seven others | swing 752.1 (ff_hot) to 868.4 mVppd (ss_hot_hv) | 730 to 870 mVppd | pass |
+| clkdiv, ser_mux2, hr_latch, mux2_fr | `r3_streams` | ss_cold | 60 / 60 / 60 errors on pre / main / post in 127 bits, bank setup / hold 358.8 / 229.1 ps, mux setup 209.9 ps | no errors, ≥ 100 ps, ≥ 80 ps | miss |
+| hr_latch, mux2_fr | `ffe_streams` | ss_cold | mux setup −14.3 ps, 5 complement errors, no stream errors | ≥ 80 ps, 0 | miss |
+| hr_latch, mux2_fr | `ffe_streams` | ff_hot | mux setup 13.9 ps (34.5 ps at the locked ff corner), no errors | ≥ 80 ps, stated at ss | miss |
+| predrv | `predrv` | ss_cold | delay spread over scales 8.95 ps, over taps 0.03 ps | ≤ 8 ps at ss, ≤ 3 ps | miss |
+| predrv | `predrv` | ff_hot | delay spread over scales 5.77 ps, over taps 0.001 ps | ≤ 8 ps at ss (5 ps at tt), ≤ 3 ps | pass |
+| drv_array, bias | `r8_headroom` | all six at 1.71 V | worst source 59.6 mV (ss_cold), worst cascode 95.7 mV (ss_rclow_hot) | ≥ 50 mV | pass |
+| drv_array | `driver` | ss_rclow_cold | swing 728.2 mVppd | 730 to 870 mVppd | miss |
+| drv_array | `driver` | the seven others | swing 752.1 (ff_hot) to 868.3 mVppd (ss_hot_hv) | 730 to 870 mVppd | pass |
 | bias | `driver` | all eight | settling of vbc at most 139.6 ns (ss_hot_hv) | ≤ 200 ns | pass |
 | trim_comp | `trim_comp` | ss_cold, ff_hot, ss_rclow_hot, ff_rchigh_hot | decision time 1.42 to 1.85 ns, no wrong sign | ≤ 5 ns | pass |
 
+The `r3_streams`, `predrv`, `ffe_streams`, `r8_headroom` and `driver` rows come from the circuits with a separate
+inverter on every predriver stream pin, the matched clock gate of the final muxes and the 2.5 µm
+cascode in the 1/32 cell. They were run with `make crossed-corners`, one bench and crossing at a time
+through `CROSSED_RUNS`. The `r2_clkdiv`, `ser16` and `trim_comp` rows are from the first sweep, and
+their blocks have not changed since.
+
 The `ffe_streams` bench feeds its banks at both limits of the tree delay (60 and 560 ps) and prints
-the worse mux setup of the two, which at the locked ss corner comes from the 560 ps bank. The swing
-cannot be centred by the termination value, because its two ends (728.3 and 868.4 mVppd) are further
-apart than the 730 to 870 mVppd window allows. At ss_cold the tree's bits are right but arrive two ck
-periods later than the `ser16` bench expects, found by reading e and o at shifted edges in a scratch
-run of the same deck, so the tree does not capture on its stated edges there. Each miss is a row of
-`signoff/pending`. The `ser16`
-runs took 1081 s (ss_cold) and 1319 s (ff_hot) of CPU, so the configuration gives that bench 45
-minutes. The other runs took 3 to 715 s each.
+the worse mux setup of the two, which at the locked ss corner comes from the 560 ps bank. The locked
+ff figure is from `signoff sim benches/blocks.toml ffe_streams --corner ff`. The predriver's 8 ps
+budget is the lane architecture's skew budget at ss, and the architecture states the 80 ps mux setup
+at ss too. The crossed configuration applies both at every crossing. The swing cannot be centred by the
+termination value, because its two ends (728.2 and 868.3 mVppd) are further apart than the 730 to
+870 mVppd window allows.
+
+The `ser16` errors at ss_cold come from the bench, not from the tree. The bench releases div_rst 0.75
+of a ck period after a rising edge and launches the words at fixed times that assume ckpar first rises
+on the fourth ck edge after the release. At ss_cold ckpar first rises on the sixth edge after such a
+release, so the tree takes each word on the ck187 edge two ck periods later and every bit leaves two
+ck periods late, with at least 223 ps of setup and hold at each boundary. In the lane the logic
+launches d on ckpar, which comes from the same divider stage as ck187. `r3_streams` shares the
+release time and reads 60 errors on each stream at ss_cold. A scratch copy that releases div_rst 0.25
+of a period after the edge reads none, with the same slacks. Each miss is a row of `signoff/pending`,
+and the design failures (section "Crossed corners") give the runs behind these findings.
+
+The `ser16` runs took 1081 s (ss_cold) and 1319 s (ff_hot) of CPU, so the configuration gives that
+bench 45 minutes. The other runs took 3 to 715 s each, and 4 to 120 s in the rerun.
 
 ## Running it
 
