@@ -330,7 +330,41 @@ Swing window at the passive crossings
    swing is 868.4 mVppd. The two ends are a ratio of 1.1923 apart against the window's 1.1918, so a
    longer termination strip brings the floor in only by pushing the top out. The terminations were
    left as they are and the miss is listed as pending. Holding the unit current against the supply
-   would close it.
+   would close it. With the 2.5 um cascode in the 1/32 cell the two ends read 728.2 and 868.3 mVppd.
+
+Tree bench errors at the slow-cold crossing
+   At ss_cold the ``ser16`` bench read 32 and 29 errors on e and o in 64 bits each, and ``r3_streams``
+   read 60 errors on each of pre, main and post in 127 bits. Every boundary of the tree kept at least
+   224 ps of setup and hold, and the bits were right but two ck periods late. Both decks release div_rst
+   0.75 of a ck period after a rising edge of ck and launch the words at fixed times, which assume that
+   ckpar first rises on the fourth ck edge after the release. A scratch copy of ``r2_clkdiv`` at ss_cold
+   with releases at 0.75, 0.95, 0.15 and 0.35 of a period gave ckpar on edges 6, 5, 4 and 4, and with
+   releases at 0.25, 0.45, 0.65 and 0.85 on edges 4, 4, 4 and 5. After the 0.75 release the divide by 2
+   still toggled on the first edge, about 100 ps later than after the 0.25 release, but ck375 first rose
+   3.5 ck periods after that edge instead of 1.5. The divide by 4 missed its first clock edge, so ck375,
+   ck187 and ckpar all started one ck750 period late. The releases of ``r2_clkdiv`` itself (0.1 to 0.7
+   of a period) gave a spread of 0 at ss_cold, so that deck does not reach this window.
+
+   The tree is not at fault. ck187 and ckpar come from the same divider stage, and in the lane the logic
+   launches d on ckpar, so the words move with the tree clocks. Scratch copies that release div_rst 0.25
+   of a period after the edge read no errors at ss_cold. ``ser16`` gave 0 and 0 errors, ck to e and o
+   371.4 to 440.8 ps and a hold of d at ck187 of 2297 ps (963.6 ps with the deck as it is).
+   ``r3_streams`` gave 0, 0 and 0 errors and the same slacks. The decks need that earlier release, or
+   words launched from the measured ckpar, before the rows can pass at this crossing. The misses stay
+   listed until then.
+
+Predriver scale spread at the slow-cold crossing
+   With a separate inverter on every stream pin the ``predrv`` bench at ss_cold gives a delay spread of
+   8.95 ps over the six cell scales (13.7 ps before), against the 8 ps skew budget at ss. The delay
+   rises from scale 1 (389.8 ps) to scale 32 (398.8 ps) there and falls from scale 1 to scale 32 at
+   ff_hot, where the spread is 5.77 ps (4.84 ps before). The miss is listed as pending.
+
+Mux setup at the crossed corners
+   The ``ffe_streams`` bench, with its banks fed at the tree's 560 ps limit, gives a final mux setup of
+   -14.3 ps and 5 complement errors at ss_cold and 13.9 ps at ff_hot (34.5 ps at the locked ff corner),
+   against the 80 ps that the lane architecture states at ss. The cause is the one given under "Bank with
+   the tree at its slow limit". The real tree reaches 404 ps at ss_cold, where ``r3_streams`` reads a mux
+   setup of 209.9 ps.
 
 Sizing tables
 -------------

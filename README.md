@@ -106,7 +106,7 @@ because the passive crossings move the swing.
 |---|---|---|---|---|---|
 | clkdiv | `r2_clkdiv` | ss_cold | cko / ckbo duty 50.55 / 50.57 %, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
 | clkdiv | `r2_clkdiv` | ff_hot | cko / ckbo duty 50.42 / 50.42 %, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
-| clkdiv, ser_mux2 | `ser16` | ss_cold | 32 / 29 errors on e / o in 64 bits each, ck to e and o 368.7 to 434.7 ps | no errors, 60 to 560 ps | miss |
+| clkdiv, ser_mux2 | `ser16` | ss_cold | 32 / 29 errors on e / o in 64 bits each, ck to e and o 371.4 to 440.8 ps, hold of d at ck187 963.6 ps | no errors, 60 to 560 ps | miss |
 | clkdiv, ser_mux2 | `ser16` | ff_hot | no errors, ck to e and o 281.1 to 326.3 ps, hold of e and o at cko 156.1 ps | no errors, 60 to 560 ps | pass |
 | clkdiv, ser_mux2, hr_latch, mux2_fr | `r3_streams` | ss_cold | 60 / 60 / 60 errors on pre / main / post in 127 bits, bank setup / hold 358.8 / 229.1 ps, mux setup 209.9 ps | no errors, ≥ 100 ps, ≥ 80 ps | miss |
 | hr_latch, mux2_fr | `ffe_streams` | ss_cold | mux setup −14.3 ps, 5 complement errors, no stream errors | ≥ 80 ps, 0 | miss |
@@ -137,7 +137,7 @@ The `ser16` errors at ss_cold come from the bench, not from the tree. The bench 
 of a ck period after a rising edge and launches the words at fixed times that assume ckpar first rises
 on the fourth ck edge after the release. At ss_cold ckpar first rises on the sixth edge after such a
 release, so the tree takes each word on the ck187 edge two ck periods later and every bit leaves two
-ck periods late, with at least 223 ps of setup and hold at each boundary. In the lane the logic
+ck periods late, with at least 224 ps of setup and hold at each boundary. In the lane the logic
 launches d on ckpar, which comes from the same divider stage as ck187. `r3_streams` shares the
 release time and reads 60 errors on each stream at ss_cold. A scratch copy that releases div_rst 0.25
 of a period after the edge reads none, with the same slacks. Each miss is a row of `signoff/pending`,
