@@ -104,10 +104,10 @@ because the passive crossings move the swing.
 
 | Block | Bench | Crossing | Figure | Budget | Result |
 |---|---|---|---|---|---|
-| clkdiv | `r2_clkdiv` | ss_cold | cko / ckbo duty 50.55 / 50.57 %, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
-| clkdiv | `r2_clkdiv` | ff_hot | cko / ckbo duty 50.42 / 50.42 %, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
+| clkdiv | `r2_clkdiv` | ss_cold | cko / ckbo duty 50.52 / 50.53 %, ckpar on edge 4, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
+| clkdiv | `r2_clkdiv` | ff_hot | cko / ckbo duty 50.41 / 50.41 %, ckpar on edge 4, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
 | clkdiv, ser_mux2 | `ser16` | ss_cold | 32 / 29 errors on e / o in 64 bits each, ck to e and o 371.4 to 440.8 ps, hold of d at ck187 963.6 ps | no errors, 60 to 560 ps | miss |
-| clkdiv, ser_mux2 | `ser16` | ff_hot | no errors, ck to e and o 281.1 to 326.3 ps, hold of e and o at cko 156.1 ps | no errors, 60 to 560 ps | pass |
+| clkdiv, ser_mux2 | `ser16` | ff_hot | no errors, ck to e and o 287.1 to 330.0 ps, hold of e and o at cko 157.0 ps | no errors, 60 to 560 ps | pass |
 | clkdiv, ser_mux2, hr_latch, mux2_fr | `r3_streams` | ss_cold | 60 / 60 / 60 errors on pre / main / post in 127 bits, bank setup / hold 358.8 / 229.1 ps, mux setup 209.9 ps | no errors, ≥ 100 ps, ≥ 80 ps | miss |
 | hr_latch, mux2_fr | `ffe_streams` | ss_cold | mux setup −14.3 ps, 5 complement errors, no stream errors | ≥ 80 ps, 0 | miss |
 | hr_latch, mux2_fr | `ffe_streams` | ff_hot | mux setup 13.9 ps (34.5 ps at the locked ff corner), no errors | ≥ 80 ps, stated at ss | miss |
@@ -119,11 +119,10 @@ because the passive crossings move the swing.
 | bias | `driver` | all eight | settling of vbc at most 139.6 ns (ss_hot_hv) | ≤ 200 ns | pass |
 | trim_comp | `trim_comp` | ss_cold, ff_hot, ss_rclow_hot, ff_rchigh_hot | decision time 1.42 to 1.85 ns, no wrong sign | ≤ 5 ns | pass |
 
-The `r3_streams`, `predrv`, `ffe_streams`, `r8_headroom` and `driver` rows come from the circuits with a separate
-inverter on every predriver stream pin, the matched clock gate of the final muxes and the 2.5 µm
-cascode in the 1/32 cell. They were run with `make crossed-corners`, one bench and crossing at a time
-through `CROSSED_RUNS`. The `r2_clkdiv`, `ser16` and `trim_comp` rows are from the first sweep, and
-their blocks have not changed since.
+Every row comes from the circuits with a separate inverter on every predriver stream pin, the matched
+clock gate of the final muxes and the 2.5 µm cascode in the 1/32 cell, and from the cheaper block
+decks. The runs were made with `make crossed-corners`, a few benches and crossings at a time through
+`CROSSED_RUNS`.
 
 The `ffe_streams` bench feeds its banks at both limits of the tree delay (60 and 560 ps) and prints
 the worse mux setup of the two, which at the locked ss corner comes from the 560 ps bank. The locked
@@ -139,12 +138,13 @@ on the fourth ck edge after the release. At ss_cold ckpar first rises on the six
 release, so the tree takes each word on the ck187 edge two ck periods later and every bit leaves two
 ck periods late, with at least 224 ps of setup and hold at each boundary. In the lane the logic
 launches d on ckpar, which comes from the same divider stage as ck187. `r3_streams` shares the
-release time and reads 60 errors on each stream at ss_cold. A scratch copy that releases div_rst 0.25
-of a period after the edge reads none, with the same slacks. Each miss is a row of `signoff/pending`,
-and the design failures (section "Crossed corners") give the runs behind these findings.
+release time and reads 60 errors on each stream at ss_cold. Scratch copies of both decks that release
+div_rst 0.25 of a period after the edge read none, with the same slacks. Each miss is a row of
+`signoff/pending`, and the design failures (section "Crossed corners") give the runs behind these
+findings.
 
-The `ser16` runs took 1081 s (ss_cold) and 1319 s (ff_hot) of CPU, so the configuration gives that
-bench 45 minutes. The other runs took 3 to 715 s each, and 4 to 120 s in the rerun.
+The runs took 4 to 226 s of CPU each, about 25 CPU-minutes for the whole sweep. The slowest are
+`ser16` (226 s at ss_cold, 217 s at ff_hot) and `r3_streams` (200 s).
 
 ## Running it
 
