@@ -321,7 +321,9 @@ Crossed corners
 Tree bench past its time-out
    At ss_cold and ff_hot of ``benches/crossed/crossed.toml`` the ``ser16`` bench had not finished after
    the 15 minutes that the sign-off configuration gives it (849 s and 900 s of CPU). The crossed
-   configuration gives it 45 minutes, and the runs took 1081 s and 1319 s of CPU.
+   configuration gave it 45 minutes, and the runs took 1081 s and 1319 s of CPU. With KLU, bypass and
+   the 20 ps step cap of the block decks they take 226 s and 217 s, so the configuration now gives it
+   15 minutes.
 
 Swing window at the passive crossings
    At ss with the resistors low, -40 C and 1.71 V, the ``driver`` bench gave 728.3 mVppd, under the
