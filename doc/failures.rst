@@ -351,9 +351,10 @@ Tree bench errors at the slow-cold crossing
    launches d on ckpar, so the words move with the tree clocks. Scratch copies that release div_rst 0.25
    of a period after the edge read no errors at ss_cold. ``ser16`` gave 0 and 0 errors, ck to e and o
    371.4 to 440.8 ps and a hold of d at ck187 of 2297 ps (963.6 ps with the deck as it is).
-   ``r3_streams`` gave 0, 0 and 0 errors and the same slacks. The decks need that earlier release, or
-   words launched from the measured ckpar, before the rows can pass at this crossing. The misses stay
-   listed until then.
+   ``r3_streams`` gave 0, 0 and 0 errors and the same slacks, and at tt, ss and ff it met every row of
+   the sign-off configuration with the locked figures (bank setup and hold 469 and 176, 345 and 223, 517
+   and 127 ps). The decks need that earlier release, or words launched from the measured ckpar, before
+   the rows can pass at this crossing. The misses stay listed until then.
 
 Predriver scale spread at the slow-cold crossing
    With a separate inverter on every stream pin the ``predrv`` bench at ss_cold gives a delay spread of
