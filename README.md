@@ -196,12 +196,12 @@ make all
 make test
 ```
 
-`make test` is the project's test command. It runs the C++ unit tests of the route tool, of the lane
-measurement, of the link model and of the logic bench, the Verilator lint of `rtl/`, and an ngspice test
-of the even and odd UI measurement of the stream decks, under ctest. The link model (`src/model`,
-described in `doc/model.rst`) estimates the far-end eye at 1e-12, trains the taps and counts errors over
-long PRBS31 runs from the block figures of a corner. It also runs the gate-skew
-measurement of the `l3_gate_skew` deck on stand-ins with set delays (`tests/l3/run_cases.sh`).
+`make test` is the project's test command. It runs under ctest the C++ unit tests of the route tool, of
+the lane measurement, of the characterisation, of the link model and of the logic bench, the Verilator
+lint of `rtl/`, an ngspice test of the even and odd UI measurement of the stream decks, and the
+gate-skew measurement of the `l3_gate_skew` deck on stand-ins with set delays (`tests/l3/run_cases.sh`).
+The link model (`src/model`, described in `doc/model.rst`) estimates the far-end eye at 1e-12, trains
+the taps and counts errors over long PRBS31 runs from the block figures of a corner.
 
 The lane itself is run through signoff, one bench at one corner:
 
@@ -240,8 +240,10 @@ taps and codes, in % of the transistors'. `--taps preset` keeps the preset taps 
 model without training.
 
 Other targets are `make lane-eye` (the lane at tt and its far-end eye in `doc/eye_long_tt.png`),
-`make channel-plot` (`doc/channel_loss.png`), `make tables` (the sizing tables in `tables/`) and
-`make signoff` (the whole sign-off, as CI runs it).
+`make model-plots` (the training trace, the bathtub and the far-end eye at ss in `doc/`),
+`make block-benches` (the block benches that hold no row, at tt, ss and ff), `make crossed-corners`
+(the crossed-corner sweep), `make channel-plot` (`doc/channel_loss.png`), `make tables` (the sizing
+tables in `tables/`) and `make signoff` (the whole sign-off, as CI runs it).
 
 ## Sign-off
 
@@ -343,7 +345,8 @@ end with 0 failures and 0 unknown outputs in about 3 s of CPU.
 | `benches/` | block and review decks, stand-ins for development, the eye plot |
 | `channel/` | the short and long routes as RLGC text |
 | `src/channel/` | route library and `truce_route`, which writes a route as a SPICE network |
-| `src/lane/` | the `truce_lane` command bench, its measurement and `truce_pwl` |
+| `src/lane/` | the `truce_lane` command bench (model, lane and lane_short), its characterisation decks, its measurement and `truce_pwl` |
+| `src/model/` | the link model: route, far-end waveform, statistical eye, training and long runs |
 | `rtl/` | the SystemVerilog logic, one module a file |
 | `src/logic/` | the Verilated logic as the `truce_logic` library, and the `truce_logic` command bench |
 | `tables/` | gm/ID and inverter-delay tables with their decks |
