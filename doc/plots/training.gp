@@ -11,7 +11,7 @@ set title title
 set xlabel 'training step'
 set ylabel 'eye height at 1e-12 (mV)'
 set grid
-set key bottom right
+set key top left
 set xtics 1
 set yrange [0:*]
 
