@@ -209,7 +209,11 @@ Review of the first lane
        that still resolves their edges, and the stream decks stop at 63.5 ns. Every bench has a
        ``minutes`` that holds with every core busy, and every deck prints its own ``cpu_s``.
      - ``signoff sim signoff/truce.toml BENCH --corner C`` for every bench at tt and ss (results
-       below). The whole ``.ci/run`` on a fresh clone has not been repeated.
+       below). The whole ``.ci/run`` on a fresh clone, with the model and both lane benches added, ended
+       SIGNOFF OPEN in 33 minutes and 177 CPU-minutes on 8 cores. The review decks took about 31 of
+       them and the six lane runs about 115, so L1 is not closed (``deck-cpu-budget`` and ``lane-cpu``
+       in ``signoff/pending``). The block benches that hold no row moved out of CI to
+       ``make block-benches``.
    * - L2
      - ``truce_route`` wrote no network for 2 cm of package and 1 m of the long route's board, nor for
        lossier boards past 14.5 dB at 1.5 GHz.

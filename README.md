@@ -21,67 +21,72 @@ ngspice makes from the kit models.
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire
-loads, no layout), simulated by ngspice through `signoff sim signoff/truce.toml BENCH --corner C`. The
-lane figures come from the `lane` bench, which runs the whole transistor lane on the long route with the
-trim codes and taps that the logic holds after training on the link model and with the logic's PRBS7
-words. Bit counts are simulated bits, so they prove no error rate. The model column is the far-end eye
-of the link model for the same bits, taps and codes, against the schematic's, in % of the schematic's.
-CPU times were taken on a shared machine with about seven busy cores. The lane alone has run in about
-380 s at tt on a less loaded machine.
+loads, no layout), simulated by ngspice in the `signoff run signoff/truce.toml` of `.ci/run` on a fresh
+clone with every core busy, unless a figure names another run. The lane figures come from the `lane`
+and `lane_short` benches, which run the whole transistor lane with the trim codes and taps that the logic
+holds after training on the link model and with the logic's PRBS7 words. Bit counts are simulated bits,
+so they prove no error rate. The model column is the far-end eye of the link model for the same bits,
+taps and codes, against the schematic's, in % of the schematic's. CPU times were taken with eight runs
+sharing eight cores, which about doubles them. The lane deck alone took about 380 s at tt on a less
+loaded machine.
 
 ### Lane, long route
 
 | Corner | Errors | Bits compared | Eye height | Eye width | Energy | Model against schematic | ngspice CPU, characterisation and lane | Limit |
 |---|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 °C) | 0 | 300 | 175.4 mV | 0.91 UI | 12.49 pJ/bit | 0.8 % | 101 s and 794 s | |
-| ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 183.7 mV | 0.86 UI | 11.81 pJ/bit | 6.7 % | 73 s and 678 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
-| ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 154.3 mV | 0.87 UI | 13.22 pJ/bit | 2.0 % | 94 s and 1127 s | |
+| tt (1.8 V, 27 °C) | 0 | 300 | 170.6 mV | 0.91 UI | 12.79 pJ/bit | 0.5 % | 163 s and 1059 s | |
+| ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 159.2 mV | 0.88 UI | 12.10 pJ/bit | 11.8 % | 108 s and 967 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
+| ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 155.5 mV | 0.87 UI | 13.60 pJ/bit | 0.4 % | 193 s and 1294 s | |
 
 With training off (long preset, every unit at code 5, `build/bin/truce_lane --bench lane --taps preset`
-in a tt run folder), the schematic's far-end eye was 126.7 mV and the model's 130.9 mV, 3.3 %
-apart. The trained taps open the tt eye from 126.7 mV to 175.4 mV.
+in a tt run folder, before the predriver's stream inverters), the schematic's far-end eye was 126.7 mV
+and the model's 130.9 mV, 3.3 % apart.
 
 The specification's limits are no errors in at least 127 bits at every corner and at most 45 pJ/bit. Its
 eye and PRBS rows call for the extracted output array, which is not drawn yet, so these schematic
-figures do not close them. The far-end eye at tt is in `doc/eye_long_tt.png`, and the insertion loss of
-both routes in `doc/channel_loss.png`. Eye height is the inner differential eye at the best sampling
-phase, and eye width the share of the UI, in steps of 1/100 UI, over which it stays open. Energy is the
-mean current into vdd and iref over whole PRBS7 periods, times vdd, over 3 Gb/s.
+figures do not close them. The far-end eye at ss is in `doc/eye_long_ss.png` and at tt in
+`doc/eye_long_tt.png` (`make lane-eye`), and the insertion loss of both routes in `doc/channel_loss.png`.
+Eye height is the inner differential eye at the best sampling phase, and eye width the share of the UI,
+in steps of 1/100 UI, over which it stays open. Energy is the mean current into vdd and iref over whole
+PRBS7 periods, times vdd, over 3 Gb/s.
 
 ### Lane, short route
 
-The `lane_short` bench runs the same lane on the short route in short-route mode, with the taps that the
-logic holds after training on the short route. Those taps put every cell on, so the energy is close to
-the long route's. The short-route preset (3 units on main, 1/2 unit on post, every other cell off at its
-cascode gate and predriver, the pre mux clock gated) gave 6.25 pJ/bit, no errors in 300 bits and a
-183.5 mV eye at tt, in a `signoff sim signoff/truce.toml lane_short --corner tt` run made before the
-bench took its taps from the logic.
+The `lane_short` bench runs the same lane on the short route in short-route mode. Training there keeps to
+the cells of the short-route preset (units 0 to 2 and the 1/2 cell) and never uses the pre tap, whose
+mux clock the mode gates, so every other cell stays off at its cascode gate and predriver. At each
+corner it puts all four cells on main.
 
 | Corner | Errors | Bits compared | Eye height | Eye width | Energy | Model against schematic | ngspice CPU, characterisation and lane | Limit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 300 | 538.2 mV | 0.94 UI | 12.31 pJ/bit | 1.2 % | 69 s and 746 s | energy ≤ 30 pJ/bit (20 stretch) |
-| ss | 0 | 300 | 555.0 mV | 0.87 UI | 11.64 pJ/bit | 2.0 % | 88 s and 625 s | |
-| ff | 0 | 300 | 501.0 mV | 0.96 UI | 13.06 pJ/bit | 3.6 % | 106 s and 1072 s | |
+| tt | 0 | 300 | 231.3 mV | 0.94 UI | 6.44 pJ/bit | 2.3 % | 161 s and 991 s | energy ≤ 30 pJ/bit (20 stretch) |
+| ss | 0 | 300 | 238.7 mV | 0.89 UI | 6.09 pJ/bit | 1.0 % | 103 s and 888 s | |
+| ff | 0 | 300 | 218.9 mV | 0.96 UI | 6.87 pJ/bit | 4.1 % | 196 s and 1220 s | |
 
 ### Link model
 
-These figures come from `signoff sim signoff/truce.toml model --corner C`: the corner's blocks are
-characterised on the schematic, the logic is brought up and trained on the link model, and the eyes are
-the model's. Eye heights at 1e-12 are estimates that assume 2 mV rms noise and 2 ps rms jitter. The
-PRBS31 count is 10⁶ bits of the logic's PRBS31 through the model on the long route with the trained taps,
-sliced at the best phase with the same noise and jitter, so it proves no rate below about 1e-6. Every
-unit trimmed to code 5 at each corner.
+These figures come from the `model` bench: the corner's blocks are characterised on the schematic, the
+logic is brought up and trained on the link model, and the eyes are the model's. Eye heights at 1e-12 are
+estimates that assume 2 mV rms noise and 2 ps rms jitter. The PRBS31 count is 10⁶ bits of the logic's
+PRBS31 through the model on the long route with the trained taps, sliced at the best phase with the same
+noise and jitter, so it proves no rate below about 1e-6. Every unit trimmed to code 5 at each corner.
 
 | Corner | Long route, preset | Long route, trained | Short route, preset | Short route, trained | PRBS31 errors | Characterisation CPU |
 |---|---|---|---|---|---|---|
-| tt | 96.4 mV | 140.5 mV | 156.3 mV | 501.0 mV | 0 in 10⁶ | 91 s |
-| ss | 109.1 mV | 156.4 mV | 177.0 mV | 551.9 mV | 0 in 10⁶ | 90 s |
-| ff | 84.6 mV | 125.2 mV | 137.4 mV | 453.0 mV | 0 in 10⁶ | 129 s |
+| tt | 96.9 mV | 133.9 mV | 156.3 mV | 199.9 mV | 0 in 10⁶ | 163 s |
+| ss | 109.7 mV | 139.0 mV | 176.4 mV | 214.7 mV | 0 in 10⁶ | 110 s |
+| ff | 85.1 mV | 124.2 mV | 137.8 mV | 183.9 mV | 0 in 10⁶ | 185 s |
 
-The specification asks for at least 25 mV on both routes. On the long route, training moves cells 7 and
-8 from pre to main and two or three of the 1/8 to 1/32 cells to post, and leaves no pre tap but 1/32 at
-ff. On the short route it puts the seven units and the 1/2 cell on main and two or three smaller fine
-cells on post, so the short-route lane then draws about the long route's tail current.
+The specification asks for at least 25 mV on both routes. The training trace at ss is in
+`doc/training_ss.png` and the bathtub of the trained long route at ss in `doc/bathtub_long_ss.png`, both
+drawn from the ss `model` run of the same sign-off (`make model-plots` redraws them from a run of its own).
+On the long route, training moves cells 7 and 8 from pre to main and some of the 1/8 to 1/32 cells to
+post. The model bench also prints `trim_failed_units`, the units that the logic's trim loop leaves at a
+range limit on the model, which is 0 at every corner.
+
+The training was also run with synthetic block figures on routes that the project writes in
+`tests/cases/routes/` (`build/bin/test_model "*training opens*"`, model): a board-dominated route of
+14.0 dB with 1.1 dB at DC went from 124.2 to 145.5 mV and a 16.0 dB route from 82.4 to 103.6 mV.
 
 ### Blocks
 
