@@ -151,20 +151,26 @@ void add_shifted(Mass& dst, const Mass& src, double shift, double weight, const 
     }
 }
 
+// Extend the lowest and highest sample of each last bit by cursor k
+void extend(const Cursors& cursors, std::size_t k, std::array<double, 2>& below, std::array<double, 2>& above)
+{
+    const double up = cursors.odd[k] + cursors.even[k];
+    const double down = -cursors.odd[k] + cursors.even[k];
+    const std::array<double, 2> old_below = below;
+    const std::array<double, 2> old_above = above;
+    below[1] = std::min(old_below[1], old_below[0] + up);
+    above[1] = std::max(old_above[1], old_above[0] + up);
+    below[0] = std::min(old_below[0], old_below[1] + down);
+    above[0] = std::max(old_above[0], old_above[1] + down);
+}
+
 // Lowest and highest voltage the chain can reach
 void reach(const Cursors& cursors, double low, double swing, double& lowest, double& highest)
 {
     std::array<double, 2> below = {low, low + swing};
     std::array<double, 2> above = below;
     for (std::size_t k = 0; k < cursors.odd.size(); ++k) {
-        const double up = cursors.odd[k] + cursors.even[k];
-        const double down = -cursors.odd[k] + cursors.even[k];
-        const std::array<double, 2> old_below = below;
-        const std::array<double, 2> old_above = above;
-        below[1] = std::min(old_below[1], old_below[0] + up);
-        above[1] = std::max(old_above[1], old_above[0] + up);
-        below[0] = std::min(old_below[0], old_below[1] + down);
-        above[0] = std::max(old_above[0], old_above[1] + down);
+        extend(cursors, k, below, above);
     }
     lowest = std::min({lowest, below[0], below[1]});
     highest = std::max({highest, above[0], above[1]});
@@ -402,14 +408,7 @@ std::array<double, 2> extremes(const Cursors& cursors, int cursor_bit, double lo
     std::array<double, 2> below = {low, low + swing};
     std::array<double, 2> above = below;
     for (std::size_t k = 0; k < cursors.odd.size(); ++k) {
-        const double up = cursors.odd[k] + cursors.even[k];
-        const double down = -cursors.odd[k] + cursors.even[k];
-        const std::array<double, 2> old_below = below;
-        const std::array<double, 2> old_above = above;
-        below[1] = std::min(old_below[1], old_below[0] + up);
-        above[1] = std::max(old_above[1], old_above[0] + up);
-        below[0] = std::min(old_below[0], old_below[1] + down);
-        above[0] = std::max(old_above[0], old_above[1] + down);
+        extend(cursors, k, below, above);
         if (cursors.offset[k] == 0) {
             below[static_cast<std::size_t>(1 - cursor_bit)] = none;
             above[static_cast<std::size_t>(1 - cursor_bit)] = -none;
