@@ -210,7 +210,8 @@ Review of the first lane
        ``minutes`` that holds with every core busy, and every deck prints its own ``cpu_s``.
      - ``signoff sim signoff/truce.toml BENCH --corner C`` for every bench at tt and ss (results
        below). The whole ``.ci/run`` on a fresh clone, with the model and both lane benches added, ended
-       SIGNOFF OPEN in 33 minutes and 177 CPU-minutes on 8 cores. The review decks took about 31 of
+       SIGNOFF OPEN in 33 minutes and 177 CPU-minutes on 8 cores, and in 30 minutes and 166 CPU-minutes
+       when run again. The review decks took about 31 of
        them and the six lane runs about 115, so L1 is not closed (``deck-cpu-budget`` and ``lane-cpu``
        in ``signoff/pending``). The block benches that hold no row moved out of CI to
        ``make block-benches``.
