@@ -420,6 +420,20 @@ Voltage grid too small for the ISI
    8-bin margin of the grid, and the eye stopped with an error. The grid now keeps one bin a cursor
    each side.
 
+Short-route taps on every cell
+   Training first searched every cell and tap in both modes. On the short route it put all seven units
+   and most fine cells on main, so the short-route lane drew about the long route's tail current
+   (12.31 pJ/bit in ``signoff sim signoff/truce.toml lane_short --corner tt``, schematic), and nothing kept it off the pre tap, whose mux clock the mode gates. Training in
+   short-route mode now keeps to the cells of the short-route preset and never uses the pre tap, which
+   gives 6.44 pJ/bit at tt (``lane_short`` in the sign-off of ``.ci/run``, schematic) with a 199.9 mV
+   model eye at 1e-12 (``model``, an estimate).
+
+Circuit fault read as a crash
+   The unit source drawn with 70 fingers makes the trim loop end that unit at code 10, and the model
+   bench then stopped with an error, which the sign-off counts as a crash and not as a catch. The model
+   bench now prints the count of units left at a range limit (``trim_failed_units``), a row of its own,
+   and the fault fails that row.
+
 Logic
 -----
 

@@ -122,14 +122,8 @@ double parse_number(const std::string& text, const std::string& what)
 
 double parse_positive(const std::string& text, const std::string& what)
 {
-    std::size_t used = 0;
-    double value = 0.0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !(value > 0.0))
+    double value = parse_number(text, what);
+    if (!(value > 0.0))
         throw std::runtime_error("garbled " + what + " '" + text + "'");
     return value;
 }
