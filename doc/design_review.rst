@@ -75,8 +75,8 @@ First review
      - misses return loss or margin
      - Low-threshold switches within 400 fF a side and a low-voltage cascode bias, checked at ss at
        both temperature ends.
-     - ``r8_headroom`` DC deck at ss, -40 and 125 C (results below). Return loss at both temperatures
-       is *not built yet*.
+     - ``r8_headroom`` DC deck at ss, -40 and 125 C, and the ``return_loss`` ac deck at both
+       temperature ends of every corner (results below).
    * - R9
      - A gate crossing at 60 % of vdd pulls the common node down at every transition and kicks vbc.
      - degrades margin
@@ -144,6 +144,12 @@ are rows of ``signoff/truce.toml``, so every sign-off run repeats them.
      -
      - 62.8 / 247 / 235 mV at -40 C, 97.3 / 56.8 / 79.7 mV at 125 C
      -
+   * - R8
+     - worst differential return loss at the pad from 10 MHz to 1.5 GHz, long preset, data held, at
+       -40 / 125 C (``return_loss``, at least 12 dB)
+     - 20.48 / 19.70 dB
+     - 19.35 / 17.63 dB
+     - 17.97 / 18.85 dB
    * - R9
      - lowest common node, peak kick on vbn / vbc, twelve cells under PRBS7
      -

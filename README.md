@@ -108,15 +108,29 @@ The training was also run with synthetic block figures on routes that the projec
 | drv_array | swing into 50 Ω ends and a 100 Ω far end (`driver`) | 798 mVppd | 865 mVppd | 736 mVppd | 730 to 870 mVppd |
 | drv_array | off-side pad capacitance with wire (`driver`) | 133 fF | 138 fF | 128 fF | ≤ 400 fF |
 | bias | settling after enable, to 0.5 % (`driver`) | 124 ns | 145 ns | 112 ns | ≤ 200 ns |
+| drv_array | worst differential return loss at the pad, 10 MHz to 1.5 GHz, at −40 / 125 °C (`return_loss`) | 20.48 / 19.70 dB | 19.35 / 17.63 dB | 17.97 / 18.85 dB | ≥ 12 dB |
 | drv_array | worst source / cascode above VDSsat, all current on one side, trim codes 5 and 9 (`r8_headroom`, ss at −40 and 125 °C) | | 59.6 / 75.5 mV | | ≥ 50 mV |
 | bias | peak kick on vbn / vbc, twelve cells under PRBS7, trim codes 5 and 9 (`r9_cell`, ss) | | 3.14 / 3.29 mV | | < 5 mV |
 | trim_comp | decision time for 5 mV (`trim_comp`) | 1.38 ns | 2.12 ns | 0.97 ns | ≤ 5 ns |
 
-The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom`, `r9_cell` and `l3_gate_skew` decks are the runs that
+The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom`, `r9_cell`, `l3_gate_skew` and `return_loss` decks are the runs that
 cover the design review's findings, listed in `doc/design_review.rst`. Their figures are rows of
 `signoff/truce.toml`, so CI holds them at every corner they name. The `ser16`, `ffe_streams`, `predrv`,
 `driver` and `trim_comp` benches hold no row of the specification, so they stay out of CI and run with
 `make block-benches` (configuration `benches/blocks.toml`, the same three corners), about 17 CPU-minutes.
+
+The `return_loss` deck holds the output stage in mission state. The twelve predrivers hold the
+long-route preset with the data at 1 on all three streams, every unit is at trim code 5 with trim_en and
+the sense bits low, and each pad carries 200 fF of pad and ESD. An ac current with no dc part flows into
+padp and out of padn, and the return loss is read from the differential impedance against 100 Ω at 50
+points a decade. The return-loss figures in the table come from `signoff sim signoff/truce.toml
+return_loss --corner C` on the schematic, which runs both temperature ends of the corner. Each run took
+16 to 22 CPU-seconds, about 12 of them for the kit's models, and the worst point was at 1.5 GHz in every
+run. The source leaves the common mode open. The held data puts more switches on one pad than on the
+other, but a scratch copy of the deck at tt and −40 °C that terminated the common mode in 25 Ω
+(mixed-mode Sdd11) read within 0.005 dB of the deck's figure. The deck includes bias, drv_sources and
+predrv itself, so a configuration that lists drv_array as its only cell can run it too. A scratch
+configuration of that kind read the same figures at tt and ss.
 
 Every deck prints its own ngspice CPU time as `cpu_s`. At tt the stream decks take about 3 minutes
 each, and the other block and review decks between 3 s and 2 minutes. The design review lists the CPU
@@ -204,7 +218,8 @@ make test
 `make test` is the project's test command. It runs under ctest the C++ unit tests of the route tool, of
 the lane measurement, of the characterisation, of the link model and of the logic bench, the Verilator
 lint of `rtl/`, an ngspice test of the even and odd UI measurement of the stream decks, and the
-gate-skew measurement of the `l3_gate_skew` deck on stand-ins with set delays (`tests/l3/run_cases.sh`).
+gate-skew measurement of the `l3_gate_skew` deck on stand-ins with set delays (`tests/l3/run_cases.sh`),
+and the return-loss measurement of the `return_loss` deck on known loads (`tests/return_loss/run_cases.sh`).
 The link model (`src/model`, described in `doc/model.rst`) estimates the far-end eye at 1e-12, trains
 the taps and counts errors over long PRBS31 runs from the block figures of a corner.
 
