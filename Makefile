@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all build test signoff clean stream-cases
 
-all: build tables
+all: build tables layout
 
 # Configure and build the C++ tools
 build:
@@ -36,3 +36,4 @@ clean:
 -include benches/lane.mk
 -include benches/blocks.mk
 -include benches/crossed/crossed.mk
+include layout/layout.mk
