@@ -463,3 +463,13 @@ Pattern switch inside a word
    generators restarted one cycle later. A word taken on that cycle came from the old PRBS31 state, not
    the seed. The mux now follows the registered select, so the first word after the switch starts at
    bit 0.
+
+Output array layout
+-------------------
+
+Tap contacts at the row ends
+   The first drawn array failed li.5 in both KLayout's deck and Magic's full rules at the ends of every
+   substrate tap row (``signoff run signoff/drv_array.toml --only drc,lvs,pex``). The row's contacts
+   started 0.06 um in from the tap's ends and its li stopped at the tap's edge, so the end contacts had
+   less than 0.08 um of li in every direction. The contacts of a tap row now start 0.08 um in from each
+   end.

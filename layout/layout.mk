@@ -7,7 +7,9 @@ GDSTK_DIR := build/gdstk
 GDSTK_SOURCE := $(GDSTK_DIR)/gdstk-$(GDSTK_VERSION)
 GDSTK_LIB := $(GDSTK_DIR)/build/src/libgdstk.a
 
-.PHONY: layout gdstk
+.PHONY: layout layout-plot gdstk
+
+PYTHON_EXE ?= python3
 
 layout: build/gds/drv_array.gds
 
@@ -38,3 +40,7 @@ build/bin/drv_array_layout: layout/drv_array/drv_array.cpp $(GDSTK_LIB)
 build/gds/drv_array.gds: build/bin/drv_array_layout
 	mkdir -p $(@D)
 	$< $@
+
+# Plot of the array, through KLayout's Python module
+layout-plot: build/gds/drv_array.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/drv_array_layout.png

@@ -192,8 +192,8 @@ The runs took 4 to 226 s of CPU each, about 25 CPU-minutes for the whole sweep. 
 ## Running it
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command on PATH, plus the
-Debian packages that `.ci/run` installs (cmake, g++, Catch2, FFTW 3, toml++, Eigen 3, gnuplot), and
-Verilator 5.046 and Icarus Verilog 13 on PATH.
+Debian packages that `.ci/run` installs (cmake, g++, Catch2, FFTW 3, toml++, Eigen 3, gnuplot, Qhull,
+zlib, curl), and Verilator 5.046 and Icarus Verilog 13 on PATH.
 On a fresh machine of that kind, build everything and run the tests with:
 
 ```
@@ -248,7 +248,53 @@ Other targets are `make lane-eye` (the lane at tt and its far-end eye in `doc/ey
 `make model-plots` (the training trace, the bathtub and the far-end eye at ss in `doc/`),
 `make block-benches` (the block benches that hold no row, at tt, ss and ff), `make crossed-corners`
 (the crossed-corner sweep), `make channel-plot` (`doc/channel_loss.png`), `make tables` (the sizing
-tables in `tables/`) and `make signoff` (the whole sign-off, as CI runs it).
+tables in `tables/`), `make layout` and `make layout-plot` (the drawn output array and
+`doc/drv_array_layout.png`) and `make signoff` (the whole sign-off, as CI runs it).
+
+## Layout
+
+The output array (`drv_array`) is the one drawn block. `layout/drv_array/drv_array.cpp` places its
+devices and draws its wires on the C++ library of gdstk 1.0.2, which is built from its source package
+from PyPI. `make layout` downloads that package into `build/gdstk/`, checks its sha256 and builds
+`libgdstk.a` (with Debian's `libqhull-dev` and `zlib1g-dev`), then builds and runs the program, which
+writes `build/gds/drv_array.gds`. `make all` includes this step, so CI draws the array from source and
+signs it off with `signoff run signoff/drv_array.toml`. `make layout-plot` redraws
+`doc/drv_array_layout.png` through KLayout's Python module (`$PYTHON_EXE`). The GDS is never committed.
+
+The cells are stacked in one column of 10 µm slots, with the reference cell at the bottom and cells 0 to
+11 above it. Each switch pair is drawn as two mirror images about the column's axis, padp's switch to
+the left and padn's to the right, so the two pad nets are mirror images of each other. The drains reach
+the pads through a binary tree over sixteen slot positions. Every node sits at the mean height of its
+slots, and each level has its own met4 track with met3 stubs between tracks, so every drain is the same
+length of wire from its pad and the cells switch together. The slots above the root are mirrored, so the
+switch rows of both halves face it. Each pad pin is a met5 square at the root. The eight res_high_po
+strips (5.73 µm by 2.25 µm) sit beside the root, four a side, with their pad heads joined at the root
+and their vdd heads tied to the vdd bus. The vdd, vbc, sns and vss buses run on met3 down the middle
+of the column. Every slot has its own substrate tap row and every gate circuit its own n-well tap, and
+vss is the only ground.
+
+| Check or figure | Result |
+|---|---|
+| DRC, KLayout's deck and Magic's full rules | no violation |
+| LVS | 117 devices and 64 ports match |
+| Area (`drv_array.area_um2`) | 8263.6 µm² |
+| Wiring capacitance of the whole array (`drv_array.wiring_fF`) | 534.2 fF |
+| Wiring capacitance of padp, and of padn | 63.5 fF each |
+| Planted fault `padn_drain_on_padp_side` | caught by LVS |
+
+These results come from a whole `signoff run signoff/drv_array.toml` of the extracted layout
+(capacitance only) in a working tree, not from CI. The pad-net figures are the sums of the capacitors
+on padp and on padn in `build/extracted/drv_array.spice` (`signoff extract signoff/drv_array.toml
+drv_array`). They leave out the drain junctions of the switches, which the device models carry from
+the drawn areas. The lane architecture budgets 400 fF a side for drain and wire capacitance. The
+array's return-loss row stays open until its deck is in the project, and the lane does not use the
+extracted array yet.
+
+Note that Magic extracts the strips as `sky130_fd_pr__res_high_po_5p73`, the kit's model for that exact
+width, while the schematic uses `sky130_fd_pr__res_high_po` with w = 5.73. LVS takes the two as the same
+resistor, but they simulate differently. In a scratch ngspice run of one strip of each model, the
+fixed-width model read 195.0 Ω against 197.0 Ω at tt and 27 °C, and 156.3 Ω against 173.4 Ω with
+the resistors low (the kit's `ll` section) at −40 °C.
 
 ## Sign-off
 
@@ -355,6 +401,7 @@ end with 0 failures and 0 unknown outputs in about 3 s of CPU.
 | `rtl/` | the SystemVerilog logic, one module a file |
 | `src/logic/` | the Verilated logic as the `truce_logic` library, and the `truce_logic` command bench |
 | `tables/` | gm/ID and inverter-delay tables with their decks |
+| `layout/` | the layout program of the output array, its make rules and its plot script |
 | `tests/` | unit tests, with the inputs they need in `tests/cases/` |
 | `doc/` | design review, design failures and plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
