@@ -39,7 +39,7 @@ Box grow(Box b, Nm d) { return {b.x0 - d, b.y0 - d, b.x1 + d, b.y1 + d}; }
 Nm center_x(Box b) { return (b.x0 + b.x1) / 2; }
 Nm center_y(Box b) { return (b.y0 + b.y1) / 2; }
 
-// Placement: optional mirror about each axis, then a shift
+// Placement by mirroring about each axis, then shifting
 struct Frame {
     Nm dx = 0, dy = 0;
     bool flip_x = false, flip_y = false;
@@ -122,15 +122,14 @@ struct Mos {
 struct MosPorts {
     std::vector<Box> strips;  // met1 over each source or drain strip, in device order
     Box gate;                 // met1 gate pad
-    Nm gate_via_y;
 };
 
 constexpr Nm strip_height = 290, finger_pitch = 440;
 
 Nm mos_height(const Mos& m) { return m.fingers * finger_pitch + strip_height; }
 
-// Device frame: diffusion at x 0..width, y 0..height, fingers along x, gate bar
-// at x < 0 with its contact below the diffusion.  Returns ports in the place frame.
+// The device frame has the diffusion at x 0..width and y 0..height, fingers along
+// x, and the gate bar at x < 0 with its contact below. Ports come in the place frame.
 MosPorts draw_mos(const Frame& cell, const Frame& place, const Mos& m) {
     Frame f = cell * place;
     Nm w = m.width, h = mos_height(m);
@@ -155,7 +154,6 @@ MosPorts draw_mos(const Frame& cell, const Frame& place, const Mos& m) {
     draw(f, mcon, box(-420, -420, -250, -250));
     draw(f, met1, box(-465, -900, -205, -190));
     ports.gate = place(box(-465, -900, -205, -190));
-    ports.gate_via_y = place.y(-725);
 
     // Source and drain strips
     std::vector<Nm> licons = cut_row(60, w - 60, 170, 170);
@@ -196,8 +194,10 @@ constexpr Nm gate_row_y = 1700;
 constexpr Nm cascode_y = 3545;
 constexpr Nm cascode_x = -5000;
 constexpr Nm switch_drain_y = 8060;  // centre of every switch drain strip
+
+// Every switch ends at the same outer x with its drain via there, so the leaf stubs
+// of the pad tree all have the same length.
 constexpr Nm switch_outer_x = 17500;
-constexpr Nm switch_inner_x = 7500;
 constexpr Nm drain_via_x = 17200;
 constexpr Nm sense_x = -6000;
 
@@ -226,7 +226,8 @@ void draw_cell(const Frame& cell, const CellSpec& spec) {
     bool reference = spec.suffix == "ref";
     std::string enable = reference ? "trim_en" : "cen" + spec.suffix;
 
-    // Substrate tap row
+    // Substrate tap row on vss, the only ground. A second ground tapping the same
+    // substrate would be shorted to it.
     tap_strip(cell, box(-cell_half_width, tap_y, cell_half_width, tap_y + 410), false);
     stack(cell, bus_vss, tap_y + 205, 1, 3);
 
@@ -237,6 +238,8 @@ void draw_cell(const Frame& cell, const CellSpec& spec) {
     MosPorts pass_n = draw_mos(cell, {400, gate_row_y}, {1000, 1, false, false});
     MosPorts off_n = draw_mos(cell, {2250, above, false, true}, {420, 1, false, false});
     MosPorts inverter_n = draw_mos(cell, {3550, gate_row_y}, {420, 1, false, false});
+
+    // N-well and its tap to vdd
     draw(cell, nwell, box(-4800, gate_row_y - 180, -320, above + 180));
     tap_strip(cell, box(-4600, gate_row_y, -4000, above), true);
 
@@ -273,7 +276,7 @@ void draw_cell(const Frame& cell, const CellSpec& spec) {
     draw(cell, met1, box(gate_x - 130, runner_cg - 160, gate_x + 130, cascode_y - 190));
     draw(cell, via1, around(gate_x, runner_cg, 150, 150));
 
-    // Cascode straps: sources down to the pin, drains up to the switches
+    // Join the cascode's sources under the src pin and take its drains up to the switches
     Nm w = cascode.width;
     std::vector<Nm> source_straps = {cascode_x + w / 2};
     if (w >= 5000) source_straps = {cascode_x + w / 4, cascode_x + w / 2, cascode_x + 3 * w / 4};
@@ -343,7 +346,9 @@ Nm drain_y(int slot) { return slot_frame(slot).y(switch_drain_y); }
 
 constexpr Nm pad_y = slot_pitch * 7 + gap / 2;  // equal to the mean of all drain rows
 
-// Pad tree over sixteen slots: track magnitudes and widths, root first
+// Pad tree tracks, root first (distance from the axis and width). The pad nets stay
+// on met3 and met4 with their pins on met5, high above the substrate, to keep the
+// pads' capacitance low.
 constexpr Nm track_x[] = {27200, 24700, 22200, 19700};
 constexpr Nm track_width[] = {2000, 1500, 1200, 1000};
 
@@ -363,9 +368,8 @@ void track_via(Nm x, Nm width, Nm y, Nm height) {
     cut_array(top_frame, 3, box(x - width / 2 + 90, y - height / 2 + 90, x + width / 2 - 90, y + height / 2 - 90));
 }
 
-// Every leaf of the tree lies the same length of wire from the root, so the cells
-// switch together: each node sits at the mean height of its slots and each level
-// has its own track.
+// Each node sits at the mean height of its slots and each level has its own track,
+// so every leaf lies the same length of wire from the root and the cells switch together.
 void draw_branch(int side, int level, int first, int count) {
     Nm x = side * track_x[level], w = track_width[level];
     Nm y = node_y(first, count);
@@ -388,7 +392,7 @@ void draw_branch(int side, int level, int first, int count) {
     }
 }
 
-// Termination strips: res_high_po, 5.73 um wide and 2.25 um long, pad head at y = 0
+// Termination strip (res_high_po, 5.73 um wide and 2.25 um long), pad head at y = 0
 constexpr Nm strip_width = 5730, head_length = 2080, body_length = 2250;
 constexpr Nm strip_length = 2 * head_length + body_length;
 
@@ -410,8 +414,8 @@ void draw_strip(const Frame& f) {
     strip_head(f * Frame{0, strip_length, false, true});
 }
 
-// Four strips a side in two columns, pad heads meeting at the root row; the vdd
-// heads sit at the outer ends and tie to the vdd bus.
+// Four strips a side in two columns, with the pad heads meeting at the root row and
+// the vdd heads at the outer ends
 constexpr Nm strip_columns[] = {3500, 10730};
 constexpr Nm strip_offset = 700;  // from the root row to each pad head
 
@@ -453,8 +457,7 @@ void draw_terminations(int side) {
     pin(top_frame, met5, side < 0 ? "padp" : "padn", around(root_x, pad_y, 2200, 2200));
 }
 
-// Cell sizes from circuits/drv_array.spice: the unit cascode is 60 um in six
-// fingers, its switches 20 um in two, and the fine cells halve each step.
+// Finger widths and counts of the schematic's cascodes and switches
 std::vector<CellSpec> cell_specs() {
     std::vector<CellSpec> cells;
     for (int i = 0; i < 7; i++) cells.push_back({std::to_string(i), {10000, 6, false, false}, {10000, 2, false, true}, true});
