@@ -102,7 +102,6 @@ xarray src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
 + cen0 cen1 cen2 cen3 cen4 cen5 cen6 cen7 cen8 cen9 cen10 cen11
 + sense0 0 0 0 0 0 0
 + trim_en vbc sns ref padp padn vdda 0 drv_array
-xwl_array padp padn sns ref 0 wl_drv_array
 
 .control
 set num_threads=1

@@ -123,7 +123,6 @@ xarray src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
 + cen0 cen1 cen2 cen3 cen4 cen5 cen6 cen7 cen8 cen9 cen10 cen11
 + lo lo lo lo lo lo lo
 + lo vbc sns ref padp padn vdd 0 drv_array
-xwl_array padp padn sns ref 0 wl_drv_array
 rsns vdd sns 300
 rref vdd ref 300
 

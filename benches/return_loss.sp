@@ -76,8 +76,6 @@ xarray src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
 + cen0 cen1 cen2 cen3 cen4 cen5 cen6 cen7 cen8 cen9 cen10 cen11
 + lo lo lo lo lo lo lo
 + lo vbc sns ref padp padn vdd 0 drv_array
-* Drop this line once the array is drawn, because its extraction holds these nets.
-xwl_array padp padn sns ref 0 wl_drv_array
 
 * sense and reference loads, 300 ohm kit resistors at tt
 xrsns vdd sns 0 sky130_fd_pr__res_high_po w=5.73 l=4.0

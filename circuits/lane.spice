@@ -55,7 +55,6 @@ xarray src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
 + gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11
 + cen0 cen1 cen2 cen3 cen4 cen5 cen6 cen7 cen8 cen9 cen10 cen11
 + sense0 sense1 sense2 sense3 sense4 sense5 sense6 trim_en vbc sns ref padp padn vdd vss drv_array
-xwl_array padp padn sns ref vss wl_drv_array
 
 * trim comparator
 xcomp sns ref cmp_ck trim_en cmp_out cmp_done vdd vss trim_comp

@@ -61,14 +61,6 @@ c11 src11 vss 5f
 c12 srcref vss 10f
 .ends wl_drv_sources
 
-* pad nets and the sense and reference lines to trim_comp
-.subckt wl_drv_array padp padn sns ref vss
-c1 padp vss 60f
-c2 padn vss 60f
-c3 sns vss 20f
-c4 ref vss 20f
-.ends wl_drv_array
-
 * comparator outputs to the synthesised logic
 .subckt wl_trim_comp cmp_out cmp_done vss
 c1 cmp_out vss 10f

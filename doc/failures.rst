@@ -473,3 +473,13 @@ Tap contacts at the row ends
    started 0.06 um in from the tap's ends and its li stopped at the tap's edge, so the end contacts had
    less than 0.08 um of li in every direction. The contacts of a tap row now start 0.08 um in from each
    end.
+
+Operating point of the edge deck on the extracted array
+   With the extracted array in place, the edge characterisation deck (six copies of the array, one per
+   cell scale) ran for over 20 CPU-minutes at tt without leaving its operating point
+   (``signoff sim signoff/truce.toml lane --corner tt``). The deck skipped gmin stepping, and source
+   stepping failed, so ngspice fell back to a transient operating point, which the coupling capacitors
+   of six extracted arrays made very slow. Dynamic gmin stepping finds the started bias in 15 s at tt
+   and in 13 to 25 s at ss and ff, with the same node voltages as the transient operating point on the
+   schematic (scratch copies of the deck). The edge deck now keeps gmin stepping on. The lane deck
+   still skips it, because there it once reached a false operating point at ff.

@@ -147,7 +147,6 @@ void write_current_deck(std::ostream& out, const CharacterisationDeck& deck)
     out << "+ " << list("gn", cell_count) << "\n";
     out << "+ " << list("cen", cell_count) << "\n";
     out << "+ " << list("sense", unit_count) << " trim_en vbc sns ref padp padn vdd 0 drv_array\n";
-    out << "xwl_array padp padn sns ref 0 wl_drv_array\n";
     out << "xcomp sns ref cmp_ck trim_en cmp_out cmp_done vdd 0 trim_comp\n";
     out << "xwl_comp cmp_out cmp_done 0 wl_trim_comp\n";
     out << "cpadp padp 0 " << number(pad_farads) << "\n";
@@ -369,7 +368,6 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
         for (int unit = 0; unit < unit_count; ++unit)
             out << " tie_low";
         out << " tie_low vbc sns" << s << " ref" << s << " padp" << s << " padn" << s << " vdd 0 drv_array\n";
-        out << "xwl_array" << s << " padp" << s << " padn" << s << " sns" << s << " ref" << s << " 0 wl_drv_array\n";
         out << "xcomp" << s << " sns" << s << " ref" << s << " tie_low tie_low cmp_out" << s << " cmp_done" << s
             << " vdd 0 trim_comp\n";
         out << "xwl_comp" << s << " cmp_out" << s << " cmp_done" << s << " 0 wl_trim_comp\n";
@@ -379,7 +377,10 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
     }
 
     // The finest cell swings 3 mV, so the tolerance is tighter than the lane's 2e-3.
-    out << ".options method=gear klu bypass=1 gminsteps=0 reltol=1e-3\n";
+    // Gmin stepping stays on here. Without it, the transient operating point of six extracted arrays
+    // ran for over 20 CPU-minutes at tt, where gmin stepping finds the started bias in seconds at tt,
+    // ss and ff.
+    out << ".options method=gear klu bypass=1 reltol=1e-3\n";
     out << ".save v(ck) v(smain)";
     for (std::size_t copy = 0; copy < edge_cells.size(); ++copy)
         out << " v(padp_" << copy << ") v(padn_" << copy << ")";

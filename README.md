@@ -305,11 +305,10 @@ the drawn areas. The lane architecture budgets 400 fF a side for drain and wire 
 array's return-loss row stays open until its deck is in the project, and the lane does not use the
 extracted array yet.
 
-Note that Magic extracts the strips as `sky130_fd_pr__res_high_po_5p73`, the kit's model for that exact
-width, while the schematic uses `sky130_fd_pr__res_high_po` with w = 5.73. LVS takes the two as the same
-resistor, but they simulate differently. In a scratch ngspice run of one strip of each model, the
-fixed-width model read 195.0 Ω against 197.0 Ω at tt and 27 °C, and 156.3 Ω against 173.4 Ω with
-the resistors low (the kit's `ll` section) at −40 °C.
+Magic extracts the strips as `sky130_fd_pr__res_high_po_5p73`, the kit's subcircuit for that exact
+width, which calls `sky130_fd_pr__res_high_po` with w = 5.73, so the extracted strips and the
+schematic's simulate alike. A one-strip ngspice deck of each at the kit's `ll` section and −40 °C read
+168.53 Ω for both.
 
 ## Sign-off
 
