@@ -146,10 +146,11 @@ are rows of ``signoff/truce.toml``, so every sign-off run repeats them.
      -
    * - R8
      - worst differential return loss at the pad from 10 MHz to 1.5 GHz, long preset, data held, at
-       -40 / 125 C (``return_loss``, at least 12 dB)
-     - 20.48 / 19.70 dB
-     - 19.35 / 17.63 dB
-     - 17.97 / 18.85 dB
+       -40 / 125 C, extracted array (``return_loss`` in both configurations, at least 12 dB; 20.48 /
+       19.70, 19.35 / 17.63 and 17.97 / 18.85 dB on the schematic before the array was drawn)
+     - 20.31 / 19.50 dB
+     - 19.20 / 17.50 dB
+     - 17.87 / 18.66 dB
    * - R9
      - lowest common node, peak kick on vbn / vbc, twelve cells under PRBS7
      -

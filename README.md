@@ -21,8 +21,9 @@ ngspice makes from the kit models.
 ## Results
 
 Every figure below comes from the schematic (hand-written SPICE with junction areas and estimated wire
-loads, no layout), simulated by ngspice in the `signoff run signoff/truce.toml` of `.ci/run` on a fresh
-clone with every core busy, unless a figure names another run. The lane figures come from the `lane`
+loads) with the output array taken from its drawn layout as a capacitance extraction, simulated by
+ngspice in the `signoff run signoff/truce.toml` of `.ci/run` on a fresh clone with every core busy,
+unless a figure names another run. Figures marked "extracted array" are of that kind. The lane figures come from the `lane`
 and `lane_short` benches, which run the whole transistor lane with the trim codes and taps that the logic
 holds after training on the link model and with the logic's PRBS7 words. Bit counts are simulated bits,
 so they prove no error rate. The model column is the far-end eye of the link model for the same bits,
@@ -34,18 +35,19 @@ loaded machine.
 
 | Corner | Errors | Bits compared | Eye height | Eye width | Energy | Model against schematic | ngspice CPU, characterisation and lane | Limit |
 |---|---|---|---|---|---|---|---|---|
-| tt (1.8 V, 27 °C) | 0 | 300 | 170.6 mV | 0.91 UI | 12.79 pJ/bit | 0.5 % | 163 s and 1059 s | |
-| ss (1.71 V, 125 °C, resistors and capacitors high) | 0 | 300 | 159.2 mV | 0.88 UI | 12.10 pJ/bit | 11.8 % | 108 s and 967 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
-| ff (1.89 V, −40 °C, resistors and capacitors low) | 0 | 300 | 155.5 mV | 0.87 UI | 13.60 pJ/bit | 0.4 % | 193 s and 1294 s | |
+| tt (1.8 V, 27 °C), extracted array | 0 | 300 | 171.0 mV | 0.92 UI | 12.81 pJ/bit | 0.3 % | 148 s and 1098 s | |
+| ss (1.71 V, 125 °C, resistors and capacitors high), extracted array | 0 | 300 | 158.8 mV | 0.89 UI | 12.08 pJ/bit | 12.4 % | 126 s and 978 s | eye ≥ 60 mV and ≥ 0.40 UI at ss |
+| ff (1.89 V, −40 °C, resistors and capacitors low), extracted array | 0 | 300 | 156.3 mV | 0.88 UI | 13.62 pJ/bit | 0.5 % | 201 s and 1394 s | |
 
 With training off (long preset, every unit at code 5, `build/bin/truce_lane --bench lane --taps preset`
 in a tt run folder, before the predriver's stream inverters), the schematic's far-end eye was 126.7 mV
 and the model's 130.9 mV, 3.3 % apart.
 
 The specification's limits are no errors in at least 127 bits at every corner and at most 45 pJ/bit. Its
-eye and PRBS rows call for the extracted output array, which is not drawn yet, so these schematic
-figures do not close them. The far-end eye at ss is in `doc/eye_long_ss.png` and at tt in
-`doc/eye_long_tt.png` (`make lane-eye`), and the insertion loss of both routes in `doc/channel_loss.png`.
+eye and PRBS rows call for the extracted output array, which these runs simulate in place of the
+array's schematic and wire loads. Before the array was drawn, the same benches on its schematic gave
+170.6, 159.2 and 155.5 mV at tt, ss and ff. The far-end eye at ss is in `doc/eye_long_ss.png` and at tt in
+`doc/eye_long_tt.png` (`make lane-eye`, drawn from a tt run on the schematic before the array was drawn), and the insertion loss of both routes in `doc/channel_loss.png`.
 Eye height is the inner differential eye at the best sampling phase, and eye width the share of the UI,
 in steps of 1/100 UI, over which it stays open. Energy is the mean current into vdd and iref over whole
 PRBS7 periods, times vdd, over 3 Gb/s.
@@ -59,13 +61,14 @@ corner it puts all four cells on main.
 
 | Corner | Errors | Bits compared | Eye height | Eye width | Energy | Model against schematic | ngspice CPU, characterisation and lane | Limit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 300 | 231.3 mV | 0.94 UI | 6.44 pJ/bit | 2.3 % | 161 s and 991 s | energy ≤ 30 pJ/bit (20 stretch) |
-| ss | 0 | 300 | 238.7 mV | 0.89 UI | 6.09 pJ/bit | 1.0 % | 103 s and 888 s | |
-| ff | 0 | 300 | 218.9 mV | 0.96 UI | 6.87 pJ/bit | 4.1 % | 196 s and 1220 s | |
+| tt, extracted array | 0 | 300 | 231.2 mV | 0.94 UI | 6.45 pJ/bit | 2.2 % | 156 s and 1076 s | energy ≤ 30 pJ/bit (20 stretch) |
+| ss, extracted array | 0 | 300 | 239.0 mV | 0.89 UI | 6.10 pJ/bit | 1.0 % | 124 s and 933 s | |
+| ff, extracted array | 0 | 300 | 219.4 mV | 0.95 UI | 6.88 pJ/bit | 3.9 % | 206 s and 1284 s | |
 
 ### Link model
 
-These figures come from the `model` bench: the corner's blocks are characterised on the schematic, the
+These figures come from the `model` bench: the corner's blocks are characterised on the schematic with
+the extracted output array, the
 logic is brought up and trained on the link model, and the eyes are the model's. Eye heights at 1e-12 are
 estimates that assume 2 mV rms noise and 2 ps rms jitter. The PRBS31 count is 10⁶ bits of the logic's
 PRBS31 through the model on the long route with the trained taps, sliced at the best phase with the same
@@ -73,9 +76,9 @@ noise and jitter, so it proves no rate below about 1e-6. Every unit trimmed to c
 
 | Corner | Long route, preset | Long route, trained | Short route, preset | Short route, trained | PRBS31 errors | Characterisation CPU |
 |---|---|---|---|---|---|---|
-| tt | 96.9 mV | 133.9 mV | 156.3 mV | 199.9 mV | 0 in 10⁶ | 163 s |
-| ss | 109.7 mV | 139.0 mV | 176.4 mV | 214.7 mV | 0 in 10⁶ | 110 s |
-| ff | 85.1 mV | 124.2 mV | 137.8 mV | 183.9 mV | 0 in 10⁶ | 185 s |
+| tt | 96.8 mV | 134.0 mV | 156.1 mV | 199.8 mV | 0 in 10⁶ | 157 s |
+| ss | 109.6 mV | 139.3 mV | 176.1 mV | 214.7 mV | 0 in 10⁶ | 124 s |
+| ff | 85.6 mV | 125.1 mV | 138.4 mV | 184.8 mV | 0 in 10⁶ | 221 s |
 
 The specification asks for at least 25 mV on both routes. The training trace at ss is in
 `doc/training_ss.png` and the bathtub of the trained long route at ss in `doc/bathtub_long_ss.png`, both
@@ -108,7 +111,8 @@ The training was also run with synthetic block figures on routes that the projec
 | drv_array | swing into 50 Ω ends and a 100 Ω far end (`driver`) | 798 mVppd | 865 mVppd | 736 mVppd | 730 to 870 mVppd |
 | drv_array | off-side pad capacitance with wire (`driver`) | 133 fF | 138 fF | 128 fF | ≤ 400 fF |
 | bias | settling after enable, to 0.5 % (`driver`) | 124 ns | 145 ns | 112 ns | ≤ 200 ns |
-| drv_array | worst differential return loss at the pad, 10 MHz to 1.5 GHz, at −40 / 125 °C (`return_loss`) | 20.48 / 19.70 dB | 19.35 / 17.63 dB | 17.97 / 18.85 dB | ≥ 12 dB |
+| drv_array | worst differential return loss at the pad, 10 MHz to 1.5 GHz, at −40 / 125 °C (`return_loss`), schematic with its wire loads | 20.48 / 19.70 dB | 19.35 / 17.63 dB | 17.97 / 18.85 dB | ≥ 12 dB |
+| drv_array | the same, extracted array (`return_loss`) | 20.31 / 19.50 dB | 19.20 / 17.50 dB | 17.87 / 18.66 dB | ≥ 12 dB |
 | drv_array | worst source / cascode above VDSsat, all current on one side, trim codes 5 and 9 (`r8_headroom`, ss at −40 and 125 °C) | | 59.6 / 75.5 mV | | ≥ 50 mV |
 | bias | peak kick on vbn / vbc, twelve cells under PRBS7, trim codes 5 and 9 (`r9_cell`, ss) | | 3.14 / 3.29 mV | | < 5 mV |
 | trim_comp | decision time for 5 mV (`trim_comp`) | 1.38 ns | 2.12 ns | 0.97 ns | ≤ 5 ns |
@@ -240,8 +244,8 @@ files into the model's block figures.
 
 | Deck | Blocks | Measures |
 |---|---|---|
-| `currents.sp` | bias, drv_sources, drv_array, trim_comp, wire loads | dc sweeps of codes 0 to 10: each unit's mission current (long preset, data held at 1) and, with its sense bit set and trim_en on, its current into the sense resistor; the fine cells and the reference cell; both resistors; the differential impedance of the array and terminations from 10 MHz to 20 GHz (ac, data held, pads and load removed) |
-| `edges.sp` | clkdiv, mux2_fr, twelve predrivers, bias, drv_sources, six drv_array copies, trim_comp, wire loads | the rising and falling differential pad voltage of each cell scale (unit, 1/2 to 1/32), alone on main at code 5, into its array's terminations, 200 fF a pad and 100 Ω across the pair, from the ck falling edge at the lane's clock pin that selects the edge |
+| `currents.sp` | bias, drv_sources, drv_array (extracted), trim_comp, wire loads | dc sweeps of codes 0 to 10: each unit's mission current (long preset, data held at 1) and, with its sense bit set and trim_en on, its current into the sense resistor; the fine cells and the reference cell; both resistors; the differential impedance of the array and terminations from 10 MHz to 20 GHz (ac, data held, pads and load removed) |
+| `edges.sp` | clkdiv, mux2_fr, twelve predrivers, bias, drv_sources, six drv_array copies (extracted), trim_comp, wire loads | the rising and falling differential pad voltage of each cell scale (unit, 1/2 to 1/32), alone on main at code 5, into its array's terminations, 200 fF a pad and 100 Ω across the pair, from the ck falling edge at the lane's clock pin that selects the edge |
 
 The edge deck has one final mux whose stream carries the long preset's selections, except that cells 7
 and 8 move from pre to main so that every scale is on the stream (ten selected predrivers where the
@@ -297,13 +301,16 @@ vss is the only ground.
 | Wiring capacitance of padp, and of padn | 63.5 fF each |
 | Planted fault `padn_drain_on_padp_side` | caught by LVS |
 
-These results come from a whole `signoff run signoff/drv_array.toml` of the extracted layout
-(capacitance only) in a working tree, not from CI. The pad-net figures are the sums of the capacitors
-on padp and on padn in `build/extracted/drv_array.spice` (`signoff extract signoff/drv_array.toml
-drv_array`). They leave out the drain junctions of the switches, which the device models carry from
-the drawn areas. The lane architecture budgets 400 fF a side for drain and wire capacitance. The
-array's return-loss row stays open until its deck is in the project, and the lane does not use the
-extracted array yet.
+These results come from the `signoff run signoff/drv_array.toml` of `.ci/run` on a fresh clone
+(extracted layout, capacitance only), which also met the array's return-loss row at every corner and
+both temperature ends (worst 17.50 dB at ss and 125 °C). The pad-net figures are the sums of the
+capacitors on padp and on padn in `build/extracted/drv_array.spice` (`signoff extract
+signoff/drv_array.toml drv_array`, in a working tree). They leave out the drain junctions of the
+switches, which the device models carry from the drawn areas. The lane architecture budgets 400 fF a
+side for drain and wire capacitance. That budget is not checked on its own here. The return-loss rows,
+which see the drains, the wiring and the terminations together, are met. Every lane, model and block
+run of `signoff/truce.toml` simulates this extraction in place of the array's schematic, and the
+array's wire loads are gone from `circuits/wire_loads.spice`.
 
 Magic extracts the strips as `sky130_fd_pr__res_high_po_5p73`, the kit's subcircuit for that exact
 width, which calls `sky130_fd_pr__res_high_po` with w = 5.73, so the extracted strips and the
