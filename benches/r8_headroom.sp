@@ -103,6 +103,106 @@ xarray src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
 + sense0 0 0 0 0 0 0
 + trim_en vbc sns ref padp padn vdda 0 drv_array
 
+* replica fingers of each cascode and switch, at the drawn cells' node voltages
+* The extracted array splits and renumbers its devices, so VDSsat is read from a finger of the
+* same width whose terminals copy the cell's nodes through unit-gain sources that load nothing.
+ercasd0 rcasd0 0 xarray.com0 0 1
+ercasg0 rcasg0 0 xarray.cg0 0 1
+ercass0 rcass0 0 src0 0 1
+xrcas0 rcasd0 rcasg0 rcass0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
+erswd0 rswd0 0 padn 0 1
+erswg0 rswg0 0 gn0 0 1
+ersws0 rsws0 0 xarray.com0 0 1
+xrsw0 rswd0 rswg0 rsws0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+ercasd1 rcasd1 0 xarray.com1 0 1
+ercasg1 rcasg1 0 xarray.cg1 0 1
+ercass1 rcass1 0 src1 0 1
+xrcas1 rcasd1 rcasg1 rcass1 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
+erswd1 rswd1 0 padn 0 1
+erswg1 rswg1 0 gn1 0 1
+ersws1 rsws1 0 xarray.com1 0 1
+xrsw1 rswd1 rswg1 rsws1 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+ercasd2 rcasd2 0 xarray.com2 0 1
+ercasg2 rcasg2 0 xarray.cg2 0 1
+ercass2 rcass2 0 src2 0 1
+xrcas2 rcasd2 rcasg2 rcass2 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
+erswd2 rswd2 0 padn 0 1
+erswg2 rswg2 0 gn2 0 1
+ersws2 rsws2 0 xarray.com2 0 1
+xrsw2 rswd2 rswg2 rsws2 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+ercasd3 rcasd3 0 xarray.com3 0 1
+ercasg3 rcasg3 0 xarray.cg3 0 1
+ercass3 rcass3 0 src3 0 1
+xrcas3 rcasd3 rcasg3 rcass3 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
+erswd3 rswd3 0 padn 0 1
+erswg3 rswg3 0 gn3 0 1
+ersws3 rsws3 0 xarray.com3 0 1
+xrsw3 rswd3 rswg3 rsws3 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+ercasd4 rcasd4 0 xarray.com4 0 1
+ercasg4 rcasg4 0 xarray.cg4 0 1
+ercass4 rcass4 0 src4 0 1
+xrcas4 rcasd4 rcasg4 rcass4 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
+erswd4 rswd4 0 padn 0 1
+erswg4 rswg4 0 gn4 0 1
+ersws4 rsws4 0 xarray.com4 0 1
+xrsw4 rswd4 rswg4 rsws4 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+ercasd5 rcasd5 0 xarray.com5 0 1
+ercasg5 rcasg5 0 xarray.cg5 0 1
+ercass5 rcass5 0 src5 0 1
+xrcas5 rcasd5 rcasg5 rcass5 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
+erswd5 rswd5 0 padn 0 1
+erswg5 rswg5 0 gn5 0 1
+ersws5 rsws5 0 xarray.com5 0 1
+xrsw5 rswd5 rswg5 rsws5 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+ercasd6 rcasd6 0 xarray.com6 0 1
+ercasg6 rcasg6 0 xarray.cg6 0 1
+ercass6 rcass6 0 src6 0 1
+xrcas6 rcasd6 rcasg6 rcass6 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
+erswd6 rswd6 0 padn 0 1
+erswg6 rswg6 0 gn6 0 1
+ersws6 rsws6 0 xarray.com6 0 1
+xrsw6 rswd6 rswg6 rsws6 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15
+ercasd7 rcasd7 0 xarray.com7 0 1
+ercasg7 rcasg7 0 xarray.cg7 0 1
+ercass7 rcass7 0 src7 0 1
+xrcas7 rcasd7 rcasg7 rcass7 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15
+erswd7 rswd7 0 padn 0 1
+erswg7 rswg7 0 gn7 0 1
+ersws7 rsws7 0 xarray.com7 0 1
+xrsw7 rswd7 rswg7 rsws7 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+ercasd8 rcasd8 0 xarray.com8 0 1
+ercasg8 rcasg8 0 xarray.cg8 0 1
+ercass8 rcass8 0 src8 0 1
+xrcas8 rcasd8 rcasg8 rcass8 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.15
+erswd8 rswd8 0 padn 0 1
+erswg8 rswg8 0 gn8 0 1
+ersws8 rsws8 0 xarray.com8 0 1
+xrsw8 rswd8 rswg8 rsws8 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15
+ercasd9 rcasd9 0 xarray.com9 0 1
+ercasg9 rcasg9 0 xarray.cg9 0 1
+ercass9 rcass9 0 src9 0 1
+xrcas9 rcasd9 rcasg9 rcass9 0 sky130_fd_pr__nfet_01v8 w=7.5 l=0.15
+erswd9 rswd9 0 padn 0 1
+erswg9 rswg9 0 gn9 0 1
+ersws9 rsws9 0 xarray.com9 0 1
+xrsw9 rswd9 rswg9 rsws9 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15
+ercasd10 rcasd10 0 xarray.com10 0 1
+ercasg10 rcasg10 0 xarray.cg10 0 1
+ercass10 rcass10 0 src10 0 1
+xrcas10 rcasd10 rcasg10 rcass10 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15
+erswd10 rswd10 0 padn 0 1
+erswg10 rswg10 0 gn10 0 1
+ersws10 rsws10 0 xarray.com10 0 1
+xrsw10 rswd10 rswg10 rsws10 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15
+ercasd11 rcasd11 0 xarray.com11 0 1
+ercasg11 rcasg11 0 xarray.cg11 0 1
+ercass11 rcass11 0 src11 0 1
+xrcas11 rcasd11 rcasg11 rcass11 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
+erswd11 rswd11 0 padn 0 1
+erswg11 rswg11 0 gn11 0 1
+ersws11 rsws11 0 xarray.com11 0 1
+xrsw11 rswd11 rswg11 rsws11 0 sky130_fd_pr__nfet_01v8_lvt w=0.625 l=0.15
+
 .control
 set num_threads=1
 
@@ -137,8 +237,8 @@ foreach code 5 9
     set s = $sources[$&j]
     set c = "$&i"
     let src_mv[i] = 1000 * (v(src{$c}) - @m.xsources.{$s}.msky130_fd_pr__nfet_01v8[vdsat])
-    let cas_mv[i] = 1000 * (v(xarray.com{$c}) - v(src{$c}) - @m.xarray.xcas{$c}.msky130_fd_pr__nfet_01v8[vdsat])
-    let sw_mv[i] = 1000 * (v(padn) - v(xarray.com{$c}) - @m.xarray.xswn{$c}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let cas_mv[i] = 1000 * (v(xarray.com{$c}) - v(src{$c}) - @m.xrcas{$c}.msky130_fd_pr__nfet_01v8[vdsat])
+    let sw_mv[i] = 1000 * (v(padn) - v(xarray.com{$c}) - @m.xrsw{$c}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     let i = i + 1
   end
   print src_mv cas_mv sw_mv
@@ -221,7 +321,7 @@ op
 let trim_com_mv = 1000 * v(xarray.com0)
 let trim_drop_mv = 1000 * (v(sns) - v(xarray.com0))
 let trim_src_margin_mv = 1000 * (v(src0) - @m.xsources.xunit0.msky130_fd_pr__nfet_01v8[vdsat])
-let trim_cas_margin_mv = 1000 * (v(xarray.com0) - v(src0) - @m.xarray.xcas0.msky130_fd_pr__nfet_01v8[vdsat])
+let trim_cas_margin_mv = 1000 * (v(xarray.com0) - v(src0) - @m.xrcas0.msky130_fd_pr__nfet_01v8[vdsat])
 echo "trim_com_mv = $&trim_com_mv"
 echo "trim_drop_mv = $&trim_drop_mv"
 echo "trim_src_margin_mv = $&trim_src_margin_mv"

@@ -483,3 +483,11 @@ Operating point of the edge deck on the extracted array
    and in 13 to 25 s at ss and ff, with the same node voltages as the transient operating point on the
    schematic (scratch copies of the deck). The edge deck now keeps gmin stepping on. The lane deck
    still skips it, because there it once reached a false operating point at ff.
+
+Headroom deck on the extracted array
+   The first CI run with the extracted array stopped ``r8_headroom`` at ss with no value, because the deck
+   read each cascode's and switch's VDSsat by device name and the extraction splits the devices into
+   renumbered fingers. The deck now reads VDSsat from replica fingers of the same width, whose terminals
+   copy the cell's node voltages through unit-gain sources. On the schematic the replicas give the
+   same margins as the device probes did (59.62 and 75.54 mV at ss, ``signoff sim signoff/truce.toml
+   r8_headroom --corner ss --schematic``), and on the extracted array 58.77 and 75.58 mV.
