@@ -114,6 +114,7 @@ The training was also run with synthetic block figures on routes that the projec
 | drv_array | worst differential return loss at the pad, 10 MHz to 1.5 GHz, at −40 / 125 °C (`return_loss`), schematic with its wire loads | 20.48 / 19.70 dB | 19.35 / 17.63 dB | 17.97 / 18.85 dB | ≥ 12 dB |
 | drv_array | the same, extracted array (`return_loss`) | 20.31 / 19.50 dB | 19.20 / 17.50 dB | 17.87 / 18.66 dB | ≥ 12 dB |
 | drv_array | worst source / cascode above VDSsat, all current on one side, trim codes 5 and 9 (`r8_headroom`, ss at −40 and 125 °C) | | 59.6 / 75.5 mV | | ≥ 50 mV |
+| drv_array | the same, extracted array (`signoff sim signoff/truce.toml r8_headroom --corner ss`, in a working tree) | | 58.8 / 75.6 mV | | ≥ 50 mV |
 | bias | peak kick on vbn / vbc, twelve cells under PRBS7, trim codes 5 and 9 (`r9_cell`, ss) | | 3.14 / 3.29 mV | | < 5 mV |
 | trim_comp | decision time for 5 mV (`trim_comp`) | 1.38 ns | 2.12 ns | 0.97 ns | ≤ 5 ns |
 
