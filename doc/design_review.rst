@@ -221,7 +221,9 @@ Review of the first lane
        when run again. The review decks took about 31 of
        them and the six lane runs about 115, so L1 is not closed (``deck-cpu-budget`` and ``lane-cpu``
        in ``signoff/pending``). The block benches that hold no row moved out of CI to
-       ``make block-benches``.
+       ``make block-benches``. With the extracted output array in every lane run, ``.ci/run`` on a
+       fresh clone took 38.8 minutes and 193 CPU-minutes, and ended SIGNOFF FAIL on the headroom deck,
+       which could not read the drawn array's devices until it moved to replica fingers.
    * - L2
      - ``truce_route`` wrote no network for 2 cm of package and 1 m of the long route's board, nor for
        lossier boards past 14.5 dB at 1.5 GHz.
