@@ -36,4 +36,5 @@ clean:
 -include benches/lane.mk
 -include benches/blocks.mk
 -include benches/crossed/crossed.mk
+-include doc/datasheet.mk
 include layout/layout.mk

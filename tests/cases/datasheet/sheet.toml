@@ -1,0 +1,37 @@
+# Datasheet layout for the tests
+[[group]]
+title = "Lane"
+benches = ["lane"]
+
+[[group]]
+title = "Link model"
+benches = ["model"]
+
+[[group]]
+title = "Pad"
+benches = ["return_loss"]
+
+[[group]]
+title = "Logic"
+benches = ["logic*"]
+
+[[group]]
+title = "Review rows"
+benches = ["r[0-9]*", "l[0-9]*"]
+
+[[figure]]
+figure = "lane.eye_height_mv"
+unit = "mV"
+about = "far-end eye height"
+
+[[plot]]
+column = "eye"
+row = "lane.eye_height_mv"
+
+[[plot]]
+column = "return_loss"
+row = "rl"
+
+[[plot]]
+column = "energy"
+row = "energy"

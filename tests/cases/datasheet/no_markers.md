@@ -1,0 +1,3 @@
+# Small lane
+
+No generated block here.
