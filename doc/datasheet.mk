@@ -13,4 +13,4 @@ datasheet: build
 	  --run signoff/truce.toml "$(RUN)" "$(RUN_NAME)" \
 	  $(if $(ARRAY_RUN),--run signoff/drv_array.toml "$(ARRAY_RUN)" "$(ARRAY_RUN_NAME)") \
 	  --readme README.md --plot-data $(DATASHEET_DIR)/corners.csv
-	gnuplot -e "data='$(DATASHEET_DIR)/corners.csv'; output='doc/corners.png'" doc/plots/corners.gp
+	gnuplot -e "data='$(DATASHEET_DIR)/corners.csv'; output='doc/corners.png'; run='$(RUN_NAME)'" doc/plots/corners.gp
