@@ -140,7 +140,7 @@ void load_config(const std::string& root, const std::string& path, Config& confi
         fail(path + ": " + std::string(error.description()));
     }
 
-    // Included files come first, as in the run's table
+    // Load included files first, as the run's table lists their rows first
     for (const std::string& include : text_list(table.get("include"), path + ": include"))
         load_config(root, include, config, depth + 1);
 
@@ -349,7 +349,7 @@ Row extra_row(const ExtraFigure& extra, const Run& run, const Config& config)
                 value = parse_number(found->second, path.string() + ": " + figure_name);
         }
 
-        // A swept point stands in for the plain corner
+        // Let a swept point stand in for the plain corner
         if (!point->at.empty())
             for (std::size_t i = 0; i < row.points.size(); ++i)
                 if (row.points[i].corner == point->corner && row.points[i].at.empty() &&
@@ -457,7 +457,7 @@ std::string sources_sentence(const std::vector<Row>& rows)
         }
     }
 
-    // Rows whose bench the configuration does not hold have no source
+    // List the rows without a bench, which have no source
     std::string missing;
     for (const std::string& config : configs)
         missing += " `" + config + "` has no bench for " + join_words(benchless[config]) + ".";
@@ -569,7 +569,7 @@ std::vector<TableRow> read_table(const std::string& path)
         for (std::string& cell : cells)
             cell = trim(cell);
 
-        // Header, then its rule
+        // Read the header, then skip its rule
         if (header.empty()) {
             header = cells;
             for (std::size_t i = 0; i < cells.size(); ++i)
@@ -682,12 +682,16 @@ Point parse_where(const std::string& where, const std::vector<Corner>& corners)
     if (std::none_of(corners.begin(), corners.end(),
                      [&](const Corner& corner) { return corner.name == point.corner; }))
         fail("unknown corner in '" + where + "'");
+    // Keep a word that is not a sweep as a key of its own, so that rows without it fold it away
     std::string token;
     while (in >> token) {
         const auto equal = token.find('=');
-        if (equal == std::string::npos || equal == 0 || equal + 1 == token.size())
+        if (equal == std::string::npos)
+            point.at.emplace_back(token, "");
+        else if (equal == 0 || equal + 1 == token.size())
             fail("cannot read '" + token + "' in '" + where + "'");
-        point.at.emplace_back(token.substr(0, equal), token.substr(equal + 1));
+        else
+            point.at.emplace_back(token.substr(0, equal), token.substr(equal + 1));
     }
     return point;
 }
@@ -723,7 +727,7 @@ Datasheet build(const std::string& root, const std::vector<Run>& runs, const She
         const std::vector<TableRow> table = read_table(folder + "/table.md");
         const std::vector<Value> values = read_values(folder + "/values.csv");
 
-        // Rows of the configuration, with their columns
+        // Make a row of each spec, with its columns
         std::vector<Row> run_rows;
         for (const Spec& spec : config.specs) {
             const auto dot = spec.figure.find('.');
@@ -744,7 +748,7 @@ Datasheet build(const std::string& root, const std::vector<Run>& runs, const She
             run_rows.push_back(row);
         }
 
-        // Status of each row from the run's table
+        // Take each row's status from the run's table
         std::vector<bool> matched(run_rows.size(), false);
         for (const TableRow& entry : table) {
             std::size_t i = 0;
@@ -759,7 +763,7 @@ Datasheet build(const std::string& root, const std::vector<Run>& runs, const She
             run_rows[i].status = normal_status(entry.status);
         }
 
-        // Figures of each row
+        // Add the run's figures to their rows
         std::set<std::string> layout_rows;
         for (const Value& value : values) {
             const auto found = std::find_if(run_rows.begin(), run_rows.end(),
@@ -791,7 +795,7 @@ Datasheet build(const std::string& root, const std::vector<Run>& runs, const She
         configs.push_back(config);
     }
 
-    // Bench figures without a row, from the first run that has the bench
+    // Add bench figures without a row, from the first run that has the bench
     for (const ExtraFigure& extra : sheet.figures) {
         const std::string bench = extra.figure.substr(0, extra.figure.find('.'));
         std::size_t i = 0;
@@ -802,7 +806,7 @@ Datasheet build(const std::string& root, const std::vector<Run>& runs, const She
         rows.push_back(extra_row(extra, runs[i], configs[i]));
     }
 
-    // Rows go to the first group that names their bench, or to a group of their own
+    // Put each row in the first group that names its bench, or in a group of its own
     for (const Row& row : rows) {
         auto group = std::find_if(result.groups.begin(), result.groups.end(), [&](const Group& entry) {
             return std::any_of(entry.benches.begin(), entry.benches.end(),
@@ -835,7 +839,7 @@ std::string markdown(const Datasheet& sheet)
     };
 
     for (const Group& group : sheet.groups) {
-        // Columns of the group, by corner and then by sweep value
+        // Order the group's columns by corner and then by sweep value
         std::vector<Point> columns;
         for (const Row& row : group.rows)
             for (const Point& point : row.points)
@@ -877,7 +881,7 @@ std::string markdown(const Datasheet& sheet)
             out << ' ' << (row.judged ? limit_text(row) : "none") << " | " << row.status << " |\n";
         }
 
-        // Runs and sources of the table
+        // Name the runs and sources under the table
         std::vector<std::string> run_names;
         for (const Row& row : group.rows)
             if (std::find(run_names.begin(), run_names.end(), row.run_name) == run_names.end())
@@ -895,7 +899,7 @@ std::string plot_data(const Datasheet& sheet, const Sheet& layout)
         out << ',' << column.column;
     out << '\n';
 
-    // Worst value of each row at each corner, over its sweeps
+    // Take the worst value of each row at each corner, over its sweeps
     std::vector<std::vector<std::optional<double>>> table(sheet.corners.size());
     for (const PlotColumn& column : layout.plot) {
         const Row* found = nullptr;

@@ -38,3 +38,18 @@ figure = "r5_divider.phase_ps"
 max = 5
 unit = "ps"
 about = "phase error of the divider"
+
+[[bench]]
+name = "r6_mismatch"
+deck = "r6.sp"
+cell = ["div"]
+
+[[spec]]
+name = "r6_offset"
+figure = "r6_mismatch.offset_mv"
+max = 3
+samples = 2
+corners = ["tt"]
+reason = "mismatch at the typical corner"
+unit = "mV"
+about = "offset over mismatch samples"

@@ -55,6 +55,7 @@ From the small run. Every figure comes from the RTL.
 | Row | tt | ss | ff | Limit | Status |
 |---|---|---|---|---|---|
 | Phase error of the divider (`r5_phase`) | 1.25 ps | 2.5 ps | −0.5 ps | ≤ 5 ps | met |
+| Offset over mismatch samples (`r6_offset`) | 1.2 to 2.4 mV | | | ≤ 3 mV | met |
 
 From the small run. Every figure comes from the schematic.
 

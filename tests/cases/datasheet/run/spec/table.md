@@ -10,3 +10,4 @@
 | unit weight error after trim | at most 1.5 |  | % |  |  |  | not measured |
 | failed checks of the logic bench | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | phase error of the divider | at most 5 | 2.5 | ps | ss | -0.5 | 2.5 | met on the schematic |
+| offset over mismatch samples | at most 3 | 2.4 | mV | tt seed=2 | 1.2 | 2.4 | met on the schematic |
