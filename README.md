@@ -169,7 +169,8 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a0034
 
 The lane, lane_short and model benches of the CI run (`signoff run signoff/truce.toml` in `.ci/run` on
 a fresh clone of commit 1a00343) took the following ngspice CPU times. Eight runs shared eight cores,
-which about doubles them. The lane deck alone took about 380 s at tt on a less loaded machine.
+which about doubles them. A tt lane run in a working tree on a less loaded machine, before the array was
+drawn, took about 380 s for the lane deck alone.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -188,10 +189,11 @@ in a tt run folder, before the predriver's stream inverters), the schematic's fa
 and the model's 130.9 mV, 3.3 % apart.
 
 The specification's eye and PRBS rows call for the extracted output array, which these runs simulate in
-place of the array's schematic and wire loads. Before the array was drawn, the same benches on its
-schematic gave 170.6, 159.2 and 155.5 mV of far-end eye at tt, ss and ff. The far-end eye at ss is in
-`doc/eye_long_ss.png` and at tt in `doc/eye_long_tt.png` (`make lane-eye`, drawn from a tt run on the
-schematic before the array was drawn), and the insertion loss of both routes in `doc/channel_loss.png`.
+place of the array's schematic and wire loads. In an earlier CI run on a fresh clone, before the array
+was drawn, the same benches on its schematic gave 170.6, 159.2 and 155.5 mV of far-end eye at tt, ss and
+ff. The far-end eye at ss is in `doc/eye_long_ss.png` and at tt in `doc/eye_long_tt.png` (`make
+lane-eye`, drawn from a tt run on the schematic before the array was drawn), and the insertion loss of
+both routes in `doc/channel_loss.png`.
 
 The training trace at ss is in `doc/training_ss.png` and the bathtub of the trained long route at ss in
 `doc/bathtub_long_ss.png`, both drawn from the ss `model` run of the same sign-off (`make model-plots`
