@@ -96,7 +96,8 @@ First review
      - A unit is on while a tap or its sense bit is set. Cells turn off at the cascode gate, so source
        gates stay on vbn, and rst waits for the bias after every change of the enabled set.
      - Logic bench cases ``r11_bias_hold`` and the mode cases, whose monitor holds rst high for
-       256 cycles after every change of the enabled set. The enable-step deck is *not built yet*.
+       256 cycles after every change of the enabled set. ``r11_enable_step`` deck at ss, -40 and
+       125 C (results below), rows ``r11_settle_trim_to_long`` and ``r11_settle_short_to_long``.
 
 Results of the review decks
 ---------------------------
@@ -156,6 +157,23 @@ are rows of ``signoff/truce.toml``, so every sign-off run repeats them.
      -
      - 586 mV, 0.76 / 0.36 mV
      -
+   * - R11
+     - time for every cell current to stay within 0.5 % of its final value after the taps change,
+       from trim of unit 6 / from the short-route preset to the long-route preset, at -40 and 125 C,
+       extracted array (``--at temp=-40`` and ``--at temp=125``, at most the bias wait of 256 cycles)
+     -
+     - 51.2 / 45.7 ns (10 / 9 cycles) at -40 C, 55.3 / 52.2 ns (11 / 10 cycles) at 125 C
+     -
+
+In the waveforms of the enable-step deck at 125 C, the cell currents overshoot as the source drains rise
+and lift vbn through their gate-drain capacitance, and all cells settle together because every source
+shares vbn. The bias wait is about 23 times the longest settling time. The deck's settling measurement
+is tested on currents with known answers (``tests/r11/run_cases.sh``), and ``tests/r11/bias_wait.py``
+fails unless the rows' limit, the logic bench's wait and ``BIAS_WAIT`` in ``rtl/truce_seq.sv`` are
+equal. Two scratch changes of the sequencer, one that skipped the wait after trim and one that skipped
+it on the change from short to long, were each reported by the monitor of the logic bench in
+``modes_long_short_long`` and ``modes_from_short``, and the first also in every other case that runs
+the bring-up.
 
 In trim, the sense switch drops about 0.32 V at code 10, far more than 0.07 V. The R8 deck shows that the
 source and cascode stay saturated at that drain voltage (59 and 374 mV above VDSsat at -40 C, 90 and
@@ -359,6 +377,11 @@ The CPU time of each deck is its own ``cpu_s``, from runs on a machine shared wi
      - 4 s
      - 8 s
      - 2
+   * - ``r11_enable_step``, -40 / 125 C, extracted array
+     -
+     - 84 / 78 s
+     -
+     - 6
 
 All block and review decks together take about 40 CPU-minutes at three corners. That is still well
 above the few CPU-minutes that the CI budget leaves them beside the lane benches, so L1 is not closed.

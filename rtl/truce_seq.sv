@@ -3,8 +3,9 @@
 
 module truce_seq #(
     // The driver bench at ss (signoff sim signoff/truce.toml driver --corner ss) settles the bias
-    // 145 ns after enable, and vbn takes about 0.4 us to recover when source gates return to it.
-    // 256 cycles (1.37 us) keeps more than three times the longer of the two.
+    // 145 ns after enable, and r11_enable_step at ss settles every cell current within 56 ns of the taps
+    // change. 256 cycles (1.37 us) keeps more than nine times the longer of the two. The r11 rows
+    // of signoff/truce.toml take this value as their limit, and tests/r11/bias_wait.py holds them equal.
     parameter int BIAS_WAIT = 256
 ) (
     input  logic        ckpar,

@@ -116,9 +116,10 @@ The training was also run with synthetic block figures on routes that the projec
 | drv_array | worst source / cascode above VDSsat, all current on one side, trim codes 5 and 9 (`r8_headroom`, ss at −40 and 125 °C) | | 59.6 / 75.5 mV | | ≥ 50 mV |
 | drv_array | the same, extracted array (`signoff sim signoff/truce.toml r8_headroom --corner ss`, in a working tree) | | 58.8 / 75.6 mV | | ≥ 50 mV |
 | bias | peak kick on vbn / vbc, twelve cells under PRBS7, trim codes 5 and 9 (`r9_cell`, ss) | | 3.14 / 3.29 mV | | < 5 mV |
+| bias | every cell current within 0.5 % after the taps change, trim / short-route to long-route preset, at −40 and 125 °C, extracted array (`r11_enable_step`, ss) | | 10 / 9 cycles at −40 °C, 11 / 10 at 125 °C | | ≤ 256 cycles |
 | trim_comp | decision time for 5 mV (`trim_comp`) | 1.38 ns | 2.12 ns | 0.97 ns | ≤ 5 ns |
 
-The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom`, `r9_cell`, `l3_gate_skew` and `return_loss` decks are the runs that
+The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom`, `r9_cell`, `r11_enable_step`, `l3_gate_skew` and `return_loss` decks are the runs that
 cover the design review's findings, listed in `doc/design_review.rst`. Their figures are rows of
 `signoff/truce.toml`, so CI holds them at every corner they name. The `ser16`, `ffe_streams`, `predrv`,
 `driver` and `trim_comp` benches hold no row of the specification, so they stay out of CI and run with
@@ -222,9 +223,12 @@ make test
 
 `make test` is the project's test command. It runs under ctest the C++ unit tests of the route tool, of
 the lane measurement, of the characterisation, of the link model and of the logic bench, the Verilator
-lint of `rtl/`, an ngspice test of the even and odd UI measurement of the stream decks, and the
+lint of `rtl/`, an ngspice test of the even and odd UI measurement of the stream decks, the
 gate-skew measurement of the `l3_gate_skew` deck on stand-ins with set delays (`tests/l3/run_cases.sh`),
-and the return-loss measurement of the `return_loss` deck on known loads (`tests/return_loss/run_cases.sh`).
+the return-loss measurement of the `return_loss` deck on known loads (`tests/return_loss/run_cases.sh`),
+the settling measurement of the `r11_enable_step` deck on currents with known answers
+(`tests/r11/run_cases.sh`), and a check that the sequencer's `BIAS_WAIT`, the logic bench and the
+deck's rows give the same bias wait (`tests/r11/bias_wait.py`).
 The link model (`src/model`, described in `doc/model.rst`) estimates the far-end eye at 1e-12, trains
 the taps and counts errors over long PRBS31 runs from the block figures of a corner.
 
@@ -364,8 +368,10 @@ user word is taken on each cycle with word_take high, so you must hold it on use
 
 The bias wait is 256 ckpar cycles (1.37 µs). It follows every change of the set of cells that are on, and
 rst stays high for the whole of it. The driver bench at ss
-(`signoff sim signoff/truce.toml driver --corner ss`, schematic) settles the bias in 145 ns, and the design
-review estimates about 0.4 µs for vbn to recover when source gates return to it.
+(`signoff sim signoff/truce.toml driver --corner ss`, schematic) settles the bias in 145 ns. After the taps
+change from trim to the long-route preset, or from the short-route to the long-route preset, every cell
+current is within 0.5 % of its final value in at most 55.3 ns (11 cycles) in the `r11_enable_step` deck
+(`signoff sim signoff/truce.toml r11_enable_step --corner ss --at temp=-40`, and `temp=125`, extracted array).
 
 Each unit starts at code 5. The loop steps up until cmp_out rises and then back one code, or steps down
 until it falls, so every unit keeps the highest code at which it reads below the reference. It takes a
