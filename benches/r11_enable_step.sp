@@ -6,6 +6,7 @@
 * loop finishes and the sequencer loads and applies the preset. The sources below hold the
 * long-route preset, and .control alters them for each run. Settling is timed from the taps,
 * because the sequencer restarts its bias wait on every change of the enabled set.
+
 * supplies, bias on, trim code 5 on every unit
 vsup vdd 0 {vdd}
 iref vdd iref 100u

@@ -5,7 +5,6 @@
 
 .control
 echo "$bench: settling of $settle_case"
-let settle_last = length(time) - 1
 let settle_worst = 0
 let settle_worst_cell = -1
 let settle_bad = 0
