@@ -160,7 +160,7 @@ are rows of ``signoff/truce.toml``, so every sign-off run repeats them.
    * - R11
      - time for every cell current to stay within 0.5 % of its final value after the taps change,
        from trim of unit 6 / from the short-route preset to the long-route preset, at -40 and 125 C,
-       extracted array (``--at temp=-40`` and ``--at temp=125``, at most the bias wait of 256 cycles)
+       extracted array (``--at temp=-40,125``, at most the bias wait of 256 cycles)
      -
      - 51.2 / 45.7 ns (10 / 9 cycles) at -40 C, 55.3 / 52.2 ns (11 / 10 cycles) at 125 C
      -
@@ -379,7 +379,7 @@ The CPU time of each deck is its own ``cpu_s``, from runs on a machine shared wi
      - 2
    * - ``r11_enable_step``, -40 / 125 C, extracted array
      -
-     - 84 / 78 s
+     - 81 / 86 s
      -
      - 6
 

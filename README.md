@@ -371,7 +371,7 @@ rst stays high for the whole of it. The driver bench at ss
 (`signoff sim signoff/truce.toml driver --corner ss`, schematic) settles the bias in 145 ns. After the taps
 change from trim to the long-route preset, or from the short-route to the long-route preset, every cell
 current is within 0.5 % of its final value in at most 55.3 ns (11 cycles) in the `r11_enable_step` deck
-(`signoff sim signoff/truce.toml r11_enable_step --corner ss --at temp=-40`, and `temp=125`, extracted array).
+(`signoff sim signoff/truce.toml r11_enable_step --corner ss --at temp=-40,125`, extracted array).
 
 Each unit starts at code 5. The loop steps up until cmp_out rises and then back one code, or steps down
 until it falls, so every unit keeps the highest code at which it reads below the reference. It takes a
