@@ -165,15 +165,16 @@ are rows of ``signoff/truce.toml``, so every sign-off run repeats them.
      - 51.2 / 45.7 ns (10 / 9 cycles) at -40 C, 55.3 / 52.2 ns (11 / 10 cycles) at 125 C
      -
 
-In the waveforms of the enable-step deck at 125 C, the cell currents overshoot as the source drains rise
-and lift vbn through their gate-drain capacitance, and all cells settle together because every source
-shares vbn. The bias wait is about 23 times the longest settling time. The deck's settling measurement
-is tested on currents with known answers (``tests/r11/run_cases.sh``), and ``tests/r11/bias_wait.py``
-fails unless the rows' limit, the logic bench's wait and ``BIAS_WAIT`` in ``rtl/truce_seq.sv`` are
-equal. Two scratch changes of the sequencer, one that skipped the wait after trim and one that skipped
-it on the change from short to long, were each reported by the monitor of the logic bench in
-``modes_long_short_long`` and ``modes_from_short``, and the first also in every other case that runs
-the bring-up.
+In the waveforms of a scratch copy of the enable-step deck at ss and 125 C, the cell currents overshoot
+as the source drains rise and lift vbn through their gate-drain capacitance, and all cells settle
+together because every source shares vbn. The bias wait is about 23 times the longest settling time.
+The same deck at tt and ff (``--corner tt`` and ``--corner ff``, both temperatures, extracted array)
+reads at most 52.0 and 49.9 ns, so the rows are judged at ss. The deck's settling measurement is tested
+on currents with known answers (``tests/r11/run_cases.sh``), and ``tests/r11/bias_wait.py`` fails unless
+the rows' limit, the logic bench's wait and ``BIAS_WAIT`` in ``rtl/truce_seq.sv`` are equal. Two scratch
+changes of the sequencer, one that skipped the wait after trim and one that skipped it on the change
+from short to long, were each reported by the monitor of the logic bench in ``modes_long_short_long``
+and ``modes_from_short``, and the first also in every other case that runs the bring-up.
 
 In trim, the sense switch drops about 0.32 V at code 10, far more than 0.07 V. The R8 deck shows that the
 source and cascode stay saturated at that drain voltage (59 and 374 mV above VDSsat at -40 C, 90 and
