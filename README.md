@@ -228,7 +228,7 @@ These block figures were recorded on the schematic with the array's wire loads, 
 was drawn, except in the rows that name their run. The figures that the review decks hold as rows are in
 the generated tables above.
 
-The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom`, `r9_cell`, `l3_gate_skew` and `return_loss` decks are the runs that
+The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom`, `r9_cell`, `r11_enable_step`, `l3_gate_skew` and `return_loss` decks are the runs that
 cover the design review's findings, listed in `doc/design_review.rst`. Their figures are rows of
 `signoff/truce.toml`, so CI holds them at every corner they name. The `ser16`, `ffe_streams`, `predrv`,
 `driver` and `trim_comp` benches hold no row of the specification, so they stay out of CI and run with
@@ -332,10 +332,13 @@ make test
 
 `make test` is the project's test command. It runs under ctest the C++ unit tests of the route tool, of
 the lane measurement, of the characterisation, of the link model and of the logic bench, the Verilator
-lint of `rtl/`, an ngspice test of the even and odd UI measurement of the stream decks, and the
+lint of `rtl/`, an ngspice test of the even and odd UI measurement of the stream decks, the
 gate-skew measurement of the `l3_gate_skew` deck on stand-ins with set delays (`tests/l3/run_cases.sh`),
 the return-loss measurement of the `return_loss` deck on known loads (`tests/return_loss/run_cases.sh`),
-and the datasheet generator on small runs with known tables (`tests/datasheet/run_cases.sh`).
+the settling measurement of the `r11_enable_step` deck on currents with known answers
+(`tests/r11/run_cases.sh`), a check that the sequencer's `BIAS_WAIT`, the logic bench and the
+deck's rows give the same bias wait (`tests/r11/bias_wait.py`), and the datasheet generator on small
+runs with known tables (`tests/datasheet/run_cases.sh`).
 The link model (`src/model`, described in `doc/model.rst`) estimates the far-end eye at 1e-12, trains
 the taps and counts errors over long PRBS31 runs from the block figures of a corner.
 
@@ -495,8 +498,10 @@ user word is taken on each cycle with word_take high, so you must hold it on use
 
 The bias wait is 256 ckpar cycles (1.37 µs). It follows every change of the set of cells that are on, and
 rst stays high for the whole of it. The driver bench at ss
-(`signoff sim signoff/truce.toml driver --corner ss`, schematic) settles the bias in 145 ns, and the design
-review estimates about 0.4 µs for vbn to recover when source gates return to it.
+(`signoff sim signoff/truce.toml driver --corner ss`, schematic) settles the bias in 145 ns. After the taps
+change from trim to the long-route preset, or from the short-route to the long-route preset, every cell
+current is within 0.5 % of its final value in at most 55.3 ns (11 cycles) in the `r11_enable_step` deck
+(`signoff sim signoff/truce.toml r11_enable_step --corner ss --at temp=-40,125`, extracted array).
 
 Each unit starts at code 5. The loop steps up until cmp_out rises and then back one code, or steps down
 until it falls, so every unit keeps the highest code at which it reads below the reference. It takes a
