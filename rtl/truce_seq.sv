@@ -34,10 +34,9 @@ module truce_seq #(
     state_t                state;
     logic [13:0]           enabled_seen;
     logic [WAIT_BITS-1:0]  wait_count;
-    logic                  changed, mode_change;
+    logic                  changed, mode_change, waiting;
 
     assign changed = enabled != enabled_seen;
-    assign settled = !changed && wait_count == '0;
     assign mode_change = mode_short != short_mode;
 
     assign trim_start = state == TRIM;
@@ -59,6 +58,18 @@ module truce_seq #(
         end
     end
 
+    // Register settled to keep the enabled set off the trim loop's paths. It then lags a change
+    // by a cycle, so every wait ignores it in its own first cycle.
+    always_ff @(posedge ckpar or posedge areset) begin
+        if (areset) begin
+            settled <= 1'b0;
+            waiting <= 1'b0;
+        end else begin
+            settled <= !changed && wait_count == '0;
+            waiting <= state == BIAS || state == WAIT;
+        end
+    end
+
     always_ff @(posedge ckpar or posedge areset) begin
         if (areset) begin
             state   <= POWER;
@@ -74,7 +85,7 @@ module truce_seq #(
                     state   <= BIAS;
                 end
                 BIAS:
-                    if (settled)
+                    if (settled && waiting)
                         state <= TRIM;
                 TRIM:
                     if (trim_done)
@@ -88,7 +99,7 @@ module truce_seq #(
                         state <= LOAD;
                     else if (on_change)
                         state <= APPLY;
-                    else if (settled)
+                    else if (settled && waiting)
                         state <= MISSION;
                 MISSION:
                     if (mode_change || on_change)

@@ -168,11 +168,15 @@ module truce_trim #(
                         direction  <= NONE;
                         votes      <= 2'd0;
                         ones       <= 2'd0;
+                        count      <= COUNT_BITS'(1);
                         state      <= BIAS;
                     end
 
+                    // settled lags the new sense bit by a cycle, so skip the first cycle
                     BIAS: begin
-                        if (settled) begin
+                        if (count != '0) begin
+                            count <= count - 1'b1;
+                        end else if (settled) begin
                             count <= COUNT_BITS'(SETTLE_CYCLES - 1);
                             timer <= '0;
                             state <= SETTLE;

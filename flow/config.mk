@@ -1,0 +1,31 @@
+# Logic flow settings
+export DESIGN_NAME = truce_top
+export DESIGN_NICKNAME = truce_top
+export PLATFORM = sky130hd
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(TRUCE_ROOT)/rtl/*.sv))
+export SDC_FILE = $(TRUCE_ROOT)/flow/truce_top.sdc
+
+# The platform's ripple adders made the loop counter the slowest path
+export ADDER_MAP_FILE :=
+
+# Slow and fast corners
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+
+# Repair margins
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+
+# Port delays follow the tree, so timing repair waits until it is built
+export TRUCE_SDC = $(SDC_FILE)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(TRUCE_ROOT)/flow/post_cts.tcl
