@@ -35,8 +35,8 @@ done
 
 # CPU of every child, from the second line of times
 times | awk 'NR == 2 {
-  split($1, user, /[ms]/); split($2, system, /[ms]/)
-  printf "flow_cpu_s = %.0f\n", 60 * (user[1] + system[1]) + user[2] + system[2] }'
+  split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+  printf "flow_cpu_s = %.0f\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2] }'
 echo "flow_wall_s = $(( $(date +%s) - start ))"
 
 python3 "$root/flow/read_reports.py" \
