@@ -464,6 +464,29 @@ Pattern switch inside a word
    the seed. The mux now follows the registered select, so the first word after the switch starts at
    bit 0.
 
+Logic flow
+----------
+
+Ripple adders in the loop counter
+   The first run of the logic through the flow ended clock tree repair at -3.56 ns of setup slack at the
+   slow corner. The platform's adder map had built the trim loop's 15-bit loop counter as a chain of
+   half adders, 0.29 ns each at the slow corner. The flow now leaves adders to ABC (an empty
+   ``ADDER_MAP_FILE``).
+
+Hold buffers on the bus inputs
+   With input delays counted from the ckpar port, the flow put 57 hold buffers (1.2 to 1.5 ns each at
+   the slow corner) on input paths, because the registers see ckpar about 0.4 ns after the port at the
+   fast corner. Setup after global routing then ended at -0.42 ns. The host launches its inputs on a
+   tree balanced with the logic's own, so input delays now count from the mean clock arrival at the
+   registers, and the flow repairs timing only after the tree is built. Outputs still count the whole
+   tree, because the lane captures them on ckpar at the divider.
+
+Combinational settled
+   Clock tree repair then ended at -0.22 ns at the slow corner, on paths from the applied cells through
+   the sequencer's combinational ``settled`` into the trim loop's counters and state. ``settled`` is now
+   a register. It lags a change of the enabled cells by a cycle, so the sequencer's waits and the trim
+   loop's bias wait ignore it in their first cycle, and each wait ends one cycle later than before.
+
 Output array layout
 -------------------
 

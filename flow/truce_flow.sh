@@ -34,9 +34,10 @@ for corner in slow fast; do
 done
 
 # CPU of every child, from the second line of times
-times | awk 'NR == 2 {
+times > times.txt
+awk 'NR == 2 {
   split($1, user, /[ms]/); split($2, kernel, /[ms]/)
-  printf "flow_cpu_s = %.0f\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2] }'
+  printf "flow_cpu_s = %.0f\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2] }' times.txt
 echo "flow_wall_s = $(( $(date +%s) - start ))"
 
 python3 "$root/flow/read_reports.py" \

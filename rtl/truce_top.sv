@@ -86,12 +86,10 @@ module truce_top (
     always_comb begin
         for (int i = 0; i < 12; i++) begin
             requested_on[i] = tap[2 * i +: 2] != 2'd0;
-            applied_on[i] = pre[i] || main[i] || post[i];
             cell_on[i] = applied_on[i];
         end
         for (int i = 0; i < 7; i++) begin
             requested_on[i] = requested_on[i] || test_sense[i];
-            applied_on[i] = applied_on[i] || applied_sense[i];
             cell_on[i] = cell_on[i] || sense[i];
         end
     end
@@ -104,7 +102,8 @@ module truce_top (
         .rst, .bias_en, .trim_start, .load_preset, .apply, .run, .settled
     );
 
-    // Apply the registers to the lane when the sequencer allows it
+    // Apply the registers to the lane when the sequencer allows it. applied_on copies the cells
+    // that pre, main, post and applied_sense turn on, so that on_change starts at registers.
     always_ff @(posedge ckpar or posedge areset) begin
         if (areset) begin
             pre             <= 12'd0;
@@ -116,6 +115,7 @@ module truce_top (
             applied_sense   <= 7'd0;
             applied_trim_en <= 1'b0;
             applied_cmp_ck  <= 1'b0;
+            applied_on      <= 12'd0;
         end else begin
             if (load_preset)
                 loaded_short <= mode_short;
@@ -130,6 +130,7 @@ module truce_top (
                 applied_sense   <= test_sense;
                 applied_trim_en <= test_trim_en;
                 applied_cmp_ck  <= test_cmp_ck;
+                applied_on      <= requested_on;
             end
         end
     end
