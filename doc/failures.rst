@@ -467,6 +467,9 @@ Pattern switch inside a word
 Logic flow
 ----------
 
+These runs were made with ``flow/truce_flow.sh`` by hand on two cores, and the slack figures before the
+last entry are those of the flow's own repair logs at the slow corner.
+
 Ripple adders in the loop counter
    The first run of the logic through the flow ended clock tree repair at -3.56 ns of setup slack at the
    slow corner. The platform's adder map had built the trim loop's 15-bit loop counter as a chain of
@@ -486,6 +489,16 @@ Combinational settled
    the sequencer's combinational ``settled`` into the trim loop's counters and state. ``settled`` is now
    a register. It lags a change of the enabled cells by a cycle, so the sequencer's waits and the trim
    loop's bias wait ignore it in their first cycle, and each wait ends one cycle later than before.
+
+Long repair and routing
+   With ``settled`` registered, every row was met (0.131 ns of setup slack at the slow corner), but the
+   run took 30 CPU minutes. Repair after global routing ground for 8 CPU minutes on the paths from the
+   applied cells through ``on_change`` to the apply enables (-0.068 ns there), and the detailed router
+   spent 7 CPU minutes on 8 shorts in one iteration. ``applied_on`` is now a register that copies the
+   cells which the applied taps and sense bits turn on, and the core is spread from 40 to 30 %
+   utilisation. Both changes were made together, so their shares are not known. The next run
+   (``signoff sim signoff/truce.toml logic_flow --corner tt``) took 17 CPU minutes with 0.188 ns of
+   setup slack at the slow corner.
 
 Output array layout
 -------------------

@@ -224,7 +224,8 @@ make test
 the lane measurement, of the characterisation, of the link model and of the logic bench, the Verilator
 lint of `rtl/`, an ngspice test of the even and odd UI measurement of the stream decks, and the
 gate-skew measurement of the `l3_gate_skew` deck on stand-ins with set delays (`tests/l3/run_cases.sh`),
-and the return-loss measurement of the `return_loss` deck on known loads (`tests/return_loss/run_cases.sh`).
+the return-loss measurement of the `return_loss` deck on known loads (`tests/return_loss/run_cases.sh`),
+and the report reading of the logic flow on report excerpts (`tests/flow/test_read_reports.py`).
 The link model (`src/model`, described in `doc/model.rst`) estimates the far-end eye at 1e-12, trains
 the taps and counts errors over long PRBS31 runs from the block figures of a corner.
 
@@ -410,6 +411,53 @@ The logic benches simulate RTL, which no analog corner bears on. `signoff sim si
 a comparator model with offset, noise and sub-cycle decision times, and the Icarus reset bench. Both
 end with 0 failures and 0 unknown outputs in about 3 s of CPU.
 
+### Logic flow
+
+`flow/truce_flow.sh` takes `truce_top` from `rtl/` through the stock OpenROAD flow (ORFS at `$FLOW_HOME`)
+on sky130hd with ckpar at 187.5 MHz, then times the routed logic in OpenSTA with one corner loaded at a
+time. It is the `logic_flow` bench, which you run through signoff or by hand:
+
+```
+signoff sim signoff/truce.toml logic_flow --corner tt
+flow/truce_flow.sh
+```
+
+By hand the flow writes into `build/flow`, and under signoff into the bench's run folder. It uses two
+cores unless you set `NUM_CORES`. The flow settings are in `flow/config.mk` and the constraints in
+`flow/truce_top.sdc`:
+
+| Setting | Value |
+|---|---|
+| Slow corner | `sky130_fd_sc_hd__ss_100C_1v60` |
+| Fast corner | `sky130_fd_sc_hd__ff_n40C_1v95` |
+| Derate | 5 % early and late, on cells and nets |
+| Clock uncertainty | 0.1 ns setup, 0.05 ns hold |
+| Input delay | 1.0 ns max, 0 min, from the mean clock arrival at the registers |
+| Output delay | 2.0 ns max, 0 min, from the ckpar port |
+| Repair margin | 0.1 ns setup and hold |
+| Core | 30 % utilisation, placement density 0.5 |
+
+Inputs come from host registers on a tree balanced with the logic's own, so their delays count from the
+mean arrival, and the flow repairs timing only after the tree is built (`flow/post_cts.tcl`). Outputs go
+to the lane, which captures them on ckpar at the divider, so their delays include the whole tree. The
+reset is a false path, because it asserts at once and is released through two flops.
+
+The figures below come from `signoff sim signoff/truce.toml logic_flow --corner tt`, run on two
+otherwise idle cores. The slack figures come from OpenSTA on the final database with the flow's
+extracted parasitics, and the violations are those of the detailed router and of the antenna check.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Route violations | 0 | 0 |
+| Setup slack, slow corner | 0.188 ns | ≥ 0 |
+| Hold slack, slow corner | 0.540 ns | ≥ 0 |
+| Setup slack, fast corner | 2.148 ns | ≥ 0 |
+| Hold slack, fast corner | 0.137 ns | ≥ 0 |
+
+The routed logic has 2236 cells (428 flip-flops and 308 repair buffers among them) in 23 897 µm², plus
+864 tap cells, on a core of 65 863 µm². The flow took 1037 s of CPU and 613 s of wall time. About 7 of
+those CPU minutes are pin access, which global and detailed routing each run once.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -422,6 +470,7 @@ end with 0 failures and 0 unknown outputs in about 3 s of CPU.
 | `src/model/` | the link model: route, far-end waveform, statistical eye, training and long runs |
 | `rtl/` | the SystemVerilog logic, one module a file |
 | `src/logic/` | the Verilated logic as the `truce_logic` library, and the `truce_logic` command bench |
+| `flow/` | the logic flow script, its ORFS settings, constraints and report reading |
 | `tables/` | gm/ID and inverter-delay tables with their decks |
 | `layout/` | the layout program of the output array, its make rules and its plot script |
 | `tests/` | unit tests, with the inputs they need in `tests/cases/` |
