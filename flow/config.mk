@@ -7,25 +7,25 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(TRUCE_ROOT)/rtl/*.sv))
 export SDC_FILE = $(TRUCE_ROOT)/flow/truce_top.sdc
 
-# The platform's ripple adders made the loop counter the slowest path
+# Leave adders to ABC, because the platform's ripple adders made the loop counter the slowest path
 export ADDER_MAP_FILE :=
 
-# Slow and fast corners
+# Time and repair at the slow and fast corners
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan and placement
+# Spread the core for the router
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.50
 
-# Repair margins
+# Repair both corners with margin
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
-# Port delays follow the tree, so timing repair waits until it is built
+# Repair timing only once the tree is built, because the input delays follow it
 export TRUCE_SDC = $(SDC_FILE)
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TRUCE_ROOT)/flow/post_cts.tcl

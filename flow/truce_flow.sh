@@ -13,7 +13,10 @@ orfs=(make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/fl
 cd "$work"
 start=$(date +%s)
 
-# Synthesis to the final report, without the GDS merge
+# Start from the sources, as ORFS does not follow changes of its settings
+rm -rf logs objects reports results
+
+# Run ORFS up to its final report, without the GDS merge
 echo "logic flow: running ORFS in $work on $NUM_CORES cores"
 "${orfs[@]}" "$work/logs/$base/6_report.log" > flow.log 2>&1 || {
   tail -n 40 flow.log
@@ -22,7 +25,7 @@ echo "logic flow: running ORFS in $work on $NUM_CORES cores"
 }
 echo "logic flow: ORFS finished after $(( $(date +%s) - start )) s"
 
-# Final slack, one corner at a time
+# Time the routed logic with one corner loaded at a time
 for corner in slow fast; do
   echo "logic flow: timing the routed logic at the $corner corner"
   "${orfs[@]}" run RUN_SCRIPT="$root/flow/corner_slack.tcl" RUN_LOG_NAME_STEM="7_slack_$corner" \
@@ -33,13 +36,14 @@ for corner in slow fast; do
   }
 done
 
-# CPU of every child, from the second line of times
+# Sum the CPU of every child from the second line of times
 times > times.txt
 awk 'NR == 2 {
   split($1, user, /[ms]/); split($2, kernel, /[ms]/)
   printf "flow_cpu_s = %.0f\n", 60 * (user[1] + kernel[1]) + user[2] + kernel[2] }' times.txt
 echo "flow_wall_s = $(( $(date +%s) - start ))"
 
+# Read the figures from the reports
 python3 "$root/flow/read_reports.py" \
   --drc "$reports/5_route_drc.rpt" --route-log "$work/logs/$base/5_2_route.log" \
   --slow "$reports/7_slack_slow.rpt" --fast "$reports/7_slack_fast.rpt"
