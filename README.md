@@ -443,8 +443,9 @@ to the lane, which captures them on ckpar at the divider, so their delays includ
 reset is a false path, because it asserts at once and is released through two flops.
 
 The figures below come from `signoff sim signoff/truce.toml logic_flow --corner tt`, run on two
-otherwise idle cores. The slack figures come from OpenSTA on the final database with the flow's
-extracted parasitics, and the violations are those of the detailed router and of the antenna check.
+otherwise idle cores. The slack figures come from OpenSTA on the final database with the parasitics
+that the flow extracts once, with its own rules, for both corners. The violations are those of the
+detailed router and of the antenna check.
 
 | Figure | Value | Limit |
 |---|---|---|
