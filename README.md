@@ -442,8 +442,8 @@ mean arrival, and the flow repairs timing only after the tree is built (`flow/po
 to the lane, which captures them on ckpar at the divider, so their delays include the whole tree. The
 reset is a false path, because it asserts at once and is released through two flops.
 
-The figures below come from `signoff sim signoff/truce.toml logic_flow --corner tt`, run on two
-otherwise idle cores. The slack figures come from OpenSTA on the final database with the parasitics
+The figures below come from `signoff sim signoff/truce.toml logic_flow --corner tt` on two cores,
+and a second run of the same command on a busier machine gave the same figures. The slack figures come from OpenSTA on the final database with the parasitics
 that the flow extracts once, with its own rules, for both corners. The violations are those of the
 detailed router and of the antenna check.
 
@@ -456,8 +456,9 @@ detailed router and of the antenna check.
 | Hold slack, fast corner | 0.137 ns | ≥ 0 |
 
 The routed logic has 2236 cells (428 flip-flops and 308 repair buffers among them) in 23 897 µm², plus
-864 tap cells, on a core of 65 863 µm². The flow took 1037 s of CPU and 613 s of wall time. About 7 of
-those CPU minutes are pin access, which global and detailed routing each run once.
+864 tap cells, on a core of 65 863 µm². The flow took 1037 s of CPU and 613 s of wall time with the
+other cores idle, and 1237 s and 880 s in the second run, with about five of the eight cores busy. About 7
+CPU minutes are pin access, which global and detailed routing each run once.
 
 ## Layout of the repository
 
