@@ -456,8 +456,8 @@ detailed router and of the antenna check.
 | Hold slack, fast corner | 0.137 ns | ≥ 0 |
 
 The routed logic has 2236 cells (428 flip-flops and 308 repair buffers among them) in 23 897 µm², plus
-864 tap cells, on a core of 65 863 µm². The flow took 1037 s of CPU and 613 s of wall time with the
-other cores idle, and 1237 s and 880 s in the second run, with about five of the eight cores busy. About 7
+864 tap cells, on a core of 65 863 µm². The flow took 1037 s of CPU and 613 s of wall time in the first
+run, and 1237 s and 880 s in the second, while other work kept about five of the eight cores busy. About 7
 CPU minutes are pin access, which global and detailed routing each run once.
 
 ## Layout of the repository
