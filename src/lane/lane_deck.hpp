@@ -59,8 +59,9 @@ struct LaneDeck {
     LaneSettings settings = preset_settings(Mode::long_route);
     std::vector<std::vector<int>> words;
     LaneTiming timing{};
-    // Cap the step at 20 ps. At tt, 10 ps cost 10 % more CPU time and moved the eye by 0.5 mV.
-    double max_step = 20e-12;
+    // Cap the step at 40 ps. With the trapezoidal rule an 80 ps cap saved nothing more, because
+    // the local error and the clock edges then set the step.
+    double max_step = 40e-12;
 };
 
 // Static level of a control port (taps, signs, trims, enables)

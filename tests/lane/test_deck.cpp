@@ -156,7 +156,7 @@ TEST_CASE("deck drives every lane port")
     CHECK(contains(text, "xroute padp padn farp farn 0 route\n"));
     CHECK(contains(text, "rfar farp farn 100\n"));
     CHECK(contains(text, "rck ck_src ck 50\n"));
-    CHECK(contains(text, ".options method=gear klu bypass=1 gminsteps=0 reltol=2e-3\n"));
+    CHECK(contains(text, ".options method=trap klu bypass=1 gminsteps=0 reltol=2e-3\n"));
     CHECK(contains(text, "vd15 d15_src 0 pwl("));
 
     // A port the bench does not know stops the deck
