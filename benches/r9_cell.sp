@@ -10,9 +10,8 @@ vhi hiin 0 {vdd}
 rhi hiin hi 200
 vlo loin 0 0
 rlo loin lo 200
-vmid midin 0 {vdd*code9}
+vmid midin 0 0
 rmid midin mid 200
-.param code9=0
 
 * drive one PRBS7 period at 3 Gb/s from 1 ns, with 35 ps edges
 vsmain smain 0 pwl(0 0 1000.00p 0 1035.00p {vdd} 3333.33p {vdd} 3368.33p 0 5333.33p 0 5368.33p {vdd}
@@ -128,14 +127,18 @@ rref vdd ref 300
 
 * KLU and a 20 ps step cap, but no device bypass, which skips the small kicks this deck measures
 .options klu
+.csparam vsup={vdd}
 .control
 set num_threads=1
 
+* keep the nodes the figures read
+save v(vbn) v(vbc) v(src0) v(padp) v(padn) v(xarray.com0) v(xarray.com11) v(xarray.cg0)
+
 * run PRBS7 at codes 5 and 9
+* Code 9 moves vmid to the supply with alter, because alterparam needs a reset that expands the deck again.
 foreach code 5 9
   if $code = 9
-    alterparam code9 = 1
-    reset
+    alter @vmid[dc] = $&vsup
   end
   echo "r9_cell: 127 bits of PRBS7 at 3 Gb/s, trim code $code"
   tran 10p 43.5n 1n 20p
