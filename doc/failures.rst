@@ -321,6 +321,73 @@ Block benches too slow for CI
 
    ``driver`` (23 s), ``trim_comp`` (10 s) and ``r8_headroom`` (3 s) were left as they were.
 
+Review decks still too slow for CI
+   In the CI run on a fresh clone with every core busy, ``r3_streams`` took 184 to 285 s of CPU a
+   corner, ``r4_streams_short`` 183 to 267 s and ``r9_cell`` 350 s at ss. Scratch copies of the decks
+   that ``signoff sim`` writes (schematic) were run with ngspice's accounting, so that each attempt can
+   be judged by Newton iterations as well as by CPU time, which moves with the load on the machine.
+   ``r3_streams`` at tt spends 22,226 iterations on 4,837 time points of 7,159 equations, three
+   quarters of it in device evaluation, and only 5 s in expanding the netlist. A reference run with
+   gear, a 5 ps step cap, reltol 1e-3 and no bypass took 491 s.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 22 44 12
+
+      * - Deck and setting
+        - Iterations, CPU
+        - Figures (reference in brackets)
+        - Kept
+      * - ``r3_streams`` tt, gear, 20 ps cap (as it was)
+        - 22,226, 164 s
+        - mux setup 239.5 ps (243.5), even and odd UI 0.85 ps (0.58), d_max 280.4 ps (278.3), bank
+          power 2.452 mW (2.422)
+        - 
+      * - ``r3_streams`` tt, trapezoidal rule, 20 ps cap
+        - 19,477, 148 s
+        - 242.3 ps, 0.67 ps, 279.8 ps, 2.434 mW, every slack within 3 ps of the old deck
+        - yes
+      * - ``r3_streams`` tt, trapezoidal rule, 40 ps cap
+        - 17,195, 133 s
+        - even and odd UI 1.93 ps, because the crossings are interpolated between points up to 40 ps
+          apart
+        - no
+      * - ``r3_streams`` ff, gear, then trapezoidal rule
+        - 218 s, then 206 s
+        - bank setup and hold 517.4 and 127.0 ps, then 518.1 and 126.3 ps, mux setup 261.9 then
+          262.8 ps, even and odd UI 1.03 then 0.95 ps
+        - yes
+      * - ``r4_streams_short`` tt, gear, then trapezoidal rule
+        - 181 s, then 148 s
+        - mux setup 239.9 then 242.8 ps, even and odd UI 1.98 then 2.02 ps, bank power 1.781 then
+          1.768 mW, no errors and pre held in both
+        - yes
+      * - ``r9_cell`` ss, as it was
+        - 21,424, 294 s
+        - kick on vbn 3.043 mV, on vbc 3.164 mV, lowest common node 590.4 mV
+        - 
+      * - ``r9_cell`` ss, saving only the nodes the figures read
+        - 21,424, 274 s
+        - the same to the last digit
+        - yes
+      * - ``r9_cell`` ss, code 9 set by ``alter`` on vmid instead of ``alterparam`` and ``reset``
+        - 21,424, 271 s
+        - the same to the last digit. The reset expanded the netlist a second time.
+        - yes
+      * - ``r9_cell`` ss, trapezoidal rule
+        - 19,487, 247 s
+        - kicks 3.143 and 3.285 mV, 3 to 4 % higher
+        - no
+      * - ``r9_cell`` ss, gear, 40 ps cap
+        - 20,319, 296 s
+        - kicks 2.958 and 3.130 mV, 1 to 3 % lower
+        - no
+
+   The stream decks now use the trapezoidal rule, and ``r9_cell`` saves only its figures' nodes and
+   moves vmid with ``alter``. The decks remain well above the few CPU-minutes that the budget leaves
+   them. Their time goes into device evaluation at time points that the clock edges set, and every
+   setting that took fewer points moved a figure by more than the old deck's own error.
+
 Crossed corners
 ---------------
 
@@ -410,6 +477,16 @@ Operating points one at a time
    The current deck first solved 88 operating points, each from scratch, which took 45 s of CPU at tt.
    The trim legs now follow a code source, so dc sweeps step the codes and each point starts from the
    last one's solution. The deck takes 16 s.
+
+Source stepping in the edge deck
+   With gmin stepping skipped, the edge deck went on to source stepping, which failed at tt and ff
+   before the transient operating point found the solution. In a scratch run of the tt deck with
+   ngspice's accounting this took 4,025 of the deck's 6,503 Newton iterations and about half of its
+   94 s of analysis. The deck now skips source stepping as well, which gave 2,858 iterations and 47 s,
+   and the pad edges of the six cells moved by under 0.05 mV. At ss source stepping had succeeded. With
+   the transient operating point there the edges moved by under 0.35 mV, only during the steps (0.3 %
+   of the unit's 114 mV), and the characterisation took 75 s of CPU instead of 89 s in runs of
+   ``truce_lane --bench lane`` made side by side (schematic).
 
 Link model
 ----------

@@ -252,8 +252,8 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
     // Gmin stepping is skipped because at ff it converged to a false operating point with the bias
     // enable inverter at mid-rail and the bias off; the transient operating point finds the started bias.
     // A relative tolerance of 2e-3 saves a third of the CPU time and moved the tt eye by under 0.1 mV.
-    // The trapezoidal rule takes a quarter fewer Newton iterations than gear at the same tolerance,
-    // with a 40 ps step cap, and its tt eye lies nearer a 5 ps, reltol 1e-3 reference run.
+    // The trapezoidal rule takes 6 to 15 % fewer Newton iterations than gear at the same tolerance,
+    // and its tt eye lies nearer a 5 ps, reltol 1e-3 reference run.
     out << ".options method=trap klu bypass=1 gminsteps=0 reltol=2e-3\n";
     out << ".save v(farp) v(farn) v(ckpar) i(vsupply) i(vmeter_iref)\n";
     out << ".tran 1p " << seconds(t.stop) << " 0 " << seconds(deck.max_step) << "\n";
