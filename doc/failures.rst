@@ -269,6 +269,51 @@ False operating point at ff
    point. The lane deck now skips gmin stepping, so ngspice falls back to its transient operating point,
    which starts the bias.
 
+Lane runs too slow with the extracted array
+   In the CI run on a fresh clone with every core busy, each ``lane`` and ``lane_short`` run took 1057
+   to 1594 s of ngspice CPU, characterisation included, against 12 CPU-minutes a run. The bit count and
+   the integration method were changed one at a time with the extracted array. The 127-bit runs with
+   the trapezoidal rule are ``signoff sim signoff/truce.toml lane`` at each corner, and the gear runs
+   are scratch copies of the same ``lane.sp`` with only the method changed, so both read the same
+   characterisation, taps and words. Three lane runs and other work shared the machine. The CPU column
+   gives the lane deck alone.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 24 24 24
+
+      * - Deck
+        - tt
+        - ss
+        - ff
+      * - gear, 20 ps cap, 300 bits (the CI run)
+        - 171.0 mV, 0.92 UI, 12.81 pJ/bit, 1098 s
+        - 158.8 mV, 0.89 UI, 12.08 pJ/bit, 978 s
+        - 156.3 mV, 0.88 UI, 13.62 pJ/bit, 1394 s
+      * - gear, 20 ps cap, 127 bits
+        - 171.9 mV, 0.92 UI, 12.81 pJ/bit, 435 s, 25,661 iterations
+        - 159.7 mV, 0.89 UI, 12.08 pJ/bit, 390 s, 22,470 iterations
+        - 156.4 mV, 0.88 UI, 13.62 pJ/bit, 540 s, 33,810 iterations
+      * - trapezoidal rule, 20 ps cap, 127 bits (kept)
+        - 173.1 mV, 0.92 UI, 12.80 pJ/bit, 393 s
+        - 158.3 mV, 0.89 UI, 12.10 pJ/bit, 383 s
+        - 156.0 mV, 0.88 UI, 13.59 pJ/bit, 470 s
+
+   Every run read no errors. One PRBS7 period moved the eye by under 1 mV and left the width and the
+   energy as they were. The window keeps its start, and no warm-up was added, because the lowest bits
+   lie near that start. In 300-bit runs on the schematic at ff the first 127 bits gave the eye of all
+   300, and windows starting 15 or more bits later read about 9 mV more, so the short run stays on the
+   safe side. The model against the transistors came to 0.4, 14.3 and 2.0 % at tt, ss and ff (0.3,
+   12.4 and 0.5 % over 300 bits), because the model's own 127-bit eye is a little more open.
+
+   The trapezoidal rule moved the eye by at most 1.4 mV and the energy by 0.03 pJ/bit. That is within
+   the deck's own error. Over the first 70 compared bits of 55 ns scratch runs on the schematic at tt, a
+   reference deck (gear, 5 ps cap, reltol 1e-3, no bypass) read 175.0 mV, gear at a 20 ps cap 172.1 mV
+   and the trapezoidal rule 174.2 mV. In those runs the trapezoidal rule took 13, 6 and 15 % fewer
+   Newton iterations than gear at tt, ss and ff. A 40 ps cap with the trapezoidal rule took 14,999 and
+   14,498 iterations at tt and ss against 17,161 and 17,443, but 28,390 against 21,630 at ff, the
+   costliest corner, so the cap stays at 20 ps.
+
 Block and review decks
 ----------------------
 
@@ -482,11 +527,9 @@ Source stepping in the edge deck
    With gmin stepping skipped, the edge deck went on to source stepping, which failed at tt and ff
    before the transient operating point found the solution. In a scratch run of the tt deck with
    ngspice's accounting this took 4,025 of the deck's 6,503 Newton iterations and about half of its
-   94 s of analysis. The deck now skips source stepping as well, which gave 2,858 iterations and 47 s,
-   and the pad edges of the six cells moved by under 0.05 mV. At ss source stepping had succeeded. With
-   the transient operating point there the edges moved by under 0.35 mV, only during the steps (0.3 %
-   of the unit's 114 mV), and the characterisation took 75 s of CPU instead of 89 s in runs of
-   ``truce_lane --bench lane`` made side by side (schematic).
+   94 s of analysis, and skipping source stepping as well gave 2,858 iterations and 47 s (schematic).
+   That setting was dropped when the edge deck turned gmin stepping back on for the extracted array,
+   because gmin stepping then finds the operating point before source stepping would start.
 
 Link model
 ----------
