@@ -9,7 +9,7 @@
 * timing, edges of ck counted from the first rising edge after div_rst falls
 * ckpar first rises on edge 4, and d is launched 0.2 ns after edge 8, close to half a ckpar period later.
 .param tck=666.667p tstart=200p
-.param trel={tstart+4.75*tck} trst={tstart+13.25*tck}
+.param trel={tstart+4.25*tck} trst={tstart+13.25*tck}
 .param tpar=0.2n tword={8*tck} tlaunch={tstart+12*tck+tpar}
 .csparam tck={tck} tstart={tstart} tlaunch={tlaunch} tword={tword}
 
@@ -24,7 +24,9 @@ vckb ckbs 0 pulse({vdd} 0 {tstart} 30p 30p {tck/2-30p} {tck})
 rck cks ck 50
 rckb ckbs ckb 50
 
-* resets released in the low phase of ck
+* div_rst released a quarter period after a ck rising edge, rst in the low phase of ck
+* Releasing div_rst three quarters of a period after the edge made the divide by 4 miss its first edge at
+* ss_cold, so the tree started two ck periods late against the fixed word launches.
 vdivrst drs 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 rdivrst drs div_rst 200
 vrst rsts 0 pwl(0 {vdd} {trst} {vdd} {trst+50p} 0)

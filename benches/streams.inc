@@ -4,8 +4,9 @@
 
 * KLU, bypass, a 20 ps step cap and reltol 2e-3 cut the CPU time about threefold and move no slack
 * by more than 4 ps against KLU at a 5 ps step with the default tolerances.
-* The trapezoidal rule saves another tenth and brings every figure nearer that reference.
-.options klu bypass=1 reltol=2e-3 method=trap
+* Gear stays on, because the trapezoidal rule read 4.3 ps of even and odd UI error in short-route
+* mode at ff against 1.6 ps in a reference run and 1.9 ps with gear.
+.options klu bypass=1 reltol=2e-3
 
 .include circuits/wire_loads.spice
 .include circuits/ser16.spice
@@ -19,7 +20,7 @@ xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 
 * timing, edges of ck counted from the first rising edge
 .param tck=666.667p tstart=200p
-.param trel={tstart+4.75*tck} trst={tstart+13.25*tck}
+.param trel={tstart+4.25*tck} trst={tstart+13.25*tck}
 .csparam tck={tck} tstart={tstart} trst={trst}
 
 * supplies
@@ -34,7 +35,9 @@ vckb ckbs 0 pulse({vdd} 0 {tstart} 30p 30p {tck/2-30p} {tck})
 rck cks ck 50
 rckb ckbs ckb 50
 
-* resets released in the low phase of ck
+* div_rst released a quarter period after a ck rising edge, rst in the low phase of ck
+* Releasing div_rst three quarters of a period after the edge made the divide by 4 miss its first edge at
+* ss_cold, so the tree started two ck periods late against the fixed word launches.
 vdivrst drs 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 rdivrst drs div_rst 200
 vrst rsts 0 pwl(0 {vdd} {trst} {vdd} {trst+50p} 0)

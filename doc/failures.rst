@@ -300,11 +300,13 @@ Lane runs too slow with the extracted array
         - 156.0 mV, 0.88 UI, 13.59 pJ/bit, 470 s
 
    Every run read no errors. One PRBS7 period moved the eye by under 1 mV and left the width and the
-   energy as they were. The window keeps its start, and no warm-up was added, because the lowest bits
+   energy as they were. ``lane_short`` at tt with the kept deck read 232.2 mV, 0.95 UI and 6.45 pJ/bit
+   in 387 s of lane deck, against 231.2 mV, 0.94 UI, 6.45 pJ/bit and 1076 s in the CI run. The window keeps its start, and no warm-up was added, because the lowest bits
    lie near that start. In 300-bit runs on the schematic at ff the first 127 bits gave the eye of all
    300, and windows starting 15 or more bits later read about 9 mV more, so the short run stays on the
-   safe side. The model against the transistors came to 0.4, 14.3 and 2.0 % at tt, ss and ff (0.3,
-   12.4 and 0.5 % over 300 bits), because the model's own 127-bit eye is a little more open.
+   safe side. The model against the transistors came to 0.4, 14.3 and 2.0 % at tt, ss and ff on the long
+   route (0.3, 12.4 and 0.5 % over 300 bits) and 1.7 % on the short route at tt (2.2 %). The model's
+   own eye moves with the window as well, and at ss its 127-bit eye is about 2.5 mV more open.
 
    The trapezoidal rule moved the eye by at most 1.4 mV and the energy by 0.03 pJ/bit. That is within
    the deck's own error. Over the first 70 compared bits of 55 ns scratch runs on the schematic at tt, a
@@ -391,7 +393,7 @@ Review decks still too slow for CI
       * - ``r3_streams`` tt, trapezoidal rule, 20 ps cap
         - 19,477, 148 s
         - 242.3 ps, 0.67 ps, 279.8 ps, 2.434 mW, every slack within 3 ps of the old deck
-        - yes
+        - no
       * - ``r3_streams`` tt, trapezoidal rule, 40 ps cap
         - 17,195, 133 s
         - even and odd UI 1.93 ps, because the crossings are interpolated between points up to 40 ps
@@ -401,12 +403,17 @@ Review decks still too slow for CI
         - 218 s, then 206 s
         - bank setup and hold 517.4 and 127.0 ps, then 518.1 and 126.3 ps, mux setup 261.9 then
           262.8 ps, even and odd UI 1.03 then 0.95 ps
-        - yes
+        - no
       * - ``r4_streams_short`` tt, gear, then trapezoidal rule
         - 181 s, then 148 s
         - mux setup 239.9 then 242.8 ps, even and odd UI 1.98 then 2.02 ps, bank power 1.781 then
           1.768 mW, no errors and pre held in both
-        - yes
+        - no
+      * - ``r4_streams_short`` ff, gear, then trapezoidal rule
+        - 202 s, then 195 s
+        - even and odd UI 1.88 then 4.29 ps (1.59 ps in a 454 s reference run), mux setup 262.2 then
+          263.3 ps (264.2)
+        - no
       * - ``r9_cell`` ss, as it was
         - 21,424, 294 s
         - kick on vbn 3.043 mV, on vbc 3.164 mV, lowest common node 590.4 mV
@@ -428,7 +435,9 @@ Review decks still too slow for CI
         - kicks 2.958 and 3.130 mV, 1 to 3 % lower
         - no
 
-   The stream decks now use the trapezoidal rule, and ``r9_cell`` saves only its figures' nodes and
+   The trapezoidal rule was first kept for the stream decks on the strength of the tt and ff runs of
+   ``r3_streams``. In short-route mode at ff it then more than doubled the even and odd UI error that gear and the
+   reference read, so the stream decks stay on gear. ``r9_cell`` saves only its figures' nodes and
    moves vmid with ``alter``. The decks remain well above the few CPU-minutes that the budget leaves
    them. Their time goes into device evaluation at time points that the clock edges set, and every
    setting that took fewer points moved a figure by more than the old deck's own error.
@@ -471,8 +480,16 @@ Tree bench errors at the slow-cold crossing
    371.4 to 440.8 ps and a hold of d at ck187 of 2297 ps (963.6 ps with the deck as it is).
    ``r3_streams`` gave 0, 0 and 0 errors and the same slacks, and at tt, ss and ff it met every row of
    the sign-off configuration with the locked figures (bank setup and hold 469 and 176, 345 and 223, 517
-   and 127 ps). The decks need that earlier release, or words launched from the measured ckpar, before
-   the rows can pass at this crossing. The misses stay listed until then.
+   and 127 ps).
+
+   Both decks now release div_rst a quarter of a ck period after the edge. At ss_cold ``ser16`` read 0
+   and 0 errors, ck to e and o 371.4 to 440.8 ps and a hold of d at ck187 of 2297 ps, and
+   ``r3_streams`` read 0, 0 and 0 errors with bank setup and hold 358.8 and 229.2 ps and mux setup
+   209.9 ps (``signoff sim benches/crossed/crossed.toml``). At ff_hot ``ser16`` read no errors, with ck to
+   e and o 287.1 to 330.0 ps as before. In ``signoff/truce.toml`` at tt ``r3_streams`` gave the figures of the
+   earlier release to the last digit, and ``r4_streams_short`` bank setup and hold of 468.2 and
+   176.5 ps. At ss they gave 344.6 and 223.2 ps, and 344.0 and 223.9 ps. Both decks read no errors and
+   met every row at both corners.
 
 Predriver scale spread at the slow-cold crossing
    With a separate inverter on every stream pin the ``predrv`` bench at ss_cold gives a delay spread of
