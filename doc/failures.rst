@@ -275,8 +275,8 @@ Lane runs too slow with the extracted array
    the integration method were changed one at a time with the extracted array. The 127-bit runs with
    the trapezoidal rule are ``signoff sim signoff/truce.toml lane`` at each corner, and the gear runs
    are scratch copies of the same ``lane.sp`` with only the method changed, so both read the same
-   characterisation, taps and words. Three lane runs and other work shared the machine. The CPU column
-   gives the lane deck alone.
+   characterisation, taps and words. Three lane runs and other work shared the machine. The CPU times
+   are of the lane deck alone, without the characterisation.
 
    .. list-table::
       :header-rows: 1
@@ -301,10 +301,11 @@ Lane runs too slow with the extracted array
 
    Every run read no errors. One PRBS7 period moved the eye by under 1 mV and left the width and the
    energy as they were. ``lane_short`` at tt with the kept deck read 232.2 mV, 0.95 UI and 6.45 pJ/bit
-   in 387 s of lane deck, against 231.2 mV, 0.94 UI, 6.45 pJ/bit and 1076 s in the CI run. The window keeps its start, and no warm-up was added, because the lowest bits
-   lie near that start. In 300-bit runs on the schematic at ff the first 127 bits gave the eye of all
-   300, and windows starting 15 or more bits later read about 9 mV more, so the short run stays on the
-   safe side. The model against the transistors came to 0.4, 14.3 and 2.0 % at tt, ss and ff on the long
+   in 387 s of lane deck, against 231.2 mV, 0.94 UI, 6.45 pJ/bit and 1076 s in the CI run.
+
+   The window keeps its start, and no warm-up was added, because the lowest bits lie near that start.
+   In 300-bit runs on the schematic at ff the first 127 bits gave the eye of all 300, and windows
+   starting 15 or more bits later read about 9 mV more, so the short run stays on the safe side. The model against the transistors came to 0.4, 14.3 and 2.0 % at tt, ss and ff on the long
    route (0.3, 12.4 and 0.5 % over 300 bits) and 1.7 % on the short route at tt (2.2 %). The model's
    own eye moves with the window as well, and at ss its 127-bit eye is about 2.5 mV more open.
 
@@ -436,9 +437,11 @@ Review decks still too slow for CI
         - no
 
    The trapezoidal rule was first kept for the stream decks on the strength of the tt and ff runs of
-   ``r3_streams``. In short-route mode at ff it then more than doubled the even and odd UI error that gear and the
-   reference read, so the stream decks stay on gear. ``r9_cell`` saves only its figures' nodes and
-   moves vmid with ``alter``. The decks remain well above the few CPU-minutes that the budget leaves
+   ``r3_streams``. In short-route mode at ff it then more than doubled the even and odd UI error that
+   gear and the reference read, so the stream decks stay on gear. ``r9_cell`` saves only its figures' nodes and
+   moves vmid with ``alter``. On the extracted array at ss the deck as it was and the kept deck read
+   the same figures to the last digit (kicks 2.94 and 3.09 mV at code 9) in 266 and 269 s, so there
+   the change saves nothing. The decks remain well above the few CPU-minutes that the budget leaves
    them. Their time goes into device evaluation at time points that the clock edges set, and every
    setting that took fewer points moved a figure by more than the old deck's own error.
 
