@@ -253,7 +253,8 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
     // enable inverter at mid-rail and the bias off; the transient operating point finds the started bias.
     // A relative tolerance of 2e-3 saves a third of the CPU time and moved the tt eye by under 0.1 mV.
     // The trapezoidal rule takes 6 to 15 % fewer Newton iterations than gear at the same tolerance,
-    // and its tt eye lies nearer a 5 ps, reltol 1e-3 reference run.
+    // and its tt eye lies nearer a 5 ps, reltol 1e-3 reference run. Against gear it moved the eye by at
+    // most 1.4 mV at tt, ss and ff, though it misread crossings at ff in the stream decks.
     out << ".options method=trap klu bypass=1 gminsteps=0 reltol=2e-3\n";
     out << ".save v(farp) v(farn) v(ckpar) i(vsupply) i(vmeter_iref)\n";
     out << ".tran 1p " << seconds(t.stop) << " 0 " << seconds(deck.max_step) << "\n";

@@ -59,8 +59,8 @@ struct LaneDeck {
     LaneSettings settings = preset_settings(Mode::long_route);
     std::vector<std::vector<int>> words;
     LaneTiming timing{};
-    // Cap the step at 20 ps. A 40 ps cap saved another 13 to 17 % at tt and ss, but at ff it took 30 %
-    // more Newton iterations than 20 ps, and ff is the costliest corner.
+    // Cap the step at 20 ps. A 40 ps cap took 13 to 17 % fewer Newton iterations at tt and ss, but 30 %
+    // more at ff, the costliest corner.
     double max_step = 20e-12;
 };
 
