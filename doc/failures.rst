@@ -481,21 +481,16 @@ Tree bench errors at the slow-cold crossing
    of a period) gave a spread of 0 at ss_cold, so that deck does not reach this window.
 
    The tree is not at fault. ck187 and ckpar come from the same divider stage, and in the lane the logic
-   launches d on ckpar, so the words move with the tree clocks. Scratch copies that release div_rst 0.25
-   of a period after the edge read no errors at ss_cold. ``ser16`` gave 0 and 0 errors, ck to e and o
-   371.4 to 440.8 ps and a hold of d at ck187 of 2297 ps (963.6 ps with the deck as it is).
-   ``r3_streams`` gave 0, 0 and 0 errors and the same slacks, and at tt, ss and ff it met every row of
-   the sign-off configuration with the locked figures (bank setup and hold 469 and 176, 345 and 223, 517
-   and 127 ps).
-
-   Both decks now release div_rst a quarter of a ck period after the edge. At ss_cold ``ser16`` read 0
-   and 0 errors, ck to e and o 371.4 to 440.8 ps and a hold of d at ck187 of 2297 ps, and
+   launches d on ckpar, so the words move with the tree clocks. Both decks now release div_rst a quarter
+   of a ck period after the edge. At ss_cold ``ser16`` read 0 and 0 errors, ck to e and o 371.4 to
+   440.8 ps and a hold of d at ck187 of 2297 ps (963.6 ps with the earlier release), and
    ``r3_streams`` read 0, 0 and 0 errors with bank setup and hold 358.8 and 229.2 ps and mux setup
-   209.9 ps (``signoff sim benches/crossed/crossed.toml``). At ff_hot ``ser16`` read no errors, with ck to
-   e and o 287.1 to 330.0 ps as before. In ``signoff/truce.toml`` at tt ``r3_streams`` gave the figures of the
-   earlier release to the last digit, and ``r4_streams_short`` bank setup and hold of 468.2 and
-   176.5 ps. At ss they gave 344.6 and 223.2 ps, and 344.0 and 223.9 ps. Both decks read no errors and
-   met every row at both corners.
+   209.9 ps (``signoff sim benches/crossed/crossed.toml``). At ff_hot ``ser16`` read no errors, with ck
+   to e and o 287.1 to 330.0 ps as before. With ``signoff sim signoff/truce.toml`` at tt,
+   ``r3_streams`` gave the figures of the earlier release to the last digit, and ``r4_streams_short``
+   bank setup and hold of 468.2 and 176.5 ps. At ss they gave 344.6 and 223.2 ps, and 344.0 and
+   223.9 ps, and at ff 517.3 and 127.1 ps, and 516.4 and 127.5 ps. Both decks read no errors and met
+   every row at the three corners.
 
 Predriver scale spread at the slow-cold crossing
    With a separate inverter on every stream pin the ``predrv`` bench at ss_cold gives a delay spread of
