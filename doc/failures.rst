@@ -302,14 +302,15 @@ Lane runs too slow with the extracted array
    Every run read no errors. One PRBS7 period moved the eye by under 1 mV and left the width and the
    energy as they were. ``lane_short`` at tt with the kept deck read 232.2 mV, 0.95 UI and 6.45 pJ/bit
    in 387 s of lane deck, against 231.2 mV, 0.94 UI, 6.45 pJ/bit and 1076 s in the CI run, and its
-   deck with gear read 232.2 mV, 0.94 UI and 6.45 pJ/bit in 444 s. At ff the kept deck read 219.0 mV,
-   0.96 UI and 6.87 pJ/bit in 598 s (219.4 mV, 0.95 UI, 6.88 pJ/bit and 1284 s in the CI run).
+   deck with gear read 232.2 mV, 0.94 UI and 6.45 pJ/bit in 444 s. At ss the kept deck read 238.8 mV,
+   0.89 UI and 6.09 pJ/bit in 494 s (239.0 mV, 0.89 UI, 6.10 pJ/bit and 933 s in the CI run), and at ff
+   219.0 mV, 0.96 UI and 6.87 pJ/bit in 598 s (219.4 mV, 0.95 UI, 6.88 pJ/bit and 1284 s).
 
    The window keeps its start, and no warm-up was added, because the lowest bits lie near that start.
    In 300-bit runs on the schematic at ff the first 127 bits gave the eye of all 300, and windows
    starting 15 or more bits later read about 9 mV more, so the short run stays on the safe side. The model against the transistors came to 0.4, 14.3 and 2.0 % at tt, ss and ff on the long
-   route (0.3, 12.4 and 0.5 % over 300 bits) and 1.7 and 2.9 % on the short route at tt and ff (2.2
-   and 3.9 %). The model's
+   route (0.3, 12.4 and 0.5 % over 300 bits) and 1.7, 2.0 and 2.9 % on the short route (2.2, 1.0 and
+   3.9 %). The model's
    own eye moves with the window as well, and at ss its 127-bit eye is about 2.5 mV more open.
 
    The trapezoidal rule moved the eye by at most 1.4 mV and the energy by 0.03 pJ/bit. That is within
