@@ -269,6 +269,58 @@ False operating point at ff
    point. The lane deck now skips gmin stepping, so ngspice falls back to its transient operating point,
    which starts the bias.
 
+Lane runs too slow with the extracted array
+   In the CI run on a fresh clone with every core busy, each ``lane`` and ``lane_short`` run took 1057
+   to 1594 s of ngspice CPU, characterisation included, against 12 CPU-minutes a run. The bit count and
+   the integration method were changed one at a time with the extracted array. The 127-bit runs with
+   the trapezoidal rule are ``signoff sim signoff/truce.toml lane`` at each corner, and the gear runs
+   are scratch copies of the same ``lane.sp`` with only the method changed, so both read the same
+   characterisation, taps and words. Three lane runs and other work shared the machine. The CPU times
+   are of the lane deck alone, without the characterisation.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 24 24 24
+
+      * - Deck
+        - tt
+        - ss
+        - ff
+      * - gear, 20 ps cap, 300 bits (the CI run)
+        - 171.0 mV, 0.92 UI, 12.81 pJ/bit, 1098 s
+        - 158.8 mV, 0.89 UI, 12.08 pJ/bit, 978 s
+        - 156.3 mV, 0.88 UI, 13.62 pJ/bit, 1394 s
+      * - gear, 20 ps cap, 127 bits
+        - 171.9 mV, 0.92 UI, 12.81 pJ/bit, 435 s, 25,661 iterations
+        - 159.7 mV, 0.89 UI, 12.08 pJ/bit, 390 s, 22,470 iterations
+        - 156.4 mV, 0.88 UI, 13.62 pJ/bit, 540 s, 33,810 iterations
+      * - trapezoidal rule, 20 ps cap, 127 bits (kept)
+        - 173.1 mV, 0.92 UI, 12.80 pJ/bit, 393 s
+        - 158.3 mV, 0.89 UI, 12.10 pJ/bit, 383 s
+        - 156.0 mV, 0.88 UI, 13.59 pJ/bit, 470 s
+
+   Every run read no errors. One PRBS7 period moved the eye by under 1 mV and left the width and the
+   energy as they were. ``lane_short`` at tt with the kept deck read 232.2 mV, 0.95 UI and 6.45 pJ/bit
+   in 387 s of lane deck, against 231.2 mV, 0.94 UI, 6.45 pJ/bit and 1076 s in the CI run, and its
+   deck with gear read 232.2 mV, 0.94 UI and 6.45 pJ/bit in 444 s. At ss the kept deck read 238.8 mV,
+   0.89 UI and 6.09 pJ/bit in 494 s (239.0 mV, 0.89 UI, 6.10 pJ/bit and 933 s in the CI run), and at ff
+   219.0 mV, 0.96 UI and 6.87 pJ/bit in 598 s (219.4 mV, 0.95 UI, 6.88 pJ/bit and 1284 s).
+
+   The window keeps its start, and no warm-up was added, because the lowest bits lie near that start.
+   In 300-bit runs on the schematic at ff the first 127 bits gave the eye of all 300, and windows
+   starting 15 or more bits later read about 9 mV more, so the short run stays on the safe side. The model against the transistors came to 0.4, 14.3 and 2.0 % at tt, ss and ff on the long
+   route (0.3, 12.4 and 0.5 % over 300 bits) and 1.7, 2.0 and 2.9 % on the short route (2.2, 1.0 and
+   3.9 %). The model's
+   own eye moves with the window as well, and at ss its 127-bit eye is about 2.5 mV more open.
+
+   The trapezoidal rule moved the eye by at most 1.4 mV and the energy by 0.03 pJ/bit. That is within
+   the deck's own error. Over the first 70 compared bits of 55 ns scratch runs on the schematic at tt, a
+   reference deck (gear, 5 ps cap, reltol 1e-3, no bypass) read 175.0 mV, gear at a 20 ps cap 172.1 mV
+   and the trapezoidal rule 174.2 mV. In those runs the trapezoidal rule took 13, 6 and 15 % fewer
+   Newton iterations than gear at tt, ss and ff. A 40 ps cap with the trapezoidal rule took 14,999 and
+   14,498 iterations at tt and ss against 17,161 and 17,443, but 28,390 against 21,630 at ff, the
+   costliest corner, so the cap stays at 20 ps.
+
 Block and review decks
 ----------------------
 
@@ -321,6 +373,82 @@ Block benches too slow for CI
 
    ``driver`` (23 s), ``trim_comp`` (10 s) and ``r8_headroom`` (3 s) were left as they were.
 
+Review decks still too slow for CI
+   In the CI run on a fresh clone with every core busy, ``r3_streams`` took 184 to 285 s of CPU a
+   corner, ``r4_streams_short`` 183 to 267 s and ``r9_cell`` 350 s at ss. Scratch copies of the decks
+   that ``signoff sim`` writes (schematic) were run with ngspice's accounting, so that each attempt can
+   be judged by Newton iterations as well as by CPU time, which moves with the load on the machine.
+   ``r3_streams`` at tt spends 22,226 iterations on 4,837 time points of 7,159 equations, three
+   quarters of it in device evaluation, and only 5 s in expanding the netlist. A reference run with
+   gear, a 5 ps step cap, reltol 1e-3 and no bypass took 491 s.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 22 44 12
+
+      * - Deck and setting
+        - Iterations, CPU
+        - Figures (reference in brackets)
+        - Kept
+      * - ``r3_streams`` tt, gear, 20 ps cap (as it was)
+        - 22,226, 164 s
+        - mux setup 239.5 ps (243.5), even and odd UI 0.85 ps (0.58), d_max 280.4 ps (278.3), bank
+          power 2.452 mW (2.422)
+        - 
+      * - ``r3_streams`` tt, trapezoidal rule, 20 ps cap
+        - 19,477, 148 s
+        - 242.3 ps, 0.67 ps, 279.8 ps, 2.434 mW, every slack within 3 ps of the old deck
+        - no
+      * - ``r3_streams`` tt, trapezoidal rule, 40 ps cap
+        - 17,195, 133 s
+        - even and odd UI 1.93 ps, because the crossings are interpolated between points up to 40 ps
+          apart
+        - no
+      * - ``r3_streams`` ff, gear, then trapezoidal rule
+        - 218 s, then 206 s
+        - bank setup and hold 517.4 and 127.0 ps, then 518.1 and 126.3 ps, mux setup 261.9 then
+          262.8 ps, even and odd UI 1.03 then 0.95 ps
+        - no
+      * - ``r4_streams_short`` tt, gear, then trapezoidal rule
+        - 181 s, then 148 s
+        - mux setup 239.9 then 242.8 ps, even and odd UI 1.98 then 2.02 ps, bank power 1.781 then
+          1.768 mW, no errors and pre held in both
+        - no
+      * - ``r4_streams_short`` ff, gear, then trapezoidal rule
+        - 202 s, then 195 s
+        - even and odd UI 1.88 then 4.29 ps (1.59 ps in a 454 s reference run), mux setup 262.2 then
+          263.3 ps (264.2)
+        - no
+      * - ``r9_cell`` ss, as it was
+        - 21,424, 294 s
+        - kick on vbn 3.043 mV, on vbc 3.164 mV, lowest common node 590.4 mV
+        - 
+      * - ``r9_cell`` ss, saving only the nodes the figures read
+        - 21,424, 274 s
+        - the same to the last digit
+        - yes
+      * - ``r9_cell`` ss, code 9 set by ``alter`` on vmid instead of ``alterparam`` and ``reset``
+        - 21,424, 271 s
+        - the same to the last digit. The reset expanded the netlist a second time.
+        - yes
+      * - ``r9_cell`` ss, trapezoidal rule
+        - 19,487, 247 s
+        - kicks 3.143 and 3.285 mV, 3 to 4 % higher
+        - no
+      * - ``r9_cell`` ss, gear, 40 ps cap
+        - 20,319, 296 s
+        - kicks 2.958 and 3.130 mV, 1 to 3 % lower
+        - no
+
+   The trapezoidal rule was first kept for the stream decks on the strength of the tt and ff runs of
+   ``r3_streams``. In short-route mode at ff it then more than doubled the even and odd UI error that
+   gear and the reference read, so the stream decks stay on gear. ``r9_cell`` saves only its figures' nodes and
+   moves vmid with ``alter``. On the extracted array at ss the deck as it was and the kept deck read
+   the same figures to the last digit (kicks 2.94 and 3.09 mV at code 9) in 266 and 269 s, so there
+   the change saves nothing. The decks remain well above the few CPU-minutes that the budget leaves
+   them. Their time goes into device evaluation at time points that the clock edges set, and every
+   setting that took fewer points moved a figure by more than the old deck's own error.
+
 Crossed corners
 ---------------
 
@@ -354,13 +482,16 @@ Tree bench errors at the slow-cold crossing
    of a period) gave a spread of 0 at ss_cold, so that deck does not reach this window.
 
    The tree is not at fault. ck187 and ckpar come from the same divider stage, and in the lane the logic
-   launches d on ckpar, so the words move with the tree clocks. Scratch copies that release div_rst 0.25
-   of a period after the edge read no errors at ss_cold. ``ser16`` gave 0 and 0 errors, ck to e and o
-   371.4 to 440.8 ps and a hold of d at ck187 of 2297 ps (963.6 ps with the deck as it is).
-   ``r3_streams`` gave 0, 0 and 0 errors and the same slacks, and at tt, ss and ff it met every row of
-   the sign-off configuration with the locked figures (bank setup and hold 469 and 176, 345 and 223, 517
-   and 127 ps). The decks need that earlier release, or words launched from the measured ckpar, before
-   the rows can pass at this crossing. The misses stay listed until then.
+   launches d on ckpar, so the words move with the tree clocks. Both decks now release div_rst a quarter
+   of a ck period after the edge. At ss_cold ``ser16`` read 0 and 0 errors, ck to e and o 371.4 to
+   440.8 ps and a hold of d at ck187 of 2297 ps (963.6 ps with the earlier release), and
+   ``r3_streams`` read 0, 0 and 0 errors with bank setup and hold 358.8 and 229.2 ps and mux setup
+   209.9 ps (``signoff sim benches/crossed/crossed.toml``). At ff_hot ``ser16`` read no errors, with ck
+   to e and o 287.1 to 330.0 ps as before. With ``signoff sim signoff/truce.toml`` at tt,
+   ``r3_streams`` gave the figures of the earlier release to the last digit, and ``r4_streams_short``
+   bank setup and hold of 468.2 and 176.5 ps. At ss they gave 344.6 and 223.2 ps, and 344.0 and
+   223.9 ps, and at ff 517.3 and 127.1 ps, and 516.4 and 127.5 ps. Both decks read no errors and met
+   every row at the three corners.
 
 Predriver scale spread at the slow-cold crossing
    With a separate inverter on every stream pin the ``predrv`` bench at ss_cold gives a delay spread of
@@ -410,6 +541,14 @@ Operating points one at a time
    The current deck first solved 88 operating points, each from scratch, which took 45 s of CPU at tt.
    The trim legs now follow a code source, so dc sweeps step the codes and each point starts from the
    last one's solution. The deck takes 16 s.
+
+Source stepping in the edge deck
+   With gmin stepping skipped, the edge deck went on to source stepping, which failed at tt and ff
+   before the transient operating point found the solution. In a scratch run of the tt deck with
+   ngspice's accounting this took 4,025 of the deck's 6,503 Newton iterations and about half of its
+   94 s of analysis, and skipping source stepping as well gave 2,858 iterations and 47 s (schematic).
+   That setting was dropped when the edge deck turned gmin stepping back on for the extracted array,
+   because gmin stepping then finds the operating point before source stepping would start.
 
 Link model
 ----------

@@ -59,7 +59,8 @@ struct LaneDeck {
     LaneSettings settings = preset_settings(Mode::long_route);
     std::vector<std::vector<int>> words;
     LaneTiming timing{};
-    // Cap the step at 20 ps. At tt, 10 ps cost 10 % more CPU time and moved the eye by 0.5 mV.
+    // Cap the step at 20 ps. A 40 ps cap took 13 to 17 % fewer Newton iterations at tt and ss, but 30 %
+    // more at ff, the costliest corner.
     double max_step = 20e-12;
 };
 
