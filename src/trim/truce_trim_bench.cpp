@@ -1,0 +1,581 @@
+// Trim bench on transistors
+#include <sys/resource.h>
+
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <stdexcept>
+#include <string>
+
+#include "Vtruce_trim.h"
+#include "figures.hpp"
+#include "settings.hpp"
+#include "spice.hpp"
+#include "verilated.h"
+
+namespace fs = std::filesystem;
+using namespace truce;
+using namespace truce::trim;
+
+namespace {
+
+constexpr double ckpar_period = 1.0 / 187.5e6;
+constexpr double first_edge = 20e-9;
+constexpr double max_step = 20e-9;
+// The sequencer holds settled low for BIAS_WAIT cycles after the cells that are on change
+constexpr int bias_wait_cycles = 256;
+constexpr int edge_limit = 20000;
+
+void progress(const std::string& text) { std::cout << "truce_trim: " << text << std::endl; }
+
+std::string environment(const char* name)
+{
+    const char* value = std::getenv(name);
+    if (!value || !*value)
+        throw std::runtime_error(std::string("environment variable ") + name + " is not set");
+    return value;
+}
+
+double cpu_seconds()
+{
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    return static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+           1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+std::string number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string seconds(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.15g", value);
+    return text;
+}
+
+std::string list(const std::string& prefix, int count)
+{
+    std::string text;
+    for (int i = 0; i < count; ++i)
+        text += (i ? " " : "") + prefix + std::to_string(i);
+    return text;
+}
+
+
+// Static controls, each behind its own source and resistor
+struct Controls {
+    std::map<std::string, bool> level;
+    std::map<std::string, std::string> ohms;
+
+    void add(const std::string& port, bool high, const std::string& resistance)
+    {
+        level[port] = high;
+        ohms[port] = resistance;
+    }
+};
+
+Controls initial_controls()
+{
+    Controls controls;
+    controls.add("bias_en", true, "1k");
+    controls.add("trim_en", false, "1k");
+    controls.add("cmp_ck", false, "1k");
+    for (int cell = 0; cell < cell_count; ++cell)
+        for (const char* port : {"gp", "gn", "cen"})
+            controls.add(port + std::to_string(cell), false, "200");
+    for (int unit = 0; unit < unit_count; ++unit)
+        controls.add("sense" + std::to_string(unit), false, "200");
+    return controls;
+}
+
+void write_deck(const fs::path& path, const std::string& header, const std::string& netlist,
+                const std::string& wire_loads, double vdd, const Controls& controls)
+{
+    std::ofstream out(path);
+    out << "* Truce trim bench\n\n";
+    out << ".include " << header << "\n";
+    out << ".include " << netlist << "\n";
+    out << ".include " << wire_loads << "\n\n";
+
+    // Supplies, the array's own for its terminations
+    out << "vsupply vdd 0 " << number(vdd) << "\n";
+    out << "varray vdd_array 0 " << number(vdd) << "\n";
+    out << "iiref 0 iref 100u\n";
+    out << "riref iref 0 1meg\n\n";
+
+    // Bias and sources, with a meter on every source drain
+    out << "xbias iref bias_en vbn vbc vdd 0 bias\n";
+    out << "xwl_bias vbn vbc 0 wl_bias\n";
+    out << "xsources vbn " << list("src", cell_count) << " srcref";
+    for (int unit = 0; unit < unit_count; ++unit)
+        out << " " << list("trim" + std::to_string(unit) + "_", code_count - 1);
+    out << " vdd 0 drv_sources\n";
+    out << "xwl_sources " << list("src", cell_count) << " srcref 0 wl_drv_sources\n";
+    for (int cell = 0; cell < cell_count; ++cell)
+        out << "vmeter_src" << cell << " cas" << cell << " src" << cell << " 0\n";
+    out << "vmeter_srcref casref srcref 0\n\n";
+
+    // Array, comparator and the near-end network
+    out << "xarray " << list("cas", cell_count) << " casref\n";
+    out << "+ " << list("gp", cell_count) << "\n";
+    out << "+ " << list("gn", cell_count) << "\n";
+    out << "+ " << list("cen", cell_count) << "\n";
+    out << "+ " << list("sense", unit_count) << " trim_en vbc sns ref padp padn vdd_array 0 drv_array\n";
+    out << "xcomp sns ref cmp_ck trim_en cmp_out cmp_done vdd 0 trim_comp\n";
+    out << "xwl_comp cmp_out cmp_done 0 wl_trim_comp\n";
+    out << "cpadp padp 0 200f\n";
+    out << "cpadn padn 0 200f\n";
+    out << "rload padp padn 100\n\n";
+
+    // Logic outputs
+    // The clock wire to the comparator is about 10 fF.
+    for (const auto& [port, high] : controls.level) {
+        out << "v" << port << " " << port << "_src 0 " << (high ? number(vdd) : "0") << "\n";
+        out << "r" << port << " " << port << "_src " << port << " " << controls.ohms.at(port) << "\n";
+    }
+    out << "ccmp_ck cmp_ck 0 10f\n\n";
+
+    // Thermometric legs follow a code source, so that a dc sweep can step the code
+    for (int unit = 0; unit < unit_count; ++unit) {
+        std::string u = std::to_string(unit);
+        out << "vcode" << u << " code" << u << " 0 " << reset_code << "\n";
+        for (int index = 0; index < code_count - 1; ++index) {
+            std::string port = "trim" + u + "_" + std::to_string(index);
+            out << "b" << port << " " << port << "_src 0 v = v(code" << u << ") > " << index << ".5 ? " << number(vdd)
+                << " : 0\n";
+            out << "r" << port << " " << port << "_src " << port << " 1k\n";
+        }
+    }
+    out << "\n";
+
+    out << ".options klu\n";
+    out << ".end\n";
+    if (!out)
+        throw std::runtime_error("cannot write " + path.string());
+}
+
+class Bench {
+public:
+    Bench(Spice& spice, double vdd) : spice_(spice), vdd_(vdd), controls_(initial_controls()) { codes_.fill(reset_code); }
+
+    void set(const std::string& port, bool high)
+    {
+        bool& level = controls_.level.at(port);
+        if (level == high)
+            return;
+        level = high;
+        spice_.command("alter v" + port + " = " + (high ? number(vdd_) : "0"));
+    }
+
+    void set_code(int unit, int code)
+    {
+        if (code < 0 || code >= code_count)
+            throw std::runtime_error("trim code " + std::to_string(code) + " is outside 0 to 10");
+        if (codes_[unit] == code)
+            return;
+        codes_[unit] = code;
+        spice_.command("alter vcode" + std::to_string(unit) + " = " + std::to_string(code));
+    }
+
+    void set_codes(const TrimCodes& codes)
+    {
+        for (int unit = 0; unit < unit_count; ++unit)
+            set_code(unit, codes[unit]);
+    }
+
+    // Every cell on and steered into padn, as in a long run of ones with every sign 0
+    void mission(const TrimCodes& codes)
+    {
+        set("trim_en", false);
+        for (int unit = 0; unit < unit_count; ++unit)
+            set("sense" + std::to_string(unit), false);
+        for (int cell = 0; cell < cell_count; ++cell) {
+            set("gp" + std::to_string(cell), false);
+            set("gn" + std::to_string(cell), true);
+            set("cen" + std::to_string(cell), true);
+        }
+        set_codes(codes);
+    }
+
+    // Every cell off but the unit under trim, which the sense switch steers into sns
+    void trim_state(int sensed, const TrimCodes& codes)
+    {
+        for (int cell = 0; cell < cell_count; ++cell) {
+            set("gp" + std::to_string(cell), false);
+            set("gn" + std::to_string(cell), false);
+            set("cen" + std::to_string(cell), cell == sensed);
+        }
+        for (int unit = 0; unit < unit_count; ++unit)
+            set("sense" + std::to_string(unit), unit == sensed);
+        set("trim_en", true);
+        set_codes(codes);
+    }
+
+    UnitCurrents unit_currents()
+    {
+        UnitCurrents current{};
+        for (int unit = 0; unit < unit_count; ++unit)
+            current[unit] = spice_.last("vmeter_src" + std::to_string(unit) + "#branch");
+        return current;
+    }
+
+    double cell_total()
+    {
+        double total = 0.0;
+        for (int cell = 0; cell < cell_count; ++cell)
+            total += spice_.last("vmeter_src" + std::to_string(cell) + "#branch");
+        return total;
+    }
+
+    // Mission weights, checked against the current that the terminations deliver
+    UnitCurrents mission_currents(const TrimCodes& codes)
+    {
+        mission(codes);
+        spice_.command("op");
+        double cells = cell_total();
+        double pads = -spice_.last("varray#branch");
+        if (!(std::fabs(cells - pads) <= 1e-4 * pads))
+            throw std::runtime_error("the cells carry " + number(cells * 1e3) + " mA but the pads deliver " +
+                                     number(pads * 1e3) + " mA");
+        return unit_currents();
+    }
+
+    Controls& controls() { return controls_; }
+
+private:
+    Spice& spice_;
+    double vdd_;
+    Controls controls_;
+    TrimCodes codes_{};
+};
+
+struct LoopResult {
+    TrimCodes codes{};
+    std::uint8_t failed = 0;
+    bool decision_timeout = false, loop_timeout = false;
+    int decisions = 0, edges = 0, pauses = 0;
+};
+
+// What the loop drives into the analog side
+struct Drive {
+    bool trim_en = false, cmp_ck = false;
+    unsigned sense = 0;
+    TrimCodes codes{};
+    bool operator==(const Drive&) const = default;
+};
+
+// Verilated truce_trim with the register block and the sequencer's bias wait around it
+class Loop {
+public:
+    Loop()
+    {
+        context_.randReset(0);
+        logic_ = std::make_unique<Vtruce_trim>(&context_, "truce_trim");
+        logic_->ckpar = 0;
+        logic_->start = 0;
+        logic_->settled = 0;
+        logic_->cmp_done = 0;
+        logic_->cmp_out = 0;
+        logic_->areset = 0;
+        logic_->eval();
+        logic_->areset = 1;
+        logic_->eval();
+        logic_->areset = 0;
+        logic_->eval();
+        drive_.codes.fill(reset_code);
+    }
+
+    ~Loop() { logic_->final(); }
+
+    // One rising edge of ckpar with the comparator levels sampled there
+    void clock(bool done, bool out)
+    {
+        unsigned enabled = (logic_->trim_en ? 0x80u : 0u) | logic_->sense;
+        bool changed = enabled != enabled_seen_;
+        logic_->cmp_done = done;
+        logic_->cmp_out = out;
+        logic_->settled = !changed && wait_ == 0;
+        logic_->start = edges_ >= 2;
+        logic_->ckpar = 1;
+        logic_->eval();
+        logic_->ckpar = 0;
+        logic_->eval();
+        ++edges_;
+
+        // Registers take the code one cycle after the loop writes it
+        if (pending_)
+            drive_.codes[pending_unit_] = pending_code_;
+        pending_ = logic_->code_write;
+        pending_unit_ = logic_->code_unit;
+        pending_code_ = logic_->code_value;
+        if (changed)
+            wait_ = bias_wait_cycles - 1;
+        else if (wait_ > 0)
+            --wait_;
+        enabled_seen_ = enabled;
+
+        if (logic_->cmp_ck && !drive_.cmp_ck)
+            ++decisions_;
+        drive_.trim_en = logic_->trim_en;
+        drive_.cmp_ck = logic_->cmp_ck;
+        drive_.sense = logic_->sense;
+    }
+
+    bool finished() const { return logic_->done && !pending_; }
+    const Drive& drive() const { return drive_; }
+    int edges() const { return edges_; }
+
+    LoopResult result() const
+    {
+        LoopResult result;
+        result.codes = drive_.codes;
+        result.failed = logic_->failed;
+        result.decision_timeout = logic_->decision_timeout;
+        result.loop_timeout = logic_->loop_timeout;
+        result.decisions = decisions_;
+        result.edges = edges_;
+        return result;
+    }
+
+private:
+    VerilatedContext context_;
+    std::unique_ptr<Vtruce_trim> logic_;
+    Drive drive_;
+    bool pending_ = false;
+    int pending_unit_ = 0, pending_code_ = reset_code;
+    unsigned enabled_seen_ = 0;
+    int wait_ = 0, edges_ = 0, decisions_ = 0;
+};
+
+struct Levels {
+    bool done = false, out = false;
+    bool operator==(const Levels&) const = default;
+};
+
+// Verilated trim loop stepped on ckpar edges against one running transient. The transient
+// pauses at each edge while anything moves. Once the drive and a comparator at rest have been
+// still for an edge, the logic runs ahead with the comparator held until its drive changes, and
+// the transient is then checked at every edge it skipped.
+LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
+{
+    constexpr int quiet_edges = 1;
+    constexpr int skip_limit = 400;
+    auto time_of = [](int edge) { return first_edge + edge * ckpar_period; };
+    auto levels = [&](int edge) {
+        double t = time_of(edge);
+        return Levels{spice.at("cmp_done", t) > vdd / 2.0, spice.at("cmp_out", t) > vdd / 2.0};
+    };
+    int pauses = 0;
+    auto pause_at = [&](int edge) {
+        spice.command("delete all");
+        spice.command("stop when time > " + seconds(time_of(edge)));
+        spice.command("resume");
+        ++pauses;
+    };
+
+    Loop loop;
+    Drive applied = loop.drive();
+    // A control that moves at a pause is a step behind its resistor. Take one 5 ps step past it,
+    // because ngspice would otherwise carry on with the idle step and could resolve a whole
+    // comparator decision inside one implicit step.
+    auto apply = [&](const Drive& drive) {
+        if (drive == applied)
+            return false;
+        bench.set("trim_en", drive.trim_en);
+        bench.set("cmp_ck", drive.cmp_ck);
+        for (int unit = 0; unit < unit_count; ++unit) {
+            bool sensed = (drive.sense >> unit) & 1u;
+            bench.set("sense" + std::to_string(unit), sensed);
+            bench.set("cen" + std::to_string(unit), sensed);
+        }
+        bench.set_codes(drive.codes);
+        if (drive.cmp_ck && !applied.cmp_ck)
+            for (int unit = 0; unit < unit_count; ++unit)
+                if ((drive.sense >> unit) & 1u)
+                    trace << loop.edges() << "," << unit << "," << drive.codes[unit] << ","
+                          << number(1e3 * (spice.last("v(ref)") - spice.last("v(sns)"))) << ",";
+        bool clock_moved = drive.cmp_ck != applied.cmp_ck;
+        applied = drive;
+        if (clock_moved) {
+            spice.command("delete all");
+            spice.command("stop when time > " + seconds(spice.last("time") + 5e-12));
+            spice.command("resume");
+        }
+        return true;
+    };
+
+    spice.command("option reltol=1e-3");
+    spice.command("save v(cmp_out) v(cmp_done) v(sns) v(ref)");
+    spice.command("stop when time > " + seconds(time_of(0)));
+    spice.command("tran 1n " + seconds(time_of(edge_limit)) + " 0 " + seconds(max_step));
+
+    int edge = 0, quiet = 0, still = 0;
+    Levels previous;
+    for (;;) {
+        if (loop.edges() >= edge_limit)
+            throw std::runtime_error("the trim loop ran past " + std::to_string(edge_limit) + " ckpar edges");
+
+        // Sample the comparator and clock the logic
+        Levels now = levels(edge);
+        if (applied.cmp_ck && now.done && !previous.done)
+            trace << now.out << "\n";
+        loop.clock(now.done, now.out);
+        if (loop.finished())
+            break;
+        quiet = apply(loop.drive()) ? 0 : quiet + 1;
+        still = now == previous ? still + 1 : 0;
+        previous = now;
+
+        // A comparator at rest shows done with its clock high and not done with it low
+        bool rest = now.done == applied.cmp_ck;
+        if (quiet < quiet_edges || still < quiet_edges || !rest) {
+            pause_at(++edge);
+            continue;
+        }
+
+        // Run ahead with the comparator held, then check it stayed so
+        int last = edge;
+        bool moved = false;
+        while (!moved && last - edge < skip_limit) {
+            ++last;
+            loop.clock(now.done, now.out);
+            moved = loop.finished() || !(loop.drive() == applied);
+        }
+        pause_at(last);
+        for (int skipped = edge + 1; skipped <= last; ++skipped)
+            if (!(levels(skipped) == now))
+                throw std::runtime_error("the comparator moved at ckpar edge " + std::to_string(skipped) +
+                                         " while the loop ran ahead");
+        edge = last;
+        if (loop.finished())
+            break;
+        quiet = apply(loop.drive()) ? 0 : quiet + 1;
+        pause_at(++edge);
+    }
+    spice.command("delete all");
+    LoopResult result = loop.result();
+    result.pauses = pauses;
+    return result;
+}
+
+}  // namespace
+
+int main()
+{
+    try {
+        // Read the run's environment
+        fs::path root = fs::current_path();
+        fs::path dir = environment("SIGNOFF_DIR");
+        std::string header = fs::absolute(environment("SIGNOFF_HEADER")).string();
+        std::string netlist = fs::absolute(environment("SIGNOFF_NETLIST")).string();
+        double vdd = std::stod(environment("SIGNOFF_VDD"));
+        if (!(vdd > 0.0))
+            throw std::runtime_error("garbled SIGNOFF_VDD");
+        std::string corner = environment("SIGNOFF_CORNER");
+        const char* seed = std::getenv("SIGNOFF_SEED");
+        progress("corner " + corner + ", vdd " + number(vdd) + " V, " + environment("SIGNOFF_TEMP") + " C, sample " +
+                 (seed && *seed ? seed : "none"));
+        fs::path wire_loads = root / "circuits" / "wire_loads.spice";
+        if (!fs::exists(wire_loads))
+            throw std::runtime_error("missing " + wire_loads.string());
+        fs::create_directories(dir);
+
+        // Load the circuit once, so every step sees this sample's mismatch
+        write_deck(dir / "trim.sp", header, netlist, wire_loads.string(), vdd, initial_controls());
+        Spice spice(dir / "trim_ngspice.log");
+        spice.command("set ngbehavior=hsa");
+        spice.command("set ng_nomodcheck");
+        spice.command("set num_threads=1");
+        progress("loading trim.sp");
+        spice.command("source " + (dir / "trim.sp").string());
+        Bench bench(spice, vdd);
+
+        // Weights before trim
+        TrimCodes start{};
+        start.fill(reset_code);
+        spice.command("option reltol=1e-4");
+        UnitCurrents before = bench.mission_currents(start);
+        progress(number(cpu_seconds()) + " s of CPU: unit 0 carries " + number(before[0] * 1e3) + " mA at the reset code in mission");
+
+        // Trim loop
+        bench.trim_state(-1, start);
+        bench.set("trim_en", false);
+        progress("running the trim loop");
+        double loop_start = cpu_seconds();
+        std::ofstream trace(dir / "decisions.csv");
+        trace << "edge,unit,code,ref_less_sns_mv,cmp_out\n";
+        LoopResult loop = run_loop(spice, bench, vdd, trace);
+        progress("the loop took " + std::to_string(loop.edges) + " ckpar edges, " + std::to_string(loop.decisions) +
+                 " decisions, " + std::to_string(loop.pauses) + " pauses and " + number(cpu_seconds() - loop_start) +
+                 " s of CPU");
+        if (loop.decision_timeout || loop.loop_timeout)
+            throw std::runtime_error("the trim loop timed out");
+        int failed = failed_units(loop.codes);
+        int flagged = 0;
+        for (int unit = 0; unit < unit_count; ++unit)
+            flagged += (loop.failed >> unit) & 1;
+        if (flagged != failed)
+            throw std::runtime_error("the loop flags " + std::to_string(flagged) + " failed units but " +
+                                     std::to_string(failed) + " codes end at a limit");
+
+        // Weights after trim
+        spice.command("option reltol=1e-4");
+        UnitCurrents after = bench.mission_currents(loop.codes);
+        progress("mission weights done at " + number(cpu_seconds()) + " s of CPU");
+
+        // Trim state of each unit at its final code, and its cascode drain at codes 0, 5 and 10
+        UnitCurrents trimmed{};
+        std::array<double, 3> drain{INFINITY, INFINITY, INFINITY};
+        const std::array<int, 3> drain_codes{0, reset_code, code_count - 1};
+        for (int unit = 0; unit < unit_count; ++unit) {
+            std::string u = std::to_string(unit);
+            bench.trim_state(unit, loop.codes);
+            spice.command("op");
+            trimmed[unit] = spice.last("vmeter_src" + u + "#branch");
+            double at_final = spice.last("v(xarray.com" + u + ")");
+            for (std::size_t i = 0; i < drain_codes.size(); ++i) {
+                double volts = at_final;
+                if (drain_codes[i] != loop.codes[unit]) {
+                    bench.set_code(unit, drain_codes[i]);
+                    spice.command("op");
+                    volts = spice.last("v(xarray.com" + u + ")");
+                }
+                drain[i] = std::min(drain[i], volts);
+            }
+            bench.set_code(unit, loop.codes[unit]);
+        }
+        UnitCurrents difference = trim_to_mission_pct(after, trimmed);
+        progress("trim currents and cascode drains done at " + number(cpu_seconds()) + " s of CPU");
+
+        // Figures
+        for (int unit = 0; unit < unit_count; ++unit)
+            std::printf("code%d = %d\n", unit, loop.codes[unit]);
+        for (int unit = 0; unit < unit_count; ++unit)
+            std::printf("trim_to_mission%d_pct = %.4f\n", unit, difference[unit]);
+        std::printf("error_before_pct = %.3f\n", worst_weight_error_pct(before));
+        std::printf("error_after_pct = %.3f\n", worst_weight_error_pct(after));
+        std::printf("failed_cells = %d\n", failed);
+        std::printf("trim_to_mission_spread_pct = %.4f\n", spread(difference));
+        std::printf("cascode_drain_code0_v = %.4f\n", drain[0]);
+        std::printf("cascode_drain_code5_v = %.4f\n", drain[1]);
+        std::printf("cascode_drain_code10_v = %.4f\n", drain[2]);
+        std::printf("decisions = %d\n", loop.decisions);
+        std::printf("cpu_s = %.1f\n", cpu_seconds());
+        std::fflush(stdout);
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "truce_trim: " << error.what() << std::endl;
+        return 1;
+    }
+}
