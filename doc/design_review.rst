@@ -60,8 +60,9 @@ First review
      - degrades trim margin
      - Range budgeted by root sum of squares at ff against 4 steps, resistor pair sigma at most 0.5 %.
      - Logic bench cases ``r6_cross_1_2``, ``r6_cross_9_10`` (pass), ``r6_cross_0_1``, ``r6_end_at_0``
-       and ``r6_end_at_10`` (reported as failed). The trim bench with every final code is *not built
-       yet*.
+       and ``r6_end_at_10`` (reported as failed). The ``trim`` bench runs the logic's loop on the
+       transistors over eight mismatch samples at tt, ss and ff and prints every final code and
+       ``failed_cells`` (results below).
    * - R7
      - The comparator gave only a latch level, so a comparator that never fires leaves an old answer
        and the time-out has nothing to wait for.
@@ -88,7 +89,9 @@ First review
        they run at.
      - degrades trim margin
      - Sense switch drop at most 0.07 V at code 10 at ss, or a stack saturated down to that voltage.
-     - Trim bench with the cascode drain at codes 0, 5 and 10. *Not built yet*.
+     - ``trim`` bench at tt, ss and ff, eight mismatch samples each, with the lowest cascode drain at
+       codes 0, 5 and 10 and each unit's trim-to-mission current difference. Its spread over the units
+       is the project's row ``trim_to_mission_spread`` (at most 0.1 % of a unit).
    * - R11
      - A unit under trim was off, because only its taps turned it on, and switching source gates back
        onto vbn took about 0.4 us while rst was released at once.
@@ -102,7 +105,8 @@ Results of the review decks
 ---------------------------
 
 Each deck was run on the schematic with ``signoff sim signoff/truce.toml DECK --corner C``. Its figures
-are rows of ``signoff/truce.toml``, so every sign-off run repeats them.
+are rows of ``signoff/truce.toml``, so every sign-off run repeats them. The ``trim`` bench was run with
+``--samples 8 -j 2`` in a working tree, on the schematic with the extracted output array.
 
 .. list-table::
    :header-rows: 1
@@ -156,11 +160,24 @@ are rows of ``signoff/truce.toml``, so every sign-off run repeats them.
      -
      - 586 mV, 0.76 / 0.36 mV
      -
+   * - R6
+     - ``trim`` bench, eight mismatch samples, extracted array: error after / before trim, failed
+       cells, final codes
+     - 0.171 to 1.093 / 0.171 to 0.612 %, 0, codes 4 to 6
+     - 0.143 to 1.333 / 0.143 to 0.512 %, 0, codes 4 to 6
+     - 0.206 to 1.005 / 0.206 to 0.727 %, 0, codes 4 to 5
+   * - R10
+     - ``trim`` bench, eight mismatch samples, extracted array: lowest cascode drain in trim at codes
+       0 / 5 / 10, spread of the trim-to-mission difference over the units
+     - 0.842 / 0.819 / 0.794 V, 0.0165 to 0.0275 %
+     - 0.682 / 0.647 / 0.607 V, 0.0146 to 0.0238 %
+     - 1.002 / 0.982 / 0.962 V, 0.0188 to 0.0274 %
 
 In trim, the sense switch drops about 0.32 V at code 10, far more than 0.07 V. The R8 deck shows that the
 source and cascode stay saturated at that drain voltage (59 and 374 mV above VDSsat at -40 C, 90 and
-159 mV at 125 C), which is the other option of R10. The trim-to-mission current difference across units
-waits for the trim bench.
+159 mV at 125 C), which is the other option of R10. In the ``trim`` bench every unit carries 0.06 to
+0.11 % of a unit less in mission than in trim at its final code, and the spread over the seven units
+stays within 0.03 % at every corner, against 0.1 %.
 
 Second review
 -------------

@@ -491,3 +491,35 @@ Headroom deck on the extracted array
    copy the cell's node voltages through unit-gain sources. On the schematic the replicas give the
    same margins as the device probes did (59.62 and 75.54 mV at ss, ``signoff sim signoff/truce.toml
    r8_headroom --corner ss --schematic``), and on the extracted array 58.77 and 75.58 mV.
+
+Trim bench
+----------
+
+These runs used ``build/bin/truce_trim`` in a working tree on the header of tt sample 1 of ``signoff sim
+signoff/truce.toml trim``, with the schematic array unless an entry names the extracted one.
+
+Comparator decisions taken inside one time step
+   The first bench changed cmp_ck at a pause of the running transient, and ngspice went on at the idle
+   step of up to 5 ns. The comparator then resolved inside one implicit step, so its answer did not
+   follow its input. It answered 0 at +10.4 mV and 1 at -0.76 mV (reference less sense voltage), the
+   codes spread from 4 to 6, and the error after trim was 2.06 % against 0.43 % before. The bench now takes one 5 ps step after every
+   change of cmp_ck. The sample then showed one threshold between +0.41 and +0.95 mV on all 42
+   decisions, and a run at reltol = 1e-4 gave the same decisions with sense voltages within 0.3 uV.
+
+Trim sweeps in gmin stepping
+   A dc sweep of codes 0 to 10 in trim state needed dynamic gmin stepping at every point for units 1 to
+   6, and the seven sweeps took 24 s. The bench now solves an operating point at the final code and at
+   codes 0, 5 and 10 only, about 7 s for all seven units.
+
+CPU time of a sample
+   A sample takes 51 to 85 s of CPU on the extracted array, against about 20 s that CI can afford
+   (``signoff/pending``, trim-cpu). Pausing only while something moves cut the 2404 ckpar edges to
+   about 290 pauses and is kept. Three further settings were tried and dropped, because each one moved
+   decisions:
+
+   * reltol = 3e-3 cut the iterations from 24337 to 19120 on the schematic, but it changed decisions on
+     every unit and the error after trim rose to 3.17 %.
+   * ``.options bypass=1`` stopped the bench, because the comparator moved at edge 979 while the logic ran
+     ahead with it held.
+   * trtol = 20 cut the loop from 63 to 37 s of CPU on the extracted array, but a unit 1.57 mV below the reference was read as
+     above it while one 0.02 mV below was read as below, and two units ended one code away.

@@ -271,6 +271,59 @@ Other targets are `make lane-eye` (the lane at tt and its far-end eye in `doc/ey
 tables in `tables/`), `make layout` and `make layout-plot` (the drawn output array and
 `doc/drv_array_layout.png`) and `make signoff` (the whole sign-off, as CI runs it).
 
+### Trim bench
+
+The `trim` bench (`build/bin/truce_trim`) runs the logic's trim loop on the transistors, once for each
+mismatch sample. One ngspice session, loaded through libngspice, holds the bias, drv_sources (the seven
+units with their legs, the fine cells and the reference cell), the output array (extracted in signoff
+runs), trim_comp, 200 fF on each pad and 100 Ω across them, all with the sample's mismatch. The
+Verilated `truce_trim` is clocked at 187.5 MHz against one transient of that circuit. Its sense,
+trim_en, cmp_ck and code outputs drive the circuit through 200 Ω or 1 kΩ, and cmp_done and cmp_out are
+read from the transient at every ckpar edge, so every decision is the comparator's own. The bench
+applies each code one cycle after the loop writes it, as the register block does, and holds settled low
+for 256 cycles after the set of cells that are on changes, as the sequencer does.
+
+The transient pauses at each edge while the drive or the comparator moves. Through the settling and
+bias waits the logic runs ahead with the comparator held, and the bench then checks the comparator at
+every edge it skipped and stops if it moved. After the loop, operating points give each unit's
+current in mission state (every cell on and steered into padn, with the terminations' current checked
+against the sum of the cells) at code 5 and at the final codes, and in trim state at the final code and
+at codes 0, 5 and 10. `decisions.csv` in the run folder lists every decision with its unit, code, input
+and answer.
+
+| Figure | Meaning |
+|---|---|
+| `error_after_pct` | worst unit against the mean of the seven after trim, from the mission currents, in % of a unit |
+| `error_before_pct` | the same at code 5 |
+| `failed_cells` | units whose code ended at 0 or 10 |
+| `code0` to `code6` | final codes |
+| `trim_to_mission0_pct` to `trim_to_mission6_pct` | mission less trim current of each unit at its final code, in % of a unit |
+| `trim_to_mission_spread_pct` | largest less smallest of these (row `trim_to_mission_spread`, at most 0.1 %) |
+| `cascode_drain_code0_v`, `_code5_v`, `_code10_v` | lowest cascode drain of the seven units in trim at codes 0, 5 and 10 |
+| `decisions`, `cpu_s` | comparator decisions and CPU seconds of the run |
+
+The figures below come from `signoff sim signoff/truce.toml trim --corner C --samples 8 -j 2` in a
+working tree, on the schematic with the extracted output array and mismatch, two runs sharing two cores.
+Each cell gives the range over the eight samples.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| error after trim | 0.171 to 1.093 % | 0.143 to 1.333 % | 0.206 to 1.005 % | ≤ 1.5 % |
+| error before trim | 0.171 to 0.612 % | 0.143 to 0.512 % | 0.206 to 0.727 % | printed |
+| failed cells | 0 | 0 | 0 | 0 |
+| final codes | 4 to 6 | 4 to 6 | 4 to 5 | |
+| trim-to-mission difference of a unit | -0.105 to -0.069 % | -0.102 to -0.073 % | -0.095 to -0.058 % | |
+| its spread over the units | 0.0165 to 0.0275 % | 0.0146 to 0.0238 % | 0.0188 to 0.0274 % | ≤ 0.1 % |
+| lowest cascode drain at codes 0 / 5 / 10 | 0.842 / 0.819 / 0.794 V | 0.682 / 0.647 / 0.607 V | 1.002 / 0.982 / 0.962 V | |
+| decisions | 42 to 46 | 42 to 43 | 42 | |
+| CPU a sample | 53 to 71 s | 51 to 85 s | 68 to 85 s | |
+
+Note that the error before trim is below the error after it in most samples. Before trim every unit
+lies within 0.73 % of the mean of the seven, while the loop leaves each one up to a 2 % step below the
+reference cell, and that step sets the error after trim. A sample takes longer than the CI budget allows
+(`signoff/pending`, trim-cpu). `build/bin/test_trim`, part of `make test`, checks the figures on known
+currents and codes.
+
 ## Layout
 
 The output array (`drv_array`) is the one drawn block. `layout/drv_array/drv_array.cpp` places its
