@@ -72,7 +72,6 @@ std::string list(const std::string& prefix, int count)
     return text;
 }
 
-
 // Static controls, each behind its own source and resistor
 struct Controls {
     std::map<std::string, bool> level;
@@ -138,15 +137,14 @@ void write_deck(const fs::path& path, const std::string& header, const std::stri
     out << "cpadn padn 0 200f\n";
     out << "rload padp padn 100\n\n";
 
-    // Logic outputs
-    // The clock wire to the comparator is about 10 fF.
+    // Logic outputs, with 10 fF of wire on cmp_ck
     for (const auto& [port, high] : controls.level) {
         out << "v" << port << " " << port << "_src 0 " << (high ? number(vdd) : "0") << "\n";
         out << "r" << port << " " << port << "_src " << port << " " << controls.ohms.at(port) << "\n";
     }
     out << "ccmp_ck cmp_ck 0 10f\n\n";
 
-    // Thermometric legs follow a code source, so that a dc sweep can step the code
+    // Thermometric legs, decoded from one code source a unit
     for (int unit = 0; unit < unit_count; ++unit) {
         std::string u = std::to_string(unit);
         out << "vcode" << u << " code" << u << " 0 " << reset_code << "\n";
@@ -250,8 +248,6 @@ public:
                                      number(pads * 1e3) + " mA");
         return unit_currents();
     }
-
-    Controls& controls() { return controls_; }
 
 private:
     Spice& spice_;
@@ -506,9 +502,10 @@ int main()
         start.fill(reset_code);
         spice.command("option reltol=1e-4");
         UnitCurrents before = bench.mission_currents(start);
-        progress(number(cpu_seconds()) + " s of CPU: unit 0 carries " + number(before[0] * 1e3) + " mA at the reset code in mission");
+        progress("unit 0 carries " + number(before[0] * 1e3) + " mA at the reset code in mission, " +
+                 number(cpu_seconds()) + " s of CPU so far");
 
-        // Trim loop
+        // Trim loop from every cell off
         bench.trim_state(-1, start);
         bench.set("trim_en", false);
         progress("running the trim loop");
