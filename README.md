@@ -320,7 +320,10 @@ Each cell gives the range over the eight samples.
 
 Note that the error before trim is below the error after it in most samples. Before trim every unit
 lies within 0.73 % of the mean of the seven, while the loop leaves each one up to a 2 % step below the
-reference cell, and that step sets the error after trim. A sample takes longer than the CI budget allows
+reference cell, and that step sets the error after trim. The planted fault `trim_legs_ten_times_long`
+draws the ten legs of unit 5 at L = 5 µm instead of 0.5 µm. In a patched copy (`signoff sim
+signoff/truce.toml trim --corner tt,ss,ff --samples 2 -j 2`) the unit ended at code 10 in every run and
+the error after trim read 3.208 to 5.008 %, so the fault fails `trim_error_after` at every corner. A sample takes longer than the CI budget allows
 (`signoff/pending`, trim-cpu). `build/bin/test_trim`, part of `make test`, checks the figures on known
 currents and codes.
 
