@@ -25,7 +25,7 @@ First review
      - misses the trim row
      - Every unit keeps the highest code at which cmp_out still reads below the reference.
      - Logic bench cases ``r1_either_side`` and ``r1_noise_offset`` (both end below the reference).
-       The trim rows at 8 samples and three corners are *not built yet* (trim bench).
+       The ``trim`` bench holds the trim rows at 8 samples and three corners (results below).
    * - R2
      - A shared reset stopped clkdiv, so ckpar, the logic's only clock, stopped with rst and the
        sequencer could never release it.
@@ -280,7 +280,8 @@ Review of the first lane
      - wrong record
      - The comment now gives the kit's body_pelgrom and head_pelgrom terms of res_high_po, which give
        0.44 % for the pair.
-     - Read from the kit's res_high_po model. The trim bench that measures it is *not built yet*.
+     - Read from the kit's res_high_po model. The ``trim`` bench carries the pair with its mismatch but
+       does not print the pair's own mismatch.
 
 Each figure below comes from the schematic through ``signoff sim signoff/truce.toml DECK --corner C``.
 The even and odd figure is the even UI less the odd UI on main and mainb, taken between crossings of

@@ -502,9 +502,10 @@ Comparator decisions taken inside one time step
    The first bench changed cmp_ck at a pause of the running transient, and ngspice went on at the idle
    step of up to 5 ns. The comparator then resolved inside one implicit step, so its answer did not
    follow its input. It answered 0 at +10.4 mV and 1 at -0.76 mV (reference less sense voltage), the
-   codes spread from 4 to 6, and the error after trim was 2.06 % against 0.43 % before. The bench now takes one 5 ps step after every
-   change of cmp_ck. The sample then showed one threshold between +0.41 and +0.95 mV on all 42
-   decisions, and a run at reltol = 1e-4 gave the same decisions with sense voltages within 0.3 uV.
+   codes spread from 4 to 6, and the error after trim was 2.06 % against 0.43 % before. With one 5 ps
+   step after every change of cmp_ck, the sample showed one threshold between +0.41 and +0.95 mV on
+   all 42 decisions, and a run at reltol = 1e-4 gave the same decisions with sense voltages within
+   0.3 uV. The bench now takes that step after every rise of cmp_ck (see the CPU time below).
 
 Trim sweeps in gmin stepping
    A dc sweep of codes 0 to 10 in trim state needed dynamic gmin stepping at every point for units 1 to
@@ -512,10 +513,13 @@ Trim sweeps in gmin stepping
    codes 0, 5 and 10 only, about 7 s for all seven units.
 
 CPU time of a sample
-   A sample takes 51 to 85 s of CPU on the extracted array, against about 20 s that CI can afford
+   A sample takes CPU_RANGE of CPU on the extracted array, against about 20 s that CI can afford
    (``signoff/pending``, trim-cpu). Pausing only while something moves cut the 2404 ckpar edges to
-   about 290 pauses and is kept. Three further settings were tried and dropped, because each one moved
-   decisions:
+   about 290 pauses and is kept. Taking the 5 ps step after a rising cmp_ck only, and not after a
+   falling one, cut the iterations of the loop on the extracted array from 23731 to 18395 with the same
+   42 answers and inputs within 0.1 uV, and is kept too. A first step of 20 ps in place of 5 ps saved
+   another 4 % with the same answers and was not taken. Three further settings were tried and dropped,
+   because each one moved decisions:
 
    * reltol = 3e-3 cut the iterations from 24337 to 19120 on the schematic, but it changed decisions on
      every unit and the error after trim rose to 3.17 %.

@@ -210,8 +210,8 @@ The runs took 4 to 226 s of CPU each, about 25 CPU-minutes for the whole sweep. 
 
 ## Running it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command on PATH, plus the
-Debian packages that `.ci/run` installs (cmake, g++, Catch2, FFTW 3, toml++, Eigen 3, gnuplot, Qhull,
+You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with its shared library (libngspice) and the
+`signoff` command on PATH, plus the Debian packages that `.ci/run` installs (cmake, g++, Catch2, FFTW 3, toml++, Eigen 3, gnuplot, Qhull,
 zlib, curl), and Verilator 5.046 and Icarus Verilog 13 on PATH.
 On a fresh machine of that kind, build everything and run the tests with:
 
@@ -323,9 +323,9 @@ lies within 0.73 % of the mean of the seven, while the loop leaves each one up t
 reference cell, and that step sets the error after trim. The planted fault `trim_legs_ten_times_long`
 draws the ten legs of unit 5 at L = 5 µm instead of 0.5 µm. In a patched copy (`signoff sim
 signoff/truce.toml trim --corner tt,ss,ff --samples 2 -j 2`) the unit ended at code 10 in every run and
-the error after trim read 3.208 to 5.008 %, so the fault fails `trim_error_after` at every corner. A sample takes longer than the CI budget allows
-(`signoff/pending`, trim-cpu). `build/bin/test_trim`, part of `make test`, checks the figures on known
-currents and codes.
+the error after trim read 3.208 to 5.008 %, so the fault fails `trim_error_after` at every corner.
+A sample takes longer than the CI budget allows (`signoff/pending`, trim-cpu). `build/bin/test_trim`,
+part of `make test`, checks the figures on known currents and codes.
 
 ## Layout
 
