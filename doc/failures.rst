@@ -505,7 +505,7 @@ Comparator decisions taken inside one time step
    codes spread from 4 to 6, and the error after trim was 2.06 % against 0.43 % before. With one 5 ps
    step after every change of cmp_ck, the sample showed one threshold between +0.41 and +0.95 mV on
    all 42 decisions, and a run at reltol = 1e-4 gave the same decisions with sense voltages within
-   0.3 uV. The bench now takes that step after every rise of cmp_ck (see the CPU time below).
+   0.3 uV. The bench now takes that step after every change of cmp_ck.
 
 Trim sweeps in gmin stepping
    A dc sweep of codes 0 to 10 in trim state needed dynamic gmin stepping at every point for units 1 to
@@ -513,17 +513,20 @@ Trim sweeps in gmin stepping
    codes 0, 5 and 10 only, about 7 s for all seven units.
 
 CPU time of a sample
-   A sample takes CPU_RANGE of CPU on the extracted array, against about 20 s that CI can afford
-   (``signoff/pending``, trim-cpu). Pausing only while something moves cut the 2404 ckpar edges to
-   about 290 pauses and is kept. Taking the 5 ps step after a rising cmp_ck only, and not after a
-   falling one, cut the iterations of the loop on the extracted array from 23731 to 18395 with the same
-   42 answers and inputs within 0.1 uV, and is kept too. A first step of 20 ps in place of 5 ps saved
-   another 4 % with the same answers and was not taken. Three further settings were tried and dropped,
-   because each one moved decisions:
+   A sample took 51 to 85 s of CPU on the extracted array in the runs that the README gives, and 139 s
+   for ff sample 2 in a later run of the same code on a busier machine, against about 20 s that CI can
+   afford (``signoff/pending``, trim-cpu). Pausing only while something moves cut the 2404 ckpar edges
+   to about 290 pauses and is kept. Taking the 5 ps step after a rising cmp_ck only cut the iterations
+   of the loop at tt from 23731 to 18395 with the same 42 answers. At ff, though, the finished samples
+   then took 33866 to 34569 iterations and 181 to 213 s of CPU, against 23331 and 23617 iterations on
+   samples 1 and 2 with the step on both edges, so it was dropped. A first step of 20 ps in place of
+   5 ps saved another 4 % at tt with the same answers and was not taken either. Three further settings
+   were tried and dropped, because each one moved decisions:
 
    * reltol = 3e-3 cut the iterations from 24337 to 19120 on the schematic, but it changed decisions on
      every unit and the error after trim rose to 3.17 %.
    * ``.options bypass=1`` stopped the bench, because the comparator moved at edge 979 while the logic ran
      ahead with it held.
-   * trtol = 20 cut the loop from 63 to 37 s of CPU on the extracted array, but a unit 1.57 mV below the reference was read as
-     above it while one 0.02 mV below was read as below, and two units ended one code away.
+   * trtol = 20 cut the loop from 63 to 37 s of CPU on the extracted array, but a unit 1.57 mV below the
+     reference was read as above it while one 0.02 mV below was read as below, and two units ended one
+     code away.

@@ -382,10 +382,10 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
 
     Loop loop;
     Drive applied = loop.drive();
-    // A control that moves at a pause is a step behind its resistor. Take one 5 ps step past a
-    // rising cmp_ck, because ngspice would otherwise carry on with the idle step and could resolve
-    // a whole decision inside one implicit step. The falling edge only precharges, and the loop
-    // reads no answer until the next decision.
+    // A control that moves at a pause is a step behind its resistor. Take one 5 ps step past every
+    // edge of cmp_ck, because ngspice would otherwise carry on with the idle step and could resolve
+    // a whole decision inside one implicit step. Without it on the falling edge, ff took about
+    // 45 % more iterations.
     auto apply = [&](const Drive& drive) {
         if (drive == applied)
             return false;
@@ -402,9 +402,9 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
                 if ((drive.sense >> unit) & 1u)
                     trace << loop.edges() << "," << unit << "," << drive.codes[unit] << ","
                           << number(1e3 * (spice.last("v(ref)") - spice.last("v(sns)"))) << ",";
-        bool clock_rose = drive.cmp_ck && !applied.cmp_ck;
+        bool clock_moved = drive.cmp_ck != applied.cmp_ck;
         applied = drive;
-        if (clock_rose) {
+        if (clock_moved) {
             spice.command("delete all");
             spice.command("stop when time > " + seconds(spice.last("time") + 5e-12));
             spice.command("resume");
