@@ -63,32 +63,32 @@ pad over both temperatures.
 | Row | tt | ss | ff | Limit | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, long route, transistors, typical corner (`prbs7_long_errors_typical`) | 0 bits | | | ≤ 0 bits | met |
-| PRBS7 bits compared, long route, transistors, typical corner (`prbs7_long_bits_typical`) | 300 bits | | | ≥ 127 bits | met |
+| PRBS7 bits compared, long route, transistors, typical corner (`prbs7_long_bits_typical`) | 127 bits | | | ≥ 127 bits | met |
 | PRBS7 bit errors, long route, extracted array, every corner (`prbs7_long_errors`) | 0 bits | 0 bits | 0 bits | ≤ 0 bits | met |
-| PRBS7 bits compared, long route, every corner (`prbs7_long_bits`) | 300 bits | 300 bits | 300 bits | ≥ 127 bits | met |
-| Far-end differential eye height, long route, slow corner, extracted array (`eye_height_long_slow`) | | 158.8 mV | | ≥ 60 mV | met |
+| PRBS7 bits compared, long route, every corner (`prbs7_long_bits`) | 127 bits | 127 bits | 127 bits | ≥ 127 bits | met |
+| Far-end differential eye height, long route, slow corner, extracted array (`eye_height_long_slow`) | | 158.3 mV | | ≥ 60 mV | met |
 | Far-end eye width, long route, slow corner, extracted array (`eye_width_long_slow`) | | 0.89 UI | | ≥ 0.4 UI | met |
 | Far-end eye width, long route, slow corner (stretch) (`eye_width_long_slow_stretch`) | | 0.89 UI | | ≥ 0.5 UI | met (stretch) |
-| Energy per bit in long-route mode, transistors (`energy_long`) | 12.81 pJ/bit | 12.08 pJ/bit | 13.62 pJ/bit | ≤ 45 pJ/bit | met |
-| Far-end eye height, model against transistors, long route (`model_agreement_long`) | 0.3 % | 12.4 % | 0.5 % | ≤ 20 % | met |
-| Far-end differential eye height, long route (`lane.eye_height_mv`) | 171 mV | 158.8 mV | 156.3 mV | none | no row |
+| Energy per bit in long-route mode, transistors (`energy_long`) | 12.8 pJ/bit | 12.1 pJ/bit | 13.59 pJ/bit | ≤ 45 pJ/bit | met |
+| Far-end eye height, model against transistors, long route (`model_agreement_long`) | 0.4 % | 14.3 % | 2 % | ≤ 20 % | met |
+| Far-end differential eye height, long route (`lane.eye_height_mv`) | 173.1 mV | 158.3 mV | 156 mV | none | no row |
 | Far-end eye width, long route (`lane.eye_width_ui`) | 0.92 UI | 0.89 UI | 0.88 UI | none | no row |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a00343 with every core busy. Every figure comes from the extracted array except `model_agreement_long` (model).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the extracted array except `model_agreement_long` (model).
 
 ### Lane, short route
 
 | Row | tt | ss | ff | Limit | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, short route in short-route mode, every corner (`prbs7_short_errors`) | 0 bits | 0 bits | 0 bits | ≤ 0 bits | met |
-| PRBS7 bits compared, short route in short-route mode, every corner (`prbs7_short_bits`) | 300 bits | 300 bits | 300 bits | ≥ 127 bits | met |
-| Energy per bit in short-route mode, transistors (`energy_short`) | 6.45 pJ/bit | 6.1 pJ/bit | 6.88 pJ/bit | ≤ 30 pJ/bit | met |
-| Energy per bit in short-route mode (stretch) (`energy_short_stretch`) | 6.45 pJ/bit | 6.1 pJ/bit | 6.88 pJ/bit | ≤ 20 pJ/bit | met (stretch) |
-| Far-end eye height, model against transistors, short route (`model_agreement_short`) | 2.2 % | 1 % | 3.9 % | ≤ 20 % | met |
-| Far-end differential eye height, short route (`lane_short.eye_height_mv`) | 231.2 mV | 239 mV | 219.4 mV | none | no row |
-| Far-end eye width, short route (`lane_short.eye_width_ui`) | 0.94 UI | 0.89 UI | 0.95 UI | none | no row |
+| PRBS7 bits compared, short route in short-route mode, every corner (`prbs7_short_bits`) | 127 bits | 127 bits | 127 bits | ≥ 127 bits | met |
+| Energy per bit in short-route mode, transistors (`energy_short`) | 6.45 pJ/bit | 6.09 pJ/bit | 6.87 pJ/bit | ≤ 30 pJ/bit | met |
+| Energy per bit in short-route mode (stretch) (`energy_short_stretch`) | 6.45 pJ/bit | 6.09 pJ/bit | 6.87 pJ/bit | ≤ 20 pJ/bit | met (stretch) |
+| Far-end eye height, model against transistors, short route (`model_agreement_short`) | 1.7 % | 2 % | 2.9 % | ≤ 20 % | met |
+| Far-end differential eye height, short route (`lane_short.eye_height_mv`) | 232.2 mV | 238.8 mV | 219 mV | none | no row |
+| Far-end eye width, short route (`lane_short.eye_width_ui`) | 0.95 UI | 0.89 UI | 0.96 UI | none | no row |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a00343 with every core busy. Every figure comes from the extracted array except `model_agreement_short` (model).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the extracted array except `model_agreement_short` (model).
 
 ### Link model
 
@@ -101,7 +101,7 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a0034
 | Estimated eye height at 1e-12, short route, preset taps (model) (`model.preset_eye_1e12_short_mv`) | 156.1 mV | 176.1 mV | 138.4 mV | none | no row |
 | Errors in 10⁶ bits of the logic's PRBS31 through the model, long route, trained taps (`model.prbs31_errors`) | 0 bits | 0 bits | 0 bits | none | no row |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a00343 with every core busy. Every figure comes from the model.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the model.
 
 ### Pad
 
@@ -110,17 +110,18 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a0034
 | Differential return loss at the pad, worst from 10 MHz to 1.5 GHz (`return_loss`) | 20.31 dB | 19.5 dB | 19.2 dB | 17.5 dB | 17.87 dB | 18.66 dB | ≥ 12 dB | met |
 | Differential return loss at the pad with the extracted array and 200 fF of pad and ESD a side, worst from 10 MHz to 1.5 GHz (`return_loss_array`) | 20.31 dB | 19.5 dB | 19.2 dB | 17.5 dB | 17.87 dB | 18.66 dB | ≥ 12 dB | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a00343 with every core busy and signoff run signoff/drv_array.toml in the same CI run. Every figure comes from the extracted array.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy and signoff run signoff/drv_array.toml in the same CI run. Every figure comes from the extracted array.
 
 ### Trim
 
 | Row | tt | ss | ff | Limit | Status |
 |---|---|---|---|---|---|
-| Worst unit-cell weight error after trim, of a unit, against the mean of the seven trimmed units (`trim_error_after`) | not measured | not measured | not measured | ≤ 1.5 % | not measured |
-| Worst unit-cell weight error before trim, printed beside the row above (`trim_error_before`) | not measured | not measured | not measured | none | not measured (stretch) |
-| Unit cells whose trim code ended at a range limit (`trim_failed_cells`) | not measured | not measured | not measured | ≤ 0 cells | not measured |
+| Worst unit-cell weight error after trim, of a unit, against the mean of the seven trimmed units (`trim_error_after`) | 0.171 to 1.093 % | 0.143 to 1.333 % | 0.206 to 1.005 % | ≤ 1.5 % | met |
+| Worst unit-cell weight error before trim, printed beside the row above (`trim_error_before`) | 0.171 to 0.612 % | 0.143 to 0.512 % | 0.206 to 0.727 % | none | measured (stretch) |
+| Unit cells whose trim code ended at a range limit (`trim_failed_cells`) | 0 cells | 0 cells | 0 cells | ≤ 0 cells | met |
+| Spread over the seven units of the mission less trim current at the final code, of a unit (`trim_to_mission_spread`) | 0.0165 to 0.0275 % | 0.0146 to 0.0238 % | 0.0188 to 0.0274 % | ≤ 0.1 % | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a00343 with every core busy. `signoff/truce.toml` has no bench for `trim_error_after`, `trim_error_before` and `trim_failed_cells`.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the extracted array.
 
 ### Logic
 
@@ -128,13 +129,13 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a0034
 |---|---|---|---|
 | Failed checks of the self-checking logic bench around the model (`logic_bench_failures`) | 0 checks | ≤ 0 checks | met |
 | Outputs still unknown after reset in Icarus (`logic_reset_unknowns`) | 0 outputs | ≤ 0 outputs | met |
-| Violations after detailed routing of the logic (`logic_route_violations`) | not measured | ≤ 0 violations | not measured |
-| Worst setup slack of the routed logic, slow corner, 5 % derate (`logic_setup_slack_slow`) | not measured | ≥ 0 ns | not measured |
-| Worst hold slack of the routed logic, slow corner, 5 % derate (`logic_hold_slack_slow`) | not measured | ≥ 0 ns | not measured |
-| Worst setup slack of the routed logic, fast corner, 5 % derate (`logic_setup_slack_fast`) | not measured | ≥ 0 ns | not measured |
-| Worst hold slack of the routed logic, fast corner, 5 % derate (`logic_hold_slack_fast`) | not measured | ≥ 0 ns | not measured |
+| Violations after detailed routing of the logic (`logic_route_violations`) | 0 violations | ≤ 0 violations | met |
+| Worst setup slack of the routed logic, slow corner, 5 % derate (`logic_setup_slack_slow`) | 0.188 ns | ≥ 0 ns | met |
+| Worst hold slack of the routed logic, slow corner, 5 % derate (`logic_hold_slack_slow`) | 0.54 ns | ≥ 0 ns | met |
+| Worst setup slack of the routed logic, fast corner, 5 % derate (`logic_setup_slack_fast`) | 2.148 ns | ≥ 0 ns | met |
+| Worst hold slack of the routed logic, fast corner, 5 % derate (`logic_hold_slack_fast`) | 0.137 ns | ≥ 0 ns | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a00343 with every core busy. Every figure comes from the RTL. `signoff/truce.toml` has no bench for `logic_route_violations`, `logic_setup_slack_slow`, `logic_hold_slack_slow`, `logic_setup_slack_fast` and `logic_hold_slack_fast`.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the flow except `logic` (RTL).
 
 ### Review rows
 
@@ -146,37 +147,38 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a0034
 | Main stream against the sent bits (`r3_errors_main`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Post stream against the sent bits shifted by one UI late (`r3_errors_post`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Bits compared on each stream (`r3_bits`) | 127 bits | 127 bits | | | 127 bits | ≥ 127 bits | met |
-| Setup slack of e and o at the latch bank (`r3_setup_slack_bank`) | 468.9 ps | 344.6 ps | | | 517.4 ps | ≥ 100 ps | met |
-| Hold slack of e and o at the latch bank (`r3_hold_slack_bank`) | 175.8 ps | 223.2 ps | | | 127 ps | ≥ 100 ps | met |
-| Latch outputs settled ahead of the selecting edge of the final muxes (`r3_setup_slack_mux`) | 239.5 ps | 202.5 ps | | | 261.9 ps | ≥ 80 ps | met |
+| Setup slack of e and o at the latch bank (`r3_setup_slack_bank`) | 468.8 ps | 344.6 ps | | | 517.3 ps | ≥ 100 ps | met |
+| Hold slack of e and o at the latch bank (`r3_hold_slack_bank`) | 175.9 ps | 223.2 ps | | | 127.1 ps | ≥ 100 ps | met |
+| Latch outputs settled ahead of the selecting edge of the final muxes (`r3_setup_slack_mux`) | 239.5 ps | 202.4 ps | | | 261.9 ps | ≥ 80 ps | met |
 | Even UI less odd UI on main and mainb, worst over edge polarity, crossings with the same bit two UIs back compared (`r3_even_odd_ui`) | 0.8544 ps | 1.505 ps | | | 1.027 ps | ≤ 5 ps | met |
 | Main stream in short-route mode (`r4_errors_main`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Post stream in short-route mode (`r4_errors_post`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Pre mux output moving while its clock is gated in short-route mode (`r4_pre_held`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Even UI less odd UI on main and mainb in short-route mode, as for r3_even_odd_ui (`r4_even_odd_ui`) | 1.981 ps | 2.73 ps | | | 1.882 ps | ≤ 5 ps | met |
-| VDS - VDSsat of the worst source, all current on one side, worst of trim codes 5 and 9 (`r8_source_margin`) | | | not measured | not measured | | ≥ 50 mV | not measured |
-| VDS - VDSsat of the worst cascode, all current on one side, worst of trim codes 5 and 9 (`r8_cascode_margin`) | | | not measured | not measured | | ≥ 50 mV | not measured |
+| VDS - VDSsat of the worst source, all current on one side, worst of trim codes 5 and 9 (`r8_source_margin`) | | | 58.77 mV | 89.34 mV | | ≥ 50 mV | met |
+| VDS - VDSsat of the worst cascode, all current on one side, worst of trim codes 5 and 9 (`r8_cascode_margin`) | | | 273.3 mV | 75.58 mV | | ≥ 50 mV | met |
 | Peak kick on vbn with twelve cells under PRBS7, worst of trim codes 5 and 9 (`r9_kick_vbn`) | | 2.945 mV | | | | ≤ 5 mV | met |
 | Peak kick on vbc with twelve cells under PRBS7, worst of trim codes 5 and 9 (`r9_kick_vbc`) | | 3.086 mV | | | | ≤ 5 mV | met |
+| 187.5 MHz logic cycles until every cell current stays within 0.5 % of its final value, after the step from trim of unit 6 to the long-route preset; max is the sequencer's BIAS_WAIT, for which rst stays high (`r11_settle_trim_to_long`) | | | 10 cycles | 11 cycles | | ≤ 256 cycles | met |
+| 187.5 MHz logic cycles until every cell current stays within 0.5 % of its final value, after the step from the short-route to the long-route preset; max is the sequencer's BIAS_WAIT (`r11_settle_short_to_long`) | | | 9 cycles | 10 cycles | | ≤ 256 cycles | met |
 | Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_typical`) | 2.315 ps | | | | | ≤ 5 ps | met |
 | Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_slow`) | | 6.12 ps | | | | ≤ 8 ps | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 1a00343 with every core busy. Every figure comes from the schematic except `r8_headroom`, `r9_cell` and `l3_gate_skew` (extracted array).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the schematic except `r8_headroom`, `r9_cell`, `r11_enable_step` and `l3_gate_skew` (extracted array).
 
 <!-- end of the generated datasheet -->
 
 ### Lane and model runs
 
 The lane, lane_short and model benches of the CI run (`signoff run signoff/truce.toml` in `.ci/run` on
-a fresh clone of commit 1a00343) took the following ngspice CPU times. Eight runs shared eight cores,
-which about doubles them. A tt lane run in a working tree on a less loaded machine, before the array was
-drawn, took about 380 s for the lane deck alone.
+a fresh clone of commit 675a244) took the following ngspice CPU times. The lane benches compare one
+PRBS7 period. Eight or more runs shared eight cores, which about doubles the times.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `lane`, characterisation and lane | 148 s and 1098 s | 126 s and 978 s | 201 s and 1394 s |
-| `lane_short`, characterisation and lane | 156 s and 1076 s | 124 s and 933 s | 206 s and 1284 s |
-| `model`, characterisation | 157 s | 124 s | 221 s |
+| `lane`, characterisation and lane | 198 s and 654 s | 159 s and 613 s | 254 s and 735 s |
+| `lane_short`, characterisation and lane | 198 s and 618 s | 153 s and 579 s | 259 s and 845 s |
+| `model`, characterisation | 204 s | 167 s | 264 s |
 
 The `lane_short` bench runs the same lane on the short route in short-route mode. Training there keeps to
 the cells of the short-route preset (units 0 to 2 and the 1/2 cell) and never uses the pre tap, whose
@@ -191,14 +193,16 @@ and the model's 130.9 mV, 3.3 % apart.
 The specification's eye and PRBS rows call for the extracted output array, which these runs simulate in
 place of the array's schematic and wire loads. In an earlier CI run on a fresh clone, before the array
 was drawn, the same benches on its schematic gave 170.6, 159.2 and 155.5 mV of far-end eye at tt, ss and
-ff. The far-end eye at ss is in `doc/eye_long_ss.png` and at tt in `doc/eye_long_tt.png` (`make
+ff. The far-end eye at ss (300 bits in the CI run of commit 1a00343, extracted array) is in
+`doc/eye_long_ss.png` and at tt in `doc/eye_long_tt.png` (`make
 lane-eye`, drawn from a tt run on the schematic before the array was drawn), and the insertion loss of
 both routes in `doc/channel_loss.png`.
 
 The training trace at ss is in `doc/training_ss.png` and the bathtub of the trained long route at ss in
-`doc/bathtub_long_ss.png`, both drawn from the ss `model` run of the same sign-off (`make model-plots`
-redraws them from a run of its own). On the long route, training moves cells 7 and 8 from pre to main and
-some of the 1/8 to 1/32 cells to post.
+`doc/bathtub_long_ss.png`, both drawn from the ss `model` run of the CI run on a fresh clone of commit 1a00343 (`make model-plots`
+redraws them from a run of its own). In the ss `lane` run of the CI run of commit 675a244, training put
+cells 0 to 4, 7 and 11 on main, cells 5, 6 and 8 on post and cells 9 and 10 on pre, both with a negative
+sign.
 
 The training was also run with synthetic block figures on routes that the project writes in
 `tests/cases/routes/` (`build/bin/test_model "*training opens*"`, model): a board-dominated route of
