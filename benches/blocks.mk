@@ -11,3 +11,11 @@ block-benches:
 	    signoff sim benches/blocks.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# Stream deck of the design review at the sign-off corners
+.PHONY: r3-streams
+r3-streams:
+	@for corner in $(BLOCK_CORNERS); do \
+	  echo "r3-streams: r3_streams at $$corner"; \
+	  signoff sim benches/blocks.toml r3_streams --corner $$corner --out build/signoff/r3-streams-$$corner || exit 1; \
+	done
