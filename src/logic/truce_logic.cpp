@@ -152,6 +152,7 @@ int main(int argc, char** argv)
         std::cout << "failures = " << failures << std::endl;
         std::cout << "listed_misses = " << listed << std::endl;
         std::cout << "unknown_outputs = " << unknown << std::endl;
+        std::printf("cpu_s = %.1f\n", cpu_seconds(RUSAGE_SELF) + cpu_seconds(RUSAGE_CHILDREN));
     } catch (const std::exception& error) {
         std::cerr << "truce_logic: " << error.what() << std::endl;
         return 1;
