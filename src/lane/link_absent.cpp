@@ -15,7 +15,7 @@ bool link_built() { return false; }
 
 LogicRun logic_on_model(const model::Blocks&, const Route&, bool, std::size_t, bool) { absent(); }
 
-void model_figures(const model::Blocks&, const Route&, const Route&) { absent(); }
+int trim_failed_units(const model::Blocks&) { absent(); }
 
 Waveform model_far_end(const model::Blocks&, const Route&, const std::vector<int>&, const LaneSettings&, double)
 {

@@ -1,7 +1,6 @@
 // Logic and link model around the characterised blocks
 #include "link_bench.hpp"
 
-#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -109,15 +108,19 @@ bool link_built() { return true; }
 LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool short_mode, std::size_t words,
                         bool trained)
 {
+    const std::string name = short_mode ? "short" : "long";
     logic::Lane lane(trim_plant(blocks));
     LogicRun run;
     run.settings.short_mode = short_mode;
     run.settings.codes = bring_up(lane, short_mode);
 
+    // Train from the mode's preset
     model::Link link(blocks, route);
+    const model::Noise noise;
     Taps start = short_mode ? short_preset() : long_preset();
     if (trained)
-        run.settings.taps = train_into(lane, link, run.settings.codes, start, short_mode, run_file("training.csv"));
+        run.settings.taps =
+            train_into(lane, link, run.settings.codes, start, short_mode, run_file("training_" + name + ".csv"));
     else {
         run.settings.taps = lane.taps();
         progress("training off: the logic keeps the preset " + model::describe(run.settings.taps));
@@ -125,49 +128,49 @@ LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool sh
     if (lane.codes() != run.settings.codes)
         throw std::runtime_error("the trim codes moved while the taps were written");
 
+    // Statistical eyes of the preset and of the taps the lane runs
+    progress("eyes at 1e-12 on the " + name + " route: " + model::estimate_label(noise));
+    auto preset_eye = link.stat_eye(start, run.settings.codes, noise);
+    auto eye = link.stat_eye(run.settings.taps, run.settings.codes, noise);
+    run.preset_eye_1e12 = preset_eye.height_1e12;
+    run.eye_1e12 = eye.height_1e12;
+    {
+        std::ofstream out(run_file("bathtub_" + name + ".csv"));
+        model::write_bathtub_csv(out, eye);
+        if (!out)
+            throw std::runtime_error("cannot write bathtub_" + name + ".csv");
+    }
+
     lane.select(logic::Pattern::prbs7);
     run.words = unpack_words(lane.words(words));
+
+    // The logic's PRBS31 through the model on the long route
+    if (!short_mode) {
+        lane.select(logic::Pattern::prbs31);
+        auto bits = serial_bits(unpack_words(lane.words(long_run_bits / word_bits)));
+        auto result = model::long_run(link, run.settings.taps, run.settings.codes, bits,
+                                      eye.delay + eye.best_phase, noise);
+        progress("the logic's PRBS31 on the model, long route: " + std::to_string(result.errors) + " errors in " +
+                 std::to_string(result.bits) + " bits, " + model::estimate_label(noise));
+        if (result.bits < long_run_bits)
+            throw std::runtime_error("the long run compared too few bits");
+        run.prbs31_bits = result.bits;
+        run.prbs31_errors = result.errors;
+    }
     return run;
 }
 
-void model_figures(const model::Blocks& blocks, const Route& long_route, const Route& short_route)
+int trim_failed_units(const model::Blocks& blocks)
 {
-    const model::Noise noise;
-    progress("eyes at 1e-12 and PRBS31 errors: " + model::estimate_label(noise));
-
+    int failed_long = 0;
     for (bool short_mode : {false, true}) {
-        const std::string name = short_mode ? "short" : "long";
         logic::Lane lane(trim_plant(blocks));
-        int failed_units = 0;
-        TrimCodes codes = bring_up(lane, short_mode, &failed_units);
+        int failed = 0;
+        bring_up(lane, short_mode, &failed);
         if (!short_mode)
-            std::printf("trim_failed_units = %d\n", failed_units);
-        model::Link link(blocks, short_mode ? short_route : long_route);
-
-        Taps preset = short_mode ? short_preset() : long_preset();
-        auto preset_eye = link.stat_eye(preset, codes, noise);
-        Taps trained = train_into(lane, link, codes, preset, short_mode, run_file("training_" + name + ".csv"));
-        auto trained_eye = link.stat_eye(trained, codes, noise);
-        {
-            std::ofstream out(run_file("bathtub_" + name + ".csv"));
-            model::write_bathtub_csv(out, trained_eye);
-        }
-        std::printf("preset_eye_1e12_%s_mv = %.1f\n", name.c_str(), preset_eye.height_1e12 * 1e3);
-        std::printf("eye_1e12_%s_mv = %.1f\n", name.c_str(), trained_eye.height_1e12 * 1e3);
-
-        // The logic's PRBS31 through the model on the long route, trained
-        if (!short_mode) {
-            lane.select(logic::Pattern::prbs31);
-            auto bits = serial_bits(unpack_words(lane.words(long_run_bits / word_bits)));
-            auto run = model::long_run(link, trained, codes, bits, trained_eye.delay + trained_eye.best_phase, noise);
-            progress("the logic's PRBS31 on the model, long route: " + std::to_string(run.errors) + " errors in " +
-                     std::to_string(run.bits) + " bits, " + model::estimate_label(noise));
-            if (run.bits < long_run_bits)
-                throw std::runtime_error("the long run compared too few bits");
-            std::printf("prbs31_bits = %zu\n", run.bits);
-            std::printf("prbs31_errors = %zu\n", run.errors);
-        }
+            failed_long = failed;
     }
+    return failed_long;
 }
 
 Waveform model_far_end(const model::Blocks& blocks, const Route& route, const std::vector<int>& bits,

@@ -17,16 +17,21 @@ bool link_built();
 struct LogicRun {
     LaneSettings settings;                 // what the logic's registers hold after training
     std::vector<std::vector<int>> words;   // d[15:0] of the logic's PRBS7, d0 first
+    double preset_eye_1e12 = 0.0;          // V, statistical eye of the mode's preset
+    double eye_1e12 = 0.0;                 // V, statistical eye of the taps in settings
+    std::size_t prbs31_bits = 0;           // the logic's PRBS31 through the model, long route only
+    std::size_t prbs31_errors = 0;
 };
 
 // Bring up the logic on the model (trim against the characterised sense currents), train the
 // FFE on the route unless told to keep the preset, write the taps into the logic and read them
-// back, then record its words
+// back, then record its words. The model's eyes at 1e-12 come with it, and on the long route a
+// run of the logic's PRBS31. The training trace and bathtub go to the run folder.
 LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool short_mode, std::size_t words,
                         bool trained = true);
 
-// Trained and preset eyes at 1e-12 on both routes and a PRBS31 run, printed as figures
-void model_figures(const model::Blocks& blocks, const Route& long_route, const Route& short_route);
+// Units that bring-up in long-route mode leaves at a range limit, after bring-up in both modes
+int trim_failed_units(const model::Blocks& blocks);
 
 // Far-end differential voltage of the model for the given bits, t = 0 at the edge selecting bit 0
 Waveform model_far_end(const model::Blocks& blocks, const Route& route, const std::vector<int>& bits,

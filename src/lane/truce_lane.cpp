@@ -11,6 +11,7 @@
 #include <functional>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -137,8 +138,8 @@ void write_file(const fs::path& path, const std::function<void(std::ostream&)>& 
         throw std::runtime_error("cannot write " + path.string());
 }
 
-// Measure the corner's blocks in two ngspice runs
-truce::model::Blocks characterise(const fs::path& dir, const truce::CharacterisationDeck& deck)
+// Measure the corner's blocks in two ngspice runs, or in the current deck alone
+truce::model::Blocks characterise(const fs::path& dir, const truce::CharacterisationDeck& deck, bool edges = true)
 {
     double start = ngspice_cpu_seconds();
     truce::model::Blocks blocks;
@@ -151,12 +152,14 @@ truce::model::Blocks characterise(const fs::path& dir, const truce::Characterisa
     truce::read_currents(truce::read_raw_plots((dir / deck.raw).string()), blocks);
 
     // Pad edges of every cell scale
-    auto plan = truce::edge_plan();
-    write_file(dir / "edges.sp", [&](std::ostream& out) { truce::write_edge_deck(out, deck, plan); });
-    fs::remove(dir / "edges.raw");
-    progress("characterising pad edges (edges.sp)");
-    run_ngspice(dir, "edges.sp", "edges.raw", "edges.log");
-    truce::read_edges(truce::read_raw((dir / "edges.raw").string()), deck.vdd, plan, blocks);
+    if (edges) {
+        auto plan = truce::edge_plan();
+        write_file(dir / "edges.sp", [&](std::ostream& out) { truce::write_edge_deck(out, deck, plan); });
+        fs::remove(dir / "edges.raw");
+        progress("characterising pad edges (edges.sp)");
+        run_ngspice(dir, "edges.sp", "edges.raw", "edges.log");
+        truce::read_edges(truce::read_raw((dir / "edges.raw").string()), deck.vdd, plan, blocks);
+    }
 
     // Summary
     char line[200];
@@ -168,12 +171,15 @@ truce::model::Blocks characterise(const fs::path& dir, const truce::Characterisa
                   blocks.sense_current[0][5] * 1e3, blocks.reference_current * 1e3, blocks.sense_ohms,
                   blocks.reference_ohms);
     progress(line);
-    const auto& unit = blocks.edge[0];
-    std::snprintf(line, sizeof line, "unit edge %.1f to %.1f mV, |Z| %.1f ohm at %.0f MHz and %.1f ohm at %.1f GHz",
-                  unit.rise.front() * 1e3, unit.rise.back() * 1e3, std::abs(blocks.array_impedance.front()),
-                  blocks.frequency.front() * 1e-6, std::abs(blocks.array_impedance.back()),
-                  blocks.frequency.back() * 1e-9);
-    progress(line);
+    if (edges) {
+        const auto& unit = blocks.edge[0];
+        std::snprintf(line, sizeof line,
+                      "unit edge %.1f to %.1f mV, |Z| %.1f ohm at %.0f MHz and %.1f ohm at %.1f GHz",
+                      unit.rise.front() * 1e3, unit.rise.back() * 1e3, std::abs(blocks.array_impedance.front()),
+                      blocks.frequency.front() * 1e-6, std::abs(blocks.array_impedance.back()),
+                      blocks.frequency.back() * 1e-9);
+        progress(line);
+    }
     progress("characterisation took " + std::to_string(ngspice_cpu_seconds() - start) + " s of ngspice CPU");
     return blocks;
 }
@@ -244,19 +250,21 @@ int main(int argc, char** argv)
         chars.wire_loads = level_files.front();
         chars.scales = truce::predriver_scales(level_files.back());
         chars.vdd = vdd;
-        auto blocks = characterise(dir, chars);
+        auto blocks = characterise(dir, chars, bench != "model");
         blocks.corner = corner;
         blocks.vdd = vdd;
         blocks.temp = parse_number(temp, "SIGNOFF_TEMP");
 
-        truce::Route long_route = truce::read_route(long_path);
-        truce::Route short_route = truce::read_route(short_path);
+        // Bring up the logic on the model's currents
         if (bench == "model") {
-            truce::model_figures(blocks, long_route, short_route);
+            std::printf("trim_failed_units = %d\n", truce::trim_failed_units(blocks));
             progress("model bench took " + std::to_string(own_cpu_seconds()) + " s of its own CPU and " +
                      std::to_string(ngspice_cpu_seconds()) + " s of ngspice CPU");
             return 0;
         }
+
+        truce::Route long_route = truce::read_route(long_path);
+        truce::Route short_route = truce::read_route(short_path);
 
         // Write the route network
         const truce::Route& route = short_mode ? short_route : long_route;
@@ -275,10 +283,11 @@ int main(int argc, char** argv)
         const auto& timing = deck.timing;
 
         // Take the codes, taps and words from the logic on the model
+        std::optional<truce::LogicRun> logic;
         if (truce::link_built()) {
-            auto logic = truce::logic_on_model(blocks, route, short_mode, timing.words, trained);
-            deck.settings = logic.settings;
-            deck.words = logic.words;
+            logic = truce::logic_on_model(blocks, route, short_mode, timing.words, trained);
+            deck.settings = logic->settings;
+            deck.words = logic->words;
             int phase = truce::prbs7_phase(truce::serial_bits(deck.words));
             progress("the logic's words follow PRBS7 from bit " + std::to_string(phase));
         } else {
@@ -372,6 +381,15 @@ int main(int argc, char** argv)
         std::printf("energy_pj_per_bit = %.2f\n", energy * 1e12);
         if (std::isfinite(model_error))
             std::printf("model_error_pct = %.1f\n", model_error);
+        if (logic) {
+            const char* name = short_mode ? "short" : "long";
+            std::printf("eye_1e12_%s_mv = %.1f\n", name, logic->eye_1e12 * 1e3);
+            std::printf("preset_eye_1e12_%s_mv = %.1f\n", name, logic->preset_eye_1e12 * 1e3);
+            if (!short_mode) {
+                std::printf("prbs31_bits = %zu\n", logic->prbs31_bits);
+                std::printf("prbs31_errors = %zu\n", logic->prbs31_errors);
+            }
+        }
         progress("bench took " + std::to_string(own_cpu_seconds()) + " s of its own CPU and " +
                  std::to_string(ngspice_cpu_seconds()) + " s of ngspice CPU");
         return 0;

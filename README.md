@@ -38,11 +38,12 @@ stays open. Energy is the mean current into vdd and iref over whole PRBS7 period
 3 Gb/s. The model against transistors is the far-end eye of the link model for the same bits, taps and
 codes, against the transistors', in % of the transistors'.
 
-The link model figures come from the `model` bench. It characterises the corner's blocks on the schematic
-with the extracted output array, brings the logic up, trains it on the link model and reports the model's
-eyes. Eye heights at 1e-12 are estimates that assume 2 mV rms noise and 2 ps rms jitter. The PRBS31 count
-is 10⁶ bits of the logic's PRBS31 through the model on the long route with the trained taps, sliced at the
-best phase with the same noise and jitter, so it proves no rate below about 1e-6.
+The link model figures come from the lane bench of their route, which characterises the corner's blocks on
+the schematic with the extracted output array, brings the logic up and trains it on the link model before
+it runs the transistor lane. Eye heights at 1e-12 are estimates that assume 2 mV rms noise and 2 ps rms
+jitter. The PRBS31 count is 10⁶ bits of the logic's PRBS31 through the model on the long route with the
+trained taps, sliced at the best phase with the same noise and jitter, so it proves no rate below about
+1e-6. The `model` bench runs only the current deck and the logic's bring-up, for the trim row.
 
 `doc/corners.png` plots the main figures of the same run against corner: the far-end eye heights and the
 model's eyes at 1e-12 on both routes, the energy per bit in both modes, and the worst return loss at the
@@ -357,10 +358,11 @@ signoff sim signoff/truce.toml lane --corner tt
 
 The `model`, `lane` and `lane_short` benches are one program, `build/bin/truce_lane --bench NAME`, which
 you run through signoff like any bench (`signoff sim signoff/truce.toml model --corner tt`). Every
-run starts from the sources, characterises the corner's blocks, brings the Verilated logic up on the link
-model and, for `lane` and `lane_short`, goes on to the whole transistor lane. Two characterisation decks
-are written into the run folder around the corner's header and netlist, and read back from their raw
-files into the model's block figures.
+run starts from the sources, characterises the corner's blocks and brings the Verilated logic up on the
+link model. `model` stops there with the current deck alone and prints `trim_failed_units`. `lane` and
+`lane_short` write both characterisation decks, train on the model and go on to the whole transistor lane.
+The decks are written into the run folder around the corner's header and netlist, and read back from
+their raw files into the model's block figures.
 
 | Deck | Blocks | Measures |
 |---|---|---|
@@ -375,16 +377,20 @@ measures every unit.
 
 The logic is then brought up on the model, with its trim loop closed around the characterised sense
 currents and an ideal comparator. The taps are trained on the route, written into the logic's registers
-and read back from its outputs. `model` prints the trained eye at 1e-12 on both routes, the preset eyes
-beside them, and the errors of 10⁶ bits of the logic's PRBS31 through the model on the long route. `lane`
-and `lane_short` drive the transistor lane with the codes and taps that the logic holds and with its
+and read back from its outputs. Each lane bench prints the trained eye at 1e-12 on its route
+(`eye_1e12_long_mv`, `eye_1e12_short_mv`) and the preset eye beside it (`preset_eye_1e12_long_mv`,
+`preset_eye_1e12_short_mv`), and `lane` prints `prbs31_bits` and `prbs31_errors` for 10⁶ bits of the
+logic's PRBS31 through the model on the long route. The training trace (`training_long.csv`,
+`training_short.csv`) and the bathtub of the trained taps (`bathtub_long.csv`, `bathtub_short.csv`) are
+written into the run folder. `lane` and `lane_short` then drive the transistor lane with the codes and taps that the logic holds and with its
 PRBS7 words, which are checked bit for bit against the bench's own PRBS7. They print `model_error_pct`,
 the difference between the far-end eye height of the model and of the transistors for the same bits,
 taps and codes, in % of the transistors'. `--taps preset` keeps the preset taps for a check of the
 model without training.
 
 Other targets are `make lane-eye` (the lane at tt and its far-end eye in `doc/eye_long_tt.png`),
-`make model-plots` (the training trace, the bathtub and the far-end eye at ss in `doc/`),
+`make model-plots` (the training trace, the bathtub and the far-end eye of the ss `lane` run in `doc/`, with
+the short route's training trace when an ss `lane_short` run is there),
 `make block-benches` (the block benches that hold no row, at tt, ss and ff), `make crossed-corners`
 (the crossed-corner sweep), `make channel-plot` (`doc/channel_loss.png`), `make tables` (the sizing
 tables in `tables/`), `make layout` and `make layout-plot` (the drawn output array and
