@@ -11,6 +11,7 @@
 #include <stdexcept>
 
 #include "prbs.hpp"
+#include "streams.hpp"
 
 namespace truce {
 
@@ -256,7 +257,10 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
     // and its tt eye lies nearer a 5 ps, reltol 1e-3 reference run. Against gear it moved the eye by at
     // most 1.4 mV at tt, ss and ff, though it misread crossings at ff in the stream decks.
     out << ".options method=trap klu bypass=1 gminsteps=0 reltol=2e-3\n";
-    out << ".save v(farp) v(farn) v(ckpar) i(vsupply) i(vmeter_iref)\n";
+    out << ".save v(farp) v(farn) v(ckpar) i(vsupply) i(vmeter_iref)";
+    if (deck.mode == Mode::long_route)
+        out << ' ' << save_list(lane_stream_nodes());
+    out << "\n";
     out << ".tran 1p " << seconds(t.stop) << " 0 " << seconds(deck.max_step) << "\n";
     out << ".end\n";
 }

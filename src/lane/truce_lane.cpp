@@ -24,6 +24,7 @@
 #include "prbs.hpp"
 #include "raw.hpp"
 #include "route.hpp"
+#include "streams.hpp"
 
 namespace fs = std::filesystem;
 
@@ -361,6 +362,28 @@ int main(int argc, char** argv)
         if (!std::isfinite(energy) || energy <= 0.0)
             throw std::runtime_error("energy is not a positive number");
 
+        // Tree, latch bank and streams on the long route
+        std::optional<truce::StreamResult> streams;
+        if (!short_mode) {
+            truce::StreamSetup check;
+            check.threshold = vdd / 2.0;
+            check.unit_interval = truce::unit_interval;
+            check.first_launch = timing.first_launch;
+            check.settled = timing.rst_fall + 2.0 * truce::ck_period;
+            check.compare_start = timing.compare_start - delay;
+            check.compare_end = timing.stop - delay;
+            streams = truce::measure_streams(truce::read_stream_waves(plot, truce::lane_stream_nodes()), sent, check);
+            char line[200];
+            std::snprintf(line, sizeof line,
+                          "streams from the bank clock edge at %.3f ns, delays %.1f / %.1f / %.1f ps, main one UI "
+                          "off gives %zu errors in %zu bits",
+                          streams->anchor * 1e9, streams->delay[0] * 1e12, streams->delay[1] * 1e12,
+                          streams->delay[2] * 1e12, streams->main_errors_shifted, streams->bits);
+            progress(line);
+            if (streams->main_errors_shifted == 0)
+                throw std::runtime_error("the stream check does not see main shifted by one UI");
+        }
+
         // Same bits, taps and codes on the model
         double model_error = NAN;
         if (truce::link_built()) {
@@ -381,6 +404,16 @@ int main(int argc, char** argv)
         std::printf("energy_pj_per_bit = %.2f\n", energy * 1e12);
         if (std::isfinite(model_error))
             std::printf("model_error_pct = %.1f\n", model_error);
+        if (streams) {
+            std::printf("errors_pre = %zu\n", streams->errors[0]);
+            std::printf("errors_main = %zu\n", streams->errors[1]);
+            std::printf("errors_post = %zu\n", streams->errors[2]);
+            std::printf("stream_bits = %zu\n", streams->bits);
+            std::printf("setup_slack_bank_ps = %.1f\n", streams->setup_bank * 1e12);
+            std::printf("hold_slack_bank_ps = %.1f\n", streams->hold_bank * 1e12);
+            std::printf("setup_slack_mux_ps = %.1f\n", streams->setup_mux * 1e12);
+            std::printf("hold_slack_mux_ps = %.1f\n", streams->hold_mux * 1e12);
+        }
         if (logic) {
             const char* name = short_mode ? "short" : "long";
             std::printf("eye_1e12_%s_mv = %.1f\n", name, logic->eye_1e12 * 1e3);

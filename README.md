@@ -388,6 +388,23 @@ the difference between the far-end eye height of the model and of the transistor
 taps and codes, in % of the transistors'. `--taps preset` keeps the preset taps for a check of the
 model without training.
 
+`lane` also checks the tree, the latch bank and the final muxes inside the lane, on the same waveforms
+and with the real predriver loads. The deck saves e, o, the bank clock, the six latch outputs at the muxes
+and the three streams with their complements. A word is taken on the first ckpar rising edge after its
+launch, and bit 0 of that word leaves main 23 UI after the bank clock edge that raised ckpar (pre one UI
+earlier, post one UI later). The bits are compared at mid-UI, from the bits that feed the first compared
+far-end bit to the end of the run.
+
+| Figure | Meaning |
+|---|---|
+| `errors_pre`, `errors_main`, `errors_post` | stream or complement on the wrong side of half the supply, against the sent bits one UI early, on time and one UI late |
+| `stream_bits` | bits compared on each stream |
+| `setup_slack_bank_ps`, `hold_slack_bank_ps` | worst time from an e or o crossing to the next bank clock rising edge, and from the one before |
+| `setup_slack_mux_ps`, `hold_slack_mux_ps` | worst time from a latch output crossing to the end of its select window, and from its start (em, ol and el move while the bank clock is low, os, es and oh while it is high) |
+
+Crossings count from two ck periods after rst falls. The even and odd UI figure stays in the stream decks,
+because the lane's trapezoidal rule and device bypass misread it.
+
 Other targets are `make lane-eye` (the lane at tt and its far-end eye in `doc/eye_long_tt.png`),
 `make model-plots` (the training trace, the bathtub and the far-end eye of the ss `lane` run in `doc/`, with
 the short route's training trace when an ss `lane_short` run is there),
