@@ -1,21 +1,23 @@
 # Far-end eye plot of the lane bench
 
-LANE_RUN_DIR := build/signoff/truce.sim.lane/spec/lane/tt
+# The eye rows sweep the temperature, so each target names its one temperature.
+LANE_RUN_DIR := build/signoff/truce.sim.lane/spec/lane/tt_temp_27.0
 
 .PHONY: lane-eye
 lane-eye: build
-	signoff sim signoff/truce.toml lane --corner tt
+	signoff sim signoff/truce.toml lane --corner tt --at temp=27
 	mkdir -p doc
 	gnuplot -e "data='$(LANE_RUN_DIR)/eye.csv'; output='doc/eye_long_tt.png'" benches/eye.gp
 
 # Training trace, bathtub and far-end eye at ss on the long route
-# The short route's training trace is drawn too when an ss lane_short run is there.
-LANE_SS_DIR := build/signoff/truce.sim.lane/spec/lane/ss
+# The short route's training trace is drawn too when an ss lane_short run is there
+# (signoff sim signoff/truce.toml lane_short --corner ss).
+LANE_SS_DIR := build/signoff/truce.sim.lane/spec/lane/ss_temp_125.0
 LANE_SHORT_SS_DIR := build/signoff/truce.sim.lane_short/spec/lane_short/ss
 
 .PHONY: model-plots
 model-plots: build
-	signoff sim signoff/truce.toml lane --corner ss
+	signoff sim signoff/truce.toml lane --corner ss --at temp=125
 	gnuplot -e "long='$(LANE_SS_DIR)/training_long.csv'; short='$(wildcard $(LANE_SHORT_SS_DIR)/training_short.csv)'; output='doc/training_ss.png'" doc/plots/training.gp
 	gnuplot -e "data='$(LANE_SS_DIR)/bathtub_long.csv'; output='doc/bathtub_long_ss.png'" doc/plots/bathtub.gp
 	gnuplot -e "data='$(LANE_SS_DIR)/eye.csv'; output='doc/eye_long_ss.png'; title='Far-end eye, long route, trained taps, ss'" benches/eye.gp

@@ -321,6 +321,12 @@ Lane runs too slow with the extracted array
    14,498 iterations at tt and ss against 17,161 and 17,443, but 28,390 against 21,630 at ff, the
    costliest corner, so the cap stays at 20 ps.
 
+Mux slack read past the last select window
+   The first cut of the lane's stream check paired each latch output crossing with the select window
+   whose centre lay nearest. A crossing after the last whole window of the run was then timed against
+   the window before it, and the unit test read a mux setup slack of -453 ps where 213 ps was built in.
+   Crossings before the first or after the last whole window are now left out.
+
 Block and review decks
 ----------------------
 
