@@ -261,6 +261,7 @@ int main(int argc, char** argv)
             std::printf("trim_failed_units = %d\n", truce::trim_failed_units(blocks));
             progress("model bench took " + std::to_string(own_cpu_seconds()) + " s of its own CPU and " +
                      std::to_string(ngspice_cpu_seconds()) + " s of ngspice CPU");
+            std::printf("cpu_s = %.1f\n", own_cpu_seconds() + ngspice_cpu_seconds());
             return 0;
         }
 
@@ -425,6 +426,7 @@ int main(int argc, char** argv)
         }
         progress("bench took " + std::to_string(own_cpu_seconds()) + " s of its own CPU and " +
                  std::to_string(ngspice_cpu_seconds()) + " s of ngspice CPU");
+        std::printf("cpu_s = %.1f\n", own_cpu_seconds() + ngspice_cpu_seconds());
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "truce_lane: " << error.what() << std::endl;
