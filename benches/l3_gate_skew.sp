@@ -176,4 +176,6 @@ end
 rusage time
 .endc
 
+.include benches/cpu.inc
+
 .end
