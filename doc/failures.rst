@@ -455,6 +455,143 @@ Review decks still too slow for CI
    them. Their time goes into device evaluation at time points that the clock edges set, and every
    setting that took fewer points moved a figure by more than the old deck's own error.
 
+Review decks within the CI budget
+   Every review deck that stays in CI was run at every corner and temperature of its rows through
+   ``signoff sim signoff/truce.toml BENCH --corner C`` (with ``--at temp=T`` where the rows name both
+   ends of the temperature range), one run at a time on one core while the machine's other cores were
+   busy with other work. The decks ran on the schematic, with the drawn array as its capacitance
+   extraction where a deck includes it. The table gives each run's ``cpu_s`` from two such sweeps of the same commit.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 26 27 27
+
+      * - Deck
+        - Runs
+        - CPU, first sweep
+        - CPU, second sweep
+      * - ``r2_clkdiv``
+        - tt, ss, ff
+        - 17.6, 20.8, 21.9 s
+        - 18.3, 19.3, 15.6 s
+      * - ``r4_streams_short``
+        - tt, ss, ff
+        - 97.3, 94.2, 149.4 s
+        - 90.9, 82.9, 118.2 s
+      * - ``r8_headroom``
+        - ss at -40 and 125 C
+        - 2.4, 2.1 s
+        - 2.6, 4.3 s
+      * - ``r9_cell``
+        - ss
+        - 188.1 s
+        - 294.9 s
+      * - ``r11_enable_step``
+        - ss at -40 and 125 C
+        - 62.5, 50.2 s
+        - 73.4, 68.3 s
+      * - ``l3_gate_skew``
+        - tt, ss
+        - 26.7, 28.2 s
+        - 23.6, 24.9 s
+      * - ``return_loss``
+        - tt, ss and ff, each at -40 and 125 C
+        - 8.4, 7.7, 7.3, 8.4, 11.0, 9.4 s
+        - 10.0, 8.8, 9.3, 9.4, 10.9, 8.2 s
+      * - All 19 runs
+        -
+        - 814 s, 13.6 minutes
+        - 894 s, 14.9 minutes
+
+   The same deck took very different CPU times for the same work as the load on the other cores
+   changed. ``r4_streams_short`` at ff took 115 and 131 s in two scratch runs of exactly 28,676 Newton
+   iterations each, and 149 and 118 s in the two sweeps, and ``r9_cell`` took 188 and 295 s. The attempts below are therefore judged by iterations and time
+   points, and by their figures against a reference run of the same deck with tighter settings. They
+   are scratch copies of the decks that ``signoff sim`` wrote, run with ngspice's accounting and with
+   signoff's start-up file. A copy run without that file (default compatibility mode and threads) read
+   the even and odd UI figure of ``r4_streams_short`` at ff as 1.54 ps instead of 1.88 ps, so that
+   figure moves by about 0.3 ps with rounding alone.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 26 20 42 12
+
+      * - Deck and setting
+        - Iterations, time points
+        - Figures
+        - Kept
+      * - ``r4_streams_short`` ff, reference (no bypass, reltol 1e-3, 5 ps cap)
+        - 51,450, 13,990 (261 s)
+        - even and odd UI 1.59 ps, mux setup 264.2 ps, mux hold 45.5 ps, bank setup 516.4 ps, bank
+          hold 126.2 ps, d_max 215.7 ps, bank power 1.891 mW, no errors and pre held
+        - 
+      * - ``r4_streams_short`` ff, the deck (bypass, reltol 2e-3, 20 ps cap)
+        - 28,676, 6,247 with 838 rejected
+        - 1.88 ps, 262.2, 46.2, 516.4, 127.5 and 216.5 ps, 1.909 mW
+        - 
+      * - abstol 1e-10
+        - 28,620, 6,249
+        - 1.77 ps, bank setup 517.0 ps, the others within 0.6 ps of the deck
+        - no
+      * - vntol 1e-4
+        - 27,880, 6,246
+        - 1.86 ps, the others within 0.1 ps of the deck
+        - no
+      * - itl4 40
+        - 28,676, 6,247
+        - the same to the last digit. Every rejected point failed on truncation error, none on Newton.
+        - no
+      * - trtol 10
+        - 35,080, 5,398
+        - even and odd UI 7.25 ps, over the row's 5 ps
+        - no
+      * - ck and ckb from behavioural sources of the same waveform, which set no breakpoints
+        - 27,120, 5,178 with 1,073 rejected
+        - even and odd UI 3.36 ps, skew 0.26 ps against 0.06 ps
+        - no
+      * - ``r11_enable_step`` ss at -40 C, reference (0.5 ns cap, resampled on 2 ns)
+        - 13,202, 6,240 (150 s)
+        - trim to long-route 52 ns (10 cycles), short-route to long-route 48 ns (9 cycles)
+        - 
+      * - ``r11_enable_step`` ss at -40 C, the deck (2 ns cap)
+        - 4,181, 1,785
+        - 51.2 ns (10 cycles), 45.7 ns (9 cycles)
+        - 
+      * - device bypass
+        - 4,196, 1,785
+        - 51.2 ns, 47.7 ns
+        - no
+      * - only the nodes the figures read saved
+        - 4,181, 1,785
+        - the same to the last digit, with no CPU saving beyond the machine's spread
+        - no
+      * - 10 ns and 20 ns caps, resampled on 2 ns
+        - 1,823 and 1,547, 619 and 481
+        - 76 ns (15 cycles) and 66 ns (13 cycles) with both caps
+        - no
+      * - ``r2_clkdiv`` tt, reference (no bypass, reltol 1e-3, 2 ps cap)
+        - 132,435, 43,304 (55 s)
+        - ckpar delay 444.08 ps, cko duty 50.168 %, cko to ckbo skew 1.29 ps, cko delay 84.80 ps
+        - 
+      * - ``r2_clkdiv`` tt, the deck (5 ps cap)
+        - 60,619, 18,307
+        - 443.76 ps, 50.133 %, 1.07 ps, 84.76 ps
+        - 
+      * - 10 ps cap
+        - 38,374, 10,385
+        - 443.46 ps, 50.047 %, 0.49 ps, 84.90 ps
+        - no
+
+   None of these settings was kept. The tolerances moved the iterations of ``r4_streams_short`` by
+   under 3 %, because its time points are set by the clock edges, the 20 ps cap and truncation error.
+   ``r9_cell`` at ss spends 20,793 iterations on 6,110 time points over its two transients, three
+   quarters of its time in device evaluation, and the 40 ps cap already tried on it saved 5 % of the
+   iterations. Every setting that took fewer time points moved a figure by more than the deck's own
+   error against its reference. The decks stay as they were, and ``l3_gate_skew`` now prints its
+   ``cpu_s`` as the others do. Without ``r3_streams`` they took 13.6 and 14.9 CPU-minutes in the two
+   sweeps, within the 18 that the budget gives them. ``r9_cell`` alone moved by 107 s between the
+   sweeps, so a CI run with both cores busy can read more.
+
 Crossed corners
 ---------------
 
