@@ -157,6 +157,9 @@ void write_deck(const fs::path& path, const std::string& header, const std::stri
     }
     out << "\n";
 
+    // Time as a node, so a pause can wait for it without setting a breakpoint
+    out << "bclock tclock 0 v = time\n\n";
+
     out << ".options klu\n";
     out << ".end\n";
     if (!out)
@@ -372,10 +375,13 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
         double t = time_of(edge);
         return Levels{spice.at("cmp_done", t) > vdd / 2.0, spice.at("cmp_out", t) > vdd / 2.0};
     };
+    // A pause on time sets a breakpoint, after which ngspice restarts at a tenth of its step. Pause
+    // on the clock node instead while the comparator settles, and on time only where the drive is
+    // known to change.
     int pauses = 0;
-    auto pause_at = [&](int edge) {
+    auto pause_at = [&](int edge, bool exact) {
         spice.command("delete all");
-        spice.command("stop when time > " + seconds(time_of(edge)));
+        spice.command(std::string("stop when ") + (exact ? "time" : "v(tclock)") + " > " + seconds(time_of(edge)));
         spice.command("resume");
         ++pauses;
     };
@@ -413,7 +419,7 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
     };
 
     spice.command("option reltol=1e-3");
-    spice.command("save v(cmp_out) v(cmp_done) v(sns) v(ref)");
+    spice.command("save v(cmp_out) v(cmp_done) v(sns) v(ref) v(tclock)");
     spice.command("stop when time > " + seconds(time_of(0)));
     spice.command("tran 1n " + seconds(time_of(edge_limit)) + " 0 " + seconds(max_step));
 
@@ -437,7 +443,7 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
         // A comparator at rest shows done with its clock high and not done with it low
         bool rest = now.done == applied.cmp_ck;
         if (quiet < quiet_edges || still < quiet_edges || !rest) {
-            pause_at(++edge);
+            pause_at(++edge, false);
             continue;
         }
 
@@ -449,7 +455,7 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
             loop.clock(now.done, now.out);
             moved = loop.finished() || !(loop.drive() == applied);
         }
-        pause_at(last);
+        pause_at(last, true);
         for (int skipped = edge + 1; skipped <= last; ++skipped)
             if (!(levels(skipped) == now))
                 throw std::runtime_error("the comparator moved at ckpar edge " + std::to_string(skipped) +
@@ -458,7 +464,7 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
         if (loop.finished())
             break;
         quiet = apply(loop.drive()) ? 0 : quiet + 1;
-        pause_at(++edge);
+        pause_at(++edge, false);
     }
     spice.command("delete all");
     spice.command("rusage all");
