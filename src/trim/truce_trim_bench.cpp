@@ -506,8 +506,11 @@ int main()
         Bench bench(spice, vdd);
 
         // Weights before trim
+        // Go straight to gmin stepping at every operating point. About half of them needed it, and
+        // skipping the plain Newton attempt cut the operating points at ff by a third (a fifth more at ss).
         TrimCodes start{};
         start.fill(reset_code);
+        spice.command("option noopiter");
         spice.command("option reltol=1e-4");
         UnitCurrents before = bench.mission_currents(start);
         progress("unit 0 carries " + number(before[0] * 1e3) + " mA at the reset code in mission, " +
