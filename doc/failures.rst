@@ -848,3 +848,104 @@ CPU time of a sample
    * trtol = 20 cut the loop from 63 to 37 s of CPU on the extracted array, but a unit 1.57 mV below the
      reference was read as above it while one 0.02 mV below was read as below, and two units ended one
      code away.
+
+The entries below come from the extracted array. Their runs are ``signoff sim signoff/truce.toml trim
+--corner C --out build/sim-trim-C`` at the three corners, one sample at a time beside a scratch run on
+the other core, and scratch runs of ``build/bin/truce_trim`` on the headers of those samples. Iteration
+and time-point counts are ngspice's own (``rusage``). The machine's load moved the CPU time of the same
+sample by up to a factor of 1.7 in these runs, but it does not move these counts.
+
+Reference runs with a 1 ps step
+   Reference runs of the loop at reltol = 1e-4 with a 1 ps step after every edge of cmp_ck answered 1
+   in six decisions of tt samples 1 to 5 with the unit 4.6 to 13.2 mV below the reference cell, five of
+   them the first decision of a unit after the bias wait. The same runs with the 5 ps step answered 0
+   there. A 1 ps step straight after steps of up to 20 ns upset the comparator's start, so the
+   reference runs keep the bench's 5 ps step and tighten reltol alone.
+
+Pauses that set breakpoints
+   Every pause at a ckpar edge stopped on time, which sets a breakpoint. After each breakpoint ngspice
+   restarts at a tenth of its step with first-order integration, which cost 5 to 7 time points at every
+   edge of a decision once the comparator had settled. The pauses while the comparator moves now wait
+   on a node that follows time and set no breakpoint. The end of a run ahead and the 5 ps step after
+   each edge of cmp_ck still stop on time. A control that changes at such a pause changes at the first
+   time point past the edge, which in tt sample 1 came a median of 1.7 ns and at most 10.7 ns after it,
+   against the 85 ns that the loop waits after a code change. The loop of tt sample 1 took 22163
+   iterations and 4520 accepted time points against 23731 and 5293, with the same 42 answers.
+
+Operating points that failed before gmin stepping
+   About half of the operating points after the loop failed plain Newton and then converged by dynamic
+   gmin stepping. The bench now sets ``noopiter``, so each goes straight to gmin stepping. With the loop
+   left out and fixed codes, the operating points of sample 1 took 5604 iterations at ff against 8129,
+   but 5686 at ss against 4685 and 4962 at tt against 4785, with the same figures to the printed
+   digits. It is kept because it brings ff, the corner with the most iterations in all, down to about
+   the others.
+
+Looser truncation tolerance
+   trtol = 12 in place of the default 7 cut the loop by another 20 % at tt (17772 iterations against
+   22163 at sample 1) and changed 9 of 326 tt decisions against the reference runs. At ss, though, it
+   changed 44 of 299 decisions, some with the unit 3 to 5 mV from the reference's crossing, and sample 1
+   ended with 1.738 % of error after trim. trtol = 20 answered 0 at -0.09 mV and 1 at -4.14 mV in tt
+   sample 2, whose crossing in the reference lies between -4.14 and -2.69 mV, and left 1.570 % of error
+   after trim. Neither was kept.
+
+Other loop settings tried
+   Each of these was run on tt sample 1 and dropped:
+
+   * The trapezoidal rule took 19034 iterations against 23731 with the earlier pauses, but unit 0 ended
+     at code 5 instead of 4.
+   * With the pauses above, a step cap of 100 ns in place of 20 ns stopped the bench, because the
+     comparator moved at ckpar edge 1423 while the loop ran ahead. maxord = 4 took 23067 iterations
+     against 21859, and itl4 = 30 and abstol = 1e-9 left the count as it was.
+   * Loosening reltol at each falling edge of cmp_ck and restoring it at the rising edge had no effect,
+     because ngspice reads reltol only when a transient starts.
+
+Decisions against reference runs
+   Every sample of the three corner runs was run again with the loop at reltol = 1e-4 and the bench's
+   gear and 5 ps steps, and the decisions of the two were paired by unit, code and vote. For each
+   decision that differed, the reference's crossing at that unit and code was found by bisection, with
+   13 decisions at reltol = 1e-4, 16 cycles apart as in the loop, and a current into sns that moves the
+   sense voltage. trim_comp is designed for 0.5 mV rms of input noise.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 14 10 66
+
+      * - Corner
+        - Decisions compared
+        - Changed
+        - Unit against the reference's crossing, for each changed decision
+      * - tt
+        - 335
+        - 4
+        - 0.15 mV (sample 5, unit 0, code 5, votes 2 and 3), 0.05 mV (sample 6, unit 4, code 5, vote
+          1), 0.08 mV (sample 6, unit 6, code 5, vote 1)
+      * - ss
+        - 329
+        - 7
+        - 0.40 mV (sample 5, unit 4, code 5, votes 1 to 3), 0.08 mV (sample 6, unit 3, code 5, votes 1 to
+          3), 0.38 mV (sample 7, unit 5, code 6, vote 1)
+      * - ff
+        - 336
+        - 0
+        -
+
+   Every changed decision lay within 0.40 mV of the crossing, inside the comparator's noise. The bench
+   before the changes above took the same eleven decisions on these samples, so they come from
+   reltol = 1e-3, which both use. Against that bench, 2 of 504 decisions paired over twelve samples
+   changed (ss sample 8, unit 0, code 5, votes 2 and 3, 0.54 mV above the crossing), and there the
+   new bench agrees with the reference. Because a single threshold cuts through the tight group of
+   units, such a change moves the error after trim by up to a step. In tt sample 5 and ss samples 5, 6
+   and 7 the bench reads 1.015, 1.275, 1.006 and 1.333 %, against 0.911, 0.458, 0.949 and 0.287 % in
+   the reference.
+
+CPU time with these changes
+   The loop now takes 19912 to 23018 iterations a sample over the 24 samples, against 22423 to 24832 in
+   the six samples of the earlier bench, and 6.6 to 9.0 % fewer than that bench on the same sample. In
+   runs of the two benches side by side on two cores, a sample took 36.8 to 70.6 s of CPU against 40.6
+   to 80.1 s, and the load of the machine moved both by more than the change. Loading the kit's models
+   and the sample's netlist takes 1.3 to 2.0 s of each session (ngspice's count). Each sample is its
+   own process with its own seed, so this is paid once a sample and cannot be shared. A decision still
+   costs about 0.5 to 0.9 s of CPU in these runs, most of it in about 90 time points at the two edges
+   of cmp_ck, each of which evaluates all 396 transistors of the circuit. The 25 s a sample with
+   threshold placement calls for about half of that, which no simulator setting tried here gives
+   without moving decisions.

@@ -445,13 +445,17 @@ read from the transient at every ckpar edge, so every decision is the comparator
 applies each code one cycle after the loop writes it, as the register block does, and holds settled low
 for 256 cycles after the set of cells that are on changes, as the sequencer does.
 
-The transient pauses at each edge while the drive or the comparator moves. Through the settling and
-bias waits the logic runs ahead with the comparator held, and the bench then checks the comparator at
-every edge it skipped and stops if it moved. After the loop, operating points give each unit's
-current in mission state (every cell on and steered into padn, with the terminations' current checked
-against the sum of the cells) at code 5 and at the final codes, and in trim state at the final code and
-at codes 0, 5 and 10. `decisions.csv` in the run folder lists every decision with its unit, code, input
-and answer.
+The transient pauses at each edge while the drive or the comparator moves. Those pauses wait on a node
+that follows time, so they set no breakpoint, and a control that changes at such a pause changes at the
+first time point past the edge. Through the settling and bias waits the logic runs ahead with the
+comparator held, and the bench then checks the comparator at every edge it skipped and stops if it
+moved. The pause that ends a run ahead and the 5 ps step after every edge of cmp_ck stop on time itself.
+The loop runs at reltol = 1e-3 and the operating points at reltol = 1e-4.
+
+After the loop, operating points give each unit's current in mission state (every cell on and steered
+into padn, with the terminations' current checked against the sum of the cells) at code 5 and at the
+final codes, and in trim state at the final code and at codes 0, 5 and 10. `decisions.csv` in the run
+folder lists every decision with its unit, code, input and answer.
 
 | Figure | Meaning |
 |---|---|
@@ -464,21 +468,22 @@ and answer.
 | `cascode_drain_code0_v`, `_code5_v`, `_code10_v` | lowest cascode drain of the seven units in trim at codes 0, 5 and 10 |
 | `decisions`, `cpu_s` | comparator decisions and CPU seconds of the run |
 
-The figures below come from `signoff sim signoff/truce.toml trim --corner C --samples 8 -j 2` in a
-working tree, on the schematic with the extracted output array and mismatch, two runs sharing two cores.
-Each cell gives the range over the eight samples.
+The figures below come from `signoff sim signoff/truce.toml trim --corner C --out build/sim-trim-C -j 1`
+in a working tree, on the schematic with the extracted output array and mismatch, each run on one core
+beside a scratch run on the other. Each cell gives the range over the eight samples. The CPU time of a
+sample moved by up to a factor of 1.7 with the load of the machine, while its iteration count did not.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| error after trim | 0.171 to 1.093 % | 0.143 to 1.333 % | 0.206 to 1.005 % | ≤ 1.5 % |
+| error after trim | 0.171 to 1.293 % | 0.143 to 1.333 % | 0.206 to 1.005 % | ≤ 1.5 % |
 | error before trim | 0.171 to 0.612 % | 0.143 to 0.512 % | 0.206 to 0.727 % | printed |
 | failed cells | 0 | 0 | 0 | 0 |
 | final codes | 4 to 6 | 4 to 6 | 4 to 5 | |
-| trim-to-mission difference of a unit | -0.105 to -0.069 % | -0.102 to -0.073 % | -0.095 to -0.058 % | |
+| trim-to-mission difference of a unit | -0.105 to -0.069 % | -0.103 to -0.072 % | -0.095 to -0.058 % | |
 | its spread over the units | 0.0165 to 0.0275 % | 0.0146 to 0.0238 % | 0.0188 to 0.0274 % | ≤ 0.1 % |
 | lowest cascode drain at codes 0 / 5 / 10 | 0.842 / 0.819 / 0.794 V | 0.682 / 0.647 / 0.607 V | 1.002 / 0.982 / 0.962 V | |
-| decisions | 42 to 46 | 42 to 43 | 42 | |
-| CPU a sample | 53 to 71 s | 51 to 85 s | 68 to 85 s | |
+| decisions | 42 to 43 | 42 to 43 | 42 | |
+| CPU a sample | 25.7 to 43.5 s | 28.3 to 50.6 s | 31.7 to 42.3 s | |
 
 Note that the error before trim is below the error after it in most samples. Before trim every unit
 lies within 0.73 % of the mean of the seven, while the loop leaves each one up to a 2 % step below the
