@@ -949,3 +949,11 @@ CPU time with these changes
    of cmp_ck, each of which evaluates all 396 transistors of the circuit. The 25 s a sample with
    threshold placement calls for about half of that, which no simulator setting tried here gives
    without moving decisions.
+
+   A scratch copy of the netlist that keeps only unit 0's source, legs and cell, the reference cell,
+   bias, trim_comp and every sense switch ran the loop of tt sample 1 at 0.34 ms of CPU an iteration,
+   against 1.02 ms for the whole circuit beside it, and loaded in 0.64 s against 1.06 s. A circuit of
+   that kind for each unit would bring a decision near 0.2 s. It must hold the sample's own mismatch,
+   though, and the kit draws each device's mismatch in netlist order, so a shorter netlist draws
+   another sample. The source gates on vbn and the extracted wiring of the cells left out also shape
+   the settling, so such a circuit needs its own check against the whole one.
