@@ -955,5 +955,8 @@ CPU time with these changes
    against 1.02 ms for the whole circuit beside it, and loaded in 0.64 s against 1.06 s. A circuit of
    that kind for each unit would bring a decision near 0.2 s. It must hold the sample's own mismatch,
    though, and the kit draws each device's mismatch in netlist order, so a shorter netlist draws
-   another sample. The source gates on vbn and the extracted wiring of the cells left out also shape
-   the settling, so such a circuit needs its own check against the whole one.
+   another sample. Stand-in subcircuits that take the same draw as each source device left out did not
+   keep the rest in place. At an operating point of tt sample 1 in trim state, unit 0's current moved
+   by 0.12 % and the reference cell's by 0.58 %. The source gates on vbn and the extracted wiring of
+   the cells left out also shape the settling, so such a circuit needs its own check against the whole
+   one.
