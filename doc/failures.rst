@@ -857,10 +857,10 @@ sample by up to a factor of 1.7 in these runs, but it does not move these counts
 
 Reference runs with a 1 ps step
    Reference runs of the loop at reltol = 1e-4 with a 1 ps step after every edge of cmp_ck answered 1
-   in six decisions of tt samples 1 to 5 with the unit 4.6 to 13.2 mV below the reference cell, five of
+   in six decisions of tt samples 1 to 5 at -4.6 to -13.2 mV (reference less sense voltage), five of
    them the first decision of a unit after the bias wait. The same runs with the 5 ps step answered 0
-   there. A 1 ps step straight after steps of up to 20 ns upset the comparator's start, so the
-   reference runs keep the bench's 5 ps step and tighten reltol alone.
+   there. The 1 ps step comes straight after steps of up to 20 ns. The reference runs therefore keep
+   the bench's 5 ps step and tighten reltol alone.
 
 Pauses that set breakpoints
    Every pause at a ckpar edge stopped on time, which sets a breakpoint. After each breakpoint ngspice
