@@ -29,3 +29,6 @@ export TNS_END_PERCENT = 100
 export TRUCE_SDC = $(SDC_FILE)
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TRUCE_ROOT)/flow/post_cts.tcl
+
+# Leave pin access to the detailed router
+export PRE_GLOBAL_ROUTE_TCL = $(TRUCE_ROOT)/flow/pre_global_route.tcl
