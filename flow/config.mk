@@ -20,6 +20,10 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.50
 
+# Keep a site free on each side of every cell for pin access
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # Repair both corners with margin
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
@@ -32,3 +36,4 @@ export POST_CTS_TCL = $(TRUCE_ROOT)/flow/post_cts.tcl
 
 # Leave pin access to the detailed router
 export PRE_GLOBAL_ROUTE_TCL = $(TRUCE_ROOT)/flow/pre_global_route.tcl
+export FASTROUTE_TCL = $(TRUCE_ROOT)/flow/fastroute.tcl
