@@ -13,9 +13,9 @@ orfs=(make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/fl
 cd "$work"
 start=$(date +%s)
 
-# Run the tools on jemalloc, because pin access and detailed routing spend about a third of their
-# CPU in glibc's malloc and free
-allocator=$(ldconfig -p | awk '$1 == "libjemalloc.so.2" { print $NF; exit }')
+# Run the tools on jemalloc, because pin access spends about a third of its CPU in glibc's malloc
+# and free
+allocator=$(/sbin/ldconfig -p | awk '$1 == "libjemalloc.so.2" { print $NF; exit }')
 if [[ -z "$allocator" ]]; then
   echo "logic flow: libjemalloc.so.2 not found"
   exit 1
