@@ -782,6 +782,25 @@ Long repair and routing
    (``signoff sim signoff/truce.toml logic_flow --corner tt``) took 17 CPU minutes with 0.188 ns of
    setup slack at the slow corner.
 
+CPU time of the flow
+   On a quieter machine the same flow took 617 s of CPU and 375 s of wall time on two cores (``taskset
+   -c 4,5 signoff sim signoff/truce.toml logic_flow``), against 480 s that CI can afford. Pin access
+   took 101 s in global routing and 136 s again in detailed routing, and the detailed router spent
+   237 s on 1095 violations left by its first pass, most of them shorts and spacing on met1.
+   Global routing now runs without pin access, every cell is padded by a site, global routing derates
+   met1 by 80 % in place of 20 %, and the tools run on jemalloc. In scratch runs of pin access alone on
+   the same tree, jemalloc cut it from 121 to 83 s of CPU with the same access points, while a larger
+   tcache in glibc's own malloc cut it only to 108 s.
+
+Antennas after detailed routing
+   With those settings the flow took 426 s of CPU, and about 90 s of it went to a second pass of pin
+   access and detailed routing. Global routing had repaired 8 antenna violations with jumpers, which
+   the detailed router does not have to follow, and 2 violations were left after detailed routing, so
+   the flow added diodes and routed again. Global routing now repairs antennas with diodes only and a
+   20 % margin on the ratio. It placed 11 diodes, no violation was left after detailed routing, and the
+   flow took 296 s. With met1 derated by 90 %, the detailed router's passes after pin access took 103 s
+   in place of 140 s, and the flow took 297 s (363 s in a second run of the same layout).
+
 Output array layout
 -------------------
 

@@ -660,29 +660,42 @@ cores unless you set `NUM_CORES`. The flow settings are in `flow/config.mk` and 
 | Output delay | 2.0 ns max, 0 min, from the ckpar port |
 | Repair margin | 0.1 ns setup and hold |
 | Core | 30 % utilisation, placement density 0.5 |
+| Cell padding | one site on each side, in global and detailed placement |
+| Global routing capacity | met1 derated by 90 %, met2 to met5 by 20 % |
+| Antenna repair in global routing | diodes only, with a 20 % margin on the ratio |
 
 Inputs come from host registers on a tree balanced with the logic's own, so their delays count from the
 mean arrival, and the flow repairs timing only after the tree is built (`flow/post_cts.tcl`). Outputs go
 to the lane, which captures them on ckpar at the divider, so their delays include the whole tree. The
 reset is a false path, because it asserts at once and is released through two flops.
 
-The figures below come from `signoff sim signoff/truce.toml logic_flow --corner tt` on two cores,
-and a second run of the same command on a busier machine gave the same figures. The slack figures come from OpenSTA on the final database with the parasitics
-that the flow extracts once, with its own rules, for both corners. The violations are those of the
-detailed router and of the antenna check.
+The other settings keep the flow within its CPU budget. Global routing runs without pin access
+(`flow/pre_global_route.tcl`), because the repair after it moves and adds cells and the detailed router
+computes every access point again. The padding and the derated met1 leave room for the wires that reach
+the pins, so the detailed router starts with about 400 violations in place of 1100. Antennas are repaired
+with diodes before detailed routing, because one found after it costs a second pass of pin access and
+detailed routing. The script runs the tools on jemalloc (`libjemalloc.so.2`, Debian package
+`libjemalloc2`) and stops if it is missing, because pin access spends about a third of its CPU in
+glibc's malloc and free.
+
+The figures below come from `taskset -c 4,5 signoff sim signoff/truce.toml logic_flow`, which runs the
+flow on two cores. The slack figures come from OpenSTA on the final database with the parasitics that
+the flow extracts once, with its own rules, for both corners. The violations are those of the detailed
+router and of the antenna check.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Route violations | 0 | 0 |
-| Setup slack, slow corner | 0.188 ns | ≥ 0 |
-| Hold slack, slow corner | 0.540 ns | ≥ 0 |
-| Setup slack, fast corner | 2.148 ns | ≥ 0 |
-| Hold slack, fast corner | 0.137 ns | ≥ 0 |
+| Setup slack, slow corner | 0.190 ns | ≥ 0 |
+| Hold slack, slow corner | 0.499 ns | ≥ 0 |
+| Setup slack, fast corner | 2.166 ns | ≥ 0 |
+| Hold slack, fast corner | 0.123 ns | ≥ 0 |
 
-The routed logic has 2236 cells (428 flip-flops and 308 repair buffers among them) in 23 897 µm², plus
-864 tap cells, on a core of 65 863 µm². The flow took 1037 s of CPU and 613 s of wall time in the first
-run, and 1237 s and 880 s in the second, while other work kept about five of the eight cores busy. About 7
-CPU minutes are pin access, which global and detailed routing each run once.
+The routed logic has 2265 cells (428 flip-flops and 335 repair buffers among them) in 23 991 µm², plus
+11 antenna diodes and 864 tap cells, on a core of 65 863 µm². The flow took 297 s of CPU and 200 s of
+wall time, and a run of the script by hand on two cores (`taskset -c 4,5 flow/truce_flow.sh`) took
+363 s and 247 s for the same layout, while other work kept about six of the eight cores busy. Pin access
+took 54 and 63 s of it, and the detailed router's passes after pin access 103 and 141 s.
 
 ## Layout of the repository
 
