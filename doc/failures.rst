@@ -799,7 +799,9 @@ Antennas after detailed routing
    the flow added diodes and routed again. Global routing now repairs antennas with diodes only and a
    20 % margin on the ratio. It placed 11 diodes, no violation was left after detailed routing, and the
    flow took 296 s. With met1 derated by 90 %, the detailed router's passes after pin access took 103 s
-   in place of 140 s, and the flow took 297 s (363 s in a second run of the same layout).
+   in place of 140 s, and the flow took 297 s (363 s in a second run of the same layout). A run on
+   glibc's malloc gave the same layout in 309 s. In scratch runs of detailed routing alone on that
+   layout's global routes, jemalloc took 184 s of CPU and glibc's malloc 207 s.
 
 Output array layout
 -------------------
