@@ -34,6 +34,6 @@ export TRUCE_SDC = $(SDC_FILE)
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TRUCE_ROOT)/flow/post_cts.tcl
 
-# Leave pin access to the detailed router
+# Set up global routing
 export PRE_GLOBAL_ROUTE_TCL = $(TRUCE_ROOT)/flow/pre_global_route.tcl
 export FASTROUTE_TCL = $(TRUCE_ROOT)/flow/fastroute.tcl
