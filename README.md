@@ -327,7 +327,7 @@ The runs took 4 to 226 s of CPU each, about 25 CPU-minutes for the whole sweep. 
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice 45 with its shared library (libngspice) and the
 `signoff` command on PATH, plus the Debian packages that `.ci/run` installs (cmake, g++, Catch2, FFTW 3,
-toml++, Eigen 3, gnuplot, Qhull, zlib, curl), and Verilator 5.046 and Icarus Verilog 13 on PATH.
+toml++, Eigen 3, gnuplot, Qhull, zlib, jemalloc, curl), and Verilator 5.046 and Icarus Verilog 13 on PATH.
 On a fresh machine of that kind, build everything and run the tests with:
 
 ```
