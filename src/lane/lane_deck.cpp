@@ -51,16 +51,19 @@ int cell_index(const std::string& port, const std::string& prefix)
 
 }  // namespace
 
-LaneTiming lane_timing(std::size_t bits, double route_delay)
+LaneTiming lane_timing(std::size_t bits, double route_delay, double start)
 {
     if (bits < static_cast<std::size_t>(prbs7_period))
         throw std::invalid_argument("a lane run compares at least one PRBS7 period");
     if (route_delay < 0.0)
         throw std::invalid_argument("negative route delay");
+    double periods_in = start / word_period;
+    if (!(start >= 0.0) || std::fabs(periods_in - std::round(periods_in)) > 1e-6)
+        throw std::invalid_argument("a start offset must be a whole number of ckpar periods");
 
     // Release div_rst halfway between two ck rising edges
     LaneTiming timing{};
-    double first_edge = clock_edge / 2.0;
+    double first_edge = start + clock_edge / 2.0;
     timing.div_rst_fall = first_edge + (div_rst_ck_edge + 0.5) * ck_period - control_edge / 2.0;
     timing.ckpar_rise = first_edge + (div_rst_ck_edge + ckpar_first_edge) * ck_period + ckpar_delay;
     timing.first_launch = timing.ckpar_rise + word_period / 2.0;
@@ -197,10 +200,13 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
     out << " lane\n\n";
 
     // Supplies
-    out << "vsupply vdd 0 {vdd}\n";
-    out << "iiref 0 iref_src 100u\n";
-    out << "riref iref_src 0 1meg\n";
-    out << "vmeter_iref iref_src iref 0\n\n";
+    if (deck.power_up_sources.empty()) {
+        out << "vsupply vdd 0 {vdd}\n";
+        out << "iiref 0 iref_src 100u\n";
+        out << "riref iref_src 0 1meg\n";
+        out << "vmeter_iref iref_src iref 0\n\n";
+    } else
+        out << deck.power_up_sources << "\n";
 
     // Half-rate clock pair
     std::string pulse = seconds(clock_edge) + ' ' + seconds(clock_edge) + ' ' +
@@ -260,8 +266,15 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
     out << ".save v(farp) v(farn) v(ckpar) i(vsupply) i(vmeter_iref)";
     if (deck.mode == Mode::long_route)
         out << ' ' << save_list(lane_stream_nodes());
-    out << "\n";
-    out << ".tran 1p " << seconds(t.stop) << " 0 " << seconds(deck.max_step) << "\n";
+    out << "
+";
+
+    // Start from the power-up deck's voltages, or from zero, with no operating point
+    bool uic = !deck.start_conditions.empty() || !deck.power_up_sources.empty();
+    if (!deck.start_conditions.empty())
+        out << deck.start_conditions;
+    out << ".tran 1p " << seconds(t.stop) << " 0 " << seconds(deck.max_step) << (uic ? " uic" : "") << "
+";
     out << ".end\n";
 }
 

@@ -44,7 +44,8 @@ struct LaneTiming {
     std::size_t words;
 };
 
-LaneTiming lane_timing(std::size_t bits, double route_delay);
+// A start offset, a whole number of ckpar periods, delays every event for a power-up from zero
+LaneTiming lane_timing(std::size_t bits, double route_delay, double start = 0.0);
 
 // Ports of a subcircuit in order, from a SPICE file
 std::vector<std::string> subckt_ports(const std::string& path, const std::string& subckt);
@@ -62,6 +63,10 @@ struct LaneDeck {
     // Cap the step at 20 ps. A 40 ps cap took 13 to 17 % fewer Newton iterations at tt and ss, but 30 %
     // more at ff, the costliest corner.
     double max_step = 20e-12;
+    // .ic lines of the bias and output stage; when given, the run starts from them without an operating point
+    std::string start_conditions;
+    // Ramped vdd and iref sources in place of the fixed ones, for a power-up from zero
+    std::string power_up_sources;
 };
 
 // Static level of a control port (taps, signs, trims, enables)

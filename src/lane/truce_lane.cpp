@@ -21,6 +21,7 @@
 #include "eye.hpp"
 #include "lane_deck.hpp"
 #include "link_bench.hpp"
+#include "power_up.hpp"
 #include "prbs.hpp"
 #include "raw.hpp"
 #include "route.hpp"
@@ -185,6 +186,37 @@ truce::model::Blocks characterise(const fs::path& dir, const truce::Characterisa
     return blocks;
 }
 
+// Bring the output stage up from zero at the corner, and give the settling time of vbn and vbc
+double power_up(const fs::path& dir, const truce::PowerUpDeck& deck, std::vector<truce::NodeVoltage>& voltages,
+                const std::vector<std::string>& lane_ports)
+{
+    double start = ngspice_cpu_seconds();
+    write_file(dir / "power_up.sp", [&](std::ostream& out) { truce::write_power_up_deck(out, deck); });
+    fs::remove(dir / "power_up.raw");
+    progress("bringing up the bias from zero (power_up.sp)");
+    run_ngspice(dir, "power_up.sp", "power_up.raw", "power_up.log");
+    auto plot = truce::read_raw((dir / "power_up.raw").string());
+    if (plot.columns[0].empty() || plot.columns[0].back() < deck.stop * (1.0 - 1e-6))
+        throw std::runtime_error("power-up transient stopped before " + std::to_string(deck.stop * 1e9) + " ns");
+
+    // Settle within 0.5 % and stay there over the last quarter of the deck
+    double worst = 0.0;
+    for (const std::string node : {"vbn", "vbc"}) {
+        truce::Waveform wave = column(plot, "v(xlane." + node + ")");
+        double settle = truce::settle_time(wave, deck.ramp.start, 0.005);
+        if (deck.ramp.start + settle > 0.75 * deck.stop)
+            throw std::runtime_error(node + " had not settled within 0.5 % by " +
+                                     std::to_string(0.75 * deck.stop * 1e9) + " ns of the power-up deck");
+        progress(node + " settles at " + std::to_string(wave.value.back()) + " V, " + std::to_string(settle * 1e9) +
+                 " ns after the ramps start");
+        worst = std::max(worst, settle);
+    }
+    voltages = truce::start_voltages(plot, lane_ports);
+    progress("the power-up deck took " + std::to_string(ngspice_cpu_seconds() - start) + " s of ngspice CPU, " +
+             std::to_string(voltages.size()) + " start voltages");
+    return worst;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -195,6 +227,7 @@ int main(int argc, char** argv)
         std::string short_path = "channel/short.toml";
         std::size_t bits = 300;
         bool trained = true;
+        bool from_zero = false;
 
         // Parse options
         for (int i = 1; i < argc; ++i) {
@@ -210,6 +243,8 @@ int main(int argc, char** argv)
                 short_path = value;
             else if (option == "--taps" && (value == "trained" || value == "preset"))
                 trained = value == "trained";
+            else if (option == "--start" && (value == "bias" || value == "zero"))
+                from_zero = value == "zero";
             else if (option == "--bits")
                 bits = static_cast<std::size_t>(parse_positive(value, "bit count"));
             else
@@ -306,6 +341,34 @@ int main(int argc, char** argv)
         for (int code : deck.settings.codes)
             codes += " " + std::to_string(code);
         progress("trim codes" + codes + ", " + (deck.settings.short_mode ? "short" : "long") + "-route mode");
+
+        // Bring up the bias at the corner
+        truce::PowerUpDeck bring_up;
+        bring_up.header = header;
+        bring_up.netlist = netlist;
+        bring_up.wire_loads = level_files.front();
+        bring_up.lane_file = level_files.back();
+        bring_up.route_network = deck.route_network;
+        bring_up.settings = deck.settings;
+        std::vector<truce::NodeVoltage> voltages;
+        double settle = power_up(dir, bring_up, voltages, deck.lane_ports);
+        std::printf("bias_settle_ns = %.1f\n", settle * 1e9);
+
+        // Start the lane from those voltages, or power it up from zero
+        if (from_zero) {
+            double offset = std::ceil((bring_up.ramp.start + settle) / truce::word_period + 1.0) * truce::word_period;
+            deck.timing = truce::lane_timing(bits, delay, offset);
+            if (deck.timing.words != deck.words.size())
+                throw std::runtime_error("the start offset changed the word count");
+            std::ostringstream sources;
+            truce::write_power_up_sources(sources, bring_up.ramp);
+            deck.power_up_sources = sources.str();
+            progress("whole-lane power-up from zero, rst falls at " + std::to_string(timing.rst_fall * 1e9) + " ns");
+        } else {
+            std::ostringstream conditions;
+            truce::write_initial_conditions(conditions, voltages);
+            deck.start_conditions = conditions.str();
+        }
 
         write_file(dir / "lane.sp", [&](std::ostream& out) { truce::write_lane_deck(out, deck); });
         progress("deck lane.sp, " + std::to_string(timing.words) + " words, stop at " +
