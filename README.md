@@ -388,6 +388,25 @@ the difference between the far-end eye height of the model and of the transistor
 taps and codes, in % of the transistors'. `--taps preset` keeps the preset taps for a check of the
 model without training.
 
+Before the transistor lane runs, `lane` and `lane_short` bring the lane's output stage up from zero in
+a deck of its own, `power_up.sp`. It holds the bias, drv_sources, drv_array (extracted) and trim_comp
+with their wire loads under the lane's own instance and net names, and the pads, route and far end of
+the lane deck. The static controls carry the run's codes and taps, and each switch gate is held as the
+predrivers hold it while rst is high, so the pads stand at the level the lane keeps until its data
+arrive. vdd ramps from zero in 10 ns through 0.1 Ω, and iref in 10 ns through 1 MΩ. The bench prints
+`bias_settle_ns`, the time from the start of the ramps until vbn and vbc stay within 0.5 % of their
+final values, and fails if either has not settled by 300 ns of the 400 ns deck. The lane deck then
+starts from the final voltages of every node it shares with that deck (`.ic` and `uic`), so it seeks no
+DC operating point.
+
+With `--start zero` the lane deck instead ramps vdd and iref from zero itself, with no start voltages,
+and every event of the run moves later by whole ckpar periods past the bias's settling time. Because
+that adds about 150 ns to a 67 ns run, it is used only by `make lane-extra-corners`, which runs
+`lane_short` at ss, 1.71 V and −40 °C, `lane` and `lane_short` at ff, 1.71 V and 125 °C, and `lane_zero`
+(the long route with `--start zero`) at both, from the configuration `benches/extra/extra.toml`. Each
+run has its own target and folder under `build/extra/`, so `make -k -j 2 lane-extra-corners` runs two
+at a time and goes on past a failed run.
+
 `lane` also checks the tree, the latch bank and the final muxes inside the lane, on the same waveforms
 and with the real predriver loads. The deck saves e, o, the bank clock, the six latch outputs at the muxes
 and the three streams with their complements. A word is taken on the first ckpar rising edge after its
