@@ -21,3 +21,17 @@ model-plots: build
 	gnuplot -e "long='$(LANE_SS_DIR)/training_long.csv'; short='$(wildcard $(LANE_SHORT_SS_DIR)/training_short.csv)'; output='doc/training_ss.png'" doc/plots/training.gp
 	gnuplot -e "data='$(LANE_SS_DIR)/bathtub_long.csv'; output='doc/bathtub_long_ss.png'" doc/plots/bathtub.gp
 	gnuplot -e "data='$(LANE_SS_DIR)/eye.csv'; output='doc/eye_long_ss.png'; title='Far-end eye, long route, trained taps, ss'" benches/eye.gp
+
+# Lanes at the extra corners, and whole-lane power-ups from zero there
+# Each run is a target of its own, so `make -k -j 2 lane-extra-corners` runs two at a time and goes on past a miss.
+EXTRA_CONFIG := benches/extra/extra.toml
+EXTRA_DIR := build/extra
+EXTRA_RUNS := lane_short-ss_cold lane-ff_hot lane_short-ff_hot lane_zero-ss_cold lane_zero-ff_hot
+
+.PHONY: lane-extra-corners $(addprefix extra-,$(EXTRA_RUNS))
+lane-extra-corners: $(addprefix extra-,$(EXTRA_RUNS))
+	@for run in $(EXTRA_RUNS); do echo "== $$run"; cat $(EXTRA_DIR)/$$run/spec/table.md; done
+
+$(addprefix extra-,$(EXTRA_RUNS)): extra-%: build
+	signoff sim $(EXTRA_CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+	  --out $(EXTRA_DIR)/$*
