@@ -32,6 +32,10 @@ EXTRA_RUNS := lane_short-ss_cold lane-ff_hot lane_short-ff_hot lane_zero-ss_cold
 lane-extra-corners: $(addprefix extra-,$(EXTRA_RUNS))
 	@for run in $(EXTRA_RUNS); do echo "== $$run"; cat $(EXTRA_DIR)/$$run/spec/table.md; done
 
+# Name the corner's own temperature, or a sim also runs the temperatures of the eye rows
+EXTRA_TEMP_ss_cold := -40
+EXTRA_TEMP_ff_hot := 125
+
 $(addprefix extra-,$(EXTRA_RUNS)): extra-%: build
 	signoff sim $(EXTRA_CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
-	  --out $(EXTRA_DIR)/$*
+	  --at temp=$(EXTRA_TEMP_$(lastword $(subst -, ,$*))) --out $(EXTRA_DIR)/$*

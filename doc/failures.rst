@@ -327,6 +327,67 @@ Mux slack read past the last select window
    the window before it, and the unit test read a mux setup slack of -453 ps where 213 ps was built in.
    Crossings before the first or after the last whole window are now left out.
 
+No operating point at ss and −40 °C
+   At ss, 1.71 V and −40 °C the lane deck, with gmin stepping off, found no DC solution by Newton or
+   source stepping and sat in ngspice's transient operating point for over 25 CPU-minutes. Gmin stepping
+   started it there but had found a false solution at ff, so whether a run started depended on which
+   algorithm converged. The lane program now runs a power-up deck of the output stage first, with vdd
+   and iref ramping from zero, and starts the lane deck from that deck's final node voltages with
+   ``uic``, so no run seeks an operating point. With ``signoff sim signoff/truce.toml lane --corner ss
+   --at temp=-40`` the lane deck started at once and read no errors over 127 bits, 144.0 mV, 0.90 UI,
+   11.89 pJ/bit and the model 12.9 % high. vbc settled within 0.5 % 144.7 ns after the ramps began,
+   against 128.7 ns at tt and 148.9 ns at ss and 125 °C.
+
+Start from the power-up deck's voltages
+   Started this way, the nodes outside the power-up deck (clock divider, tree, latch bank and predrivers)
+   begin at 0 V and the route's lossless line carries no current. In a tt run with the bias nodes saved,
+   the cascode gates fell by 40 mV within 0.5 ns and vbc by 11 mV by 3 ns, and vbc was still about 2 mV
+   high at 24 ns, where the shorter run's window starts. A power-up deck that also held the twelve
+   predrivers with their streams as under rst, and gave the route's inductors their currents, left the
+   dip as it was (vbc 1124.0 against 1124.2 mV at 3 ns) and took 27 s of CPU instead of 4 s, so it was
+   not kept. With the window at its old place the start changed nothing: the tt eye read 173.07 mV
+   against 173.06 mV from the operating point.
+
+Lane run before the compared bits
+   From the operating point the far end sat at +120 mV until the streams settled after div_rst fell,
+   then swung to −120 mV at 6 ns and crept along the route's tail to −120.1 mV by 26 ns. The first data
+   reach the far end 15.9 ns after rst falls (10.7 ns through the tree, the latch bank and the
+   predrivers, and 5.25 ns of route), and the window starts 8 bits later, so those parts cannot shrink
+   without moving the window towards the lowest bits. Only the word that rst was held after ckpar
+   started could go. rst now falls half a ckpar period after ckpar first rises, and the run stops at
+   67.4 ns instead of 72.7 ns with the window at the same distance from the first data. The first word
+   through the tree is one word earlier in the logic's PRBS7, so the window holds another rotation of
+   the same period. These are ``signoff sim signoff/truce.toml lane`` at each corner (``--at temp=27``
+   at tt), each on a core of its own.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 24 24 24
+
+      * - Run
+        - tt
+        - ss, 125 °C
+        - ss, −40 °C
+      * - From the operating point, 72.7 ns
+        - 173.1 mV, 0.92 UI, 12.80 pJ/bit, 0.4 %, 70 + 280 s
+        - 
+        - no start
+      * - From the power-up deck, 67.4 ns (kept)
+        - 173.9 mV, 0.92 UI, 12.80 pJ/bit, 0.0 %, 76 + 4 + 263 s
+        - 158.8 mV, 0.88 UI, 12.17 pJ/bit, 14.0 %, 62 + 4 + 248 s
+        - 144.0 mV, 0.90 UI, 11.89 pJ/bit, 12.9 %, 61 + 4 + 265 s
+
+   The CPU times are characterisation, power-up deck and lane deck. Every run read no errors over 127
+   bits. The tt eye moved by 0.86 mV, and the width and energy not at all.
+
+   Both tt lane decks were then run again side by side, one core each, with ngspice's accounting. The
+   old deck took 22,755 Newton iterations on 5,017 time points and 298.7 s of analysis, the new one
+   21,253 on 4,668 and 279.5 s, and each spent another 26.6 s expanding and parsing its 527,000 lines.
+   That is 6 % off the lane deck, and with the characterisation and the power-up deck about 4 % off a
+   lane run, far short of the fifth that CI needs. Three quarters of the analysis is device evaluation
+   at about 4.5 iterations a time point, most of the points are set by the 20 ps cap, and the
+   characterisation decks spend 17 s each on the same expansion.
+
 Block and review decks
 ----------------------
 
