@@ -30,7 +30,7 @@ EXTRA_RUNS := lane_short-ss_cold lane-ff_hot lane_short-ff_hot lane_zero-ss_cold
 
 .PHONY: lane-extra-corners $(addprefix extra-,$(EXTRA_RUNS))
 lane-extra-corners: $(addprefix extra-,$(EXTRA_RUNS))
-	@for run in $(EXTRA_RUNS); do echo "== $$run"; cat $(EXTRA_DIR)/$$run/spec/table.md; done
+	@for run in $(EXTRA_RUNS); do echo "== $$run"; grep -hE '^[a-z0-9_]+ = ' $(EXTRA_DIR)/$$run/spec/*/*/command.log; done
 
 # Name the corner's own temperature, or a sim also runs the temperatures of the eye rows
 EXTRA_TEMP_ss_cold := -40
