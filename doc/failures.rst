@@ -516,6 +516,14 @@ Review decks still too slow for CI
    them. Their time goes into device evaluation at time points that the clock edges set, and every
    setting that took fewer points moved a figure by more than the old deck's own error.
 
+CPU figure cut into other lines
+   The decks printed their CPU time from a Python one-liner that ngspice starts with ``shell``. Its line
+   reached the log at once, while ngspice's own output was still in its buffer, so it landed wherever
+   that buffer had last been written out, often inside a line. In the review decks' runs it cut 7 of 56
+   ngspice statistics lines, and in the test of ``l3_gate_skew``, once that deck printed its CPU time
+   too, it cut ``gate_skew_ps`` so the figure was lost. ``benches/cpu.inc`` now writes the figure to a
+   small raw file that ngspice loads and prints itself, so it keeps its place in the log.
+
 Review decks within the CI budget
    Every review deck that stays in CI was run at every corner and temperature of its rows through
    ``signoff sim signoff/truce.toml BENCH --corner C`` (with ``--at temp=T`` where the rows name both

@@ -266,15 +266,13 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
     out << ".save v(farp) v(farn) v(ckpar) i(vsupply) i(vmeter_iref)";
     if (deck.mode == Mode::long_route)
         out << ' ' << save_list(lane_stream_nodes());
-    out << "
-";
+    out << "\n";
 
     // Start from the power-up deck's voltages, or from zero, with no operating point
     bool uic = !deck.start_conditions.empty() || !deck.power_up_sources.empty();
     if (!deck.start_conditions.empty())
         out << deck.start_conditions;
-    out << ".tran 1p " << seconds(t.stop) << " 0 " << seconds(deck.max_step) << (uic ? " uic" : "") << "
-";
+    out << ".tran 1p " << seconds(t.stop) << " 0 " << seconds(deck.max_step) << (uic ? " uic" : "") << "\n";
     out << ".end\n";
 }
 

@@ -17,7 +17,7 @@ run_case() {
     for cell in mux2_fr bias drv_sources drv_array; do
       echo ".include $root/benches/standins/$cell.spice"
     done
-    tail -n +2 "$root/benches/l3_gate_skew.sp" | sed "s#^\.include circuits/#.include $root/circuits/#"
+    tail -n +2 "$root/benches/l3_gate_skew.sp" | sed "s#^\.include circuits/#.include $root/circuits/#; s#^\.include benches/#.include $root/benches/#"
   } > "$work/$name.sp"
   (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1) || {
     echo "l3 test: $name: ngspice failed"
