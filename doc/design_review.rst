@@ -286,7 +286,8 @@ Review of the first lane
      - ckg and ckgb come from the same stacked inverter, with the enables at the rails and a small
        forcing device on each output, so ck and ckb see the same path and load.
      - Rows ``r3_even_odd_ui`` and ``r4_even_odd_ui`` on ``r3_streams`` and ``r4_streams_short`` at tt,
-       ss and ff, at most 5 ps each (results below).
+       ss and ff, at most 5 ps each (results below). ``r3_streams`` has since left CI for
+       ``make r3-streams`` (A3), and ``r4_even_odd_ui`` holds the figure in CI.
    * - L5
      - The headroom rows ran only at trim code 5. At code 9, the highest code the loop keeps, the
        cascode of the 1/32 cell was 48.2 mV above VDSsat at ss and 125 C.
@@ -459,3 +460,67 @@ The kicks on vbn and vbc are about four times those of the first lane (0.82 and 
 5 mV budget. Both now push the bias lines up. The gates cross at 0.99 of vdd instead of 0.91 at ss,
 and the lowest common node rose from 589 to 618 mV at code 5.
 
+
+Review of the trained lane and of the revised plan
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T5
+     - At ss, 1.71 V and -40 C the lane deck found no DC solution by Newton or source stepping and sat
+       in its transient operating point for over 25 CPU-minutes. Gmin stepping started it there but had
+       found a false solution at ff, so the start depended on which algorithm converged.
+     - blocks the lane at a corner of the range
+     - The lane program runs a power-up deck of the output stage first (bias, drv_sources, the drawn
+       array, trim_comp, pads and route), with vdd and iref ramping from zero, and starts the lane deck
+       from its final node voltages with ``uic``. No lane run seeks an operating point.
+     - The eye rows at ss at both temperature ends in CI (results below). Every lane run prints
+       ``bias_settle_ns``. ``make lane-extra-corners`` runs ``lane_short`` at ss and -40 C, both lane
+       benches at ff, 1.71 V and 125 C, and the long route powered up from zero at both.
+   * - T6
+     - CI took 80 minutes on eight cores in a landing and 206 to 287 CPU-minutes in fresh-clone runs,
+       so a two-core machine would need over 100 of CI's 120 minutes.
+     - blocks every landing on a two-core machine
+     - The lane benches print the model's eyes and the stream figures, the model bench keeps only its
+       current deck, both circuit faults are caught by the model bench, and the trim bench, the flow and
+       the decks' output were made cheaper (see A1).
+     - ``.ci/run`` on a fresh clone with ``taskset -c 0,1``, which prints every bench's CPU time
+       (results below).
+   * - A1
+     - The CI budget did not add up. The trim bench and its fault reran 48 samples, and the flow
+       alone took 17 to 22 CPU-minutes.
+     - blocks landings near CI's limit
+     - The trim-leg fault is caught by the model bench's current deck and bring-up (about half a
+       CPU-minute a corner). The flow leaves pin access to the detailed router, pads the cells and
+       derates met1 in global routing, and repairs antennas with diodes before detailed routing. The
+       trim bench pauses without breakpoints and goes straight to gmin stepping.
+     - ``signoff sim signoff/truce.toml logic_flow``: 297 to 363 CPU-seconds on two cores, every row
+       met. ``signoff sim signoff/truce.toml trim --corner C``: 25.7 to 50.6 CPU-seconds a sample on
+       a loaded machine, still above the 25 s a sample of the budget, so ``trim-cpu`` stays in
+       ``signoff/pending``.
+   * - A2
+     - A whole-lane power-up from zero adds 80 to 120 ns to every lane run, because the bias alone needs
+       112 to 145 ns to settle.
+     - blocks landings through a time-out
+     - The power-up deck covers only the output stage and costs about 4 CPU-seconds. The whole-lane
+       power-up runs in ``make lane-extra-corners`` only.
+     - ``bias_settle_ns`` and the CPU of each lane run in CI (results below).
+   * - A3
+     - Stream and bias figures read inside the lane would use its trapezoidal rule and device bypass,
+       which misread the even and odd UI error and the vbc kick by a factor of about 2.7.
+     - wrong record
+     - Only r3's errors and slacks are read inside the lane. ``r4_streams_short`` and ``r9_cell`` stay in
+       CI on gear. ``r3_streams``, with its even and odd UI row in long-route mode, runs in
+       ``make r3-streams`` outside CI, and ``r4_even_odd_ui`` holds the same figure in CI in
+       short-route mode, where the main mux and its clock path are the same.
+     - Rows ``r3_errors_pre`` to ``r3_setup_slack_mux`` on the ``lane`` bench at tt, ss and ff. At tt
+       the lane read bank setup and hold of 468.3 and 176.7 ps and mux setup of 242.2 ps, against
+       468.8, 175.9 and 239.5 ps from ``r3_streams`` (``signoff sim signoff/truce.toml lane --corner tt
+       --at temp=27`` and the stream deck before it left CI, both on the schematic with the drawn array).
