@@ -233,11 +233,15 @@ These block figures were recorded on the schematic with the array's wire loads, 
 was drawn, except in the rows that name their run. The figures that the review decks hold as rows are in
 the generated tables above.
 
-The `r3_streams`, `r4_streams_short`, `r2_clkdiv`, `r8_headroom`, `r9_cell`, `r11_enable_step`, `l3_gate_skew` and `return_loss` decks are the runs that
-cover the design review's findings, listed in `doc/design_review.rst`. Their figures are rows of
-`signoff/truce.toml`, so CI holds them at every corner they name. The `ser16`, `ffe_streams`, `predrv`,
-`driver` and `trim_comp` benches hold no row of the specification, so they stay out of CI and run with
-`make block-benches` (configuration `benches/blocks.toml`, the same three corners), about 17 CPU-minutes.
+The `r4_streams_short`, `r2_clkdiv`, `r8_headroom`, `r9_cell`, `r11_enable_step`, `l3_gate_skew` and
+`return_loss` decks, with the stream figures that the `lane` bench reads inside the lane, are the runs
+that cover the design review's findings, listed in `doc/design_review.rst`. Their figures are rows of
+`signoff/truce.toml`, so CI holds them at every corner they name. The stream deck `r3_streams` left CI
+once the lane printed its errors and slacks. It still runs on gear with `make r3-streams` (configuration
+`benches/blocks.toml`, tt, ss and ff), which also holds its even and odd UI row in long-route mode. The
+`ser16`, `ffe_streams`, `predrv`, `driver` and `trim_comp` benches hold no row of the specification, so
+they stay out of CI and run with `make block-benches` (the same configuration and corners), about
+17 CPU-minutes.
 
 The `return_loss` deck holds the output stage in mission state. The twelve predrivers hold the
 long-route preset with the data at 1 on all three streams, every unit is at trim code 5 with trim_en and
