@@ -386,7 +386,51 @@ Lane run before the compared bits
    That is 6 % off the lane deck, and with the characterisation and the power-up deck about 4 % off a
    lane run, far short of the fifth that CI needs. Three quarters of the analysis is device evaluation
    at about 4.5 iterations a time point, most of the points are set by the 20 ps cap, and the
-   characterisation decks spend 17 s each on the same expansion.
+   characterisation decks spend 17 s each on the same expansion. Looser Newton tolerances (vntol 1e-5 V
+   and abstol 1e-10 A) saved under 2 % of the iterations, so they were not taken.
+
+Extra-corner runs at the wrong temperatures
+   The first ``make lane-extra-corners`` ran ``lane`` at ff, 1.71 V and 125 °C at −40 °C as well,
+   alongside it, because ``signoff sim`` also runs every temperature that a row of the bench names for
+   any corner, here the eye rows at ss. Three ngspice runs then shared two cores. Every target now names
+   its corner's own temperature with ``--at``. Each ``lane`` and ``lane_short`` target still exits
+   non-zero while the model's eye at 1e-12 is not printed by those benches, and ``make -k`` goes on past
+   it.
+
+Lane at the extra corners
+   These are the runs of ``make lane-extra-corners`` (``benches/extra/extra.toml``), each on a core of
+   its own beside one other run. ``lane_zero`` ramps vdd and iref from zero in the lane deck itself, with
+   no start voltages, and compares from 178.9 ns.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 26 26 26
+
+      * - Run
+        - Figures
+        - Bias settling
+        - CPU (characterisation, power-up deck, lane deck)
+      * - ``lane_short``, ss, 1.71 V, −40 °C
+        - 224.9 mV, 0.93 UI, 5.94 pJ/bit, 2.4 %
+        - 138.2 ns
+        - 69 + 4 + 288 s
+      * - ``lane``, ff, 1.71 V, 125 °C
+        - 165.3 mV, 0.91 UI, 12.14 pJ/bit, 3.2 %
+        - 132.7 ns
+        - 73 + 3 + 313 s
+      * - ``lane_short``, ff, 1.71 V, 125 °C
+        - 221.8 mV, 0.95 UI, 6.16 pJ/bit, 2.5 %
+        - 128.4 ns
+        - 73 + 4 + 263 s
+      * - ``lane_zero``, ss, 1.71 V, −40 °C
+        - 142.3 mV, 0.90 UI, 11.85 pJ/bit, 14.2 %
+        - 144.7 ns
+        - 116 + 9 + 992 s
+
+   Every run read no errors over 127 bits. Powered up from zero, the lane at ss and −40 °C read 1.7 mV
+   less eye than when started from the power-up deck (144.0 mV). Its run waits only until vbn and vbc
+   are within 0.5 % of their final values, and 0.5 % of vbn is about 4 % of the source current at the
+   sources' gm/ID of 11, so its bias is likely still short of its final current when the window opens.
 
 Block and review decks
 ----------------------
