@@ -398,9 +398,9 @@ Extra-corner runs at the wrong temperatures
    it.
 
 Lane at the extra corners
-   These are the runs of ``make lane-extra-corners`` (``benches/extra/extra.toml``), each on a core of
-   its own beside one other run. ``lane_zero`` ramps vdd and iref from zero in the lane deck itself, with
-   no start voltages, and compares from 178.9 ns.
+   These are the runs of ``make lane-extra-corners`` (``benches/extra/extra.toml``), two at a time on
+   two cores. ``lane_zero`` ramps vdd and iref from zero in the lane deck itself, with no start
+   voltages, and compares from 179.0 ns at ss.
 
    .. list-table::
       :header-rows: 1
