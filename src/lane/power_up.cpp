@@ -43,12 +43,13 @@ std::vector<std::string> fields(const std::string& line)
 // Nets of an instance line: every field between the name and the subcircuit, parameters left out
 std::vector<std::string> instance_nets(const std::string& line)
 {
-    auto words = fields(line);
-    std::vector<std::string> nets;
-    for (std::size_t i = 1; i + 1 < words.size(); ++i)
-        if (words[i].find('=') == std::string::npos)
-            nets.push_back(lower(words[i]));
-    return nets;
+    std::vector<std::string> words;
+    for (const auto& word : fields(line))
+        if (word.find('=') == std::string::npos)
+            words.push_back(lower(word));
+    if (words.size() < 3)
+        throw std::runtime_error("garbled instance line '" + line + "'");
+    return {words.begin() + 1, words.end() - 1};
 }
 
 int cell_number(const std::string& net, const std::string& prefix)

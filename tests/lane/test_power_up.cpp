@@ -148,7 +148,7 @@ TEST_CASE("power-up deck holds the output stage and ramps from zero")
     CHECK(contains(text, ".subckt lane_output vdd vss iref bias_en trim0_0 sense0 trim_en cmp_ck cmp_done cmp_out "
                          "padp padn\n"));
     CHECK(contains(text, "xsources vbn src0 src3 srcref  trim0_0 vdd vss drv_sources\n"));
-    CHECK(contains(text, "xwl_comp cmp_out cmp_done vss wl_trim_comp\n"));
+    CHECK(contains(text, "xwl_comp cmp_out cmp_done vss wl_trim_comp m=1\n"));
     CHECK(contains(text, "xlane vdd 0 iref bias_en trim0_0 sense0 trim_en cmp_ck cmp_done cmp_out padp padn "
                          "lane_output\n"));
     CHECK_FALSE(contains(text, "xclkdiv"));
@@ -160,6 +160,10 @@ TEST_CASE("power-up deck holds the output stage and ramps from zero")
     CHECK(contains(text, "rcen0 vdd cen0 1k\n"));
     CHECK(contains(text, "rgp3 vss gp3 1k\n"));
     CHECK(contains(text, "rcen3 vss cen3 1k\n"));
+    CHECK(contains(text, "rgn3 vss gn3 1k\n"));
+    CHECK(contains(text, "rgp7 vss gp7 1k\n"));
+    CHECK(contains(text, "rgn7 vdd gn7 1k\n"));
+    CHECK(contains(text, "rcen7 vdd cen7 1k\n"));
     CHECK(contains(text, "rgn3 vss gn3 1k\n"));
     CHECK(contains(text, "rgp7 vss gp7 1k\n"));
     CHECK(contains(text, "rgn7 vdd gn7 1k\n"));

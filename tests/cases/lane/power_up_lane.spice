@@ -13,5 +13,5 @@ xsources vbn src0 src3 srcref
 xwl_sources src0 src3 srcref vss wl_drv_sources
 xarray src0 src3 srcref gp0 gp3 gp7 gn0 gn3 gn7 cen0 cen3 cen7 sense0 trim_en vbc sns ref padp padn vdd vss drv_array
 xcomp sns ref cmp_ck trim_en cmp_out cmp_done vdd vss trim_comp
-xwl_comp cmp_out cmp_done vss wl_trim_comp
+xwl_comp cmp_out cmp_done vss wl_trim_comp m=1
 .ends lane
