@@ -18,7 +18,7 @@ namespace truce {
 namespace {
 
 // Run phases in ckpar periods and edges
-constexpr double rst_hold_words = 0.0;
+constexpr double rst_hold_words = 1.0;
 constexpr double settle_words = 2.5;
 constexpr double div_rst_ck_edge = 0.0;
 constexpr double clock_edge = 30e-12;

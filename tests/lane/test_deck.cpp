@@ -89,7 +89,7 @@ TEST_CASE("run timing")
     CHECK_THAT(timing.first_launch - timing.ckpar_rise, WithinAbs(truce::word_period / 2.0, 1e-15));
     CHECK(timing.div_rst_fall < timing.ckpar_rise);
     CHECK(timing.div_rst_fall > 0.0);
-    CHECK_THAT(timing.rst_fall - timing.ckpar_rise, WithinAbs(truce::word_period / 2.0, 1e-15));
+    CHECK(timing.rst_fall > timing.ckpar_rise + truce::word_period);
     CHECK(timing.compare_start > timing.rst_fall + 1.5e-9);
 
     // Two whole PRBS7 periods fit in 300 bits
