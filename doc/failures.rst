@@ -354,10 +354,10 @@ Lane run before the compared bits
    reach the far end 15.9 ns after rst falls (10.7 ns through the tree, the latch bank and the
    predrivers, and 5.25 ns of route), and the window starts 8 bits later, so those parts cannot shrink
    without moving the window towards the lowest bits. Only the word that rst was held after ckpar
-   started could go. rst now falls half a ckpar period after ckpar first rises, and the run stops at
-   67.4 ns instead of 72.7 ns with the window at the same distance from the first data. The first word
-   through the tree is one word earlier in the logic's PRBS7, so the window holds another rotation of
-   the same period. These are ``signoff sim signoff/truce.toml lane`` at each corner (``--at temp=27``
+   started could go. Releasing rst half a ckpar period after ckpar first rises stops the run at
+   67.4 ns instead of 72.7 ns, with the window at the same distance from the first data. The first word
+   through the tree is then one word earlier in the logic's PRBS7, so the window holds another rotation
+   of the same period. These are ``signoff sim signoff/truce.toml lane`` at each corner (``--at temp=27``
    at tt), each on a core of its own.
 
    .. list-table::
@@ -372,7 +372,7 @@ Lane run before the compared bits
         - 173.1 mV, 0.92 UI, 12.80 pJ/bit, 0.4 %, 70 + 280 s
         - 
         - no start
-      * - From the power-up deck, 67.4 ns (kept)
+      * - From the power-up deck, 67.4 ns
         - 173.9 mV, 0.92 UI, 12.80 pJ/bit, 0.0 %, 76 + 4 + 263 s
         - 158.8 mV, 0.88 UI, 12.17 pJ/bit, 14.0 %, 62 + 4 + 248 s
         - 144.0 mV, 0.90 UI, 11.89 pJ/bit, 12.9 %, 61 + 4 + 265 s
@@ -380,8 +380,17 @@ Lane run before the compared bits
    The CPU times are characterisation, power-up deck and lane deck. Every run read no errors over 127
    bits. The tt eye moved by 0.86 mV, and the width and energy not at all.
 
+   At ff the shorter run moved the eye from 156.1 to 166.2 mV, the width from 0.88 to 0.90 UI and the
+   model against the transistors from 2.0 to 4.2 %, while the same deck with rst held for its whole
+   word read 156.1 mV, as the runs from the operating point did (``signoff sim signoff/truce.toml lane
+   --corner ff --at temp=-40`` on a scratch copy of each, both from the power-up deck, on the schematic
+   with the drawn array). The lowest bits at ff follow the long run of one level that the far end
+   holds while rst is high, and which bits those are depends on the rotation. The lane keeps rst held
+   for its whole word, so every corner keeps the window it was signed off with, and the shorter run
+   was dropped.
+
    Both tt lane decks were then run again side by side, one core each, with ngspice's accounting. The
-   old deck took 22,755 Newton iterations on 5,017 time points and 298.7 s of analysis, the new one
+   old deck took 22,755 Newton iterations on 5,017 time points and 298.7 s of analysis, the shorter one
    21,253 on 4,668 and 279.5 s, and each spent another 26.6 s expanding and parsing its 527,000 lines.
    That is 6 % off the lane deck, and with the characterisation and the power-up deck about 4 % off a
    lane run, far short of the fifth that CI needs. Three quarters of the analysis is device evaluation
