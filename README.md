@@ -405,7 +405,7 @@ DC operating point.
 
 With `--start zero` the lane deck instead ramps vdd and iref from zero itself, with no start voltages,
 and every event of the run moves later by whole ckpar periods past the bias's settling time. Because
-that adds about 150 ns to a 67 ns run, it is used only by `make lane-extra-corners`, which runs
+that adds about 150 ns to a 73 ns run, it is used only by `make lane-extra-corners`, which runs
 `lane_short` at ss, 1.71 V and −40 °C, `lane` and `lane_short` at ff, 1.71 V and 125 °C, and `lane_zero`
 (the long route with `--start zero`) at both, from the configuration `benches/extra/extra.toml`. Each
 run has its own target and folder under `build/extra/`, so `make -k -j 2 lane-extra-corners` runs two
