@@ -209,8 +209,12 @@ bool same_value(const std::string& a, const std::string& b)
 
 // Where a figure comes from, by its bench in the run's configuration
 std::string figure_source(const Config& config, const std::string& bench_name,
-                          const std::string& figure_name, bool layout_netlist)
+                          const std::string& figure_name, bool layout_netlist,
+                          const std::vector<std::string>& model_figures)
 {
+    if (std::find(model_figures.begin(), model_figures.end(), bench_name + "." + figure_name) !=
+        model_figures.end())
+        return "model";
     if (layout_netlist)
         return "extracted array";
     if (bench_name == "model" || figure_name.find("model") != std::string::npos)
@@ -301,7 +305,8 @@ std::optional<Point> folder_point(const std::string& name, const std::vector<Cor
     return point;
 }
 
-Row extra_row(const ExtraFigure& extra, const Run& run, const Config& config)
+Row extra_row(const ExtraFigure& extra, const Run& run, const Config& config,
+              const std::vector<std::string>& model_figures)
 {
     const auto dot = extra.figure.find('.');
     if (dot == std::string::npos)
@@ -317,7 +322,7 @@ Row extra_row(const ExtraFigure& extra, const Run& run, const Config& config)
     row.unit = extra.unit;
     row.judged = false;
     row.status = "no row";
-    row.source = figure_source(config, bench_name, figure_name, false);
+    row.source = figure_source(config, bench_name, figure_name, false, model_figures);
     row.run_name = run.name;
     row.config = config.path;
     if (!bench->no_corners)
@@ -543,6 +548,10 @@ Sheet read_sheet(const std::string& path)
         figure.unit = entry["unit"].value_or(std::string());
         sheet.figures.push_back(figure);
     });
+    sheet.model_figures = text_list(table.get("model"), path + ": model");
+    for (const std::string& figure : sheet.model_figures)
+        if (figure.find('.') == std::string::npos)
+            fail(path + ": model figure " + figure + " is not BENCH.NAME");
     each_table(table, "plot", path, [&](const toml::table& entry) {
         PlotColumn column;
         column.column = required_text(entry, "column", path + ": plot");
@@ -789,7 +798,8 @@ Datasheet build(const std::string& root, const std::vector<Run>& runs, const She
         for (std::size_t i = 0; i < run_rows.size(); ++i) {
             Row& row = run_rows[i];
             const std::string figure_name = config.specs[i].figure.substr(row.bench.size() + 1);
-            row.source = figure_source(config, row.bench, figure_name, layout_rows.count(row.name) > 0);
+            row.source = figure_source(config, row.bench, figure_name, layout_rows.count(row.name) > 0,
+                                       sheet.model_figures);
         }
         rows.insert(rows.end(), run_rows.begin(), run_rows.end());
         configs.push_back(config);
@@ -803,7 +813,7 @@ Datasheet build(const std::string& root, const std::vector<Run>& runs, const She
             ++i;
         if (i == configs.size())
             fail("no run has the bench of " + extra.figure);
-        rows.push_back(extra_row(extra, runs[i], configs[i]));
+        rows.push_back(extra_row(extra, runs[i], configs[i], sheet.model_figures));
     }
 
     // Put each row in the first group that names its bench, or in a group of its own

@@ -96,6 +96,7 @@ struct Sheet {
     std::vector<Group> groups;
     std::vector<ExtraFigure> figures;
     std::vector<PlotColumn> plot;
+    std::vector<std::string> model_figures;   // BENCH.NAME figures that a bench takes from the link model
 };
 
 struct Datasheet {

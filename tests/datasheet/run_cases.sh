@@ -75,5 +75,16 @@ refuse missing_config "$cases/readme.md" --run absent.toml "$cases/run" "the sma
 refuse no_markers "$cases/no_markers.md" --run small.toml "$cases/run" "the small run"
 refuse unnamed_run "$cases/readme.md" --run small.toml "$cases/run" ""
 
+# A model figure that names no bench must fail
+sed 's/^model = .*/model = ["eye_1e12_mv"]/' "$cases/sheet.toml" > "$work/bad_model_sheet.toml"
+cp "$cases/readme.md" "$work/bad_model.md"
+if "$tool" --root "$cases" --sheet "$work/bad_model_sheet.toml" --readme "$work/bad_model.md" \
+    --run small.toml "$cases/run" "the small run" > /dev/null 2>&1; then
+  echo "datasheet test: bad_model: exit status 0, expected a failure"
+  failures=$((failures + 1))
+else
+  echo "datasheet test: bad_model: refused"
+fi
+
 echo "datasheet test: $failures failures"
 [ "$failures" -eq 0 ]

@@ -1,4 +1,6 @@
 # Datasheet layout for the tests
+model = ["lane.eye_1e12_mv"]
+
 [[group]]
 title = "Lane"
 benches = ["lane"]
@@ -23,6 +25,11 @@ benches = ["r[0-9]*", "l[0-9]*"]
 figure = "lane.eye_height_mv"
 unit = "mV"
 about = "far-end eye height"
+
+[[figure]]
+figure = "lane.eye_1e12_mv"
+unit = "mV"
+about = "eye height at 1e-12 of the model"
 
 [[plot]]
 column = "eye"

@@ -22,8 +22,9 @@ Hand-written text above the tables.
 | Energy per bit (stretch) (`energy_stretch`) | 12.81 pJ/bit | 12.08 pJ/bit | 13.62 pJ/bit (not met) | ≤ 13 pJ/bit | not met (stretch) |
 | Model against transistors (`model_agreement`) | 0.3 % | 12.4 % | 0.5 % | ≤ 20 % | met |
 | Far-end eye height (`lane.eye_height_mv`) | 171 mV | 158.8 mV | not measured | none | no row |
+| Eye height at 1e-12 of the model (`lane.eye_1e12_mv`) | 134 mV | 139.3 mV | not measured | none | no row |
 
-From the small run. Every figure comes from the extracted array except `model_agreement` (model).
+From the small run. Every figure comes from the extracted array except `model_agreement` and `lane.eye_1e12_mv` (model).
 
 ### Link model
 
