@@ -26,7 +26,7 @@ model-plots: build
 # Each run is a target of its own, so `make -k -j 2 lane-extra-corners` runs two at a time and goes on past a miss.
 EXTRA_CONFIG := benches/extra/extra.toml
 EXTRA_DIR := build/extra
-EXTRA_RUNS := lane_short-ss_cold lane-ff_hot lane_short-ff_hot lane_zero-ss_cold lane_zero-ff_hot
+EXTRA_RUNS := lane_short-ss_cold lane-ff_hot lane_short-ff_hot lane_zero-ss_cold lane_zero-ff_hot lane-ss_rclow_cold
 
 .PHONY: lane-extra-corners $(addprefix extra-,$(EXTRA_RUNS))
 lane-extra-corners: $(addprefix extra-,$(EXTRA_RUNS))
@@ -35,6 +35,7 @@ lane-extra-corners: $(addprefix extra-,$(EXTRA_RUNS))
 # Name the corner's own temperature, or a sim also runs the temperatures of the eye rows
 EXTRA_TEMP_ss_cold := -40
 EXTRA_TEMP_ff_hot := 125
+EXTRA_TEMP_ss_rclow_cold := -40
 
 $(addprefix extra-,$(EXTRA_RUNS)): extra-%: build
 	signoff sim $(EXTRA_CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \

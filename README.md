@@ -513,7 +513,10 @@ lies within 0.73 % of the mean of the seven, while the loop leaves each one up t
 reference cell, and that step sets the error after trim. The planted fault `trim_legs_ten_times_long`
 draws the ten legs of unit 5 at L = 5 µm instead of 0.5 µm. In a patched copy (`signoff sim
 signoff/truce.toml trim --corner tt,ss,ff --samples 2 -j 2`) the unit ended at code 10 in every run and
-the error after trim read 3.208 to 5.008 %, so the fault fails `trim_error_after` at every corner.
+the error after trim read 3.208 to 5.008 %, so the fault fails `trim_error_after` at every corner. The
+sign-off catches it on the cheaper `model` bench, whose current deck and bring-up leave the unit at code 10,
+so `model_trim_failed_units` reads 1 at tt, ss and ff (the faults of the CI run on a fresh clone of
+commit bbbc3c3).
 A sample takes longer than the CI budget allows (`signoff/pending`, trim-cpu). `build/bin/test_trim`,
 part of `make test`, checks the figures on known currents and codes.
 
