@@ -481,18 +481,24 @@ Review of the trained lane and of the revised plan
      - The lane program runs a power-up deck of the output stage first (bias, drv_sources, the drawn
        array, trim_comp, pads and route), with vdd and iref ramping from zero, and starts the lane deck
        from its final node voltages with ``uic``. No lane run seeks an operating point.
-     - The eye rows at ss at both temperature ends in CI (results below). Every lane run prints
-       ``bias_settle_ns``. ``make lane-extra-corners`` runs ``lane_short`` at ss and -40 C, both lane
-       benches at ff, 1.71 V and 125 C, and the long route powered up from zero at both.
+     - The eye rows at ss at both temperature ends in CI. In the CI run on a fresh clone of commit
+       11fe186 the lane at ss and -40 C started at once and read no errors in 127 bits, 139.2 mV and
+       0.88 UI (158.5 mV and 0.89 UI at 125 C). Every lane run prints ``bias_settle_ns``: 114.9 to
+       148.9 ns in that run. ``make lane-extra-corners`` runs ``lane_short`` at ss and -40 C, both lane
+       benches at ff, 1.71 V and 125 C, the lane at ss and -40 C with low resistors, and the long route
+       powered up from zero at ss and -40 C and at ff, 1.71 V and 125 C. Every one of those runs read no
+       errors (README, section "Lane at the extra corners").
    * - T6
      - CI took 80 minutes on eight cores in a landing and 206 to 287 CPU-minutes in fresh-clone runs,
        so a two-core machine would need over 100 of CI's 120 minutes.
      - blocks every landing on a two-core machine
      - The lane benches print the model's eyes and the stream figures, the model bench keeps only its
-       current deck, both circuit faults are caught by the model bench, and the trim bench, the flow and
-       the decks' output were made cheaper (see A1).
-     - ``.ci/run`` on a fresh clone with ``taskset -c 0,1``, which prints every bench's CPU time
-       (results below).
+       current deck, both circuit faults are caught by the model bench, and the trim bench and the flow
+       were made cheaper (see A1).
+     - ``.ci/run`` on a fresh clone of commit 11fe186 with ``taskset -c 0,1``, which prints every
+       bench's CPU time, took 43.7 minutes and 84.9 CPU-minutes and ended SIGNOFF PASS on both
+       configurations. The trim bench alone is over its line of the budget (README, section
+       "Sign-off").
    * - A1
      - The CI budget did not add up. The trim bench and its fault reran 48 samples, and the flow
        alone took 17 to 22 CPU-minutes.
@@ -501,17 +507,18 @@ Review of the trained lane and of the revised plan
        CPU-minute a corner). The flow leaves pin access to the detailed router, pads the cells and
        derates met1 in global routing, and repairs antennas with diodes before detailed routing. The
        trim bench pauses without breakpoints and goes straight to gmin stepping.
-     - ``signoff sim signoff/truce.toml logic_flow``: 297 to 363 CPU-seconds on two cores, every row
-       met. ``signoff sim signoff/truce.toml trim --corner C``: 25.7 to 50.6 CPU-seconds a sample on
-       a loaded machine, still above the 25 s a sample of the budget, so ``trim-cpu`` stays in
-       ``signoff/pending``.
+     - In the same CI run the flow took 264 CPU-seconds with every row met, both circuit faults were
+       caught by ``model_trim_failed_units`` at tt, ss and ff for 91 CPU-seconds with the logic fault,
+       and the trim bench took 28.3 to 41.5 CPU-seconds a sample, still above the 25 s a sample of the
+       budget, so ``trim-cpu`` stays in ``signoff/pending``.
    * - A2
      - A whole-lane power-up from zero adds 80 to 120 ns to every lane run, because the bias alone needs
        112 to 145 ns to settle.
      - blocks landings through a time-out
      - The power-up deck covers only the output stage and costs about 4 CPU-seconds. The whole-lane
        power-up runs in ``make lane-extra-corners`` only.
-     - ``bias_settle_ns`` and the CPU of each lane run in CI (results below).
+     - In the CI run of commit 11fe186 the power-up deck took 3 to 5 CPU-seconds and a lane run 279 to
+       443 CPU-seconds with its characterisation.
    * - A3
      - Stream and bias figures read inside the lane would use its trapezoidal rule and device bypass,
        which misread the even and odd UI error and the vbc kick by a factor of about 2.7.
@@ -520,7 +527,7 @@ Review of the trained lane and of the revised plan
        CI on gear. ``r3_streams``, with its even and odd UI row in long-route mode, runs in
        ``make r3-streams`` outside CI, and ``r4_even_odd_ui`` holds the same figure in CI in
        short-route mode, where the main mux and its clock path are the same.
-     - Rows ``r3_errors_pre`` to ``r3_setup_slack_mux`` on the ``lane`` bench at tt, ss and ff. At tt
-       the lane read bank setup and hold of 468.3 and 176.7 ps and mux setup of 242.2 ps, against
-       468.8, 175.9 and 239.5 ps from ``r3_streams`` (``signoff sim signoff/truce.toml lane --corner tt
-       --at temp=27`` and the stream deck before it left CI, both on the schematic with the drawn array).
+     - Rows ``r3_errors_pre`` to ``r3_setup_slack_mux`` on the ``lane`` bench at tt, ss and ff. In the
+       CI run of commit 11fe186 the lane read, at tt, bank setup and hold of 468.3 and 176.7 ps and mux
+       setup of 242.2 ps, against 468.8, 175.9 and 239.5 ps from ``r3_streams`` in the CI run of commit
+       675a244, with no stream errors at any corner.

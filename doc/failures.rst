@@ -407,9 +407,12 @@ Extra-corner runs at the wrong temperatures
    it.
 
 Lane at the extra corners
-   These are the runs of ``make lane-extra-corners`` (``benches/extra/extra.toml``), two at a time on
-   two cores. ``lane_zero`` ramps vdd and iref from zero in the lane deck itself, with no start
-   voltages, and compares from 179.0 ns at ss.
+   These are the first runs of ``make lane-extra-corners`` (``benches/extra/extra.toml``), two at a time
+   on two cores, made with the shorter run that released rst half a ckpar period after ckpar starts
+   (section "Lane run before the compared bits"). ``lane_zero`` ramps vdd and iref from zero in the lane
+   deck itself, with no start voltages, and compares from 179.0 ns at ss. The README gives the runs of
+   the kept deck (section "Lane at the extra corners"), in which ``lane`` at ff, 1.71 V and 125 °C read
+   157.1 mV where the shorter run read 165.3 mV.
 
    .. list-table::
       :header-rows: 1
@@ -437,7 +440,8 @@ Lane at the extra corners
         - 116 + 9 + 992 s
 
    Every run read no errors over 127 bits. Powered up from zero, the lane at ss and −40 °C read 1.7 mV
-   less eye than when started from the power-up deck (144.0 mV). Its run waits only until vbn and vbc
+   less eye than when started from the power-up deck (144.0 mV), and with the kept deck 1.3 mV less
+   (137.9 against 139.2 mV). Its run waits only until vbn and vbc
    are within 0.5 % of their final values, and 0.5 % of vbn is about 4 % of the source current at the
    sources' gm/ID of 11, so its bias is likely still short of its final current when the window opens.
 

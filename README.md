@@ -61,21 +61,31 @@ pad over both temperatures.
 
 ### Lane, long route
 
-| Row | tt | ss | ff | Limit | Status |
-|---|---|---|---|---|---|
-| PRBS7 bit errors, long route, transistors, typical corner (`prbs7_long_errors_typical`) | 0 bits | | | ≤ 0 bits | met |
-| PRBS7 bits compared, long route, transistors, typical corner (`prbs7_long_bits_typical`) | 127 bits | | | ≥ 127 bits | met |
-| PRBS7 bit errors, long route, extracted array, every corner (`prbs7_long_errors`) | 0 bits | 0 bits | 0 bits | ≤ 0 bits | met |
-| PRBS7 bits compared, long route, every corner (`prbs7_long_bits`) | 127 bits | 127 bits | 127 bits | ≥ 127 bits | met |
-| Far-end differential eye height, long route, slow corner, extracted array (`eye_height_long_slow`) | | 158.3 mV | | ≥ 60 mV | met |
-| Far-end eye width, long route, slow corner, extracted array (`eye_width_long_slow`) | | 0.89 UI | | ≥ 0.4 UI | met |
-| Far-end eye width, long route, slow corner (stretch) (`eye_width_long_slow_stretch`) | | 0.89 UI | | ≥ 0.5 UI | met (stretch) |
-| Energy per bit in long-route mode, transistors (`energy_long`) | 12.8 pJ/bit | 12.1 pJ/bit | 13.59 pJ/bit | ≤ 45 pJ/bit | met |
-| Far-end eye height, model against transistors, long route (`model_agreement_long`) | 0.4 % | 14.3 % | 2 % | ≤ 20 % | met |
-| Far-end differential eye height, long route (`lane.eye_height_mv`) | 173.1 mV | 158.3 mV | 156 mV | none | no row |
-| Far-end eye width, long route (`lane.eye_width_ui`) | 0.92 UI | 0.89 UI | 0.88 UI | none | no row |
+| Row | tt | ss | ss, −40 °C | ss, 125 °C | ff | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors, long route, transistors, typical corner (`prbs7_long_errors_typical`) | 0 bits | | | | | ≤ 0 bits | met |
+| PRBS7 bits compared, long route, transistors, typical corner (`prbs7_long_bits_typical`) | 127 bits | | | | | ≥ 127 bits | met |
+| PRBS7 bit errors, long route, extracted array, every corner (`prbs7_long_errors`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
+| PRBS7 bits compared, long route, every corner (`prbs7_long_bits`) | 127 bits | 127 bits | | | 127 bits | ≥ 127 bits | met |
+| Far-end differential eye height, long route, slow corner, extracted array (`eye_height_long_slow`) | | | 139.2 mV | 158.5 mV | | ≥ 60 mV | met |
+| Far-end eye width, long route, slow corner, extracted array (`eye_width_long_slow`) | | | 0.88 UI | 0.89 UI | | ≥ 0.4 UI | met |
+| Far-end eye width, long route, slow corner (stretch) (`eye_width_long_slow_stretch`) | | | 0.88 UI | 0.89 UI | | ≥ 0.5 UI | met (stretch) |
+| Energy per bit in long-route mode, transistors (`energy_long`) | 12.78 pJ/bit | 12.11 pJ/bit | | | 13.55 pJ/bit | ≤ 45 pJ/bit | met |
+| Estimated eye height at 1e-12, long route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_long`) | 134 mV | 139.3 mV | | | 125.1 mV | ≥ 25 mV | met |
+| Far-end eye height, model against transistors, long route (`model_agreement_long`) | 0.4 % | 14.2 % | | | 2 % | ≤ 20 % | met |
+| Pre stream against the sent bits shifted by one UI early, read inside the lane (`r3_errors_pre`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
+| Main stream against the sent bits (`r3_errors_main`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
+| Post stream against the sent bits shifted by one UI late (`r3_errors_post`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
+| Bits compared on each stream (`r3_bits`) | 127 bits | 127 bits | | | 127 bits | ≥ 127 bits | met |
+| Setup slack of e and o at the latch bank (`r3_setup_slack_bank`) | 468.3 ps | 347.3 ps | | | 518.4 ps | ≥ 100 ps | met |
+| Hold slack of e and o at the latch bank (`r3_hold_slack_bank`) | 176.7 ps | 225.6 ps | | | 127 ps | ≥ 100 ps | met |
+| Latch outputs settled ahead of the selecting edge of the final muxes (`r3_setup_slack_mux`) | 242.2 ps | 206.3 ps | | | 262.8 ps | ≥ 80 ps | met |
+| Far-end differential eye height, long route (`lane.eye_height_mv`) | 173.1 mV | 158.5 mV | 139.2 mV | 158.5 mV | 156.1 mV | none | no row |
+| Far-end eye width, long route (`lane.eye_width_ui`) | 0.92 UI | 0.89 UI | 0.88 UI | 0.89 UI | 0.88 UI | none | no row |
+| Estimated eye height at 1e-12, long route, preset taps (model) (`lane.preset_eye_1e12_long_mv`) | 96.8 mV | 109.6 mV | 103.6 mV | 109.6 mV | 85.6 mV | none | no row |
+| Errors in 10⁶ bits of the logic's PRBS31 through the model, long route, trained taps (`lane.prbs31_errors`) | 0 bits | 0 bits | 0 bits | 0 bits | 0 bits | none | no row |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the extracted array except `model_agreement_long` (model).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the extracted array except `model_eye_1e12_long`, `model_agreement_long`, `lane.preset_eye_1e12_long_mv` and `lane.prbs31_errors` (model).
 
 ### Lane, short route
 
@@ -85,24 +95,21 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a24
 | PRBS7 bits compared, short route in short-route mode, every corner (`prbs7_short_bits`) | 127 bits | 127 bits | 127 bits | ≥ 127 bits | met |
 | Energy per bit in short-route mode, transistors (`energy_short`) | 6.45 pJ/bit | 6.09 pJ/bit | 6.87 pJ/bit | ≤ 30 pJ/bit | met |
 | Energy per bit in short-route mode (stretch) (`energy_short_stretch`) | 6.45 pJ/bit | 6.09 pJ/bit | 6.87 pJ/bit | ≤ 20 pJ/bit | met (stretch) |
-| Far-end eye height, model against transistors, short route (`model_agreement_short`) | 1.7 % | 2 % | 2.9 % | ≤ 20 % | met |
-| Far-end differential eye height, short route (`lane_short.eye_height_mv`) | 232.2 mV | 238.8 mV | 219 mV | none | no row |
+| Estimated eye height at 1e-12, short route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_short`) | 199.8 mV | 214.7 mV | 184.8 mV | ≥ 25 mV | met |
+| Far-end eye height, model against transistors, short route (`model_agreement_short`) | 1.7 % | 1.9 % | 2.9 % | ≤ 20 % | met |
+| Far-end differential eye height, short route (`lane_short.eye_height_mv`) | 232.3 mV | 239 mV | 219.1 mV | none | no row |
 | Far-end eye width, short route (`lane_short.eye_width_ui`) | 0.95 UI | 0.89 UI | 0.96 UI | none | no row |
+| Estimated eye height at 1e-12, short route, preset taps (model) (`lane_short.preset_eye_1e12_short_mv`) | 156.1 mV | 176.1 mV | 138.4 mV | none | no row |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the extracted array except `model_agreement_short` (model).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the extracted array except `model_eye_1e12_short`, `model_agreement_short` and `lane_short.preset_eye_1e12_short_mv` (model).
 
 ### Link model
 
 | Row | tt | ss | ff | Limit | Status |
 |---|---|---|---|---|---|
-| Estimated eye height at 1e-12, long route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_long`) | 134 mV | 139.3 mV | 125.1 mV | ≥ 25 mV | met |
-| Estimated eye height at 1e-12, short route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_short`) | 199.8 mV | 214.7 mV | 184.8 mV | ≥ 25 mV | met |
 | Units that the logic's trim loop leaves at a range limit on the model, from the corner's characterised currents (`model_trim_failed_units`) | 0 units | 0 units | 0 units | ≤ 0 units | met |
-| Estimated eye height at 1e-12, long route, preset taps (model) (`model.preset_eye_1e12_long_mv`) | 96.8 mV | 109.6 mV | 85.6 mV | none | no row |
-| Estimated eye height at 1e-12, short route, preset taps (model) (`model.preset_eye_1e12_short_mv`) | 156.1 mV | 176.1 mV | 138.4 mV | none | no row |
-| Errors in 10⁶ bits of the logic's PRBS31 through the model, long route, trained taps (`model.prbs31_errors`) | 0 bits | 0 bits | 0 bits | none | no row |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the model.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the model.
 
 ### Pad
 
@@ -111,18 +118,18 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a24
 | Differential return loss at the pad, worst from 10 MHz to 1.5 GHz (`return_loss`) | 20.31 dB | 19.5 dB | 19.2 dB | 17.5 dB | 17.87 dB | 18.66 dB | ≥ 12 dB | met |
 | Differential return loss at the pad with the extracted array and 200 fF of pad and ESD a side, worst from 10 MHz to 1.5 GHz (`return_loss_array`) | 20.31 dB | 19.5 dB | 19.2 dB | 17.5 dB | 17.87 dB | 18.66 dB | ≥ 12 dB | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy and signoff run signoff/drv_array.toml in the same CI run. Every figure comes from the extracted array.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores and signoff run signoff/drv_array.toml in the same CI run. Every figure comes from the extracted array.
 
 ### Trim
 
 | Row | tt | ss | ff | Limit | Status |
 |---|---|---|---|---|---|
-| Worst unit-cell weight error after trim, of a unit, against the mean of the seven trimmed units (`trim_error_after`) | 0.171 to 1.093 % | 0.143 to 1.333 % | 0.206 to 1.005 % | ≤ 1.5 % | met |
+| Worst unit-cell weight error after trim, of a unit, against the mean of the seven trimmed units (`trim_error_after`) | 0.171 to 1.293 % | 0.143 to 1.333 % | 0.206 to 1.005 % | ≤ 1.5 % | met |
 | Worst unit-cell weight error before trim, printed beside the row above (`trim_error_before`) | 0.171 to 0.612 % | 0.143 to 0.512 % | 0.206 to 0.727 % | none | measured (stretch) |
 | Unit cells whose trim code ended at a range limit (`trim_failed_cells`) | 0 cells | 0 cells | 0 cells | ≤ 0 cells | met |
 | Spread over the seven units of the mission less trim current at the final code, of a unit (`trim_to_mission_spread`) | 0.0165 to 0.0275 % | 0.0146 to 0.0238 % | 0.0188 to 0.0274 % | ≤ 0.1 % | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the extracted array.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the extracted array.
 
 ### Logic
 
@@ -131,12 +138,12 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a24
 | Failed checks of the self-checking logic bench around the model (`logic_bench_failures`) | 0 checks | ≤ 0 checks | met |
 | Outputs still unknown after reset in Icarus (`logic_reset_unknowns`) | 0 outputs | ≤ 0 outputs | met |
 | Violations after detailed routing of the logic (`logic_route_violations`) | 0 violations | ≤ 0 violations | met |
-| Worst setup slack of the routed logic, slow corner, 5 % derate (`logic_setup_slack_slow`) | 0.188 ns | ≥ 0 ns | met |
-| Worst hold slack of the routed logic, slow corner, 5 % derate (`logic_hold_slack_slow`) | 0.54 ns | ≥ 0 ns | met |
-| Worst setup slack of the routed logic, fast corner, 5 % derate (`logic_setup_slack_fast`) | 2.148 ns | ≥ 0 ns | met |
-| Worst hold slack of the routed logic, fast corner, 5 % derate (`logic_hold_slack_fast`) | 0.137 ns | ≥ 0 ns | met |
+| Worst setup slack of the routed logic, slow corner, 5 % derate (`logic_setup_slack_slow`) | 0.19 ns | ≥ 0 ns | met |
+| Worst hold slack of the routed logic, slow corner, 5 % derate (`logic_hold_slack_slow`) | 0.499 ns | ≥ 0 ns | met |
+| Worst setup slack of the routed logic, fast corner, 5 % derate (`logic_setup_slack_fast`) | 2.166 ns | ≥ 0 ns | met |
+| Worst hold slack of the routed logic, fast corner, 5 % derate (`logic_hold_slack_fast`) | 0.123 ns | ≥ 0 ns | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the flow except `logic` (RTL).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the flow except `logic` (RTL).
 
 ### Review rows
 
@@ -144,18 +151,10 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a24
 |---|---|---|---|---|---|---|---|
 | Ckpar rising edges counted in a window with rst high (`r2_ckpar_runs_during_rst`) | 4 edges | 4 edges | | | 4 edges | ≥ 1 edges | met |
 | Spread of the ck edge on which ckpar first rises, over four releases of div_rst (`r2_phase_spread`) | 0 ck edges | 0 ck edges | | | 0 ck edges | ≤ 0 ck edges | met |
-| Pre stream against the sent bits shifted by one UI early, clkdiv, ser16 and ffe_streams (`r3_errors_pre`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
-| Main stream against the sent bits (`r3_errors_main`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
-| Post stream against the sent bits shifted by one UI late (`r3_errors_post`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
-| Bits compared on each stream (`r3_bits`) | 127 bits | 127 bits | | | 127 bits | ≥ 127 bits | met |
-| Setup slack of e and o at the latch bank (`r3_setup_slack_bank`) | 468.8 ps | 344.6 ps | | | 517.3 ps | ≥ 100 ps | met |
-| Hold slack of e and o at the latch bank (`r3_hold_slack_bank`) | 175.9 ps | 223.2 ps | | | 127.1 ps | ≥ 100 ps | met |
-| Latch outputs settled ahead of the selecting edge of the final muxes (`r3_setup_slack_mux`) | 239.5 ps | 202.4 ps | | | 261.9 ps | ≥ 80 ps | met |
-| Even UI less odd UI on main and mainb, worst over edge polarity, crossings with the same bit two UIs back compared (`r3_even_odd_ui`) | 0.8544 ps | 1.505 ps | | | 1.027 ps | ≤ 5 ps | met |
 | Main stream in short-route mode (`r4_errors_main`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Post stream in short-route mode (`r4_errors_post`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Pre mux output moving while its clock is gated in short-route mode (`r4_pre_held`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
-| Even UI less odd UI on main and mainb in short-route mode, as for r3_even_odd_ui (`r4_even_odd_ui`) | 1.981 ps | 2.73 ps | | | 1.882 ps | ≤ 5 ps | met |
+| Even UI less odd UI on main and mainb in short-route mode, worst over edge polarity, crossings with the same bit two UIs back compared (`r4_even_odd_ui`) | 1.981 ps | 2.73 ps | | | 1.882 ps | ≤ 5 ps | met |
 | VDS - VDSsat of the worst source, all current on one side, worst of trim codes 5 and 9 (`r8_source_margin`) | | | 58.77 mV | 89.34 mV | | ≥ 50 mV | met |
 | VDS - VDSsat of the worst cascode, all current on one side, worst of trim codes 5 and 9 (`r8_cascode_margin`) | | | 273.3 mV | 75.58 mV | | ≥ 50 mV | met |
 | Peak kick on vbn with twelve cells under PRBS7, worst of trim codes 5 and 9 (`r9_kick_vbn`) | | 2.945 mV | | | | ≤ 5 mV | met |
@@ -165,21 +164,27 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a24
 | Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_typical`) | 2.315 ps | | | | | ≤ 5 ps | met |
 | Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_slow`) | | 6.12 ps | | | | ≤ 8 ps | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 675a244 with every core busy. Every figure comes from the schematic except `r8_headroom`, `r9_cell`, `r11_enable_step` and `l3_gate_skew` (extracted array).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the extracted array except `r2_clkdiv` and `r4_streams_short` (schematic).
 
 <!-- end of the generated datasheet -->
 
 ### Lane and model runs
 
 The lane, lane_short and model benches of the CI run (`signoff run signoff/truce.toml` in `.ci/run` on
-a fresh clone of commit 675a244) took the following ngspice CPU times. The lane benches compare one
-PRBS7 period. Eight or more runs shared eight cores, which about doubles the times.
+a fresh clone of commit 11fe186, limited to two cores with `taskset -c 0,1`) took the following ngspice
+CPU times. Each lane run characterises its corner, brings the logic up and trains it on the model, runs
+the power-up deck and then the transistor lane, which compares one PRBS7 period. The `model` bench runs
+only the current deck and the logic's bring-up.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| `lane`, characterisation and lane | 198 s and 654 s | 159 s and 613 s | 254 s and 735 s |
-| `lane_short`, characterisation and lane | 198 s and 618 s | 153 s and 579 s | 259 s and 845 s |
-| `model`, characterisation | 204 s | 167 s | 264 s |
+| Bench | tt | ss, 125 °C | ss, −40 °C | ff |
+|---|---|---|---|---|
+| `lane`, characterisation, power-up deck and lane | 66, 4 and 280 s | 57, 4 and 266 s | 64, 5 and 267 s | 96, 3 and 314 s |
+| `lane_short`, the same | 71, 4 and 248 s | 57, 5 and 239 s | | 93, 4 and 345 s |
+| `model`, current deck and bring-up | 18 s | 13 s | | 26 s |
+
+signoff runs the `lane` bench at ss twice at 125 °C, once for the rows of the corner and once for the
+eye rows, which name both ends of the temperature range. The two runs gave the same figures and cost
+331 and 279 s, so eight lane runs took 46 CPU-minutes in all.
 
 The `lane_short` bench runs the same lane on the short route in short-route mode. Training there keeps to
 the cells of the short-route preset (units 0 to 2 and the 1/2 cell) and never uses the pre tap, whose
@@ -201,13 +206,41 @@ both routes in `doc/channel_loss.png`.
 
 The training trace at ss is in `doc/training_ss.png` and the bathtub of the trained long route at ss in
 `doc/bathtub_long_ss.png`, both drawn from the ss `model` run of the CI run on a fresh clone of commit 1a00343 (`make model-plots`
-redraws them from a run of its own). In the ss `lane` run of the CI run of commit 675a244, training put
+redraws them from an ss `lane` run of its own). In the ss `lane` run of the CI run of commit 11fe186, training put
 cells 0 to 4, 7 and 11 on main, cells 5, 6 and 8 on post and cells 9 and 10 on pre, both with a negative
 sign.
 
 The training was also run with synthetic block figures on routes that the project writes in
 `tests/cases/routes/` (`build/bin/test_model "*training opens*"`, model): a board-dominated route of
 14.0 dB with 1.1 dB at DC went from 124.2 to 145.5 mV and a 16.0 dB route from 82.4 to 103.6 mV.
+
+### Lane at the extra corners
+
+The specification's supply and temperature ranges cross the locked corners. `make lane-extra-corners`
+runs the lane benches at three crossings from the configuration `benches/extra/extra.toml`, which CI does
+not run, and `lane_zero` powers the whole long-route lane up from zero (vdd and iref ramping in the lane
+deck itself, with no start voltages) instead of starting it from the power-up deck. The figures below
+come from that target in a working tree of commit 11fe186, on the schematic with the extracted output
+array, and every run compared 127 bits with no errors. The model column is the model against the
+transistors.
+
+| Run | Crossing | Eye | Width | Energy | Model | Bias settling | CPU |
+|---|---|---|---|---|---|---|---|
+| `lane_short` | ss, 1.71 V, −40 °C, R and C high | 225.1 mV | 0.93 UI | 5.94 pJ/bit | 2.3 % | 138.2 ns | 405 s |
+| `lane` | ff, 1.71 V, 125 °C, R and C low | 157.1 mV | 0.88 UI | 12.14 pJ/bit | 1.9 % | 132.7 ns | 426 s |
+| `lane_short` | ff, 1.71 V, 125 °C, R and C low | 221.8 mV | 0.95 UI | 6.16 pJ/bit | 2.5 % | 128.4 ns | 403 s |
+| `lane` | ss, 1.71 V, −40 °C, R and C low | 121.4 mV | 0.86 UI | 11.82 pJ/bit | 15.3 % | 138.9 ns | 374 s |
+| `lane_zero` | ss, 1.71 V, −40 °C, R and C high | 137.9 mV | 0.87 UI | 11.85 pJ/bit | 17.9 % | 144.7 ns | 1043 s |
+| `lane_zero` | ff, 1.71 V, 125 °C, R and C low | 157.0 mV | 0.88 UI | 12.15 pJ/bit | 1.9 % | 132.7 ns | 922 s |
+
+The lane at ss, −40 °C with low resistors gives the smallest eye of every run, because the terminations
+near 41 Ω take the swing to the bottom of its window, and the model reads it 15.3 % high there. Started
+from the power-up deck, the lane at ss and −40 °C with high resistors read 139.2 mV and 0.88 UI in the CI
+run, 1.3 mV more eye than powered up from zero. The run from zero waits only until
+vbn and vbc are within 0.5 % of their final values, and 0.5 % of vbn is about 4 % of the source current
+at the sources' gm/ID, so its bias is likely still short of its final current when the window opens.
+The stream figures inside the lane at ff, 1.71 V and 125 °C were 0 errors on each stream, bank setup and
+hold of 467.9 and 164.2 ps, and mux setup of 242.3 ps.
 
 ### Blocks
 
@@ -256,10 +289,11 @@ other, but a scratch copy of the deck at tt and −40 °C that terminated the co
 predrv itself, so a configuration that lists drv_array as its only cell can run it too. A scratch
 configuration of that kind read the same figures at tt and ss.
 
-Every deck prints its own ngspice CPU time as `cpu_s`. At tt the stream decks take about 3 minutes
-each, and the other block and review decks between 3 s and 2 minutes. The design review lists the CPU
-time of each deck (section "Review of the first lane"), and the design failures list the simulator
-settings that keep it low with their effect on the figures (section "Block and review decks").
+Every deck and bench prints its own CPU time as `cpu_s`, and `.ci/run` lists them all after the
+sign-off. In the CI run of commit 11fe186 on two cores the review decks took 10.0 CPU-minutes together,
+`r4_streams_short` 66 to 91 s a corner and `r9_cell` 136 s, and the others 2 to 42 s a run. The design
+failures list the simulator settings that keep them low with their effect on the figures (section
+"Block and review decks").
 
 ### Crossed corners
 
@@ -574,6 +608,27 @@ bench at the typical, slow and fast corners and holds each figure to the Truce T
 Specification. Only its last line `SIGNOFF PASS` is signed off. Until every row is met it ends with
 `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built,
 with its reason.
+
+`.ci/run` installs the packages, builds everything, runs the unit tests and then `signoff run` on both
+configurations, and prints every bench's CPU time, the pending list and its own wall and CPU time. On a
+fresh clone of commit 11fe186 with an empty HOME, limited to two cores (`taskset -c 0,1 bash .ci/run`),
+it took 43.7 minutes of wall time and 84.9 CPU-minutes, and both configurations ended `SIGNOFF PASS`.
+Other simulations ran on the machine's other six cores. The CPU went as follows.
+
+| Part | CPU-minutes | Budget |
+|---|---|---|
+| Packages, build, tables, layout and unit tests | about 7 | 10 |
+| drv_array configuration | about 1.5 | 4 |
+| `lane` and `lane_short`, eight runs | 46.4 | 56 |
+| `model` at three corners | 0.9 | 3 |
+| `trim`, 24 samples (28.3 to 41.5 s a sample) | 13.6 | 10 |
+| review decks | 10.0 | 18 |
+| `logic` and `logic_flow` | 4.4 | 8 |
+| faults | 1.5 | 8 |
+| Total | 84.9 | 117 |
+
+The budget column is the CPU budget of the lane architecture. Only the trim bench is over its line, and
+it stays in `signoff/pending` (trim-cpu).
 
 ## Ports
 
