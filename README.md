@@ -182,10 +182,10 @@ only the current deck and the logic's bring-up.
 | `lane_short`, the same | 71, 4 and 248 s | 57, 5 and 239 s | | 93, 4 and 345 s |
 | `model`, current deck and bring-up | 18 s | 13 s | | 26 s |
 
-These runs took 279 to 443 CPU-seconds, against 537 to 880 s in an earlier two-core CI run, but the
-lane deck does the same work as before. The difference comes from the load on the machine, because two
-lane decks run side by side took the same number of iterations. A shorter run before the compared bits
-saved 6 % of the lane deck and was dropped, because it moved the eye at ff by 10 mV (design failures,
+These runs took 279 to 443 CPU-seconds, against 537 to 880 s in an earlier two-core CI run that shared
+the machine with other simulations. The lane deck still simulates the same 72.7 ns, so most of that
+difference is likely the load rather than the deck. A shorter run before the compared bits saved 6 % of
+the lane deck's iterations and was dropped, because it moved the eye at ff by 10 mV (design failures,
 section "Lane run before the compared bits").
 
 signoff runs the `lane` bench at ss twice at 125 °C, once for the rows of the corner and once for the
