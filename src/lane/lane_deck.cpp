@@ -24,20 +24,6 @@ constexpr double div_rst_ck_edge = 0.0;
 constexpr double clock_edge = 30e-12;
 constexpr double control_edge = 100e-12;
 
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::string seconds(double t)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.4fp", t * 1e12);
-    return text;
-}
-
 int cell_index(const std::string& port, const std::string& prefix)
 {
     if (port.rfind(prefix, 0) != 0 || port.size() == prefix.size())
@@ -50,6 +36,20 @@ int cell_index(const std::string& port, const std::string& prefix)
 }
 
 }  // namespace
+
+std::string lowercase(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string spice_time(double t)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4fp", t * 1e12);
+    return text;
+}
 
 LaneTiming lane_timing(std::size_t bits, double route_delay, double start)
 {
@@ -95,7 +95,7 @@ std::vector<std::string> subckt_ports(const std::string& path, const std::string
             continue;
         if (!inside) {
             std::string name;
-            if (lower(first) == ".subckt" && (fields >> name) && lower(name) == lower(subckt))
+            if (lowercase(first) == ".subckt" && (fields >> name) && lowercase(name) == lowercase(subckt))
                 inside = true;
             else
                 continue;
@@ -112,7 +112,7 @@ std::vector<std::string> subckt_ports(const std::string& path, const std::string
         while (fields >> field) {
             if (field[0] == '*' || field[0] == ';' || field.find('=') != std::string::npos)
                 break;
-            ports.push_back(lower(field));
+            ports.push_back(lowercase(field));
         }
     }
     if (!inside)
@@ -209,18 +209,18 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
         out << deck.power_up_sources << "\n";
 
     // Half-rate clock pair
-    std::string pulse = seconds(clock_edge) + ' ' + seconds(clock_edge) + ' ' +
-                        seconds(ck_period / 2.0 - clock_edge) + ' ' + seconds(ck_period);
+    std::string pulse = spice_time(clock_edge) + ' ' + spice_time(clock_edge) + ' ' +
+                        spice_time(ck_period / 2.0 - clock_edge) + ' ' + spice_time(ck_period);
     out << "vck ck_src 0 pulse(0 {vdd} 0 " << pulse << ")\n";
     out << "rck ck_src ck 50\n";
     out << "vckb ckb_src 0 pulse({vdd} 0 0 " << pulse << ")\n";
     out << "rckb ckb_src ckb 50\n\n";
 
     // Resets
-    out << "vdiv_rst div_rst_src 0 pwl(0 {vdd} " << seconds(t.div_rst_fall) << " {vdd} "
-        << seconds(t.div_rst_fall + control_edge) << " 0)\n";
+    out << "vdiv_rst div_rst_src 0 pwl(0 {vdd} " << spice_time(t.div_rst_fall) << " {vdd} "
+        << spice_time(t.div_rst_fall + control_edge) << " 0)\n";
     out << "rdiv_rst div_rst_src div_rst 1k\n";
-    out << "vrst rst_src 0 pwl(0 {vdd} " << seconds(t.rst_fall) << " {vdd} " << seconds(t.rst_fall + control_edge)
+    out << "vrst rst_src 0 pwl(0 {vdd} " << spice_time(t.rst_fall) << " {vdd} " << spice_time(t.rst_fall + control_edge)
         << " 0)\n";
     out << "rrst rst_src rst 1k\n\n";
 
@@ -272,7 +272,7 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
     bool uic = !deck.start_conditions.empty() || !deck.power_up_sources.empty();
     if (!deck.start_conditions.empty())
         out << deck.start_conditions;
-    out << ".tran 1p " << seconds(t.stop) << " 0 " << seconds(deck.max_step) << (uic ? " uic" : "") << "\n";
+    out << ".tran 1p " << spice_time(t.stop) << " 0 " << spice_time(deck.max_step) << (uic ? " uic" : "") << "\n";
     out << ".end\n";
 }
 

@@ -47,6 +47,12 @@ struct LaneTiming {
 // A start offset, a whole number of ckpar periods, delays every event for a power-up from zero
 LaneTiming lane_timing(std::size_t bits, double route_delay, double start = 0.0);
 
+// Lower-case copy of a SPICE name
+std::string lowercase(std::string text);
+
+// Time as SPICE text in picoseconds
+std::string spice_time(double t);
+
 // Ports of a subcircuit in order, from a SPICE file
 std::vector<std::string> subckt_ports(const std::string& path, const std::string& subckt);
 

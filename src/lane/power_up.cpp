@@ -17,20 +17,6 @@ const std::vector<std::string> power_up_instances = {"xbias",  "xwl_bias", "xsou
 
 namespace {
 
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::string seconds(double t)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.4fp", t * 1e12);
-    return text;
-}
-
 std::vector<std::string> fields(const std::string& line)
 {
     std::istringstream in(line);
@@ -46,7 +32,7 @@ std::vector<std::string> instance_nets(const std::string& line)
     std::vector<std::string> words;
     for (const auto& word : fields(line))
         if (word.find('=') == std::string::npos)
-            words.push_back(lower(word));
+            words.push_back(lowercase(word));
     if (words.size() < 3)
         throw std::runtime_error("garbled instance line '" + line + "'");
     return {words.begin() + 1, words.end() - 1};
@@ -72,7 +58,7 @@ bool cell_on(int cell, const LaneSettings& settings)
 // Node name of a raw vector, or empty for a current or the time axis
 std::string node_name(const std::string& variable)
 {
-    std::string name = lower(variable);
+    std::string name = lowercase(variable);
     if (name.size() > 3 && name.compare(0, 2, "v(") == 0 && name.back() == ')')
         return name.substr(2, name.size() - 3);
     if (name == "time" || name.find('#') != std::string::npos || name.find('(') != std::string::npos)
@@ -87,10 +73,10 @@ void write_power_up_sources(std::ostream& out, const PowerUpRamp& ramp)
     if (!(ramp.start >= 0.0 && ramp.vdd_rise > 0.0 && ramp.iref_rise > 0.0 && ramp.supply_ohms > 0.0 &&
           ramp.iref > 0.0 && ramp.iref_ohms > 0.0))
         throw std::invalid_argument("a power-up ramp needs finite edges and real source impedances");
-    out << "vsupply vdd_src 0 pwl(0 0 " << seconds(ramp.start) << " 0 " << seconds(ramp.start + ramp.vdd_rise)
+    out << "vsupply vdd_src 0 pwl(0 0 " << spice_time(ramp.start) << " 0 " << spice_time(ramp.start + ramp.vdd_rise)
         << " {vdd})\n";
     out << "rsupply vdd_src vdd " << ramp.supply_ohms << "\n";
-    out << "iiref 0 iref_src pwl(0 0 " << seconds(ramp.start) << " 0 " << seconds(ramp.start + ramp.iref_rise)
+    out << "iiref 0 iref_src pwl(0 0 " << spice_time(ramp.start) << " 0 " << spice_time(ramp.start + ramp.iref_rise)
         << ' ' << ramp.iref << ")\n";
     out << "riref iref_src 0 " << ramp.iref_ohms << "\n";
     out << "vmeter_iref iref_src iref 0\n";
@@ -110,9 +96,9 @@ std::vector<std::string> subckt_instances(const std::string& path, const std::st
         auto words = fields(line);
         if (words.empty() || words[0][0] == '*')
             continue;
-        std::string first = lower(words[0]);
+        std::string first = lowercase(words[0]);
         if (!inside) {
-            inside = first == ".subckt" && words.size() > 1 && lower(words[1]) == lower(subckt);
+            inside = first == ".subckt" && words.size() > 1 && lowercase(words[1]) == lowercase(subckt);
             continue;
         }
         if (first == ".ends")
@@ -129,7 +115,7 @@ std::vector<std::string> subckt_instances(const std::string& path, const std::st
     std::vector<std::string> found;
     for (const auto& name : names) {
         auto match = std::find_if(lines.begin(), lines.end(),
-                                  [&](const std::string& line) { return lower(fields(line)[0]) == lower(name); });
+                                  [&](const std::string& line) { return lowercase(fields(line)[0]) == lowercase(name); });
         if (match == lines.end())
             throw std::runtime_error("subcircuit " + subckt + " in " + path + " has no instance " + name);
         found.push_back(*match);
@@ -223,7 +209,7 @@ void write_power_up_deck(std::ostream& out, const PowerUpDeck& deck)
     // Every node is saved, because each one the lane deck shares starts that deck.
     // Every node starts at zero with the sources, so no operating point is sought.
     out << ".options method=gear klu gminsteps=0\n";
-    out << ".tran 10p " << seconds(deck.stop) << " 0 " << seconds(deck.max_step) << " uic\n";
+    out << ".tran 10p " << spice_time(deck.stop) << " 0 " << spice_time(deck.max_step) << " uic\n";
     out << ".end\n";
 }
 
@@ -267,7 +253,7 @@ std::vector<NodeVoltage> start_voltages(const RawPlot& plot, const std::vector<s
         std::set<std::string> names;
         for (const auto& port : lane_ports)
             if (port != "vss")
-                names.insert(lower(port));
+                names.insert(lowercase(port));
         names.insert("farp");
         names.insert("farn");
         return names;
