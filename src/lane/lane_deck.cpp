@@ -51,6 +51,16 @@ std::string spice_time(double t)
     return text;
 }
 
+void write_far_end(std::ostream& out)
+{
+    out << "cpadp padp 0 200f\n";
+    out << "cpadn padn 0 200f\n";
+    out << "xroute padp padn farp farn 0 route\n";
+    out << "cfarp farp 0 200f\n";
+    out << "cfarn farn 0 200f\n";
+    out << "rfar farp farn 100\n\n";
+}
+
 LaneTiming lane_timing(std::size_t bits, double route_delay, double start)
 {
     if (bits < static_cast<std::size_t>(prbs7_period))
@@ -248,12 +258,7 @@ void write_lane_deck(std::ostream& out, const LaneDeck& deck)
     out << "\n";
 
     // Pads, route and far end
-    out << "cpadp padp 0 200f\n";
-    out << "cpadn padn 0 200f\n";
-    out << "xroute padp padn farp farn 0 route\n";
-    out << "cfarp farp 0 200f\n";
-    out << "cfarn farn 0 200f\n";
-    out << "rfar farp farn 100\n\n";
+    write_far_end(out);
 
     // Device bypass saves a quarter of the CPU time and moves the far end by under 1 mV.
     // Gmin stepping is skipped because at ff it converged to a false operating point with the bias

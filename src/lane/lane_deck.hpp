@@ -53,6 +53,9 @@ std::string lowercase(std::string text);
 // Time as SPICE text in picoseconds
 std::string spice_time(double t);
 
+// Pad and ESD capacitance, the route subcircuit and the 100 ohm far end
+void write_far_end(std::ostream& out);
+
 // Ports of a subcircuit in order, from a SPICE file
 std::vector<std::string> subckt_ports(const std::string& path, const std::string& subckt);
 

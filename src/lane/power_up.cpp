@@ -199,12 +199,7 @@ void write_power_up_deck(std::ostream& out, const PowerUpDeck& deck)
     out << "\n";
 
     // Pads, route and far end
-    out << "cpadp padp 0 200f\n";
-    out << "cpadn padn 0 200f\n";
-    out << "xroute padp padn farp farn 0 route\n";
-    out << "cfarp farp 0 200f\n";
-    out << "cfarn farn 0 200f\n";
-    out << "rfar farp farn 100\n\n";
+    write_far_end(out);
 
     // Every node is saved, because each one the lane deck shares starts that deck.
     // Every node starts at zero with the sources, so no operating point is sought.
