@@ -789,10 +789,10 @@ took 54 and 63 s of it, and the detailed router's passes after pin access 103 an
 | Folder | Contents |
 |---|---|
 | `circuits/` | one leaf block a file, the level files `ser16`, `ffe_streams` and `lane`, and `wire_loads.spice` |
-| `benches/` | block and review decks, stand-ins for development, the eye plot |
+| `benches/` | block and review decks, stand-ins for development, the eye plot, and the configurations of the block benches (`blocks.toml`) and of the lane at the extra corners (`extra/extra.toml`) |
 | `channel/` | the short and long routes as RLGC text |
 | `src/channel/` | route library and `truce_route`, which writes a route as a SPICE network |
-| `src/lane/` | the `truce_lane` command bench (model, lane and lane_short), its characterisation decks, its measurement and `truce_pwl` |
+| `src/lane/` | the `truce_lane` command bench (model, lane and lane_short), its characterisation and power-up decks, its eye and stream measurements and `truce_pwl` |
 | `src/model/` | the link model: route, far-end waveform, statistical eye, training and long runs |
 | `rtl/` | the SystemVerilog logic, one module a file |
 | `src/logic/` | the Verilated logic as the `truce_logic` library, and the `truce_logic` command bench |
