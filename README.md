@@ -634,7 +634,11 @@ Other simulations ran on the machine's other six cores. The CPU went as follows.
 | Total | 84.9 | 117 |
 
 The budget column is the CPU budget of the lane architecture. Only the trim bench is over its line, and
-it stays in `signoff/pending` (trim-cpu).
+it stays in `signoff/pending` (trim-cpu). A second run of the same kind on commit e1e57b5, whose changes
+to the code only share helpers between the lane and power-up decks, took 49.4 minutes and 96.4
+CPU-minutes with nothing else on the machine's other cores. Every figure in the tables came out the same,
+but each part cost 15 to 30 % more CPU (the lane runs 49.7 CPU-minutes, the trim bench 16.7, or 33.6 to
+49.4 s a sample), so the CPU of a part moves that much from run to run.
 
 ## Ports
 
