@@ -579,7 +579,16 @@ CPU figure cut into other lines
    that buffer had last been written out, often inside a line. In the review decks' runs it cut 7 of 56
    ngspice statistics lines, and in the test of ``l3_gate_skew``, once that deck printed its CPU time
    too, it cut ``gate_skew_ps`` so the figure was lost. ``benches/cpu.inc`` now writes the figure to a
-   small raw file that ngspice loads and prints itself, so it keeps its place in the log.
+   small raw file that ngspice loads and prints itself, so it keeps its place in the log. The same test
+   first failed on the include itself, because it runs the deck from a temporary folder and rewrote only
+   the includes of ``circuits/``. It now rewrites those of ``benches/`` too.
+
+Model figures labelled as extracted
+   Once the lane benches printed the model's eyes at 1e-12, the preset eyes and the PRBS31 count, the
+   datasheet generator labelled them as coming from the extracted array, because it judged a figure's
+   source by its bench and by the word "model" in its name. The datasheet layout now lists the figures
+   that a bench takes from the link model, and its test checks that such a figure is labelled so and
+   that a name without its bench is refused.
 
 Review decks within the CI budget
    Every review deck that stays in CI was run at every corner and temperature of its rows through

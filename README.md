@@ -226,8 +226,8 @@ The specification's supply and temperature ranges cross the locked corners. `mak
 runs the lane benches at three crossings from the configuration `benches/extra/extra.toml`, which CI does
 not run, and `lane_zero` powers the whole long-route lane up from zero (vdd and iref ramping in the lane
 deck itself, with no start voltages) instead of starting it from the power-up deck. The figures below
-come from that target in a working tree of commit 11fe186, on the schematic with the extracted output
-array, and every run compared 127 bits with no errors. The model column is the model against the
+come from that target in a working tree with the lane code of commit 11fe186, on the schematic with the
+extracted output array, and every run compared 127 bits with no errors. The model column is the model against the
 transistors.
 
 | Run | Crossing | Eye | Width | Energy | Model | Bias settling | CPU |
@@ -239,8 +239,8 @@ transistors.
 | `lane_zero` | ss, 1.71 V, −40 °C, R and C high | 137.9 mV | 0.87 UI | 11.85 pJ/bit | 17.9 % | 144.7 ns | 1043 s |
 | `lane_zero` | ff, 1.71 V, 125 °C, R and C low | 157.0 mV | 0.88 UI | 12.15 pJ/bit | 1.9 % | 132.7 ns | 922 s |
 
-The lane at ss, −40 °C with low resistors gives the smallest eye of every run, because the terminations
-near 41 Ω take the swing to the bottom of its window, and the model reads it 15.3 % high there. Started
+The lane at ss, −40 °C with low resistors gives the smallest eye of every run, at the crossing where the
+`driver` bench reads the smallest swing (728.2 mVppd), and the model reads it 15.3 % high there. Started
 from the power-up deck, the lane at ss and −40 °C with high resistors read 139.2 mV and 0.88 UI in the CI
 run, 1.3 mV more eye than powered up from zero. The run from zero waits only until
 vbn and vbc are within 0.5 % of their final values, and 0.5 % of vbn is about 4 % of the source current
