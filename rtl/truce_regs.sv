@@ -24,6 +24,7 @@ module truce_regs (
 
     input  logic [15:0] status,
     input  logic [6:0]  timeout_units,
+    input  logic [15:0] placement,
 
     output logic [23:0] tap,
     output logic [11:0] sign,
@@ -47,6 +48,7 @@ module truce_regs (
     localparam logic [4:0] TRIM0 = 5'h10;
     localparam logic [4:0] STATUS = 5'h17;
     localparam logic [4:0] TIMEOUTS = 5'h18;
+    localparam logic [4:0] PLACEMENT = 5'h19;
 
     localparam logic [3:0] RESET_CODE = 4'd5;
     localparam logic [3:0] TOP_CODE = 4'd10;
@@ -116,6 +118,8 @@ module truce_regs (
                 read_data <= status;
             else if (address == TIMEOUTS)
                 read_data <= {9'd0, timeout_units};
+            else if (address == PLACEMENT)
+                read_data <= placement;
         end
     end
 

@@ -27,6 +27,7 @@ module truce_top (
     output logic [6:0]  sense,
     output logic        trim_en,
     output logic        cmp_ck,
+    output logic [1:0]  ref_offset,
     output logic [15:0] d
 );
 
@@ -49,6 +50,8 @@ module truce_top (
     logic [3:0]  code_value;
     logic        trim_done, decision_timeout, loop_timeout, done_seen, out_seen;
     logic [6:0]  failed, timeout_units;
+    logic [1:0]  threshold;
+    logic [13:0] quarters;
 
     logic        trim_start, load_preset, apply, run, settled, on_change;
     logic [11:0] requested_on, applied_on, cell_on;
@@ -69,17 +72,17 @@ module truce_top (
         .load_preset, .preset_short(mode_short),
         .code_write, .code_unit, .code_value,
         .status({1'b0, failed, 2'b00, out_seen, done_seen, !rst, loop_timeout, decision_timeout, trim_done}),
-        .timeout_units,
+        .timeout_units, .placement({quarters, threshold}),
         .tap, .sign(tap_sign), .mode_short, .pattern,
         .test_sense, .test_trim_en, .test_cmp_ck, .codes
     );
 
     truce_trim trim_loop (
         .ckpar, .areset, .start(trim_start), .settled, .cmp_done, .cmp_out,
-        .sense(trim_sense), .trim_en(trim_trim_en), .cmp_ck(trim_cmp_ck),
+        .sense(trim_sense), .trim_en(trim_trim_en), .cmp_ck(trim_cmp_ck), .ref_offset,
         .code_write, .code_unit, .code_value,
         .done(trim_done), .decision_timeout, .loop_timeout, .failed, .timeout_units,
-        .done_seen, .out_seen
+        .threshold, .quarters, .done_seen, .out_seen
     );
 
     // Cells on in the registers and at the outputs; a unit is also on while it is sensed

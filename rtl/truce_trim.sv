@@ -16,6 +16,7 @@ module truce_trim #(
     output logic [6:0] sense,
     output logic       trim_en,
     output logic       cmp_ck,
+    output logic [1:0] ref_offset,
     output logic       code_write,
     output logic [2:0] code_unit,
     output logic [3:0] code_value,
@@ -25,6 +26,8 @@ module truce_trim #(
     output logic       loop_timeout,
     output logic [6:0] failed,
     output logic [6:0] timeout_units,
+    output logic [1:0] threshold,
+    output logic [13:0] quarters,
     output logic       done_seen,
     output logic       out_seen
 );
@@ -37,8 +40,10 @@ module truce_trim #(
     localparam int LOOP_BITS = $clog2(LOOP_TIMEOUT + 1);
 
     typedef enum logic [3:0] {
-        IDLE, UNIT, BIAS, SETTLE, WAIT_HIGH, HOLD, WAIT_LOW, FINISH, DONE
+        IDLE, UNIT, BIAS, SETTLE, WAIT_HIGH, HOLD, WAIT_LOW, FINISH, SELECT, WRITE, DONE
     } state_t;
+
+    typedef enum logic [1:0] { SEARCH, PLACE_FIRST, PLACE_SECOND } phase_t;
 
     typedef enum logic [1:0] { NONE, UP, DOWN } direction_t;
 
@@ -53,6 +58,13 @@ module truce_trim #(
     logic [TIMER_BITS-1:0]  timer;
     logic [LOOP_BITS-1:0]   loop_count;
     logic                   done_meta, out_meta;
+    phase_t                 phase;
+    logic [1:0]             answers, candidate;
+    logic [27:0]            search_codes;
+    logic [6:0]             placed;
+    logic [2:0]             write_unit;
+    logic [3:0]             best_spread;
+    logic [2:0]             best_away;
 
     // Two-flop synchronisers on the comparator
     always_ff @(posedge ckpar or posedge areset) begin
@@ -109,24 +121,71 @@ module truce_trim #(
         end
     end
 
+    // Codes, spread and units away from the most common code at the candidate threshold.
+    // Raising the threshold by k quarters moves a unit up one code when its quarter is below k.
+    logic [27:0] candidate_codes;
+    logic [3:0]  low, high, spread_now, final_code;
+    logic [2:0]  members, most, same, away_now;
+
+    always_comb begin
+        low = 4'd15;
+        high = 4'd0;
+        members = 3'd0;
+        most = 3'd0;
+        for (int u = 0; u < 7; u++)
+            candidate_codes[4 * u +: 4] = search_codes[4 * u +: 4] + {3'd0, quarters[2 * u +: 2] < candidate};
+        for (int u = 0; u < 7; u++) begin
+            if (placed[u]) begin
+                members = members + 3'd1;
+                if (candidate_codes[4 * u +: 4] < low)
+                    low = candidate_codes[4 * u +: 4];
+                if (candidate_codes[4 * u +: 4] > high)
+                    high = candidate_codes[4 * u +: 4];
+            end
+        end
+        for (int u = 0; u < 7; u++) begin
+            same = 3'd0;
+            for (int v = 0; v < 7; v++)
+                if (placed[u] && placed[v] && candidate_codes[4 * v +: 4] == candidate_codes[4 * u +: 4])
+                    same = same + 3'd1;
+            if (same > most)
+                most = same;
+        end
+        spread_now = members == 3'd0 ? 4'd0 : high - low;
+        away_now = members - most;
+        final_code = search_codes[4 * write_unit +: 4] +
+                     {3'd0, quarters[2 * write_unit +: 2] < threshold};
+    end
+
     always_ff @(posedge ckpar or posedge areset) begin
         if (areset) begin
             state            <= IDLE;
             direction        <= NONE;
             action           <= AGAIN;
+            phase            <= SEARCH;
             code             <= RESET_CODE;
             target           <= RESET_CODE;
             votes            <= 2'd0;
             ones             <= 2'd0;
+            answers          <= 2'd0;
+            candidate        <= 2'd0;
             count            <= '0;
             timer            <= '0;
             loop_count       <= '0;
             sense            <= 7'd0;
             trim_en          <= 1'b0;
             cmp_ck           <= 1'b0;
+            ref_offset       <= 2'b00;
             code_write       <= 1'b0;
             code_unit        <= 3'd0;
             code_value       <= RESET_CODE;
+            search_codes     <= {7{RESET_CODE}};
+            quarters         <= 14'd0;
+            placed           <= 7'd0;
+            write_unit       <= 3'd0;
+            threshold        <= 2'd0;
+            best_spread      <= 4'd0;
+            best_away        <= 3'd0;
             done             <= 1'b0;
             decision_timeout <= 1'b0;
             loop_timeout     <= 1'b0;
@@ -143,6 +202,7 @@ module truce_trim #(
                 sense        <= 7'd0;
                 trim_en      <= 1'b0;
                 cmp_ck       <= 1'b0;
+                ref_offset   <= 2'b00;
                 code         <= RESET_CODE;
                 code_write   <= 1'b1;
                 code_value   <= RESET_CODE;
@@ -155,6 +215,7 @@ module truce_trim #(
                             trim_en    <= 1'b1;
                             code_unit  <= 3'd0;
                             loop_count <= '0;
+                            placed     <= 7'd0;
                             state      <= UNIT;
                         end
                     end
@@ -166,6 +227,7 @@ module truce_trim #(
                         code_write <= 1'b1;
                         code_value <= RESET_CODE;
                         direction  <= NONE;
+                        phase      <= SEARCH;
                         votes      <= 2'd0;
                         ones       <= 2'd0;
                         count      <= COUNT_BITS'(1);
@@ -195,6 +257,7 @@ module truce_trim #(
                             state <= FINISH;
                             decision_timeout         <= 1'b1;
                             timeout_units[code_unit] <= 1'b1;
+                            ref_offset <= 2'b00;
                             code       <= RESET_CODE;
                             code_write <= 1'b1;
                             code_value <= RESET_CODE;
@@ -213,6 +276,7 @@ module truce_trim #(
                             state  <= FINISH;
                             decision_timeout         <= 1'b1;
                             timeout_units[code_unit] <= 1'b1;
+                            ref_offset <= 2'b00;
                             code       <= RESET_CODE;
                             code_write <= 1'b1;
                             code_value <= RESET_CODE;
@@ -224,6 +288,11 @@ module truce_trim #(
                     HOLD: begin
                         if (count != '0) begin
                             count <= count - 1'b1;
+                        end else if (phase != SEARCH) begin
+                            cmp_ck  <= 1'b0;
+                            timer   <= '0;
+                            answers <= {answers[0], out_seen};
+                            state   <= WAIT_LOW;
                         end else begin
                             cmp_ck <= 1'b0;
                             timer  <= '0;
@@ -246,31 +315,53 @@ module truce_trim #(
 
                     WAIT_LOW: begin
                         if (!done_seen) begin
-                            case (action)
-                                AGAIN: count <= '0;
-                                STEP: begin
-                                    count      <= COUNT_BITS'(SETTLE_CYCLES - 1);
-                                    code       <= target;
-                                    code_write <= 1'b1;
-                                    code_value <= target;
-                                end
-                                default: begin
-                                    code       <= target;
-                                    code_write <= 1'b1;
-                                    code_value <= target;
-                                    if (target == 4'd0 || target == TOP_CODE)
-                                        failed[code_unit] <= 1'b1;
-                                end
-                            endcase
                             timer <= '0;
-                            if (action == END)
-                                state <= FINISH;
-                            else
+                            if (phase == PLACE_FIRST) begin
+                                // Above the reference plus 1 %: try 1.5 %, else 0.5 %
+                                ref_offset <= answers[0] ? 2'b11 : 2'b01;
+                                phase      <= PLACE_SECOND;
+                                count      <= COUNT_BITS'(SETTLE_CYCLES - 1);
+                                state      <= SETTLE;
+                            end else if (phase == PLACE_SECOND) begin
+                                // Keep the unit's quarter and put its search code back
+                                ref_offset <= 2'b00;
+                                quarters[2 * code_unit +: 2] <= answers;
+                                placed[code_unit] <= 1'b1;
+                                code       <= search_codes[4 * code_unit +: 4];
+                                code_write <= 1'b1;
+                                code_value <= search_codes[4 * code_unit +: 4];
+                                state      <= FINISH;
+                            end else if (action == AGAIN) begin
+                                count <= '0;
                                 state <= SETTLE;
+                            end else if (action == STEP) begin
+                                count      <= COUNT_BITS'(SETTLE_CYCLES - 1);
+                                code       <= target;
+                                code_write <= 1'b1;
+                                code_value <= target;
+                                state      <= SETTLE;
+                            end else if (target == 4'd0 || target == TOP_CODE) begin
+                                code       <= target;
+                                code_write <= 1'b1;
+                                code_value <= target;
+                                failed[code_unit] <= 1'b1;
+                                state      <= FINISH;
+                            end else begin
+                                // Place the unit: two decisions at the next code against a raised reference
+                                search_codes[4 * code_unit +: 4] <= target;
+                                code       <= target + 4'd1;
+                                code_write <= 1'b1;
+                                code_value <= target + 4'd1;
+                                ref_offset <= 2'b10;
+                                phase      <= PLACE_FIRST;
+                                count      <= COUNT_BITS'(SETTLE_CYCLES - 1);
+                                state      <= SETTLE;
+                            end
                         end else if (timer == TIMER_BITS'(DECISION_TIMEOUT - 1)) begin
                             state <= FINISH;
                             decision_timeout         <= 1'b1;
                             timeout_units[code_unit] <= 1'b1;
+                            ref_offset <= 2'b00;
                             code       <= RESET_CODE;
                             code_write <= 1'b1;
                             code_value <= RESET_CODE;
@@ -280,14 +371,46 @@ module truce_trim #(
                     end
 
                     FINISH: begin
+                        phase <= SEARCH;
                         if (code_unit == LAST_UNIT) begin
-                            sense   <= 7'd0;
-                            trim_en <= 1'b0;
-                            done    <= 1'b1;
-                            state   <= DONE;
+                            sense     <= 7'd0;
+                            trim_en   <= 1'b0;
+                            candidate <= 2'd0;
+                            state     <= SELECT;
                         end else begin
                             code_unit <= code_unit + 3'd1;
                             state     <= UNIT;
+                        end
+                    end
+
+                    // Keep the lowest threshold with the smallest spread, then the fewest units away
+                    SELECT: begin
+                        if (candidate == 2'd0 || {spread_now, away_now} < {best_spread, best_away}) begin
+                            best_spread <= spread_now;
+                            best_away   <= away_now;
+                            threshold   <= candidate;
+                        end
+                        candidate <= candidate + 2'd1;
+                        if (candidate == 2'd3) begin
+                            write_unit <= 3'd0;
+                            state      <= WRITE;
+                        end
+                    end
+
+                    // Write the placed codes; a unit placed at the top code has failed
+                    WRITE: begin
+                        code_unit <= write_unit;
+                        if (placed[write_unit]) begin
+                            code_write <= 1'b1;
+                            code_value <= final_code;
+                            if (final_code == TOP_CODE)
+                                failed[write_unit] <= 1'b1;
+                        end
+                        if (write_unit == LAST_UNIT) begin
+                            done  <= 1'b1;
+                            state <= DONE;
+                        end else begin
+                            write_unit <= write_unit + 3'd1;
                         end
                     end
 

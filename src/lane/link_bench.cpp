@@ -26,6 +26,7 @@ logic::TrimPlant trim_plant(const model::Blocks& blocks)
     logic::TrimPlant plant;
     plant.sense_current = blocks.sense_current;
     plant.reference_current = blocks.reference_current;
+    plant.offset_current = blocks.offset_current;
     plant.sense_ohms = blocks.sense_ohms;
     plant.reference_ohms = blocks.reference_ohms;
     plant.offset_volts = 0.0;

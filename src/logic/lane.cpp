@@ -110,6 +110,7 @@ struct Lane::Impl {
     bool divider_held = true;
     std::function<std::uint32_t()> next_word;
     std::vector<std::function<void(const Pins&)>> watchers;
+    std::vector<Decision> history;
 
     double difference_volts() const
     {
@@ -117,7 +118,26 @@ struct Lane::Impl {
         for (int unit = 0; unit < unit_count; ++unit)
             if (pins.sense & (1u << unit))
                 sensed += plant.sense_current[unit][decode_codes(pins)[unit]];
-        return sensed * plant.sense_ohms - plant.reference_current * plant.reference_ohms + plant.offset_volts;
+        double reference = plant.reference_current;
+        for (int leg = 0; leg < 2; ++leg)
+            if (pins.ref_offset & (1u << leg))
+                reference += plant.offset_current[leg];
+        return sensed * plant.sense_ohms - reference * plant.reference_ohms + plant.offset_volts;
+    }
+
+    void record(double volts)
+    {
+        Decision decision;
+        decision.edge = pins.edge;
+        for (int unit = 0; unit < unit_count; ++unit)
+            if (pins.sense == (1u << unit))
+                decision.unit = unit;
+        if (decision.unit >= 0)
+            decision.code = decode_codes(pins)[decision.unit];
+        decision.ref_offset = pins.ref_offset;
+        decision.volts = volts;
+        decision.out = volts > 0.0;
+        history.push_back(decision);
     }
 
     void sample()
@@ -138,6 +158,7 @@ struct Lane::Impl {
         pins.sign = top->sign;
         pins.d = top->d;
         pins.sense = top->sense;
+        pins.ref_offset = top->ref_offset;
         for (int unit = 0; unit < unit_count; ++unit) {
             std::uint16_t legs = 0;
             for (int leg = 0; leg < 10; ++leg) {
@@ -170,7 +191,10 @@ struct Lane::Impl {
         // The comparator sees cmp_ck just after the edge, and only while trim_en turns it on
         bool clock = pins.cmp_ck && pins.trim_en;
         double volts = clock && !comparator.clocked() ? difference_volts() + comparator.noise() : 0.0;
+        std::size_t decided = comparator.decisions();
         comparator.clock(clock, now, volts);
+        if (comparator.decisions() != decided)
+            record(volts);
 
         // Present the next user word once the logic has taken this one
         if (taking && pins.edge > 0 && next_word && !divider_held)
@@ -233,6 +257,8 @@ const Pins& Lane::pins() const { return impl_->pins; }
 const TrimPlant& Lane::plant() const { return impl_->plant; }
 
 std::size_t Lane::decisions() const { return impl_->comparator.decisions(); }
+
+const std::vector<Decision>& Lane::history() const { return impl_->history; }
 
 bool Lane::run_to_mission(std::size_t limit)
 {

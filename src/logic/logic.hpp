@@ -15,6 +15,7 @@ namespace truce::logic {
 struct TrimPlant {                       // what the trim loop sees
     std::array<std::array<double, 11>, 7> sense_current{};  // A, unit u at code c, into the sense resistor
     double reference_current = 0.0;      // A, reference cell into its resistor
+    std::array<double, 2> offset_current{};  // A, the reference cell's 10 uA and 20 uA offset legs
     double sense_ohms = 300.0;
     double reference_ohms = 300.0;
     double offset_volts = 0.0;           // comparator, input referred
@@ -46,6 +47,7 @@ constexpr unsigned trim0 = 0x10;         // units 0 to 6: code [3:0]
 constexpr unsigned status = 0x17;        // done [0], decision time-out [1], loop time-out [2], mission [3],
                                          // cmp_done [4], cmp_out [5], failed units [14:8]
 constexpr unsigned timeouts = 0x18;      // units with a decision time-out [6:0]
+constexpr unsigned placement = 0x19;     // kept threshold [1:0] in 0.5 % steps, quarter of unit u [2u+3:2u+2]
 }  // namespace address
 
 // Lane pins after the latest ckpar period
@@ -56,7 +58,18 @@ struct Pins {
     bool rst = true, short_mode = false, bias_en = false, trim_en = false, cmp_ck = false, word_take = false;
     std::uint16_t pre = 0, main = 0, post = 0, sign = 0, d = 0;
     std::uint8_t sense = 0;
+    std::uint8_t ref_offset = 0;         // bit 0 the 10 uA leg, bit 1 the 20 uA leg
     std::array<std::uint16_t, unit_count> legs{};   // trim[10u+9:10u]
+};
+
+// One comparator decision as the plant saw it
+struct Decision {
+    std::uint64_t edge = 0;
+    int unit = -1;                       // the one sensed unit, -1 if none or several
+    int code = 0;                        // that unit's code
+    unsigned ref_offset = 0;
+    double volts = 0.0;                  // input with offset and noise
+    bool out = false;
 };
 
 class Lane {                             // Verilated truce_top with the analog side closed around a TrimPlant
@@ -87,6 +100,7 @@ public:
     const Pins& pins() const;
     const TrimPlant& plant() const;
     std::size_t decisions() const;        // comparator decisions so far
+    const std::vector<Decision>& history() const;
 
 private:
     struct Impl;

@@ -17,19 +17,21 @@ module truce_top_reset;
     wire  [11:0] pre, main, post, sign;
     wire  [69:0] trim;
     wire  [6:0]  sense;
+    wire  [1:0]  ref_offset;
     wire  [15:0] d;
 
     truce_top dut (
         .ckpar, .reset, .cmp_done, .cmp_out,
         .reg_address, .reg_write_data, .reg_write, .reg_read_data,
         .user_word, .word_take,
-        .rst, .short_mode, .bias_en, .pre, .main, .post, .sign, .trim, .sense, .trim_en, .cmp_ck, .d
+        .rst, .short_mode, .bias_en, .pre, .main, .post, .sign, .trim, .sense, .trim_en, .cmp_ck,
+        .ref_offset, .d
     );
 
-    localparam int OUTPUTS = 14;
+    localparam int OUTPUTS = 15;
     logic [OUTPUTS-1:0] unknown = '0;
     string names [OUTPUTS] = '{"reg_read_data", "word_take", "rst", "short_mode", "bias_en", "pre", "main",
-                               "post", "sign", "trim", "sense", "trim_en", "cmp_ck", "d"};
+                               "post", "sign", "trim", "sense", "trim_en", "cmp_ck", "ref_offset", "d"};
 
     // 187.5 MHz
     always #2.667 ckpar = !ckpar;
@@ -37,10 +39,10 @@ module truce_top_reset;
     // Mark every output that has an unknown bit
     task automatic check();
         logic [OUTPUTS-1:0] now;
-        now = {$isunknown(d), $isunknown(cmp_ck), $isunknown(trim_en), $isunknown(sense),
-               $isunknown(trim), $isunknown(sign), $isunknown(post), $isunknown(main), $isunknown(pre),
-               $isunknown(bias_en), $isunknown(short_mode), $isunknown(rst), $isunknown(word_take),
-               $isunknown(reg_read_data)};
+        now = {$isunknown(d), $isunknown(ref_offset), $isunknown(cmp_ck), $isunknown(trim_en),
+               $isunknown(sense), $isunknown(trim), $isunknown(sign), $isunknown(post), $isunknown(main),
+               $isunknown(pre), $isunknown(bias_en), $isunknown(short_mode), $isunknown(rst),
+               $isunknown(word_take), $isunknown(reg_read_data)};
         for (int n = 0; n < OUTPUTS; n++)
             if (now[n] && !unknown[n])
                 $display("reset bench: %s unknown at %0t", names[n], $time);

@@ -23,6 +23,7 @@ module truce_top (
     output logic [6:0]  sense,
     output logic        trim_en,
     output logic        cmp_ck,
+    output logic [1:0]  ref_offset,
     output logic [15:0] d
 );
 
@@ -31,6 +32,7 @@ module truce_top (
     assign {pre, main, post, sign} = 48'd0;
     assign trim = 70'd0;
     assign sense = 7'd0;
+    assign ref_offset = 2'd0;
 
     // No reset on d, so it never becomes known
     always_ff @(posedge ckpar)
