@@ -154,7 +154,8 @@ void run_trim(const Case& test, Lane& lane, Checks& checks)
 {
     TrimPlant plant = lane.plant();
     Status status = lane.bring_up(test.short_mode);
-    TrimCodes codes = test.codes ? *test.codes : expected_codes(plant);
+    Placement expected = expected_placement(plant);
+    TrimCodes codes = test.codes ? *test.codes : expected.codes;
     std::uint8_t failed = test.failed ? *test.failed : range_ends(codes);
 
     checks.note("codes " + bits_text(status.codes) + ", failed " + hex(status.failed) + ", " +
@@ -163,7 +164,8 @@ void run_trim(const Case& test, Lane& lane, Checks& checks)
     checks.check(status.mission == test.mission, std::string("mission data ") +
                                                      (status.mission ? "reached" : "not reached"));
     checks.check(status.done, "the trim loop did not report done");
-    checks.check(status.codes == codes, "codes " + bits_text(status.codes) + ", expected " + bits_text(codes));
+    if (test.codes || plant.noise_volts == 0.0)
+        checks.check(status.codes == codes, "codes " + bits_text(status.codes) + ", expected " + bits_text(codes));
     checks.check(lane.status().codes == status.codes, "trim registers differ from the trim outputs");
     checks.check(status.failed == failed, "failed units " + hex(status.failed) + ", expected " + hex(failed));
     checks.check(status.decision_timeout == test.decision_timeout,
@@ -171,18 +173,58 @@ void run_trim(const Case& test, Lane& lane, Checks& checks)
     checks.check(status.loop_timeout == test.loop_timeout,
                  std::string("loop time-out ") + (status.loop_timeout ? "reported" : "not reported"));
 
-    // Every unit in range ends below the reference with the next code above it
-    for (int unit = 0; unit < unit_count && !test.codes; ++unit) {
-        int code = status.codes[unit];
-        if (code == 0 || code == code_count - 1)
+    // Placement from the loop's own decisions, and as the registers read it back
+    Placement seen = read_placement(lane.history(), status.codes, status.timeout_units, checks.misses);
+    int flipped = 0;
+    for (const auto& decision : lane.history())
+        flipped += decision.out != (decision.volts - decision.noise > 0.0);
+    checks.note("search codes " + bits_text(seen.search) + ", threshold " + std::to_string(seen.threshold) +
+                " quarters up, " + std::to_string(flipped) + " decisions turned by noise");
+    checks.check(seen.codes == status.codes, "codes " + bits_text(status.codes) + " differ from " +
+                                                 bits_text(seen.codes) + ", which the loop's own decisions give");
+    unsigned placement = lane.read(address::placement);
+    checks.check(static_cast<int>(placement & 3u) == seen.threshold,
+                 "PLACEMENT reads threshold " + std::to_string(placement & 3u) + ", the decisions give " +
+                     std::to_string(seen.threshold));
+    for (int unit = 0; unit < unit_count; ++unit) {
+        int quarter = static_cast<int>((placement >> (2 + 2 * unit)) & 3u);
+        if (seen.quarter[unit] >= 0)
+            checks.check(quarter == seen.quarter[unit], "PLACEMENT reads quarter " + std::to_string(quarter) +
+                                                            " for unit " + std::to_string(unit) + ", the decisions " +
+                                                            std::to_string(seen.quarter[unit]));
+        unsigned written = lane.read(address::trim0 + unit);
+        checks.check(written < code_count, "trim register " + std::to_string(unit) + " holds " +
+                                               std::to_string(written) + ", above the top code");
+    }
+    if (test.search_codes)
+        checks.check(seen.search == *test.search_codes, "search codes " + bits_text(seen.search) + ", expected " +
+                                                            bits_text(*test.search_codes));
+    if (test.threshold)
+        checks.check(seen.threshold == *test.threshold, "threshold " + std::to_string(seen.threshold) +
+                                                            " quarters up, expected " +
+                                                            std::to_string(*test.threshold));
+
+    // With noise every search ends within a code of the noise-free one
+    for (int unit = 0; unit < unit_count && !test.codes && plant.noise_volts > 0.0; ++unit)
+        checks.check(std::abs(seen.search[unit] - expected.search[unit]) <= 1,
+                     "unit " + std::to_string(unit) + " ended its search at code " + std::to_string(seen.search[unit]) +
+                         ", more than a code from " + std::to_string(expected.search[unit]));
+
+    // Without noise every unit in range ends its search below the reference with the next code above it
+    for (int unit = 0; unit < unit_count && !test.codes && plant.noise_volts == 0.0; ++unit) {
+        int code = seen.search[unit];
+        if (code == 0 || code == code_count - 1 || (status.timeout_units >> unit) & 1u)
             continue;
         auto volts = [&](int at) {
             return plant.sense_current[unit][at] * plant.sense_ohms -
                    plant.reference_current * plant.reference_ohms + plant.offset_volts;
         };
         checks.check(volts(code) <= 0.0 && volts(code + 1) > 0.0,
-                     "unit " + std::to_string(unit) + " at code " + std::to_string(code) +
-                         " is not the highest code below the reference");
+                     "unit " + std::to_string(unit) + " ended its search at code " + std::to_string(code) +
+                         ", which is not the highest code below the reference");
+        checks.check(seen.quarter[unit] == expected.quarter[unit],
+                     "unit " + std::to_string(unit) + " read quarter " + std::to_string(seen.quarter[unit]) +
+                         ", expected " + std::to_string(expected.quarter[unit]));
     }
 
     if (status.mission) {
@@ -376,6 +418,12 @@ void Monitor::operator()(const Pins& pins)
         rst_run_ = 0;
     }
 
+    // Offset legs only while one unit is sensed
+    bool one_sensed = pins.sense != 0 && (pins.sense & (pins.sense - 1)) == 0;
+    if (pins.ref_offset != 0 && !(pins.trim_en && one_sensed))
+        offset_misses_.push_back("offset legs on at edge " + std::to_string(pins.edge) +
+                                 " with no single unit under trim");
+
     // Comparator handshake of the design review's S1
     if (pins.cmp_ck && !ck_) {
         if (pins.cmp_done)
@@ -400,7 +448,7 @@ void Monitor::operator()(const Pins& pins)
 std::vector<std::string> Monitor::misses() const
 {
     std::vector<std::string> all;
-    for (const auto* group : {&rst_misses_, &ck_misses_, &pin_misses_}) {
+    for (const auto* group : {&rst_misses_, &ck_misses_, &offset_misses_, &pin_misses_}) {
         for (std::size_t n = 0; n < group->size() && n < misses_shown; ++n)
             all.push_back((*group)[n]);
         if (group->size() > misses_shown)
@@ -471,6 +519,14 @@ Case parse_case(const std::string& text, const std::string& name)
                 test.step_amps = number(one(), key);
                 if (test.step_amps <= 0.0)
                     throw std::invalid_argument("step_amps must be positive");
+            } else if (key == "offset_amps") {
+                if (values.size() != 2)
+                    throw std::invalid_argument(key + " takes two values, the 10 uA leg and the 20 uA leg");
+                for (int leg = 0; leg < 2; ++leg) {
+                    test.offset_amps[leg] = number(values[leg], key);
+                    if (test.offset_amps[leg] < 0.0)
+                        throw std::invalid_argument("offset_amps must not be negative");
+                }
             } else if (key == "offset_volts") {
                 test.offset_volts = number(one(), key);
             } else if (key == "noise_volts") {
@@ -497,6 +553,14 @@ Case parse_case(const std::string& text, const std::string& name)
                 for (int unit = 0; unit < unit_count; ++unit)
                     codes[unit] = static_cast<int>(integer(values[unit], key, 0, code_count - 1));
                 test.codes = codes;
+            } else if (key == "expect_search_codes") {
+                seven();
+                TrimCodes codes{};
+                for (int unit = 0; unit < unit_count; ++unit)
+                    codes[unit] = static_cast<int>(integer(values[unit], key, 0, code_count - 1));
+                test.search_codes = codes;
+            } else if (key == "expect_threshold") {
+                test.threshold = static_cast<int>(integer(one(), key, 0, 3));
             } else if (key == "expect_failed") {
                 std::uint8_t mask = 0;
                 if (!(values.size() == 1 && values[0] == "none"))
@@ -554,6 +618,7 @@ TrimPlant make_plant(const Case& test)
 {
     TrimPlant plant;
     plant.reference_current = test.reference_amps;
+    plant.offset_current = test.offset_amps;
     for (int unit = 0; unit < unit_count; ++unit)
         for (int code = 0; code < code_count; ++code)
             plant.sense_current[unit][code] = test.reference_amps + (code - test.crossings[unit]) * test.step_amps;
@@ -579,6 +644,118 @@ TrimCodes expected_codes(const TrimPlant& plant)
         }
     }
     return codes;
+}
+
+Placement place(const TrimCodes& search, const std::array<int, unit_count>& quarter)
+{
+    Placement best;
+    best.search = search;
+    best.quarter = quarter;
+    best.codes = search;
+    int best_spread = 0, best_away = 0;
+    for (int threshold = 0; threshold < 4; ++threshold) {
+        TrimCodes codes = search;
+        std::map<int, int> count;
+        int low = code_count, high = -1, members = 0;
+        for (int unit = 0; unit < unit_count; ++unit) {
+            if (quarter[unit] < 0)
+                continue;
+            if (quarter[unit] < threshold)
+                ++codes[unit];
+            ++members;
+            ++count[codes[unit]];
+            low = std::min(low, codes[unit]);
+            high = std::max(high, codes[unit]);
+        }
+        int most = 0;
+        for (const auto& entry : count)
+            most = std::max(most, entry.second);
+        int spread = members > 0 ? high - low : 0;
+        int away = members - most;
+        if (threshold == 0 || spread < best_spread || (spread == best_spread && away < best_away)) {
+            best_spread = spread;
+            best_away = away;
+            best.threshold = threshold;
+            best.codes = codes;
+        }
+    }
+    return best;
+}
+
+Placement expected_placement(const TrimPlant& plant)
+{
+    auto volts = [&](int unit, int code, unsigned legs) {
+        double reference = plant.reference_current;
+        for (int leg = 0; leg < 2; ++leg)
+            if (legs & (1u << leg))
+                reference += plant.offset_current[leg];
+        return plant.sense_current[unit][code] * plant.sense_ohms - reference * plant.reference_ohms +
+               plant.offset_volts;
+    };
+    TrimCodes search = expected_codes(plant);
+    std::array<int, unit_count> quarter{};
+    for (int unit = 0; unit < unit_count; ++unit) {
+        int code = search[unit];
+        quarter[unit] = -1;
+        if (code == 0 || code == code_count - 1)
+            continue;
+        bool half = volts(unit, code + 1, 2u) > 0.0;
+        bool quarter_more = volts(unit, code + 1, half ? 3u : 1u) > 0.0;
+        quarter[unit] = 2 * half + quarter_more;
+    }
+    return place(search, quarter);
+}
+
+Placement read_placement(const std::vector<Decision>& history, const TrimCodes& final_codes,
+                         std::uint8_t timed_out, std::vector<std::string>& misses)
+{
+    TrimCodes search = final_codes;
+    std::array<int, unit_count> quarter{};
+    quarter.fill(-1);
+    for (int unit = 0; unit < unit_count; ++unit) {
+        std::string name = "unit " + std::to_string(unit);
+        std::vector<Decision> searching, placing;
+        for (const auto& decision : history)
+            if (decision.unit == unit)
+                (decision.ref_offset != 0 ? placing : searching).push_back(decision);
+        if (((timed_out >> unit) & 1u) || searching.empty()) {
+            if (!placing.empty() && !((timed_out >> unit) & 1u))
+                misses.push_back(name + " took placement decisions without a search");
+            continue;
+        }
+
+        // The search ends on one decision, or on a majority of three, at its last code
+        int code = searching.back().code;
+        int votes = 0, ones = 0;
+        for (auto decision = searching.rbegin(); decision != searching.rend() && decision->code == code; ++decision) {
+            ++votes;
+            ones += decision->out;
+        }
+        search[unit] = 2 * ones > votes ? code - 1 : code;
+        if (search[unit] == 0 || search[unit] == code_count - 1) {
+            if (!placing.empty())
+                misses.push_back(name + " ended its search at code " + std::to_string(search[unit]) +
+                                 " and still took placement decisions");
+            continue;
+        }
+
+        // Two decisions at the next code, the second a quarter step either side of the first
+        int next = search[unit] + 1;
+        bool ordered = placing.size() == 2 && placing[0].ref_offset == 2u &&
+                       placing[1].ref_offset == (placing[0].out ? 3u : 1u) && placing[0].code == next &&
+                       placing[1].code == next;
+        if (!ordered) {
+            std::string taken;
+            for (const auto& decision : placing)
+                taken += " (code " + std::to_string(decision.code) + ", offset " +
+                         std::to_string(decision.ref_offset) + ")";
+            misses.push_back(name + " ended its search at code " + std::to_string(search[unit]) +
+                             " and took placement decisions" + (taken.empty() ? " none" : taken));
+            continue;
+        }
+        quarter[unit] = 2 * placing[0].out + placing[1].out;
+    }
+    return place(search, quarter);
 }
 
 std::vector<int> lfsr_bits(int a, int b, std::size_t count)

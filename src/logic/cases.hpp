@@ -23,6 +23,7 @@ struct Case {
     std::array<double, unit_count> crossings{5.3, 4.7, 5.45, 4.6, 5.2, 5.7, 4.2};
     double reference_amps = 2e-3;
     double step_amps = 40e-6;
+    std::array<double, 2> offset_amps{10e-6, 20e-6};
     double offset_volts = 0.0;
     double noise_volts = 0.0;
     std::uint64_t seed = 1;
@@ -31,7 +32,9 @@ struct Case {
     double reset_cycles = 0.2;
 
     // Expected results
-    std::optional<TrimCodes> codes;    // default: the highest code below the reference, noise aside
+    std::optional<TrimCodes> codes;    // default: the placed codes, noise aside
+    std::optional<TrimCodes> search_codes;   // default without noise: the highest code below the reference
+    std::optional<int> threshold;
     std::optional<std::uint8_t> failed;
     bool decision_timeout = false;
     bool loop_timeout = false;
@@ -47,7 +50,8 @@ struct Case {
 };
 
 // Watches every ckpar edge: rst held for the bias wait after every change of the enabled set,
-// cmp_ck clocked only with cmp_done low, cmp_out read two cycles after cmp_done is seen, pins decodable
+// cmp_ck clocked only with cmp_done low, cmp_out read two cycles after cmp_done is seen, offset legs
+// on only while one unit is under trim, pins decodable
 class Monitor {
 public:
     explicit Monitor(std::size_t bias_wait);
@@ -67,7 +71,7 @@ private:
     std::size_t rst_run_ = 0;
     bool ck_ = false;
     std::uint64_t done_edge_ = 0;
-    std::vector<std::string> rst_misses_, ck_misses_, pin_misses_;
+    std::vector<std::string> rst_misses_, ck_misses_, offset_misses_, pin_misses_;
 };
 
 // Reads "key value" lines; '#' starts a comment. Throws on anything it does not know.
@@ -78,6 +82,27 @@ TrimPlant make_plant(const Case& test);
 
 // Highest code at which the unit reads below the reference without noise
 TrimCodes expected_codes(const TrimPlant& plant);
+
+// Threshold placement. A unit's quarter (0 to 3) says how far above the reference it reads at its
+// search code plus one, in quarters of a step; -1 leaves the unit out.
+struct Placement {
+    TrimCodes search{};
+    std::array<int, unit_count> quarter{};
+    int threshold = 0;                  // quarters of a step above the reference
+    TrimCodes codes{};
+};
+
+// Of the thresholds 0 to 3 quarters up, the one with the smallest spread of codes over the units
+// kept in, then the fewest units away from the most common code, then the lowest
+Placement place(const TrimCodes& search, const std::array<int, unit_count>& quarter);
+
+// The same from the plant's noise-free answers
+Placement expected_placement(const TrimPlant& plant);
+
+// The search codes and quarters that a loop's decisions give, from the comparator's history.
+// Units in timed_out are left out with the final code. Decisions out of order add to misses.
+Placement read_placement(const std::vector<Decision>& history, const TrimCodes& final_codes,
+                         std::uint8_t timed_out, std::vector<std::string>& misses);
 
 // Bits of x^a + x^b + 1 with an all-ones seed, from a bit history (b[n] = b[n-a] ^ b[n-b])
 std::vector<int> lfsr_bits(int a, int b, std::size_t count);

@@ -125,7 +125,7 @@ struct Lane::Impl {
         return sensed * plant.sense_ohms - reference * plant.reference_ohms + plant.offset_volts;
     }
 
-    void record(double volts)
+    void record(double volts, double noise)
     {
         Decision decision;
         decision.edge = pins.edge;
@@ -136,6 +136,7 @@ struct Lane::Impl {
             decision.code = decode_codes(pins)[decision.unit];
         decision.ref_offset = pins.ref_offset;
         decision.volts = volts;
+        decision.noise = noise;
         decision.out = volts > 0.0;
         history.push_back(decision);
     }
@@ -190,11 +191,12 @@ struct Lane::Impl {
 
         // The comparator sees cmp_ck just after the edge, and only while trim_en turns it on
         bool clock = pins.cmp_ck && pins.trim_en;
-        double volts = clock && !comparator.clocked() ? difference_volts() + comparator.noise() : 0.0;
+        double noise = clock && !comparator.clocked() ? comparator.noise() : 0.0;
+        double volts = clock && !comparator.clocked() ? difference_volts() + noise : 0.0;
         std::size_t decided = comparator.decisions();
         comparator.clock(clock, now, volts);
         if (comparator.decisions() != decided)
-            record(volts);
+            record(volts, noise);
 
         // Present the next user word once the logic has taken this one
         if (taking && pins.edge > 0 && next_word && !divider_held)

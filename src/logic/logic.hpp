@@ -69,6 +69,7 @@ struct Decision {
     int code = 0;                        // that unit's code
     unsigned ref_offset = 0;
     double volts = 0.0;                  // input with offset and noise
+    double noise = 0.0;                  // the noise in volts
     bool out = false;
 };
 

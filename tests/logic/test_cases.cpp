@@ -58,6 +58,124 @@ TEST_CASE("expected codes are the highest below the reference")
     CHECK(expected_codes(make_plant(test))[1] == 4);
 }
 
+TEST_CASE("placement keys are read and garbled ones refused")
+{
+    Case test = parse_case(minimal + "offset_amps 9e-6 21e-6\n"
+                                     "expect_search_codes 4 5 4 5 4 5 5\n"
+                                     "expect_threshold 3\n",
+                           "placement");
+    CHECK(test.offset_amps[0] == 9e-6);
+    CHECK(test.offset_amps[1] == 21e-6);
+    REQUIRE(test.search_codes);
+    CHECK(*test.search_codes == TrimCodes{4, 5, 4, 5, 4, 5, 5});
+    REQUIRE(test.threshold);
+    CHECK(*test.threshold == 3);
+    CHECK(make_plant(test).offset_current[1] == 21e-6);
+
+    // The legs default to a quarter and a half of the 40 uA step
+    Case plain = parse_case(minimal, "plain");
+    CHECK(make_plant(plain).offset_current[0] == 10e-6);
+    CHECK(make_plant(plain).offset_current[1] == 20e-6);
+
+    CHECK_THROWS_AS(parse_case(minimal + "offset_amps 10e-6\n", "one_leg"), std::invalid_argument);
+    CHECK_THROWS_AS(parse_case(minimal + "offset_amps -1e-6 2e-5\n", "negative"), std::invalid_argument);
+    CHECK_THROWS_AS(parse_case(minimal + "expect_threshold 4\n", "threshold"), std::invalid_argument);
+    CHECK_THROWS_AS(parse_case(minimal + "expect_search_codes 4 5 4\n", "short"), std::invalid_argument);
+}
+
+TEST_CASE("placement keeps the smallest spread, then the fewest away, then the lowest threshold")
+{
+    // Three units in the lowest quarter below four at the next code: a quarter up gives one code,
+    // and half a step up does too, so the lower is kept
+    Placement one = place({4, 5, 4, 5, 4, 5, 5}, {0, 3, 0, 3, 0, 3, 3});
+    CHECK(one.threshold == 1);
+    CHECK(one.codes == TrimCodes{5, 5, 5, 5, 5, 5, 5});
+
+    // Every threshold leaves a spread of one; three quarters up leaves one unit away
+    Placement fewest = place({4, 4, 4, 4, 4, 5, 5}, {3, 2, 1, 0, 0, 3, 3});
+    CHECK(fewest.threshold == 3);
+    CHECK(fewest.codes == TrimCodes{4, 5, 5, 5, 5, 5, 5});
+
+    // Quarters the other way round keep the lowest threshold
+    Placement low = place({4, 4, 4, 4, 4, 5, 5}, {3, 3, 3, 3, 3, 0, 1});
+    CHECK(low.threshold == 0);
+    CHECK(low.codes == TrimCodes{4, 4, 4, 4, 4, 5, 5});
+
+    // Equal spreads and equal counts away keep the lowest threshold
+    Placement tie = place({5, 5, 5, 5, 5, 5, 5}, {3, 3, 3, 3, 3, 3, 3});
+    CHECK(tie.threshold == 0);
+    CHECK(tie.codes == TrimCodes{5, 5, 5, 5, 5, 5, 5});
+
+    // A unit left out keeps its code and counts in no spread
+    Placement out = place({4, 10, 4, 5, 4, 5, 5}, {0, -1, 0, 1, 0, 1, 1});
+    CHECK(out.threshold == 1);
+    CHECK(out.codes == TrimCodes{5, 10, 5, 5, 5, 5, 5});
+}
+
+TEST_CASE("expected placement reads each unit's quarter above the reference")
+{
+    // Crossings a tenth, four tenths, six tenths and nine tenths of a step below the next code,
+    // one unit at each end of the range
+    Case test = parse_case(minimal + "crossings 4.9 4.6 4.4 4.1 5.05 -0.5 10.5\n", "quarters");
+    Placement expected = expected_placement(make_plant(test));
+    CHECK(expected.search == TrimCodes{4, 4, 4, 4, 5, 0, 10});
+    CHECK(expected.quarter == std::array<int, truce::unit_count>{0, 1, 2, 3, 3, -1, -1});
+    CHECK(expected.threshold == 0);
+    CHECK(expected.codes == TrimCodes{4, 4, 4, 4, 5, 0, 10});
+
+    // Legs twice as strong read every quarter lower
+    test.offset_amps = {20e-6, 40e-6};
+    CHECK(expected_placement(make_plant(test)).quarter[2] == 1);
+}
+
+TEST_CASE("the loop's placement is read from its decisions")
+{
+    auto decision = [](int unit, int code, unsigned offset, bool out) {
+        Decision taken;
+        taken.unit = unit;
+        taken.code = code;
+        taken.ref_offset = offset;
+        taken.out = out;
+        return taken;
+    };
+    std::vector<Decision> history;
+    for (int unit = 0; unit < truce::unit_count; ++unit) {
+        // Majority of three at code 5: above, below, above; then below at 4 three times
+        for (bool out : {true, false, true})
+            history.push_back(decision(unit, 5, 0, out));
+        for (int vote = 0; vote < 3; ++vote)
+            history.push_back(decision(unit, 4, 0, false));
+        if (unit == 6)
+            continue;
+        bool half = unit % 2 == 1;
+        history.push_back(decision(unit, 5, 2, half));
+        history.push_back(decision(unit, 5, half ? 3 : 1, unit >= 3));
+    }
+    std::vector<std::string> misses;
+    Placement seen = read_placement(history, {4, 4, 4, 4, 4, 4, 4}, 0x40, misses);
+    CHECK(misses.empty());
+    CHECK(seen.search == TrimCodes{4, 4, 4, 4, 4, 4, 4});
+    CHECK(seen.quarter == std::array<int, truce::unit_count>{0, 2, 0, 3, 1, 3, -1});
+
+    // Placement decisions at a unit whose search ended at the top code are a miss
+    std::vector<Decision> top;
+    top.push_back(decision(2, 10, 0, false));
+    top.push_back(decision(2, 10, 2, false));
+    top.push_back(decision(2, 10, 1, false));
+    misses.clear();
+    read_placement(top, {5, 5, 10, 5, 5, 5, 5}, 0, misses);
+    REQUIRE(misses.size() == 1);
+    CHECK(misses[0].find("unit 2 ended its search at code 10") != std::string::npos);
+
+    // A second decision on the wrong side of the first is a miss
+    std::vector<Decision> swapped{decision(0, 5, 0, true), decision(0, 5, 0, true), decision(0, 5, 0, true),
+                                  decision(0, 4, 0, false), decision(0, 4, 0, false), decision(0, 4, 0, false),
+                                  decision(0, 5, 2, true), decision(0, 5, 1, true)};
+    misses.clear();
+    read_placement(swapped, {4, 5, 5, 5, 5, 5, 5}, 0, misses);
+    CHECK(misses.size() == 1);
+}
+
 TEST_CASE("the reference LFSR gives known bits")
 {
     // PRBS7 equals the lane's own generator

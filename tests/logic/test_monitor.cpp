@@ -75,3 +75,25 @@ TEST_CASE("garbled pins miss")
     Monitor monitor = feed(1, 3, [](std::uint64_t edge, Pins& pins) { pins.legs[2] = edge == 2 ? 0x0b : 0x1f; });
     CHECK(monitor.misses().size() == 1);
 }
+
+TEST_CASE("offset legs on with no single unit under trim miss")
+{
+    // Unit 2 under trim with the legs on passes
+    Monitor placing = feed(1, 10, [](std::uint64_t edge, Pins& pins) {
+        pins.trim_en = true;
+        pins.sense = 0x04;
+        pins.ref_offset = edge >= 4 ? 2 : 0;
+    });
+    CHECK(placing.misses().empty());
+
+    // The same legs with trim_en low, or with two units sensed, miss
+    Monitor idle = feed(1, 10, [](std::uint64_t edge, Pins& pins) { pins.ref_offset = edge == 6 ? 1 : 0; });
+    REQUIRE(idle.misses().size() == 1);
+    CHECK(idle.misses()[0].find("offset legs on at edge 6") != std::string::npos);
+    Monitor two = feed(1, 10, [](std::uint64_t, Pins& pins) {
+        pins.trim_en = true;
+        pins.sense = 0x05;
+        pins.ref_offset = 3;
+    });
+    CHECK(!two.misses().empty());
+}
