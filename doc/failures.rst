@@ -881,6 +881,17 @@ Pattern switch inside a word
    the seed. The mux now follows the registered select, so the first word after the switch starts at
    bit 0.
 
+One threshold through the group of seven
+   The first trim loop kept, for every unit, the highest code below the reference cell. The units match
+   to about 0.3 % (sigma), far finer than a 2 % step, so the reference usually fell inside the tight group
+   of seven and left its two halves a whole step apart. The trim bench read more error after trim than
+   before it (0.143 to 1.333 % against 0.143 to 0.512 % at ss), and the Verilated loop over 30 000 dice
+   with the trim bench's mismatch and 1 mV rms of comparator noise (``trim_loop``, model) put 2.16 % of
+   dice over 1.5 % with the search's codes, with a 99th percentile of 1.565 %. The reference cell now has
+   offset legs of 0.5 and 1 %. Two more decisions a unit place it within a quarter of its step, and the
+   loop keeps the threshold that gives the smallest spread of codes. The same run then reads 0.0133 % of
+   dice over 1.5 % and a 99th percentile of 1.000 %.
+
 Logic flow
 ----------
 

@@ -380,9 +380,9 @@ make test
 ```
 
 `make test` is the project's test command. It runs under ctest the C++ unit tests of the route tool, of
-the lane measurement, of the characterisation, of the link model and of the logic bench, the Verilator
-lint of `rtl/`, an ngspice test of the even and odd UI measurement of the stream decks, the
-gate-skew measurement of the `l3_gate_skew` deck on stand-ins with set delays (`tests/l3/run_cases.sh`),
+the lane measurement, of the characterisation, of the link model, of the logic bench, of the trim
+bench's figures and of the trim loop's statistics, the Verilator lint of `rtl/`, an ngspice test of the
+even and odd UI measurement of the stream decks, the gate-skew measurement of the `l3_gate_skew` deck on stand-ins with set delays (`tests/l3/run_cases.sh`),
 the return-loss measurement of the `return_loss` deck on known loads (`tests/return_loss/run_cases.sh`),
 the settling measurement of the `r11_enable_step` deck on currents with known answers
 (`tests/r11/run_cases.sh`), a check that the sequencer's `BIAS_WAIT`, the logic bench and the
@@ -548,8 +548,9 @@ sample moved by up to a factor of 1.7 with the load of the machine, while its it
 | decisions | 42 to 43 | 42 to 43 | 42 | |
 | CPU a sample | 25.7 to 43.5 s | 28.3 to 50.6 s | 31.7 to 42.3 s | |
 
-Note that the error before trim is below the error after it in most samples. Before trim every unit
-lies within 0.73 % of the mean of the seven, while the loop leaves each one up to a 2 % step below the
+These runs used the loop before threshold placement, with the reference cell's offset legs off. Note
+that the error before trim is below the error after it in most samples. Before trim every unit lies
+within 0.73 % of the mean of the seven, while that loop leaves each one up to a 2 % step below the
 reference cell, and that step sets the error after trim. The planted fault `trim_legs_ten_times_long`
 draws the ten legs of unit 5 at L = 5 µm instead of 0.5 µm. In a patched copy (`signoff sim
 signoff/truce.toml trim --corner tt,ss,ff --samples 2 -j 2`) the unit ended at code 10 in every run and
@@ -559,6 +560,48 @@ so `model_trim_failed_units` reads 1 at tt, ss and ff (the faults of the CI run 
 commit bbbc3c3).
 A sample takes longer than the CI budget allows (`signoff/pending`, trim-cpu). `build/bin/test_trim`,
 part of `make test`, checks the figures on known currents and codes.
+
+### Trim loop over many dice
+
+Eight samples a corner say little about how often the trim row is missed, so the `trim_loop` bench
+(`build/bin/truce_trim_loop`) runs the Verilated `truce_trim` over 30 000 dice on a plant, at the trim
+bench's timing (codes applied a cycle after they are written, the 256-cycle bias wait after every change
+of the sensed unit, the comparator's answer at the next ckpar edge). Each die is drawn from the figures
+in `tests/cases/trim_loop/ci_11fe186.txt`, which `truce_trim_loop --derive` wrote from the `decisions.csv`
+and `command.log` of the trim bench's 24 samples in the CI run of commit 11fe186. The reference less sense
+voltage that a unit reads at its two decided codes gives its step and the code at which it meets the
+reference, and the voltages that the comparator read as 0 and as 1 bracket its threshold.
+
+| Figure of the plant | tt | ss | ff |
+|---|---|---|---|
+| Step at the sense resistor | 11.17 mV | 13.27 mV | 9.62 mV |
+| Mean position of the seven less code 5, mean and sigma | 0.47, 0.41 step | 0.40, 0.36 step | 0.40, 0.44 step |
+| Comparator threshold, mean and sigma | −1.25, 1.47 mV | −0.41, 1.44 mV | −3.01, 2.85 mV |
+| A unit against the mean of its seven, sigma (pooled) | 0.156 step (0.31 %) | | |
+| A unit's step against the mean step, sigma (pooled) | 2.3 % | | |
+
+A third of the dice take each corner's figures. Units, legs, common shift and threshold are Gaussian,
+from fixed seeds named in the program, and the offset legs are nominal (a quarter and a half of a step).
+No deck of the project prints the comparator's input-referred noise, so every decision takes 1 mV rms,
+as the design review's loop model did. The worst error of a die is taken against the mean of its seven
+units, as the trim row takes it, with the units' currents at the search's codes and at the placed codes.
+
+The figures below come from `taskset -c 2 signoff sim signoff/truce.toml trim_loop --out
+build/sim-trim_loop` in a working tree, which took 16.4 s of CPU. They are model figures, the RTL's
+decisions on a plant, not transistor runs.
+
+| Dice | Over 1.5 %, search's codes | Over 1.5 %, placed | 99th percentile, search's codes | 99th percentile, placed |
+|---|---|---|---|---|
+| tt, 10 000 | 2.20 % | 0.01 % | 1.563 % | 0.999 % |
+| ss, 10 000 | 1.49 % | 0.01 % | 1.534 % | 0.949 % |
+| ff, 10 000 | 2.79 % | 0.02 % | 1.589 % | 1.045 % |
+| All 30 000 | 2.16 % | 0.0133 % (4 dice) | 1.565 % | 1.000 % |
+
+At code 5, before any trim, the 99th percentile is 0.934 %. No die left a unit at a range limit or timed
+out. The row `trim_loop_share_over` holds the share over 1.5 % after placement to 0.1 %, and
+`trim_loop_error_p99` prints the 99th percentile. `build/bin/test_trim_loop`, part of `make test`,
+checks the derivation on two runs with known positions and the share and percentile on known values,
+and refuses missing or garbled runs and statistics.
 
 ## Layout
 
@@ -657,6 +700,7 @@ but each part cost 15 to 30 % more CPU (the lane runs 49.7 CPU-minutes, the trim
 | trim[u][9:0] | in | thermometric leg enables of unit u (code 5 has legs 0 to 4 on) |
 | sense[u] | in | steers unit u into the sense resistor and holds its switch pair off |
 | trim_en, cmp_ck | in | reference cell and comparator on, comparator clock |
+| ref_offset[1:0] | in | offset legs of the reference cell: bit 0 adds 10 µA (0.5 %), bit 1 adds 20 µA (1 %); low outside the placement decisions of trim |
 | cmp_done, cmp_out | out | comparator decided; 1 when the unit under trim carries more current than the reference |
 | padp, padn | out | current-mode output to the pads |
 
@@ -688,9 +732,24 @@ until it falls, so every unit keeps the highest code at which it reads below the
 majority of three decisions at code 5 and wherever a decision would end the search. Both comparator
 outputs pass through two-flop synchronisers, cmp_out is read two cycles after cmp_done is seen high, and
 cmp_done must be seen low before cmp_ck rises again. The loop leaves 16 cycles after every code step. A
-decision times out after 64 cycles and the whole loop after 16384 cycles. A unit that ends at code 0 or 10
-is reported as failed, a unit whose decision timed out is left at code 5, and the loop goes on to the
-next unit either way.
+decision times out after 64 cycles and the whole loop after 16384 cycles. A unit whose search ends at
+code 0 or 10 is reported as failed, a unit whose decision timed out is left at code 5, and the loop goes
+on to the next unit either way.
+
+The units match far more closely than a 2 % step, so the loop also places the threshold. Each unit whose
+search ended at codes 1 to 9 takes two more decisions at its code plus one, against the reference cell
+raised by its offset legs: first by 1 % (ref_offset = 2), then by 1.5 % (3) if the unit still read above
+it or by 0.5 % (1) if not. The two answers give the quarter of the step in which the unit lies above the
+reference, and the unit's search code is written back. ref_offset is 0 outside these decisions. Once the
+last unit is done, the loop compares the four thresholds, the reference raised by 0, 0.5, 1 and 1.5 %. A
+threshold k quarters up moves a unit one code up when the unit's quarter is below k. The loop keeps the
+threshold with the smallest spread of codes (largest less smallest) over the placed units, then the
+fewest placed units away from their most common code, then the lowest threshold, and writes those codes.
+A unit that ended its search at 0 or 10, or timed out, takes no placement decision, counts in no spread
+and keeps its code. A placed unit written at code 10 is reported as failed too, and no code above 10 is
+ever written. The PLACEMENT register reads back the kept threshold and every unit's quarter. At the trim
+bench's timing the loop took at most 3082 ckpar edges and 71 decisions a die in the `trim_loop` run
+below, against 2404 edges for 42 decisions without placement.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -701,7 +760,7 @@ next unit either way.
 | reg_read_data[15:0] | out | register at reg_address, one cycle later |
 | user_word[31:0] | in | user data, bit 0 sent first |
 | word_take | out | user_word is taken at the end of this cycle |
-| rst, short_mode, bias_en, pre, main, post, sign, trim, sense, trim_en, cmp_ck, d | out | the lane's controls and data, as in "Ports" |
+| rst, short_mode, bias_en, pre, main, post, sign, trim, sense, trim_en, cmp_ck, ref_offset, d | out | the lane's controls and data, as in "Ports" |
 
 ### Registers
 
@@ -714,6 +773,7 @@ next unit either way.
 | 0x10 to 0x16 | TRIM0 to TRIM6 | [3:0] code of the unit (a write above 10 gives 10) | 5 | read, write for test |
 | 0x17 | STATUS | [0] trim done, [1] decision time-out, [2] loop time-out, [3] mission data, [4] cmp_done and [5] cmp_out after their synchronisers, [14:8] failed units | 0 | read |
 | 0x18 | TIMEOUTS | [6:0] units with a decision time-out | 0 | read |
+| 0x19 | PLACEMENT | [1:0] kept threshold in quarters of a step (0.5 % each) above the reference, [2u+3:2u+2] quarter of unit u | 0 | read |
 
 A write that turns a cell on or off (a tap to or from off, or a TEST sense or trim_en bit) is applied by
 the sequencer. rst rises, the new cells turn on or off a cycle later, and rst falls again after the bias
@@ -722,9 +782,12 @@ and loads the preset of the new mode into the CELL registers, while the trim cod
 write restarts the new pattern from its seed at the next word.
 
 The logic benches simulate RTL, which no analog corner bears on. `signoff sim signoff/truce.toml logic
---corner tt` runs the Verilator bench, whose 21 cases in `tests/cases/logic/` close the trim loop around
-a comparator model with offset, noise and sub-cycle decision times, and the Icarus reset bench. Both
-end with 0 failures and 0 unknown outputs in about 3 s of CPU.
+--corner tt` runs the Verilator bench, whose 26 cases in `tests/cases/logic/` close the trim loop around
+a comparator model with offset, noise, offset legs and sub-cycle decision times, and the Icarus reset
+bench. The bench reads every unit's search code and quarter from the comparator's own decisions, applies
+the placement rule to them and checks the written codes, the PLACEMENT register and that no trim register
+holds a code above 10. Both end with 0 failures and 0 unknown outputs, in 0.6 s of CPU in a working tree
+(`signoff sim signoff/truce.toml logic`).
 
 ### Logic flow
 
@@ -800,6 +863,7 @@ took 54 and 63 s of it, and the detailed router's passes after pin access 103 an
 | `src/model/` | the link model: route, far-end waveform, statistical eye, training and long runs |
 | `rtl/` | the SystemVerilog logic, one module a file |
 | `src/logic/` | the Verilated logic as the `truce_logic` library, and the `truce_logic` command bench |
+| `src/trim/` | the `truce_trim` bench on transistors and `truce_trim_loop`, the trim loop over many dice |
 | `src/datasheet/` | `truce_datasheet`, which writes the README's results tables from a sign-off run |
 | `flow/` | the logic flow script, its ORFS settings, constraints and report reading |
 | `tables/` | gm/ID and inverter-delay tables with their decks |
