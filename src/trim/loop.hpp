@@ -27,7 +27,9 @@ struct LoopStatistics {
     std::vector<CornerStatistics> corners;
 };
 
-// From a folder of trim bench runs, one folder a sample, each with its command.log and decisions.csv
+// From a folder of trim bench runs, one folder a sample, each with its command.log and decisions.csv.
+// tests/cases/trim_loop/ci_11fe186.txt holds those of the trim bench's 24 samples in the CI run of
+// commit 11fe186.
 LoopStatistics derive_statistics(const std::filesystem::path& runs);
 
 // "key value" lines, after a first line that names the run
