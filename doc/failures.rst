@@ -949,6 +949,17 @@ Antennas after detailed routing
    glibc's malloc gave the same layout in 309 s. In scratch runs of detailed routing alone on that
    layout's global routes, jemalloc took 184 s of CPU and glibc's malloc 207 s.
 
+Threshold scored in one cycle
+   The first logic of threshold placement scored a candidate threshold in one cycle: the seven units'
+   codes, their range, and for each unit the number of units at its code. ``taskset -c 2 signoff sim
+   signoff/truce.toml logic_flow`` then read -10.336 ns of setup slack at the slow corner, on paths from
+   the quarters through that count into the best score, and -0.907 ns on a path from the loop's state
+   into the enables of the search codes. The loop now compares one pair of units a cycle and adds the
+   matches up two cycles later, takes the codes that it writes from a register, and flags the loop
+   time-out a cycle ahead, so the counter's compare no longer sits in front of the state's paths. The
+   next run met every row, with 0.234 ns of setup slack at the slow corner, and took 334 s of CPU
+   against 776 s.
+
 Output array layout
 -------------------
 

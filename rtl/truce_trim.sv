@@ -40,7 +40,8 @@ module truce_trim #(
     localparam int LOOP_BITS = $clog2(LOOP_TIMEOUT + 1);
 
     typedef enum logic [3:0] {
-        IDLE, UNIT, BIAS, SETTLE, WAIT_HIGH, HOLD, WAIT_LOW, FINISH, SELECT, WRITE, DONE
+        IDLE, UNIT, BIAS, SETTLE, WAIT_HIGH, HOLD, WAIT_LOW, FINISH, PREPARE, COUNT, SCORE, KEEP, PLACE, WRITE,
+        DONE
     } state_t;
 
     typedef enum logic [1:0] { SEARCH, PLACE_FIRST, PLACE_SECOND } phase_t;
@@ -57,14 +58,16 @@ module truce_trim #(
     logic [COUNT_BITS-1:0]  count;
     logic [TIMER_BITS-1:0]  timer;
     logic [LOOP_BITS-1:0]   loop_count;
+    logic                   loop_expired;
     logic                   done_meta, out_meta;
     phase_t                 phase;
     logic [1:0]             answers, candidate;
     logic [27:0]            search_codes;
     logic [6:0]             placed;
-    logic [2:0]             write_unit;
-    logic [3:0]             best_spread;
-    logic [2:0]             best_away;
+    logic [27:0]            candidate_codes;
+    logic [2:0]             scan_unit, scan_other, same, most, members, write_unit;
+    logic [3:0]             low, high, spread_now, best_spread;
+    logic [2:0]             away_now, best_away;
 
     // Two-flop synchronisers on the comparator
     always_ff @(posedge ckpar or posedge areset) begin
@@ -121,40 +124,49 @@ module truce_trim #(
         end
     end
 
-    // Codes, spread and units away from the most common code at the candidate threshold.
-    // Raising the threshold by k quarters moves a unit up one code when its quarter is below k.
-    logic [27:0] candidate_codes;
-    logic [3:0]  low, high, spread_now, final_code;
-    logic [2:0]  members, most, same, away_now;
+    // Codes at the candidate threshold, the pair of units being compared and the code to write.
+    // A threshold k quarters up moves a unit one code up when its quarter is below k.
+    logic [27:0] next_codes;
+    logic [3:0]  scanned_code, other_code, written_code;
+    logic        better;
 
     always_comb begin
-        low = 4'd15;
-        high = 4'd0;
-        members = 3'd0;
-        most = 3'd0;
         for (int u = 0; u < 7; u++)
-            candidate_codes[4 * u +: 4] = search_codes[4 * u +: 4] + {3'd0, quarters[2 * u +: 2] < candidate};
-        for (int u = 0; u < 7; u++) begin
-            if (placed[u]) begin
-                members = members + 3'd1;
-                if (candidate_codes[4 * u +: 4] < low)
-                    low = candidate_codes[4 * u +: 4];
-                if (candidate_codes[4 * u +: 4] > high)
-                    high = candidate_codes[4 * u +: 4];
+            next_codes[4 * u +: 4] = search_codes[4 * u +: 4] + {3'd0, quarters[2 * u +: 2] < candidate};
+        scanned_code = candidate_codes[4 * scan_unit +: 4];
+        other_code = candidate_codes[4 * scan_other +: 4];
+        written_code = candidate_codes[4 * write_unit +: 4];
+        better = candidate == 2'd0 || {spread_now, away_now} < {best_spread, best_away};
+    end
+
+    // Count the placed units at each unit's code two cycles behind the scan, so that no cycle both
+    // compares a pair and adds it up
+    logic       match, match_valid, match_last, tally_valid;
+    logic [2:0] tally;
+
+    always_ff @(posedge ckpar or posedge areset) begin
+        if (areset) begin
+            match       <= 1'b0;
+            match_valid <= 1'b0;
+            match_last  <= 1'b0;
+            tally_valid <= 1'b0;
+            tally       <= 3'd0;
+            same        <= 3'd0;
+            most        <= 3'd0;
+        end else begin
+            match       <= placed[scan_unit] && placed[scan_other] && other_code == scanned_code;
+            match_valid <= state == COUNT;
+            match_last  <= scan_other == LAST_UNIT;
+            tally_valid <= match_valid && match_last;
+            if (match_valid) begin
+                tally <= same + {2'd0, match};
+                same  <= match_last ? 3'd0 : same + {2'd0, match};
             end
+            if (state == PREPARE)
+                most <= 3'd0;
+            else if (tally_valid && tally > most)
+                most <= tally;
         end
-        for (int u = 0; u < 7; u++) begin
-            same = 3'd0;
-            for (int v = 0; v < 7; v++)
-                if (placed[u] && placed[v] && candidate_codes[4 * v +: 4] == candidate_codes[4 * u +: 4])
-                    same = same + 3'd1;
-            if (same > most)
-                most = same;
-        end
-        spread_now = members == 3'd0 ? 4'd0 : high - low;
-        away_now = members - most;
-        final_code = search_codes[4 * write_unit +: 4] +
-                     {3'd0, quarters[2 * write_unit +: 2] < threshold};
     end
 
     always_ff @(posedge ckpar or posedge areset) begin
@@ -172,6 +184,7 @@ module truce_trim #(
             count            <= '0;
             timer            <= '0;
             loop_count       <= '0;
+            loop_expired     <= 1'b0;
             sense            <= 7'd0;
             trim_en          <= 1'b0;
             cmp_ck           <= 1'b0;
@@ -182,6 +195,14 @@ module truce_trim #(
             search_codes     <= {7{RESET_CODE}};
             quarters         <= 14'd0;
             placed           <= 7'd0;
+            candidate_codes  <= {7{RESET_CODE}};
+            scan_unit        <= 3'd0;
+            scan_other       <= 3'd0;
+            members          <= 3'd0;
+            low              <= 4'd0;
+            high             <= 4'd0;
+            spread_now       <= 4'd0;
+            away_now         <= 3'd0;
             write_unit       <= 3'd0;
             threshold        <= 2'd0;
             best_spread      <= 4'd0;
@@ -196,7 +217,11 @@ module truce_trim #(
             if (state != IDLE && state != DONE)
                 loop_count <= loop_count + 1'b1;
 
-            if (state != IDLE && state != DONE && loop_count == LOOP_BITS'(LOOP_TIMEOUT - 1)) begin
+            // Flag the loop time-out a cycle ahead, to keep the counter's compare off the state's paths
+            loop_expired <= state != IDLE && state != DONE && !loop_expired &&
+                            loop_count == LOOP_BITS'(LOOP_TIMEOUT - 2);
+
+            if (loop_expired && state != DONE) begin
                 // Give up on the whole loop and leave the unit at its reset code
                 loop_timeout <= 1'b1;
                 sense        <= 7'd0;
@@ -376,25 +401,74 @@ module truce_trim #(
                             sense     <= 7'd0;
                             trim_en   <= 1'b0;
                             candidate <= 2'd0;
-                            state     <= SELECT;
+                            state     <= PREPARE;
                         end else begin
                             code_unit <= code_unit + 3'd1;
                             state     <= UNIT;
                         end
                     end
 
+                    // Take the codes of the next candidate threshold
+                    PREPARE: begin
+                        candidate_codes <= next_codes;
+                        scan_unit       <= 3'd0;
+                        scan_other      <= 3'd0;
+                        members         <= 3'd0;
+                        low             <= 4'd15;
+                        high            <= 4'd0;
+                        state           <= COUNT;
+                    end
+
+                    // Scan every pair of units, one a cycle, and the range of the placed units' codes
+                    COUNT: begin
+                        if (scan_other == 3'd0 && placed[scan_unit]) begin
+                            members <= members + 3'd1;
+                            if (scanned_code < low)
+                                low <= scanned_code;
+                            if (scanned_code > high)
+                                high <= scanned_code;
+                        end
+                        if (scan_other == LAST_UNIT) begin
+                            scan_other <= 3'd0;
+                            if (scan_unit == LAST_UNIT)
+                                state <= SCORE;
+                            else
+                                scan_unit <= scan_unit + 3'd1;
+                        end else begin
+                            scan_other <= scan_other + 3'd1;
+                        end
+                    end
+
+                    // Wait for the last pairs to be counted
+                    SCORE: begin
+                        if (!match_valid && !tally_valid) begin
+                            spread_now <= members == 3'd0 ? 4'd0 : high - low;
+                            away_now   <= members - most;
+                            state      <= KEEP;
+                        end
+                    end
+
                     // Keep the lowest threshold with the smallest spread, then the fewest units away
-                    SELECT: begin
-                        if (candidate == 2'd0 || {spread_now, away_now} < {best_spread, best_away}) begin
+                    KEEP: begin
+                        if (better) begin
                             best_spread <= spread_now;
                             best_away   <= away_now;
                             threshold   <= candidate;
                         end
-                        candidate <= candidate + 2'd1;
                         if (candidate == 2'd3) begin
-                            write_unit <= 3'd0;
-                            state      <= WRITE;
+                            candidate <= better ? candidate : threshold;
+                            state     <= PLACE;
+                        end else begin
+                            candidate <= candidate + 2'd1;
+                            state     <= PREPARE;
                         end
+                    end
+
+                    // Take the codes of the kept threshold
+                    PLACE: begin
+                        candidate_codes <= next_codes;
+                        write_unit      <= 3'd0;
+                        state           <= WRITE;
                     end
 
                     // Write the placed codes; a unit placed at the top code has failed
@@ -402,8 +476,8 @@ module truce_trim #(
                         code_unit <= write_unit;
                         if (placed[write_unit]) begin
                             code_write <= 1'b1;
-                            code_value <= final_code;
-                            if (final_code == TOP_CODE)
+                            code_value <= written_code;
+                            if (written_code == TOP_CODE)
                                 failed[write_unit] <= 1'b1;
                         end
                         if (write_unit == LAST_UNIT) begin

@@ -747,9 +747,11 @@ threshold with the smallest spread of codes (largest less smallest) over the pla
 fewest placed units away from their most common code, then the lowest threshold, and writes those codes.
 A unit that ended its search at 0 or 10, or timed out, takes no placement decision, counts in no spread
 and keeps its code. A placed unit written at code 10 is reported as failed too, and no code above 10 is
-ever written. The PLACEMENT register reads back the kept threshold and every unit's quarter. At the trim
-bench's timing the loop took at most 3082 ckpar edges and 71 decisions a die in the `trim_loop` run
-below, against 2404 edges for 42 decisions without placement.
+ever written. The PLACEMENT register reads back the kept threshold and every unit's quarter. The
+thresholds are compared one pair of units a cycle, in about 60 cycles each, to keep the logic within
+its clock period at the slow corner. At the trim bench's timing the loop took at most 3295 ckpar edges
+and 71 decisions a die in the `trim_loop` run below, against 2404 edges for 42 decisions without
+placement.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -832,24 +834,24 @@ detailed routing. The script runs the tools on jemalloc (`libjemalloc.so.2`, Deb
 `libjemalloc2`) and stops if it is missing, because pin access spends about a third of its CPU in
 glibc's malloc and free.
 
-The figures below come from `taskset -c 4,5 signoff sim signoff/truce.toml logic_flow`, which runs the
-flow on two cores. The slack figures come from OpenSTA on the final database with the parasitics that
-the flow extracts once, with its own rules, for both corners. The violations are those of the detailed
-router and of the antenna check.
+The figures below come from `taskset -c 2 signoff sim signoff/truce.toml logic_flow --out
+build/sim-logic_flow` in a working tree, which ran the flow's two threads on one core. The slack figures
+come from OpenSTA on the final database with the parasitics that the flow extracts once, with its own
+rules, for both corners. The violations are those of the detailed router and of the antenna check.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Route violations | 0 | 0 |
-| Setup slack, slow corner | 0.190 ns | ≥ 0 |
-| Hold slack, slow corner | 0.499 ns | ≥ 0 |
-| Setup slack, fast corner | 2.166 ns | ≥ 0 |
-| Hold slack, fast corner | 0.123 ns | ≥ 0 |
+| Setup slack, slow corner | 0.234 ns | ≥ 0 |
+| Hold slack, slow corner | 0.486 ns | ≥ 0 |
+| Setup slack, fast corner | 2.180 ns | ≥ 0 |
+| Hold slack, fast corner | 0.119 ns | ≥ 0 |
 
-The routed logic has 2265 cells (428 flip-flops and 335 repair buffers among them) in 23 991 µm², plus
-11 antenna diodes and 864 tap cells, on a core of 65 863 µm². The flow took 297 s of CPU and 200 s of
-wall time, and a run of the script by hand on two cores (`taskset -c 4,5 flow/truce_flow.sh`) took
-363 s and 247 s for the same layout, while other work kept about six of the eight cores busy. Pin access
-took 54 and 63 s of it, and the detailed router's passes after pin access 103 and 141 s.
+The routed logic has 563 flip-flops, 2029 other logic cells, 453 repair buffers and 130 clock buffers
+and inverters, plus 8 antenna diodes and 1186 tap cells, 34 917 µm² in all on a core of 91 663 µm². The
+flow took 334 s of CPU and 337 s of wall time. Threshold placement added 135 flip-flops to the 428 of
+the logic before it, whose flow took 297 s of CPU on two cores (`taskset -c 4,5 signoff sim
+signoff/truce.toml logic_flow`).
 
 ## Layout of the repository
 
