@@ -587,7 +587,7 @@ as the design review's loop model did. The worst error of a die is taken against
 units, as the trim row takes it, with the units' currents at the search's codes and at the placed codes.
 
 The figures below come from `taskset -c 2 signoff sim signoff/truce.toml trim_loop --out
-build/sim-trim_loop` in a working tree, which took 16.4 s of CPU. They are model figures, the RTL's
+build/sim-trim_loop` in a working tree, which took 10.8 s of CPU. They are model figures, the RTL's
 decisions on a plant, not transistor runs.
 
 | Dice | Over 1.5 %, search's codes | Over 1.5 %, placed | 99th percentile, search's codes | 99th percentile, placed |
@@ -788,7 +788,7 @@ The logic benches simulate RTL, which no analog corner bears on. `signoff sim si
 a comparator model with offset, noise, offset legs and sub-cycle decision times, and the Icarus reset
 bench. The bench reads every unit's search code and quarter from the comparator's own decisions, applies
 the placement rule to them and checks the written codes, the PLACEMENT register and that no trim register
-holds a code above 10. Both end with 0 failures and 0 unknown outputs, in 0.6 s of CPU in a working tree
+holds a code above 10. Both end with 0 failures and 0 unknown outputs, in 0.8 s of CPU in a working tree
 (`signoff sim signoff/truce.toml logic`).
 
 ### Logic flow
