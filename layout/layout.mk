@@ -33,13 +33,13 @@ $(GDSTK_LIB): $(GDSTK_SOURCE)/CMakeLists.txt
 	cmake -S $(GDSTK_SOURCE) -B $(GDSTK_DIR)/build -DGDSTK_BUILD_EXAMPLES=OFF -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(GDSTK_DIR)/build --target gdstk -j $(JOBS)
 
-build/bin/drv_array_layout: layout/drv_array/drv_array.cpp $(GDSTK_LIB)
+build/bin/drv_array_layout: layout/drv_array/drv_array.cpp layout/drv_array/current_table.hpp $(GDSTK_LIB)
 	mkdir -p $(@D)
 	g++ -std=c++17 -O2 -Wall -Wextra -isystem $(GDSTK_SOURCE)/include -o $@ $< $(GDSTK_LIB) -lqhull_r -lz
 
 build/gds/drv_array.gds: build/bin/drv_array_layout
 	mkdir -p $(@D)
-	$< $@
+	$< $@ build/gds/drv_array_currents.txt
 
 # Plot of the array, through KLayout's Python module
 layout-plot: build/gds/drv_array.gds
