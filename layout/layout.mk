@@ -44,3 +44,8 @@ build/gds/drv_array.gds: build/bin/drv_array_layout
 # Plot of the array, through KLayout's Python module
 layout-plot: build/gds/drv_array.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/drv_array_layout.png
+
+# Headroom deck at ss on the array's rc extraction, at both ends of the temperature range, outside CI
+.PHONY: r8-headroom-rc
+r8-headroom-rc: build/gds/drv_array.gds
+	signoff sim benches/rc/rc.toml r8_headroom --corner ss --out build/rc/r8_headroom
