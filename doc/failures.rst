@@ -966,6 +966,33 @@ Headroom deck on the extracted array
    same margins as the device probes did (59.62 and 75.54 mV at ss, ``signoff sim signoff/truce.toml
    r8_headroom --corner ss --schematic``), and on the extracted array 58.77 and 75.58 mV.
 
+Wiring too thin for its currents
+   The first drawn array was signed off on a capacitance extraction, which hides wire resistance. Its
+   rc extraction (``signoff sim benches/rc/rc.toml r8_headroom --corner ss``) read the worst cascode
+   36.3 mV above VDSsat at 125 C against 75.6 mV on the capacitance extraction, the worst switch 0.1 mV
+   against 55.8 mV, and padn 117 mV lower. All the terminations' current came from one pin at the
+   bottom of a 0.6 um met3 bus with six via2 cuts, each switch drain had one via1 and one via2 cut
+   behind a met4 tree of 1 to 2 um tracks, and the common lines were single met1 strips. At 125 C that
+   wiring was 3 to 5 times over the limits of the technology LEF, taken at 0.282 of their 90 C figures.
+   The array is now drawn against a table of current, limit and drop for every wire and cut group, with
+   cut rows along every strip, met3 and met4 plates over the switches, a met4 tree of 2 to 10 um tracks
+   and termination straps with vdd pins of their own. The same run reads the worst cascode 59.2 mV above
+   VDSsat, the switches 61.2 mV, and padn 6.3 mV below the capacitance extraction.
+
+Termination straps fed through the vdd bus
+   A first redraw tied the termination straps to the met5 vdd bus of the gate circuits with one via4
+   each. The rc extraction takes a net's port at one of its labels, here the bus pin at the bottom of
+   the column, so the terminations drew their current up about 80 um of bus and through those cuts, and
+   padn read 12.8 mV below the capacitance extraction at ss and 125 C. The straps are now pieces of their own,
+   each with its own vdd pin, which the level above joins (``joined`` in the configurations), and padn
+   reads 6.3 mV below it.
+
+Pad nets with different neighbours
+   The same redraw ran the met5 vss bus over the inner ends of padn's drain plates and left padp's clear,
+   so padn carried 3.1 fF more wiring capacitance than padp (``signoff extract signoff/drv_array.toml
+   drv_array``). The buses now stay within 6.4 um of the axis, 0.9 um clear of every drain plate, and
+   each pad net carries 137.6 fF.
+
 Trim bench
 ----------
 
