@@ -650,6 +650,21 @@ signoff/drv_array.toml drv_array`). The lane architecture budgets 400 fF a side 
 capacitance. Every lane, model and block run of `signoff/truce.toml` simulates this extraction in place
 of the array's schematic, and the array's wire loads are gone from `circuits/wire_loads.spice`.
 
+The review decks that see the array were run again on the redrawn one in a working tree, one at a time
+on one core, with `signoff sim signoff/truce.toml BENCH --corner C` (extracted array, capacitance
+only). Every row they hold is met.
+
+| Deck | Corner | Figures | CPU |
+|---|---|---|---|
+| `return_loss` | tt | 18.76 and 18.00 dB at −40 and 125 °C | 27 s |
+| `r8_headroom` | ss | source 58.77 mV at −40 °C, cascode 75.58 mV at 125 °C | 11 s |
+| `r9_cell` | ss | kick of 2.94 mV on vbn and 3.41 mV on vbc | 260 s |
+| `l3_gate_skew` | tt, ss | 2.22 and 5.90 ps | 36 and 34 s |
+| `r11_enable_step` | ss | 10 and 11 cycles from trim, 9 and 10 from the short-route preset, at −40 and 125 °C | 117 s |
+
+On the first drawn array the CI run of commit 11fe186 read 20.31 and 19.50 dB, the same headroom,
+kicks of 2.95 and 3.09 mV, 2.32 and 6.12 ps and the same cycles.
+
 ### Headroom on the rc extraction
 
 `make r8-headroom-rc` runs the `r8_headroom` deck at ss at both temperature ends with the array as an
