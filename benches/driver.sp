@@ -90,7 +90,7 @@ iacn 0 padn dc 0 ac 0
 * place the blocks and their wire loads
 xbias iref en vbn vbc vddb 0 bias
 xwl_bias vbn vbc 0 wl_bias
-xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
+xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref tlo tlo
 + t0hi t0hi t0hi t0hi t0hi t0lo t0lo t0lo t0lo t0lo
 + thi thi thi thi thi tlo tlo tlo tlo tlo
 + thi thi thi thi thi tlo tlo tlo tlo tlo

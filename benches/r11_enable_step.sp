@@ -69,7 +69,7 @@ xwl_predrv11 gp11 gn11 cen11 0 wl_predrv
 * output stage, comparator loads, pads and the matched far end
 xbias iref en vbn vbc vdd 0 bias
 xwl_bias vbn vbc 0 wl_bias
-xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
+xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref lo lo
 + hi hi hi hi hi lo lo lo lo lo
 + hi hi hi hi hi lo lo lo lo lo
 + hi hi hi hi hi lo lo lo lo lo

@@ -86,7 +86,7 @@ rforce force padn 1e12
 * place the blocks and their wire loads
 xbias iref en vbn vbc vdd 0 bias
 xwl_bias vbn vbc 0 wl_bias
-xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
+xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref tlo tlo
 + t0hi t0hi t0hi t0hi t0hi t0mid t0mid t0mid t0mid t0lo
 + thi thi thi thi thi tmid tmid tmid tmid tlo
 + thi thi thi thi thi tmid tmid tmid tmid tlo

@@ -106,7 +106,7 @@ rfar padp padn 100
 * place the output stage at trim code 5, or at code 9 with legs 5 to 8 on mid
 xbias iref en vbn vbc vdd 0 bias
 xwl_bias vbn vbc 0 wl_bias
-xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
+xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref lo lo
 + hi hi hi hi hi mid mid mid mid lo
 + hi hi hi hi hi mid mid mid mid lo
 + hi hi hi hi hi mid mid mid mid lo

@@ -1,5 +1,5 @@
 * Driver current sources
-.subckt drv_sources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
+.subckt drv_sources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref ref_offset0 ref_offset1
 + trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6 trim0_7 trim0_8 trim0_9 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6 trim1_7 trim1_8 trim1_9 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim2_6 trim2_7 trim2_8 trim2_9 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim3_6 trim3_7 trim3_8 trim3_9 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim4_6 trim4_7 trim4_8 trim4_9 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 trim5_6 trim5_7 trim5_8 trim5_9 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 trim6_6 trim6_7 trim6_8 trim6_9
 + vdd vss
 
@@ -178,4 +178,15 @@ xfine11 src11 vbn vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 nf=3 ad=2.417 as=
 
 * reference unit source, 2.0 mA
 xref srcref vbn vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=100 ad=58 as=59.16 pd=429 ps=437.6
+
+* reference offset legs of 0.5 and 1 %, off outside the placement decisions
+* two unit fingers in series give 8.9 uA at tt, nearer a quarter step than a finger over a double finger (12.3 uA)
+xoffset0_top offset0 vbn offset0_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoffset0_bottom offset0_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* enable switch as on a trim leg
+xoffsetsw0 srcref ref_offset0 offset0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one unit finger, 19.2 uA at tt
+xoffset1 offset1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* enable switch as on a trim leg
+xoffsetsw1 srcref ref_offset1 offset1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends drv_sources

@@ -1,5 +1,5 @@
 * Current source array stand-in
-.subckt drv_sources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref
+.subckt drv_sources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref ref_offset0 ref_offset1
 + trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6 trim0_7 trim0_8 trim0_9 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6 trim1_7 trim1_8 trim1_9 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim2_6 trim2_7 trim2_8 trim2_9 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim3_6 trim3_7 trim3_8 trim3_9 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim4_6 trim4_7 trim4_8 trim4_9 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 trim5_6 trim5_7 trim5_8 trim5_9 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 trim6_6 trim6_7 trim6_8 trim6_9 vdd vss
 
 * units at 90 % with ten 40 uA legs each
@@ -25,11 +25,12 @@ bsrc6 src6 vss i = u(v(vbn, vss) - 0.3) * tanh(max(v(src6, vss), 0) / 0.05) * (1
 + + 40u * u(v(trim6_0, vss) - 0.9) + 40u * u(v(trim6_1, vss) - 0.9) + 40u * u(v(trim6_2, vss) - 0.9) + 40u * u(v(trim6_3, vss) - 0.9) + 40u * u(v(trim6_4, vss) - 0.9)
 + + 40u * u(v(trim6_5, vss) - 0.9) + 40u * u(v(trim6_6, vss) - 0.9) + 40u * u(v(trim6_7, vss) - 0.9) + 40u * u(v(trim6_8, vss) - 0.9) + 40u * u(v(trim6_9, vss) - 0.9))
 
-* fine cells and the reference unit
+* fine cells, and the reference unit with its offset legs
 bsrc7 src7 vss i = u(v(vbn, vss) - 0.3) * tanh(max(v(src7, vss), 0) / 0.05) * 1m
 bsrc8 src8 vss i = u(v(vbn, vss) - 0.3) * tanh(max(v(src8, vss), 0) / 0.05) * 0.5m
 bsrc9 src9 vss i = u(v(vbn, vss) - 0.3) * tanh(max(v(src9, vss), 0) / 0.05) * 0.25m
 bsrc10 src10 vss i = u(v(vbn, vss) - 0.3) * tanh(max(v(src10, vss), 0) / 0.05) * 0.125m
 bsrc11 src11 vss i = u(v(vbn, vss) - 0.3) * tanh(max(v(src11, vss), 0) / 0.05) * 0.0625m
-bsrcref srcref vss i = u(v(vbn, vss) - 0.3) * tanh(max(v(srcref, vss), 0) / 0.05) * 2m
+bsrcref srcref vss i = u(v(vbn, vss) - 0.3) * tanh(max(v(srcref, vss), 0) / 0.05)
++ * (2m + 10u * u(v(ref_offset0, vss) - 0.9) + 20u * u(v(ref_offset1, vss) - 0.9))
 .ends drv_sources

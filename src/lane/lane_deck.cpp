@@ -172,7 +172,7 @@ bool control_high(const std::string& port, const LaneSettings& settings)
         check(cell, 7);
         return false;
     }
-    if (port == "trim_en" || port == "cmp_ck")
+    if (port == "trim_en" || port == "cmp_ck" || port == "ref_offset0" || port == "ref_offset1")
         return false;
 
     // Thermometric legs: code k has legs 0 to k-1 on

@@ -73,6 +73,8 @@ TEST_CASE("trim code 5 and trim off in mission")
         CHECK_FALSE(control_high("sense3", mode));
         CHECK_FALSE(control_high("trim_en", mode));
         CHECK_FALSE(control_high("cmp_ck", mode));
+        CHECK_FALSE(control_high("ref_offset0", mode));
+        CHECK_FALSE(control_high("ref_offset1", mode));
         CHECK_THROWS_AS(control_high("spare", mode), std::invalid_argument);
         CHECK_THROWS_AS(control_high("main12", mode), std::invalid_argument);
         CHECK_THROWS_AS(control_high("sense7", mode), std::invalid_argument);

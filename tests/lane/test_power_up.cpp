@@ -145,12 +145,12 @@ TEST_CASE("power-up deck holds the output stage and ramps from zero")
 
     CHECK(text.rfind("* Truce bias power-up, short-route mode\n", 0) == 0);
     CHECK(contains(text, ".include /run/header.spice\n.include /run/cells.spice\n"));
-    CHECK(contains(text, ".subckt lane_output vdd vss iref bias_en trim0_0 sense0 trim_en cmp_ck cmp_done cmp_out "
-                         "padp padn\n"));
-    CHECK(contains(text, "xsources vbn src0 src3 srcref  trim0_0 vdd vss drv_sources\n"));
+    CHECK(contains(text, ".subckt lane_output vdd vss iref bias_en trim0_0 sense0 trim_en cmp_ck ref_offset0 "
+                         "ref_offset1 cmp_done cmp_out padp padn\n"));
+    CHECK(contains(text, "xsources vbn src0 src3 srcref ref_offset0 ref_offset1  trim0_0 vdd vss drv_sources\n"));
     CHECK(contains(text, "xwl_comp cmp_out cmp_done vss wl_trim_comp m=1\n"));
-    CHECK(contains(text, "xlane vdd 0 iref bias_en trim0_0 sense0 trim_en cmp_ck cmp_done cmp_out padp padn "
-                         "lane_output\n"));
+    CHECK(contains(text, "xlane vdd 0 iref bias_en trim0_0 sense0 trim_en cmp_ck ref_offset0 ref_offset1 cmp_done "
+                         "cmp_out padp padn lane_output\n"));
     CHECK_FALSE(contains(text, "xclkdiv"));
     CHECK_FALSE(contains(text, "predrv"));
 
@@ -171,6 +171,8 @@ TEST_CASE("power-up deck holds the output stage and ramps from zero")
     CHECK(contains(text, "rbias_en vdd bias_en 1k\n"));
     CHECK(contains(text, "rtrim0_0 vdd trim0_0 1k\n"));
     CHECK(contains(text, "rsense0 0 sense0 1k\n"));
+    CHECK(contains(text, "rref_offset0 0 ref_offset0 1k\n"));
+    CHECK(contains(text, "rref_offset1 0 ref_offset1 1k\n"));
 
     // Supply and reference leave zero at 1 ns through real source impedances
     CHECK(contains(text, "vsupply vdd_src 0 pwl(0 0 1000.0000p 0 11000.0000p {vdd})\n"));
