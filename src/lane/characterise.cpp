@@ -10,6 +10,7 @@
 
 #include "eye.hpp"
 #include "lane_deck.hpp"
+#include "output_network.hpp"
 
 namespace truce {
 
@@ -124,36 +125,12 @@ void write_current_deck(std::ostream& out, const CharacterisationDeck& deck)
     out << ".include " << deck.netlist << "\n";
     out << ".include " << deck.wire_loads << "\n\n";
 
-    // Supplies
-    out << "vsupply vdd 0 " << number(vdd) << "\n";
-    out << "iiref 0 iref 100u\n";
-    out << "riref iref 0 1meg\n\n";
-
-    // Bias and sources, with a meter on every source drain
-    out << "xbias iref bias_en vbn vbc vdd 0 bias\n";
-    out << "xwl_bias vbn vbc 0 wl_bias\n";
-    out << "xsources vbn " << list("src", cell_count) << " srcref";
-    for (int unit = 0; unit < unit_count; ++unit)
-        out << " " << list("trim" + std::to_string(unit) + "_", code_count - 1);
-    out << " vdd 0 drv_sources\n";
-    out << "xwl_sources " << list("src", cell_count) << " srcref 0 wl_drv_sources\n";
-    for (int cell = 0; cell < cell_count; ++cell)
-        out << "vmeter_src" << cell << " cas" << cell << " src" << cell << " 0\n";
-    out << "vmeter_srcref casref srcref 0\n\n";
-
-    // Array, comparator loads and the near-end network
-    out << "xarray " << list("cas", cell_count) << " casref\n";
-    out << "+ " << list("gp", cell_count) << "\n";
-    out << "+ " << list("gn", cell_count) << "\n";
-    out << "+ " << list("cen", cell_count) << "\n";
-    out << "+ " << list("sense", unit_count) << " trim_en vbc sns ref padp padn vdd 0 drv_array\n";
-    out << "xcomp sns ref cmp_ck trim_en cmp_out cmp_done vdd 0 trim_comp\n";
-    out << "xwl_comp cmp_out cmp_done 0 wl_trim_comp\n";
-    out << "cpadp padp 0 " << number(pad_farads) << "\n";
-    out << "cpadn padn 0 " << number(pad_farads) << "\n";
-    out << "rload padp padn " << number(load_ohms) << "\n";
-    out << "iacp 0 padp dc 0 ac 1\n";
-    out << "iacn padn 0 dc 0 ac 1\n\n";
+    OutputNetwork network;
+    network.vdd = vdd;
+    network.ac_sources = true;
+    network.pad_farads = pad_farads;
+    network.load_ohms = load_ohms;
+    write_output_network(out, network);
 
     // Mission state: long preset, every stream held at 1, every unit at the reset code
     control(out, "bias_en", true, vdd);
@@ -166,6 +143,8 @@ void write_current_deck(std::ostream& out, const CharacterisationDeck& deck)
     }
     for (int unit = 0; unit < unit_count; ++unit)
         control(out, "sense" + std::to_string(unit), false, vdd, "200");
+    control(out, "ref_offset0", false, vdd);
+    control(out, "ref_offset1", false, vdd);
 
     // Thermometric legs follow a code source, so that a dc sweep steps the code and each
     // point starts from the last one's solution. Mission sweeps every unit, trim one unit.

@@ -15,6 +15,7 @@
 
 #include "Vtruce_trim.h"
 #include "figures.hpp"
+#include "output_network.hpp"
 #include "settings.hpp"
 #include "spice.hpp"
 #include "verilated.h"
@@ -64,14 +65,6 @@ std::string seconds(double value)
     return text;
 }
 
-std::string list(const std::string& prefix, int count)
-{
-    std::string text;
-    for (int i = 0; i < count; ++i)
-        text += (i ? " " : "") + prefix + std::to_string(i);
-    return text;
-}
-
 // Static controls, each behind its own source and resistor
 struct Controls {
     std::map<std::string, bool> level;
@@ -90,6 +83,8 @@ Controls initial_controls()
     controls.add("bias_en", true, "1k");
     controls.add("trim_en", false, "1k");
     controls.add("cmp_ck", false, "1k");
+    controls.add("ref_offset0", false, "1k");
+    controls.add("ref_offset1", false, "1k");
     for (int cell = 0; cell < cell_count; ++cell)
         for (const char* port : {"gp", "gn", "cen"})
             controls.add(port + std::to_string(cell), false, "200");
@@ -107,35 +102,10 @@ void write_deck(const fs::path& path, const std::string& header, const std::stri
     out << ".include " << netlist << "\n";
     out << ".include " << wire_loads << "\n\n";
 
-    // Supplies, the array's own for its terminations
-    out << "vsupply vdd 0 " << number(vdd) << "\n";
-    out << "varray vdd_array 0 " << number(vdd) << "\n";
-    out << "iiref 0 iref 100u\n";
-    out << "riref iref 0 1meg\n\n";
-
-    // Bias and sources, with a meter on every source drain
-    out << "xbias iref bias_en vbn vbc vdd 0 bias\n";
-    out << "xwl_bias vbn vbc 0 wl_bias\n";
-    out << "xsources vbn " << list("src", cell_count) << " srcref";
-    for (int unit = 0; unit < unit_count; ++unit)
-        out << " " << list("trim" + std::to_string(unit) + "_", code_count - 1);
-    out << " vdd 0 drv_sources\n";
-    out << "xwl_sources " << list("src", cell_count) << " srcref 0 wl_drv_sources\n";
-    for (int cell = 0; cell < cell_count; ++cell)
-        out << "vmeter_src" << cell << " cas" << cell << " src" << cell << " 0\n";
-    out << "vmeter_srcref casref srcref 0\n\n";
-
-    // Array, comparator and the near-end network
-    out << "xarray " << list("cas", cell_count) << " casref\n";
-    out << "+ " << list("gp", cell_count) << "\n";
-    out << "+ " << list("gn", cell_count) << "\n";
-    out << "+ " << list("cen", cell_count) << "\n";
-    out << "+ " << list("sense", unit_count) << " trim_en vbc sns ref padp padn vdd_array 0 drv_array\n";
-    out << "xcomp sns ref cmp_ck trim_en cmp_out cmp_done vdd 0 trim_comp\n";
-    out << "xwl_comp cmp_out cmp_done 0 wl_trim_comp\n";
-    out << "cpadp padp 0 200f\n";
-    out << "cpadn padn 0 200f\n";
-    out << "rload padp padn 100\n\n";
+    OutputNetwork network;
+    network.vdd = vdd;
+    network.array_supply = true;
+    write_output_network(out, network);
 
     // Logic outputs, with 10 fF of wire on cmp_ck
     for (const auto& [port, high] : controls.level) {

@@ -169,6 +169,9 @@ TEST_CASE("current deck sweeps every unit through every code")
                                  " = 1.71\ndc vcode" + std::to_string(unit) + " 0 10 1\n"));
     CHECK(count(text, "\nwrite currents.raw ") == truce::current_plots);
     CHECK(contains(text, "alter vtrim_en = 1.71\n"));
+    CHECK(contains(text, "xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref "
+                         "ref_offset0 ref_offset1\n"));
+    CHECK(contains(text, "vref_offset1 ref_offset1_src 0 0\n"));
 }
 
 TEST_CASE("currents, resistors and impedance from the plots")
