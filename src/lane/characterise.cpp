@@ -143,8 +143,13 @@ void write_current_deck(std::ostream& out, const CharacterisationDeck& deck)
     }
     for (int unit = 0; unit < unit_count; ++unit)
         control(out, "sense" + std::to_string(unit), false, vdd, "200");
-    control(out, "ref_offset0", false, vdd);
-    control(out, "ref_offset1", false, vdd);
+
+    // Offset legs follow one source: 1 turns on the 10 uA leg, 2 the 20 uA leg
+    out << "voffset offset 0 0\n";
+    out << "bref_offset0 ref_offset0_src 0 v = v(offset) > 0.5 && v(offset) < 1.5 ? " << number(vdd) << " : 0\n";
+    out << "rref_offset0 ref_offset0_src ref_offset0 1k\n";
+    out << "bref_offset1 ref_offset1_src 0 v = v(offset) > 1.5 ? " << number(vdd) << " : 0\n";
+    out << "rref_offset1 ref_offset1_src ref_offset1 1k\n";
 
     // Thermometric legs follow a code source, so that a dc sweep steps the code and each
     // point starts from the last one's solution. Mission sweeps every unit, trim one unit.
@@ -196,6 +201,10 @@ void write_current_deck(std::ostream& out, const CharacterisationDeck& deck)
         set(out, "sense" + u, false, vdd);
         set(out, "cen" + u, false, vdd);
     }
+
+    // Reference cell alone, stepped through its offset legs
+    out << "dc voffset 0 " << offset_count << " 1\n";
+    out << "write " << deck.raw << " " << saved << "\n";
     out << "quit\n";
     out << ".endc\n";
     out << ".end\n";
@@ -448,6 +457,26 @@ void read_currents(const std::vector<RawPlot>& plots, model::Blocks& blocks)
     for (double value : {blocks.reference_current, blocks.sense_ohms, blocks.reference_ohms})
         if (!(value > 0.0) || !std::isfinite(value))
             throw std::runtime_error("reference current or resistor is not positive");
+
+    // Offset legs, each against the reference cell alone
+    const RawPlot& offsets = plots[offset_plot];
+    if (offsets.complex() || offsets.name.find("DC") == std::string::npos || offsets.columns.empty() ||
+        offsets.columns[0].size() != static_cast<std::size_t>(offset_count + 1))
+        throw std::runtime_error("plot " + std::to_string(offset_plot) + " of the current deck is not the sweep of "
+                                 "the offset legs");
+    for (int step = 0; step <= offset_count; ++step)
+        if (std::fabs(offsets.columns[0][step] - step) > 1e-9)
+            throw std::runtime_error("the offset sweep does not step 0 to " + std::to_string(offset_count));
+    const auto& leg_current = source_current(offsets, "ref");
+    for (int leg = 0; leg < offset_count; ++leg) {
+        double current = leg_current[leg + 1] - leg_current[0];
+        double design = offset_design[leg];
+        if (!(current > 0.75 * design && current < 1.25 * design))
+            throw std::runtime_error("offset leg " + std::to_string(leg) + " adds " + std::to_string(current * 1e6) +
+                                     " uA to the reference cell, against " + std::to_string(design * 1e6) +
+                                     " uA by design");
+        blocks.offset_current[leg] = current;
+    }
 }
 
 void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, model::Blocks& blocks)

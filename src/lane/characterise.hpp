@@ -23,9 +23,15 @@ struct CharacterisationDeck {
 // Predriver scale of every cell, as the lane level places them
 std::array<std::string, cell_count> predriver_scales(const std::string& lane_path);
 
-// Plots of the current deck: the mission sweep over codes, the ac run, then one trim sweep a unit
+// Plots of the current deck: the mission sweep over codes, the ac run, one trim sweep a unit, then
+// the reference cell through its offset legs
 constexpr std::size_t impedance_plot = 1;
-constexpr std::size_t current_plots = 2 + unit_count;
+constexpr std::size_t offset_plot = 2 + unit_count;
+constexpr std::size_t current_plots = 3 + unit_count;
+
+// Design currents of the reference cell's offset legs, 0.5 and 1 % of its 2 mA
+constexpr std::array<double, 2> offset_design = {10e-6, 20e-6};
+constexpr int offset_count = static_cast<int>(offset_design.size());
 
 // Cells measured by the edge deck, one output stage each
 constexpr std::array<int, model::scale_count> edge_cells = {0, 7, 8, 9, 10, 11};

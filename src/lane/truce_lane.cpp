@@ -169,9 +169,11 @@ truce::model::Blocks characterise(const fs::path& dir, const truce::Characterisa
                   blocks.unit_current[0][0] * 1e3, blocks.unit_current[0][5] * 1e3, blocks.unit_current[0][10] * 1e3,
                   blocks.fine_current.front() * 1e3, blocks.fine_current.back() * 1e3);
     progress(line);
-    std::snprintf(line, sizeof line, "sense %.4f mA at code 5, reference %.4f mA, resistors %.1f / %.1f ohm",
-                  blocks.sense_current[0][5] * 1e3, blocks.reference_current * 1e3, blocks.sense_ohms,
-                  blocks.reference_ohms);
+    std::snprintf(line, sizeof line,
+                  "sense %.4f mA at code 5, reference %.4f mA with offset legs of %.2f and %.2f uA, resistors "
+                  "%.1f / %.1f ohm",
+                  blocks.sense_current[0][5] * 1e3, blocks.reference_current * 1e3, blocks.offset_current[0] * 1e6,
+                  blocks.offset_current[1] * 1e6, blocks.sense_ohms, blocks.reference_ohms);
     progress(line);
     if (edges) {
         const auto& unit = blocks.edge[0];

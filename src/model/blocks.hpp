@@ -38,6 +38,7 @@ struct Blocks {
     // Trim path: each unit into the sense resistor, the reference cell into its resistor
     std::array<std::array<double, code_count>, unit_count> sense_current{};
     double reference_current = 0.0;
+    std::array<double, 2> offset_current{};   // 10 and 20 uA offset legs of the reference cell
     double sense_ohms = 0.0;
     double reference_ohms = 0.0;
 

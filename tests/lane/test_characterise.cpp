@@ -62,6 +62,18 @@ truce::RawPlot sweep_plot(int trimmed)
     return plot;
 }
 
+// Reference cell alone at steps 0, 1 and 2: no leg, the 10 uA leg, the 20 uA leg
+truce::RawPlot offset_plot(double small, double large)
+{
+    truce::RawPlot plot = sweep_plot(0);
+    plot.columns[0] = {0.0, 1.0, 2.0};
+    for (std::size_t i = 1; i < plot.columns.size(); ++i)
+        plot.columns[i].resize(3, 0.0);
+    auto& reference = plot.columns.back();
+    reference = {2.01e-3, 2.01e-3 + small, 2.01e-3 + large};
+    return plot;
+}
+
 std::vector<truce::RawPlot> current_plots()
 {
     std::vector<truce::RawPlot> plots;
@@ -87,6 +99,7 @@ std::vector<truce::RawPlot> current_plots()
 
     for (int unit = 0; unit < truce::unit_count; ++unit)
         plots.push_back(sweep_plot(unit));
+    plots.push_back(offset_plot(9e-6, 19e-6));
     return plots;
 }
 
@@ -169,9 +182,16 @@ TEST_CASE("current deck sweeps every unit through every code")
                                  " = 1.71\ndc vcode" + std::to_string(unit) + " 0 10 1\n"));
     CHECK(count(text, "\nwrite currents.raw ") == truce::current_plots);
     CHECK(contains(text, "alter vtrim_en = 1.71\n"));
+
+    // Offset legs low in mission and in the unit sweeps, then stepped alone after the last unit
     CHECK(contains(text, "xsources vbn src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 srcref "
                          "ref_offset0 ref_offset1\n"));
-    CHECK(contains(text, "vref_offset1 ref_offset1_src 0 0\n"));
+    CHECK(contains(text, "voffset offset 0 0\n"));
+    CHECK(contains(text, "bref_offset0 ref_offset0_src 0 v = v(offset) > 0.5 && v(offset) < 1.5 ? 1.71 : 0\n"));
+    CHECK(contains(text, "bref_offset1 ref_offset1_src 0 v = v(offset) > 1.5 ? 1.71 : 0\n"));
+    CHECK(contains(text, "rref_offset1 ref_offset1_src ref_offset1 1k\n"));
+    CHECK(count(text, "\ndc voffset ") == 1);
+    CHECK(contains(text, "alter vcen6 = 0\ndc voffset 0 2 1\nwrite currents.raw "));
 }
 
 TEST_CASE("currents, resistors and impedance from the plots")
@@ -188,6 +208,9 @@ TEST_CASE("currents, resistors and impedance from the plots")
     CHECK_THAT(blocks.reference_current, WithinRel(2e-3, 1e-12));
     CHECK_THAT(blocks.sense_ohms, WithinRel(300.0, 1e-9));
     CHECK_THAT(blocks.reference_ohms, WithinRel(310.0, 1e-9));
+
+    CHECK_THAT(blocks.offset_current[0], WithinRel(9e-6, 1e-6));
+    CHECK_THAT(blocks.offset_current[1], WithinRel(19e-6, 1e-6));
 
     REQUIRE(blocks.frequency.size() == 68);
     CHECK_THAT(blocks.frequency.front(), WithinRel(1e7, 1e-12));
@@ -228,6 +251,36 @@ TEST_CASE("missing, reordered or garbled current plots fail")
     // No ac run where it belongs
     plots = current_plots();
     plots[truce::impedance_plot].imaginary.clear();
+    CHECK_THROWS_AS(truce::read_currents(plots, blocks), std::runtime_error);
+}
+
+TEST_CASE("offset legs must each carry near their design current")
+{
+    truce::model::Blocks blocks;
+    auto with_legs = [](double small, double large) {
+        auto plots = current_plots();
+        plots[truce::offset_plot] = offset_plot(small, large);
+        return plots;
+    };
+
+    // Both legs at the edges of their band pass
+    CHECK_NOTHROW(truce::read_currents(with_legs(7.6e-6, 24.9e-6), blocks));
+    CHECK_THAT(blocks.offset_current[1], WithinRel(24.9e-6, 1e-6));
+
+    // Swapped legs, a leg at half or twice its current, a leg that takes current away, none at all
+    CHECK_THROWS_AS(truce::read_currents(with_legs(19e-6, 9e-6), blocks), std::runtime_error);
+    CHECK_THROWS_AS(truce::read_currents(with_legs(5e-6, 19e-6), blocks), std::runtime_error);
+    CHECK_THROWS_AS(truce::read_currents(with_legs(9e-6, 40e-6), blocks), std::runtime_error);
+    CHECK_THROWS_AS(truce::read_currents(with_legs(-9e-6, 19e-6), blocks), std::runtime_error);
+    CHECK_THROWS_AS(truce::read_currents(with_legs(0.0, 0.0), blocks), std::runtime_error);
+
+    // The offset sweep missing its last step, or a code sweep in its place
+    auto plots = current_plots();
+    for (auto& column : plots[truce::offset_plot].columns)
+        column.pop_back();
+    CHECK_THROWS_AS(truce::read_currents(plots, blocks), std::runtime_error);
+    plots = current_plots();
+    plots[truce::offset_plot] = sweep_plot(-1);
     CHECK_THROWS_AS(truce::read_currents(plots, blocks), std::runtime_error);
 }
 
