@@ -68,6 +68,34 @@ double spread(const UnitCurrents& values)
     return *high - *low;
 }
 
+double crossing_code(int code, double at_code, double at_bottom, double at_top)
+{
+    if (code < 0 || code >= code_count)
+        throw std::runtime_error("trim code " + std::to_string(code) + " is outside 0 to 10");
+    if (!std::isfinite(at_code) || !std::isfinite(at_bottom) || !std::isfinite(at_top))
+        throw std::runtime_error("a sense reading that is not a number");
+    double step = (at_top - at_bottom) / (code_count - 1);
+    if (!(step > 0.0))
+        throw std::runtime_error("the sense voltage does not fall as the code rises");
+    return code - at_code / step;
+}
+
+double comparator_threshold(const std::vector<Decision>& decisions)
+{
+    double below = -INFINITY, above = INFINITY;
+    for (const auto& decision : decisions) {
+        if (!std::isfinite(decision.ref_less_sense))
+            throw std::runtime_error("a decision at an input that is not a number");
+        if (decision.out)
+            above = std::min(above, decision.ref_less_sense);
+        else
+            below = std::max(below, decision.ref_less_sense);
+    }
+    if (!std::isfinite(below) || !std::isfinite(above))
+        throw std::runtime_error("the comparator never answered both ways");
+    return 0.5 * (below + above);
+}
+
 double sample_at(const std::vector<double>& time, const std::vector<double>& value, double t)
 {
     if (time.size() != value.size() || time.empty())

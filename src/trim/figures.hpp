@@ -23,6 +23,19 @@ UnitCurrents trim_to_mission_pct(const UnitCurrents& mission, const UnitCurrents
 // Largest less smallest entry
 double spread(const UnitCurrents& values);
 
+// Code at which a unit's sense voltage meets the reference's, from its reference less sense voltage
+// at its final code and at codes 0 and 10, in steps
+double crossing_code(int code, double at_code, double at_bottom, double at_top);
+
+// One comparator decision: reference less sense voltage at cmp_ck and the answer
+struct Decision {
+    double ref_less_sense = 0.0;
+    bool out = false;
+};
+
+// Comparator threshold midway between the highest input answered 0 and the lowest answered 1
+double comparator_threshold(const std::vector<Decision>& decisions);
+
 // Linear interpolation of an accepted-point waveform at time t
 double sample_at(const std::vector<double>& time, const std::vector<double>& value, double t);
 

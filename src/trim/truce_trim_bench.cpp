@@ -231,6 +231,9 @@ private:
 
 struct LoopResult {
     TrimCodes codes{};
+    TrimCodes search_codes{};
+    int threshold = 0;
+    std::array<int, unit_count> quarters{};
     std::uint8_t failed = 0;
     bool decision_timeout = false, loop_timeout = false;
     int decisions = 0, edges = 0, pauses = 0;
@@ -239,7 +242,7 @@ struct LoopResult {
 // What the loop drives into the analog side
 struct Drive {
     bool trim_en = false, cmp_ck = false;
-    unsigned sense = 0;
+    unsigned sense = 0, ref_offset = 0;
     TrimCodes codes{};
     bool operator==(const Drive&) const = default;
 };
@@ -296,9 +299,14 @@ public:
 
         if (logic_->cmp_ck && !drive_.cmp_ck)
             ++decisions_;
+
+        // The last search code of every unit is back in its register when trim_en falls
+        if (drive_.trim_en && !logic_->trim_en)
+            search_codes_ = drive_.codes;
         drive_.trim_en = logic_->trim_en;
         drive_.cmp_ck = logic_->cmp_ck;
         drive_.sense = logic_->sense;
+        drive_.ref_offset = logic_->ref_offset;
     }
 
     bool finished() const { return logic_->done && !pending_; }
@@ -309,6 +317,10 @@ public:
     {
         LoopResult result;
         result.codes = drive_.codes;
+        result.search_codes = search_codes_;
+        result.threshold = logic_->threshold;
+        for (int unit = 0; unit < unit_count; ++unit)
+            result.quarters[unit] = (logic_->quarters >> (2 * unit)) & 3;
         result.failed = logic_->failed;
         result.decision_timeout = logic_->decision_timeout;
         result.loop_timeout = logic_->loop_timeout;
@@ -321,10 +333,19 @@ private:
     VerilatedContext context_;
     std::unique_ptr<Vtruce_trim> logic_;
     Drive drive_;
+    TrimCodes search_codes_{};
     bool pending_ = false;
     int pending_unit_ = 0, pending_code_ = reset_code;
     unsigned enabled_seen_ = 0;
     int wait_ = 0, edges_ = 0, decisions_ = 0;
+};
+
+// Decisions of the search against the reference, and of the placement against the raised reference
+struct Trace {
+    std::ofstream search, placement;
+    std::vector<Decision> decisions;
+    std::ostream* row = nullptr;
+    double input = 0.0;
 };
 
 struct Levels {
@@ -336,7 +357,7 @@ struct Levels {
 // pauses at each edge while anything moves. Once the drive and a comparator at rest have been
 // still for an edge, the logic runs ahead with the comparator held until its drive changes, and
 // the transient is then checked at every edge it skipped.
-LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
+LoopResult run_loop(Spice& spice, Bench& bench, double vdd, Trace& trace)
 {
     constexpr int quiet_edges = 1;
     constexpr int skip_limit = 400;
@@ -367,6 +388,8 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
             return false;
         bench.set("trim_en", drive.trim_en);
         bench.set("cmp_ck", drive.cmp_ck);
+        bench.set("ref_offset0", drive.ref_offset & 1u);
+        bench.set("ref_offset1", drive.ref_offset & 2u);
         for (int unit = 0; unit < unit_count; ++unit) {
             bool sensed = (drive.sense >> unit) & 1u;
             bench.set("sense" + std::to_string(unit), sensed);
@@ -375,9 +398,14 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
         bench.set_codes(drive.codes);
         if (drive.cmp_ck && !applied.cmp_ck)
             for (int unit = 0; unit < unit_count; ++unit)
-                if ((drive.sense >> unit) & 1u)
-                    trace << loop.edges() << "," << unit << "," << drive.codes[unit] << ","
-                          << number(1e3 * (spice.last("v(ref)") - spice.last("v(sns)"))) << ",";
+                if ((drive.sense >> unit) & 1u) {
+                    trace.input = spice.last("v(ref)") - spice.last("v(sns)");
+                    trace.row = drive.ref_offset ? &trace.placement : &trace.search;
+                    *trace.row << loop.edges() << "," << unit << "," << drive.codes[unit] << ",";
+                    if (drive.ref_offset)
+                        *trace.row << drive.ref_offset << ",";
+                    *trace.row << number(1e3 * trace.input) << ",";
+                }
         bool clock_moved = drive.cmp_ck != applied.cmp_ck;
         applied = drive;
         if (clock_moved) {
@@ -401,8 +429,11 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, std::ostream& trace)
 
         // Sample the comparator and clock the logic
         Levels now = levels(edge);
-        if (applied.cmp_ck && now.done && !previous.done)
-            trace << now.out << "\n";
+        if (applied.cmp_ck && now.done && !previous.done && trace.row) {
+            *trace.row << now.out << "\n";
+            trace.decisions.push_back({trace.input, now.out});
+            trace.row = nullptr;
+        }
         loop.clock(now.done, now.out);
         if (loop.finished())
             break;
@@ -491,8 +522,11 @@ int main()
         bench.set("trim_en", false);
         progress("running the trim loop");
         double loop_start = cpu_seconds();
-        std::ofstream trace(dir / "decisions.csv");
-        trace << "edge,unit,code,ref_less_sns_mv,cmp_out\n";
+        Trace trace;
+        trace.search.open(dir / "decisions.csv");
+        trace.placement.open(dir / "placement.csv");
+        trace.search << "edge,unit,code,ref_less_sns_mv,cmp_out\n";
+        trace.placement << "edge,unit,code,ref_offset,ref_less_sns_mv,cmp_out\n";
         LoopResult loop = run_loop(spice, bench, vdd, trace);
         progress("the loop took " + std::to_string(loop.edges) + " ckpar edges, " + std::to_string(loop.decisions) +
                  " decisions, " + std::to_string(loop.pauses) + " pauses and " + number(cpu_seconds() - loop_start) +
@@ -507,47 +541,81 @@ int main()
             throw std::runtime_error("the loop flags " + std::to_string(flagged) + " failed units but " +
                                      std::to_string(failed) + " codes end at a limit");
 
-        // Weights after trim
+        // Weights after trim, and at the codes where the search ended
         spice.command("option reltol=1e-4");
         UnitCurrents after = bench.mission_currents(loop.codes);
+        UnitCurrents searched = loop.search_codes == loop.codes ? after : bench.mission_currents(loop.search_codes);
         progress("mission weights done at " + number(cpu_seconds()) + " s of CPU");
 
-        // Trim state of each unit at its final code, and its cascode drain at codes 0, 5 and 10
+        // Trim state of each unit at its final code, and its cascode drain and input at codes 0, 5 and 10
         UnitCurrents trimmed{};
         std::array<double, 3> drain{INFINITY, INFINITY, INFINITY};
         const std::array<int, 3> drain_codes{0, reset_code, code_count - 1};
+        std::array<double, unit_count> position{};
+        double steps = 0.0;
+        auto input = [&] { return spice.last("v(ref)") - spice.last("v(sns)"); };
         for (int unit = 0; unit < unit_count; ++unit) {
             std::string u = std::to_string(unit);
             bench.trim_state(unit, loop.codes);
             spice.command("op");
             trimmed[unit] = spice.last("vmeter_src" + u + "#branch");
             double at_final = spice.last("v(xarray.com" + u + ")");
+            double input_final = input();
+            std::array<double, 3> inputs{};
             for (std::size_t i = 0; i < drain_codes.size(); ++i) {
                 double volts = at_final;
+                inputs[i] = input_final;
                 if (drain_codes[i] != loop.codes[unit]) {
                     bench.set_code(unit, drain_codes[i]);
                     spice.command("op");
                     volts = spice.last("v(xarray.com" + u + ")");
+                    inputs[i] = input();
                 }
                 drain[i] = std::min(drain[i], volts);
             }
             bench.set_code(unit, loop.codes[unit]);
+            position[unit] = crossing_code(loop.codes[unit], input_final, inputs[0], inputs[2]);
+            steps += (inputs[2] - inputs[0]) / (code_count - 1);
         }
         UnitCurrents difference = trim_to_mission_pct(after, trimmed);
-        progress("trim currents and cascode drains done at " + number(cpu_seconds()) + " s of CPU");
+        double step = steps / unit_count;
+
+        // Offset legs against the last unit at its final code
+        spice.command("op");
+        double plain = spice.last("v(ref)");
+        std::array<double, 2> offset_steps{};
+        for (int leg = 0; leg < 2; ++leg) {
+            bench.set("ref_offset" + std::to_string(leg), true);
+            spice.command("op");
+            offset_steps[leg] = (plain - spice.last("v(ref)")) / step;
+            bench.set("ref_offset" + std::to_string(leg), false);
+        }
+        progress("trim currents, cascode drains and offset legs done at " + number(cpu_seconds()) + " s of CPU");
 
         // Figures
         for (int unit = 0; unit < unit_count; ++unit)
             std::printf("code%d = %d\n", unit, loop.codes[unit]);
         for (int unit = 0; unit < unit_count; ++unit)
+            std::printf("search_code%d = %d\n", unit, loop.search_codes[unit]);
+        for (int unit = 0; unit < unit_count; ++unit)
+            std::printf("quarter%d = %d\n", unit, loop.quarters[unit]);
+        std::printf("threshold_quarters = %d\n", loop.threshold);
+        for (int unit = 0; unit < unit_count; ++unit)
             std::printf("trim_to_mission%d_pct = %.4f\n", unit, difference[unit]);
         std::printf("error_before_pct = %.3f\n", worst_weight_error_pct(before));
         std::printf("error_after_pct = %.3f\n", worst_weight_error_pct(after));
+        std::printf("error_search_pct = %.3f\n", worst_weight_error_pct(searched));
         std::printf("failed_cells = %d\n", failed);
         std::printf("trim_to_mission_spread_pct = %.4f\n", spread(difference));
         std::printf("cascode_drain_code0_v = %.4f\n", drain[0]);
         std::printf("cascode_drain_code5_v = %.4f\n", drain[1]);
         std::printf("cascode_drain_code10_v = %.4f\n", drain[2]);
+        for (int unit = 0; unit < unit_count; ++unit)
+            std::printf("position%d_code = %.3f\n", unit, position[unit]);
+        std::printf("step_mv = %.3f\n", 1e3 * step);
+        std::printf("offset0_steps = %.4f\n", offset_steps[0]);
+        std::printf("offset1_steps = %.4f\n", offset_steps[1]);
+        std::printf("comparator_threshold_mv = %.3f\n", 1e3 * comparator_threshold(trace.decisions));
         std::printf("decisions = %d\n", loop.decisions);
         std::printf("cpu_s = %.1f\n", cpu_seconds());
         std::fflush(stdout);

@@ -91,3 +91,36 @@ TEST_CASE("a waveform is sampled between its points")
     CHECK_THROWS(sample_at({0.0, 2e-9, 1e-9}, value, 0.5e-9));
     CHECK_THROWS(sample_at({}, {}, 0.0));
 }
+
+TEST_CASE("a unit crosses the reference where its sense voltage meets it")
+{
+    // 12 mV a step, 4 mV above the reference at code 5: the crossing is a third of a step lower
+    CHECK(crossing_code(5, 4e-3, -56e-3, 64e-3) == Approx(5.0 - 1.0 / 3.0));
+
+    // 6 mV below it at code 4: half a step higher
+    CHECK(crossing_code(4, -6e-3, -48e-3, 72e-3) == Approx(4.5));
+
+    // A sense voltage that rises with the code, as swapped legs or a swapped sign give, is refused
+    CHECK_THROWS(crossing_code(5, 4e-3, 64e-3, -56e-3));
+    CHECK_THROWS(crossing_code(5, 4e-3, 1e-3, 1e-3));
+    CHECK_THROWS(crossing_code(11, 4e-3, -56e-3, 64e-3));
+    CHECK_THROWS(crossing_code(5, NAN, -56e-3, 64e-3));
+}
+
+TEST_CASE("the comparator threshold lies between its answers")
+{
+    // Answers 0 up to -0.4 mV and 1 from +0.6 mV, in either order
+    std::vector<Decision> decisions{{-3e-3, false}, {0.6e-3, true}, {-0.4e-3, false}, {5e-3, true}};
+    CHECK(comparator_threshold(decisions) == Approx(0.1e-3));
+    std::vector<Decision> reversed(decisions.rbegin(), decisions.rend());
+    CHECK(comparator_threshold(reversed) == Approx(0.1e-3));
+
+    // Swapped answers move it to the other side
+    std::vector<Decision> swapped{{-3e-3, true}, {0.6e-3, false}, {-0.4e-3, true}, {5e-3, false}};
+    CHECK(comparator_threshold(swapped) == Approx(1.0e-3));
+
+    // One-sided or garbled answers are refused
+    CHECK_THROWS(comparator_threshold({{1e-3, true}, {2e-3, true}}));
+    CHECK_THROWS(comparator_threshold({}));
+    CHECK_THROWS(comparator_threshold({{1e-3, true}, {NAN, false}}));
+}
