@@ -10,12 +10,15 @@
 #include <iostream>
 #include <map>
 #include <memory>
+#include <set>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
 #include "Vtruce_trim.h"
 #include "figures.hpp"
 #include "output_network.hpp"
+#include "reduce.hpp"
 #include "settings.hpp"
 #include "spice.hpp"
 #include "verilated.h"
@@ -65,7 +68,9 @@ std::string seconds(double value)
     return text;
 }
 
-// Static controls, each behind its own source and resistor
+std::string leg_port(int unit, int leg) { return "trim" + std::to_string(unit) + "_" + std::to_string(leg); }
+
+// Static controls and thermometric legs, each behind its own source and resistor
 struct Controls {
     std::map<std::string, bool> level;
     std::map<std::string, std::string> ohms;
@@ -90,6 +95,9 @@ Controls initial_controls()
             controls.add(port + std::to_string(cell), false, "200");
     for (int unit = 0; unit < unit_count; ++unit)
         controls.add("sense" + std::to_string(unit), false, "200");
+    for (int unit = 0; unit < unit_count; ++unit)
+        for (int leg = 0; leg < code_count - 1; ++leg)
+            controls.add(leg_port(unit, leg), leg < reset_code, "1k");
     return controls;
 }
 
@@ -107,25 +115,14 @@ void write_deck(const fs::path& path, const std::string& header, const std::stri
     network.array_supply = true;
     write_output_network(out, network);
 
-    // Logic outputs, with 10 fF of wire on cmp_ck
+    // Logic and register outputs, with 10 fF of wire on cmp_ck
+    // The legs have a source each. Decoded from one code source a unit by behavioural sources, they
+    // cost 13 % more CPU for the same iterations and answers.
     for (const auto& [port, high] : controls.level) {
         out << "v" << port << " " << port << "_src 0 " << (high ? number(vdd) : "0") << "\n";
         out << "r" << port << " " << port << "_src " << port << " " << controls.ohms.at(port) << "\n";
     }
     out << "ccmp_ck cmp_ck 0 10f\n\n";
-
-    // Thermometric legs, decoded from one code source a unit
-    for (int unit = 0; unit < unit_count; ++unit) {
-        std::string u = std::to_string(unit);
-        out << "vcode" << u << " code" << u << " 0 " << reset_code << "\n";
-        for (int index = 0; index < code_count - 1; ++index) {
-            std::string port = "trim" + u + "_" + std::to_string(index);
-            out << "b" << port << " " << port << "_src 0 v = v(code" << u << ") > " << index << ".5 ? " << number(vdd)
-                << " : 0\n";
-            out << "r" << port << " " << port << "_src " << port << " 1k\n";
-        }
-    }
-    out << "\n";
 
     // Time as a node, so a pause can wait for it without setting a breakpoint
     out << "bclock tclock 0 v = time\n\n";
@@ -156,7 +153,8 @@ public:
         if (codes_[unit] == code)
             return;
         codes_[unit] = code;
-        spice_.command("alter vcode" + std::to_string(unit) + " = " + std::to_string(code));
+        for (int leg = 0; leg < code_count - 1; ++leg)
+            set(leg_port(unit, leg), leg < code);
     }
 
     void set_codes(const TrimCodes& codes)
@@ -222,6 +220,15 @@ public:
         return unit_currents();
     }
 
+    const Controls& controls() const { return controls_; }
+
+    // Every source back at its level, once the circuit that held the changes is gone
+    void resync()
+    {
+        for (const auto& [port, high] : controls_.level)
+            spice_.command("alter v" + port + " = " + (high ? number(vdd_) : "0"));
+    }
+
 private:
     Spice& spice_;
     double vdd_;
@@ -236,7 +243,7 @@ struct LoopResult {
     std::array<int, unit_count> quarters{};
     std::uint8_t failed = 0;
     bool decision_timeout = false, loop_timeout = false;
-    int decisions = 0, edges = 0, pauses = 0;
+    int decisions = 0, edges = 0, pauses = 0, balanced = 0;
 };
 
 // What the loop drives into the analog side
@@ -348,6 +355,137 @@ struct Trace {
     double input = 0.0;
 };
 
+// Each unit's loop runs on a circuit of its own, the netlist without the other units' legs and the
+// array's other cells, which carry no current while the unit is under trim. The kit draws mismatch
+// in netlist order, so every device of that circuit takes the draw of its twin in the whole one.
+class LoopCircuits {
+public:
+    LoopCircuits(Spice& spice, const fs::path& dir, const std::string& header, const fs::path& netlist,
+                 const std::string& wire_loads, double vdd)
+        : spice_(spice), dir_(dir), header_(header), wire_loads_(wire_loads), vdd_(vdd)
+    {
+        std::ifstream in(netlist);
+        if (!in)
+            throw std::runtime_error("cannot read " + netlist.string());
+        std::ostringstream text;
+        text << in.rdbuf();
+        netlist_ = text.str();
+        for (const auto& name : mismatch_vectors(netlist_, placed))
+            drawn_[name] = spice_.last(name);
+    }
+
+    int unit() const { return unit_; }
+
+    // A unit's trim state on its own circuit, once its loop is over: current, cascode drain and
+    // reference less sense voltage at codes 0, 5 and 10 and at the codes where the search ended,
+    // and the reference with each offset leg if asked
+    struct Reading {
+        double current = 0.0, drain = 0.0, input = 0.0;
+    };
+
+    void measure(int search, bool offsets)
+    {
+        if (unit_ < 0)
+            throw std::logic_error("no loop circuit to measure");
+        auto level = [&](const std::string& port, bool high) {
+            spice_.command("alter v" + port + " = " + (high ? number(vdd_) : "0"));
+        };
+        level("trim_en", true);
+        level("cmp_ck", false);
+        level("ref_offset0", false);
+        level("ref_offset1", false);
+        for (int unit = 0; unit < unit_count; ++unit) {
+            level("sense" + std::to_string(unit), unit == unit_);
+            level("cen" + std::to_string(unit), unit == unit_);
+        }
+        spice_.command("option reltol=1e-4");
+
+        std::string u = std::to_string(unit_);
+        std::set<int> codes{0, reset_code, code_count - 1, search};
+        if (search + 1 < code_count)
+            codes.insert(search + 1);
+        for (int code : codes) {
+            for (int leg = 0; leg < code_count - 1; ++leg)
+                level(leg_port(unit_, leg), leg < code);
+            spice_.command("op");
+            readings_[unit_][code] = {spice_.last("vmeter_src" + u + "#branch"), spice_.last("v(xarray.com" + u + ")"),
+                                      spice_.last("v(ref)") - spice_.last("v(sns)")};
+        }
+
+        // The reference alone and with each offset leg
+        if (!offsets)
+            return;
+        reference_[0] = spice_.last("v(ref)");
+        for (int leg = 0; leg < 2; ++leg) {
+            level("ref_offset" + std::to_string(leg), true);
+            spice_.command("op");
+            reference_[leg + 1] = spice_.last("v(ref)");
+            level("ref_offset" + std::to_string(leg), false);
+        }
+    }
+
+    const Reading& reading(int unit, int code) const
+    {
+        auto found = readings_[unit].find(code);
+        if (found == readings_[unit].end())
+            throw std::runtime_error("unit " + std::to_string(unit) + " was not measured at code " +
+                                     std::to_string(code));
+        return found->second;
+    }
+
+    // The reference less its voltage with each offset leg on
+    std::array<double, 2> offset_volts() const { return {reference_[0] - reference_[1], reference_[0] - reference_[2]}; }
+
+    // Load the circuit of a unit with the bench's controls, in place of the last one, and start
+    // its transient from its operating point
+    void load(int unit, const Controls& controls, double stop)
+    {
+        std::string name = "loop" + std::to_string(unit);
+        std::string netlist = loop_netlist(netlist_, unit);
+        {
+            std::ofstream out(dir_ / (name + ".spice"));
+            out << netlist;
+            if (!out)
+                throw std::runtime_error("cannot write " + (dir_ / (name + ".spice")).string());
+        }
+        write_deck(dir_ / (name + ".sp"), header_, (dir_ / (name + ".spice")).string(), wire_loads_, vdd_, controls);
+        release();
+        spice_.command("destroy all");
+        spice_.command("source " + (dir_ / (name + ".sp")).string());
+        unit_ = unit;
+        for (const auto& vector : mismatch_vectors(netlist, placed))
+            spice_.command("alter " + vector + " = " + seconds(drawn_.at(vector)));
+        spice_.command("option noopiter");
+        spice_.command("option reltol=1e-3");
+        spice_.command("save v(cmp_out) v(cmp_done) v(sns) v(ref) v(tclock)");
+        spice_.command("delete all");
+        spice_.command("stop when v(tclock) > 0");
+        spice_.command("tran 1n " + seconds(stop) + " 0 " + seconds(max_step));
+    }
+
+    // Back to the whole circuit
+    void release()
+    {
+        if (unit_ < 0)
+            return;
+        spice_.command("rusage all");
+        spice_.command("remcirc");
+        unit_ = -1;
+    }
+
+private:
+    inline static const std::vector<std::pair<std::string, std::string>> placed = {
+        {"bias", "xbias"}, {"drv_sources", "xsources"}, {"drv_array", "xarray"}, {"trim_comp", "xcomp"}};
+    Spice& spice_;
+    fs::path dir_;
+    std::string header_, wire_loads_, netlist_;
+    double vdd_;
+    std::map<std::string, double> drawn_;
+    int unit_ = -1;
+    std::array<std::map<int, Reading>, unit_count> readings_{};
+    std::array<double, 3> reference_{};
+};
+
 struct Levels {
     bool done = false, out = false;
     bool operator==(const Levels&) const = default;
@@ -357,11 +495,12 @@ struct Levels {
 // pauses at each edge while anything moves. Once the drive and a comparator at rest have been
 // still for an edge, the logic runs ahead with the comparator held until its drive changes, and
 // the transient is then checked at every edge it skipped.
-LoopResult run_loop(Spice& spice, Bench& bench, double vdd, Trace& trace)
+LoopResult run_loop(Spice& spice, Bench& bench, LoopCircuits& circuits, double vdd, Trace& trace)
 {
     constexpr int quiet_edges = 1;
     constexpr int skip_limit = 400;
-    auto time_of = [](int edge) { return first_edge + edge * ckpar_period; };
+    double origin = 0.0;
+    auto time_of = [&](int edge) { return first_edge + edge * ckpar_period - origin; };
     auto levels = [&](int edge) {
         double t = time_of(edge);
         return Levels{spice.at("cmp_done", t) > vdd / 2.0, spice.at("cmp_out", t) > vdd / 2.0};
@@ -377,13 +516,27 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, Trace& trace)
         ++pauses;
     };
 
+    // A latch still balanced an edge after cmp_ck rose is resolved in steps of at most 20 ps. At the
+    // idle step gear integration holds a balanced latch at mid-rail, where a real one is tipped by its
+    // noise, and a decision can then hang until the loop times out.
+    auto resolve_to = [&](int edge) {
+        double end = time_of(edge);
+        for (double t = spice.last("time"); t < end; t = spice.last("time")) {
+            spice.command("delete all");
+            spice.command("stop when time > " + seconds(std::min(t + 20e-12, end)));
+            spice.command("resume");
+            ++pauses;
+        }
+    };
+
     Loop loop;
     Drive applied = loop.drive();
+    int clock_edge = 0, balanced = 0;
     // A control that moves at a pause is a step behind its resistor. Take one 5 ps step past every
     // edge of cmp_ck, because ngspice would otherwise carry on with the idle step and could resolve
     // a whole decision inside one implicit step. Without it on the falling edge, ff took about
     // 45 % more iterations.
-    auto apply = [&](const Drive& drive) {
+    auto apply = [&](const Drive& drive, int edge) {
         if (drive == applied)
             return false;
         bench.set("trim_en", drive.trim_en);
@@ -407,7 +560,19 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, Trace& trace)
                     *trace.row << number(1e3 * trace.input) << ",";
                 }
         bool clock_moved = drive.cmp_ck != applied.cmp_ck;
+        if (drive.cmp_ck && !applied.cmp_ck)
+            clock_edge = edge;
         applied = drive;
+
+        // A unit comes under trim on its own circuit, which starts settled at this edge
+        for (int unit = 0; unit < unit_count; ++unit)
+            if (((drive.sense >> unit) & 1u) && unit != circuits.unit()) {
+                if (circuits.unit() >= 0)
+                    circuits.measure(drive.codes[circuits.unit()], false);
+                origin += time_of(edge);
+                circuits.load(unit, bench.controls(), time_of(edge_limit));
+                return true;
+            }
         if (clock_moved) {
             spice.command("delete all");
             spice.command("stop when time > " + seconds(spice.last("time") + 5e-12));
@@ -437,12 +602,17 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, Trace& trace)
         loop.clock(now.done, now.out);
         if (loop.finished())
             break;
-        quiet = apply(loop.drive()) ? 0 : quiet + 1;
+        quiet = apply(loop.drive(), edge) ? 0 : quiet + 1;
         still = now == previous ? still + 1 : 0;
         previous = now;
 
         // A comparator at rest shows done with its clock high and not done with it low
         bool rest = now.done == applied.cmp_ck;
+        if (applied.cmp_ck && !now.done && edge > clock_edge) {
+            balanced += edge == clock_edge + 1;
+            resolve_to(++edge);
+            continue;
+        }
         if (quiet < quiet_edges || still < quiet_edges || !rest) {
             pause_at(++edge, false);
             continue;
@@ -464,13 +634,16 @@ LoopResult run_loop(Spice& spice, Bench& bench, double vdd, Trace& trace)
         edge = last;
         if (loop.finished())
             break;
-        quiet = apply(loop.drive()) ? 0 : quiet + 1;
+        quiet = apply(loop.drive(), edge) ? 0 : quiet + 1;
         pause_at(++edge, false);
     }
     spice.command("delete all");
-    spice.command("rusage all");
     LoopResult result = loop.result();
+    circuits.measure(result.search_codes[circuits.unit()], true);
+    circuits.release();
+    bench.resync();
     result.pauses = pauses;
+    result.balanced = balanced;
     return result;
 }
 
@@ -527,10 +700,11 @@ int main()
         trace.placement.open(dir / "placement.csv");
         trace.search << "edge,unit,code,ref_less_sns_mv,cmp_out\n";
         trace.placement << "edge,unit,code,ref_offset,ref_less_sns_mv,cmp_out\n";
-        LoopResult loop = run_loop(spice, bench, vdd, trace);
+        LoopCircuits circuits(spice, dir, header, netlist, wire_loads.string(), vdd);
+        LoopResult loop = run_loop(spice, bench, circuits, vdd, trace);
         progress("the loop took " + std::to_string(loop.edges) + " ckpar edges, " + std::to_string(loop.decisions) +
-                 " decisions, " + std::to_string(loop.pauses) + " pauses and " + number(cpu_seconds() - loop_start) +
-                 " s of CPU");
+                 " decisions (" + std::to_string(loop.balanced) + " still balanced an edge later), " +
+                 std::to_string(loop.pauses) + " pauses and " + number(cpu_seconds() - loop_start) + " s of CPU");
         if (loop.decision_timeout || loop.loop_timeout)
             throw std::runtime_error("the trim loop timed out");
         int failed = failed_units(loop.codes);
@@ -541,56 +715,32 @@ int main()
             throw std::runtime_error("the loop flags " + std::to_string(flagged) + " failed units but " +
                                      std::to_string(failed) + " codes end at a limit");
 
-        // Weights after trim, and at the codes where the search ended
+        // Weights after trim
         spice.command("option reltol=1e-4");
         UnitCurrents after = bench.mission_currents(loop.codes);
-        UnitCurrents searched = loop.search_codes == loop.codes ? after : bench.mission_currents(loop.search_codes);
         progress("mission weights done at " + number(cpu_seconds()) + " s of CPU");
 
-        // Trim state of each unit at its final code, and its cascode drain and input at codes 0, 5 and 10
+        // Trim state of each unit at its final code, its cascode drain at codes 0, 5 and 10, and where
+        // it crosses the reference, from its own circuit
         UnitCurrents trimmed{};
         std::array<double, 3> drain{INFINITY, INFINITY, INFINITY};
         const std::array<int, 3> drain_codes{0, reset_code, code_count - 1};
         std::array<double, unit_count> position{};
         double steps = 0.0;
-        auto input = [&] { return spice.last("v(ref)") - spice.last("v(sns)"); };
         for (int unit = 0; unit < unit_count; ++unit) {
-            std::string u = std::to_string(unit);
-            bench.trim_state(unit, loop.codes);
-            spice.command("op");
-            trimmed[unit] = spice.last("vmeter_src" + u + "#branch");
-            double at_final = spice.last("v(xarray.com" + u + ")");
-            double input_final = input();
-            std::array<double, 3> inputs{};
-            for (std::size_t i = 0; i < drain_codes.size(); ++i) {
-                double volts = at_final;
-                inputs[i] = input_final;
-                if (drain_codes[i] != loop.codes[unit]) {
-                    bench.set_code(unit, drain_codes[i]);
-                    spice.command("op");
-                    volts = spice.last("v(xarray.com" + u + ")");
-                    inputs[i] = input();
-                }
-                drain[i] = std::min(drain[i], volts);
-            }
-            bench.set_code(unit, loop.codes[unit]);
-            position[unit] = crossing_code(loop.codes[unit], input_final, inputs[0], inputs[2]);
-            steps += (inputs[2] - inputs[0]) / (code_count - 1);
+            trimmed[unit] = circuits.reading(unit, loop.codes[unit]).current;
+            for (std::size_t i = 0; i < drain_codes.size(); ++i)
+                drain[i] = std::min(drain[i], circuits.reading(unit, drain_codes[i]).drain);
+            double bottom = circuits.reading(unit, 0).input;
+            double top = circuits.reading(unit, code_count - 1).input;
+            position[unit] = crossing_code(loop.codes[unit], circuits.reading(unit, loop.codes[unit]).input, bottom, top);
+            steps += (top - bottom) / (code_count - 1);
         }
         UnitCurrents difference = trim_to_mission_pct(after, trimmed);
         double step = steps / unit_count;
-
-        // Offset legs against the last unit at its final code
-        spice.command("op");
-        double plain = spice.last("v(ref)");
         std::array<double, 2> offset_steps{};
-        for (int leg = 0; leg < 2; ++leg) {
-            bench.set("ref_offset" + std::to_string(leg), true);
-            spice.command("op");
-            offset_steps[leg] = (plain - spice.last("v(ref)")) / step;
-            bench.set("ref_offset" + std::to_string(leg), false);
-        }
-        progress("trim currents, cascode drains and offset legs done at " + number(cpu_seconds()) + " s of CPU");
+        for (int leg = 0; leg < 2; ++leg)
+            offset_steps[leg] = circuits.offset_volts()[leg] / step;
 
         // Figures
         for (int unit = 0; unit < unit_count; ++unit)
@@ -604,7 +754,6 @@ int main()
             std::printf("trim_to_mission%d_pct = %.4f\n", unit, difference[unit]);
         std::printf("error_before_pct = %.3f\n", worst_weight_error_pct(before));
         std::printf("error_after_pct = %.3f\n", worst_weight_error_pct(after));
-        std::printf("error_search_pct = %.3f\n", worst_weight_error_pct(searched));
         std::printf("failed_cells = %d\n", failed);
         std::printf("trim_to_mission_spread_pct = %.4f\n", spread(difference));
         std::printf("cascode_drain_code0_v = %.4f\n", drain[0]);
