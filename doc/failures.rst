@@ -1127,3 +1127,87 @@ CPU time with these changes
    by 0.12 % and the reference cell's by 0.58 %. The source gates on vbn and the extracted wiring of
    the cells left out also shape the settling, so such a circuit needs its own check against the whole
    one.
+
+CPU time with threshold placement
+   Threshold placement adds 14 decisions a sample, 56 to 58 in all. On the whole circuit the loop then
+   took 26,562 to 34,309 Newton iterations a sample over the 24 samples of ``signoff sim
+   signoff/truce.toml trim --corner C -j 2 --out build/sim-trim-place-C``, and a sample took 31.5 to
+   74.9 s of CPU, two at a time on two cores while other work kept most of the machine busy.
+
+Legs decoded by behavioural sources
+   The seventy legs followed one code source a unit through behavioural sources. With a voltage source
+   for each leg, tt sample 1 took 29,733 iterations against 29,746 and gave the same 56 answers, with
+   inputs within 0.01 uV, in 61.2 s of analysis against 70.2 s in two runs side by side. The legs now
+   have a source each.
+
+Loop circuit for each unit
+   Each unit's part of the loop now runs on a circuit of its own, the netlist without the other six
+   units' legs and without the array's other cells, and the whole circuit is kept for the mission
+   operating points. The blocker of the earlier attempt was the kit's draw order. The bench now reads
+   every device's drawn mismatch from the whole circuit through ngspice's device vectors (the delvto of
+   each transistor, the head and body of each resistor, the MIM capacitor) and sets it on the same
+   device of the unit's circuit with ``alter``. In trim state at tt sample 1 the seven units' currents
+   then agreed with the whole circuit's within 2.3e-10 of their value. A loop circuit holds 152 of the
+   409 kit devices, and an iteration took 0.44 against 1.07 ms and 0.70 against 2.0 ms in two pairs of
+   runs side by side. Loading the seven circuits costs 5 to 8 s a sample, 0.8 to 1.3 s each, of which
+   about 0.25 s goes into reading the kit's model files again.
+
+   Over the 24 samples of ``--out build/sim-trim-cut-C`` every final code, error after trim and
+   trim-to-mission spread was that of the whole circuit's runs. So was every answer, with inputs within
+   0.4 uV, except at four decisions and, in two samples, at the rest of that unit's search. A reference run of each of those samples on the whole circuit
+   at reltol = 1e-4 gave the same final codes and errors after trim, and the reference's crossing at the
+   unit and code of each changed decision was found by bisection, with 16 decisions 16 cycles apart and
+   a current into sns that moves the sense voltage.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 22 22
+
+      * - Changed decision
+        - Whole circuit, loop circuit, reference
+        - Input
+        - Reference's crossing
+      * - ss sample 1, unit 0, code 5, vote 2
+        - 1, 0, 1
+        - 0.107 mV
+        - -0.219 mV
+      * - ss sample 6, unit 0, code 5, votes 2 and 3
+        - 1, 0, 1
+        - 0.201 mV
+        - 0.063 mV
+      * - ff sample 4, unit 6, code 5, vote 2
+        - 0, 1, 0
+        - 0.268 mV
+        - 0.113 mV
+      * - ff sample 6, unit 4, code 5, first placement decision with the 10 uA leg
+        - 0, 1, 1
+        - -1.473 mV
+        - -1.659 mV
+
+   Every changed decision lay within 0.33 mV of the reference's crossing, inside the comparator's
+   noise. In ss sample 6 and ff sample 4 the search then took the other way for that unit, so its code
+   before placement differs, but its final code does not. The loop circuits are kept.
+
+Latch held at mid-rail
+   In the first runs with loop circuits, ff sample 4 stopped with a decision time-out. Unit 6 sat at
+   code 5 with an input of 0.268 mV, where the same run had read 1 a decision earlier, and cmp_done
+   stayed low for the whole 64 cycles. At its idle step gear integration damps the growth of a balanced
+   latch, so the latch can stay at mid-rail, where a real one is tipped by its noise. If cmp_done has
+   not risen by the ckpar edge after cmp_ck rose, the bench now goes on in steps of at most 20 ps until
+   it does. That decision then read 1 within the next edge, and no other decision of the 24 samples
+   was still pending an edge after cmp_ck.
+
+Trim-state operating points on the whole circuit
+   After the loop, the operating points in trim state at the final code and at codes 0, 5 and 10 ran on
+   the whole circuit, 4.7 to 7.3 s a sample in the first runs with loop circuits. Each unit's circuit now
+   takes them once its last decision is over, at codes 0, 5 and 10 and at the two codes that placement
+   can leave it at. On tt sample 1 every printed figure came out the same. The mission operating point
+   at the codes where the search ended, which gave the error before placement, was dropped with them.
+
+CPU time with loop circuits
+   With the changes above a sample took 17.9 to 21.9 s of CPU at tt, 26.1 to 30.9 s at ss and 26.2 to
+   31.2 s at ff in ``--out build/sim-trim-cut-C``, for 25,786 to 33,356 iterations, against 25 s that
+   the budget allows. Run alone on one core while other work kept about half of the machine busy,
+   sample 1 took 28.5, 26.7 and 30.9 s at tt, ss and ff, so the load of the machine alone moves a sample
+   across the budget. About a quarter of a sample is now loading, 1.5 to 2 s for the whole circuit and
+   0.8 to 1.3 s for each unit's.

@@ -14,7 +14,7 @@ ngspice makes from the kit models.
               ▲ ck750 ck375 ck187     (hr_latch x7,    tap, sign     (switch pairs,    200 fF pads    100 Ω
               │                        mux2_fr x3)     per cell       cascodes, sense   RLGC route     200 fF a side
   ckpar ◄─ clkdiv ◄── ck, ckb 1.5 GHz                                 switches, terms)
-                     iref ──► bias ──► drv_sources (units at 90 %, trim legs, fine cells, reference cell)
+                     iref ──► bias ──► drv_sources (units at 90 %, trim legs, fine cells, reference cell, offset legs)
   cmp_out ◄── trim_comp (300 Ω sense and reference resistors, StrongARM) ◄── sense switch of the unit under trim
 ```
 
@@ -380,8 +380,8 @@ make test
 ```
 
 `make test` is the project's test command. It runs under ctest the C++ unit tests of the route tool, of
-the lane measurement, of the characterisation, of the link model, of the logic bench, of the trim
-bench's figures and of the trim loop's statistics, the Verilator lint of `rtl/`, an ngspice test of the
+the lane measurement, of the characterisation and its output stage network, of the link model, of the
+logic bench, of the trim bench's figures and loop circuits and of the trim loop's statistics, the Verilator lint of `rtl/`, an ngspice test of the
 even and odd UI measurement of the stream decks, the gate-skew measurement of the `l3_gate_skew` deck on stand-ins with set delays (`tests/l3/run_cases.sh`),
 the return-loss measurement of the `return_loss` deck on known loads (`tests/return_loss/run_cases.sh`),
 the settling measurement of the `r11_enable_step` deck on currents with known answers
@@ -410,7 +410,7 @@ their raw files into the model's block figures.
 
 | Deck | Blocks | Measures |
 |---|---|---|
-| `currents.sp` | bias, drv_sources, drv_array (extracted), trim_comp, wire loads | dc sweeps of codes 0 to 10: each unit's mission current (long preset, data held at 1) and, with its sense bit set and trim_en on, its current into the sense resistor; the fine cells and the reference cell; both resistors; the differential impedance of the array and terminations from 10 MHz to 20 GHz (ac, data held, pads and load removed) |
+| `currents.sp` | bias, drv_sources, drv_array (extracted), trim_comp, wire loads | dc sweeps of codes 0 to 10: each unit's mission current (long preset, data held at 1) and, with its sense bit set and trim_en on, its current into the sense resistor; the fine cells and the reference cell; a sweep of the reference cell alone with its 10 µA and then its 20 µA offset leg on, each of which must add within 25 % of its design current; both resistors; the differential impedance of the array and terminations from 10 MHz to 20 GHz (ac, data held, pads and load removed) |
 | `edges.sp` | clkdiv, mux2_fr, twelve predrivers, bias, drv_sources, six drv_array copies (extracted), trim_comp, wire loads | the rising and falling differential pad voltage of each cell scale (unit, 1/2 to 1/32), alone on main at code 5, into its array's terminations, 200 fF a pad and 100 Ω across the pair, from the ck falling edge at the lane's clock pin that selects the edge |
 
 The edge deck has one final mux whose stream carries the long preset's selections, except that cells 7
@@ -498,27 +498,53 @@ leaves the README as it was.
 
 ### Trim bench
 
-The `trim` bench (`build/bin/truce_trim`) runs the logic's trim loop on the transistors, once for each
-mismatch sample. One ngspice session, loaded through libngspice, holds the bias, drv_sources (the seven
-units with their legs, the fine cells and the reference cell), the output array (extracted in signoff
-runs), trim_comp, 200 fF on each pad and 100 Ω across them, all with the sample's mismatch. The
-Verilated `truce_trim` is clocked at 187.5 MHz against one transient of that circuit. Its sense,
-trim_en, cmp_ck and code outputs drive the circuit through 200 Ω or 1 kΩ, and cmp_done and cmp_out are
-read from the transient at every ckpar edge, so every decision is the comparator's own. The bench
-applies each code one cycle after the loop writes it, as the register block does, and holds settled low
-for 256 cycles after the set of cells that are on changes, as the sequencer does.
+The `trim` bench (`build/bin/truce_trim`) runs the logic's trim loop, threshold placement included, on
+the transistors, once for each mismatch sample. One ngspice session, loaded through libngspice, first
+holds the whole circuit: the bias, drv_sources (the seven units with their legs, the fine cells and the
+reference cell with its offset legs), the output array (extracted in signoff runs), trim_comp, 200 fF on
+each pad and 100 Ω across them, all with the sample's mismatch. The characterisation's current deck is
+written by the same code, so both decks hold the same network.
+
+The offset legs are made of the unit's own 4 µm fingers at L = 0.5 µm, each behind an enable switch like
+a trim leg: one finger for the 20 µA leg and two in series for the 10 µA leg. The characterisation's
+current deck reads them at 8.95 and 19.08 µA at tt, 8.62 and 18.78 µA at ss and 9.47 and 19.94 µA at ff
+(`signoff sim signoff/truce.toml model --corner C`, extracted array), and the trim bench at 0.22 to 0.25
+and 0.49 to 0.54 of a step. A finger over a double finger would have given 12.3 µA at tt, further from a
+quarter of the 41 µA leg.
+
+Each unit's part of the loop runs on a circuit of its own, the same netlist without the other six units'
+legs and without the array's other cells, which carry no current while that unit is under trim. The kit
+draws mismatch in netlist order, so a shorter netlist would draw another sample. The bench therefore reads
+every device's drawn mismatch from the whole circuit (the delvto of each transistor, both sections of
+each resistor, the MIM capacitor) and sets it on the same device of the unit's circuit. When the loop
+steers a unit into the sense resistor, that unit's circuit is loaded with the loop's controls of that
+moment and starts from its operating point at that ckpar edge. An iteration there costs 2.4 to 2.9 times
+less than on the whole circuit, and in trim state its currents agree with the whole circuit's within
+3e-10.
+
+The Verilated `truce_trim` is clocked at 187.5 MHz against the transient. Its sense, trim_en, cmp_ck,
+ref_offset and code outputs drive the circuit through 200 Ω or 1 kΩ, one source for each leg, and cmp_done
+and cmp_out are read from the transient at every ckpar edge, so every decision is the comparator's own.
+The bench applies each code one cycle after the loop writes it, as the register block does, and holds
+settled low for 256 cycles after the set of cells that are on changes, as the sequencer does.
 
 The transient pauses at each edge while the drive or the comparator moves. Those pauses wait on a node
 that follows time, so they set no breakpoint, and a control that changes at such a pause changes at the
 first time point past the edge. Through the settling and bias waits the logic runs ahead with the
 comparator held, and the bench then checks the comparator at every edge it skipped and stops if it
 moved. The pause that ends a run ahead and the 5 ps step after every edge of cmp_ck stop on time itself.
-The loop runs at reltol = 1e-3 and the operating points at reltol = 1e-4.
+If cmp_done has not risen by the ckpar edge after cmp_ck rose, the bench goes on in steps of at most
+20 ps until it does. At its idle step, gear integration can hold a balanced latch at mid-rail for good,
+where a real one is tipped by its noise. The loop runs at reltol = 1e-3 and the operating points at
+reltol = 1e-4.
 
-After the loop, operating points give each unit's current in mission state (every cell on and steered
-into padn, with the terminations' current checked against the sum of the cells) at code 5 and at the
-final codes, and in trim state at the final code and at codes 0, 5 and 10. `decisions.csv` in the run
-folder lists every decision with its unit, code, input and answer.
+After a unit's last decision, its own circuit gives its trim-state current, cascode drain and reference
+less sense voltage at codes 0, 5 and 10 and at the two codes the placement can leave it at, and the last
+unit's circuit gives the reference voltage with each offset leg on. The whole circuit gives each unit's
+current in mission state (every cell on and steered into padn, with the terminations' current checked
+against the sum of the cells) at code 5 and at the final codes. `decisions.csv` in the run folder lists
+every search decision with its unit, code, input and answer, and `placement.csv` every placement
+decision with its offset legs as well.
 
 | Figure | Meaning |
 |---|---|
@@ -526,40 +552,61 @@ folder lists every decision with its unit, code, input and answer.
 | `error_before_pct` | the same at code 5 |
 | `failed_cells` | units whose code ended at 0 or 10 |
 | `code0` to `code6` | final codes |
+| `search_code0` to `search_code6` | codes at which the search left each unit, before placement |
+| `quarter0` to `quarter6` | quarter of a step in which each unit lies above the reference, from its two placement decisions |
+| `threshold_quarters` | the threshold that the loop kept, in quarters of a step above the reference |
 | `trim_to_mission0_pct` to `trim_to_mission6_pct` | mission less trim current of each unit at its final code, in % of a unit |
 | `trim_to_mission_spread_pct` | largest less smallest of these (row `trim_to_mission_spread`, at most 0.1 %) |
 | `cascode_drain_code0_v`, `_code5_v`, `_code10_v` | lowest cascode drain of the seven units in trim at codes 0, 5 and 10 |
+| `position0_code` to `position6_code` | code at which each unit's sense voltage meets the reference's, from its trim-state operating points |
+| `step_mv` | one leg at the sense resistor, mean of the seven units |
+| `offset0_steps`, `offset1_steps` | drop of the reference voltage with the 10 µA and the 20 µA offset leg on, in steps |
+| `comparator_threshold_mv` | reference less sense voltage midway between the highest input read as 0 and the lowest read as 1 |
 | `decisions`, `cpu_s` | comparator decisions and CPU seconds of the run |
 
-The figures below come from `signoff sim signoff/truce.toml trim --corner C --out build/sim-trim-C -j 1`
-in a working tree, on the schematic with the extracted output array and mismatch, each run on one core
-beside a scratch run on the other. Each cell gives the range over the eight samples. The CPU time of a
-sample moved by up to a factor of 1.7 with the load of the machine, while its iteration count did not.
+The positions, the step, the offset legs and the comparator threshold are printed for the trim loop over
+many dice (below), whose plant takes its spread from the trim bench's samples.
+
+The figures below come from `taskset -c 3,4 signoff sim signoff/truce.toml trim --corner C -j 2 --out
+build/sim-trim-cut-C` in a working tree, on the schematic with the extracted output array and mismatch,
+two samples at a time on two cores while other work kept about half of the machine's other cores busy.
+Each cell gives the range over the eight samples.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| error after trim | 0.171 to 1.293 % | 0.143 to 1.333 % | 0.206 to 1.005 % | ≤ 1.5 % |
-| error before trim | 0.171 to 0.612 % | 0.143 to 0.512 % | 0.206 to 0.727 % | printed |
+| error after trim | 0.153 to 0.616 % | 0.128 to 0.516 % | 0.207 to 0.739 % | ≤ 1.5 % |
+| error before trim | 0.178 to 0.616 % | 0.149 to 0.516 % | 0.207 to 0.739 % | printed |
 | failed cells | 0 | 0 | 0 | 0 |
-| final codes | 4 to 6 | 4 to 6 | 4 to 5 | |
-| trim-to-mission difference of a unit | -0.105 to -0.069 % | -0.103 to -0.072 % | -0.095 to -0.058 % | |
-| its spread over the units | 0.0165 to 0.0275 % | 0.0146 to 0.0238 % | 0.0188 to 0.0274 % | ≤ 0.1 % |
-| lowest cascode drain at codes 0 / 5 / 10 | 0.842 / 0.819 / 0.794 V | 0.682 / 0.647 / 0.607 V | 1.002 / 0.982 / 0.962 V | |
-| decisions | 42 to 43 | 42 to 43 | 42 | |
-| CPU a sample | 25.7 to 43.5 s | 28.3 to 50.6 s | 31.7 to 42.3 s | |
+| codes where the search ended | 4 to 6 | 4 to 6 | 4 to 6 | |
+| final codes | 5 to 6 | 5 to 6 | 5 to 6 | |
+| threshold kept, in quarters of a step | 0 to 2 | 0 to 2 | 0 to 2 | |
+| trim-to-mission difference of a unit | −0.116 to −0.064 % | −0.116 to −0.067 % | −0.101 to −0.054 % | |
+| its spread over the units | 0.0181 to 0.0373 % | 0.0173 to 0.0293 % | 0.0181 to 0.0360 % | ≤ 0.1 % |
+| lowest cascode drain at codes 0 / 5 / 10 | 0.843 / 0.820 / 0.796 V | 0.683 / 0.649 / 0.610 V | 1.003 / 0.983 / 0.962 V | |
+| step at the sense resistor | 10.87 to 11.48 mV | 12.99 to 13.58 mV | 9.32 to 9.91 mV | |
+| offset legs, in steps | 0.224 to 0.241, 0.492 to 0.528 | 0.220 to 0.234, 0.491 to 0.522 | 0.227 to 0.247, 0.494 to 0.537 | |
+| comparator threshold | −2.82 to 3.54 mV | −1.23 to 4.47 mV | −4.50 to 2.65 mV | |
+| decisions | 56 to 58 | 56 to 57 | 56 to 57 | |
+| Newton iterations of the transients | 28 703 to 30 460 | 25 786 to 27 354 | 28 933 to 33 356 | |
+| CPU a sample | 17.9 to 21.9 s | 26.1 to 30.9 s | 26.2 to 31.2 s | |
 
-These runs used the loop before threshold placement, with the reference cell's offset legs off. Note
-that the error before trim is below the error after it in most samples. Before trim every unit lies
-within 0.73 % of the mean of the seven, while that loop leaves each one up to a 2 % step below the
-reference cell, and that step sets the error after trim. The planted fault `trim_legs_ten_times_long`
-draws the ten legs of unit 5 at L = 5 µm instead of 0.5 µm. In a patched copy (`signoff sim
-signoff/truce.toml trim --corner tt,ss,ff --samples 2 -j 2`) the unit ended at code 10 in every run and
-the error after trim read 3.208 to 5.008 %, so the fault fails `trim_error_after` at every corner. The
-sign-off catches it on the cheaper `model` bench, whose current deck and bring-up leave the unit at code 10,
-so `model_trim_failed_units` reads 1 at tt, ss and ff (the faults of the CI run on a fresh clone of
-commit bbbc3c3).
-A sample takes longer than the CI budget allows (`signoff/pending`, trim-cpu). `build/bin/test_trim`,
-part of `make test`, checks the figures on known currents and codes.
+The same 24 samples run on the whole circuit alone (`--out build/sim-trim-place-C`, the bench before
+its loop circuits) gave the same final codes and the same errors after trim in every sample. The error
+at the codes where the search ended, before placement, read 0.564 to 1.440 % at tt, 0.361 to 1.453 %
+at ss and 0.207 to 1.341 % at ff, so the single threshold would have left the error after trim above the
+error before it in most samples. With placement the error after trim is at most the error before it. The
+CPU time of the same sample moves by up to a factor of 1.7 with the load of the machine, while its
+iteration count does not.
+
+The planted fault `trim_legs_ten_times_long` draws the ten legs of unit 5 at L = 5 µm instead of 0.5 µm.
+In a patched copy of the bench before threshold placement (`signoff sim signoff/truce.toml trim --corner
+tt,ss,ff --samples 2 -j 2`) the unit ended at code 10 in every run and the error after trim read 3.208 to
+5.008 %, so the fault fails `trim_error_after` at every corner. The sign-off catches it on the cheaper
+`model` bench, whose current deck and bring-up leave the unit at code 10, so `model_trim_failed_units`
+reads 1 at tt, ss and ff (the faults of the CI run on a fresh clone of commit bbbc3c3). A sample takes
+longer than the CI budget of 25 s allows at ss and ff (`signoff/pending`, trim-cpu). `build/bin/test_trim`,
+part of `make test`, checks the figures on known currents and codes and the loop circuit on a small
+netlist.
 
 ### Trim loop over many dice
 
@@ -859,11 +906,11 @@ took 54 and 63 s of it, and the detailed router's passes after pin access 103 an
 | `benches/` | block and review decks, stand-ins for development, the eye plot, and the configurations of the block benches (`blocks.toml`) and of the lane at the extra corners (`extra/extra.toml`) |
 | `channel/` | the short and long routes as RLGC text |
 | `src/channel/` | route library and `truce_route`, which writes a route as a SPICE network |
-| `src/lane/` | the `truce_lane` command bench (model, lane and lane_short), its characterisation and power-up decks, its eye and stream measurements and `truce_pwl` |
+| `src/lane/` | the `truce_lane` command bench (model, lane and lane_short), its characterisation and power-up decks, the output stage network that the current deck and the trim bench share, its eye and stream measurements and `truce_pwl` |
 | `src/model/` | the link model: route, far-end waveform, statistical eye, training and long runs |
 | `rtl/` | the SystemVerilog logic, one module a file |
 | `src/logic/` | the Verilated logic as the `truce_logic` library, and the `truce_logic` command bench |
-| `src/trim/` | the `truce_trim` bench on transistors and `truce_trim_loop`, the trim loop over many dice |
+| `src/trim/` | the `truce_trim` bench on transistors with its loop circuits, and `truce_trim_loop`, the trim loop over many dice |
 | `src/datasheet/` | `truce_datasheet`, which writes the README's results tables from a sign-off run |
 | `flow/` | the logic flow script, its ORFS settings, constraints and report reading |
 | `tables/` | gm/ID and inverter-delay tables with their decks |
