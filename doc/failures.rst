@@ -1218,7 +1218,9 @@ Trim-state operating points on the whole circuit
 CPU time with loop circuits
    With the changes above a sample took 17.9 to 21.9 s of CPU at tt, 26.1 to 30.9 s at ss and 26.2 to
    31.2 s at ff in ``--out build/sim-trim-cut-C``, for 25,786 to 33,356 iterations, against 25 s that
-   the budget allows. Run alone on one core while other work kept about half of the machine busy,
+   the budget allows. A second run of the same samples with the loop's final RTL (``--out
+   build/sim-trim-final-C``), which took the same decisions, took 18.8 to 23.7 s, 17.7 to 21.7 s and
+   25.5 to 32.4 s. Run alone on one core while other work kept about half of the machine busy,
    sample 1 took 28.5, 26.7 and 30.9 s at tt, ss and ff, so the load of the machine alone moves a sample
    across the budget. About a quarter of a sample is now loading, 1.5 to 2 s for the whole circuit and
    0.8 to 1.3 s for each unit's.

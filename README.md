@@ -568,8 +568,8 @@ The positions, the step, the offset legs and the comparator threshold are printe
 many dice (below), whose plant takes its spread from the trim bench's samples.
 
 The figures below come from `taskset -c 3,4 signoff sim signoff/truce.toml trim --corner C -j 2 --out
-build/sim-trim-cut-C` in a working tree, on the schematic with the extracted output array and mismatch,
-two samples at a time on two cores while other work kept about half of the machine's other cores busy.
+build/sim-trim-final-C` in a working tree, on the schematic with the extracted output array and mismatch,
+two samples at a time on two cores while other work ran on the machine's other cores.
 Each cell gives the range over the eight samples.
 
 | Figure | tt | ss | ff | Limit |
@@ -587,8 +587,8 @@ Each cell gives the range over the eight samples.
 | offset legs, in steps | 0.224 to 0.241, 0.492 to 0.528 | 0.220 to 0.234, 0.491 to 0.522 | 0.227 to 0.247, 0.494 to 0.537 | |
 | comparator threshold | −2.82 to 3.54 mV | −1.23 to 4.47 mV | −4.50 to 2.65 mV | |
 | decisions | 56 to 58 | 56 to 57 | 56 to 57 | |
-| Newton iterations of the transients | 28 703 to 30 460 | 25 786 to 27 354 | 28 933 to 33 356 | |
-| CPU a sample | 17.9 to 21.9 s | 26.1 to 30.9 s | 26.2 to 31.2 s | |
+| Newton iterations of the transients | 28 819 to 30 571 | 25 902 to 27 463 | 29 048 to 33 469 | |
+| CPU a sample | 18.8 to 23.7 s | 17.7 to 21.7 s | 25.5 to 32.4 s | |
 
 The same 24 samples run on the whole circuit alone (`--out build/sim-trim-place-C`, the bench before
 its loop circuits) gave the same final codes and the same errors after trim in every sample. The error
@@ -604,7 +604,8 @@ tt,ss,ff --samples 2 -j 2`) the unit ended at code 10 in every run and the error
 5.008 %, so the fault fails `trim_error_after` at every corner. The sign-off catches it on the cheaper
 `model` bench, whose current deck and bring-up leave the unit at code 10, so `model_trim_failed_units`
 reads 1 at tt, ss and ff (the faults of the CI run on a fresh clone of commit bbbc3c3). A sample takes
-longer than the CI budget of 25 s allows at ss and ff (`signoff/pending`, trim-cpu). `build/bin/test_trim`,
+longer than the CI budget of 25 s allows at ff, and at times at the other corners
+(`signoff/pending`, trim-cpu). `build/bin/test_trim`,
 part of `make test`, checks the figures on known currents and codes and the loop circuit on a small
 netlist.
 
