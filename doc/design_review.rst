@@ -24,7 +24,8 @@ First review
        3.6 % apart.
      - misses the trim row
      - Every unit keeps the highest code at which cmp_out still reads below the reference.
-     - Logic bench cases ``r1_either_side`` and ``r1_noise_offset`` (both end below the reference).
+     - Logic bench cases ``r1_either_side`` and ``r1_noise_offset`` (both searches end below the
+       reference, before the placement of T3 moves the threshold).
        The ``trim`` bench holds the trim rows at 8 samples and three corners (results below).
    * - R2
      - A shared reset stopped clkdiv, so ckpar, the logic's only clock, stopped with rst and the
@@ -473,6 +474,44 @@ Review of the trained lane and of the revised plan
      - Severity
      - Fix
      - Test or run
+   * - T1
+     - The sign-off extraction holds no wire resistance, and the first drawn array had a lot of it: all
+       16 mA of the terminations reached vdd through one 0.6 um met3 bus with six via2 cuts, and each
+       switch drain had one via1 and one via2 cut. ``r8_headroom`` at ss on an rc extraction read the
+       cascode margin 36.3 mV and the switch margin 0.1 mV.
+     - misses the headroom rows on the real layout
+     - The array was redrawn for its currents. Every strip has contact and via rows along its length,
+       the switch drains rise to met4 plates that run into an all-met4 pad tree, and each side's
+       terminations take vdd from two straps with pins of their own. The layout program prints the
+       current, limit and drop of every wire and via of a current path and stops on any entry over
+       its limit.
+     - The program's table (832 entries, tested with a strap worked by hand and a missing via) gives
+       1.31 mV from the vdd pins to any termination and 6.45 to 7.05 mV from a unit's switch drain to
+       its pad pin. ``make r8-headroom-rc`` on the redrawn array read the cascode margin 59.2 mV, the
+       switch 61.2 mV and the worst unit source 52.6 mV. The fine cells' sources read 40.4 mV there,
+       as on the first array (38.7 mV), because Magic joins each finger's source at one point of its
+       diffusion; ``rc-source-margin`` stays in ``signoff/pending`` (README, section "Layout").
+   * - T2
+     - The same wiring was 3 to 5 times over the kit's electromigration limits.
+     - degrades margin (lifetime)
+     - As T1. The limits are the direct-current densities of the sky130_fd_sc_hd technology LEF,
+       derated from 90 C to 125 C by Black's equation.
+     - The same table: every entry within its limit at 125 C, the closest at 0.96 of it (the via1
+       row of cell 8's drain). ``signoff run signoff/drv_array.toml`` met DRC, LVS, return loss
+       (16.43 dB worst) and the layout fault on the redrawn array.
+   * - T3
+     - One threshold cuts through the tight group of seven units, so the loop could leave two halves a
+       whole step apart. The trim bench read 0.56 to 1.44 % after trim at tt with the search's codes.
+     - misses the trim row on some dice
+     - Offset legs of 10 and 20 uA on the reference cell (``ref_offset``). After its search each unit
+       in range takes two decisions at its code plus one against the raised reference, and the loop
+       keeps the threshold of the four that gives the smallest code spread, then the fewest units
+       away from the common code.
+     - Logic cases ``t3_straddle_one_code``, ``t3_straddle_spread_one`` and
+       ``t3_noise_quarter_boundary``. The trim bench at tt, ss and ff (8 samples each, ``signoff sim``
+       at commit c48d56c) read 0.128 to 0.739 % after trim, never more than before trim. The
+       Verilated loop over 30 000 dice (bench ``trim_loop``, row ``trim_loop_share_over``) is in the
+       README, section "Trim".
    * - T5
      - At ss, 1.71 V and -40 C the lane deck found no DC solution by Newton or source stepping and sat
        in its transient operating point for over 25 CPU-minutes. Gmin stepping started it there but had
@@ -531,3 +570,12 @@ Review of the trained lane and of the revised plan
        CI run of commit 11fe186 the lane read, at tt, bank setup and hold of 468.3 and 176.7 ps and mux
        setup of 242.2 ps, against 468.8, 175.9 and 239.5 ps from ``r3_streams`` in the CI run of commit
        675a244, with no stream errors at any corner.
+   * - A4
+     - A unit whose search ends at code 10 could take placement decisions at code 11 and be written
+       as code 11, which the range check passes.
+     - misses a row; a planted fault uncaught
+     - Only units whose search ended at 1 to 9 are placed. A unit that ended at 0 or 10 is failed,
+       left out of the spread and keeps its code, a placed code of 10 is a failure, and no code above
+       10 can be written.
+     - Logic cases ``a4_end_at_10_low_quarters`` and ``a4_end_at_0_low_quarters``; the model bench's
+       ``model_trim_failed_units`` with the planted fault ``unit_source_short_of_fingers``.
