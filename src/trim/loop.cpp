@@ -31,6 +31,7 @@ struct Sample {
     std::array<double, unit_count> position{};
     std::array<double, unit_count> step{};
     double threshold_mv = 0.0;
+    std::array<double, 2> offset_leg_steps{};
 };
 
 std::vector<std::string> split(const std::string& line, char separator)
@@ -109,6 +110,25 @@ std::string read_corner(const std::filesystem::path& path)
             return corner;
         }
     throw std::runtime_error(path.string() + " names no corner");
+}
+
+// A figure that the log prints as "name = value", exactly once
+double read_figure(const std::filesystem::path& path, const std::string& name)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path.string());
+    const std::string mark = name + " = ";
+    std::string line, text;
+    int found = 0;
+    while (std::getline(file, line))
+        if (line.rfind(mark, 0) == 0) {
+            text = line.substr(mark.size());
+            ++found;
+        }
+    if (found != 1)
+        throw std::runtime_error(path.string() + " prints " + name + " " + std::to_string(found) + " times, not once");
+    return number(text, path.string() + " " + name);
 }
 
 // Each unit's position and step from the mean voltage at its lowest and highest code, and the
@@ -191,6 +211,12 @@ LoopStatistics derive_statistics(const std::filesystem::path& runs)
     for (const auto& folder : folders) {
         Sample sample = measure(read_decisions(folder / "decisions.csv"), folder.filename().string());
         sample.corner = read_corner(folder / "command.log");
+        for (int leg = 0; leg < 2; ++leg) {
+            std::string name = "offset" + std::to_string(leg) + "_steps";
+            sample.offset_leg_steps[leg] = read_figure(folder / "command.log", name);
+            if (!(sample.offset_leg_steps[leg] > 0.0))
+                throw std::runtime_error(folder.string() + ": " + name + " does not raise the reference");
+        }
         samples.push_back(sample);
     }
     if (samples.empty())
@@ -213,7 +239,7 @@ LoopStatistics derive_statistics(const std::filesystem::path& runs)
     statistics.unit_sigma_steps = std::sqrt(positions / freedom);
     statistics.leg_sigma = std::sqrt(steps / freedom);
 
-    // Steps, common shift and comparator threshold at each corner
+    // Steps, common shift, comparator threshold and offset legs at each corner
     std::map<std::string, std::vector<const Sample*>> by_corner;
     for (const auto& sample : samples)
         by_corner[sample.corner].push_back(&sample);
@@ -221,10 +247,13 @@ LoopStatistics derive_statistics(const std::filesystem::path& runs)
         if (members.size() < 2)
             throw std::runtime_error("corner " + corner + " has fewer than two samples");
         std::vector<double> step, common, offset;
+        std::array<std::vector<double>, 2> offset_leg;
         for (const Sample* sample : members) {
             step.push_back(mean({sample->step.begin(), sample->step.end()}));
             common.push_back(mean({sample->position.begin(), sample->position.end()}) - reset_code);
             offset.push_back(sample->threshold_mv);
+            for (int leg = 0; leg < 2; ++leg)
+                offset_leg[leg].push_back(sample->offset_leg_steps[leg]);
         }
         CornerStatistics figures;
         figures.corner = corner;
@@ -234,6 +263,10 @@ LoopStatistics derive_statistics(const std::filesystem::path& runs)
         figures.common_sigma_steps = sigma(common);
         figures.offset_mean_mv = mean(offset);
         figures.offset_sigma_mv = sigma(offset);
+        for (int leg = 0; leg < 2; ++leg) {
+            figures.offset_leg_mean_steps[leg] = mean(offset_leg[leg]);
+            figures.offset_leg_sigma_steps[leg] = sigma(offset_leg[leg]);
+        }
         statistics.corners.push_back(figures);
     }
     return statistics;
@@ -241,7 +274,7 @@ LoopStatistics derive_statistics(const std::filesystem::path& runs)
 
 void write_statistics(std::ostream& out, const LoopStatistics& statistics, const std::string& source)
 {
-    char line[400];
+    char line[500];
     out << "# " << source << "\n";
     out << "samples " << statistics.samples << "\n";
     std::snprintf(line, sizeof line, "unit_sigma_steps %.4f\nleg_sigma %.4f\n", statistics.unit_sigma_steps,
@@ -250,9 +283,12 @@ void write_statistics(std::ostream& out, const LoopStatistics& statistics, const
     for (const auto& corner : statistics.corners) {
         std::snprintf(line, sizeof line,
                       "corner %s samples %d step_mv %.3f common_mean_steps %.4f common_sigma_steps %.4f "
-                      "offset_mean_mv %.3f offset_sigma_mv %.3f\n",
+                      "offset_mean_mv %.3f offset_sigma_mv %.3f offset0_mean_steps %.4f offset0_sigma_steps %.4f "
+                      "offset1_mean_steps %.4f offset1_sigma_steps %.4f\n",
                       corner.corner.c_str(), corner.samples, corner.step_mv, corner.common_mean_steps,
-                      corner.common_sigma_steps, corner.offset_mean_mv, corner.offset_sigma_mv);
+                      corner.common_sigma_steps, corner.offset_mean_mv, corner.offset_sigma_mv,
+                      corner.offset_leg_mean_steps[0], corner.offset_leg_sigma_steps[0],
+                      corner.offset_leg_mean_steps[1], corner.offset_leg_sigma_steps[1]);
         out << line;
     }
 }
@@ -288,9 +324,12 @@ LoopStatistics read_statistics(const std::filesystem::path& file)
         } else if (key == "leg_sigma" && fields.size() == 2) {
             statistics.leg_sigma = number(fields[1], where);
             have_leg = true;
-        } else if (key == "corner" && fields.size() == 14) {
-            const std::array<std::string, 6> names{"samples",            "step_mv",        "common_mean_steps",
-                                                   "common_sigma_steps", "offset_mean_mv", "offset_sigma_mv"};
+        } else if (key == "corner" && fields.size() == 22) {
+            const std::array<std::string, 10> names{"samples",            "step_mv",
+                                                    "common_mean_steps",  "common_sigma_steps",
+                                                    "offset_mean_mv",     "offset_sigma_mv",
+                                                    "offset0_mean_steps", "offset0_sigma_steps",
+                                                    "offset1_mean_steps", "offset1_sigma_steps"};
             for (std::size_t n = 0; n < names.size(); ++n)
                 if (fields[2 + 2 * n] != names[n])
                     throw std::runtime_error(where + ": '" + fields[2 + 2 * n] + "' where " + names[n] + " belongs");
@@ -302,8 +341,15 @@ LoopStatistics read_statistics(const std::filesystem::path& file)
             corner.common_sigma_steps = number(fields[9], where);
             corner.offset_mean_mv = number(fields[11], where);
             corner.offset_sigma_mv = number(fields[13], where);
+            for (int leg = 0; leg < 2; ++leg) {
+                corner.offset_leg_mean_steps[leg] = number(fields[15 + 4 * leg], where);
+                corner.offset_leg_sigma_steps[leg] = number(fields[17 + 4 * leg], where);
+            }
             if (!(corner.step_mv > 0.0) || corner.common_sigma_steps < 0.0 || corner.offset_sigma_mv < 0.0)
                 throw std::runtime_error(where + ": a step that is not positive or a negative sigma");
+            for (int leg = 0; leg < 2; ++leg)
+                if (!(corner.offset_leg_mean_steps[leg] > 0.0) || corner.offset_leg_sigma_steps[leg] < 0.0)
+                    throw std::runtime_error(where + ": an offset leg that is not positive or a negative sigma");
             statistics.corners.push_back(corner);
         } else {
             throw std::runtime_error(where + ": cannot read '" + line + "'");
@@ -314,6 +360,49 @@ LoopStatistics read_statistics(const std::filesystem::path& file)
     if (statistics.unit_sigma_steps < 0.0 || statistics.leg_sigma < 0.0)
         throw std::runtime_error(file.string() + " holds a negative sigma");
     return statistics;
+}
+
+double Gauss::operator()()
+{
+    constexpr double scale = 1.0 / 18446744073709551616.0;
+    double u1 = (static_cast<double>(random_()) + 0.5) * scale;
+    double u2 = (static_cast<double>(random_()) + 0.5) * scale;
+    return std::sqrt(-2.0 * std::log(u1)) * std::cos(2.0 * M_PI * u2);
+}
+
+double Die::reference(unsigned ref_offset) const
+{
+    double amps = reference_amps;
+    for (int leg = 0; leg < 2; ++leg)
+        if (ref_offset & (1u << leg))
+            amps += offset_leg[leg];
+    return amps;
+}
+
+Die draw_die(const LoopStatistics& statistics, std::size_t index, std::uint64_t seed)
+{
+    if (statistics.corners.empty())
+        throw std::runtime_error("statistics without a corner");
+    Gauss gauss(seed + index);
+    Die die;
+    die.corner = index % statistics.corners.size();
+    const CornerStatistics& corner = statistics.corners[die.corner];
+    die.ohms = corner.step_mv * 1e-3 / leg_amps;
+    die.threshold_mv = corner.offset_mean_mv + corner.offset_sigma_mv * gauss();
+    double common = corner.common_mean_steps + corner.common_sigma_steps * gauss();
+    for (int unit = 0; unit < unit_count; ++unit) {
+        die.position[unit] = reset_code + common + statistics.unit_sigma_steps * gauss();
+        die.leg[unit] = leg_amps * (1.0 + statistics.leg_sigma * gauss());
+    }
+
+    // Offset legs in steps of the mean leg, as the trim bench measures them
+    double step_amps = 0.0;
+    for (double leg : die.leg)
+        step_amps += leg / unit_count;
+    for (int leg = 0; leg < 2; ++leg)
+        die.offset_leg[leg] =
+            step_amps * (corner.offset_leg_mean_steps[leg] + corner.offset_leg_sigma_steps[leg] * gauss());
+    return die;
 }
 
 double share_over_pct(const std::vector<double>& values, double limit)

@@ -1,13 +1,12 @@
 // Trim loop over many dice
 #include <sys/resource.h>
 
+#include <algorithm>
 #include <array>
-#include <cmath>
 #include <cstdint>
 #include <cstdio>
 #include <iostream>
 #include <memory>
-#include <random>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -26,8 +25,6 @@ namespace {
 constexpr int bias_wait_cycles = 256;          // the sequencer's BIAS_WAIT
 constexpr int loop_timeout_cycles = 16384;     // truce_trim's LOOP_TIMEOUT
 constexpr int edge_limit = 20000;
-constexpr double reference_amps = 2e-3;
-constexpr double leg_amps = 40e-6;
 constexpr double limit_pct = 1.5;              // the trim row's limit
 constexpr int default_dice = 30000;
 constexpr std::uint64_t mismatch_seed = 20261221;
@@ -47,50 +44,6 @@ double cpu_seconds()
            1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
-// Box-Muller on mt19937_64, whose output the standard fixes
-class Gauss {
-public:
-    explicit Gauss(std::uint64_t seed) : random_(seed) {}
-
-    double operator()()
-    {
-        constexpr double scale = 1.0 / 18446744073709551616.0;
-        double u1 = (static_cast<double>(random_()) + 0.5) * scale;
-        double u2 = (static_cast<double>(random_()) + 0.5) * scale;
-        return std::sqrt(-2.0 * std::log(u1)) * std::cos(2.0 * M_PI * u2);
-    }
-
-private:
-    std::mt19937_64 random_;
-};
-
-// One die: each unit meets the reference at its position, in codes, and gains its own leg a code
-struct Die {
-    std::size_t corner = 0;
-    std::array<double, unit_count> position{};
-    std::array<double, unit_count> leg{};
-    double ohms = 0.0;                   // sense and reference resistors, so a leg gives the corner's step
-    double threshold_mv = 0.0;           // cmp_out is 1 above this reference less sense voltage
-
-    double current(int unit, int code) const { return reference_amps + (code - position[unit]) * leg[unit]; }
-};
-
-Die draw(const LoopStatistics& statistics, std::size_t index)
-{
-    Gauss gauss(mismatch_seed + index);
-    Die die;
-    die.corner = index % statistics.corners.size();
-    const CornerStatistics& corner = statistics.corners[die.corner];
-    die.ohms = corner.step_mv * 1e-3 / leg_amps;
-    die.threshold_mv = corner.offset_mean_mv + corner.offset_sigma_mv * gauss();
-    double common = corner.common_mean_steps + corner.common_sigma_steps * gauss();
-    for (int unit = 0; unit < unit_count; ++unit) {
-        die.position[unit] = reset_code + common + statistics.unit_sigma_steps * gauss();
-        die.leg[unit] = leg_amps * (1.0 + statistics.leg_sigma * gauss());
-    }
-    return die;
-}
-
 struct LoopResult {
     TrimCodes search{}, placed{};
     std::uint8_t failed = 0;
@@ -100,7 +53,7 @@ struct LoopResult {
 
 // Verilated truce_trim at the trim bench's timing: the registers take a code one cycle after the
 // loop writes it, settled stays low for the bias wait after the sensed set changes, and the
-// comparator has answered by the edge after cmp_ck rises. The offset legs are nominal.
+// comparator has answered by the edge after cmp_ck rises.
 class Loop {
 public:
     Loop()
@@ -158,12 +111,7 @@ public:
             // The comparator decides on a rising cmp_ck and resets on a falling one
             if (logic_->cmp_ck && logic_->trim_en && !clocked) {
                 int unit = sensed_unit();
-                double reference = reference_amps;
-                if (logic_->ref_offset & 1u)
-                    reference += leg_amps / 4.0;
-                if (logic_->ref_offset & 2u)
-                    reference += leg_amps / 2.0;
-                double volts_mv = (die.current(unit, codes[unit]) - reference) * die.ohms * 1e3;
+                double volts_mv = (die.current(unit, codes[unit]) - die.reference(logic_->ref_offset)) * die.ohms * 1e3;
                 out = volts_mv - die.threshold_mv + noise_mv * noise() > 0.0;
                 done = true;
                 clocked = true;
@@ -231,7 +179,7 @@ int monte_carlo(const LoopStatistics& statistics, std::size_t dice)
     start.fill(reset_code);
 
     for (std::size_t index = 0; index < dice; ++index) {
-        Die die = draw(statistics, index);
+        Die die = draw_die(statistics, index, mismatch_seed);
         Gauss noise(noise_seed + index);
         LoopResult result = loop.run(die, noise);
         if (result.timeout)
