@@ -617,41 +617,51 @@ Eight samples a corner say little about how often the trim row is missed, so the
 (`build/bin/truce_trim_loop`) runs the Verilated `truce_trim` over 30 000 dice on a plant, at the trim
 bench's timing (codes applied a cycle after they are written, the 256-cycle bias wait after every change
 of the sensed unit, the comparator's answer at the next ckpar edge). Each die is drawn from the figures
-in `tests/cases/trim_loop/ci_11fe186.txt`, which `truce_trim_loop --derive` wrote from the `decisions.csv`
-and `command.log` of the trim bench's 24 samples in the CI run of commit 11fe186. The reference less sense
-voltage that a unit reads at its two decided codes gives its step and the code at which it meets the
-reference, and the voltages that the comparator read as 0 and as 1 bracket its threshold.
+in `tests/cases/trim_loop/trim_c48d56c.txt`, which `truce_trim_loop --derive` wrote from the
+`decisions.csv` and `command.log` of the trim bench's 24 samples at commit c48d56c (`signoff sim
+signoff/truce.toml trim --corner C -j 2` at tt, ss and ff, schematic blocks with the extracted array).
+The reference less sense voltage that a unit reads at its two decided codes of the search gives its step
+and the code at which it meets the reference, and the voltages that the comparator read as 0 and as 1 in
+the search bracket its threshold. The offset legs are the `offset0_steps` and `offset1_steps` that each
+sample prints.
 
 | Figure of the plant | tt | ss | ff |
 |---|---|---|---|
-| Step at the sense resistor | 11.17 mV | 13.27 mV | 9.62 mV |
-| Mean position of the seven less code 5, mean and sigma | 0.47, 0.41 step | 0.40, 0.36 step | 0.40, 0.44 step |
-| Comparator threshold, mean and sigma | −1.25, 1.47 mV | −0.41, 1.44 mV | −3.01, 2.85 mV |
-| A unit against the mean of its seven, sigma (pooled) | 0.156 step (0.31 %) | | |
+| Step at the sense resistor | 11.16 mV | 13.25 mV | 9.65 mV |
+| Mean position of the seven less code 5, mean and sigma | 0.48, 0.45 step | 0.41, 0.40 step | 0.41, 0.48 step |
+| Comparator threshold, mean and sigma | 0.26, 2.16 mV | 0.74, 2.89 mV | −1.64, 2.25 mV |
+| 10 µA offset leg, mean and sigma | 0.231, 0.006 step | 0.226, 0.005 step | 0.236, 0.007 step |
+| 20 µA offset leg, mean and sigma | 0.508, 0.016 step | 0.505, 0.013 step | 0.514, 0.019 step |
+| A unit against the mean of its seven, sigma (pooled) | 0.160 step (0.32 %) | | |
 | A unit's step against the mean step, sigma (pooled) | 2.3 % | | |
 
-A third of the dice take each corner's figures. Units, legs, common shift and threshold are Gaussian,
-from fixed seeds named in the program, and the offset legs are nominal (a quarter and a half of a step).
+A third of the dice take each corner's figures. Units, legs, common shift, threshold and the two offset
+legs are Gaussian, from fixed seeds named in the program. A die's offset legs are drawn in steps, each on
+its own, and scaled by the mean of the die's seven legs, as the trim bench measures them.
 No deck of the project prints the comparator's input-referred noise, so every decision takes 1 mV rms,
 as the design review's loop model did. The worst error of a die is taken against the mean of its seven
 units, as the trim row takes it, with the units' currents at the search's codes and at the placed codes.
 
 The figures below come from `taskset -c 2 signoff sim signoff/truce.toml trim_loop --out
-build/sim-trim_loop` in a working tree, which took 10.8 s of CPU. They are model figures, the RTL's
+build/sim-trim-loop` in a working tree, which took 10.2 s of CPU. They are model figures, the RTL's
 decisions on a plant, not transistor runs.
 
 | Dice | Over 1.5 %, search's codes | Over 1.5 %, placed | 99th percentile, search's codes | 99th percentile, placed |
 |---|---|---|---|---|
-| tt, 10 000 | 2.20 % | 0.01 % | 1.563 % | 0.999 % |
-| ss, 10 000 | 1.49 % | 0.01 % | 1.534 % | 0.949 % |
-| ff, 10 000 | 2.79 % | 0.02 % | 1.589 % | 1.045 % |
-| All 30 000 | 2.16 % | 0.0133 % (4 dice) | 1.565 % | 1.000 % |
+| tt, 10 000 | 1.90 % | 0 % | 1.558 % | 1.059 % |
+| ss, 10 000 | 1.22 % | 0 % | 1.517 % | 0.976 % |
+| ff, 10 000 | 2.62 % | 0.04 % | 1.592 % | 1.099 % |
+| All 30 000 | 1.91 % | 0.0133 % (4 dice) | 1.560 % | 1.045 % |
 
-At code 5, before any trim, the 99th percentile is 0.934 %. No die left a unit at a range limit or timed
-out. The row `trim_loop_share_over` holds the share over 1.5 % after placement to 0.1 %, and
-`trim_loop_error_p99` prints the 99th percentile. `build/bin/test_trim_loop`, part of `make test`,
-checks the derivation on two runs with known positions and the share and percentile on known values,
-and refuses missing or garbled runs and statistics.
+At code 5, before any trim, the 99th percentile is 0.959 %. No die left a unit at a range limit or timed
+out. With both offset legs set to a nominal quarter and half of a step in a scratch copy of the
+statistics (`taskset -c 2 build/bin/truce_trim_loop --statistics FILE`), the same dice gave the same
+share over 1.5 % and a 99th percentile of 1.039 % after placement. The row `trim_loop_share_over` holds
+the share over 1.5 % after placement to 0.1 %, and `trim_loop_error_p99` prints the 99th percentile.
+`build/bin/test_trim_loop`, part of `make test`, checks the derivation on two runs with known positions
+and offset legs, a die's offset legs and their spread over 4000 dice, and the share and percentile on
+known values. It refuses missing, garbled or negative offset legs and other missing or garbled runs and
+statistics.
 
 ## Layout
 
@@ -881,9 +891,9 @@ A unit that ended its search at 0 or 10, or timed out, takes no placement decisi
 and keeps its code. A placed unit written at code 10 is reported as failed too, and no code above 10 is
 ever written. The PLACEMENT register reads back the kept threshold and every unit's quarter. The
 thresholds are compared one pair of units a cycle, in about 60 cycles each, to keep the logic within
-its clock period at the slow corner. At the trim bench's timing the loop took at most 3295 ckpar edges
-and 71 decisions a die in the `trim_loop` run below, against 2404 edges for 42 decisions without
-placement.
+its clock period at the slow corner. At the trim bench's timing the loop took at most 3319 ckpar edges
+and 72 decisions a die in the `trim_loop` run (see Trim loop over many dice), against 2404 edges for 42
+decisions without placement.
 
 | Port | Direction | Function |
 |---|---|---|
