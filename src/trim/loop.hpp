@@ -69,7 +69,7 @@ struct Die {
     double reference(unsigned ref_offset) const;
 };
 
-// Die number index, at corner index modulo the number of corners, from the seed plus index
+// Die index of a run, at corner index modulo the corner count, drawn from the seed plus index
 Die draw_die(const LoopStatistics& statistics, std::size_t index, std::uint64_t seed);
 
 // Share of the values above the limit, in %
