@@ -510,8 +510,10 @@ Review of the trained lane and of the revised plan
      - Logic cases ``t3_straddle_one_code``, ``t3_straddle_spread_one`` and
        ``t3_noise_quarter_boundary``. The trim bench at tt, ss and ff (8 samples each, ``signoff sim``
        at commit c48d56c) read 0.128 to 0.739 % after trim, never more than before trim. The
-       Verilated loop over 30 000 dice (bench ``trim_loop``, row ``trim_loop_share_over``) is in the
-       README, section "Trim".
+       Verilated loop over 30 000 dice on a plant with that bench's mismatch, offset legs and 1 mV rms
+       of comparator noise (bench ``trim_loop``, row ``trim_loop_share_over``, model) put 1.91 % of
+       dice over 1.5 % with the search's codes and 0.0133 % after placement, with a 99th percentile of
+       1.560 % and 1.045 %.
    * - T5
      - At ss, 1.71 V and -40 C the lane deck found no DC solution by Newton or source stepping and sat
        in its transient operating point for over 25 CPU-minutes. Gmin stepping started it there but had
