@@ -208,6 +208,49 @@ void write_power_up_deck(std::ostream& out, const PowerUpDeck& deck)
     out << ".end\n";
 }
 
+std::vector<std::string> write_output_stage(std::ostream& out, const std::string& lane_file, const std::string& name)
+{
+    auto instances = subckt_instances(lane_file, "lane", power_up_instances);
+    auto lane_ports = subckt_ports(lane_file, "lane");
+    const std::set<std::string> port_set(lane_ports.begin(), lane_ports.end());
+
+    // Lane ports in the lane's order, then the gates of every cell
+    std::set<std::string> used;
+    std::set<std::string> gates;
+    for (const auto& line : instances)
+        for (const auto& net : instance_nets(line)) {
+            if (port_set.count(net))
+                used.insert(net);
+            else if (cell_number(net, "gp") >= 0 || cell_number(net, "gn") >= 0 || cell_number(net, "cen") >= 0)
+                gates.insert(net);
+        }
+    std::vector<std::string> ports;
+    for (const auto& port : lane_ports)
+        if (used.count(port))
+            ports.push_back(port);
+    for (const char* needed : {"vdd", "vss", "iref", "padp", "padn"})
+        if (!used.count(needed))
+            throw std::runtime_error(std::string("the lane's output stage has no port ") + needed);
+    for (const char* prefix : {"gp", "gn", "cen"})
+        for (int cell = 0; cell < cell_count; ++cell) {
+            std::string net = prefix + std::to_string(cell);
+            if (!gates.count(net))
+                throw std::runtime_error("the lane's output stage has no net " + net);
+            ports.push_back(net);
+        }
+    if (gates.size() != 3 * static_cast<std::size_t>(cell_count))
+        throw std::runtime_error("the lane's output stage has gate nets of cells it does not hold");
+
+    out << ".subckt " << name;
+    for (const auto& port : ports)
+        out << ' ' << port;
+    out << "\n";
+    for (const auto& line : instances)
+        out << line << "\n";
+    out << ".ends " << name << "\n";
+    return ports;
+}
+
 double settle_time(const Waveform& wave, double from, double tolerance)
 {
     if (wave.time.size() < 2 || wave.time.size() != wave.value.size())

@@ -45,6 +45,12 @@ std::vector<std::string> subckt_instances(const std::string& path, const std::st
 
 void write_power_up_deck(std::ostream& out, const PowerUpDeck& deck);
 
+// The lane's output stage and trim comparator as a subcircuit of their own, under the lane's instance
+// and net names. Its ports are the lane ports that those instances use, in the lane's order, then the
+// switch gates and cascode enables of every cell (gp0 to gp11, gn0 to gn11, cen0 to cen11), which
+// are returned in the same order.
+std::vector<std::string> write_output_stage(std::ostream& out, const std::string& lane_file, const std::string& name);
+
 // Time from `from` until the wave stays within tolerance * |final| of its final value
 double settle_time(const Waveform& wave, double from, double tolerance);
 

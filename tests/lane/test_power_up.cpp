@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <limits>
@@ -256,4 +257,35 @@ TEST_CASE("start offset delays every event by whole ckpar periods")
 
     CHECK_THROWS(truce::lane_timing(127, 5e-9, 1e-9));
     CHECK_THROWS(truce::lane_timing(127, 5e-9, -truce::word_period));
+}
+
+TEST_CASE("the lane's output stage becomes a subcircuit with every cell's gates as ports")
+{
+    const std::string lane = (fs::path(TRUCE_SOURCE_DIR) / "circuits" / "lane.spice").string();
+    std::ostringstream out;
+    const auto ports = truce::write_output_stage(out, lane, "stage");
+    const std::string text = out.str();
+
+    // Lane ports first in the lane's order, then gp, gn and cen of cells 0 to 11
+    REQUIRE(ports.size() > 36);
+    CHECK(ports[0] == "vdd");
+    CHECK(ports[1] == "vss");
+    CHECK(ports[2] == "iref");
+    CHECK(ports[ports.size() - 36] == "gp0");
+    CHECK(ports[ports.size() - 25] == "gp11");
+    CHECK(ports[ports.size() - 24] == "gn0");
+    CHECK(ports.back() == "cen11");
+    CHECK(std::find(ports.begin(), ports.end(), "padn") != ports.end());
+    CHECK(std::find(ports.begin(), ports.end(), "ck") == ports.end());
+
+    // The lane's own instance lines, continuations joined, between the subcircuit's lines
+    CHECK(text.rfind(".subckt stage vdd vss iref bias_en trim0_0 ", 0) == 0);
+    CHECK(contains(text, "\nxbias iref bias_en vbn vbc vdd vss bias\n"));
+    CHECK(contains(text, "\nxsources vbn src0 "));
+    CHECK(contains(text, "\nxcomp sns ref cmp_ck trim_en cmp_out cmp_done vdd vss trim_comp\n"));
+    CHECK(contains(text, ".ends stage\n"));
+
+    // A lane level that lacks some cells is refused
+    std::ostringstream small;
+    CHECK_THROWS(truce::write_output_stage(small, (cases / "power_up_lane.spice").string(), "stage"));
 }
