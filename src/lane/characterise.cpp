@@ -2,6 +2,7 @@
 #include "characterise.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -10,6 +11,7 @@
 
 #include "eye.hpp"
 #include "lane_deck.hpp"
+#include "power_up.hpp"
 
 namespace truce {
 
@@ -20,10 +22,14 @@ constexpr double data_edge = 50e-12;
 constexpr double pad_farads = 200e-15;
 constexpr double load_ohms = 100.0;
 
-// Stream edges fall on ck falling edges, a whole number of ck periods apart
-constexpr double rise_periods = 1.5;
-constexpr double fall_periods = 4.5;
-constexpr double stop_periods = 7.5;
+// Bit 0 of the edge pattern is selected by the second ck falling edge, once the clock buffers run
+constexpr double first_edge_periods = 1.5;
+
+// Edge pattern: a clean rise at bit 3, a fall and a rise after it at 8 and 9, a clean fall at 14,
+// a rise and a fall after it at 19 and 20. Each record runs five UI up to the next change, whose
+// pre edge reaches the pads at least a UI after its own ck edge.
+const std::vector<int> edge_bits = {0, 0, 0, 1, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0};
+constexpr int record_ui = 5;
 
 std::string number(double value)
 {
@@ -57,6 +63,17 @@ void control(std::ostream& out, const std::string& port, bool high, double vdd, 
 void set(std::ostream& out, const std::string& port, bool high, double vdd)
 {
     out << "alter v" << port << " = " << (high ? number(vdd) : "0") << "\n";
+}
+
+// Cell of a port such as gp7, or -1
+int cell_index(const std::string& port, const std::string& prefix)
+{
+    if (port.size() <= prefix.size() || port.compare(0, prefix.size(), prefix) != 0)
+        return -1;
+    for (std::size_t i = prefix.size(); i < port.size(); ++i)
+        if (port[i] < '0' || port[i] > '9')
+            return -1;
+    return std::stoi(port.substr(prefix.size()));
 }
 
 // Switch gates for a held stream of 1: gn carries a sign-0 cell's current, gp a sign-1 cell's
@@ -106,11 +123,15 @@ const std::vector<double>& source_current(const RawPlot& plot, const std::string
 EdgePlan edge_plan()
 {
     EdgePlan plan;
-    plan.rise_edge = clock_edge / 2.0 + rise_periods * ck_period;
-    plan.fall_edge = clock_edge / 2.0 + fall_periods * ck_period;
-    plan.stop = stop_periods * ck_period;
+    plan.bits = edge_bits;
+    plan.first_edge = clock_edge / 2.0 + first_edge_periods * ck_period;
+    plan.rise = 3;
+    plan.fall = 14;
+    plan.rise_after_fall = 9;
+    plan.fall_after_rise = 20;
     plan.step = unit_interval / 100.0;
-    plan.samples = static_cast<std::size_t>(std::floor(0.9 * (plan.fall_edge - plan.rise_edge) / plan.step));
+    plan.samples = static_cast<std::size_t>(record_ui) * 100;
+    plan.stop = plan.first_edge + static_cast<double>(plan.fall_after_rise + record_ui + 1) * unit_interval;
     return plan;
 }
 
@@ -269,11 +290,13 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
     for (int cell = 0; cell < cell_count; ++cell)
         if (deck.scales[cell].empty())
             throw std::invalid_argument("no predriver scale for cell " + std::to_string(cell));
+    if (plan.bits.empty() || !(plan.first_edge > 0.0) || !(plan.stop > plan.first_edge))
+        throw std::invalid_argument("the edge plan holds no pattern");
 
     const double vdd = deck.vdd;
-    const Taps taps = long_preset();
+    const Taps& taps = deck.mission.taps;
 
-    out << "* Truce characterisation, pad edges of each cell scale\n\n";
+    out << "* Truce characterisation, pad edges of a unit among the mission taps\n\n";
     out << ".include " << deck.header << "\n";
     out << ".include " << deck.netlist << "\n";
     out << ".include " << deck.wire_loads << "\n\n";
@@ -294,98 +317,91 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
     out << "xclkdiv ck ckb tie_high ck_b ckb_b ck750 ck750b ck375 ck375b ck187 ck187b ckpar vdd 0 clkdiv\n";
     out << "xwl_clkdiv ck_b ckb_b ck750 ck750b ck375 ck375b ck187 ck187b ckpar 0 wl_clkdiv\n\n";
 
-    // The mux selects hi while ck is high and lo while it is low, so each input changes
-    // while the other one is selected and the stream moves on a ck falling edge.
-    auto level = [&](double t, int bit) { return seconds(t) + " " + (bit ? number(vdd) : "0"); };
-    double lo_rise = plan.rise_edge - ck_period / 4.0;
-    double hi_rise = plan.rise_edge + ck_period / 4.0;
-    double lo_fall = plan.fall_edge - ck_period / 4.0;
-    double hi_fall = plan.fall_edge + ck_period / 4.0;
-    out << "vlo lo_src 0 pwl(0 0 " << level(lo_rise, 0) << " " << level(lo_rise + data_edge, 1) << " "
-        << level(lo_fall, 1) << " " << level(lo_fall + data_edge, 0) << ")\n";
-    out << "rlo lo_src lo 200\n";
-    out << "vhi hi_src 0 pwl(0 0 " << level(hi_rise, 0) << " " << level(hi_rise + data_edge, 1) << " "
-        << level(hi_fall, 1) << " " << level(hi_fall + data_edge, 0) << ")\n";
-    out << "rhi hi_src hi 200\n\n";
+    // Bit k is selected from the ck edge first_edge + k UI: lo from falling edges, hi from rising ones.
+    // Each input changes in the middle of the UI in which the other input is selected. Pre carries
+    // the next bit and post the last one, as the latch bank gives them.
+    const long count = static_cast<long>(plan.bits.size());
+    auto bit = [&](long k) { return k >= 0 && k < count ? plan.bits[static_cast<std::size_t>(k)] : 0; };
+    auto level = [&](int value) { return value ? number(vdd) : std::string("0"); };
+    const std::array<std::pair<const char*, int>, 3> streams = {{{"pre", 1}, {"main", 0}, {"post", -1}}};
+    for (const auto& [name, lead] : streams) {
+        for (int odd = 0; odd < 2; ++odd) {
+            const std::string input = std::string(name) + (odd ? "_hi" : "_lo");
+            int held = bit(odd + lead);
+            out << "v" << input << " " << input << "_src 0 pwl(0 " << level(held);
+            for (long k = odd + 2; k < count + 2; k += 2) {
+                if (bit(k + lead) == held)
+                    continue;
+                const double change = plan.first_edge + (static_cast<double>(k) - 0.5) * unit_interval;
+                out << " " << seconds(change - data_edge / 2.0) << " " << level(held);
+                held = bit(k + lead);
+                out << " " << seconds(change + data_edge / 2.0) << " " << level(held);
+            }
+            out << ")\n";
+            out << "r" << input << " " << input << "_src " << input << " 200\n";
+        }
 
-    // The pre and post streams stay low
-    out << "rpre 0 spre 1k\nrpreb high spreb 1k\nrpost 0 spost 1k\nrpostb high spostb 1k\n\n";
+        // The pre mux is clock-gated in short-route mode, as in the lane
+        const bool gated = lead == 1 && deck.mission.short_mode;
+        out << "x" << name << " " << name << "_hi " << name << "_lo ck_b ckb_b " << (gated ? "tie_high" : "0")
+            << " s" << name << " s" << name << "b vdd 0 mux2_fr\n";
+        out << "xwl_" << name << " s" << name << " s" << name << "b 0 wl_mux2_fr\n\n";
+    }
 
-    // One stream with the long preset's selections, except that cells 7 and 8 move from pre to
-    // main, so it carries ten selected predrivers where the preset has eight. A cell under test
-    // drives its own output stage; the other predrivers drive their own wire alone.
-    out << "xmain hi lo ck_b ckb_b 0 smain smainb vdd 0 mux2_fr\n";
-    out << "xwl_main smain smainb 0 wl_mux2_fr\n";
+    // Predrivers on the mission taps, into the output stage
     for (int cell = 0; cell < cell_count; ++cell) {
-        auto found = std::find(edge_cells.begin(), edge_cells.end(), cell);
-        bool tested = found != edge_cells.end();
-        CellTap tap = tested ? CellTap{Tap::main, false} : taps[cell];
-        std::string c = std::to_string(cell);
-        std::string copy = tested ? "_" + std::to_string(found - edge_cells.begin()) : "";
-        std::string outputs = tested ? "gp" + c + copy + " gn" + c + copy + " cen" + c + copy
-                                     : "pgp" + c + " pgn" + c + " pcen" + c;
+        const CellTap& tap = taps[static_cast<std::size_t>(cell)];
+        const std::string c = std::to_string(cell);
         auto pin = [](bool high) { return high ? " tie_high" : " tie_low"; };
         out << "xpredrv" << c << " spre spreb smain smainb spost spostb" << pin(tap.tap == Tap::pre)
             << pin(tap.tap == Tap::main) << pin(tap.tap == Tap::post) << pin(tap.sign)
-            << (cell < unit_count ? " tie_low " : " 0 ") << outputs << " vdd 0 predrv scale="
-            << deck.scales[cell] << "\n";
-        out << "xwl_predrv" << c << " " << outputs << " 0 wl_predrv\n";
+            << (cell < unit_count ? " sense" + c : std::string(" 0")) << " gp" << c << " gn" << c << " cen" << c
+            << " vdd 0 predrv scale=" << deck.scales[cell] << "\n";
+        out << "xwl_predrv" << c << " gp" << c << " gn" << c << " cen" << c << " 0 wl_predrv\n";
     }
     out << "\n";
 
-    // One bias and one source block at the reset code feed the six arrays
+    // The lane's own output stage, with its static controls at the mission settings
+    const auto ports = write_output_stage(out, deck.lane_file, "edge_stage");
+    out << "\n";
     out << "iiref 0 iref 100u\n";
     out << "riref iref 0 1meg\n";
-    out << "xbias iref tie_high vbn vbc vdd 0 bias\n";
-    out << "xwl_bias vbn vbc 0 wl_bias\n";
-    out << "xsources vbn " << list("src", cell_count) << " srcref";
-    for (int unit = 0; unit < unit_count; ++unit)
-        for (int leg = 0; leg < code_count - 1; ++leg)
-            out << (leg < reset_code ? " tie_high" : " tie_low");
-    out << " vdd 0 drv_sources\n";
-    out << "xwl_sources " << list("src", cell_count) << " srcref 0 wl_drv_sources\n\n";
+    out << "xstage";
+    std::ostringstream controls;
+    for (const auto& port : ports) {
+        out << " " << (port == "vss" ? "0" : port);
+        if (port == "vdd" || port == "vss" || port == "iref" || port == "padp" || port == "padn" ||
+            port == "cmp_done" || port == "cmp_out" || cell_index(port, "gp") >= 0 || cell_index(port, "gn") >= 0 ||
+            cell_index(port, "cen") >= 0)
+            continue;
+        controls << "r" << port << " " << (control_high(port, deck.mission) ? "vdd" : "0") << " " << port << " 1k\n";
+    }
+    out << " edge_stage\n";
+    out << controls.str();
+    out << "cpadp padp 0 " << number(pad_farads) << "\n";
+    out << "cpadn padn 0 " << number(pad_farads) << "\n";
+    out << "rload padp padn " << number(load_ohms) << "\n\n";
 
-    // Each array carries its cell under test alone. The sources of cells 1 to 6 and the
-    // reference cell end in the first array, where those cells are off; every other source
-    // input sits at ground, as an off cell's source node does.
-    for (std::size_t copy = 0; copy < edge_cells.size(); ++copy) {
-        const int tested = edge_cells[copy];
-        const std::string s = "_" + std::to_string(copy);
-        out << "* scale " << copy << ", cell " << tested << "\n";
-        out << "xarray" << s;
-        for (int cell = 0; cell < cell_count; ++cell) {
-            bool parked = copy == 0 && cell >= 1 && cell < unit_count;
-            out << " " << (cell == tested || parked ? "src" + std::to_string(cell) : std::string("0"));
-        }
-        out << (copy == 0 ? " srcref\n" : " 0\n");
-        for (const char* port : {"gp", "gn", "cen"}) {
-            out << "+";
-            for (int cell = 0; cell < cell_count; ++cell)
-                out << " " << (cell == tested ? port + std::to_string(cell) + s : std::string("tie_low"));
-            out << "\n";
-        }
-        out << "+";
-        for (int unit = 0; unit < unit_count; ++unit)
-            out << " tie_low";
-        out << " tie_low vbc sns" << s << " ref" << s << " padp" << s << " padn" << s << " vdd 0 drv_array\n";
-        out << "xcomp" << s << " sns" << s << " ref" << s << " tie_low tie_low cmp_out" << s << " cmp_done" << s
-            << " vdd 0 trim_comp\n";
-        out << "xwl_comp" << s << " cmp_out" << s << " cmp_done" << s << " 0 wl_trim_comp\n";
-        out << "cpadp" << s << " padp" << s << " 0 " << number(pad_farads) << "\n";
-        out << "cpadn" << s << " padn" << s << " 0 " << number(pad_farads) << "\n";
-        out << "rload" << s << " padp" << s << " padn" << s << " " << number(load_ohms) << "\n\n";
+    // Start from the power-up deck's voltages with no operating point, as the lane does. Gmin stepping
+    // found the bias off and the streams at mid-rail in short-route mode at ff and -40 C.
+    bool uic = false;
+    for (const auto& voltage : deck.start) {
+        std::string node = voltage.node;
+        if (node.rfind("xlane.", 0) == 0) {
+            const std::string inner = node.substr(6);
+            node = cell_index(inner, "gp") >= 0 || cell_index(inner, "gn") >= 0 || cell_index(inner, "cen") >= 0
+                       ? inner
+                       : "xstage." + inner;
+        } else if (node == "vdd" || node == "farp" || node == "farn" || node.find('.') != std::string::npos)
+            continue;
+        out << ".ic v(" << node << ")=" << number(voltage.volts) << "\n";
+        uic = true;
     }
 
     // The finest cell swings 3 mV, so the tolerance is tighter than the lane's 2e-3.
-    // Gmin stepping stays on here. Without it, the transient operating point of six extracted arrays
-    // ran for over 20 CPU-minutes at tt, where gmin stepping finds the started bias in seconds at tt,
-    // ss and ff.
     out << ".options method=gear klu bypass=1 reltol=1e-3\n";
-    out << ".save v(ck) v(smain)";
-    for (std::size_t copy = 0; copy < edge_cells.size(); ++copy)
-        out << " v(padp_" << copy << ") v(padn_" << copy << ")";
-    out << "\n";
-    out << ".tran 1p " << seconds(plan.stop) << " 0 10p\n";
+    out << ".save v(ck) v(smain) v(padp) v(padn)\n";
+    out << ".tran 1p " << seconds(plan.stop) << " 0 10p" << (uic ? " uic" : "") << "\n";
     out << ".end\n";
 }
 
@@ -471,57 +487,176 @@ void read_currents(const std::vector<RawPlot>& plots, model::Blocks& blocks)
             throw std::runtime_error("reference current or resistor is not positive");
 }
 
-void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, model::Blocks& blocks)
+void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, const Taps& mission, model::Blocks& blocks)
 {
-    if (plan.samples < 2 || !(plan.step > 0.0))
-        throw std::invalid_argument("edge plan holds no samples");
+    const long count = static_cast<long>(plan.bits.size());
+    const long per_ui = std::lround(unit_interval / plan.step);
+    if (plan.samples < 2 * static_cast<std::size_t>(per_ui) || !(plan.step > 0.0) ||
+        std::fabs(static_cast<double>(per_ui) * plan.step - unit_interval) > 1e-3 * plan.step)
+        throw std::invalid_argument("edge plan holds no records on a whole number of samples a UI");
+    auto bit = [&](long k) { return k >= 0 && k < count ? plan.bits[static_cast<std::size_t>(k)] : 0; };
+    auto changes = [&](int k, int before, int previous, int now) {
+        return k > 1 && k < count && bit(k - 2) == before && bit(k - 1) == previous && bit(k) == now;
+    };
+    if (!changes(plan.rise, 0, 0, 1) || !changes(plan.fall, 1, 1, 0) || !changes(plan.rise_after_fall, 1, 0, 1) ||
+        !changes(plan.fall_after_rise, 0, 1, 0) || !changes(plan.rise_after_fall - 1, 1, 1, 0) ||
+        !changes(plan.fall_after_rise - 1, 0, 0, 1))
+        throw std::invalid_argument("the edge pattern does not hold each kind of edge where the plan says");
+
     const auto& time = plot.vector("time");
-    if (time.empty() || time.back() < plan.fall_edge + static_cast<double>(plan.samples) * plan.step)
+    const double last = plan.first_edge + static_cast<double>(plan.fall_after_rise) * unit_interval +
+                        static_cast<double>(plan.samples) * plan.step;
+    if (time.empty() || time.back() < last)
         throw std::runtime_error("edge transient stopped early");
     Waveform ck{time, plot.vector("v(ck)")};
+    Waveform stream{time, plot.vector("v(smain)")};
+    Waveform pad = difference(Waveform{time, plot.vector("v(padp)")}, Waveform{time, plot.vector("v(padn)")});
 
-    // Reference both edges to ck falling through half the supply at the lane's clock pin
+    // Selecting ck edge of each bit at half the supply at the lane's clock pin: falling for even bits
     const double window = ck_period / 4.0;
-    double rise_edge = crossing(ck, vdd / 2.0, false, plan.rise_edge, window);
-    double fall_edge = crossing(ck, vdd / 2.0, false, plan.fall_edge, window);
-    if (std::isnan(rise_edge) || std::isnan(fall_edge))
-        throw std::runtime_error("ck does not fall near the selecting edges");
-
-    blocks.edge_code = reset_code;
-    blocks.pad_farads = pad_farads;
-    blocks.load_ohms = load_ohms;
-    for (std::size_t copy = 0; copy < edge_cells.size(); ++copy) {
-        const std::string s = "_" + std::to_string(copy);
-        const std::string name = "scale " + std::to_string(copy);
-
-        // The stream must follow the selecting edge within 3/4 of a ck period, and must not move in
-        // the half period before it, where a data change would show
-        Waveform stream{time, plot.vector("v(smain)")};
-        const double late = 0.375 * ck_period;
-        const double early = 0.25 * ck_period;
-        double stream_rise = crossing(stream, vdd / 2.0, true, rise_edge + late, late);
-        double stream_fall = crossing(stream, vdd / 2.0, false, fall_edge + late, late);
-        if (std::isnan(stream_rise) || std::isnan(stream_fall))
-            throw std::runtime_error(name + ": the main stream does not follow the selecting ck edges");
-        if (!std::isnan(crossing(stream, vdd / 2.0, true, rise_edge - early, early)) ||
-            !std::isnan(crossing(stream, vdd / 2.0, false, fall_edge - early, early)))
-            throw std::runtime_error(name + ": the main stream moves ahead of the selecting ck edges");
-
-        Waveform pad = difference(Waveform{time, plot.vector("v(padp" + s + ")")},
-                                  Waveform{time, plot.vector("v(padn" + s + ")")});
-        model::EdgeResponse& edge = blocks.edge[copy];
-        edge.step = plan.step;
-        edge.rise.resize(plan.samples);
-        edge.fall.resize(plan.samples);
-        for (std::size_t k = 0; k < plan.samples; ++k) {
-            edge.rise[k] = sample(pad, rise_edge + static_cast<double>(k) * plan.step);
-            edge.fall[k] = sample(pad, fall_edge + static_cast<double>(k) * plan.step);
-        }
-
-        // A rise goes from low to high and a fall back again
-        if (!(edge.rise.front() < 0.0 && edge.rise.back() > 0.0 && edge.fall.front() > 0.0 && edge.fall.back() < 0.0))
-            throw std::runtime_error(name + ": pad edges have the wrong sign");
+    std::vector<double> edge(static_cast<std::size_t>(count));
+    for (long k = 0; k < count; ++k) {
+        const double nominal = plan.first_edge + static_cast<double>(k) * unit_interval;
+        edge[static_cast<std::size_t>(k)] = crossing(ck, vdd / 2.0, k % 2 != 0, nominal, window);
+        if (std::isnan(edge[static_cast<std::size_t>(k)]))
+            throw std::runtime_error("ck does not switch near the edge selecting bit " + std::to_string(k));
     }
+
+    // The main stream follows every change within 3/4 of a ck period of its edge, and moves nowhere else
+    std::size_t moves = 0;
+    for (std::size_t i = 1; i < time.size(); ++i)
+        if (time[i] > plan.first_edge - unit_interval &&
+            (stream.value[i - 1] - vdd / 2.0) * (stream.value[i] - vdd / 2.0) < 0.0)
+            ++moves;
+    std::size_t expected = 0;
+    for (long k = 0; k < count; ++k) {
+        if (bit(k) == bit(k - 1))
+            continue;
+        ++expected;
+        const double late = 0.375 * ck_period;
+        const double at = edge[static_cast<std::size_t>(k)];
+        if (std::isnan(crossing(stream, vdd / 2.0, bit(k) != 0, at + late, late)))
+            throw std::runtime_error("the main stream does not follow the ck edge selecting bit " + std::to_string(k));
+    }
+    if (moves != expected)
+        throw std::runtime_error("the main stream moves " + std::to_string(moves) + " times, the pattern " +
+                                 std::to_string(expected));
+
+    // Pad change after bit change k from the level a UI before it, from sample -per_ui
+    const std::size_t length = plan.samples + static_cast<std::size_t>(per_ui);
+    auto record = [&](int k, double settled) {
+        std::vector<double> wave(length);
+        for (std::size_t j = 0; j < length; ++j)
+            wave[j] = sample(pad, edge[static_cast<std::size_t>(k)] +
+                                      (static_cast<double>(j) - static_cast<double>(per_ui)) * plan.step) -
+                      settled;
+        return wave;
+    };
+    auto before = [&](int k) { return sample(pad, edge[static_cast<std::size_t>(k)] - unit_interval); };
+    auto less_earlier = [&](std::vector<double> wave, const std::vector<double>& earlier) {
+        for (std::size_t j = 0; j < length; ++j)
+            wave[j] -= earlier[std::min(j + static_cast<std::size_t>(per_ui), length - 1)];
+        return wave;
+    };
+    const auto rise = record(plan.rise, before(plan.rise));
+    const auto fall = record(plan.fall, before(plan.fall));
+    const auto rise_after_fall = less_earlier(record(plan.rise_after_fall, before(plan.rise_after_fall - 1)), fall);
+    const auto fall_after_rise = less_earlier(record(plan.fall_after_rise, before(plan.fall_after_rise - 1)), rise);
+
+    // Weights of the mission taps by lead and sign, in units of a unit at the edge code
+    blocks.edge_code = reset_code;
+    std::array<std::array<double, 2>, 3> weight{};
+    for (int cell = 0; cell < cell_count; ++cell) {
+        const CellTap& tap = mission[static_cast<std::size_t>(cell)];
+        if (tap.tap == Tap::off)
+            continue;
+        const std::size_t lead = tap.tap == Tap::pre ? 0 : tap.tap == Tap::main ? 1 : 2;
+        weight[lead][tap.sign ? 1 : 0] += model::current_weight(blocks, cell, reset_code);
+    }
+    const double main = weight[1][0];
+    const double others = weight[0][0] + weight[0][1] + weight[1][1] + weight[2][0] + weight[2][1];
+    if (!(main > others) || !std::isfinite(main))
+        throw std::runtime_error("main of the mission taps must carry more current than the other taps together");
+
+    // The pads sum every cell's edge: pre a UI early, post a UI late, and a set sign taking the
+    // other edge of the pair. Solve for a unit's pair of edges by fixed-point iteration, which
+    // converges because main outweighs the rest.
+    auto unit_edges = [&](const std::vector<double>& up, const std::vector<double>& down) {
+        const std::size_t n = plan.samples;
+        std::array<std::vector<double>, 2> unit = {std::vector<double>(n, 0.0), std::vector<double>(n, 0.0)};
+        const std::array<const std::vector<double>*, 2> pads = {&up, &down};
+        auto at = [&](const std::vector<double>& wave, long j) {
+            return j < 0 ? 0.0 : wave[static_cast<std::size_t>(std::min(j, static_cast<long>(n) - 1))];
+        };
+        for (int iteration = 0; iteration < 500; ++iteration) {
+            double moved = 0.0;
+            std::array<std::vector<double>, 2> next = unit;
+            for (int kind = 0; kind < 2; ++kind)
+                for (long j = 0; j < static_cast<long>(n); ++j) {
+                    double rest = (*pads[kind])[static_cast<std::size_t>(j + per_ui)];
+                    for (std::size_t lead = 0; lead < 3; ++lead) {
+                        const long shifted = j + (1 - static_cast<long>(lead)) * per_ui;
+                        if (lead != 1)
+                            rest -= weight[lead][0] * at(unit[kind], shifted);
+                        rest -= weight[lead][1] * at(unit[1 - kind], shifted);
+                    }
+                    next[kind][static_cast<std::size_t>(j)] = rest / main;
+                    moved = std::max(moved, std::fabs(next[kind][static_cast<std::size_t>(j)] -
+                                                      unit[kind][static_cast<std::size_t>(j)]));
+                }
+            unit = next;
+            if (moved < 1e-9)
+                return unit;
+        }
+        throw std::runtime_error("the unit's edges do not converge out of the mission taps");
+    };
+    const auto clean = unit_edges(rise, fall);
+    const auto changed = unit_edges(rise_after_fall, fall_after_rise);
+
+    // Centre each record on its own step
+    auto centred = [](std::vector<double> wave) {
+        const double middle = 0.5 * wave.back();
+        for (double& value : wave)
+            value -= middle;
+        return wave;
+    };
+    model::EdgeResponse& unit = blocks.edge;
+    unit.step = plan.step;
+    unit.rise = centred(clean[0]);
+    unit.fall = centred(clean[1]);
+    unit.rise_after_fall = centred(changed[0]);
+    unit.fall_after_rise = centred(changed[1]);
+
+    // A rise goes up and a fall down by one step. Nothing may move in the first UI, before the
+    // predrivers can have switched, because the next change of the pattern starts its pre edge a UI
+    // before the end of a record.
+    const double step = 0.5 * (unit.rise.back() - unit.rise.front() + unit.fall.front() - unit.fall.back());
+    if (!(step > 0.0))
+        throw std::runtime_error("pad edges have the wrong sign");
+    const std::array<std::pair<const std::vector<double>*, double>, 4> kinds = {
+        {{&unit.rise, 1.0}, {&unit.fall, -1.0}, {&unit.rise_after_fall, 1.0}, {&unit.fall_after_rise, -1.0}}};
+    const auto quiet = static_cast<std::size_t>(per_ui);
+    for (const auto& [wave, sign] : kinds)
+        for (std::size_t j = 0; j < quiet; ++j)
+            if (std::fabs((*wave)[j] - wave->front()) > 0.05 * step)
+                throw std::runtime_error("the pads move ahead of the selecting ck edge");
+    for (const auto& [wave, sign] : kinds)
+        if (std::fabs(sign * (wave->back() - wave->front()) - step) > 0.05 * step)
+            throw std::runtime_error("the edges of a unit do not share one step");
+}
+
+double half_swing(const std::vector<double>& record, double step)
+{
+    if (record.size() < 2 || !(step > 0.0))
+        throw std::invalid_argument("a half-swing time needs a record and a step");
+    const double half = 0.5 * (record.front() + record.back());
+    for (std::size_t j = 1; j < record.size(); ++j) {
+        const double a = record[j - 1] - half;
+        const double b = record[j] - half;
+        if (a * b <= 0.0 && a != b)
+            return (static_cast<double>(j - 1) + a / (a - b)) * step;
+    }
+    throw std::runtime_error("the record never crosses half its swing");
 }
 
 }  // namespace truce

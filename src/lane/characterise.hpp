@@ -7,6 +7,8 @@
 #include <vector>
 
 #include "blocks.hpp"
+#include "lane_deck.hpp"
+#include "power_up.hpp"
 #include "raw.hpp"
 
 namespace truce {
@@ -18,6 +20,9 @@ struct CharacterisationDeck {
     double vdd = 1.8;
     std::string raw = "currents.raw";
     std::array<std::string, cell_count> scales{};   // predriver scale of each cell in the lane
+    std::string lane_file;                          // lane level, whose output stage the edge deck copies
+    LaneSettings mission = preset_settings(Mode::long_route);   // taps and codes of the edge deck's cells
+    std::vector<NodeVoltage> start;   // power-up deck's voltages at the mission settings, for the edge deck
 };
 
 // Predriver scale of every cell, as the lane level places them
@@ -27,28 +32,38 @@ std::array<std::string, cell_count> predriver_scales(const std::string& lane_pat
 constexpr std::size_t impedance_plot = 1;
 constexpr std::size_t current_plots = 2 + unit_count;
 
-// Cells measured by the edge deck, one output stage each
-constexpr std::array<int, model::scale_count> edge_cells = {0, 7, 8, 9, 10, 11};
-
+// Pattern of the edge deck, one bit a UI from the ck falling edge first_edge. Each
+// kind of edge is read at a bit change of its own, and an edge after a change
+// follows a change of the other kind, whose own record comes from its clean
+// change.
 struct EdgePlan {
-    double rise_edge = 0.0;   // nominal ck falling edge that selects the rising stream
-    double fall_edge = 0.0;
+    std::vector<int> bits;
+    double first_edge = 0.0;   // nominal ck falling edge that selects bit 0
+    int rise = 0;              // bit changes: 0 0 1
+    int fall = 0;              // 1 1 0
+    int rise_after_fall = 0;   // 1 0 1
+    int fall_after_rise = 0;   // 0 1 0
     double stop = 0.0;
-    double step = 0.0;        // sample step of the responses
-    std::size_t samples = 0;
+    double step = 0.0;         // sample step of the records
+    std::size_t samples = 0;   // of each record, from its selecting ck edge
 };
 EdgePlan edge_plan();
 
 // Code sweeps and the ac run, written into one raw file with appendwrite
 void write_current_deck(std::ostream& out, const CharacterisationDeck& deck);
 
-// One final mux with its twelve predrivers, and an output stage for each cell under test
+// Three final muxes, the twelve predrivers on the mission taps and the lane's output stage, under
+// the plan's pattern
 void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan);
 
 // Fill the currents, resistors and impedance from the plots of the current deck
 void read_currents(const std::vector<RawPlot>& plots, model::Blocks& blocks);
 
-// Fill the edge responses from the transient of the edge deck
-void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, model::Blocks& blocks);
+// Fill a unit's edge responses from the transient of the edge deck. The currents must be read first,
+// because they weigh the cells of the mission taps whose edges the pads sum.
+void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, const Taps& mission, model::Blocks& blocks);
+
+// Time after the selecting ck edge at which a record first crosses halfway between its ends
+double half_swing(const std::vector<double>& record, double step);
 
 }  // namespace truce

@@ -160,11 +160,11 @@ truce::model::Blocks characterise(const fs::path& dir, const truce::Characterisa
         fs::remove(dir / "edges.raw");
         progress("characterising pad edges (edges.sp)");
         run_ngspice(dir, "edges.sp", "edges.raw", "edges.log");
-        truce::read_edges(truce::read_raw((dir / "edges.raw").string()), deck.vdd, plan, blocks);
+        truce::read_edges(truce::read_raw((dir / "edges.raw").string()), deck.vdd, plan, deck.mission.taps, blocks);
     }
 
     // Summary
-    char line[200];
+    char line[320];
     std::snprintf(line, sizeof line, "unit 0 %.4f / %.4f / %.4f mA at codes 0 / 5 / 10, fine cells %.4f to %.4f mA",
                   blocks.unit_current[0][0] * 1e3, blocks.unit_current[0][5] * 1e3, blocks.unit_current[0][10] * 1e3,
                   blocks.fine_current.front() * 1e3, blocks.fine_current.back() * 1e3);
@@ -174,12 +174,16 @@ truce::model::Blocks characterise(const fs::path& dir, const truce::Characterisa
                   blocks.reference_ohms);
     progress(line);
     if (edges) {
-        const auto& unit = blocks.edge[0];
+        const auto& unit = blocks.edge;
         std::snprintf(line, sizeof line,
-                      "unit edge %.1f to %.1f mV, |Z| %.1f ohm at %.0f MHz and %.1f ohm at %.1f GHz",
-                      unit.rise.front() * 1e3, unit.rise.back() * 1e3, std::abs(blocks.array_impedance.front()),
-                      blocks.frequency.front() * 1e-6, std::abs(blocks.array_impedance.back()),
-                      blocks.frequency.back() * 1e-9);
+                      "unit edge %.1f to %.1f mV, half swing at %.1f / %.1f ps after a run and %.1f / %.1f ps "
+                      "after a change (rise / fall), |Z| %.1f ohm at %.0f MHz and %.1f ohm at %.1f GHz",
+                      unit.rise.front() * 1e3, unit.rise.back() * 1e3, truce::half_swing(unit.rise, unit.step) * 1e12,
+                      truce::half_swing(unit.fall, unit.step) * 1e12,
+                      truce::half_swing(unit.rise_after_fall, unit.step) * 1e12,
+                      truce::half_swing(unit.fall_after_rise, unit.step) * 1e12,
+                      std::abs(blocks.array_impedance.front()), blocks.frequency.front() * 1e-6,
+                      std::abs(blocks.array_impedance.back()), blocks.frequency.back() * 1e-9);
         progress(line);
     }
     progress("characterisation took " + std::to_string(ngspice_cpu_seconds() - start) + " s of ngspice CPU");
@@ -188,14 +192,14 @@ truce::model::Blocks characterise(const fs::path& dir, const truce::Characterisa
 
 // Bring the output stage up from zero at the corner, and give the settling time of vbn and vbc
 double power_up(const fs::path& dir, const truce::PowerUpDeck& deck, std::vector<truce::NodeVoltage>& voltages,
-                const std::vector<std::string>& lane_ports)
+                const std::vector<std::string>& lane_ports, const std::string& name = "power_up")
 {
     double start = ngspice_cpu_seconds();
-    write_file(dir / "power_up.sp", [&](std::ostream& out) { truce::write_power_up_deck(out, deck); });
-    fs::remove(dir / "power_up.raw");
-    progress("bringing up the bias from zero (power_up.sp)");
-    run_ngspice(dir, "power_up.sp", "power_up.raw", "power_up.log");
-    auto plot = truce::read_raw((dir / "power_up.raw").string());
+    write_file(dir / (name + ".sp"), [&](std::ostream& out) { truce::write_power_up_deck(out, deck); });
+    fs::remove(dir / (name + ".raw"));
+    progress("bringing up the bias from zero (" + name + ".sp)");
+    run_ngspice(dir, name + ".sp", name + ".raw", name + ".log");
+    auto plot = truce::read_raw((dir / (name + ".raw")).string());
     if (plot.columns[0].empty() || plot.columns[0].back() < deck.stop * (1.0 - 1e-6))
         throw std::runtime_error("power-up transient stopped before " + std::to_string(deck.stop * 1e9) + " ns");
 
@@ -285,7 +289,23 @@ int main(int argc, char** argv)
         chars.netlist = netlist;
         chars.wire_loads = level_files.front();
         chars.scales = truce::predriver_scales(level_files.back());
+        chars.lane_file = level_files.back();
+        chars.mission = truce::preset_settings(mode);
         chars.vdd = vdd;
+
+        // Power the output stage up at the mission settings, for the edge deck's operating point
+        if (bench != "model") {
+            std::ostringstream network;
+            truce::write_spice(network, truce::read_route(short_mode ? short_path : long_path), "route");
+            truce::PowerUpDeck mission;
+            mission.header = header;
+            mission.netlist = netlist;
+            mission.wire_loads = level_files.front();
+            mission.lane_file = level_files.back();
+            mission.route_network = network.str();
+            mission.settings = chars.mission;
+            power_up(dir, mission, chars.start, truce::subckt_ports(level_files.back(), "lane"), "edges_power_up");
+        }
         auto blocks = characterise(dir, chars, bench != "model");
         blocks.corner = corner;
         blocks.vdd = vdd;

@@ -11,21 +11,26 @@
 namespace truce::model {
 
 constexpr int fine_count = cell_count - unit_count;
-constexpr int scale_count = 1 + fine_count;   // unit cell, then 1/2 to 1/32
 
-// Differential pad voltage (padp - padn) of one cell scale after its stream
-// edge, the cell alone on main with sign 0. t = 0 is the ck edge at the lane's
-// clock pin that selects the edge in the final mux; sample 0 is the settled
-// level before the edge. Units are measured at edge_code.
+// Differential pad voltage (padp - padn) of a unit cell after its stream edge,
+// on main with sign 0, while the other cells of the mission preset switch with
+// their own streams. t = 0 is the ck edge at the lane's clock pin that selects
+// the edge in the final mux; sample 0 is the level before the edge. A rise or a
+// fall that follows a change of the data one UI earlier takes its own response,
+// because the driver then swings between the ends of its range and its current
+// moves earlier.
 struct EdgeResponse {
     double step = 0.0;
-    std::vector<double> rise;    // stream 0 to 1
-    std::vector<double> fall;    // stream 1 to 0
+    std::vector<double> rise;              // stream 0 to 1 after two equal bits
+    std::vector<double> fall;              // stream 1 to 0 after two equal bits
+    std::vector<double> rise_after_fall;   // 1 0 1
+    std::vector<double> fall_after_rise;   // 0 1 0
 };
 
 // Figures of the corner's blocks, from the characterisation decks. The edge
 // runs load the pads with the array's own terminations, pad_farads a pad and
-// load_ohms across the pair in place of the route.
+// load_ohms across the pair in place of the route. A fine cell takes the unit's
+// edges scaled by its current.
 struct Blocks {
     std::string corner;
     double vdd = 0.0;
@@ -44,11 +49,23 @@ struct Blocks {
     int edge_code = reset_code;
     double pad_farads = 200e-15;
     double load_ohms = 100.0;
-    std::array<EdgeResponse, scale_count> edge{};
+    EdgeResponse edge;
 
     // Differential impedance into the array's pad pair, mission state with data held, no pads
     std::vector<double> frequency;
     std::vector<std::complex<double>> array_impedance;
 };
+
+// Current of a cell against a unit at the edge code: a unit at its trim code
+// against its own edge-code current, a fine cell against the mean unit
+inline double current_weight(const Blocks& blocks, int cell, int code)
+{
+    if (cell < unit_count)
+        return blocks.unit_current[cell][code] / blocks.unit_current[cell][blocks.edge_code];
+    double unit = 0.0;
+    for (int u = 0; u < unit_count; ++u)
+        unit += blocks.unit_current[u][blocks.edge_code];
+    return blocks.fine_current[cell - unit_count] * unit_count / unit;
+}
 
 }  // namespace truce::model

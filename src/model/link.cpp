@@ -37,21 +37,22 @@ Abcd differential(const Abcd& line)
     return {line[0], 2.0 * line[1], line[2] / 2.0, line[3]};
 }
 
-void check_edge(const EdgeResponse& edge, int scale)
+void check_edge(const EdgeResponse& edge)
 {
-    const std::string name = "edge response of scale " + std::to_string(scale);
     if (!(edge.step > 0.0) || !finite(edge.step))
-        fail(name + " has no positive step");
-    if (edge.rise.size() < 2 || edge.fall.size() < 2)
-        fail(name + " is empty");
-    for (const auto* wave : {&edge.rise, &edge.fall})
+        fail("the edge response has no positive step");
+    const std::size_t size = edge.rise.size();
+    for (const auto* wave : {&edge.rise, &edge.fall, &edge.rise_after_fall, &edge.fall_after_rise}) {
+        if (wave->size() < 2 || wave->size() != size)
+            fail("the edge records are empty or of unequal length");
         for (double value : *wave)
             if (!finite(value))
-                fail(name + " holds a value that is not finite");
-    if (!(edge.rise.back() > edge.rise.front()))
-        fail(name + ": the rise does not rise");
-    if (!(edge.fall.back() < edge.fall.front()))
-        fail(name + ": the fall does not fall");
+                fail("an edge record holds a value that is not finite");
+    }
+    if (!(edge.rise.back() > edge.rise.front()) || !(edge.rise_after_fall.back() > edge.rise_after_fall.front()))
+        fail("a rise does not rise");
+    if (!(edge.fall.back() < edge.fall.front()) || !(edge.fall_after_rise.back() < edge.fall_after_rise.front()))
+        fail("a fall does not fall");
 }
 
 void check_blocks(const Blocks& blocks)
@@ -65,12 +66,14 @@ void check_blocks(const Blocks& blocks)
         if (!(blocks.unit_current[unit][blocks.edge_code] > 0.0))
             fail("unit " + std::to_string(unit) + " carries no current at the edge code");
     }
+    for (int fine = 0; fine < fine_count; ++fine)
+        if (!(blocks.fine_current[fine] > 0.0) || !finite(blocks.fine_current[fine]))
+            fail("fine cell " + std::to_string(unit_count + fine) + " carries no current");
     if (!(blocks.pad_farads >= 0.0) || !finite(blocks.pad_farads))
         fail("the characterisation pad capacitance is negative or not finite");
     if (!(blocks.load_ohms > 0.0) || !finite(blocks.load_ohms))
         fail("the characterisation load is not a positive resistance");
-    for (int scale = 0; scale < scale_count; ++scale)
-        check_edge(blocks.edge[scale], scale);
+    check_edge(blocks.edge);
 
     // Array impedance over a band that covers the data
     const auto& frequency = blocks.frequency;
@@ -100,13 +103,6 @@ double at(const std::vector<double>& wave, double step, double t)
         return wave.back();
     const double weight = position - static_cast<double>(index);
     return wave[index] + weight * (wave[index + 1] - wave[index]);
-}
-
-double cell_scale(const Blocks& blocks, const TrimCodes& codes, int cell)
-{
-    if (cell >= unit_count)
-        return 1.0;
-    return blocks.unit_current[cell][codes[cell]] / blocks.unit_current[cell][blocks.edge_code];
 }
 
 // Shift of the stream of a tap against main, in UI (pre leads)
@@ -139,9 +135,7 @@ Link::Link(const Blocks& blocks, const Route& route) : blocks_(blocks), route_(r
     delay_ = truce::route_delay(route_);
 
     // Size the record for the edge, the route and its tail, then leave room for no wrap
-    double record = 0.0;
-    for (const auto& edge : blocks_.edge)
-        record = std::max(record, edge.step * static_cast<double>(std::max(edge.rise.size(), edge.fall.size())));
+    const double record = blocks_.edge.step * static_cast<double>(blocks_.edge.rise.size());
     const auto keep = static_cast<std::size_t>(std::ceil((record + delay_ + tail_ui * unit_interval) / grid_step));
     std::size_t points = 1024;
     while (points < 4 * keep)
@@ -187,26 +181,25 @@ Link::Link(const Blocks& blocks, const Route& route) : blocks_(blocks), route_(r
         return far;
     };
 
-    for (int scale = 0; scale < scale_count; ++scale) {
-        const EdgeResponse& edge = blocks_.edge[scale];
-
-        // Settled pad levels, so that a rise and a fall undo each other exactly
-        const double low = 0.5 * (edge.rise.front() + edge.fall.back());
-        const double high = 0.5 * (edge.fall.front() + edge.rise.back());
-        std::vector<double> rise(edge.rise.size());
-        std::vector<double> fall(edge.fall.size());
-        const double rise_gain = (high - low) / (edge.rise.back() - edge.rise.front());
-        const double fall_gain = (low - high) / (edge.fall.back() - edge.fall.front());
-        for (std::size_t j = 0; j < rise.size(); ++j)
-            rise[j] = (edge.rise[j] - edge.rise.front()) * rise_gain;
-        for (std::size_t j = 0; j < fall.size(); ++j)
-            fall[j] = (edge.fall[j] - edge.fall.front()) * fall_gain;
-
-        rise_[scale] = through_route(rise, edge.step);
-        fall_[scale] = through_route(fall, edge.step);
-        low_[scale] = low * dc_gain;
-        high_[scale] = high * dc_gain;
-    }
+    // Settled pad levels of a unit about the other cells' level. Each record is scaled to end
+    // exactly on the other level, so that a rise and a fall undo each other.
+    const EdgeResponse& edge = blocks_.edge;
+    const double level = 0.25 * (edge.rise.front() + edge.fall.back() + edge.fall.front() + edge.rise.back());
+    const double low = 0.5 * (edge.rise.front() + edge.fall.back()) - level;
+    const double high = 0.5 * (edge.fall.front() + edge.rise.back()) - level;
+    auto change = [&](const std::vector<double>& wave, double to) {
+        std::vector<double> scaled(wave.size());
+        const double gain = to / (wave.back() - wave.front());
+        for (std::size_t j = 0; j < wave.size(); ++j)
+            scaled[j] = (wave[j] - wave.front()) * gain;
+        return through_route(scaled, edge.step);
+    };
+    rise_ = change(edge.rise, high - low);
+    fall_ = change(edge.fall, low - high);
+    rise_after_fall_ = change(edge.rise_after_fall, high - low);
+    fall_after_rise_ = change(edge.fall_after_rise, low - high);
+    low_ = low * dc_gain;
+    high_ = high * dc_gain;
 
     fftw_destroy_plan(forward);
     fftw_destroy_plan(backward);
@@ -268,45 +261,41 @@ BitEdges Link::bit_edges(const Taps& taps, const TrimCodes& codes) const
 {
     check_codes(codes);
     BitEdges edges;
-    const std::size_t length = rise_[0].size() + 2 * phases_per_ui;
-    edges.rise.assign(length, 0.0);
-    edges.fall.assign(length, 0.0);
+    const std::size_t length = rise_.size() + 2 * phases_per_ui;
+    for (auto* wave : {&edges.rise, &edges.fall, &edges.rise_after_fall, &edges.fall_after_rise})
+        wave->assign(length, 0.0);
 
-    // Sum the weights of cells that share a scale, a tap and a sign
-    std::array<std::array<std::array<double, 2>, 3>, scale_count> weight{};
+    // Sum the currents of cells that share a tap and a sign
+    std::array<std::array<double, 2>, 3> weight{};
     for (int cell = 0; cell < cell_count; ++cell) {
         const CellTap& setting = taps[cell];
         if (setting.tap == Tap::off)
             continue;
-        const int scale = cell < unit_count ? 0 : cell - unit_count + 1;
-        weight[scale][static_cast<std::size_t>(1 - tap_lead(setting.tap))][setting.sign] += cell_scale(blocks_, codes, cell);
+        const int code = cell < unit_count ? codes[cell] : blocks_.edge_code;
+        weight[static_cast<std::size_t>(1 - tap_lead(setting.tap))][setting.sign] +=
+            current_weight(blocks_, cell, code);
     }
 
-    for (int scale = 0; scale < scale_count; ++scale)
-        for (std::size_t lag = 0; lag < 3; ++lag)
-            for (int sign = 0; sign < 2; ++sign) {
-                const double w = weight[scale][lag][static_cast<std::size_t>(sign)];
-                if (w == 0.0)
-                    continue;
+    // Sample 0 lies a UI before the bit's ck edge, where pre changes
+    auto add = [&](std::vector<double>& sum, const std::vector<double>& wave, double w, std::size_t offset) {
+        for (std::size_t j = offset; j < length; ++j)
+            sum[j] += w * wave[std::min(j - offset, wave.size() - 1)];
+    };
+    for (std::size_t lag = 0; lag < 3; ++lag)
+        for (int sign = 0; sign < 2; ++sign) {
+            const double w = weight[lag][static_cast<std::size_t>(sign)];
+            if (w == 0.0)
+                continue;
 
-                // A set sign swaps the switch pair, so a rising stream gives the falling edge
-                const auto& on_rise = sign ? fall_[scale] : rise_[scale];
-                const auto& on_fall = sign ? rise_[scale] : fall_[scale];
-                edges.low += w * (sign ? high_[scale] : low_[scale]);
-                edges.high += w * (sign ? low_[scale] : high_[scale]);
-
-                // Sample 0 lies a UI before the bit's ck edge, where pre changes
-                const std::size_t offset = lag * phases_per_ui;
-                const std::size_t end = std::min(length, offset + on_rise.size());
-                for (std::size_t j = offset; j < end; ++j) {
-                    edges.rise[j] += w * on_rise[j - offset];
-                    edges.fall[j] += w * on_fall[j - offset];
-                }
-                for (std::size_t j = end; j < length; ++j) {
-                    edges.rise[j] += w * on_rise.back();
-                    edges.fall[j] += w * on_fall.back();
-                }
-            }
+            // A set sign swaps the switch pair, so a rising stream gives the falling edge
+            const std::size_t offset = lag * phases_per_ui;
+            add(edges.rise, sign ? fall_ : rise_, w, offset);
+            add(edges.fall, sign ? rise_ : fall_, w, offset);
+            add(edges.rise_after_fall, sign ? fall_after_rise_ : rise_after_fall_, w, offset);
+            add(edges.fall_after_rise, sign ? rise_after_fall_ : fall_after_rise_, w, offset);
+            edges.low += w * (sign ? high_ : low_);
+            edges.high += w * (sign ? low_ : high_);
+        }
     return edges;
 }
 
@@ -346,11 +335,10 @@ Waveform Link::far_end(const std::vector<int>& bits, const Taps& taps, const Tri
 
         // Add every edge still moving
         for (long m = oldest; m <= newest; ++m) {
-            const int change = bit(m) - bit(m - 1);
-            if (change == 0)
+            if (bit(m) == bit(m - 1))
                 continue;
             const double since = t - static_cast<double>(m) * unit_interval - edges.start;
-            value += at(change > 0 ? edges.rise : edges.fall, edges.step, since);
+            value += at(edges.of(bit(m - 2), bit(m - 1), bit(m)), edges.step, since);
         }
         wave.time[i] = t;
         wave.value[i] = value;

@@ -41,14 +41,25 @@ struct StatEye {
 
 // Far-end response to one edge of the serial data, every cell on its tap and
 // sign. Sample j lies at start + j * step after the ck edge of the bit that
-// changes; rise and fall hold the change from the settled level before it.
+// changes; each record holds the change from the settled level before it. An
+// edge that follows another one a UI earlier takes the record after a change.
 struct BitEdges {
     double step = grid_step;
     double start = -unit_interval;
-    std::vector<double> rise;
-    std::vector<double> fall;
+    std::vector<double> rise;            // 0 0 1
+    std::vector<double> fall;            // 1 1 0
+    std::vector<double> rise_after_fall; // 1 0 1
+    std::vector<double> fall_after_rise; // 0 1 0
     double low = 0.0;                    // V, settled far end for a run of zeros
     double high = 0.0;                   // V, settled far end for a run of ones
+
+    // Record of the edge from bit previous to bit now, two bits back being earlier
+    const std::vector<double>& of(int earlier, int previous, int now) const
+    {
+        if (now > previous)
+            return earlier != previous ? rise_after_fall : rise;
+        return earlier != previous ? fall_after_rise : fall;
+    }
 };
 
 class Link {
@@ -74,11 +85,13 @@ private:
     Route route_;
     double delay_ = 0.0;
 
-    // Far-end change after one edge of each scale on main, from t = 0 at its ck edge
-    std::array<std::vector<double>, scale_count> rise_;
-    std::array<std::vector<double>, scale_count> fall_;
-    std::array<double, scale_count> low_{};
-    std::array<double, scale_count> high_{};
+    // Far-end change after one edge of a unit on main, from t = 0 at its ck edge
+    std::vector<double> rise_;
+    std::vector<double> fall_;
+    std::vector<double> rise_after_fall_;
+    std::vector<double> fall_after_rise_;
+    double low_ = 0.0;
+    double high_ = 0.0;
 
     std::complex<double> array_admittance(double f_hz) const;
 };

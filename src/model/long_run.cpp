@@ -1,6 +1,7 @@
 // Long PRBS31 runs
 #include "link.hpp"
 
+#include <array>
 #include <cmath>
 #include <random>
 #include <stdexcept>
@@ -51,18 +52,22 @@ LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, con
     const double first = (sample_time - edges.start) / edges.step;
     const long newest = static_cast<long>(std::floor(-first / phases_per_ui)) + 1;
     const long oldest = static_cast<long>(std::ceil((length - 1 - first) / phases_per_ui));
-    std::vector<std::array<double, 4>> cursor;   // rise, fall, rise slope, fall slope
+    // Value and slope of each record, in the order rise, fall, rise after a fall, fall after a rise
+    const std::array<const std::vector<double>*, 4> records = {&edges.rise, &edges.fall, &edges.rise_after_fall,
+                                                               &edges.fall_after_rise};
+    std::vector<std::array<double, 8>> cursor;
     for (long k = newest; k <= oldest; ++k) {
         const double position = first + static_cast<double>(k * phases_per_ui);
-        std::array<double, 4> values{};
+        std::array<double, 8> values{};
         if (position >= 0.0) {
             const long index = std::min(static_cast<long>(position), length - 2);
             const double weight = std::min(position - static_cast<double>(index), 1.0);
             const auto i = static_cast<std::size_t>(index);
-            values[0] = edges.rise[i] + weight * (edges.rise[i + 1] - edges.rise[i]);
-            values[1] = edges.fall[i] + weight * (edges.fall[i + 1] - edges.fall[i]);
-            values[2] = (edges.rise[i + 1] - edges.rise[i]) / edges.step;
-            values[3] = (edges.fall[i + 1] - edges.fall[i]) / edges.step;
+            for (std::size_t r = 0; r < records.size(); ++r) {
+                const auto& wave = *records[r];
+                values[r] = wave[i] + weight * (wave[i + 1] - wave[i]);
+                values[r + 4] = (wave[i + 1] - wave[i]) / edges.step;
+            }
         }
         cursor.push_back(values);
     }
@@ -82,11 +87,11 @@ LongRun long_run(const Link& link, const Taps& taps, const TrimCodes& codes, con
         double value = edges.low + swing * bit(n - oldest - 1) + noise.volts_rms * gauss(random);
         for (long k = newest; k <= oldest; ++k) {
             const long m = n - k;
-            const int change = bit(m) - bit(m - 1);
-            if (change == 0)
+            if (bit(m) == bit(m - 1))
                 continue;
             const auto& c = cursor[static_cast<std::size_t>(k - newest)];
-            value += change > 0 ? c[0] + jitter * c[2] : c[1] + jitter * c[3];
+            const std::size_t r = (bit(m) ? 0 : 1) + (bit(m - 1) != bit(m - 2) ? 2 : 0);
+            value += c[r] + jitter * c[r + 4];
         }
         if ((value > 0.0) != (bit(n) != 0))
             ++run.errors;

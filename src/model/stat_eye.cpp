@@ -2,6 +2,7 @@
 #include "link.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
@@ -23,11 +24,14 @@ constexpr int coarse_per_sigma = 8;
 
 double normal_below(double x) { return 0.5 * std::erfc(-x / std::sqrt(2.0)); }
 
-// Cursor values of one phase, oldest bit first
+// Edge kinds: after two equal bits, and after a change one UI earlier
+constexpr int kinds = 2;
+
+// Cursor values of one phase, oldest bit first, for each kind of edge
 struct Cursors {
-    std::vector<double> odd;    // S
-    std::vector<double> even;   // C
-    std::vector<int> offset;    // bits before the cursor bit
+    std::array<std::vector<double>, kinds> odd;    // S
+    std::array<std::vector<double>, kinds> even;   // C
+    std::vector<int> offset;                       // bits before the cursor bit
 };
 
 class Chain {
@@ -35,34 +39,38 @@ public:
     explicit Chain(const BitEdges& edges) : edges_(edges), swing_(edges.high - edges.low)
     {
         const std::size_t length = edges.rise.size();
-        odd_.resize(length);
-        even_.resize(length);
-        for (std::size_t j = 0; j < length; ++j) {
-            odd_[j] = 0.5 * (edges.rise[j] - edges.fall[j]);
-            even_[j] = 0.5 * (edges.rise[j] + edges.fall[j]);
+        const std::array<const std::vector<double>*, kinds> rise = {&edges.rise, &edges.rise_after_fall};
+        const std::array<const std::vector<double>*, kinds> fall = {&edges.fall, &edges.fall_after_rise};
+        for (int kind = 0; kind < kinds; ++kind) {
+            odd_[kind].resize(length);
+            even_[kind].resize(length);
+            for (std::size_t j = 0; j < length; ++j) {
+                odd_[kind][j] = 0.5 * ((*rise[kind])[j] - (*fall[kind])[j]);
+                even_[kind][j] = 0.5 * ((*rise[kind])[j] + (*fall[kind])[j]);
+            }
         }
     }
 
-    double odd(long index) const
+    double odd(int kind, long index) const
     {
         if (index < 0)
             return 0.0;
-        if (static_cast<std::size_t>(index) >= odd_.size())
+        if (static_cast<std::size_t>(index) >= odd_[kind].size())
             return swing_;
-        return odd_[static_cast<std::size_t>(index)];
+        return odd_[kind][static_cast<std::size_t>(index)];
     }
 
-    double even(long index) const
+    double even(int kind, long index) const
     {
-        if (index < 0 || static_cast<std::size_t>(index) >= even_.size())
+        if (index < 0 || static_cast<std::size_t>(index) >= even_[kind].size())
             return 0.0;
-        return even_[static_cast<std::size_t>(index)];
+        return even_[kind][static_cast<std::size_t>(index)];
     }
 
     // Cursors of the sample at grid index start of the cursor bit's own record
     Cursors cursors(long start) const
     {
-        const long length = static_cast<long>(odd_.size());
+        const long length = static_cast<long>(odd_[0].size());
         const long newest = start > 0 ? -(start / phases_per_ui) : 0;
         long oldest = std::max(0L, (length - start) / phases_per_ui + 1);
 
@@ -70,7 +78,8 @@ public:
         double tail = 0.0;
         while (oldest > 0) {
             const long index = start + oldest * phases_per_ui;
-            tail += std::abs(odd(index) - swing_) + std::abs(even(index));
+            for (int kind = 0; kind < kinds; ++kind)
+                tail += std::abs(odd(kind, index) - swing_) + std::abs(even(kind, index));
             if (tail > settled_tolerance)
                 break;
             --oldest;
@@ -79,11 +88,24 @@ public:
         Cursors result;
         for (long k = oldest; k >= newest; --k) {
             const long index = start + k * phases_per_ui;
-            result.odd.push_back(odd(index));
-            result.even.push_back(even(index));
+            for (int kind = 0; kind < kinds; ++kind) {
+                result.odd[kind].push_back(odd(kind, index));
+                result.even[kind].push_back(even(kind, index));
+            }
             result.offset.push_back(static_cast<int>(k));
         }
         return result;
+    }
+
+    // Far end of a lone 1 after a run of zeros, grid index from the start of its record
+    double lone_one(long index) const
+    {
+        auto value = [](const std::vector<double>& wave, long i) {
+            if (i < 0)
+                return 0.0;
+            return wave[std::min(static_cast<std::size_t>(i), wave.size() - 1)];
+        };
+        return value(edges_.rise, index) + value(edges_.fall_after_rise, index - phases_per_ui);
     }
 
     double swing() const { return swing_; }
@@ -91,10 +113,14 @@ public:
 
 private:
     const BitEdges& edges_;
-    std::vector<double> odd_;
-    std::vector<double> even_;
+    std::array<std::vector<double>, kinds> odd_;
+    std::array<std::vector<double>, kinds> even_;
     double swing_;
 };
+
+// States of the chain: the last bit and the one before it, index 2 * last + before
+constexpr int states = 4;
+int state_of(int last, int before) { return 2 * last + before; }
 
 // Probability mass on a voltage grid, nonzero over [lo, hi]
 struct Mass {
@@ -151,29 +177,57 @@ void add_shifted(Mass& dst, const Mass& src, double shift, double weight, const 
     }
 }
 
-// Extend the lowest and highest sample of each last bit by cursor k
-void extend(const Cursors& cursors, std::size_t k, std::array<double, 2>& below, std::array<double, 2>& above)
+// Extend the lowest and highest sample of each state by cursor k. A new bit that
+// differs from the last adds the edge of the kind that the bit before gives.
+void extend(const Cursors& cursors, std::size_t k, std::array<double, states>& below,
+            std::array<double, states>& above)
 {
-    const double up = cursors.odd[k] + cursors.even[k];
-    const double down = -cursors.odd[k] + cursors.even[k];
-    const std::array<double, 2> old_below = below;
-    const std::array<double, 2> old_above = above;
-    below[1] = std::min(old_below[1], old_below[0] + up);
-    above[1] = std::max(old_above[1], old_above[0] + up);
-    below[0] = std::min(old_below[0], old_below[1] + down);
-    above[0] = std::max(old_above[0], old_above[1] + down);
+    const double none = std::numeric_limits<double>::infinity();
+    std::array<double, states> low_next;
+    std::array<double, states> high_next;
+    low_next.fill(none);
+    high_next.fill(-none);
+    for (int last = 0; last < 2; ++last)
+        for (int before = 0; before < 2; ++before) {
+            const int from = state_of(last, before);
+            for (int bit = 0; bit < 2; ++bit) {
+                double shift = 0.0;
+                if (bit != last) {
+                    const int kind = last != before ? 1 : 0;
+                    const double sign = bit ? 1.0 : -1.0;
+                    shift = sign * cursors.odd[kind][k] + cursors.even[kind][k];
+                }
+                const int to = state_of(bit, last);
+                low_next[to] = std::min(low_next[to], below[from] + shift);
+                high_next[to] = std::max(high_next[to], above[from] + shift);
+            }
+        }
+    below = low_next;
+    above = high_next;
+}
+
+// Settled start of the chain: a run of one value, either bit
+std::array<double, states> settled(double low, double swing, double none)
+{
+    std::array<double, states> start;
+    start.fill(none);
+    start[state_of(0, 0)] = low;
+    start[state_of(1, 1)] = low + swing;
+    return start;
 }
 
 // Lowest and highest voltage the chain can reach
 void reach(const Cursors& cursors, double low, double swing, double& lowest, double& highest)
 {
-    std::array<double, 2> below = {low, low + swing};
-    std::array<double, 2> above = below;
-    for (std::size_t k = 0; k < cursors.odd.size(); ++k) {
+    const double none = std::numeric_limits<double>::infinity();
+    std::array<double, states> below = settled(low, swing, none);
+    std::array<double, states> above = settled(low, swing, -none);
+    for (std::size_t k = 0; k < cursors.offset.size(); ++k)
         extend(cursors, k, below, above);
+    for (int state = 0; state < states; ++state) {
+        lowest = std::min(lowest, below[state]);
+        highest = std::max(highest, above[state]);
     }
-    lowest = std::min({lowest, below[0], below[1]});
-    highest = std::max({highest, above[0], above[1]});
 }
 
 // Distribution of the sample given the cursor bit, bit by bit from the oldest.
@@ -183,12 +237,13 @@ void reach(const Cursors& cursors, double low, double swing, double& lowest, dou
 // separate step responses as in R. Shi et al., "Efficient and accurate eye
 // diagram prediction for high speed signaling", ICCAD 2008), so an edge adds
 // x S + |x| C with x = b[m] - b[m-1], S the odd and C the even part of rise and
-// fall, and the cursors are not independent. The convolution runs instead as a
-// two-state Markov chain on the last bit.
+// fall, and the cursors are not independent. An edge that follows a change one
+// UI earlier has responses of its own, so the convolution runs instead as a
+// Markov chain on the last two bits.
 Mass distribution(const Cursors& cursors, int cursor_bit, double low, double swing, const Grid& grid)
 {
-    std::array<Mass, 2> state;
-    std::array<Mass, 2> next;
+    std::array<Mass, states> state;
+    std::array<Mass, states> next;
     for (auto* group : {&state, &next})
         for (Mass& mass : *group)
             mass.p.assign(voltage_bins, 0.0);
@@ -196,7 +251,7 @@ Mass distribution(const Cursors& cursors, int cursor_bit, double low, double swi
     // Start from a settled bit, either value
     for (int bit = 0; bit < 2; ++bit) {
         const double position = (low + swing * bit - grid.origin) / grid.bin;
-        Mass& target = state[static_cast<std::size_t>(bit)];
+        Mass& target = state[static_cast<std::size_t>(state_of(bit, bit))];
         const int index = static_cast<int>(std::floor(position));
         const double upper = position - index;
         target.p[static_cast<std::size_t>(index)] += 0.5 * (1.0 - upper);
@@ -205,9 +260,7 @@ Mass distribution(const Cursors& cursors, int cursor_bit, double low, double swi
         target.hi = upper > 0.0 ? index + 1 : index;
     }
 
-    for (std::size_t k = 0; k < cursors.odd.size(); ++k) {
-        const double up = cursors.odd[k] + cursors.even[k];
-        const double down = -cursors.odd[k] + cursors.even[k];
+    for (std::size_t k = 0; k < cursors.offset.size(); ++k) {
         const bool cursor = cursors.offset[k] == 0;
         for (Mass& mass : next)
             mass.clear();
@@ -217,22 +270,24 @@ Mass distribution(const Cursors& cursors, int cursor_bit, double low, double swi
             if (cursor && bit != cursor_bit)
                 continue;
             const double chance = cursor ? 1.0 : 0.5;
-            Mass& target = next[static_cast<std::size_t>(bit)];
-            add_shifted(target, state[static_cast<std::size_t>(bit)], 0.0, chance, grid);
-            add_shifted(target, state[static_cast<std::size_t>(1 - bit)], bit ? up : down, chance, grid);
+            for (int last = 0; last < 2; ++last)
+                for (int before = 0; before < 2; ++before) {
+                    double shift = 0.0;
+                    if (bit != last) {
+                        const int kind = last != before ? 1 : 0;
+                        shift = (bit ? 1.0 : -1.0) * cursors.odd[kind][k] + cursors.even[kind][k];
+                    }
+                    add_shifted(next[static_cast<std::size_t>(state_of(bit, last))],
+                                state[static_cast<std::size_t>(state_of(last, before))], shift, chance, grid);
+                }
         }
         std::swap(state, next);
     }
 
-    Mass total = state[0];
-    if (total.hi < total.lo) {
-        total = state[1];
-    } else if (state[1].hi >= state[1].lo) {
-        for (int i = state[1].lo; i <= state[1].hi; ++i)
-            total.p[static_cast<std::size_t>(i)] += state[1].p[static_cast<std::size_t>(i)];
-        total.lo = std::min(total.lo, state[1].lo);
-        total.hi = std::max(total.hi, state[1].hi);
-    }
+    Mass total;
+    total.p.assign(voltage_bins, 0.0);
+    for (const Mass& mass : state)
+        add_shifted(total, mass, 0.0, 1.0, grid);
     return total;
 }
 
@@ -388,8 +443,7 @@ long phase_origin(const Chain& chain, std::size_t length)
     std::size_t peak = 0;
     double peak_value = -std::numeric_limits<double>::infinity();
     for (std::size_t j = 0; j < length; ++j) {
-        const long index = static_cast<long>(j);
-        const double pulse = chain.odd(index) - chain.odd(index - phases_per_ui);
+        const double pulse = chain.lone_one(static_cast<long>(j));
         if (pulse > peak_value) {
             peak_value = pulse;
             peak = j;
@@ -405,26 +459,29 @@ long phase_origin(const Chain& chain, std::size_t length)
 std::array<double, 2> extremes(const Cursors& cursors, int cursor_bit, double low, double swing)
 {
     const double none = std::numeric_limits<double>::infinity();
-    std::array<double, 2> below = {low, low + swing};
-    std::array<double, 2> above = below;
-    for (std::size_t k = 0; k < cursors.odd.size(); ++k) {
+    std::array<double, states> below = settled(low, swing, none);
+    std::array<double, states> above = settled(low, swing, -none);
+    for (std::size_t k = 0; k < cursors.offset.size(); ++k) {
         extend(cursors, k, below, above);
-        if (cursors.offset[k] == 0) {
-            below[static_cast<std::size_t>(1 - cursor_bit)] = none;
-            above[static_cast<std::size_t>(1 - cursor_bit)] = -none;
-        }
+        if (cursors.offset[k] == 0)
+            for (int before = 0; before < 2; ++before) {
+                below[static_cast<std::size_t>(state_of(1 - cursor_bit, before))] = none;
+                above[static_cast<std::size_t>(state_of(1 - cursor_bit, before))] = -none;
+            }
     }
-    return {std::min(below[0], below[1]), std::max(above[0], above[1])};
+    return {*std::min_element(below.begin(), below.end()), *std::max_element(above.begin(), above.end())};
 }
 
 void check_edges(const BitEdges& edges)
 {
-    if (edges.rise.size() != edges.fall.size() || edges.rise.size() < 2 * phases_per_ui)
+    const std::size_t length = edges.rise.size();
+    if (length < 2 * phases_per_ui || edges.fall.size() != length || edges.rise_after_fall.size() != length ||
+        edges.fall_after_rise.size() != length)
         fail("rise and fall must be equal records of at least two UI");
     if (std::abs(edges.step - grid_step) > 1e-6 * grid_step ||
         std::abs(edges.start + unit_interval) > 1e-6 * grid_step)
         fail("the edges are not on the model's grid");
-    for (const auto* wave : {&edges.rise, &edges.fall})
+    for (const auto* wave : {&edges.rise, &edges.fall, &edges.rise_after_fall, &edges.fall_after_rise})
         for (double value : *wave)
             if (!std::isfinite(value))
                 fail("an edge holds a value that is not finite");
@@ -501,7 +558,7 @@ StatEye statistical_eye(const BitEdges& edges, const Noise& noise, int first, in
     // Each split may widen the span by a bin, so leave a bin a cursor each side
     std::size_t most_cursors = 0;
     for (const Cursors& c : cursors)
-        most_cursors = std::max(most_cursors, c.odd.size());
+        most_cursors = std::max(most_cursors, c.offset.size());
     const int margin = static_cast<int>(most_cursors) + 8;
     if (2 * margin >= voltage_bins / 2)
         fail("too many cursors for the voltage grid");

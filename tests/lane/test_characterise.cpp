@@ -1,6 +1,7 @@
 // Characterisation decks and their measurements
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
 #include <cmath>
@@ -13,6 +14,7 @@
 #include "lane_deck.hpp"
 
 namespace fs = std::filesystem;
+using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinAbs;
 using Catch::Matchers::WithinRel;
 
@@ -90,36 +92,101 @@ std::vector<truce::RawPlot> current_plots()
     return plots;
 }
 
-// Edge transient: ck falls at the plan's edges, the stream follows 60 ps later and the pad
-// of each copy moves by its weight times 100 mV, 100 ps after that
-truce::RawPlot edge_plot(const truce::EdgePlan& plan, double stream_delay, double sign)
+// Known unit edges: a raised cosine of 60 ps from minus to plus half, halfway at its own time
+struct KnownEdges {
+    double half = 25e-3;
+    double rise = 700e-12;
+    double fall = 690e-12;
+    double rise_after_fall = 670e-12;
+    double fall_after_rise = 655e-12;
+};
+
+double raised(double t, double at)
 {
+    const double width = 60e-12;
+    if (t <= at - width / 2.0)
+        return 0.0;
+    if (t >= at + width / 2.0)
+        return 1.0;
+    return 0.5 - 0.5 * std::cos(M_PI * (t - at + width / 2.0) / width);
+}
+
+struct EdgeCase {
+    truce::Taps mission = truce::long_preset();
+    double stream_delay = 60e-12;   // selecting ck edge to the main stream
+    double sign = 1.0;              // -1 swaps the pads
+    std::vector<int> stream_bits;   // bits the main stream carries, the plan's unless given
+};
+
+// Edge transient of the mission taps: every cell steps by its current times the unit's edge, pre a
+// UI early, post a UI late, a set sign taking the other edge of the pair
+truce::RawPlot edge_plot(const truce::EdgePlan& plan, const truce::model::Blocks& blocks, const KnownEdges& known,
+                         const EdgeCase& edge_case = {})
+{
+    const auto& bits = plan.bits;
+    const auto& stream_bits = edge_case.stream_bits.empty() ? bits : edge_case.stream_bits;
+    const long count = static_cast<long>(bits.size());
+    auto bit = [&](const std::vector<int>& b, long k) { return k >= 0 && k < count ? b[static_cast<std::size_t>(k)] : 0; };
+    const double ui = truce::unit_interval;
+
     truce::RawPlot plot;
     plot.name = "Transient Analysis";
-    plot.variables = {"time", "v(ck)", "v(smain)"};
-    for (std::size_t copy = 0; copy < truce::edge_cells.size(); ++copy)
-        for (const char* net : {"v(padp_", "v(padn_"})
-            plot.variables.push_back(net + std::to_string(copy) + ")");
+    plot.variables = {"time", "v(ck)", "v(smain)", "v(padp)", "v(padn)"};
     plot.columns.assign(plot.variables.size(), {});
-
-    auto ramp = [](double t, double at, double width) { return std::clamp((t - at) / width + 0.5, 0.0, 1.0); };
-    for (double t = 0.0; t <= plan.stop; t += 1e-12) {
-        double phase = std::fmod(t, truce::ck_period);
-        double ck = phase < truce::ck_period / 2.0 ? 1.8 : 0.0;
-        double data = ramp(t, plan.rise_edge + stream_delay, 40e-12) - ramp(t, plan.fall_edge + stream_delay, 40e-12);
-        double pad = ramp(t, plan.rise_edge + stream_delay + 100e-12, 60e-12) -
-                     ramp(t, plan.fall_edge + stream_delay + 100e-12, 60e-12);
-        plot.columns[0].push_back(t);
-        plot.columns[1].push_back(ck);
-        plot.columns[2].push_back(1.8 * data);
-        for (std::size_t copy = 0; copy < truce::edge_cells.size(); ++copy) {
-            double weight = 1.0 / (1 << copy);
-            double half = sign * weight * 0.05 * (2.0 * pad - 1.0);
-            plot.columns[3 + 2 * copy].push_back(1.5 + half);
-            plot.columns[4 + 2 * copy].push_back(1.5 - half);
+    for (double t = 0.0; t <= plan.stop + 5e-12; t += 1e-12) {
+        const double phase = std::fmod(t - 15e-12 + truce::ck_period, truce::ck_period);
+        double stream = 0.0;
+        double pad = 0.0;
+        for (long k = 0; k < count + 2; ++k) {
+            const double at = plan.first_edge + static_cast<double>(k) * ui;
+            stream += (bit(stream_bits, k) - bit(stream_bits, k - 1)) * raised(t, at + edge_case.stream_delay);
         }
+        for (int cell = 0; cell < truce::cell_count; ++cell) {
+            const auto& tap = edge_case.mission[static_cast<std::size_t>(cell)];
+            if (tap.tap == truce::Tap::off)
+                continue;
+            const long lead = tap.tap == truce::Tap::pre ? 1 : tap.tap == truce::Tap::main ? 0 : -1;
+            const double weight = truce::model::current_weight(blocks, cell, truce::reset_code);
+            auto state = [&](long k) { return bit(bits, k + lead) != static_cast<int>(tap.sign); };
+            pad += weight * known.half * (state(-1) ? 1.0 : -1.0);
+            for (long k = 0; k < count + 2; ++k) {
+                if (state(k) == state(k - 1))
+                    continue;
+                const bool after = state(k - 1) != state(k - 2);
+                const bool up = state(k);
+                const double at = up ? (after ? known.rise_after_fall : known.rise)
+                                     : (after ? known.fall_after_rise : known.fall);
+                const double t0 = plan.first_edge + static_cast<double>(k) * ui;
+                pad += weight * known.half * 2.0 * (up ? 1.0 : -1.0) * raised(t - t0, at);
+            }
+        }
+        plot.columns[0].push_back(t);
+        plot.columns[1].push_back(phase < truce::ck_period / 2.0 ? 1.8 : 0.0);
+        plot.columns[2].push_back(1.8 * stream);
+        plot.columns[3].push_back(1.2 + 0.5 * edge_case.sign * pad);
+        plot.columns[4].push_back(1.2 - 0.5 * edge_case.sign * pad);
     }
     return plot;
+}
+
+truce::model::Blocks with_currents()
+{
+    truce::model::Blocks blocks;
+    truce::read_currents(current_plots(), blocks);
+    return blocks;
+}
+
+truce::CharacterisationDeck edge_deck(truce::Mode mode)
+{
+    truce::CharacterisationDeck deck;
+    deck.scales = {"1", "1", "1", "1", "1", "1", "1", "0.5", "0.25", "0.125", "0.0625", "0.03125"};
+    deck.header = "/run/header.spice";
+    deck.netlist = "/run/cells.spice";
+    deck.wire_loads = "/project/circuits/wire_loads.spice";
+    deck.lane_file = (fs::path(TRUCE_SOURCE_DIR) / "circuits" / "lane.spice").string();
+    deck.mission = truce::preset_settings(mode);
+    deck.vdd = 1.71;
+    return deck;
 }
 
 }  // namespace
@@ -228,60 +295,142 @@ TEST_CASE("missing, reordered or garbled current plots fail")
     CHECK_THROWS_AS(truce::read_currents(plots, blocks), std::runtime_error);
 }
 
-TEST_CASE("edge responses start at the selecting ck edge")
+TEST_CASE("the edge pattern holds each kind of edge with room for its record")
 {
-    auto plan = truce::edge_plan();
-    CHECK_THAT(plan.fall_edge - plan.rise_edge, WithinAbs(3 * truce::ck_period, 1e-15));
-    CHECK(plan.samples * plan.step < plan.fall_edge - plan.rise_edge);
+    const auto plan = truce::edge_plan();
+    const auto& b = plan.bits;
+    auto at = [&](int k) { return std::vector<int>{b[k - 2], b[k - 1], b[k]}; };
+    CHECK(at(plan.rise) == std::vector<int>{0, 0, 1});
+    CHECK(at(plan.fall) == std::vector<int>{1, 1, 0});
+    CHECK(at(plan.rise_after_fall) == std::vector<int>{1, 0, 1});
+    CHECK(at(plan.fall_after_rise) == std::vector<int>{0, 1, 0});
 
-    truce::model::Blocks blocks;
-    truce::read_edges(edge_plot(plan, 60e-12, 1.0), 1.8, plan, blocks);
-    for (std::size_t copy = 0; copy < truce::edge_cells.size(); ++copy) {
-        INFO("scale " << copy);
-        const auto& edge = blocks.edge[copy];
-        double level = 0.1 / (1 << copy);
-        CHECK(edge.step == plan.step);
-        REQUIRE(edge.rise.size() == plan.samples);
-        CHECK_THAT(edge.rise.front(), WithinAbs(-level, 1e-9));
-        CHECK_THAT(edge.rise.back(), WithinAbs(level, 1e-9));
-        CHECK_THAT(edge.fall.front(), WithinAbs(level, 1e-9));
-        CHECK_THAT(edge.fall.back(), WithinAbs(-level, 1e-9));
+    // No other change within a record of a clean edge or of one after a change
+    const long record = static_cast<long>(plan.samples * plan.step / truce::unit_interval + 0.5);
+    for (int k : {plan.rise, plan.fall, plan.rise_after_fall, plan.fall_after_rise})
+        for (long j = k + 1; j < k + record && j < static_cast<long>(b.size()); ++j)
+            CHECK(b[static_cast<std::size_t>(j)] == b[static_cast<std::size_t>(j - 1)]);
+    CHECK(plan.stop >= plan.first_edge + (plan.fall_after_rise + record) * truce::unit_interval);
+}
 
-        // Halfway 175 ps after the ck edge, which falls 15 ps ahead of the nominal edge
-        std::size_t half = static_cast<std::size_t>(std::lround(175e-12 / plan.step));
-        CHECK_THAT(edge.rise[half], WithinAbs(0.0, 0.1 * level));
-        CHECK(edge.rise[half - 6] < -0.25 * level);
-        CHECK(edge.rise[half + 6] > 0.25 * level);
+TEST_CASE("a unit's four edges come out of the mission taps")
+{
+    const auto plan = truce::edge_plan();
+    const KnownEdges known;
+    for (auto mode : {truce::Mode::long_route, truce::Mode::short_route}) {
+        INFO((mode == truce::Mode::long_route ? "long" : "short") << " preset");
+        EdgeCase edge_case;
+        edge_case.mission = truce::preset_settings(mode).taps;
+        auto blocks = with_currents();
+        truce::read_edges(edge_plot(plan, blocks, known, edge_case), 1.8, plan, edge_case.mission, blocks);
+        const auto& unit = blocks.edge;
+        CHECK(unit.step == plan.step);
+        REQUIRE(unit.rise.size() == plan.samples);
+
+        // Each kind at its own time, 1 ps either way, and a step of twice the half swing within 0.5 %
+        CHECK_THAT(truce::half_swing(unit.rise, unit.step), WithinAbs(known.rise, 1e-12));
+        CHECK_THAT(truce::half_swing(unit.fall, unit.step), WithinAbs(known.fall, 1e-12));
+        CHECK_THAT(truce::half_swing(unit.rise_after_fall, unit.step), WithinAbs(known.rise_after_fall, 1e-12));
+        CHECK_THAT(truce::half_swing(unit.fall_after_rise, unit.step), WithinAbs(known.fall_after_rise, 1e-12));
+        CHECK_THAT(unit.rise.back() - unit.rise.front(), WithinRel(2.0 * known.half, 5e-3));
+        CHECK_THAT(unit.fall.front() - unit.fall.back(), WithinRel(2.0 * known.half, 5e-3));
+        CHECK_THAT(unit.rise.front(), WithinAbs(-known.half, 5e-3 * known.half));
+        CHECK_THAT(unit.fall_after_rise.back(), WithinAbs(-known.half, 5e-3 * known.half));
     }
 }
 
-TEST_CASE("swapped or early edges fail")
+TEST_CASE("unequal edges come out in either order")
 {
-    auto plan = truce::edge_plan();
-    truce::model::Blocks blocks;
+    const auto plan = truce::edge_plan();
+    KnownEdges swapped;
+    std::swap(swapped.rise, swapped.fall_after_rise);
+    std::swap(swapped.fall, swapped.rise_after_fall);
+    auto blocks = with_currents();
+    const auto mission = truce::long_preset();
+    truce::read_edges(edge_plot(plan, blocks, swapped), 1.8, plan, mission, blocks);
+    CHECK_THAT(truce::half_swing(blocks.edge.rise, plan.step), WithinAbs(swapped.rise, 1e-12));
+    CHECK_THAT(truce::half_swing(blocks.edge.fall, plan.step), WithinAbs(swapped.fall, 1e-12));
+    CHECK_THAT(truce::half_swing(blocks.edge.rise_after_fall, plan.step), WithinAbs(swapped.rise_after_fall, 1e-12));
+    CHECK_THAT(truce::half_swing(blocks.edge.fall_after_rise, plan.step), WithinAbs(swapped.fall_after_rise, 1e-12));
+}
+
+TEST_CASE("swapped, early or garbled edge transients fail")
+{
+    const auto plan = truce::edge_plan();
+    const KnownEdges known;
+    const auto mission = truce::long_preset();
+    auto blocks = with_currents();
 
     // Pads swapped
-    CHECK_THROWS_AS(truce::read_edges(edge_plot(plan, 60e-12, -1.0), 1.8, plan, blocks), std::runtime_error);
+    EdgeCase swapped;
+    swapped.sign = -1.0;
+    CHECK_THROWS_WITH(truce::read_edges(edge_plot(plan, blocks, known, swapped), 1.8, plan, mission, blocks),
+                      ContainsSubstring("wrong sign"));
 
-    // Stream moving ahead of the selecting edge, as data changed while selected would, or a
-    // half period late, as the other phase of the mux would select it
-    CHECK_THROWS_AS(truce::read_edges(edge_plot(plan, -100e-12, 1.0), 1.8, plan, blocks), std::runtime_error);
-    CHECK_THROWS_AS(truce::read_edges(edge_plot(plan, -250e-12, 1.0), 1.8, plan, blocks), std::runtime_error);
-    CHECK_THROWS_AS(truce::read_edges(edge_plot(plan, 520e-12, 1.0), 1.8, plan, blocks), std::runtime_error);
+    // Stream moving ahead of its selecting edge, or a half period late, as the other mux phase gives
+    for (double delay : {-100e-12, 520e-12}) {
+        EdgeCase moved;
+        moved.stream_delay = delay;
+        INFO("stream delay " << delay * 1e12 << " ps");
+        CHECK_THROWS_WITH(truce::read_edges(edge_plot(plan, blocks, known, moved), 1.8, plan, mission, blocks),
+                          ContainsSubstring("main stream"));
+    }
 
     // A slow corner's 400 ps from the ck pin to the stream is accepted
-    CHECK_NOTHROW(truce::read_edges(edge_plot(plan, 400e-12, 1.0), 1.8, plan, blocks));
+    EdgeCase slow;
+    slow.stream_delay = 400e-12;
+    CHECK_NOTHROW(truce::read_edges(edge_plot(plan, blocks, known, slow), 1.8, plan, mission, blocks));
 
-    // A pad missing
-    auto plot = edge_plot(plan, 60e-12, 1.0);
-    plot.variables[6] = "v(other)";
-    CHECK_THROWS_AS(truce::read_edges(plot, 1.8, plan, blocks), std::runtime_error);
+    // A stream with a bit of its own, as a wrong data source gives
+    EdgeCase extra;
+    extra.stream_bits = plan.bits;
+    extra.stream_bits[16] = 1;
+    CHECK_THROWS_WITH(truce::read_edges(edge_plot(plan, blocks, known, extra), 1.8, plan, mission, blocks),
+                      ContainsSubstring("moves"));
 
-    // Cut short
-    plot = edge_plot(plan, 60e-12, 1.0);
-    for (auto& column : plot.columns)
+    // Pads that move within a UI of the selecting edge, before any predriver can have switched
+    KnownEdges early = known;
+    early.rise = 250e-12;
+    CHECK_THROWS_WITH(truce::read_edges(edge_plot(plan, blocks, early), 1.8, plan, mission, blocks),
+                      ContainsSubstring("ahead"));
+
+    // Edges after a change of another step, as a record taken at the wrong bit gives
+    auto plot = edge_plot(plan, blocks, known);
+    truce::EdgePlan shifted = plan;
+    shifted.rise_after_fall = plan.rise;
+    CHECK_THROWS_AS(truce::read_edges(plot, 1.8, shifted, mission, blocks), std::invalid_argument);
+
+    // A pad missing, or the run cut short
+    auto missing = plot;
+    missing.variables[4] = "v(other)";
+    CHECK_THROWS_AS(truce::read_edges(missing, 1.8, plan, mission, blocks), std::runtime_error);
+    auto cut = plot;
+    for (auto& column : cut.columns)
         column.resize(column.size() / 2);
-    CHECK_THROWS_AS(truce::read_edges(plot, 1.8, plan, blocks), std::runtime_error);
+    CHECK_THROWS_WITH(truce::read_edges(cut, 1.8, plan, mission, blocks), ContainsSubstring("stopped early"));
+
+    // Mission taps whose main does not outweigh the rest cannot be solved for a unit
+    truce::Taps even{};
+    for (int cell : {0, 1})
+        even[cell] = {truce::Tap::main, false};
+    for (int cell : {2, 3})
+        even[cell] = {truce::Tap::post, true};
+    CHECK_THROWS_WITH(truce::read_edges(plot, 1.8, plan, even, blocks), ContainsSubstring("main of the mission taps"));
+}
+
+TEST_CASE("the half-swing time of a known record")
+{
+    const double step = 1e-12;
+    std::vector<double> ramp;
+    for (int j = 0; j < 400; ++j)
+        ramp.push_back(std::clamp((j - 100) / 200.0, 0.0, 1.0));
+    CHECK_THAT(truce::half_swing(ramp, step), WithinAbs(200e-12, 0.01e-12));
+    std::vector<double> falling = ramp;
+    for (double& value : falling)
+        value = -value;
+    CHECK_THAT(truce::half_swing(falling, 2 * step), WithinAbs(400e-12, 0.01e-12));
+    CHECK_THROWS_AS(truce::half_swing(std::vector<double>(10, 1.0), step), std::runtime_error);
+    CHECK_THROWS_AS(truce::half_swing(ramp, 0.0), std::invalid_argument);
 }
 
 TEST_CASE("predriver scales come from the lane level")
@@ -299,38 +448,82 @@ TEST_CASE("predriver scales come from the lane level")
     CHECK_THROWS_AS(truce::write_edge_deck(out, deck, truce::edge_plan()), std::invalid_argument);
 }
 
-TEST_CASE("edge deck places one output stage for each scale")
+TEST_CASE("edge deck drives the lane's output stage from three muxes on the mission taps")
 {
-    truce::CharacterisationDeck deck;
-    deck.scales = {"1", "1", "1", "1", "1", "1", "1", "0.5", "0.25", "0.125", "0.0625", "0.03125"};
-    deck.header = "/run/header.spice";
-    deck.netlist = "/run/cells.spice";
-    deck.wire_loads = "/project/circuits/wire_loads.spice";
+    auto deck = edge_deck(truce::Mode::long_route);
+    const auto plan = truce::edge_plan();
     std::ostringstream out;
-    truce::write_edge_deck(out, deck, truce::edge_plan());
+    truce::write_edge_deck(out, deck, plan);
     std::string text = out.str();
 
-    CHECK(count(text, " mux2_fr\n") == 1);
+    CHECK(text.rfind("* Truce characterisation", 0) == 0);
+    CHECK(count(text, " mux2_fr\n") == 3);
     CHECK(count(text, " predrv scale=") == 12);
-    CHECK(count(text, " drv_array\n") == 6);
+    CHECK(count(text, " drv_array\n") == 1);
+    CHECK(count(text, " drv_sources\n") == 1);
+    CHECK(contains(text, "\n.subckt edge_stage vdd vss iref bias_en trim0_0 "));
+    CHECK(count(text, "\nxstage vdd 0 iref bias_en trim0_0 ") == 1);
     CHECK(contains(text, "rck ck_src ck 50\n"));
     CHECK(contains(text, "xclkdiv ck ckb tie_high ck_b ckb_b "));
+    CHECK(contains(text, "xpre pre_hi pre_lo ck_b ckb_b 0 spre spreb vdd 0 mux2_fr\n"));
 
-    // Cells under test are on main with sign 0 and drive their own stage; the rest keep the preset
-    CHECK(contains(text, "xpredrv8 spre spreb smain smainb spost spostb tie_low tie_high tie_low tie_low 0 "
-                         "gp8_2 gn8_2 cen8_2 vdd 0 predrv scale=0.25\n"));
-    CHECK(contains(text, "xpredrv0 spre spreb smain smainb spost spostb tie_low tie_high tie_low tie_low "
-                         "tie_low gp0_0 gn0_0 cen0_0 vdd 0 predrv scale=1\n"));
-    CHECK(contains(text, "xpredrv11 spre spreb smain smainb spost spostb tie_low tie_high tie_low tie_low "
-                         "0 gp11_5 gn11_5 cen11_5 vdd 0 predrv scale=0.03125\n"));
-    CHECK(contains(text, "xpredrv5 spre spreb smain smainb spost spostb tie_low tie_low tie_high tie_high "
-                         "tie_low pgp5 pgn5 pcen5 vdd 0 predrv scale=1\n"));
-    CHECK(contains(text, "xpredrv3 spre spreb smain smainb spost spostb tie_low tie_high tie_low tie_low "
-                         "tie_low pgp3 pgn3 pcen3 vdd 0 predrv scale=1\n"));
-    CHECK(count(text, " drv_sources\n") == 1);
-    CHECK(contains(text, "xarray_0 src0 src1 src2 src3 src4 src5 src6 0 0 0 0 0 srcref\n+ gp0_0 tie_low "));
-    CHECK(contains(text, "xarray_3 0 0 0 0 0 0 0 0 0 src9 0 0 0\n+ tie_low tie_low tie_low tie_low tie_low tie_low "
-                         "tie_low tie_low tie_low gp9_3 tie_low tie_low\n"));
-    CHECK(contains(text, "cpadp_5 padp_5 0 2e-13\n"));
-    CHECK(contains(text, "rload_5 padp_5 padn_5 100\n"));
+    // Cells keep their preset taps and drive the stage's gates
+    CHECK(contains(text, "xpredrv0 spre spreb smain smainb spost spostb tie_low tie_high tie_low tie_low sense0 "
+                         "gp0 gn0 cen0 vdd 0 predrv scale=1\n"));
+    CHECK(contains(text, "xpredrv5 spre spreb smain smainb spost spostb tie_low tie_low tie_high tie_high sense5 "
+                         "gp5 gn5 cen5 vdd 0 predrv scale=1\n"));
+    CHECK(contains(text, "xpredrv8 spre spreb smain smainb spost spostb tie_high tie_low tie_low tie_high 0 "
+                         "gp8 gn8 cen8 vdd 0 predrv scale=0.25\n"));
+
+    // Static controls at the mission settings: legs at the reset code, trim off
+    CHECK(contains(text, "rtrim3_4 vdd trim3_4 1k\n"));
+    CHECK(contains(text, "rtrim3_5 0 trim3_5 1k\n"));
+    CHECK(contains(text, "rbias_en vdd bias_en 1k\n"));
+    CHECK(contains(text, "rtrim_en 0 trim_en 1k\n"));
+    CHECK(contains(text, "rsense2 0 sense2 1k\n"));
+    CHECK(contains(text, "rload padp padn 100\n"));
+
+    // Main's hi input takes bit 3 in the middle of the UI before it; pre takes it a UI earlier
+    const double ui = truce::unit_interval;
+    auto at = [](double t) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.4fp", t * 1e12);
+        return std::string(text);
+    };
+    CHECK(contains(text, "vmain_hi main_hi_src 0 pwl(0 0 " + at(plan.first_edge + 2.5 * ui - 25e-12) + " 0 " +
+                             at(plan.first_edge + 2.5 * ui + 25e-12) + " 1.71 "));
+    CHECK(contains(text, "vpre_lo pre_lo_src 0 pwl(0 0 " + at(plan.first_edge + 1.5 * ui - 25e-12) + " 0 " +
+                             at(plan.first_edge + 1.5 * ui + 25e-12) + " 1.71 "));
+    CHECK(contains(text, ".tran 1p " + at(plan.stop) + " 0 10p\n"));
+
+    // Without power-up voltages the deck seeks its own operating point
+    CHECK(!contains(text, ".ic "));
+    CHECK(!contains(text, " uic\n"));
+
+    // With them it starts from the output stage's, the gates' and the pads' voltages
+    auto started = edge_deck(truce::Mode::long_route);
+    started.start = {{"xlane.vbn", 0.74}, {"xlane.gp3", 1.71}, {"padp", 1.3}, {"xroute.n1", 1.2}, {"farp", 1.2},
+                     {"vdd", 1.708}};
+    std::ostringstream started_out;
+    truce::write_edge_deck(started_out, started, plan);
+    const std::string started_text = started_out.str();
+    CHECK(contains(started_text, ".ic v(xstage.vbn)=0.74\n"));
+    CHECK(contains(started_text, ".ic v(gp3)=1.71\n"));
+    CHECK(contains(started_text, ".ic v(padp)=1.3\n"));
+    CHECK(count(started_text, ".ic ") == 3);
+    CHECK(contains(started_text, ".tran 1p " + at(plan.stop) + " 0 10p uic\n"));
+
+    // Short-route mode gates the pre mux and keeps the short preset
+    std::ostringstream short_out;
+    truce::write_edge_deck(short_out, edge_deck(truce::Mode::short_route), plan);
+    const std::string short_text = short_out.str();
+    CHECK(contains(short_text, "xpre pre_hi pre_lo ck_b ckb_b tie_high spre spreb vdd 0 mux2_fr\n"));
+    CHECK(contains(short_text, "xpredrv7 spre spreb smain smainb spost spostb tie_low tie_low tie_high tie_high 0 "));
+    CHECK(contains(short_text, "xpredrv9 spre spreb smain smainb spost spostb tie_low tie_low tie_low tie_low 0 "));
+
+    // A lane level without every cell's gates is refused
+    auto small = edge_deck(truce::Mode::long_route);
+    small.lane_file = (cases / "power_up_lane.spice").string();
+    std::ostringstream refused;
+    CHECK_THROWS_AS(truce::write_edge_deck(refused, small, plan), std::runtime_error);
 }

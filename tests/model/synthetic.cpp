@@ -38,30 +38,30 @@ Shape ramp(double at, double duration)
     };
 }
 
-truce::model::Blocks blocks(const Shape& rise, const Shape& fall)
+truce::model::Blocks blocks(const Shape& rise, const Shape& fall, const Shape& rise_after_fall,
+                            const Shape& fall_after_rise)
 {
     truce::model::Blocks result;
     result.corner = "synthetic";
     result.vdd = 1.8;
     result.temp = 27.0;
 
-    // Units at 90 % with 2 % legs
+    // Units at 90 % with 2 % legs, fine cells at their binary weights
     for (int unit = 0; unit < truce::unit_count; ++unit)
         for (int code = 0; code < truce::code_count; ++code)
             result.unit_current[unit][code] = 2e-3 * (0.9 + 0.02 * code);
     for (int fine = 0; fine < truce::model::fine_count; ++fine)
         result.fine_current[fine] = 2e-3 / (2 << fine);
 
-    // Edges scaled by the weight of each scale
-    for (int scale = 0; scale < truce::model::scale_count; ++scale) {
-        const double volts = unit_volts / (scale == 0 ? 1.0 : static_cast<double>(1 << scale));
-        auto& edge = result.edge[scale];
-        edge.step = edge_step;
-        for (std::size_t j = 0; j < edge_samples; ++j) {
-            const double t = static_cast<double>(j) * edge_step;
-            edge.rise.push_back(volts * rise(t));
-            edge.fall.push_back(-volts * fall(t));
-        }
+    // Edges of a unit
+    auto& edge = result.edge;
+    edge.step = edge_step;
+    for (std::size_t j = 0; j < edge_samples; ++j) {
+        const double t = static_cast<double>(j) * edge_step;
+        edge.rise.push_back(unit_volts * rise(t));
+        edge.fall.push_back(-unit_volts * fall(t));
+        edge.rise_after_fall.push_back(unit_volts * rise_after_fall(t));
+        edge.fall_after_rise.push_back(-unit_volts * fall_after_rise(t));
     }
 
     // Resistive array from 1 MHz to 20 GHz
@@ -70,6 +70,11 @@ truce::model::Blocks blocks(const Shape& rise, const Shape& fall)
         result.array_impedance.emplace_back(100.0, 0.0);
     }
     return result;
+}
+
+truce::model::Blocks blocks(const Shape& rise, const Shape& fall)
+{
+    return blocks(rise, fall, rise, fall);
 }
 
 truce::model::Blocks blocks()

@@ -20,7 +20,10 @@ Shape ideal_step(double at);
 Shape single_pole(double at, double tau);
 Shape ramp(double at, double duration);
 
-// Every scale with these shapes, a resistive 100 ohm array and realistic trim currents
+// A unit with these shapes, fine cells at their weights, a resistive 100 ohm array and realistic
+// trim currents; edges after a change take the clean shapes unless given their own
+truce::model::Blocks blocks(const Shape& rise, const Shape& fall, const Shape& rise_after_fall,
+                            const Shape& fall_after_rise);
 truce::model::Blocks blocks(const Shape& rise, const Shape& fall);
 truce::model::Blocks blocks();
 

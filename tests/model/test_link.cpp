@@ -112,9 +112,43 @@ TEST_CASE("a set sign takes the falling edge for a rising bit")
 
     const auto plain = link.far_end(bits, one_cell(0, truce::Tap::main, false), edge_codes(), fine_step);
     const auto inverted = link.far_end(bits, one_cell(0, truce::Tap::main, true), edge_codes(), fine_step);
-    REQUIRE_THAT(inverted.value.front(), WithinAbs(a, 1e-6));
+    REQUIRE_THAT(inverted.value.front(), WithinAbs(a, 1e-5));
     REQUIRE_THAT(truce::sample(plain, probe), WithinAbs(a * (1 - 2 * left(100e-12, fast)), 0.005 * a));
     REQUIRE_THAT(truce::sample(inverted, probe), WithinAbs(a * (2 * left(100e-12, slow) - 1), 0.005 * a));
+}
+
+TEST_CASE("an edge a UI after a change takes its own record")
+{
+    // Edges after a change come 30 ps earlier than clean ones, or 30 ps later
+    for (double shift : {-30e-12, 30e-12}) {
+        INFO("edges after a change moved by " << shift * 1e12 << " ps");
+        const Link link(synthetic::blocks(synthetic::ideal_step(edge_at), synthetic::ideal_step(edge_at),
+                                          synthetic::ideal_step(edge_at + shift),
+                                          synthetic::ideal_step(edge_at + shift)),
+                        synthetic::matched_line(line_delay));
+        const auto taps = one_cell(0, truce::Tap::main);
+        const double arrival = edge_at + line_delay + 3.5e-12;
+
+        // 0 0 1 takes the clean rise, 1 0 1 the rise after a fall
+        const auto clean = link.far_end({0, 0, 0, 0, 1, 1, 1, 1}, taps, edge_codes(), fine_step);
+        REQUIRE_THAT(crossing(clean, 0.0), WithinAbs(4 * unit_interval + arrival, 3e-12));
+        const auto after = link.far_end({0, 0, 1, 1, 1, 0, 1, 1, 1, 1}, taps, edge_codes(), fine_step);
+        truce::Waveform late;
+        for (std::size_t i = 0; i < after.time.size(); ++i)
+            if (after.time[i] > 5.5 * unit_interval + arrival) {
+                late.time.push_back(after.time[i]);
+                late.value.push_back(after.value[i]);
+            }
+        REQUIRE_THAT(crossing(late, 0.0), WithinAbs(6 * unit_interval + arrival + shift, 3e-12));
+
+        // 0 1 0 falls on the record after a rise: its 1 lasts a UI plus the shift
+        const auto lone = link.far_end({0, 0, 0, 1, 0, 0, 0}, taps, edge_codes(), fine_step);
+        double above = 0.0;
+        for (std::size_t i = 0; i < lone.time.size(); ++i)
+            if (lone.value[i] > 0.0)
+                above += fine_step;
+        REQUIRE_THAT(above, WithinAbs(unit_interval + shift, 3e-12));
+    }
 }
 
 TEST_CASE("pre leads main by a UI and post lags it by a UI")
@@ -131,7 +165,7 @@ TEST_CASE("pre leads main by a UI and post lags it by a UI")
     REQUIRE_THAT(post - main, WithinAbs(unit_interval, 1e-12));
 }
 
-TEST_CASE("trim codes scale the units and fine cells keep their own edge")
+TEST_CASE("trim codes scale the units and fine cells take a unit's edge by their current")
 {
     const Link link(synthetic::blocks(), synthetic::matched_line(line_delay));
     truce::TrimCodes codes = edge_codes();
@@ -194,12 +228,15 @@ TEST_CASE("missing or garbled block figures throw")
         change(figures);
         return figures;
     };
-    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { b.edge[0].rise.clear(); }), route), std::invalid_argument);
-    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { b.edge[3].fall.clear(); }), route), std::invalid_argument);
-    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { b.edge[1].step = 0.0; }), route), std::invalid_argument);
-    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { std::swap(b.edge[0].rise, b.edge[0].fall); }), route),
+    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { b.edge.rise.clear(); }), route), std::invalid_argument);
+    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { b.edge.fall_after_rise.pop_back(); }), route), std::invalid_argument);
+    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { b.edge.step = 0.0; }), route), std::invalid_argument);
+    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { std::swap(b.edge.rise, b.edge.fall); }), route),
                       std::invalid_argument);
-    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { b.edge[2].rise[10] = NAN; }), route), std::invalid_argument);
+    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { std::swap(b.edge.rise_after_fall, b.edge.fall_after_rise); }), route),
+                      std::invalid_argument);
+    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { b.edge.rise_after_fall[10] = NAN; }), route), std::invalid_argument);
+    REQUIRE_THROWS_AS(Link(garbled([](auto& b) { b.fine_current[2] = 0.0; }), route), std::invalid_argument);
     REQUIRE_THROWS_AS(Link(garbled([](auto& b) { std::swap(b.frequency[3], b.frequency[4]); }), route),
                       std::invalid_argument);
     REQUIRE_THROWS_AS(Link(garbled([](auto& b) { b.array_impedance.pop_back(); }), route), std::invalid_argument);

@@ -3,6 +3,7 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
 #include <algorithm>
+#include <random>
 #include <cmath>
 #include <iostream>
 #include <sstream>
@@ -63,6 +64,8 @@ TEST_CASE("an eye with no ISI is the swing less 7.03 sigma of noise each side")
         edges.rise.push_back(j >= edge_index ? swing : 0.0);
         edges.fall.push_back(j >= edge_index ? -swing : 0.0);
     }
+    edges.rise_after_fall = edges.rise;
+    edges.fall_after_rise = edges.fall;
 
     const Noise quiet{2e-3, 0.0};
     const auto eye = truce::model::statistical_eye(edges, quiet);
@@ -103,6 +106,8 @@ TEST_CASE("jitter on a ramp moves the height by its slope")
         edges.rise.push_back(swing * share);
         edges.fall.push_back(-swing * share);
     }
+    edges.rise_after_fall = edges.rise;
+    edges.fall_after_rise = edges.fall;
     const Noise still{5e-3, 0.0};
     const Noise shaky{5e-3, 2e-12};
     const auto without = truce::model::statistical_eye(edges, still);
@@ -143,6 +148,49 @@ TEST_CASE("a slow rise and a slow fall cost the same eye, either way round")
     const Link link(synthetic::blocks(slow, fast), route);
     const auto worst = truce::model::peak_distortion(link.bit_edges(one_unit(), edge_codes()), noise.volts_rms);
     REQUIRE(worst.height < slow_rise + 0.2e-3);
+}
+
+TEST_CASE("peak distortion is the worst pattern of the far end, edges after a change included")
+{
+    // Clean edges and edges after a change of different speeds, in both orders
+    const auto fast = synthetic::single_pole(edge_at, 40e-12);
+    const auto slow = synthetic::single_pole(edge_at, 160e-12);
+    const auto early = synthetic::single_pole(edge_at - 40e-12, 40e-12);
+    for (const auto& figures : {synthetic::blocks(fast, slow), synthetic::blocks(fast, slow, early, slow),
+                                synthetic::blocks(slow, fast, slow, early)}) {
+        const Link link(figures, synthetic::matched_line(line_delay));
+        const auto edges = link.bit_edges(one_unit(), edge_codes());
+        const auto worst = truce::model::peak_distortion(edges, 0.0);
+        const auto eye = truce::model::statistical_eye(edges, {0.0, 0.0});
+
+        // Every 12-bit pattern several times over, sampled on the model's grid at the worst case's phase
+        std::vector<int> bits(30000);
+        std::mt19937 random(truce::model::long_run_seed);
+        for (int& bit : bits)
+            bit = static_cast<int>(random() & 1u);
+        const double grid = truce::model::grid_step;
+        const auto wave = link.far_end(bits, one_unit(), edge_codes(), grid);
+        const long offset = std::lround(eye.delay / grid) + worst.phase;
+        double one = 1e9;
+        double zero = -1e9;
+        for (std::size_t n = 20; n + 20 < bits.size(); ++n) {
+            const double v = wave.value[n * truce::model::phases_per_ui + static_cast<std::size_t>(offset)];
+            if (bits[n])
+                one = std::min(one, v);
+            else
+                zero = std::max(zero, v);
+        }
+        std::cout << "worst pattern: peak distortion " << worst.height * 1e3 << " mV, far end " << (one - zero) * 1e3
+                  << " mV, statistical eye at 1e-12 without noise " << eye.height[worst.phase] * 1e3 << " mV"
+                  << std::endl;
+        // Peak distortion bounds every pattern, and rarer patterns than these come within 0.1 mV of it
+        REQUIRE(one - zero >= worst.height - 0.01e-3);
+        REQUIRE(one - zero < worst.height + 0.1e-3);
+
+        // The statistical eye splits its voltages between bins, which widens it by under a millivolt
+        REQUIRE(eye.height[static_cast<std::size_t>(worst.phase)] <= worst.height + 0.05e-3);
+        REQUIRE(eye.height[static_cast<std::size_t>(worst.phase)] > worst.height - 1.5e-3);
+    }
 }
 
 TEST_CASE("a post cursor of the wrong sign closes the eye it should open")

@@ -146,10 +146,12 @@ TEST_CASE("the bathtub and a long run of random bits agree where errors are comm
     for (int& bit : bits)
         bit = static_cast<int>(random() & 1u);
 
-    // Equal edges, then a rise three times faster than the fall
     const auto fast = synthetic::single_pole(150e-12, 30e-12);
     const auto slow = synthetic::single_pole(150e-12, 90e-12);
-    for (const auto& figures : {synthetic::blocks(), synthetic::blocks(fast, slow)}) {
+    // Equal edges, a rise three times faster than the fall, and edges after a change that differ from
+    // the clean ones
+    for (const auto& figures :
+         {synthetic::blocks(), synthetic::blocks(fast, slow), synthetic::blocks(slow, slow, fast, fast)}) {
         const Link link(figures, route);
         const auto eye = link.stat_eye(taps, edge_codes(), noise);
 
