@@ -383,7 +383,8 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
     out << "rload padp padn " << number(load_ohms) << "\n\n";
 
     // Start from the power-up deck's voltages with no operating point, as the lane does. Gmin stepping
-    // found the bias off and the streams at mid-rail in short-route mode at ff and -40 C.
+    // found the bias off and the streams at mid-rail in short-route mode at ff and -40 C. vdd keeps its
+    // start voltage too, because a supply that starts at 0 V kicks the bias through its decoupling.
     bool uic = false;
     for (const auto& voltage : deck.start) {
         std::string node = voltage.node;
@@ -392,7 +393,7 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
             node = cell_index(inner, "gp") >= 0 || cell_index(inner, "gn") >= 0 || cell_index(inner, "cen") >= 0
                        ? inner
                        : "xstage." + inner;
-        } else if (node == "vdd" || node == "farp" || node == "farn" || node.find('.') != std::string::npos)
+        } else if (node == "farp" || node == "farn" || node.find('.') != std::string::npos)
             continue;
         out << ".ic v(" << node << ")=" << number(voltage.volts) << "\n";
         uic = true;

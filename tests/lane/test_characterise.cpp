@@ -510,7 +510,8 @@ TEST_CASE("edge deck drives the lane's output stage from three muxes on the miss
     CHECK(contains(started_text, ".ic v(xstage.vbn)=0.74\n"));
     CHECK(contains(started_text, ".ic v(gp3)=1.71\n"));
     CHECK(contains(started_text, ".ic v(padp)=1.3\n"));
-    CHECK(count(started_text, ".ic ") == 3);
+    CHECK(contains(started_text, ".ic v(vdd)=1.708\n"));
+    CHECK(count(started_text, ".ic ") == 4);
     CHECK(contains(started_text, ".tran 1p " + at(plan.stop) + " 0 10p uic\n"));
 
     // Short-route mode gates the pre mux and keeps the short preset
