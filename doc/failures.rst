@@ -828,6 +828,45 @@ Source stepping in the edge deck
    That setting was dropped when the edge deck turned gmin stepping back on for the extracted array,
    because gmin stepping then finds the operating point before source stepping would start.
 
+Edges of a cell alone
+   The edge deck measured each cell scale alone in its own copy of the array, so the pads sat near vdd,
+   while in the lane the long-route preset swings them between about 1.0 and 1.5 V at ss and 125 °C. The
+   model read the far-end eye 14.2 % above the transistors at ss and 125 °C and 16.8 % at −40 °C, against
+   0.4 to 2.9 % at tt, at ff and on the short route (CI run of commit 11fe186). In the ss lane run the
+   lone ones and zeros were 13 to 18 mV smaller than the model's. The same model read 11.7 % above a
+   scratch deck of the output stage alone, with its three final muxes and twelve predrivers under 167 bits
+   of PRBS7 on the trained taps of that run, so the error lies in the output stage. When the whole driver
+   switches, each edge moves in time: at ss and 125 °C a unit's pads crossed half swing 13 ps later than
+   the cell alone after two equal bits, and 15 ps earlier a UI after a change. Three changes were tried, each
+   judged first by the model error on the taps and bits of ``signoff sim signoff/truce.toml lane --corner
+   ss --at temp=125`` (extracted array):
+
+   #. The other cells held in six copies of the output stage, in the state of a held stream of the long
+      preset, read 11.3 % (11.7 % with the streams held at 0). Holding every other cell on the side where
+      the cell's rise lands read 8.2 %. In ``lane`` at ff and −40 °C that deck stopped with a fine cell's
+      edge of the wrong sign.
+   #. A unit's rise and fall taken on the preset's own switching, as the difference of two scratch
+      copies of the stage under a step pattern, one with the unit held, read 8.1 %. On the scratch stage
+      deck its lone zeros were still 19 mV off, so one response for each direction cannot follow the lane.
+   #. Four responses of a unit, a rise and a fall after two equal bits and a rise and a fall a UI after a
+      change, taken from the whole stage switching on the preset and solved out of its taps, with the
+      model picking the response by the bit before, read 2.4 % below the transistors.
+
+   The third is kept (section "Characterisation, model and lane benches" of the README).
+
+Edge deck started from its own operating point
+   The first edge deck of the whole stage sought its own operating point with gmin stepping. In
+   ``signoff sim signoff/truce.toml lane_short --corner ff --at temp=-40`` dynamic gmin stepping failed
+   and true gmin stepping ended with vbn at 9 mV and the main stream and switch gates near mid-rail, so the
+   pads never stepped and the bench stopped. Hints from the power-up deck's voltages (``.nodeset``) did
+   not change that solution, and holding them as ``.ic`` without ``uic`` found the right one but took
+   81 s for the operating point alone. The deck now starts with ``uic`` from a power-up deck of the
+   output stage at the mission settings, as the lane does. At ss and 125 °C that moved a unit's
+   half-swing times by at most 0.2 ps against the deck's own operating point. A start that left vdd out
+   of the start voltages let the supply's node begin at 0 V, which kicked the bias through its
+   decoupling, and a unit's edge at ss and 125 °C came out at ±54.6 mV against ±53.9 mV. vdd now keeps its
+   start voltage.
+
 Link model
 ----------
 

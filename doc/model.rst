@@ -28,9 +28,9 @@ a trace is
 and a capacitance to ground at a pin counts half across the pair. Every pin of the route carries
 200 fF of pad and ESD, and the far end is 100 ohm across the pair.
 
-The edge responses of the blocks were measured with the pads loaded by the array's terminations,
-``pad_farads`` a pad and ``load_ohms`` across the pair in place of the route. A cell is therefore taken
-as a Norton current into that load, and the far-end voltage over the measured pad voltage is
+The edge responses were measured with the pads loaded by the array's terminations, ``pad_farads`` a
+pad and ``load_ohms`` across the pair in place of the route. A cell is therefore taken as a Norton
+current into that load, and the far-end voltage over the measured pad voltage is
 
 .. math::
 
@@ -45,20 +45,29 @@ linearly in frequency. Its samples must rise strictly and span 100 MHz to 6 GHz.
 is taken as a conductance and a capacitance, because it turns resistive below the band and capacitive
 above it.
 
-Each measured edge is first scaled so that a rise and a fall end exactly on the settled levels of the
-other, then differentiated, passed through :math:`H(f)` by FFT on a grid of 1/128 UI (2.6 ps), and
-integrated back. The record runs 96 UI past the route delay and the FFT is four times longer, so the
-line's tail does not wrap.
+The unit's four edge records (below) are centred on the mean of their settled ends, which removes the
+level of the other cells, and each is scaled to end exactly on the other settled level, so that a rise
+and a fall undo each other. Each is then differentiated, passed through :math:`H(f)` by FFT on a grid
+of 1/128 UI (2.6 ps), and integrated back. The record runs 96 UI past the route delay and the FFT is four
+times longer, so the line's tail does not wrap. Note that the route's response has not quite settled at
+the end of the record (the long route's step is about 2.5 % short of its DC level there at ss, from the
+model's own transfer), and edges older than the record are taken at their DC level.
 
 Far end
 -------
 
 A cell on pre carries bit n+1 while main carries bit n, and post carries bit n-1. A set sign swaps the
-switch pair, so the cell gives its falling edge for a rising bit. An off cell carries nothing. Unit u
-scales its response by ``unit_current[u][code] / unit_current[u][edge_code]``, and each fine cell uses
-the response measured at its own scale. Summed over the cells, every change of the serial data adds a
-rise response or a fall response of the whole driver at its bit time, so rise and fall stay separate.
-``Link::far_end`` samples that sum from the ck edge of bit 0, with zeros before and after the bits.
+switch pair, so the cell gives its falling edge for a rising bit. An off cell carries nothing. Every cell
+steers its current with a unit's edge, scaled by its current against the unit's at the edge code: unit u
+by ``unit_current[u][code] / unit_current[u][edge_code]``, and a fine cell by its ``fine_current`` over
+the mean unit current. Summed over the cells, every change of the serial data adds a rise response or a
+fall response of the whole driver at its bit time, so rise and fall stay separate.
+
+An edge that follows a change of the data one UI earlier (the second edge of 0 1 0 or 1 0 1) takes the
+records measured after a change, ``rise_after_fall`` and ``fall_after_rise``. In the transistor lane the
+driver then swings from one end of its range to the other, and its pads move earlier than after two
+equal bits (about 14 ps at tt and 28 ps at ss and 125 °C). Every other edge takes ``rise`` and ``fall``. ``Link::far_end`` samples the sum
+from the ck edge of bit 0, with zeros before and after the bits.
 
 Statistical eye
 ---------------
@@ -68,7 +77,8 @@ where :math:`x = b_m - b_{m-1}` and S and C are the odd and even parts of the ri
 With equal rise and fall, C vanishes and this is the usual convolution of cursor distributions
 (V. Stojanovic and M. Horowitz, "Modeling and analysis of high-speed links", Custom Integrated Circuits
 Conference 2003). With unequal edges the cursors are no longer independent, so the distribution is built
-as a two-state Markov chain on the last bit, on a grid of 4096 voltage bins. Jitter is a Gaussian mixture
+as a Markov chain on the last two bits, whose state also picks the records of an edge after a change,
+on a grid of 4096 voltage bins. Jitter is a Gaussian mixture
 of neighbouring phases out to 8 sigma, and noise a Gaussian on the voltage. The eye is read at 128
 phases a UI.
 
@@ -128,9 +138,12 @@ The tests in ``tests/model`` run under ``make test`` with synthetic block figure
 pads with a raised-cosine edge of 40 ps (20 to 80 %) after 150 ps, and a resistive 100 ohm array. They
 check known answers (a lossless matched line with ideal steps, a single-pole pulse, an eye with no ISI,
 jitter on a ramp, the DC gain of the network), the taps, signs and trim scaling, unequal rise and fall
-in both orders, and that missing or garbled inputs throw. The bathtub is also checked against long runs
-of a million random bits at the phases where it estimates 1e-3, on both sides of the eye, with equal
-edges and with a rise three times faster than the fall, and the counts agree within 15 %. The test routes in ``tests/cases/routes``
+in both orders, edges after a change 30 ps early and 30 ps late, and that missing or garbled inputs
+throw. Peak distortion is checked against the worst of 30,000 random bits through the far end, with
+edges after a change that differ from the clean ones in both orders. The bathtub is also checked against
+long runs of a million random bits at the phases where it estimates 1e-3, on both sides of the eye, with
+equal edges, with a rise three times faster than the fall and with edges after a change three times
+faster than the clean ones, and the counts agree within 15 %. The test routes in ``tests/cases/routes``
 are a board-dominated route of 14.0 dB at 1.5 GHz with 1.1 dB of DC loss and the long route with a longer
 board at 16.0 dB.
 

@@ -220,6 +220,44 @@ The training was also run with synthetic block figures on routes that the projec
 `tests/cases/routes/` (`build/bin/test_model "*training opens*"`, model): a board-dominated route of
 14.0 dB with 1.1 dB at DC went from 124.2 to 145.5 mV and a 16.0 dB route from 82.4 to 103.6 mV.
 
+### Edges at the mission operating point
+
+The model's edges now come from the output stage switching on the mode's preset (section
+"Characterisation, model and lane benches"). The runs below are `taskset -c 5,6,7 signoff sim
+signoff/truce.toml BENCH --corner C --at temp=T --out build/runs/BENCH_C_T_6` in a working tree, on the
+schematic with the extracted output array, three runs at a time on three cores. Each figure is given
+as the CI run of commit 11fe186, whose edges came from each cell alone in its own copy of the array,
+then this run. Eye and width are the transistors', the model's agreement is its PRBS7 eye against
+theirs, and the eye at 1e-12 is the model's estimate with 2 mV rms noise and 2 ps rms jitter. Every run
+compared 127 bits with no errors, and every other row the bench prints was met.
+
+| Bench | Corner | Eye | Width | Model against transistors | Eye at 1e-12 (model) | Trained taps now, units |
+|---|---|---|---|---|---|---|
+| `lane` | tt | 173.1, 160.4 mV | 0.92, 0.89 UI | 0.4, 3.4 % | 134.0, 129.5 mV | pre −1/8, main 5 9/16, post −2 9/32 |
+| `lane` | ss, 125 °C | 158.5, 158.0 mV | 0.89, 0.94 UI | 14.2, 3.8 % | 139.3, 127.6 mV | pre −1/32, main 5 5/16, post −2 5/8 |
+| `lane` | ss, −40 °C | 139.2, 143.8 mV | 0.88, 0.93 UI | 16.8, 2.3 % | 123.3, 110.4 mV | pre −1/4, main 5 7/32, post −2 1/2 |
+| `lane` | ff | 156.1, 154.9 mV | 0.88, 0.88 UI | 2.0, 1.2 % | 125.1, 122.4 mV | pre −1/32, main 5 11/16, post −2 1/4 |
+| `lane_short` | tt | 232.3, 232.3 mV | 0.95, 0.95 UI | 1.7, 3.1 % | 199.8, 196.1 mV | main 3 1/2 |
+| `lane_short` | ss | 239.0, 239.0 mV | 0.89, 0.89 UI | 1.9, 2.9 % | 214.7, 203.0 mV | main 3 1/2 |
+| `lane_short` | ff | 219.1, 219.1 mV | 0.96, 0.96 UI | 2.9, 3.8 % | 184.8, 181.9 mV | main 3 1/2 |
+
+On the long route the model reads 1.2 to 3.8 % above the transistors and on the short route 2.9 to
+3.8 % below them. Training now puts more current on post at ss (CI: pre −3/16, main 5 17/32, post −2 1/4 at
+125 °C, and pre −1/4, main 5 1/2, post −2 7/32 at −40 °C), which widens the slow eyes. At tt it moves
+3/32 of a unit from main, 1/16 to pre and 1/32 to post (CI: pre −1/16, main 5 21/32, post −2 1/4), and
+at ff 1/16 from main to post. The short route keeps its four cells on main at every corner. The model's
+eyes at 1e-12 fall by 2.7 to 12.9 mV, because an edge after a change comes 9 to 28 ps earlier than one
+after two equal bits, and the worst patterns mix both.
+
+Note that the logic's PRBS7 words start from bit 114 of the sequence at tt and at ss and 125 °C and
+from bit 98 at ss and −40 °C, the other way round from the CI run, because training wrote other taps.
+The compared period is then another rotation of PRBS7, whose lowest bits differ. The transistor eyes
+therefore moved with the rotation as well as with the taps, and the two were not run apart.
+
+The edge deck and its power-up deck took 43.2, 35.9 and 46.1 CPU-seconds at tt, ss and 125 °C and ff,
+against 40.3, 35.5 and 46.6 s for the former deck on the same corners' netlists. Both were run side by
+side on one core each from the decks of the runs above, with one lane run sharing the cores.
+
 ### Lane at the extra corners
 
 The specification's supply and temperature ranges cross the locked corners. `make lane-extra-corners`
@@ -411,13 +449,22 @@ their raw files into the model's block figures.
 | Deck | Blocks | Measures |
 |---|---|---|
 | `currents.sp` | bias, drv_sources, drv_array (extracted), trim_comp, wire loads | dc sweeps of codes 0 to 10: each unit's mission current (long preset, data held at 1) and, with its sense bit set and trim_en on, its current into the sense resistor; the fine cells and the reference cell; both resistors; the differential impedance of the array and terminations from 10 MHz to 20 GHz (ac, data held, pads and load removed) |
-| `edges.sp` | clkdiv, mux2_fr, twelve predrivers, bias, drv_sources, six drv_array copies (extracted), trim_comp, wire loads | the rising and falling differential pad voltage of each cell scale (unit, 1/2 to 1/32), alone on main at code 5, into its array's terminations, 200 fF a pad and 100 Ω across the pair, from the ck falling edge at the lane's clock pin that selects the edge |
+| `edges_power_up.sp` | the lane's output stage, as in `power_up.sp` below | the stage powered up from zero at the mode's preset and reset codes, whose final voltages start the edge deck |
+| `edges.sp` | clkdiv, three mux2_fr, twelve predrivers on the mode's preset, the lane's output stage (bias, drv_sources, drv_array extracted, trim_comp), wire loads | the differential pad voltage into the array's terminations, 200 fF a pad and 100 Ω across the pair, under a pattern of 26 bits at code 5 |
 
-The edge deck has one final mux whose stream carries the long preset's selections, except that cells 7
-and 8 move from pre to main so that every scale is on the stream (ten selected predrivers where the
-preset has eight). Only the cell under test of each array copy carries current. Units are not
-mismatched at a corner run, so one unit stands for all seven in the edge deck, while the current deck
-measures every unit.
+The edge deck measures a unit's edge with the array at its mission operating point. Every cell of the
+mode's preset (the long-route preset for `lane`, the short-route preset for `lane_short`) switches
+with its own stream, so the pads, the common nodes and the switches move as they move in the lane.
+The pattern holds a rise and a fall after two equal bits, and a rise and a fall a UI after a change of
+the other direction. The bench takes each of the four responses from the ck edge that selects it, less
+the earlier edge where one precedes it, and solves the preset's sum of pre, main and post cells for a
+unit's edge. Fine cells take the unit's edge scaled by their current. An edge a UI after a change gets
+its own response because the whole driver then swings between the ends of its range, and its pads move
+9 to 28 ps earlier than after two equal bits (section "Edges at the mission operating point"). The bench checks that the main stream
+follows each selecting ck edge and moves nowhere else, that nothing moves in the UI after a selecting
+edge, and that the four responses share one step within 5 %. The edge deck starts from the voltages of
+`edges_power_up.sp` with `uic`, because at ff and −40 °C in short-route mode its own operating point came
+out with the bias off.
 
 The logic is then brought up on the model, with its trim loop closed around the characterised sense
 currents and an ideal comparator. The taps are trained on the route, written into the logic's registers
