@@ -348,7 +348,9 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
         out << "xwl_" << name << " s" << name << " s" << name << "b 0 wl_mux2_fr\n\n";
     }
 
-    // Predrivers on the mission taps, into the output stage
+    // Predrivers on the mission taps, into the output stage. The other cells switch with their streams
+    // rather than hold still, because in the lane a unit's edge moves with the whole driver's swing:
+    // held cells left the model 8 % or more above the transistors at ss.
     for (int cell = 0; cell < cell_count; ++cell) {
         const CellTap& tap = taps[static_cast<std::size_t>(cell)];
         const std::string c = std::to_string(cell);
