@@ -514,6 +514,20 @@ Review of the trained lane and of the revised plan
        of comparator noise (bench ``trim_loop``, row ``trim_loop_share_over``, model) put 1.91 % of
        dice over 1.5 % with the search's codes and 0.0133 % after placement, with a 99th percentile of
        1.560 % and 1.045 %.
+   * - T4
+     - The model read the far-end eye 14.2 % above the transistors at ss and 125 C and 16.8 % at
+       -40 C in CI, because each cell's edge was measured alone in its own copy of the array, with the
+       pads near vdd. In the lane the whole driver switches and each edge moves in time with the bits
+       before it.
+     - degrades margin; the trained taps and the 1e-12 estimate at ss rest on it
+     - The edge deck runs the lane's own output stage with its three final muxes and twelve predrivers
+       on the mode's preset, so the pads, common nodes and switches sit where they sit in the lane. It
+       takes four responses of a unit (a rise and a fall after two equal bits, and a rise and a fall a
+       UI after a change) and the model picks them by the bit before. Two simpler decks were tried
+       first (doc/failures.rst, "Edges of a cell alone").
+     - Project rows ``model_agreement_long_mission`` and ``model_agreement_short_mission`` (at most
+       5 %). With ``signoff sim`` on commit 4d66db0 the long route read 3.3 % at tt, 4.1 % at ss and
+       125 C, 1.7 % at ss and -40 C and 1.0 % at ff, and the short route 3.5 % at tt, 3.2 % at ss and 4.1 % at ff, every run with no errors.
    * - T5
      - At ss, 1.71 V and -40 C the lane deck found no DC solution by Newton or source stepping and sat
        in its transient operating point for over 25 CPU-minutes. Gmin stepping started it there but had

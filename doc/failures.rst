@@ -928,8 +928,10 @@ One threshold through the group of seven
    with the trim bench's mismatch and 1 mV rms of comparator noise (``trim_loop``, model) put 2.16 % of
    dice over 1.5 % with the search's codes, with a 99th percentile of 1.565 %. The reference cell now has
    offset legs of 0.5 and 1 %. Two more decisions a unit place it within a quarter of its step, and the
-   loop keeps the threshold that gives the smallest spread of codes. The same run then reads 0.0133 % of
-   dice over 1.5 % and a 99th percentile of 1.000 %.
+   loop keeps the threshold that gives the smallest spread of codes. The same run with nominal legs then
+   read 0.0133 % of dice over 1.5 % and a 99th percentile of 1.000 %. On a plant taken from the trim
+   bench's runs with the legs in place (commit c48d56c), the legs as measured and wider spreads, it reads
+   0.0133 % and 1.045 %.
 
 Logic flow
 ----------
