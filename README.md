@@ -67,25 +67,26 @@ pad over both temperatures.
 | PRBS7 bits compared, long route, transistors, typical corner (`prbs7_long_bits_typical`) | 127 bits | | | | | ≥ 127 bits | met |
 | PRBS7 bit errors, long route, extracted array, every corner (`prbs7_long_errors`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | PRBS7 bits compared, long route, every corner (`prbs7_long_bits`) | 127 bits | 127 bits | | | 127 bits | ≥ 127 bits | met |
-| Far-end differential eye height, long route, slow corner, extracted array (`eye_height_long_slow`) | | | 139.2 mV | 158.5 mV | | ≥ 60 mV | met |
-| Far-end eye width, long route, slow corner, extracted array (`eye_width_long_slow`) | | | 0.88 UI | 0.89 UI | | ≥ 0.4 UI | met |
-| Far-end eye width, long route, slow corner (stretch) (`eye_width_long_slow_stretch`) | | | 0.88 UI | 0.89 UI | | ≥ 0.5 UI | met (stretch) |
-| Energy per bit in long-route mode, transistors (`energy_long`) | 12.78 pJ/bit | 12.11 pJ/bit | | | 13.55 pJ/bit | ≤ 45 pJ/bit | met |
-| Estimated eye height at 1e-12, long route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_long`) | 134 mV | 139.3 mV | | | 125.1 mV | ≥ 25 mV | met |
-| Far-end eye height, model against transistors, long route (`model_agreement_long`) | 0.4 % | 14.2 % | | | 2 % | ≤ 20 % | met |
+| Far-end differential eye height, long route, slow corner, extracted array (`eye_height_long_slow`) | | | 143.8 mV | 156.5 mV | | ≥ 60 mV | met |
+| Far-end eye width, long route, slow corner, extracted array (`eye_width_long_slow`) | | | 0.93 UI | 0.93 UI | | ≥ 0.4 UI | met |
+| Far-end eye width, long route, slow corner (stretch) (`eye_width_long_slow_stretch`) | | | 0.93 UI | 0.93 UI | | ≥ 0.5 UI | met (stretch) |
+| Energy per bit in long-route mode, transistors (`energy_long`) | 12.78 pJ/bit | 12.1 pJ/bit | | | 13.56 pJ/bit | ≤ 45 pJ/bit | met |
+| Estimated eye height at 1e-12, long route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_long`) | 129.1 mV | 127.3 mV | | | 122.1 mV | ≥ 25 mV | met |
+| Far-end eye height, model against transistors, long route (`model_agreement_long`) | 3.3 % | 4.1 % | | | 1 % | ≤ 20 % | met |
+| Far-end eye height, model against transistors, long route, the model's edges measured with the array at its mission operating point (the lane architecture, section "Link model") (`model_agreement_long_mission`) | 3.3 % | 4.1 % | | | 1 % | ≤ 5 % | met |
 | Pre stream against the sent bits shifted by one UI early, read inside the lane (`r3_errors_pre`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Main stream against the sent bits (`r3_errors_main`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Post stream against the sent bits shifted by one UI late (`r3_errors_post`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Bits compared on each stream (`r3_bits`) | 127 bits | 127 bits | | | 127 bits | ≥ 127 bits | met |
 | Setup slack of e and o at the latch bank (`r3_setup_slack_bank`) | 468.3 ps | 347.3 ps | | | 518.4 ps | ≥ 100 ps | met |
-| Hold slack of e and o at the latch bank (`r3_hold_slack_bank`) | 176.7 ps | 225.6 ps | | | 127 ps | ≥ 100 ps | met |
-| Latch outputs settled ahead of the selecting edge of the final muxes (`r3_setup_slack_mux`) | 242.2 ps | 206.3 ps | | | 262.8 ps | ≥ 80 ps | met |
-| Far-end differential eye height, long route (`lane.eye_height_mv`) | 173.1 mV | 158.5 mV | 139.2 mV | 158.5 mV | 156.1 mV | none | no row |
-| Far-end eye width, long route (`lane.eye_width_ui`) | 0.92 UI | 0.89 UI | 0.88 UI | 0.89 UI | 0.88 UI | none | no row |
-| Estimated eye height at 1e-12, long route, preset taps (model) (`lane.preset_eye_1e12_long_mv`) | 96.8 mV | 109.6 mV | 103.6 mV | 109.6 mV | 85.6 mV | none | no row |
+| Hold slack of e and o at the latch bank (`r3_hold_slack_bank`) | 176.7 ps | 225.7 ps | | | 127 ps | ≥ 100 ps | met |
+| Latch outputs settled ahead of the selecting edge of the final muxes (`r3_setup_slack_mux`) | 242.1 ps | 206.7 ps | | | 262.8 ps | ≥ 80 ps | met |
+| Far-end differential eye height, long route (`lane.eye_height_mv`) | 160.4 mV | 156.5 mV | 143.8 mV | 156.5 mV | 155 mV | none | no row |
+| Far-end eye width, long route (`lane.eye_width_ui`) | 0.89 UI | 0.93 UI | 0.93 UI | 0.93 UI | 0.88 UI | none | no row |
+| Estimated eye height at 1e-12, long route, preset taps (model) (`lane.preset_eye_1e12_long_mv`) | 96 mV | 108.3 mV | 96.2 mV | 108.3 mV | 84.7 mV | none | no row |
 | Errors in 10⁶ bits of the logic's PRBS31 through the model, long route, trained taps (`lane.prbs31_errors`) | 0 bits | 0 bits | 0 bits | 0 bits | 0 bits | none | no row |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the extracted array except `model_eye_1e12_long`, `model_agreement_long`, `lane.preset_eye_1e12_long_mv` and `lane.prbs31_errors` (model).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the extracted array except `model_eye_1e12_long`, `model_agreement_long`, `model_agreement_long_mission`, `lane.preset_eye_1e12_long_mv` and `lane.prbs31_errors` (model).
 
 ### Lane, short route
 
@@ -95,13 +96,14 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe18
 | PRBS7 bits compared, short route in short-route mode, every corner (`prbs7_short_bits`) | 127 bits | 127 bits | 127 bits | ≥ 127 bits | met |
 | Energy per bit in short-route mode, transistors (`energy_short`) | 6.45 pJ/bit | 6.09 pJ/bit | 6.87 pJ/bit | ≤ 30 pJ/bit | met |
 | Energy per bit in short-route mode (stretch) (`energy_short_stretch`) | 6.45 pJ/bit | 6.09 pJ/bit | 6.87 pJ/bit | ≤ 20 pJ/bit | met (stretch) |
-| Estimated eye height at 1e-12, short route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_short`) | 199.8 mV | 214.7 mV | 184.8 mV | ≥ 25 mV | met |
-| Far-end eye height, model against transistors, short route (`model_agreement_short`) | 1.7 % | 1.9 % | 2.9 % | ≤ 20 % | met |
-| Far-end differential eye height, short route (`lane_short.eye_height_mv`) | 232.3 mV | 239 mV | 219.1 mV | none | no row |
+| Estimated eye height at 1e-12, short route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_short`) | 195.3 mV | 201.8 mV | 181.4 mV | ≥ 25 mV | met |
+| Far-end eye height, model against transistors, short route (`model_agreement_short`) | 3.5 % | 3.2 % | 4.1 % | ≤ 20 % | met |
+| Far-end eye height, model against transistors, short route, the model's edges measured with the array at its mission operating point (the lane architecture, section "Link model") (`model_agreement_short_mission`) | 3.5 % | 3.2 % | 4.1 % | ≤ 5 % | met |
+| Far-end differential eye height, short route (`lane_short.eye_height_mv`) | 232.2 mV | 238.3 mV | 218.9 mV | none | no row |
 | Far-end eye width, short route (`lane_short.eye_width_ui`) | 0.95 UI | 0.89 UI | 0.96 UI | none | no row |
-| Estimated eye height at 1e-12, short route, preset taps (model) (`lane_short.preset_eye_1e12_short_mv`) | 156.1 mV | 176.1 mV | 138.4 mV | none | no row |
+| Estimated eye height at 1e-12, short route, preset taps (model) (`lane_short.preset_eye_1e12_short_mv`) | 155.1 mV | 175.2 mV | 137.2 mV | none | no row |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the extracted array except `model_eye_1e12_short`, `model_agreement_short` and `lane_short.preset_eye_1e12_short_mv` (model).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the extracted array except `model_eye_1e12_short`, `model_agreement_short`, `model_agreement_short_mission` and `lane_short.preset_eye_1e12_short_mv` (model).
 
 ### Link model
 
@@ -109,27 +111,29 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe18
 |---|---|---|---|---|---|
 | Units that the logic's trim loop leaves at a range limit on the model, from the corner's characterised currents (`model_trim_failed_units`) | 0 units | 0 units | 0 units | ≤ 0 units | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the model.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the model.
 
 ### Pad
 
 | Row | tt, −40 °C | tt, 125 °C | ss, −40 °C | ss, 125 °C | ff, −40 °C | ff, 125 °C | Limit | Status |
 |---|---|---|---|---|---|---|---|---|
-| Differential return loss at the pad, worst from 10 MHz to 1.5 GHz (`return_loss`) | 20.31 dB | 19.5 dB | 19.2 dB | 17.5 dB | 17.87 dB | 18.66 dB | ≥ 12 dB | met |
-| Differential return loss at the pad with the extracted array and 200 fF of pad and ESD a side, worst from 10 MHz to 1.5 GHz (`return_loss_array`) | 20.31 dB | 19.5 dB | 19.2 dB | 17.5 dB | 17.87 dB | 18.66 dB | ≥ 12 dB | met |
+| Differential return loss at the pad, worst from 10 MHz to 1.5 GHz (`return_loss`) | 18.76 dB | 18 dB | 17.86 dB | 16.43 dB | 16.99 dB | 17.46 dB | ≥ 12 dB | met |
+| Differential return loss at the pad with the extracted array and 200 fF of pad and ESD a side, worst from 10 MHz to 1.5 GHz (`return_loss_array`) | 18.76 dB | 18 dB | 17.86 dB | 16.43 dB | 16.99 dB | 17.46 dB | ≥ 12 dB | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores and signoff run signoff/drv_array.toml in the same CI run. Every figure comes from the extracted array.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores and signoff run signoff/drv_array.toml in the same CI run. Every figure comes from the extracted array.
 
 ### Trim
 
 | Row | tt | ss | ff | Limit | Status |
 |---|---|---|---|---|---|
-| Worst unit-cell weight error after trim, of a unit, against the mean of the seven trimmed units (`trim_error_after`) | 0.171 to 1.293 % | 0.143 to 1.333 % | 0.206 to 1.005 % | ≤ 1.5 % | met |
-| Worst unit-cell weight error before trim, printed beside the row above (`trim_error_before`) | 0.171 to 0.612 % | 0.143 to 0.512 % | 0.206 to 0.727 % | none | measured (stretch) |
+| Worst unit-cell weight error after trim, of a unit, against the mean of the seven trimmed units (`trim_error_after`) | 0.129 to 0.577 % | 0.107 to 0.481 % | 0.193 to 0.813 % | ≤ 1.5 % | met |
+| Worst unit-cell weight error before trim, printed beside the row above (`trim_error_before`) | 0.162 to 0.577 % | 0.136 to 0.481 % | 0.193 to 0.689 % | none | measured (stretch) |
 | Unit cells whose trim code ended at a range limit (`trim_failed_cells`) | 0 cells | 0 cells | 0 cells | ≤ 0 cells | met |
-| Spread over the seven units of the mission less trim current at the final code, of a unit (`trim_to_mission_spread`) | 0.0165 to 0.0275 % | 0.0146 to 0.0238 % | 0.0188 to 0.0274 % | ≤ 0.1 % | met |
+| Share of dice whose worst unit-cell weight error after trim, against the mean of the seven, is over 1.5 %, Verilated trim loop on a plant with the trim bench's mismatch and 1 mV rms of comparator noise (model) (`trim_loop_share_over`) | 0.0133 % | | | ≤ 0.1 % | met |
+| 99th percentile over the same dice of the worst unit-cell weight error after trim (model) (`trim_loop_error_p99`) | 1.045 % | | | none | measured (stretch) |
+| Spread over the seven units of the mission less trim current at the final code, of a unit (`trim_to_mission_spread`) | 0.0174 to 0.0331 % | 0.0158 to 0.0277 % | 0.0174 to 0.0323 % | ≤ 0.1 % | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the extracted array.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the extracted array except `trim_loop` (model).
 
 ### Logic
 
@@ -138,12 +142,12 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe18
 | Failed checks of the self-checking logic bench around the model (`logic_bench_failures`) | 0 checks | ≤ 0 checks | met |
 | Outputs still unknown after reset in Icarus (`logic_reset_unknowns`) | 0 outputs | ≤ 0 outputs | met |
 | Violations after detailed routing of the logic (`logic_route_violations`) | 0 violations | ≤ 0 violations | met |
-| Worst setup slack of the routed logic, slow corner, 5 % derate (`logic_setup_slack_slow`) | 0.19 ns | ≥ 0 ns | met |
-| Worst hold slack of the routed logic, slow corner, 5 % derate (`logic_hold_slack_slow`) | 0.499 ns | ≥ 0 ns | met |
-| Worst setup slack of the routed logic, fast corner, 5 % derate (`logic_setup_slack_fast`) | 2.166 ns | ≥ 0 ns | met |
-| Worst hold slack of the routed logic, fast corner, 5 % derate (`logic_hold_slack_fast`) | 0.123 ns | ≥ 0 ns | met |
+| Worst setup slack of the routed logic, slow corner, 5 % derate (`logic_setup_slack_slow`) | 0.234 ns | ≥ 0 ns | met |
+| Worst hold slack of the routed logic, slow corner, 5 % derate (`logic_hold_slack_slow`) | 0.486 ns | ≥ 0 ns | met |
+| Worst setup slack of the routed logic, fast corner, 5 % derate (`logic_setup_slack_fast`) | 2.18 ns | ≥ 0 ns | met |
+| Worst hold slack of the routed logic, fast corner, 5 % derate (`logic_hold_slack_fast`) | 0.119 ns | ≥ 0 ns | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the flow except `logic` (RTL).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the flow except `logic` (RTL).
 
 ### Review rows
 
@@ -157,46 +161,46 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe18
 | Even UI less odd UI on main and mainb in short-route mode, worst over edge polarity, crossings with the same bit two UIs back compared (`r4_even_odd_ui`) | 1.981 ps | 2.73 ps | | | 1.882 ps | ≤ 5 ps | met |
 | VDS - VDSsat of the worst source, all current on one side, worst of trim codes 5 and 9 (`r8_source_margin`) | | | 58.77 mV | 89.34 mV | | ≥ 50 mV | met |
 | VDS - VDSsat of the worst cascode, all current on one side, worst of trim codes 5 and 9 (`r8_cascode_margin`) | | | 273.3 mV | 75.58 mV | | ≥ 50 mV | met |
-| Peak kick on vbn with twelve cells under PRBS7, worst of trim codes 5 and 9 (`r9_kick_vbn`) | | 2.945 mV | | | | ≤ 5 mV | met |
-| Peak kick on vbc with twelve cells under PRBS7, worst of trim codes 5 and 9 (`r9_kick_vbc`) | | 3.086 mV | | | | ≤ 5 mV | met |
+| Peak kick on vbn with twelve cells under PRBS7, worst of trim codes 5 and 9 (`r9_kick_vbn`) | | 2.931 mV | | | | ≤ 5 mV | met |
+| Peak kick on vbc with twelve cells under PRBS7, worst of trim codes 5 and 9 (`r9_kick_vbc`) | | 3.407 mV | | | | ≤ 5 mV | met |
 | 187.5 MHz logic cycles until every cell current stays within 0.5 % of its final value, after the step from trim of unit 6 to the long-route preset; max is the sequencer's BIAS_WAIT, for which rst stays high (`r11_settle_trim_to_long`) | | | 10 cycles | 11 cycles | | ≤ 256 cycles | met |
 | 187.5 MHz logic cycles until every cell current stays within 0.5 % of its final value, after the step from the short-route to the long-route preset; max is the sequencer's BIAS_WAIT (`r11_settle_short_to_long`) | | | 9 cycles | 10 cycles | | ≤ 256 cycles | met |
-| Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_typical`) | 2.315 ps | | | | | ≤ 5 ps | met |
-| Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_slow`) | | 6.12 ps | | | | ≤ 8 ps | met |
+| Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_typical`) | 2.215 ps | | | | | ≤ 5 ps | met |
+| Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_slow`) | | 5.895 ps | | | | ≤ 8 ps | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 11fe186 on two cores. Every figure comes from the extracted array except `r2_clkdiv` and `r4_streams_short` (schematic).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the extracted array except `r2_clkdiv` and `r4_streams_short` (schematic).
 
 <!-- end of the generated datasheet -->
 
 ### Lane and model runs
 
 The lane, lane_short and model benches of the CI run (`signoff run signoff/truce.toml` in `.ci/run` on
-a fresh clone of commit 11fe186, limited to two cores with `taskset -c 0,1`) took the following ngspice
-CPU times. Each lane run characterises its corner, brings the logic up and trains it on the model, runs
-the power-up deck and then the transistor lane, which compares one PRBS7 period. The `model` bench runs
+a fresh clone of commit 986c32b, limited to two cores with `taskset -c 0,1`) took the following ngspice
+CPU times. Each lane run characterises its corner (the edge deck with its own power-up deck), brings the
+logic up and trains it on the model, runs the power-up deck and then the transistor lane, which compares
+one PRBS7 period. The `model` bench runs
 only the current deck and the logic's bring-up.
 
 | Bench | tt | ss, 125 °C | ss, −40 °C | ff |
 |---|---|---|---|---|
-| `lane`, characterisation, power-up deck and lane | 66, 4 and 280 s | 57, 4 and 266 s | 64, 5 and 267 s | 96, 3 and 314 s |
-| `lane_short`, the same | 71, 4 and 248 s | 57, 5 and 239 s | | 93, 4 and 345 s |
-| `model`, current deck and bring-up | 18 s | 13 s | | 26 s |
+| `lane`, characterisation, power-up deck and lane | 77, 5 and 245 s | 61, 4 and 260 s | 61, 4 and 303 s | 87, 4 and 353 s |
+| `lane_short`, the same | 73, 4 and 291 s | 54, 4 and 256 s | | 88, 4 and 371 s |
+| `model`, current deck and bring-up | 30 s | 13 s | | 32 s |
 
-These runs took 279 to 443 CPU-seconds, against 537 to 880 s in an earlier two-core CI run that shared
-the machine with other simulations. The lane deck still simulates the same 72.7 ns, so most of that
-difference is likely the load rather than the deck. A shorter run before the compared bits saved 6 % of
+These runs took 314 to 463 CPU-seconds with their bench's own CPU, against 279 to 443 s in the CI run of
+commit 11fe186, before the edge deck ran the whole output stage. A shorter run before the compared bits saved 6 % of
 the lane deck's iterations and was dropped, because it moved the eye at ff by 10 mV (design failures,
 section "Lane run before the compared bits").
 
 signoff runs the `lane` bench at ss twice at 125 °C, once for the rows of the corner and once for the
 eye rows, which name both ends of the temperature range. The two runs gave the same figures and cost
-331 and 279 s, so eight lane runs took 46 CPU-minutes in all.
+314 and 330 s, so eight lane runs took 49 CPU-minutes in all.
 
 The `lane_short` bench runs the same lane on the short route in short-route mode. Training there keeps to
 the cells of the short-route preset (units 0 to 2 and the 1/2 cell) and never uses the pre tap, whose
 mux clock the mode gates, so every other cell stays off at its cascode gate and predriver. At each
 corner it puts all four cells on main. In the model runs of the same CI run every unit trimmed to code 5
-at each corner.
+at each corner, after threshold placement.
 
 With training off (long preset, every unit at code 5, `build/bin/truce_lane --bench lane --taps preset`
 in a tt run folder, before the predriver's stream inverters), the schematic's far-end eye was 126.7 mV
@@ -212,9 +216,9 @@ both routes in `doc/channel_loss.png`.
 
 The training trace at ss is in `doc/training_ss.png` and the bathtub of the trained long route at ss in
 `doc/bathtub_long_ss.png`, both drawn from the ss `model` run of the CI run on a fresh clone of commit 1a00343 (`make model-plots`
-redraws them from an ss `lane` run of its own). In the ss `lane` run of the CI run of commit 11fe186, training put
-cells 0 to 4, 7 and 11 on main, cells 5, 6 and 8 on post and cells 9 and 10 on pre, both with a negative
-sign.
+redraws them from an ss `lane` run of its own). In the ss `lane` run at 125 °C of the CI run of commit 986c32b,
+training put cells 0 to 4, 8 and 10 on main, cells 5, 6, 7 and 11 on post with a negative sign and cell 9
+on pre with a negative sign (pre −1/8, main 5 5/16, post −2 17/32 units).
 
 The training was also run with synthetic block figures on routes that the project writes in
 `tests/cases/routes/` (`build/bin/test_model "*training opens*"`, model): a board-dominated route of
@@ -849,28 +853,27 @@ with its reason.
 
 `.ci/run` installs the packages, builds everything, runs the unit tests and then `signoff run` on both
 configurations, and prints every bench's CPU time, the pending list and its own wall and CPU time. On a
-fresh clone of commit 11fe186 with an empty HOME, limited to two cores (`taskset -c 0,1 bash .ci/run`),
-it took 43.7 minutes of wall time and 84.9 CPU-minutes, and both configurations ended `SIGNOFF PASS`.
-Other simulations ran on the machine's other six cores. The CPU went as follows.
+fresh clone of commit 986c32b with an empty HOME, limited to two cores (`taskset -c 0,1 bash .ci/run`),
+it took 47.6 minutes of wall time and 93.0 CPU-minutes, with nothing else running on the machine, and
+both configurations ended `SIGNOFF PASS`. The CPU went as follows.
 
 | Part | CPU-minutes | Budget |
 |---|---|---|
-| Packages, build, tables, layout and unit tests | about 7 | 10 |
-| drv_array configuration | about 1.5 | 4 |
-| `lane` and `lane_short`, eight runs | 46.4 | 56 |
-| `model` at three corners | 0.9 | 3 |
-| `trim`, 24 samples (28.3 to 41.5 s a sample) | 13.6 | 10 |
-| review decks | 10.0 | 18 |
-| `logic` and `logic_flow` | 4.4 | 8 |
-| faults | 1.5 | 8 |
-| Total | 84.9 | 117 |
+| Packages, build, tables, layout, unit tests, DRC, LVS and extraction | about 8.5 | 10 |
+| drv_array return loss | 1.0 | 4 |
+| `lane` and `lane_short`, eight runs | 49.0 | 56 |
+| `model` at three corners | 1.3 | 3 |
+| `trim`, 24 samples (17.8 to 29.0 s a sample) and `trim_loop` | 8.5 | 10 |
+| review decks | 14.6 | 18 |
+| `logic` and `logic_flow` | 6.9 | 8 |
+| faults | 3.2 | 8 |
+| Total | 93.0 | 117 |
 
-The budget column is the CPU budget of the lane architecture. Only the trim bench is over its line, and
-it stays in `signoff/pending` (trim-cpu). A second run of the same kind on commit e1e57b5, whose changes
-to the code only share helpers between the lane and power-up decks, took 49.4 minutes and 96.4
-CPU-minutes with nothing else on the machine's other cores. Every figure in the tables came out the same,
-but each part cost 15 to 30 % more CPU (the lane runs 49.7 CPU-minutes, the trim bench 16.7, or 33.6 to
-49.4 s a sample), so the CPU of a part moves that much from run to run.
+The budget column is the CPU budget of the lane architecture. Every part is within its line. The trim
+bench also has a budget of 25 s a sample, which two ff samples exceed, so it stays in
+`signoff/pending` (trim-cpu). Two earlier runs of the same kind, on commits 11fe186 and e1e57b5, gave
+identical figures for the same code but 15 to 30 % apart in each part's CPU, so the CPU of a part moves
+that much from run to run.
 
 ## Ports
 
