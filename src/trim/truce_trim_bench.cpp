@@ -21,6 +21,7 @@
 #include "reduce.hpp"
 #include "settings.hpp"
 #include "spice.hpp"
+#include "trim_rtl.hpp"
 #include "verilated.h"
 
 namespace fs = std::filesystem;
@@ -261,17 +262,7 @@ public:
     {
         context_.randReset(0);
         logic_ = std::make_unique<Vtruce_trim>(&context_, "truce_trim");
-        logic_->ckpar = 0;
-        logic_->start = 0;
-        logic_->settled = 0;
-        logic_->cmp_done = 0;
-        logic_->cmp_out = 0;
-        logic_->areset = 0;
-        logic_->eval();
-        logic_->areset = 1;
-        logic_->eval();
-        logic_->areset = 0;
-        logic_->eval();
+        reset(*logic_);
         drive_.codes.fill(reset_code);
     }
 

@@ -15,6 +15,7 @@
 #include "figures.hpp"
 #include "loop.hpp"
 #include "settings.hpp"
+#include "trim_rtl.hpp"
 #include "verilated.h"
 
 using namespace truce;
@@ -66,7 +67,7 @@ public:
 
     LoopResult run(const Die& die, Gauss& noise)
     {
-        reset();
+        reset(*logic_);
         TrimCodes codes{};
         codes.fill(reset_code);
         LoopResult result;
@@ -130,21 +131,6 @@ public:
 private:
     VerilatedContext context_;
     std::unique_ptr<Vtruce_trim> logic_;
-
-    void reset()
-    {
-        logic_->ckpar = 0;
-        logic_->start = 0;
-        logic_->settled = 0;
-        logic_->cmp_done = 0;
-        logic_->cmp_out = 0;
-        logic_->areset = 0;
-        logic_->eval();
-        logic_->areset = 1;
-        logic_->eval();
-        logic_->areset = 0;
-        logic_->eval();
-    }
 
     int sensed_unit() const
     {
