@@ -10,7 +10,7 @@ constexpr int unit_count = 7;
 constexpr int code_count = 11;   // trim codes 0 to 10
 constexpr int reset_code = 5;
 
-enum class Tap { off, pre, main, post };
+enum class Tap { off, pre, main, post, post2 };
 
 struct CellTap {
     Tap tap = Tap::off;

@@ -112,6 +112,7 @@ int tap_lead(Tap tap)
     case Tap::pre: return 1;
     case Tap::main: return 0;
     case Tap::post: return -1;
+    case Tap::post2: return -2;
     case Tap::off: break;
     }
     return 0;

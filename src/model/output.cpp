@@ -21,6 +21,7 @@ const char* tap_name(Tap tap)
     case Tap::pre: return "pre";
     case Tap::main: return "main";
     case Tap::post: return "post";
+    case Tap::post2: return "post2";
     case Tap::off: break;
     }
     return "off";
@@ -54,6 +55,7 @@ std::string describe(const Taps& taps)
     double pre = 0.0;
     double main = 0.0;
     double post = 0.0;
+    double post2 = 0.0;
     std::string cells;
     for (int cell = 0; cell < cell_count; ++cell) {
         const CellTap& setting = taps[cell];
@@ -64,11 +66,13 @@ std::string describe(const Taps& taps)
             main += weight;
         else if (setting.tap == Tap::post)
             post += weight;
+        else if (setting.tap == Tap::post2)
+            post2 += weight;
         cells += std::string(cell ? " " : "") + tap_name(setting.tap) +
                  (setting.sign && setting.tap != Tap::off ? "-" : "");
     }
     return "pre " + format("%+.4g", pre) + ", main " + format("%+.4g", main) + ", post " + format("%+.4g", post) +
-           " units (cells " + cells + ")";
+           ", post2 " + format("%+.4g", post2) + " units (cells " + cells + ")";
 }
 
 }  // namespace truce::model

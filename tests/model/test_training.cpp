@@ -91,9 +91,9 @@ TEST_CASE("the training trace is written with a header and one row a step")
 TEST_CASE("settings and estimates are labelled")
 {
     REQUIRE(truce::model::describe(truce::long_preset()) ==
-            "pre -0.75, main +5.219, post -2 units (cells main main main main main post- post- pre- pre- main main main)");
+            "pre -0.75, main +5.219, post -2, post2 +0 units (cells main main main main main post- post- pre- pre- main main main)");
     REQUIRE(truce::model::describe(truce::short_preset()) ==
-            "pre +0, main +3, post -0.5 units (cells main main main off off off off post- off off off off)");
+            "pre +0, main +3, post -0.5, post2 +0 units (cells main main main off off off off post- off off off off)");
     REQUIRE(truce::model::estimate_label({}) == "estimate from the link model, 2 mV rms noise and 2 ps rms jitter");
 }
 
