@@ -1,0 +1,76 @@
+Tests, CI and the datasheet
+===========================
+
+``make test`` is the project's test command. It runs under ctest the C++ unit tests of the route tool, of
+the lane measurement, of the characterisation and its output stage network, of the link model, of the
+logic bench, of the trim bench's figures and loop circuits and of the trim loop's statistics, the
+Verilator lint of ``rtl/``, an ngspice test of the even and odd UI measurement of the stream decks, the
+gate-skew measurement of the ``l3_gate_skew`` deck on stand-ins with set delays
+(``tests/l3/run_cases.sh``), the return-loss measurement of the ``return_loss`` deck on known loads
+(``tests/return_loss/run_cases.sh``), the settling measurement of the ``r11_enable_step`` deck on
+currents with known answers (``tests/r11/run_cases.sh``), a check that the sequencer's ``BIAS_WAIT``, the
+logic bench and the deck's rows give the same bias wait (``tests/r11/bias_wait.py``), the datasheet
+generator on small runs with known tables (``tests/datasheet/run_cases.sh``), the report reading of the
+logic flow on report excerpts (``tests/flow/test_read_reports.py``), and the current table of the output
+array's layout program (``tests/layout``).
+
+CI run
+------
+
+``.ci/run`` installs the packages, builds everything, runs the unit tests and then ``signoff run`` on both
+configurations, and prints every bench's CPU time, the pending list and its own wall and CPU time. On a
+fresh clone of commit 986c32b with an empty HOME, limited to two cores (``taskset -c 0,1 bash .ci/run``),
+it took 47.6 minutes of wall time and 93.0 CPU-minutes, with nothing else running on the machine, and
+both configurations ended ``SIGNOFF PASS``. The CPU went as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU-minutes
+     - Budget
+   * - Packages, build, tables, layout, unit tests, DRC, LVS and extraction
+     - about 8.5
+     - 10
+   * - drv_array return loss
+     - 1.0
+     - 4
+   * - ``lane`` and ``lane_short``, eight runs
+     - 49.0
+     - 56
+   * - ``model`` at three corners
+     - 1.3
+     - 3
+   * - ``trim``, 24 samples (17.8 to 29.0 s a sample) and ``trim_loop``
+     - 8.5
+     - 10
+   * - review decks
+     - 14.6
+     - 18
+   * - ``logic`` and ``logic_flow``
+     - 6.9
+     - 8
+   * - faults
+     - 3.2
+     - 8
+   * - Total
+     - 93.0
+     - 117
+
+The budget column is the CPU budget of the lane architecture. Every part is within its line. The trim
+bench also has a budget of 25 s a sample, which two ff samples exceed, so it stays in
+``signoff/pending`` (trim-cpu). Two earlier runs of the same kind, on commits 11fe186 and e1e57b5, gave
+identical figures for the same code but 15 to 30 % apart in each part's CPU, so the CPU of a part moves
+that much from run to run.
+
+Datasheet
+---------
+
+``make datasheet`` runs ``build/bin/truce_datasheet``, which writes the results tables of the README
+from a sign-off run. ``doc/datasheet.toml`` sets the order and titles of
+the tables, the bench figures printed without a row and the columns of the plot. A row goes to the first
+table whose bench pattern matches its bench, and a row of a bench that no table names gets a table of
+its own. The source of a figure follows its bench in the configuration: the extracted array for a bench
+that carries a drawn cell, the model for the ``model`` bench and the model columns of the lane benches,
+RTL or flow for benches without cells. A missing or garbled file stops the tool with an error and
+leaves the README as it was.
