@@ -172,242 +172,11 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32
 
 <!-- end of the generated datasheet -->
 
-### Lane and model runs
-
-The lane, lane_short and model benches of the CI run (`signoff run signoff/truce.toml` in `.ci/run` on
-a fresh clone of commit 986c32b, limited to two cores with `taskset -c 0,1`) took the following ngspice
-CPU times. Each lane run characterises its corner (the edge deck with its own power-up deck), brings the
-logic up and trains it on the model, runs the power-up deck and then the transistor lane, which compares
-one PRBS7 period. The `model` bench runs
-only the current deck and the logic's bring-up.
-
-| Bench | tt | ss, 125 °C | ss, −40 °C | ff |
-|---|---|---|---|---|
-| `lane`, characterisation, power-up deck and lane | 77, 5 and 245 s | 61, 4 and 260 s | 61, 4 and 303 s | 87, 4 and 353 s |
-| `lane_short`, the same | 73, 4 and 291 s | 54, 4 and 256 s | | 88, 4 and 371 s |
-| `model`, current deck and bring-up | 30 s | 13 s | | 32 s |
-
-These runs took 314 to 463 CPU-seconds with their bench's own CPU, against 279 to 443 s in the CI run of
-commit 11fe186, before the edge deck ran the whole output stage. A shorter run before the compared bits saved 6 % of
-the lane deck's iterations and was dropped, because it moved the eye at ff by 10 mV (design failures,
-section "Lane run before the compared bits").
-
-signoff runs the `lane` bench at ss twice at 125 °C, once for the rows of the corner and once for the
-eye rows, which name both ends of the temperature range. The two runs gave the same figures and cost
-314 and 330 s, so eight lane runs took 49 CPU-minutes in all.
-
-The `lane_short` bench runs the same lane on the short route in short-route mode. Training there keeps to
-the cells of the short-route preset (units 0 to 2 and the 1/2 cell) and never uses the pre tap, whose
-mux clock the mode gates, so every other cell stays off at its cascode gate and predriver. At each
-corner it puts all four cells on main. In the model runs of the same CI run every unit trimmed to code 5
-at each corner, after threshold placement.
-
-With training off (long preset, every unit at code 5, `build/bin/truce_lane --bench lane --taps preset`
-in a tt run folder, before the predriver's stream inverters), the schematic's far-end eye was 126.7 mV
-and the model's 130.9 mV, 3.3 % apart.
-
-The specification's eye and PRBS rows call for the extracted output array, which these runs simulate in
-place of the array's schematic and wire loads. In an earlier CI run on a fresh clone, before the array
-was drawn, the same benches on its schematic gave 170.6, 159.2 and 155.5 mV of far-end eye at tt, ss and
-ff. The far-end eye at ss (300 bits in the CI run of commit 1a00343, extracted array) is in
-`doc/eye_long_ss.png` and at tt in `doc/eye_long_tt.png` (`make
-lane-eye`, drawn from a tt run on the schematic before the array was drawn), and the insertion loss of
-both routes in `doc/channel_loss.png`.
-
-The training trace at ss is in `doc/training_ss.png` and the bathtub of the trained long route at ss in
-`doc/bathtub_long_ss.png`, both drawn from the ss `model` run of the CI run on a fresh clone of commit 1a00343 (`make model-plots`
-redraws them from an ss `lane` run of its own). In the ss `lane` run at 125 °C of the CI run of commit 986c32b,
-training put cells 0 to 4, 8 and 10 on main, cells 5, 6, 7 and 11 on post with a negative sign and cell 9
-on pre with a negative sign (pre −1/8, main 5 5/16, post −2 17/32 units).
-
-The training was also run with synthetic block figures on routes that the project writes in
-`tests/cases/routes/` (`build/bin/test_model "*training opens*"`, model): a board-dominated route of
-14.0 dB with 1.1 dB at DC went from 124.2 to 145.5 mV and a 16.0 dB route from 82.4 to 103.6 mV.
-
-### Edges at the mission operating point
-
-The model's edges now come from the output stage switching on the mode's preset (section
-"Characterisation, model and lane benches"). The runs below are `taskset -c 5,6,7 signoff sim
-signoff/truce.toml BENCH --corner C --at temp=T --out build/runs/BENCH_C_T_6` in a working tree, on the
-schematic with the extracted output array, three runs at a time on three cores. Each figure is given
-as the CI run of commit 11fe186, whose edges came from each cell alone in its own copy of the array,
-then this run. Eye and width are the transistors', the model's agreement is its PRBS7 eye against
-theirs, and the eye at 1e-12 is the model's estimate with 2 mV rms noise and 2 ps rms jitter. Every run
-compared 127 bits with no errors, and every other row the bench prints was met.
-
-| Bench | Corner | Eye | Width | Model against transistors | Eye at 1e-12 (model) | Trained taps now, units |
-|---|---|---|---|---|---|---|
-| `lane` | tt | 173.1, 160.4 mV | 0.92, 0.89 UI | 0.4, 3.4 % | 134.0, 129.5 mV | pre −1/8, main 5 9/16, post −2 9/32 |
-| `lane` | ss, 125 °C | 158.5, 158.0 mV | 0.89, 0.94 UI | 14.2, 3.8 % | 139.3, 127.6 mV | pre −1/32, main 5 5/16, post −2 5/8 |
-| `lane` | ss, −40 °C | 139.2, 143.8 mV | 0.88, 0.93 UI | 16.8, 2.3 % | 123.3, 110.4 mV | pre −1/4, main 5 7/32, post −2 1/2 |
-| `lane` | ff | 156.1, 154.9 mV | 0.88, 0.88 UI | 2.0, 1.2 % | 125.1, 122.4 mV | pre −1/32, main 5 11/16, post −2 1/4 |
-| `lane_short` | tt | 232.3, 232.3 mV | 0.95, 0.95 UI | 1.7, 3.1 % | 199.8, 196.1 mV | main 3 1/2 |
-| `lane_short` | ss | 239.0, 239.0 mV | 0.89, 0.89 UI | 1.9, 2.9 % | 214.7, 203.0 mV | main 3 1/2 |
-| `lane_short` | ff | 219.1, 219.1 mV | 0.96, 0.96 UI | 2.9, 3.8 % | 184.8, 181.9 mV | main 3 1/2 |
-
-On the long route the model reads 1.2 to 3.8 % above the transistors and on the short route 2.9 to
-3.8 % below them. Training now puts more current on post at ss (CI: pre −3/16, main 5 17/32, post −2 1/4 at
-125 °C, and pre −1/4, main 5 1/2, post −2 7/32 at −40 °C), which widens the slow eyes. At tt it moves
-3/32 of a unit from main, 1/16 to pre and 1/32 to post (CI: pre −1/16, main 5 21/32, post −2 1/4), and
-at ff 1/16 from main to post. The short route keeps its four cells on main at every corner. The model's
-eyes at 1e-12 fall by 2.7 to 12.9 mV, because an edge after a change comes 9 to 28 ps earlier than one
-after two equal bits, and the worst patterns mix both.
-
-Note that the logic's PRBS7 words start from bit 114 of the sequence at tt and at ss and 125 °C and
-from bit 98 at ss and −40 °C, the other way round from the CI run, because training wrote other taps.
-The compared period is then another rotation of PRBS7, whose lowest bits differ. The transistor eyes
-therefore moved with the rotation as well as with the taps, and the two were not run apart.
-
-The edge deck and its power-up deck took 43.2, 35.9 and 46.1 CPU-seconds at tt, ss and 125 °C and ff,
-against 40.3, 35.5 and 46.6 s for the former deck on the same corners' netlists. Both were run side by
-side on one core each from the decks of the runs above, with one lane run sharing the cores.
-
-### Lane at the extra corners
-
-The specification's supply and temperature ranges cross the locked corners. `make lane-extra-corners`
-runs the lane benches at three crossings from the configuration `benches/extra/extra.toml`, which CI does
-not run, and `lane_zero` powers the whole long-route lane up from zero (vdd and iref ramping in the lane
-deck itself, with no start voltages) instead of starting it from the power-up deck. The figures below
-come from that target in a working tree with the lane code of commit 11fe186, on the schematic with the
-extracted output array, and every run compared 127 bits with no errors. The model column is the model against the
-transistors.
-
-| Run | Crossing | Eye | Width | Energy | Model | Bias settling | CPU |
-|---|---|---|---|---|---|---|---|
-| `lane_short` | ss, 1.71 V, −40 °C, R and C high | 225.1 mV | 0.93 UI | 5.94 pJ/bit | 2.3 % | 138.2 ns | 405 s |
-| `lane` | ff, 1.71 V, 125 °C, R and C low | 157.1 mV | 0.88 UI | 12.14 pJ/bit | 1.9 % | 132.7 ns | 426 s |
-| `lane_short` | ff, 1.71 V, 125 °C, R and C low | 221.8 mV | 0.95 UI | 6.16 pJ/bit | 2.5 % | 128.4 ns | 403 s |
-| `lane` | ss, 1.71 V, −40 °C, R and C low | 121.4 mV | 0.86 UI | 11.82 pJ/bit | 15.3 % | 138.9 ns | 374 s |
-| `lane_zero` | ss, 1.71 V, −40 °C, R and C high | 137.9 mV | 0.87 UI | 11.85 pJ/bit | 17.9 % | 144.7 ns | 1043 s |
-| `lane_zero` | ff, 1.71 V, 125 °C, R and C low | 157.0 mV | 0.88 UI | 12.15 pJ/bit | 1.9 % | 132.7 ns | 922 s |
-
-The lane at ss, −40 °C with low resistors gives the smallest eye of every run, at the crossing where the
-`driver` bench reads the smallest swing (728.2 mVppd), and the model reads it 15.3 % high there. Started
-from the power-up deck, the lane at ss and −40 °C with high resistors read 139.2 mV and 0.88 UI in the CI
-run, 1.3 mV more eye than powered up from zero. The run from zero waits only until
-vbn and vbc are within 0.5 % of their final values, and 0.5 % of vbn is about 4 % of the source current
-at the sources' gm/ID, so its bias is likely still short of its final current when the window opens.
-The stream figures inside the lane at ff, 1.71 V and 125 °C were 0 errors on each stream, bank setup and
-hold of 467.9 and 164.2 ps, and mux setup of 242.3 ps.
-
-### Blocks
-
-| Block | Figure (bench) | tt | ss | ff | Budget |
-|---|---|---|---|---|---|
-| clkdiv | duty cycle of cko (`r2_clkdiv`) | 50.13 % | 49.65 % | 49.63 % | 50 ± 1.5 % |
-| ser16 | ck edge to e and o settled, worst bit (`ser16`) | 326 ps | 484 ps | 230 ps (shortest) | ≤ 560 ps at ss, ≥ 60 ps at ff |
-| mux2_fr | output 20–80 % (`ffe_streams`) | 46.5 ps | 56.1 ps | 39.4 ps | ≤ 60 ps at tt |
-| predrv | delay spread over taps and signs (`predrv`) | 0.0005 ps | 0.004 ps | 0.0002 ps | ±3 ps |
-| predrv | delay spread over the six cell scales (`predrv`) | 1.40 ps | 4.25 ps | 3.86 ps | 5 ps at tt, 8 ps at ss |
-| predrv | load on a selected / idle stream pin (`predrv`) | 2.29 / 2.29 fF | 2.28 / 2.31 fF | 2.31 / 2.31 fF | equal |
-| predrv | gate crossing, share of vdd (`predrv`) | 0.99 | 0.99 | 0.99 | near the top rail |
-| drv_sources | unit cell at trim code 5 (`driver`) | 2.004 mA | 2.006 mA | 2.020 mA | 2 mA |
-| drv_array | swing into 50 Ω ends and a 100 Ω far end (`driver`) | 798 mVppd | 865 mVppd | 736 mVppd | 730 to 870 mVppd |
-| drv_array | off-side pad capacitance with wire (`driver`) | 133 fF | 138 fF | 128 fF | ≤ 400 fF |
-| bias | settling after enable, to 0.5 % (`driver`) | 124 ns | 145 ns | 112 ns | ≤ 200 ns |
-| drv_array | worst differential return loss at the pad, 10 MHz to 1.5 GHz, at −40 / 125 °C (`return_loss`), schematic with its wire loads | 20.48 / 19.70 dB | 19.35 / 17.63 dB | 17.97 / 18.85 dB | ≥ 12 dB |
-| drv_array | worst source / cascode above VDSsat, all current on one side, trim codes 5 and 9 (`r8_headroom`, ss at −40 and 125 °C) | | 59.6 / 75.5 mV | | ≥ 50 mV |
-| drv_array | the same, extracted array (`signoff sim signoff/truce.toml r8_headroom --corner ss`, in a working tree) | | 58.8 / 75.6 mV | | ≥ 50 mV |
-| trim_comp | decision time for 5 mV (`trim_comp`) | 1.38 ns | 2.12 ns | 0.97 ns | ≤ 5 ns |
-
-These block figures were recorded on the schematic with the array's wire loads, before the output array
-was drawn, except in the rows that name their run. The figures that the review decks hold as rows are in
-the generated tables above.
-
-The `r4_streams_short`, `r2_clkdiv`, `r8_headroom`, `r9_cell`, `r11_enable_step`, `l3_gate_skew` and
-`return_loss` decks, with the stream figures that the `lane` bench reads inside the lane, are the runs
-that cover the design review's findings, listed in `doc/design_review.rst`. Their figures are rows of
-`signoff/truce.toml`, so CI holds them at every corner they name. The stream deck `r3_streams` left CI
-once the lane printed its errors and slacks. It still runs on gear with `make r3-streams` (configuration
-`benches/blocks.toml`, tt, ss and ff), which also holds its even and odd UI row in long-route mode. The
-`ser16`, `ffe_streams`, `predrv`, `driver` and `trim_comp` benches hold no row of the specification, so
-they stay out of CI and run with `make block-benches` (the same configuration and corners), about
-17 CPU-minutes.
-
-The `return_loss` deck holds the output stage in mission state. The twelve predrivers hold the
-long-route preset with the data at 1 on all three streams, every unit is at trim code 5 with trim_en and
-the sense bits low, and each pad carries 200 fF of pad and ESD. An ac current with no dc part flows into
-padp and out of padn, and the return loss is read from the differential impedance against 100 Ω at 50
-points a decade. The return-loss figures in the table come from `signoff sim signoff/truce.toml
-return_loss --corner C` on the schematic, which runs both temperature ends of the corner. Each run took
-16 to 22 CPU-seconds, about 12 of them for the kit's models, and the worst point was at 1.5 GHz in every
-run. The source leaves the common mode open. The held data puts more switches on one pad than on the
-other, but a scratch copy of the deck at tt and −40 °C that terminated the common mode in 25 Ω
-(mixed-mode Sdd11) read within 0.005 dB of the deck's figure. The deck includes bias, drv_sources and
-predrv itself, so a configuration that lists drv_array as its only cell can run it too. A scratch
-configuration of that kind read the same figures at tt and ss.
-
-Every deck and bench prints its own CPU time as `cpu_s`, and `.ci/run` lists them all after the
-sign-off. In the CI run of commit 11fe186 on two cores the review decks took 10.0 CPU-minutes together,
-`r4_streams_short` 66 to 91 s a corner and `r9_cell` 136 s, and the others 2 to 42 s a run. The design
-failures list the simulator settings that keep them low with their effect on the figures (section
-"Block and review decks").
-
-### Crossed corners
-
-The specification's ranges also allow corners that cross the locked ones. `make crossed-corners` runs
-the shortest bench of each block once at these crossings, through
-`signoff sim benches/crossed/crossed.toml BENCH --corner C`, and prints every figure, the rows it
-judges and the CPU time of each run. The configuration holds the project's review rows and the block
-budgets of the lane architecture. It lies outside `signoff/`, so CI does not run it. The figures below
-come from the schematic.
-
-| Crossing | Process | Supply | Temperature | Resistors and capacitors |
-|---|---|---|---|---|
-| ss_cold | ss | 1.71 V | −40 °C | high |
-| ff_hot | ff | 1.71 V | 125 °C | low |
-| ss_rclow_cold, ss_rclow_hot | ss | 1.71 V | −40 °C, 125 °C | low |
-| ff_rchigh_cold, ff_rchigh_hot | ff | 1.71 V | −40 °C, 125 °C | high |
-| ff_rchigh_hot_hv, ss_hot_hv | ff, ss | 1.89 V | 125 °C | high |
-
-Only bias, drv_array and trim_comp contain kit resistors or capacitors. For the other blocks the
-passive crossings are the same decks as the locked ss and ff corners, so they are not run again.
-`r8_headroom` is the shortest bench of bias, drv_sources and drv_array, and `driver` is run beside it
-because the passive crossings move the swing.
-
-| Block | Bench | Crossing | Figure | Budget | Result |
-|---|---|---|---|---|---|
-| clkdiv | `r2_clkdiv` | ss_cold | cko / ckbo duty 50.52 / 50.53 %, ckpar on edge 4, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
-| clkdiv | `r2_clkdiv` | ff_hot | cko / ckbo duty 50.41 / 50.41 %, ckpar on edge 4, phase spread 0 | 50 ± 1.5 %, spread 0 | pass |
-| clkdiv, ser_mux2 | `ser16` | ss_cold | 32 / 29 errors on e / o in 64 bits each, ck to e and o 371.4 to 440.8 ps, hold of d at ck187 963.6 ps | no errors, 60 to 560 ps | miss |
-| clkdiv, ser_mux2 | `ser16` | ff_hot | no errors, ck to e and o 287.1 to 330.0 ps, hold of e and o at cko 157.0 ps | no errors, 60 to 560 ps | pass |
-| clkdiv, ser_mux2, hr_latch, mux2_fr | `r3_streams` | ss_cold | 60 / 60 / 60 errors on pre / main / post in 127 bits, bank setup / hold 358.8 / 229.1 ps, mux setup 209.9 ps | no errors, ≥ 100 ps, ≥ 80 ps | miss |
-| hr_latch, mux2_fr | `ffe_streams` | ss_cold | mux setup −14.3 ps, 5 complement errors, no stream errors | ≥ 80 ps, 0 | miss |
-| hr_latch, mux2_fr | `ffe_streams` | ff_hot | mux setup 13.9 ps (34.5 ps at the locked ff corner), no errors | ≥ 80 ps, stated at ss | miss |
-| predrv | `predrv` | ss_cold | delay spread over scales 8.95 ps, over taps 0.03 ps | ≤ 8 ps at ss, ≤ 3 ps | miss |
-| predrv | `predrv` | ff_hot | delay spread over scales 5.77 ps, over taps 0.001 ps | ≤ 8 ps at ss (5 ps at tt), ≤ 3 ps | pass |
-| drv_array, bias | `r8_headroom` | all six at 1.71 V | worst source 59.6 mV (ss_cold), worst cascode 95.7 mV (ss_rclow_hot) | ≥ 50 mV | pass |
-| drv_array | `driver` | ss_rclow_cold | swing 728.2 mVppd | 730 to 870 mVppd | miss |
-| drv_array | `driver` | the seven others | swing 752.1 (ff_hot) to 868.3 mVppd (ss_hot_hv) | 730 to 870 mVppd | pass |
-| bias | `driver` | all eight | settling of vbc at most 139.6 ns (ss_hot_hv) | ≤ 200 ns | pass |
-| trim_comp | `trim_comp` | ss_cold, ff_hot, ss_rclow_hot, ff_rchigh_hot | decision time 1.42 to 1.85 ns, no wrong sign | ≤ 5 ns | pass |
-
-Every row comes from the circuits with a separate inverter on every predriver stream pin, the matched
-clock gate of the final muxes and the 2.5 µm cascode in the 1/32 cell, and from the cheaper block
-decks. The runs were made with `make crossed-corners`, a few benches and crossings at a time through
-`CROSSED_RUNS`.
-
-The `ffe_streams` bench feeds its banks at both limits of the tree delay (60 and 560 ps) and prints
-the worse mux setup of the two, which at the locked ss corner comes from the 560 ps bank. The locked
-ff figure is from `signoff sim benches/blocks.toml ffe_streams --corner ff`. The predriver's 8 ps
-budget is the lane architecture's skew budget at ss, and the architecture states the 80 ps mux setup
-at ss too. The crossed configuration applies both at every crossing. The swing cannot be centred by the
-termination value, because its two ends (728.2 and 868.3 mVppd) are further apart than the 730 to
-870 mVppd window allows.
-
-The `ser16` errors at ss_cold come from the bench, not from the tree. The bench releases div_rst 0.75
-of a ck period after a rising edge and launches the words at fixed times that assume ckpar first rises
-on the fourth ck edge after the release. At ss_cold ckpar first rises on the sixth edge after such a
-release, so the tree takes each word on the ck187 edge two ck periods later and every bit leaves two
-ck periods late, with at least 224 ps of setup and hold at each boundary. In the lane the logic
-launches d on ckpar, which comes from the same divider stage as ck187. `r3_streams` shares the
-release time and reads 60 errors on each stream at ss_cold. Scratch copies of both decks that release
-div_rst 0.25 of a period after the edge read none, with the same slacks. Each miss is a row of
-`signoff/pending`, and the design failures (section "Crossed corners") give the runs behind these
-findings.
-
-The runs took 4 to 226 s of CPU each, about 25 CPU-minutes for the whole sweep. The slowest are
-`ser16` (226 s at ss_cold, 217 s at ff_hot) and `r3_streams` (200 s).
+The lane and model runs behind these tables, with their CPU times, and the edges at the mission operating
+point are given in [doc/characterisation.rst](doc/characterisation.rst). The block figures and the review
+decks are in [doc/blocks.rst](doc/blocks.rst), and the crossed corners and the lane at the extra corners
+in [doc/crossed_corners.rst](doc/crossed_corners.rst). The drawn output array, its wiring for the currents
+and its headroom on the rc extraction are described in [doc/layout.rst](doc/layout.rst).
 
 ## Running it
 
@@ -421,17 +190,8 @@ make all
 make test
 ```
 
-`make test` is the project's test command. It runs under ctest the C++ unit tests of the route tool, of
-the lane measurement, of the characterisation and its output stage network, of the link model, of the
-logic bench, of the trim bench's figures and loop circuits and of the trim loop's statistics, the Verilator lint of `rtl/`, an ngspice test of the
-even and odd UI measurement of the stream decks, the gate-skew measurement of the `l3_gate_skew` deck on stand-ins with set delays (`tests/l3/run_cases.sh`),
-the return-loss measurement of the `return_loss` deck on known loads (`tests/return_loss/run_cases.sh`),
-the settling measurement of the `r11_enable_step` deck on currents with known answers
-(`tests/r11/run_cases.sh`), a check that the sequencer's `BIAS_WAIT`, the logic bench and the
-deck's rows give the same bias wait (`tests/r11/bias_wait.py`), the datasheet generator on small
-runs with known tables (`tests/datasheet/run_cases.sh`), the report reading of the logic flow on
-report excerpts (`tests/flow/test_read_reports.py`), and the current table of the output array's
-layout program (`tests/layout`).
+`make test` is the project's test command. It runs the unit tests under ctest, which are listed in
+[doc/ci.rst](doc/ci.rst).
 The link model (`src/model`, described in `doc/model.rst`) estimates the far-end eye at 1e-12, trains
 the taps and counts errors over long PRBS31 runs from the block figures of a corner.
 
@@ -441,93 +201,26 @@ The lane itself is run through signoff, one bench at one corner:
 signoff sim signoff/truce.toml lane --corner tt
 ```
 
-### Characterisation, model and lane benches
-
 The `model`, `lane` and `lane_short` benches are one program, `build/bin/truce_lane --bench NAME`, which
-you run through signoff like any bench (`signoff sim signoff/truce.toml model --corner tt`). Every
-run starts from the sources, characterises the corner's blocks and brings the Verilated logic up on the
-link model. `model` stops there with the current deck alone and prints `trim_failed_units`. `lane` and
-`lane_short` write both characterisation decks, train on the model and go on to the whole transistor lane.
-The decks are written into the run folder around the corner's header and netlist, and read back from
-their raw files into the model's block figures.
+characterises the corner's blocks, trains the logic on the link model and runs the transistor lane. It is
+described in [doc/characterisation.rst](doc/characterisation.rst). The `trim` bench and the trim loop over
+many dice (`trim_loop`) are described in [doc/trim.rst](doc/trim.rst).
 
-| Deck | Blocks | Measures |
-|---|---|---|
-| `currents.sp` | bias, drv_sources, drv_array (extracted), trim_comp, wire loads | dc sweeps of codes 0 to 10: each unit's mission current (long preset, data held at 1) and, with its sense bit set and trim_en on, its current into the sense resistor; the fine cells and the reference cell; a sweep of the reference cell alone with its 10 µA and then its 20 µA offset leg on, each of which must add within 25 % of its design current; both resistors; the differential impedance of the array and terminations from 10 MHz to 20 GHz (ac, data held, pads and load removed) |
-| `edges_power_up.sp` | the lane's output stage, as in `power_up.sp` below | the stage powered up from zero at the mode's preset and reset codes, whose final voltages start the edge deck |
-| `edges.sp` | clkdiv, three mux2_fr, twelve predrivers on the mode's preset, the lane's output stage (bias, drv_sources, drv_array extracted, trim_comp), wire loads | the differential pad voltage into the array's terminations, 200 fF a pad and 100 Ω across the pair, under a pattern of 26 bits at code 5 |
+The project has these other make targets:
 
-The edge deck measures a unit's edge with the array at its mission operating point. Every cell of the
-mode's preset (the long-route preset for `lane`, the short-route preset for `lane_short`) switches
-with its own stream, so the pads, the common nodes and the switches move as they move in the lane.
-The pattern holds a rise and a fall after two equal bits, and a rise and a fall a UI after a change of
-the other direction. The bench takes each of the four responses from the ck edge that selects it, less
-the earlier edge where one precedes it, and solves the preset's sum of pre, main and post cells for a
-unit's edge. Fine cells take the unit's edge scaled by their current. An edge a UI after a change gets
-its own response because the whole driver then swings between the ends of its range, and its pads move
-9 to 28 ps earlier than after two equal bits (section "Edges at the mission operating point"). The bench checks that the main stream
-follows each selecting ck edge and moves nowhere else, that nothing moves in the UI after a selecting
-edge, and that the four responses share one step within 5 %. The edge deck starts from the voltages of
-`edges_power_up.sp` with `uic`, because at ff and −40 °C in short-route mode its own operating point came
-out with the bias off.
-
-The logic is then brought up on the model, with its trim loop closed around the characterised sense
-currents and an ideal comparator. The taps are trained on the route, written into the logic's registers
-and read back from its outputs. Each lane bench prints the trained eye at 1e-12 on its route
-(`eye_1e12_long_mv`, `eye_1e12_short_mv`) and the preset eye beside it (`preset_eye_1e12_long_mv`,
-`preset_eye_1e12_short_mv`), and `lane` prints `prbs31_bits` and `prbs31_errors` for 10⁶ bits of the
-logic's PRBS31 through the model on the long route. The training trace (`training_long.csv`,
-`training_short.csv`) and the bathtub of the trained taps (`bathtub_long.csv`, `bathtub_short.csv`) are
-written into the run folder. `lane` and `lane_short` then drive the transistor lane with the codes and taps that the logic holds and with its
-PRBS7 words, which are checked bit for bit against the bench's own PRBS7. They print `model_error_pct`,
-the difference between the far-end eye height of the model and of the transistors for the same bits,
-taps and codes, in % of the transistors'. `--taps preset` keeps the preset taps for a check of the
-model without training.
-
-Before the transistor lane runs, `lane` and `lane_short` bring the lane's output stage up from zero in
-a deck of its own, `power_up.sp`. It holds the bias, drv_sources, drv_array (extracted) and trim_comp
-with their wire loads under the lane's own instance and net names, and the pads, route and far end of
-the lane deck. The static controls carry the run's codes and taps, and each switch gate is held as the
-predrivers hold it while rst is high, so the pads stand at the level the lane keeps until its data
-arrive. vdd ramps from zero in 10 ns through 0.1 Ω, and iref in 10 ns through 1 MΩ. The bench prints
-`bias_settle_ns`, the time from the start of the ramps until vbn and vbc stay within 0.5 % of their
-final values, and fails if either has not settled by 300 ns of the 400 ns deck. The lane deck then
-starts from the final voltages of every node it shares with that deck (`.ic` and `uic`), so it seeks no
-DC operating point.
-
-With `--start zero` the lane deck instead ramps vdd and iref from zero itself, with no start voltages,
-and every event of the run moves later by whole ckpar periods past the bias's settling time. Because
-that adds about 150 ns to a 73 ns run, it is used only by `make lane-extra-corners`, which runs
-`lane_short` at ss, 1.71 V and −40 °C, `lane` and `lane_short` at ff, 1.71 V and 125 °C, and `lane_zero`
-(the long route with `--start zero`) at both, from the configuration `benches/extra/extra.toml`. Each
-run has its own target and folder under `build/extra/`, so `make -k -j 2 lane-extra-corners` runs two
-at a time and goes on past a failed run.
-
-`lane` also checks the tree, the latch bank and the final muxes inside the lane, on the same waveforms
-and with the real predriver loads. The deck saves e, o, the bank clock, the six latch outputs at the muxes
-and the three streams with their complements. A word is taken on the first ckpar rising edge after its
-launch, and bit 0 of that word leaves main 23 UI after the bank clock edge that raised ckpar (pre one UI
-earlier, post one UI later). The bits are compared at mid-UI, from the bits that feed the first compared
-far-end bit to the end of the run.
-
-| Figure | Meaning |
+| Target | Result |
 |---|---|
-| `errors_pre`, `errors_main`, `errors_post` | stream or complement on the wrong side of half the supply, against the sent bits one UI early, on time and one UI late |
-| `stream_bits` | bits compared on each stream |
-| `setup_slack_bank_ps`, `hold_slack_bank_ps` | worst time from an e or o crossing to the next bank clock rising edge, and from the one before |
-| `setup_slack_mux_ps`, `hold_slack_mux_ps` | worst time from a latch output crossing to the end of its select window, and from its start (em, ol and el move while the bank clock is low, os, es and oh while it is high) |
-
-Crossings count from two ck periods after rst falls. The even and odd UI figure stays in the stream decks,
-because the lane's trapezoidal rule and device bypass misread it.
-
-Other targets are `make lane-eye` (the lane at tt and its far-end eye in `doc/eye_long_tt.png`),
-`make model-plots` (the training trace, the bathtub and the far-end eye of the ss `lane` run in `doc/`, with
-the short route's training trace when an ss `lane_short` run is there),
-`make block-benches` (the block benches that hold no row, at tt, ss and ff), `make crossed-corners`
-(the crossed-corner sweep), `make channel-plot` (`doc/channel_loss.png`), `make tables` (the sizing
-tables in `tables/`), `make layout` and `make layout-plot` (the drawn output array and
-`doc/drv_array_layout.png`), `make r8-headroom-rc` (the headroom deck on the array's rc extraction) and
-`make signoff` (the whole sign-off, as CI runs it).
+| `make lane-eye` | the lane at tt and its far-end eye in `doc/eye_long_tt.png` |
+| `make model-plots` | the training trace, the bathtub and the far-end eye of the ss `lane` run in `doc/`, with the short route's training trace when an ss `lane_short` run is there |
+| `make lane-extra-corners` | the lane benches at the extra corners, from `benches/extra/extra.toml` |
+| `make block-benches` | the block benches that hold no row, at tt, ss and ff |
+| `make r3-streams` | the stream deck `r3_streams` at tt, ss and ff |
+| `make crossed-corners` | the crossed-corner sweep |
+| `make channel-plot` | `doc/channel_loss.png` |
+| `make tables` | the sizing tables in `tables/` |
+| `make layout`, `make layout-plot` | the drawn output array and `doc/drv_array_layout.png` |
+| `make r8-headroom-rc` | the headroom deck on the array's rc extraction |
+| `make signoff` | the whole sign-off, as CI runs it |
 
 ### Datasheet
 
@@ -541,307 +234,8 @@ make datasheet RUN=build/signoff/truce RUN_NAME="signoff run signoff/truce.toml 
 `RUN` and `ARRAY_RUN` are the output folders of `signoff run signoff/truce.toml` and `signoff run
 signoff/drv_array.toml`, or their `spec` folders, and the two names are printed under every table that
 uses them. `build/bin/truce_datasheet` rewrites only the block between the two marker comments in
-`README.md`, so the text around it stays hand-written. `doc/datasheet.toml` sets the order and titles of
-the tables, the bench figures printed without a row and the columns of the plot. A row goes to the first
-table whose bench pattern matches its bench, and a row of a bench that no table names gets a table of
-its own. The source of a figure follows its bench in the configuration: the extracted array for a bench
-that carries a drawn cell, the model for the `model` bench and the model columns of the lane benches,
-RTL or flow for benches without cells. A missing or garbled file stops the tool with an error and
-leaves the README as it was.
-
-### Trim bench
-
-The `trim` bench (`build/bin/truce_trim`) runs the logic's trim loop, threshold placement included, on
-the transistors, once for each mismatch sample. One ngspice session, loaded through libngspice, first
-holds the whole circuit: the bias, drv_sources (the seven units with their legs, the fine cells and the
-reference cell with its offset legs), the output array (extracted in signoff runs), trim_comp, 200 fF on
-each pad and 100 Ω across them, all with the sample's mismatch. The characterisation's current deck is
-written by the same code, so both decks hold the same network.
-
-The offset legs are made of the unit's own 4 µm fingers at L = 0.5 µm, each behind an enable switch like
-a trim leg: one finger for the 20 µA leg and two in series for the 10 µA leg. The characterisation's
-current deck reads them at 8.95 and 19.08 µA at tt, 8.62 and 18.78 µA at ss and 9.47 and 19.94 µA at ff
-(`signoff sim signoff/truce.toml model --corner C`, extracted array), and the trim bench at 0.22 to 0.25
-and 0.49 to 0.54 of a step. A finger over a double finger would have given 12.3 µA at tt, further from a
-quarter of the 41 µA leg.
-
-Each unit's part of the loop runs on a circuit of its own, the same netlist without the other six units'
-legs and without the array's other cells, which carry no current while that unit is under trim. The kit
-draws mismatch in netlist order, so a shorter netlist would draw another sample. The bench therefore reads
-every device's drawn mismatch from the whole circuit (the delvto of each transistor, both sections of
-each resistor, the MIM capacitor) and sets it on the same device of the unit's circuit. When the loop
-steers a unit into the sense resistor, that unit's circuit is loaded with the loop's controls of that
-moment and starts from its operating point at that ckpar edge. An iteration there costs 2.4 to 2.9 times
-less than on the whole circuit, and in trim state its currents agree with the whole circuit's within
-3e-10.
-
-The Verilated `truce_trim` is clocked at 187.5 MHz against the transient. Its sense, trim_en, cmp_ck,
-ref_offset and code outputs drive the circuit through 200 Ω or 1 kΩ, one source for each leg, and cmp_done
-and cmp_out are read from the transient at every ckpar edge, so every decision is the comparator's own.
-The bench applies each code one cycle after the loop writes it, as the register block does, and holds
-settled low for 256 cycles after the set of cells that are on changes, as the sequencer does.
-
-The transient pauses at each edge while the drive or the comparator moves. Those pauses wait on a node
-that follows time, so they set no breakpoint, and a control that changes at such a pause changes at the
-first time point past the edge. Through the settling and bias waits the logic runs ahead with the
-comparator held, and the bench then checks the comparator at every edge it skipped and stops if it
-moved. The pause that ends a run ahead and the 5 ps step after every edge of cmp_ck stop on time itself.
-If cmp_done has not risen by the ckpar edge after cmp_ck rose, the bench goes on in steps of at most
-20 ps until it does. At its idle step, gear integration can hold a balanced latch at mid-rail for good,
-where a real one is tipped by its noise. The loop runs at reltol = 1e-3 and the operating points at
-reltol = 1e-4.
-
-After a unit's last decision, its own circuit gives its trim-state current, cascode drain and reference
-less sense voltage at codes 0, 5 and 10 and at the two codes the placement can leave it at, and the last
-unit's circuit gives the reference voltage with each offset leg on. The whole circuit gives each unit's
-current in mission state (every cell on and steered into padn, with the terminations' current checked
-against the sum of the cells) at code 5 and at the final codes. `decisions.csv` in the run folder lists
-every search decision with its unit, code, input and answer, and `placement.csv` every placement
-decision with its offset legs as well.
-
-| Figure | Meaning |
-|---|---|
-| `error_after_pct` | worst unit against the mean of the seven after trim, from the mission currents, in % of a unit |
-| `error_before_pct` | the same at code 5 |
-| `failed_cells` | units whose code ended at 0 or 10 |
-| `code0` to `code6` | final codes |
-| `search_code0` to `search_code6` | codes at which the search left each unit, before placement |
-| `quarter0` to `quarter6` | quarter of a step in which each unit lies above the reference, from its two placement decisions |
-| `threshold_quarters` | the threshold that the loop kept, in quarters of a step above the reference |
-| `trim_to_mission0_pct` to `trim_to_mission6_pct` | mission less trim current of each unit at its final code, in % of a unit |
-| `trim_to_mission_spread_pct` | largest less smallest of these (row `trim_to_mission_spread`, at most 0.1 %) |
-| `cascode_drain_code0_v`, `_code5_v`, `_code10_v` | lowest cascode drain of the seven units in trim at codes 0, 5 and 10 |
-| `position0_code` to `position6_code` | code at which each unit's sense voltage meets the reference's, from its trim-state operating points |
-| `step_mv` | one leg at the sense resistor, mean of the seven units |
-| `offset0_steps`, `offset1_steps` | drop of the reference voltage with the 10 µA and the 20 µA offset leg on, in steps |
-| `comparator_threshold_mv` | reference less sense voltage midway between the highest input read as 0 and the lowest read as 1 |
-| `decisions`, `cpu_s` | comparator decisions and CPU seconds of the run |
-
-The positions, the step, the offset legs and the comparator threshold are printed for the trim loop over
-many dice (below), whose plant takes its spread from the trim bench's samples.
-
-The figures below come from `taskset -c 3,4 signoff sim signoff/truce.toml trim --corner C -j 2 --out
-build/sim-trim-final-C` in a working tree, on the schematic with the extracted output array and mismatch,
-two samples at a time on two cores while other work ran on the machine's other cores.
-Each cell gives the range over the eight samples.
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| error after trim | 0.153 to 0.616 % | 0.128 to 0.516 % | 0.207 to 0.739 % | ≤ 1.5 % |
-| error before trim | 0.178 to 0.616 % | 0.149 to 0.516 % | 0.207 to 0.739 % | printed |
-| failed cells | 0 | 0 | 0 | 0 |
-| codes where the search ended | 4 to 6 | 4 to 6 | 4 to 6 | |
-| final codes | 5 to 6 | 5 to 6 | 5 to 6 | |
-| threshold kept, in quarters of a step | 0 to 2 | 0 to 2 | 0 to 2 | |
-| trim-to-mission difference of a unit | −0.116 to −0.064 % | −0.116 to −0.067 % | −0.101 to −0.054 % | |
-| its spread over the units | 0.0181 to 0.0373 % | 0.0173 to 0.0293 % | 0.0181 to 0.0360 % | ≤ 0.1 % |
-| lowest cascode drain at codes 0 / 5 / 10 | 0.843 / 0.820 / 0.796 V | 0.683 / 0.649 / 0.610 V | 1.003 / 0.983 / 0.962 V | |
-| step at the sense resistor | 10.87 to 11.48 mV | 12.99 to 13.58 mV | 9.32 to 9.91 mV | |
-| offset legs, in steps | 0.224 to 0.241, 0.492 to 0.528 | 0.220 to 0.234, 0.491 to 0.522 | 0.227 to 0.247, 0.494 to 0.537 | |
-| comparator threshold | −2.82 to 3.54 mV | −1.23 to 4.47 mV | −4.50 to 2.65 mV | |
-| decisions | 56 to 58 | 56 to 57 | 56 to 57 | |
-| Newton iterations of the transients | 28 819 to 30 571 | 25 902 to 27 463 | 29 048 to 33 469 | |
-| CPU a sample | 18.8 to 23.7 s | 17.7 to 21.7 s | 25.5 to 32.4 s | |
-
-The same 24 samples run on the whole circuit alone (`--out build/sim-trim-place-C`, the bench before
-its loop circuits) gave the same final codes and the same errors after trim in every sample. The error
-at the codes where the search ended, before placement, read 0.564 to 1.440 % at tt, 0.361 to 1.453 %
-at ss and 0.207 to 1.341 % at ff, so the single threshold would have left the error after trim above the
-error before it in most samples. With placement the error after trim is at most the error before it. The
-CPU time of the same sample moves by up to a factor of 1.7 with the load of the machine, while its
-iteration count does not.
-
-The planted fault `trim_legs_ten_times_long` draws the ten legs of unit 5 at L = 5 µm instead of 0.5 µm.
-In a patched copy of the bench before threshold placement (`signoff sim signoff/truce.toml trim --corner
-tt,ss,ff --samples 2 -j 2`) the unit ended at code 10 in every run and the error after trim read 3.208 to
-5.008 %, so the fault fails `trim_error_after` at every corner. The sign-off catches it on the cheaper
-`model` bench, whose current deck and bring-up leave the unit at code 10, so `model_trim_failed_units`
-reads 1 at tt, ss and ff (the faults of the CI run on a fresh clone of commit bbbc3c3). A sample takes
-longer than the CI budget of 25 s allows at ff, and at times at the other corners
-(`signoff/pending`, trim-cpu). `build/bin/test_trim`,
-part of `make test`, checks the figures on known currents and codes and the loop circuit on a small
-netlist.
-
-### Trim loop over many dice
-
-Eight samples a corner say little about how often the trim row is missed, so the `trim_loop` bench
-(`build/bin/truce_trim_loop`) runs the Verilated `truce_trim` over 30 000 dice on a plant, at the trim
-bench's timing (codes applied a cycle after they are written, the 256-cycle bias wait after every change
-of the sensed unit, the comparator's answer at the next ckpar edge). Each die is drawn from the figures
-in `tests/cases/trim_loop/trim_c48d56c.txt`, which `truce_trim_loop --derive` wrote from the
-`decisions.csv` and `command.log` of the trim bench's 24 samples at commit c48d56c (`signoff sim
-signoff/truce.toml trim --corner C -j 2` at tt, ss and ff, schematic blocks with the extracted array).
-The reference less sense voltage that a unit reads at its two decided codes of the search gives its step
-and the code at which it meets the reference, and the voltages that the comparator read as 0 and as 1 in
-the search bracket its threshold. The offset legs are the `offset0_steps` and `offset1_steps` that each
-sample prints.
-
-| Figure of the plant | tt | ss | ff |
-|---|---|---|---|
-| Step at the sense resistor | 11.16 mV | 13.25 mV | 9.65 mV |
-| Mean position of the seven less code 5, mean and sigma | 0.48, 0.45 step | 0.41, 0.40 step | 0.41, 0.48 step |
-| Comparator threshold, mean and sigma | 0.26, 2.16 mV | 0.74, 2.89 mV | −1.64, 2.25 mV |
-| 10 µA offset leg, mean and sigma | 0.231, 0.006 step | 0.226, 0.005 step | 0.236, 0.007 step |
-| 20 µA offset leg, mean and sigma | 0.508, 0.016 step | 0.505, 0.013 step | 0.514, 0.019 step |
-| A unit against the mean of its seven, sigma (pooled) | 0.160 step (0.32 %) | | |
-| A unit's step against the mean step, sigma (pooled) | 2.3 % | | |
-
-A third of the dice take each corner's figures. Units, legs, common shift, threshold and the two offset
-legs are Gaussian, from fixed seeds named in the program. A die's offset legs are drawn in steps, each on
-its own, and scaled by the mean of the die's seven legs, as the trim bench measures them.
-No deck of the project prints the comparator's input-referred noise, so every decision takes 1 mV rms,
-as the design review's loop model did. The worst error of a die is taken against the mean of its seven
-units, as the trim row takes it, with the units' currents at the search's codes and at the placed codes.
-
-The figures below come from `taskset -c 2 signoff sim signoff/truce.toml trim_loop --out
-build/sim-trim-loop` in a working tree, which took 10.2 s of CPU. They are model figures, the RTL's
-decisions on a plant, not transistor runs.
-
-| Dice | Over 1.5 %, search's codes | Over 1.5 %, placed | 99th percentile, search's codes | 99th percentile, placed |
-|---|---|---|---|---|
-| tt, 10 000 | 1.90 % | 0 % | 1.558 % | 1.059 % |
-| ss, 10 000 | 1.22 % | 0 % | 1.517 % | 0.976 % |
-| ff, 10 000 | 2.62 % | 0.04 % | 1.592 % | 1.099 % |
-| All 30 000 | 1.91 % | 0.0133 % (4 dice) | 1.560 % | 1.045 % |
-
-At code 5, before any trim, the 99th percentile is 0.959 %. No die left a unit at a range limit or timed
-out. With both offset legs set to a nominal quarter and half of a step in a scratch copy of the
-statistics (`taskset -c 2 build/bin/truce_trim_loop --statistics FILE`), the same dice gave the same
-share over 1.5 % and a 99th percentile of 1.039 % after placement. The row `trim_loop_share_over` holds
-the share over 1.5 % after placement to 0.1 %, and `trim_loop_error_p99` prints the 99th percentile.
-`build/bin/test_trim_loop`, part of `make test`, checks the derivation on two runs with known positions
-and offset legs, a die's offset legs and their spread over 4000 dice, and the share and percentile on
-known values. It refuses missing, garbled or negative offset legs and other missing or garbled runs and
-statistics.
-
-## Layout
-
-The output array (`drv_array`) is the one drawn block. `layout/drv_array/drv_array.cpp` places its
-devices and draws its wires on the C++ library of gdstk 1.0.2, which is built from its source package
-from PyPI. `make layout` downloads that package into `build/gdstk/`, checks its sha256 and builds
-`libgdstk.a` (with Debian's `libqhull-dev` and `zlib1g-dev`), then builds and runs the program, which
-writes `build/gds/drv_array.gds`. `make all` includes this step, so CI draws the array from source and
-signs it off with `signoff run signoff/drv_array.toml`. `make layout-plot` redraws
-`doc/drv_array_layout.png` through KLayout's Python module (`$PYTHON_EXE`). The GDS is never committed.
-
-The cells are stacked in one column of 10 µm slots, with the reference cell at the bottom. Each switch
-pair is drawn as two mirror images about the column's axis, padp's switch to the left and padn's to the
-right, so the two pad nets are mirror images of each other. The drains reach the pads through a binary
-tree on met4 over sixteen slot positions. Every node sits at the mean height of its slots and each level
-has its own track, so every drain is the same length of wire from its pad and the cells switch together.
-The slots above the root are mirrored, so the switch rows of both halves face it. The units and fine
-cells are spread over the slots so that the two branches of every node carry nearly the same current
-(slots 2 to 13 hold cells 0, 1, 2, 10, 3, 11, 4, 9, 7, 8, 5 and 6). Each pad pin is a met5 square over
-the root. The eight res_high_po strips (5.73 µm by 2.25 µm) sit beside the root, four a side. The vdd,
-vbc, sns and vss buses of the gate circuits run on met5 down the middle of the column, clear of the
-drain plates. Every slot has its own substrate tap row and every gate circuit its own n-well tap, and
-vss is the only ground.
-
-### Wiring for the currents
-
-The sign-off extraction holds no wire resistance, so the drawing keeps it small. Every strip of a
-switch, sense switch or cascode has rows of mcon and via1 cuts along its whole length. A switch drain
-goes on through rows of via2 and via3 cuts to a met4 drain plate, which runs outwards into the pad tree.
-The switch sources are fed along their length from a common plate on met3, which rises from via2 rows
-on the cascode drains. The cascode sources leave both ends to met2 bars, and via2 and via3 arrays take
-them up to a met4 strap that carries the src pin. Each termination head has via arrays up to met4, the
-pad heads to a pad strap that runs to the root and the vdd heads to vdd straps of their own, one above
-and one below each side's strips, each with its own vdd pin. The four straps and the vdd bus of the
-gate circuits are separate pieces, so the level above must connect every vdd pin (the configurations
-name vdd in `joined`).
-
-The layout program prints a table of current, limit and drop for every wire and cut group of a current
-path, writes it to `build/gds/drv_array_currents.txt`, and gives the largest and smallest drop of each
-kind of path. It writes no GDS and exits non-zero if any entry is over its limit, if a drop from the
-vdd pins to a termination or from a switch drain to its pad pin exceeds 10 mV, or if the units' drain
-drops lie more than 2 mV apart. Each cell is drawn for 1.1 times its nominal current (a unit's 2.2 mA
-at trim code 10), and each side's terminations, pad strap and pad pin for the 17.5 mA of all twelve
-cells, which they carry when the far end is open. The limits are the DCCURRENTDENSITY figures of the
-technology LEF of sky130_fd_sc_hd (given at 90 °C) times 0.282, which Black's equation with a current
-exponent of 2 and an activation energy of 0.9 eV gives for the same lifetime at 125 °C. Sheet and cut
-resistances come from the same LEF. Strips stacked on several layers share their current as their
-conductances. The LEF gives no limit for li and licon, so the table starts at mcon, and the diffusion
-contacts count as part of the devices. `build/bin/test_current_table` (part of `make test`) checks the
-table on straps and cut groups worked by hand and on a missing via.
-
-| Path | Largest drop | Smallest drop | Limit |
-|---|---|---|---|
-| vdd pin to termination | 1.31 mV | 1.31 mV | 10 mV |
-| termination to pad pin | 2.76 mV | 2.47 mV | |
-| unit drain to pad pin | 7.05 mV | 6.45 mV | 10 mV, within 2 mV of each other |
-| fine-cell drain to pad pin | 5.87 mV | 4.99 mV | 10 mV |
-| sense drain to sns pin, in trim | 4.54 mV | 2.08 mV | |
-| cascode to switch source | 1.64 mV | 1.02 mV | |
-| cascode to sense source, in trim | 1.16 mV | 1.16 mV | |
-| source pin to cascode | 1.39 mV | 0.16 mV | |
-
-The entry nearest its limit is the via1 row of the drain of cell 8, at 0.96 of it. These drops come
-from the table, at the design currents, and leave out li and the diffusion contacts.
-
-| Check or figure | Result |
-|---|---|
-| DRC, KLayout's deck and Magic's full rules | no violation |
-| LVS | 117 devices and 64 ports match |
-| Area (`drv_array.area_um2`) | 11996.8 µm² |
-| Wiring capacitance of the whole array (`drv_array.wiring_fF`) | 1001.3 fF |
-| Wiring capacitance of padp, and of padn | 137.6 fF each |
-| Off-side pad capacitance with the drains at 1.5 GHz, tt (`driver`) | 209.8 fF |
-| Worst return loss at the pad (`return_loss_array`) | 16.43 dB at ss and 125 °C |
-| Planted fault `padn_drain_on_padp_side` | caught by LVS |
-
-These results come from `taskset -c 1 signoff run signoff/drv_array.toml` in a working tree (extracted
-layout, capacitance only, 110 CPU-seconds), which met the array's return-loss row at every corner and
-both temperature ends (18.76 and 18.00 dB at tt, 17.86 and 16.43 dB at ss, 16.99 and 17.46 dB at ff,
-at −40 and 125 °C). On the first drawn array the CI run of commit 11fe186 read 17.50 dB at worst (ss and
-125 °C) and its extraction 63.5 fF on each pad net. `signoff sim benches/blocks.toml driver --corner tt`
-read the off-side pad capacitance 136.2 fF on that layout and 209.8 fF on this one (15 and 19
-CPU-seconds). The wider pad tree and the drain plates add that capacitance, most of it to the com nets
-beside the drains. The pad-net figures are the sums of the
-capacitors on padp and on padn in `build/extracted/drv_array.spice` (`signoff extract
-signoff/drv_array.toml drv_array`). The lane architecture budgets 400 fF a side for drain and wire
-capacitance. Every lane, model and block run of `signoff/truce.toml` simulates this extraction in place
-of the array's schematic, and the array's wire loads are gone from `circuits/wire_loads.spice`.
-
-The review decks that see the array were run again on the redrawn one in a working tree, one at a time
-on one core, with `signoff sim signoff/truce.toml BENCH --corner C` (extracted array, capacitance
-only). Every row they hold is met.
-
-| Deck | Corner | Figures | CPU |
-|---|---|---|---|
-| `return_loss` | tt | 18.76 and 18.00 dB at −40 and 125 °C | 27 s |
-| `r8_headroom` | ss | source 58.77 mV at −40 °C, cascode 75.58 mV at 125 °C | 11 s |
-| `r9_cell` | ss | kick of 2.94 mV on vbn and 3.41 mV on vbc | 260 s |
-| `l3_gate_skew` | tt, ss | 2.22 and 5.90 ps | 36 and 34 s |
-| `r11_enable_step` | ss | 10 and 11 cycles from trim, 9 and 10 from the short-route preset, at −40 and 125 °C | 117 s |
-
-On the first drawn array the CI run of commit 11fe186 read 20.31 and 19.50 dB, the same headroom,
-kicks of 2.95 and 3.09 mV, 2.32 and 6.12 ps and the same cycles.
-
-### Headroom on the rc extraction
-
-`make r8-headroom-rc` runs the `r8_headroom` deck at ss at both temperature ends with the array as an
-rc extraction, through `benches/rc/rc.toml`, which CI does not run. The figures below are the worst of
-trim codes 5 and 9, with all current on padn. `benches/rc/results.md` gives the runs and the unit
-figures.
-
-| Figure | First drawn array, rc | Redrawn array, rc | Redrawn array, capacitance extraction |
-|---|---|---|---|
-| Worst source above VDSsat | 38.7 mV | 40.4 mV | 58.8 mV |
-| Worst cascode above VDSsat | 36.3 mV | 59.2 mV | 75.6 mV |
-| Worst switch above VDSsat | 0.1 mV | 61.2 mV | 55.8 mV |
-| padn at 125 °C, code 9 | 859.6 mV | 970.5 mV | 976.8 mV |
-
-The capacitance column is `signoff sim signoff/truce.toml r8_headroom --corner ss`, which gives the
-same figures on both layouts, since wiring capacitance does not move an operating point. The source
-row is still missed on the rc extraction, by the fine cells 8 and 9 at −40 °C, as it was before
-(`signoff/pending`, rc-source-margin). Magic's extraction takes each finger's source at one point of
-its diffusion and adds the diffusion contacts, which the device models leave out, so the rc figures
-are lower than the wiring alone makes them.
-
-Magic extracts the strips as `sky130_fd_pr__res_high_po_5p73`, the kit's subcircuit for that exact
-width, which calls `sky130_fd_pr__res_high_po` with w = 5.73, so the extracted strips and the
-schematic's simulate alike. A one-strip ngspice deck of each at the kit's `ll` section and −40 °C read
-168.53 Ω for both.
+`README.md`, so the text around it stays hand-written. The tables are set by `doc/datasheet.toml`, as
+described in [doc/ci.rst](doc/ci.rst).
 
 ## Sign-off
 
@@ -852,28 +246,8 @@ Specification. Only its last line `SIGNOFF PASS` is signed off. Until every row 
 with its reason.
 
 `.ci/run` installs the packages, builds everything, runs the unit tests and then `signoff run` on both
-configurations, and prints every bench's CPU time, the pending list and its own wall and CPU time. On a
-fresh clone of commit 986c32b with an empty HOME, limited to two cores (`taskset -c 0,1 bash .ci/run`),
-it took 47.6 minutes of wall time and 93.0 CPU-minutes, with nothing else running on the machine, and
-both configurations ended `SIGNOFF PASS`. The CPU went as follows.
-
-| Part | CPU-minutes | Budget |
-|---|---|---|
-| Packages, build, tables, layout, unit tests, DRC, LVS and extraction | about 8.5 | 10 |
-| drv_array return loss | 1.0 | 4 |
-| `lane` and `lane_short`, eight runs | 49.0 | 56 |
-| `model` at three corners | 1.3 | 3 |
-| `trim`, 24 samples (17.8 to 29.0 s a sample) and `trim_loop` | 8.5 | 10 |
-| review decks | 14.6 | 18 |
-| `logic` and `logic_flow` | 6.9 | 8 |
-| faults | 3.2 | 8 |
-| Total | 93.0 | 117 |
-
-The budget column is the CPU budget of the lane architecture. Every part is within its line. The trim
-bench also has a budget of 25 s a sample, which two ff samples exceed, so it stays in
-`signoff/pending` (trim-cpu). Two earlier runs of the same kind, on commits 11fe186 and e1e57b5, gave
-identical figures for the same code but 15 to 30 % apart in each part's CPU, so the CPU of a part moves
-that much from run to run.
+configurations. Its run on a fresh clone of commit 986c32b on two cores, with its wall and CPU time, is
+given in [doc/ci.rst](doc/ci.rst).
 
 ## Ports
 
@@ -919,31 +293,7 @@ change from trim to the long-route preset, or from the short-route to the long-r
 current is within 0.5 % of its final value in at most 55.3 ns (11 cycles) in the `r11_enable_step` deck
 (`signoff sim signoff/truce.toml r11_enable_step --corner ss --at temp=-40,125`, extracted array).
 
-Each unit starts at code 5. The loop steps up until cmp_out rises and then back one code, or steps down
-until it falls, so every unit keeps the highest code at which it reads below the reference. It takes a
-majority of three decisions at code 5 and wherever a decision would end the search. Both comparator
-outputs pass through two-flop synchronisers, cmp_out is read two cycles after cmp_done is seen high, and
-cmp_done must be seen low before cmp_ck rises again. The loop leaves 16 cycles after every code step. A
-decision times out after 64 cycles and the whole loop after 16384 cycles. A unit whose search ends at
-code 0 or 10 is reported as failed, a unit whose decision timed out is left at code 5, and the loop goes
-on to the next unit either way.
-
-The units match far more closely than a 2 % step, so the loop also places the threshold. Each unit whose
-search ended at codes 1 to 9 takes two more decisions at its code plus one, against the reference cell
-raised by its offset legs: first by 1 % (ref_offset = 2), then by 1.5 % (3) if the unit still read above
-it or by 0.5 % (1) if not. The two answers give the quarter of the step in which the unit lies above the
-reference, and the unit's search code is written back. ref_offset is 0 outside these decisions. Once the
-last unit is done, the loop compares the four thresholds, the reference raised by 0, 0.5, 1 and 1.5 %. A
-threshold k quarters up moves a unit one code up when the unit's quarter is below k. The loop keeps the
-threshold with the smallest spread of codes (largest less smallest) over the placed units, then the
-fewest placed units away from their most common code, then the lowest threshold, and writes those codes.
-A unit that ended its search at 0 or 10, or timed out, takes no placement decision, counts in no spread
-and keeps its code. A placed unit written at code 10 is reported as failed too, and no code above 10 is
-ever written. The PLACEMENT register reads back the kept threshold and every unit's quarter. The
-thresholds are compared one pair of units a cycle, in about 60 cycles each, to keep the logic within
-its clock period at the slow corner. At the trim bench's timing the loop took at most 3319 ckpar edges
-and 72 decisions a die in the `trim_loop` run (see Trim loop over many dice), against 2404 edges for 42
-decisions without placement.
+The trim loop, with its threshold placement, is described in [doc/trim.rst](doc/trim.rst).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -975,75 +325,7 @@ wait. A change of tap or sign that leaves the same cells on is applied at once. 
 and loads the preset of the new mode into the CELL registers, while the trim codes are kept. A PATTERN
 write restarts the new pattern from its seed at the next word.
 
-The logic benches simulate RTL, which no analog corner bears on. `signoff sim signoff/truce.toml logic
---corner tt` runs the Verilator bench, whose 26 cases in `tests/cases/logic/` close the trim loop around
-a comparator model with offset, noise, offset legs and sub-cycle decision times, and the Icarus reset
-bench. The bench reads every unit's search code and quarter from the comparator's own decisions, applies
-the placement rule to them and checks the written codes, the PLACEMENT register and that no trim register
-holds a code above 10. Both end with 0 failures and 0 unknown outputs, in 0.8 s of CPU in a working tree
-(`signoff sim signoff/truce.toml logic`).
-
-### Logic flow
-
-`flow/truce_flow.sh` takes `truce_top` from `rtl/` through the stock OpenROAD flow (ORFS at `$FLOW_HOME`)
-on sky130hd with ckpar at 187.5 MHz, then times the routed logic in OpenSTA with one corner loaded at a
-time. It is the `logic_flow` bench, which you run through signoff or by hand:
-
-```
-signoff sim signoff/truce.toml logic_flow --corner tt
-flow/truce_flow.sh
-```
-
-By hand the flow writes into `build/flow`, and under signoff into the bench's run folder. It uses two
-cores unless you set `NUM_CORES`. The flow settings are in `flow/config.mk` and the constraints in
-`flow/truce_top.sdc`:
-
-| Setting | Value |
-|---|---|
-| Slow corner | `sky130_fd_sc_hd__ss_100C_1v60` |
-| Fast corner | `sky130_fd_sc_hd__ff_n40C_1v95` |
-| Derate | 5 % early and late, on cells and nets |
-| Clock uncertainty | 0.1 ns setup, 0.05 ns hold |
-| Input delay | 1.0 ns max, 0 min, from the mean clock arrival at the registers |
-| Output delay | 2.0 ns max, 0 min, from the ckpar port |
-| Repair margin | 0.1 ns setup and hold |
-| Core | 30 % utilisation, placement density 0.5 |
-| Cell padding | one site on each side, in global and detailed placement |
-| Global routing capacity | met1 derated by 90 %, met2 to met5 by 20 % |
-| Antenna repair in global routing | diodes only, with a 20 % margin on the ratio |
-
-Inputs come from host registers on a tree balanced with the logic's own, so their delays count from the
-mean arrival, and the flow repairs timing only after the tree is built (`flow/post_cts.tcl`). Outputs go
-to the lane, which captures them on ckpar at the divider, so their delays include the whole tree. The
-reset is a false path, because it asserts at once and is released through two flops.
-
-The other settings keep the flow within its CPU budget. Global routing runs without pin access
-(`flow/pre_global_route.tcl`), because the repair after it moves and adds cells and the detailed router
-computes every access point again. The padding and the derated met1 leave room for the wires that reach
-the pins, so the detailed router starts with about 400 violations in place of 1100. Antennas are repaired
-with diodes before detailed routing, because one found after it costs a second pass of pin access and
-detailed routing. The script runs the tools on jemalloc (`libjemalloc.so.2`, Debian package
-`libjemalloc2`) and stops if it is missing, because pin access spends about a third of its CPU in
-glibc's malloc and free.
-
-The figures below come from `taskset -c 2 signoff sim signoff/truce.toml logic_flow --out
-build/sim-logic_flow` in a working tree, which ran the flow's two threads on one core. The slack figures
-come from OpenSTA on the final database with the parasitics that the flow extracts once, with its own
-rules, for both corners. The violations are those of the detailed router and of the antenna check.
-
-| Figure | Value | Limit |
-|---|---|---|
-| Route violations | 0 | 0 |
-| Setup slack, slow corner | 0.234 ns | ≥ 0 |
-| Hold slack, slow corner | 0.486 ns | ≥ 0 |
-| Setup slack, fast corner | 2.180 ns | ≥ 0 |
-| Hold slack, fast corner | 0.119 ns | ≥ 0 |
-
-The routed logic has 563 flip-flops, 2029 other logic cells, 453 repair buffers and 130 clock buffers
-and inverters, plus 8 antenna diodes and 1186 tap cells, 34 917 µm² in all on a core of 91 663 µm². The
-flow took 334 s of CPU and 337 s of wall time. Threshold placement added 135 flip-flops to the 428 of
-the logic before it, whose flow took 297 s of CPU on two cores (`taskset -c 4,5 signoff sim
-signoff/truce.toml logic_flow`).
+The logic benches and the logic flow are described in [doc/logic.rst](doc/logic.rst).
 
 ## Layout of the repository
 
@@ -1063,7 +345,7 @@ signoff/truce.toml logic_flow`).
 | `tables/` | gm/ID and inverter-delay tables with their decks |
 | `layout/` | the layout program of the output array with its current table, its make rules and its plot script |
 | `tests/` | unit tests, with the inputs they need in `tests/cases/` |
-| `doc/` | design review, design failures and plots |
+| `doc/` | the pages on the link model, the lane benches, trim, the logic benches and flow, the layout, the block decks, the crossed corners and CI, with the design review, the design failures and plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 
 The routes are the project's own models, and no compliance with a standard is claimed.
