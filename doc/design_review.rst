@@ -490,7 +490,7 @@ Review of the trained lane and of the revised plan
        its pad pin. ``make r8-headroom-rc`` on the redrawn array read the cascode margin 59.2 mV, the
        switch 61.2 mV and the worst unit source 52.6 mV. The fine cells' sources read 40.4 mV there,
        as on the first array (38.7 mV), because Magic joins each finger's source at one point of its
-       diffusion; ``rc-source-margin`` stays in ``signoff/pending`` (README, section "Layout").
+       diffusion; ``rc-source-margin`` stays in ``signoff/pending`` (page "Layout", section "Headroom on the rc extraction").
    * - T2
      - The same wiring was 3 to 5 times over the kit's electromigration limits.
      - degrades margin (lifetime)
@@ -542,7 +542,7 @@ Review of the trained lane and of the revised plan
        148.9 ns in that run. ``make lane-extra-corners`` runs ``lane_short`` at ss and -40 C, both lane
        benches at ff, 1.71 V and 125 C, the lane at ss and -40 C with low resistors, and the long route
        powered up from zero at ss and -40 C and at ff, 1.71 V and 125 C. Every one of those runs read no
-       errors (README, section "Lane at the extra corners").
+       errors (page "Crossed corners", section "Lane at the extra corners").
    * - T6
      - CI took 80 minutes on eight cores in a landing and 206 to 287 CPU-minutes in fresh-clone runs,
        so a two-core machine would need over 100 of CI's 120 minutes.
@@ -552,8 +552,8 @@ Review of the trained lane and of the revised plan
        were made cheaper (see A1).
      - ``.ci/run`` on a fresh clone of commit 11fe186 with ``taskset -c 0,1``, which prints every
        bench's CPU time, took 43.7 minutes and 84.9 CPU-minutes and ended SIGNOFF PASS on both
-       configurations. The trim bench alone is over its line of the budget (README, section
-       "Sign-off").
+       configurations. The trim bench alone is over its line of the budget (page "Tests, CI and the
+       datasheet", section "CI run").
    * - A1
      - The CI budget did not add up. The trim bench and its fault reran 48 samples, and the flow
        alone took 17 to 22 CPU-minutes.

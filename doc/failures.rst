@@ -410,8 +410,8 @@ Lane at the extra corners
    These are the first runs of ``make lane-extra-corners`` (``benches/extra/extra.toml``), two at a time
    on two cores, made with the shorter run that released rst half a ckpar period after ckpar starts
    (section "Lane run before the compared bits"). ``lane_zero`` ramps vdd and iref from zero in the lane
-   deck itself, with no start voltages, and compares from 179.0 ns at ss. The README gives the runs of
-   the kept deck (section "Lane at the extra corners"), in which ``lane`` at ff, 1.71 V and 125 °C read
+   deck itself, with no start voltages, and compares from 179.0 ns at ss. The page "Crossed corners" gives the
+   runs of the kept deck (section "Lane at the extra corners"), in which ``lane`` at ff, 1.71 V and 125 °C read
    157.1 mV where the shorter run read 165.3 mV.
 
    .. list-table::
@@ -852,7 +852,7 @@ Edges of a cell alone
       change, taken from the whole stage switching on the preset and solved out of its taps, with the
       model picking the response by the bit before, read 2.4 % below the transistors.
 
-   The third is kept (section "Characterisation, model and lane benches" of the README).
+   The third is kept (page "Characterisation, model and lane benches").
 
 Edge deck started from its own operating point
    The first edge deck of the whole stage sought its own operating point with gmin stepping. In
@@ -1077,7 +1077,7 @@ Trim sweeps in gmin stepping
    codes 0, 5 and 10 only, about 7 s for all seven units.
 
 CPU time of a sample
-   A sample took 51 to 85 s of CPU on the extracted array in the runs that the README gives, and 139 s
+   A sample took 51 to 85 s of CPU on the extracted array in the runs that the page "Trim" gives, and 139 s
    for ff sample 2 in a later run of the same code on a busier machine, against about 20 s that CI can
    afford (``signoff/pending``, trim-cpu). Pausing only while something moves cut the 2404 ckpar edges
    to about 290 pauses and is kept. Taking the 5 ps step after a rising cmp_ck only cut the iterations
