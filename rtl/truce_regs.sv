@@ -26,7 +26,7 @@ module truce_regs (
     input  logic [6:0]  timeout_units,
     input  logic [15:0] placement,
 
-    output logic [23:0] tap,
+    output logic [35:0] tap,
     output logic [11:0] sign,
     output logic        mode_short,
     output logic [1:0]  pattern,
@@ -36,10 +36,16 @@ module truce_regs (
     output logic [27:0] codes
 );
 
-    // Two bits a cell: 0 off, 1 pre, 2 main, 3 post
-    localparam logic [23:0] LONG_TAP = 24'hA97EAA;
+    localparam logic [2:0] OFF = 3'd0;
+    localparam logic [2:0] PRE = 3'd1;
+    localparam logic [2:0] MAIN = 3'd2;
+    localparam logic [2:0] POST = 3'd3;
+    localparam logic [2:0] POST2 = 3'd4;
+
+    // Presets, cell 11 first
+    localparam logic [35:0] LONG_TAP = {MAIN, MAIN, MAIN, PRE, PRE, POST, POST, MAIN, MAIN, MAIN, MAIN, MAIN};
     localparam logic [11:0] LONG_SIGN = 12'h1E0;
-    localparam logic [23:0] SHORT_TAP = 24'h00C02A;
+    localparam logic [35:0] SHORT_TAP = {OFF, OFF, OFF, OFF, POST, OFF, OFF, OFF, OFF, MAIN, MAIN, MAIN};
     localparam logic [11:0] SHORT_SIGN = 12'h080;
 
     localparam logic [4:0] MODE = 5'h0C;
@@ -54,9 +60,13 @@ module truce_regs (
     localparam logic [3:0] TOP_CODE = 4'd10;
 
     logic [3:0] written_code;
+    logic [2:0] written_tap;
 
     // Clamp bus writes to the top code
     assign written_code = (write_data[3:0] > TOP_CODE) ? TOP_CODE : write_data[3:0];
+
+    // Keep a tap above post2 as off
+    assign written_tap = (write_data[2:0] > POST2) ? OFF : write_data[2:0];
 
     always_ff @(posedge ckpar or posedge areset) begin
         if (areset) begin
@@ -72,8 +82,8 @@ module truce_regs (
             // Bus writes
             if (write) begin
                 if (address < 5'd12) begin
-                    tap[2 * address +: 2] <= write_data[1:0];
-                    sign[address[3:0]]    <= write_data[2];
+                    tap[3 * address +: 3] <= written_tap;
+                    sign[address[3:0]]    <= write_data[3];
                 end
                 if (address == MODE)
                     mode_short <= write_data[0];
@@ -105,7 +115,7 @@ module truce_regs (
         end else begin
             read_data <= 16'h0000;
             if (address < 5'd12)
-                read_data <= {13'd0, sign[address[3:0]], tap[2 * address +: 2]};
+                read_data <= {12'd0, sign[address[3:0]], tap[3 * address +: 3]};
             else if (address == MODE)
                 read_data <= {15'd0, mode_short};
             else if (address == PATTERN)

@@ -22,6 +22,7 @@ module truce_top (
     output logic [11:0] pre,
     output logic [11:0] main,
     output logic [11:0] post,
+    output logic [11:0] post2,
     output logic [11:0] sign,
     output logic [69:0] trim,
     output logic [6:0]  sense,
@@ -34,7 +35,7 @@ module truce_top (
     logic        areset;
     logic [1:0]  reset_pipe;
 
-    logic [23:0] tap;
+    logic [35:0] tap;
     logic [11:0] tap_sign;
     logic        mode_short, loaded_short;
     logic [1:0]  pattern;
@@ -88,7 +89,7 @@ module truce_top (
     // Cells on in the registers and at the outputs; a unit is also on while it is sensed
     always_comb begin
         for (int i = 0; i < 12; i++) begin
-            requested_on[i] = tap[2 * i +: 2] != 2'd0;
+            requested_on[i] = tap[3 * i +: 3] != 3'd0;
             cell_on[i] = applied_on[i];
         end
         for (int i = 0; i < 7; i++) begin
@@ -106,12 +107,13 @@ module truce_top (
     );
 
     // Apply the registers to the lane when the sequencer allows it. applied_on copies the cells
-    // that pre, main, post and applied_sense turn on, so that on_change starts at registers.
+    // that pre, main, post, post2 and applied_sense turn on, so that on_change starts at registers.
     always_ff @(posedge ckpar or posedge areset) begin
         if (areset) begin
             pre             <= 12'd0;
             main            <= 12'd0;
             post            <= 12'd0;
+            post2           <= 12'd0;
             sign            <= 12'd0;
             short_mode      <= 1'b0;
             loaded_short    <= 1'b0;
@@ -124,9 +126,10 @@ module truce_top (
                 loaded_short <= mode_short;
             if (apply) begin
                 for (int i = 0; i < 12; i++) begin
-                    pre[i]  <= tap[2 * i +: 2] == 2'd1;
-                    main[i] <= tap[2 * i +: 2] == 2'd2;
-                    post[i] <= tap[2 * i +: 2] == 2'd3;
+                    pre[i]   <= tap[3 * i +: 3] == 3'd1;
+                    main[i]  <= tap[3 * i +: 3] == 3'd2;
+                    post[i]  <= tap[3 * i +: 3] == 3'd3;
+                    post2[i] <= tap[3 * i +: 3] == 3'd4;
                 end
                 sign            <= tap_sign;
                 short_mode      <= loaded_short;

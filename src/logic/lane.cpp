@@ -156,6 +156,7 @@ struct Lane::Impl {
         pins.pre = top->pre;
         pins.main = top->main;
         pins.post = top->post;
+        pins.post2 = top->post2;
         pins.sign = top->sign;
         pins.d = top->d;
         pins.sense = top->sense;
@@ -310,7 +311,7 @@ Status Lane::bring_up(bool short_mode)
 void Lane::write_taps(const Taps& taps)
 {
     for (int cell = 0; cell < cell_count; ++cell) {
-        unsigned value = static_cast<unsigned>(taps[cell].tap) | (taps[cell].sign ? 4u : 0u);
+        unsigned value = static_cast<unsigned>(taps[cell].tap) | (taps[cell].sign ? 8u : 0u);
         write(address::cell0 + cell, static_cast<std::uint16_t>(value));
     }
     for (std::size_t n = 0; n < settle_limit; ++n) {
@@ -360,9 +361,10 @@ Taps decode_taps(const Pins& pins)
     Taps taps{};
     for (int cell = 0; cell < cell_count; ++cell) {
         bool pre = (pins.pre >> cell) & 1u, main = (pins.main >> cell) & 1u, post = (pins.post >> cell) & 1u;
-        if (pre + main + post > 1)
+        bool post2 = (pins.post2 >> cell) & 1u;
+        if (pre + main + post + post2 > 1)
             throw std::runtime_error("cell " + std::to_string(cell) + " is on more than one tap");
-        taps[cell].tap = pre ? Tap::pre : main ? Tap::main : post ? Tap::post : Tap::off;
+        taps[cell].tap = pre ? Tap::pre : main ? Tap::main : post ? Tap::post : post2 ? Tap::post2 : Tap::off;
         taps[cell].sign = (pins.sign >> cell) & 1u;
     }
     return taps;
@@ -385,7 +387,7 @@ TrimCodes decode_codes(const Pins& pins)
 
 std::uint16_t cells_on(const Pins& pins)
 {
-    return static_cast<std::uint16_t>((pins.pre | pins.main | pins.post | pins.sense) & 0xfff);
+    return static_cast<std::uint16_t>((pins.pre | pins.main | pins.post | pins.post2 | pins.sense) & 0xfff);
 }
 
 }  // namespace truce::logic

@@ -39,7 +39,8 @@ struct Status {
 
 // Register map (one 16-bit register an address)
 namespace address {
-constexpr unsigned cell0 = 0x00;         // cells 0 to 11: tap [1:0] (0 off, 1 pre, 2 main, 3 post), sign [2]
+constexpr unsigned cell0 = 0x00;         // cells 0 to 11: tap [2:0] (0 off, 1 pre, 2 main, 3 post, 4 post2,
+                                         // 5 to 7 kept as off), sign [3]
 constexpr unsigned mode = 0x0c;          // [0] short route
 constexpr unsigned pattern = 0x0d;       // [1:0] 0 PRBS7, 1 PRBS31, 2 user word
 constexpr unsigned test = 0x0e;          // sense [6:0], trim_en [7], cmp_ck [8]
@@ -56,7 +57,7 @@ struct Pins {
     bool div_rst = false, reset = false; // inputs
     bool cmp_done = false, cmp_out = false;  // as sampled at the latest edge
     bool rst = true, short_mode = false, bias_en = false, trim_en = false, cmp_ck = false, word_take = false;
-    std::uint16_t pre = 0, main = 0, post = 0, sign = 0, d = 0;
+    std::uint16_t pre = 0, main = 0, post = 0, post2 = 0, sign = 0, d = 0;
     std::uint8_t sense = 0;
     std::uint8_t ref_offset = 0;         // bit 0 the 10 uA leg, bit 1 the 20 uA leg
     std::array<std::uint16_t, unit_count> legs{};   // trim[10u+9:10u]
@@ -84,7 +85,7 @@ public:
     void write_taps(const Taps& taps);    // register-bus writes of every cell's tap and sign, through the sequencer's bias wait
     void set_mode(bool short_mode);       // mode change through the sequencer
     void select(Pattern pattern);
-    Taps taps() const;                    // read from the pre/main/post/sign outputs
+    Taps taps() const;                    // read from the pre/main/post/post2/sign outputs
     TrimCodes codes() const;              // read from the trim outputs
     std::vector<std::uint16_t> words(std::size_t cycles);  // d[15:0] of the next ckpar cycles in mission, from the present one
 

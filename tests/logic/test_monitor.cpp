@@ -49,6 +49,18 @@ TEST_CASE("a change of tap alone is no change of the enabled set")
     CHECK(monitor.misses().empty());
 }
 
+TEST_CASE("a cell turned on at post2 changes the enabled set")
+{
+    for (std::uint64_t release : {18u, 17u}) {
+        Monitor monitor = feed(8, 30, [release](std::uint64_t edge, Pins& pins) {
+            pins.post2 = edge >= 10 ? 0x400 : 0;
+            pins.rst = edge < release;
+        });
+        CHECK(monitor.changes == 1);
+        CHECK(monitor.misses().empty() == (release == 18));
+    }
+}
+
 TEST_CASE("cmp_out read four edges after cmp_done passes, three misses")
 {
     for (std::uint64_t fall : {9u, 8u}) {

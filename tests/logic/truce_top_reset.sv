@@ -14,7 +14,7 @@ module truce_top_reset;
 
     wire  [15:0] reg_read_data;
     wire         word_take, rst, short_mode, bias_en, trim_en, cmp_ck;
-    wire  [11:0] pre, main, post, sign;
+    wire  [11:0] pre, main, post, post2, sign;
     wire  [69:0] trim;
     wire  [6:0]  sense;
     wire  [1:0]  ref_offset;
@@ -24,14 +24,14 @@ module truce_top_reset;
         .ckpar, .reset, .cmp_done, .cmp_out,
         .reg_address, .reg_write_data, .reg_write, .reg_read_data,
         .user_word, .word_take,
-        .rst, .short_mode, .bias_en, .pre, .main, .post, .sign, .trim, .sense, .trim_en, .cmp_ck,
+        .rst, .short_mode, .bias_en, .pre, .main, .post, .post2, .sign, .trim, .sense, .trim_en, .cmp_ck,
         .ref_offset, .d
     );
 
-    localparam int OUTPUTS = 15;
+    localparam int OUTPUTS = 16;
     logic [OUTPUTS-1:0] unknown = '0;
     string names [OUTPUTS] = '{"reg_read_data", "word_take", "rst", "short_mode", "bias_en", "pre", "main",
-                               "post", "sign", "trim", "sense", "trim_en", "cmp_ck", "ref_offset", "d"};
+                               "post", "post2", "sign", "trim", "sense", "trim_en", "cmp_ck", "ref_offset", "d"};
 
     // 187.5 MHz
     always #2.667 ckpar = !ckpar;
@@ -40,8 +40,8 @@ module truce_top_reset;
     task automatic check();
         logic [OUTPUTS-1:0] now;
         now = {$isunknown(d), $isunknown(ref_offset), $isunknown(cmp_ck), $isunknown(trim_en),
-               $isunknown(sense), $isunknown(trim), $isunknown(sign), $isunknown(post), $isunknown(main),
-               $isunknown(pre), $isunknown(bias_en), $isunknown(short_mode), $isunknown(rst),
+               $isunknown(sense), $isunknown(trim), $isunknown(sign), $isunknown(post2), $isunknown(post),
+               $isunknown(main), $isunknown(pre), $isunknown(bias_en), $isunknown(short_mode), $isunknown(rst),
                $isunknown(word_take), $isunknown(reg_read_data)};
         for (int n = 0; n < OUTPUTS; n++)
             if (now[n] && !unknown[n])

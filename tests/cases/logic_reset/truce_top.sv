@@ -1,4 +1,4 @@
-// Stand-in top with d left unknown
+// Stand-in top with d and post2 left unknown
 `timescale 1ns / 1ps
 
 module truce_top (
@@ -18,6 +18,7 @@ module truce_top (
     output logic [11:0] pre,
     output logic [11:0] main,
     output logic [11:0] post,
+    output logic [11:0] post2,
     output logic [11:0] sign,
     output logic [69:0] trim,
     output logic [6:0]  sense,
@@ -34,7 +35,7 @@ module truce_top (
     assign sense = 7'd0;
     assign ref_offset = 2'd0;
 
-    // No reset on d, so it never becomes known
+    // Leave post2 undriven and d without reset, so neither becomes known
     always_ff @(posedge ckpar)
         d <= d + 16'd1;
 
