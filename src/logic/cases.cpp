@@ -18,6 +18,9 @@ namespace {
 
 constexpr std::size_t mission_limit = 100000;
 constexpr std::size_t misses_shown = 3;
+constexpr std::size_t settle_limit = 20000;
+constexpr std::size_t applied_at_once = 2;   // the write's edge and the apply edge
+constexpr unsigned top_tap = 4;              // post2; tap fields above it are kept as off
 
 std::vector<std::string> split(const std::string& text)
 {
@@ -87,6 +90,29 @@ std::string hex(unsigned value)
 
 Taps preset(bool short_mode) { return short_mode ? short_preset() : long_preset(); }
 
+const std::map<std::string, Tap>& tap_names()
+{
+    static const std::map<std::string, Tap> names = {
+        {"off", Tap::off}, {"pre", Tap::pre}, {"main", Tap::main}, {"post", Tap::post}, {"post2", Tap::post2}};
+    return names;
+}
+
+std::string tap_text(Tap tap)
+{
+    for (const auto& [name, value] : tap_names())
+        if (value == tap)
+            return name;
+    return "tap " + std::to_string(static_cast<int>(tap));
+}
+
+std::string cells_text(const std::vector<int>& cells)
+{
+    std::string text;
+    for (int cell : cells)
+        text += (text.empty() ? "" : " ") + std::to_string(cell);
+    return text;
+}
+
 std::uint8_t range_ends(const TrimCodes& codes)
 {
     std::uint8_t mask = 0;
@@ -144,10 +170,39 @@ Taps read_taps(Lane& lane)
     Taps taps{};
     for (int cell = 0; cell < cell_count; ++cell) {
         unsigned value = lane.read(address::cell0 + cell);
-        taps[cell].tap = static_cast<Tap>(value & 3u);
-        taps[cell].sign = value & 4u;
+        if ((value & 7u) > top_tap)
+            throw std::runtime_error("cell register " + std::to_string(cell) + " reads " + hex(value) +
+                                     ", a tap above post2");
+        taps[cell].tap = static_cast<Tap>(value & 7u);
+        taps[cell].sign = value & 8u;
     }
     return taps;
+}
+
+// Cells whose register reads post2
+unsigned post2_registers(Lane& lane)
+{
+    unsigned cells = 0;
+    for (int cell = 0; cell < cell_count; ++cell)
+        if ((lane.read(address::cell0 + cell) & 7u) == top_tap)
+            cells |= 1u << cell;
+    return cells;
+}
+
+// Steps until rst is low with the taps on the pins, and returns the periods taken
+std::size_t settle(Lane& lane, const Taps& taps)
+{
+    for (std::size_t periods = 0; periods < settle_limit; ++periods) {
+        if (!lane.pins().rst && lane.taps() == taps)
+            return periods;
+        lane.step();
+    }
+    throw std::runtime_error("the lane did not return to mission data with the written taps");
+}
+
+std::uint16_t register_value(const CellTap& setting)
+{
+    return static_cast<std::uint16_t>(static_cast<unsigned>(setting.tap) | (setting.sign ? 8u : 0u));
 }
 
 void run_trim(const Case& test, Lane& lane, Checks& checks)
@@ -239,18 +294,35 @@ void run_modes(const Case& test, Lane& lane, Checks& checks, const Monitor& moni
     Status status = lane.bring_up(test.short_mode);
     checks.check(status.mission, "bring-up did not reach mission data");
     TrimCodes codes = lane.codes();
+
+    // Move cells to post2 ahead of the first change
+    if (!test.post2_cells.empty()) {
+        Taps taps = preset(test.short_mode);
+        for (int cell : test.post2_cells)
+            taps[cell].tap = Tap::post2;
+        lane.write_taps(taps);
+        checks.check(lane.taps() == taps, "taps with cells on post2 differ from those written");
+        checks.note("cells " + cells_text(test.post2_cells) + " on post2, post2 pins " + hex(lane.pins().post2));
+    }
+
     for (bool short_mode : test.modes) {
         std::size_t changes = monitor.changes;
+        std::size_t runs = monitor.rst_runs.size();
         std::uint64_t start = lane.pins().edge;
         lane.set_mode(short_mode);
         std::string mode = short_mode ? "short" : "long";
-        checks.note("mode " + mode + " after " + std::to_string(lane.pins().edge - start) + " cycles");
+        std::size_t held = monitor.rst_runs.size() > runs ? monitor.rst_runs.back() : 0;
+        checks.note("mode " + mode + " after " + std::to_string(lane.pins().edge - start) + " cycles, rst held " +
+                    std::to_string(held) + " cycles");
         checks.check(lane.taps() == preset(short_mode), "taps after the change to " + mode + " are not its preset");
         checks.check(read_taps(lane) == preset(short_mode), "cell registers after the change to " + mode +
                                                                  " are not its preset");
+        checks.check(lane.pins().post2 == 0, "post2 pins " + hex(lane.pins().post2) + " after the change to " + mode);
         checks.check(lane.pins().short_mode == short_mode, "short_mode is not " + mode);
         checks.check(lane.codes() == codes, "trim codes changed with the mode");
         checks.check(monitor.changes > changes, "the change to " + mode + " did not change the enabled set");
+        checks.check(held >= test.bias_wait_cycles, "rst held " + std::to_string(held) + " cycles at the change to " +
+                                                        mode + ", less than " + std::to_string(test.bias_wait_cycles));
     }
 }
 
@@ -275,6 +347,77 @@ void run_taps(const Case& test, Lane& lane, Checks& checks, const Monitor& monit
                                                             std::to_string(test.bias_wait_cycles));
         }
     }
+
+    // Move cells one write at a time. A move that turns a cell on or off goes through the bias
+    // wait, and any other is applied at once with rst low.
+    Taps taps = long_preset();
+    for (const auto& [cell, tap] : test.moves) {
+        std::string move = "cell " + std::to_string(cell) + " from " + tap_text(taps[cell].tap) + " to " +
+                           tap_text(tap);
+        bool turns = (taps[cell].tap == Tap::off) != (tap == Tap::off);
+        taps[cell].tap = tap;
+        std::size_t changes = monitor.changes;
+        std::size_t high = monitor.rst_high_edges;
+        std::uint64_t start = lane.pins().edge;
+        lane.write(address::cell0 + cell, register_value(taps[cell]));
+        settle(lane, taps);
+        std::size_t took = lane.pins().edge - start;
+        std::size_t held = monitor.rst_high_edges - high;
+        checks.note(move + " applied after " + std::to_string(took) + " cycles, rst high for " +
+                    std::to_string(held));
+        checks.check(read_taps(lane) == taps, move + ": the cell registers differ from those written");
+        if (turns) {
+            checks.check(monitor.changes > changes, move + " did not change the enabled set");
+            checks.check(held >= test.bias_wait_cycles, move + " held rst " + std::to_string(held) +
+                                                            " cycles, less than " +
+                                                            std::to_string(test.bias_wait_cycles));
+        } else {
+            checks.check(monitor.changes == changes, move + " changed the enabled set");
+            checks.check(held == 0, move + " raised rst for " + std::to_string(held) + " cycles");
+            checks.check(took <= applied_at_once, move + " took " + std::to_string(took) + " cycles, not " +
+                                                      std::to_string(applied_at_once));
+        }
+    }
+}
+
+void run_cell_registers(const Case& test, Lane& lane, Checks& checks, const Monitor& monitor)
+{
+    Status status = lane.bring_up(false);
+    checks.check(status.mission, "bring-up did not reach mission data");
+
+    // Write every tap field with either sign, the three unused fields among them
+    Taps taps = long_preset();
+    std::size_t writes = 0, changes = monitor.changes;
+    for (int cell : test.register_cells) {
+        for (bool sign : {false, true}) {
+            for (unsigned field = 0; field < 8; ++field) {
+                unsigned value = field | (sign ? 8u : 0u);
+                std::string what = "cell " + std::to_string(cell) + " written " + hex(value);
+                taps[cell] = {field <= top_tap ? static_cast<Tap>(field) : Tap::off, sign};
+                lane.write(address::cell0 + cell, static_cast<std::uint16_t>(value));
+                unsigned kept = register_value(taps[cell]);
+                unsigned read = lane.read(address::cell0 + cell);
+                checks.check(read == kept, what + " reads back " + hex(read) + ", expected " + hex(kept));
+
+                settle(lane, taps);
+                checks.check(read_taps(lane) == taps, what + ": the cell registers differ from those written");
+
+                // One tap pin high on every cell that is on, none on a cell that is off
+                const Pins& pins = lane.pins();
+                for (int other = 0; other < cell_count; ++other) {
+                    int high = ((pins.pre >> other) & 1) + ((pins.main >> other) & 1) + ((pins.post >> other) & 1) +
+                               ((pins.post2 >> other) & 1);
+                    int on = taps[other].tap != Tap::off;
+                    checks.check(high == on, what + ": cell " + std::to_string(other) + " has " +
+                                                 std::to_string(high) + " tap pins high, expected " +
+                                                 std::to_string(on));
+                }
+                ++writes;
+            }
+        }
+    }
+    checks.note(std::to_string(writes) + " writes to cells " + cells_text(test.register_cells) + ", " +
+                std::to_string(monitor.changes - changes) + " changes of the enabled set");
 }
 
 void run_presets(const Case& test, Lane& lane, Checks& checks)
@@ -288,13 +431,17 @@ void run_presets(const Case& test, Lane& lane, Checks& checks)
     checks.check(lane.read(address::pattern) == 0, "pattern register is not PRBS7 at reset");
     checks.check(lane.taps() == Taps{}, "cells are on before the preset is loaded");
 
+    checks.check(post2_registers(lane) == 0, "cell registers at reset put cells on post2");
+
     checks.check(lane.run_to_mission(mission_limit), "bring-up did not reach mission data");
     checks.check(lane.taps() == long_preset(), "taps in long-route mode are not the long-route preset");
+    checks.check(lane.pins().post2 == 0 && post2_registers(lane) == 0, "the long-route preset puts cells on post2");
     lane.set_mode(true);
     checks.check(lane.taps() == short_preset(), "taps in short-route mode are not the short-route preset");
     checks.check(read_taps(lane) == short_preset(), "cell registers in short-route mode are not its preset");
+    checks.check(lane.pins().post2 == 0 && post2_registers(lane) == 0, "the short-route preset puts cells on post2");
     checks.check(short_preset() != long_preset(), "the two presets are equal");
-    checks.note("presets read back from the registers and the tap outputs");
+    checks.note("presets read back from the registers and the tap outputs, no cell on post2");
     (void)test;
 }
 
@@ -500,7 +647,7 @@ Case parse_case(const std::string& text, const std::string& name)
                 static const std::map<std::string, CaseKind> kinds = {
                     {"trim", CaseKind::trim},       {"modes", CaseKind::modes}, {"taps", CaseKind::taps},
                     {"presets", CaseKind::presets}, {"prbs", CaseKind::prbs},   {"words", CaseKind::words},
-                    {"divider", CaseKind::divider}};
+                    {"divider", CaseKind::divider}, {"cell_registers", CaseKind::cell_registers}};
                 auto found = kinds.find(one());
                 if (found == kinds.end())
                     throw std::invalid_argument("unknown kind '" + values[0] + "'");
@@ -581,6 +728,24 @@ Case parse_case(const std::string& text, const std::string& name)
             } else if (key == "toggle_cells") {
                 for (const auto& value : values)
                     test.toggle_cells.push_back(static_cast<int>(integer(value, key, 0, cell_count - 1)));
+            } else if (key == "post2_cells") {
+                for (const auto& value : values)
+                    test.post2_cells.push_back(static_cast<int>(integer(value, key, 0, cell_count - 1)));
+            } else if (key == "cells") {
+                for (const auto& value : values)
+                    test.register_cells.push_back(static_cast<int>(integer(value, key, 0, cell_count - 1)));
+            } else if (key == "moves") {
+                for (const auto& value : values) {
+                    auto colon = value.find(':');
+                    if (colon == std::string::npos)
+                        throw std::invalid_argument(key + ": '" + value + "' is not cell:tap");
+                    auto tap = tap_names().find(value.substr(colon + 1));
+                    if (tap == tap_names().end())
+                        throw std::invalid_argument(key + ": '" + value.substr(colon + 1) +
+                                                    "' is none of off, pre, main, post and post2");
+                    int cell = static_cast<int>(integer(value.substr(0, colon), key, 0, cell_count - 1));
+                    test.moves.emplace_back(cell, tap->second);
+                }
             } else if (key == "pattern") {
                 if (one() == "prbs7")
                     test.pattern = Pattern::prbs7;
@@ -788,6 +953,7 @@ std::vector<std::string> run_case(const Case& test)
         case CaseKind::prbs: run_prbs(test, lane, checks); break;
         case CaseKind::words: run_words(test, lane, checks); break;
         case CaseKind::divider: run_divider(test, lane, checks, monitor); break;
+        case CaseKind::cell_registers: run_cell_registers(test, lane, checks, monitor); break;
         }
     } catch (const std::exception& error) {
         checks.misses.push_back(std::string("stopped: ") + error.what());

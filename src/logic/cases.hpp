@@ -5,13 +5,14 @@
 #include <filesystem>
 #include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "logic.hpp"
 
 namespace truce::logic {
 
-enum class CaseKind { trim, modes, taps, presets, prbs, words, divider };
+enum class CaseKind { trim, modes, taps, presets, prbs, words, divider, cell_registers };
 
 struct Case {
     std::string name;
@@ -42,7 +43,10 @@ struct Case {
     std::size_t bias_wait_cycles = 256;
 
     std::vector<bool> modes;           // mode changes after bring-up, true for short
+    std::vector<int> post2_cells;      // cells moved to post2 before the mode changes
     std::vector<int> toggle_cells;     // cells turned off and back on in mission
+    std::vector<std::pair<int, Tap>> moves;  // cell and new tap, one write after another from the preset
+    std::vector<int> register_cells;   // cells written with every tap field and sign
     Pattern pattern = Pattern::prbs7;
     std::size_t words = 64;
 

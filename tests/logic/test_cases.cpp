@@ -3,6 +3,8 @@
 
 #include <stdexcept>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "cases.hpp"
 #include "prbs.hpp"
@@ -45,6 +47,26 @@ TEST_CASE("a garbled case file is refused")
     CHECK_THROWS_AS(parse_case(minimal + "mode long\nmode short\n", "twice"), std::invalid_argument);
     CHECK_THROWS_AS(parse_case(minimal + "expect_mission maybe\n", "yes_no"), std::invalid_argument);
     CHECK_THROWS_AS(parse_case(minimal + "noise_volts nan\n", "nan"), std::invalid_argument);
+}
+
+TEST_CASE("tap keys are read and garbled ones refused")
+{
+    Case moves = parse_case("about moves\nkind taps\nmoves 10:off 10:post2 5:post\n", "moves");
+    REQUIRE(moves.moves.size() == 3);
+    CHECK(moves.moves[0] == std::pair<int, truce::Tap>{10, truce::Tap::off});
+    CHECK(moves.moves[1] == std::pair<int, truce::Tap>{10, truce::Tap::post2});
+    CHECK(moves.moves[2] == std::pair<int, truce::Tap>{5, truce::Tap::post});
+
+    Case cells = parse_case("about cells\nkind cell_registers\ncells 0 11\npost2_cells 3\n", "cells");
+    CHECK(cells.kind == CaseKind::cell_registers);
+    CHECK(cells.register_cells == std::vector<int>{0, 11});
+    CHECK(cells.post2_cells == std::vector<int>{3});
+
+    CHECK_THROWS_AS(parse_case(minimal + "moves 3:post3\n", "tap"), std::invalid_argument);
+    CHECK_THROWS_AS(parse_case(minimal + "moves 3post2\n", "colon"), std::invalid_argument);
+    CHECK_THROWS_AS(parse_case(minimal + "moves 12:main\n", "cell"), std::invalid_argument);
+    CHECK_THROWS_AS(parse_case(minimal + "cells 12\n", "cells"), std::invalid_argument);
+    CHECK_THROWS_AS(parse_case(minimal + "post2_cells -1\n", "post2_cells"), std::invalid_argument);
 }
 
 TEST_CASE("expected codes are the highest below the reference")
