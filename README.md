@@ -888,7 +888,7 @@ that much from run to run.
 | d[15:0] | in | parallel data, launched on the rising edge of ckpar; d0 is sent first |
 | ckpar | out | 187.5 MHz clock for the logic |
 | short_mode | in | gates the pre mux clock; every latch stays clocked |
-| pre[i], main[i], post[i], sign[i] | in | one-hot tap of cell i and its sign (1 inverts); cells 0 to 6 are units, 7 to 11 the fine cells from 1/2 to 1/32 |
+| pre[i], main[i], post[i], post2[i], sign[i] | in | one-hot tap of cell i and its sign (1 inverts); cells 0 to 6 are units, 7 to 11 the fine cells from 1/2 to 1/32 |
 | trim[u][9:0] | in | thermometric leg enables of unit u (code 5 has legs 0 to 4 on) |
 | sense[u] | in | steers unit u into the sense resistor and holds its switch pair off |
 | trim_en, cmp_ck | in | reference cell and comparator on, comparator clock |
@@ -901,7 +901,8 @@ RTL stage sends word[15:0] before word[31:16], and d0 leaves ahead of d1 to d15.
 
 The long-route preset puts cells 0 to 4 and 9 to 11 on main, cells 5 and 6 on post with sign 1 and cells
 7 and 8 on pre with sign 1 (pre −3/4 unit, main 5 units and 7/32, post −2 units). The short-route preset
-puts cells 0 to 2 on main and cell 7 on post with sign 1, and turns every other cell off.
+puts cells 0 to 2 on main and cell 7 on post with sign 1, and turns every other cell off. Neither preset
+puts a cell on post2.
 
 ## Logic
 
@@ -954,13 +955,13 @@ decisions without placement.
 | reg_read_data[15:0] | out | register at reg_address, one cycle later |
 | user_word[31:0] | in | user data, bit 0 sent first |
 | word_take | out | user_word is taken at the end of this cycle |
-| rst, short_mode, bias_en, pre, main, post, sign, trim, sense, trim_en, cmp_ck, ref_offset, d | out | the lane's controls and data, as in "Ports" |
+| rst, short_mode, bias_en, pre, main, post, post2, sign, trim, sense, trim_en, cmp_ck, ref_offset, d | out | the lane's controls and data, as in "Ports" |
 
 ### Registers
 
 | Address | Register | Bits | Reset | Access |
 |---|---|---|---|---|
-| 0x00 to 0x0B | CELL0 to CELL11 | [1:0] tap (0 off, 1 pre, 2 main, 3 post), [2] sign | long-route preset | read, write |
+| 0x00 to 0x0B | CELL0 to CELL11 | [2:0] tap (0 off, 1 pre, 2 main, 3 post, 4 post2, and a write of 5 to 7 reads back as 0), [3] sign | long-route preset | read, write |
 | 0x0C | MODE | [0] short-route mode | 0 | read, write |
 | 0x0D | PATTERN | [1:0] 0 PRBS7, 1 PRBS31, 2 or 3 user word | 0 | read, write |
 | 0x0E | TEST | [6:0] sense, [7] trim_en, [8] cmp_ck | 0 | read, write |
