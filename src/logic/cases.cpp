@@ -189,12 +189,12 @@ unsigned post2_registers(Lane& lane)
     return cells;
 }
 
-// Steps until rst is low with the taps on the pins, and returns the periods taken
-std::size_t settle(Lane& lane, const Taps& taps)
+// Step until rst is low with the taps on the pins
+void settle(Lane& lane, const Taps& taps)
 {
     for (std::size_t periods = 0; periods < settle_limit; ++periods) {
         if (!lane.pins().rst && lane.taps() == taps)
-            return periods;
+            return;
         lane.step();
     }
     throw std::runtime_error("the lane did not return to mission data with the written taps");
@@ -364,7 +364,7 @@ void run_taps(const Case& test, Lane& lane, Checks& checks, const Monitor& monit
         std::size_t took = lane.pins().edge - start;
         std::size_t held = monitor.rst_high_edges - high;
         checks.note(move + " applied after " + std::to_string(took) + " cycles, rst high for " +
-                    std::to_string(held));
+                    std::to_string(held) + " cycles");
         checks.check(read_taps(lane) == taps, move + ": the cell registers differ from those written");
         if (turns) {
             checks.check(monitor.changes > changes, move + " did not change the enabled set");
