@@ -27,6 +27,7 @@ module truce_regs (
     input  logic [15:0] placement,
 
     output logic [35:0] tap,
+    output logic [11:0] tap_on,
     output logic [11:0] sign,
     output logic        mode_short,
     output logic [1:0]  pattern,
@@ -47,6 +48,14 @@ module truce_regs (
     localparam logic [11:0] LONG_SIGN = 12'h1E0;
     localparam logic [35:0] SHORT_TAP = {OFF, OFF, OFF, OFF, POST, OFF, OFF, OFF, OFF, MAIN, MAIN, MAIN};
     localparam logic [11:0] SHORT_SIGN = 12'h080;
+
+    function automatic logic [11:0] cells_on(input logic [35:0] taps);
+        for (int i = 0; i < 12; i++)
+            cells_on[i] = taps[3 * i +: 3] != OFF;
+    endfunction
+
+    localparam logic [11:0] LONG_ON = cells_on(LONG_TAP);
+    localparam logic [11:0] SHORT_ON = cells_on(SHORT_TAP);
 
     localparam logic [4:0] MODE = 5'h0C;
     localparam logic [4:0] PATTERN = 5'h0D;
@@ -71,6 +80,7 @@ module truce_regs (
     always_ff @(posedge ckpar or posedge areset) begin
         if (areset) begin
             tap          <= LONG_TAP;
+            tap_on       <= LONG_ON;
             sign         <= LONG_SIGN;
             mode_short   <= 1'b0;
             pattern      <= 2'd0;
@@ -83,6 +93,7 @@ module truce_regs (
             if (write) begin
                 if (address < 5'd12) begin
                     tap[3 * address +: 3] <= written_tap;
+                    tap_on[address[3:0]]  <= written_tap != OFF;
                     sign[address[3:0]]    <= write_data[3];
                 end
                 if (address == MODE)
@@ -100,7 +111,8 @@ module truce_regs (
 
             // Sequencer and trim loop override the bus
             if (load_preset) begin
-                tap  <= preset_short ? SHORT_TAP : LONG_TAP;
+                tap    <= preset_short ? SHORT_TAP : LONG_TAP;
+                tap_on <= preset_short ? SHORT_ON : LONG_ON;
                 sign <= preset_short ? SHORT_SIGN : LONG_SIGN;
             end
             if (code_write)

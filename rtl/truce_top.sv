@@ -36,6 +36,7 @@ module truce_top (
     logic [1:0]  reset_pipe;
 
     logic [35:0] tap;
+    logic [11:0] tap_on;
     logic [11:0] tap_sign;
     logic        mode_short, loaded_short;
     logic [1:0]  pattern;
@@ -74,7 +75,7 @@ module truce_top (
         .code_write, .code_unit, .code_value,
         .status({1'b0, failed, 2'b00, out_seen, done_seen, !rst, loop_timeout, decision_timeout, trim_done}),
         .timeout_units, .placement({quarters, threshold}),
-        .tap, .sign(tap_sign), .mode_short, .pattern,
+        .tap, .tap_on, .sign(tap_sign), .mode_short, .pattern,
         .test_sense, .test_trim_en, .test_cmp_ck, .codes
     );
 
@@ -86,12 +87,11 @@ module truce_top (
         .threshold, .quarters, .done_seen, .out_seen
     );
 
-    // Cells on in the registers and at the outputs; a unit is also on while it is sensed
+    // Cells on in the registers and at the outputs; a unit is also on while it is sensed. The
+    // registers keep an on bit beside every tap, so that on_change and apply start at flops.
     always_comb begin
-        for (int i = 0; i < 12; i++) begin
-            requested_on[i] = tap[3 * i +: 3] != 3'd0;
-            cell_on[i] = applied_on[i];
-        end
+        requested_on = tap_on;
+        cell_on = applied_on;
         for (int i = 0; i < 7; i++) begin
             requested_on[i] = requested_on[i] || test_sense[i];
             cell_on[i] = cell_on[i] || sense[i];
