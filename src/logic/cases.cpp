@@ -382,11 +382,11 @@ void run_taps(const Case& test, Lane& lane, Checks& checks, const Monitor& monit
 
 void run_cell_registers(const Case& test, Lane& lane, Checks& checks, const Monitor& monitor)
 {
-    Status status = lane.bring_up(false);
+    Status status = lane.bring_up(test.short_mode);
     checks.check(status.mission, "bring-up did not reach mission data");
 
     // Write every tap field with either sign, the three unused fields among them
-    Taps taps = long_preset();
+    Taps taps = preset(test.short_mode);
     std::size_t writes = 0, changes = monitor.changes;
     for (int cell : test.register_cells) {
         for (bool sign : {false, true}) {
