@@ -1001,6 +1001,23 @@ Threshold scored in one cycle
    next run met every row, with 0.234 ns of setup slack at the slow corner, and took 334 s of CPU
    against 776 s.
 
+Tap field at the head of the apply path
+   With post2 the tap field of a cell register grew to three bits, and ``NUM_CORES=1 taskset -c 5
+   signoff sim signoff/truce.toml logic_flow --corner tt`` read -0.031 ns of setup slack at the slow
+   corner. The worst paths ran from a tap register through the OR of its field, the compare of the
+   requested and applied cells (``on_change``) and the sequencer's ``apply`` into the enables of the
+   tap outputs, with ``post2[4]`` the worst. The register block now keeps an on bit beside every tap,
+   written with it and loaded with the presets, so ``on_change`` starts at a flop. With this change and
+   the one below, the same command met every row with 0.228 ns of setup slack at the slow corner.
+
+Pins against a power strap
+   The on bits grew the die from 313.5 to 315.6 um, and the last met4 VSS strap (312.69 to 314.29 um)
+   then reached the core's right edge at 314.18 um. Its met3 via pads sat against the met3 pins of that
+   edge, and the detailed router kept 23 met3 spacing violations between VSS and pin nets through its
+   stubborn-tile passes until the bench stopped at its 20-minute limit. The flow now leaves 4 um between
+   the core and the die (``CORE_MARGIN``), so no strap comes near the pins. The next run routed with no
+   violations and took 414 s of CPU on one core, against 327 s for the run before the on bits.
+
 Output array layout
 -------------------
 

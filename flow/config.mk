@@ -20,6 +20,10 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.50
 
+# Leave 4 um between the core and the pins. With the default 1 um, a met4 strap that lands at the core's
+# right edge puts its met3 via pads against the met3 pins there, and the detailed router never clears them.
+export CORE_MARGIN = 4
+
 # Keep a site free on each side of every cell for pin access
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
