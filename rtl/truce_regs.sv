@@ -113,7 +113,7 @@ module truce_regs (
             if (load_preset) begin
                 tap    <= preset_short ? SHORT_TAP : LONG_TAP;
                 tap_on <= preset_short ? SHORT_ON : LONG_ON;
-                sign <= preset_short ? SHORT_SIGN : LONG_SIGN;
+                sign   <= preset_short ? SHORT_SIGN : LONG_SIGN;
             end
             if (code_write)
                 codes[4 * code_unit +: 4] <= code_value;
