@@ -1,6 +1,7 @@
 // Build without the link model and the logic
 #include <stdexcept>
 
+#include "link.hpp"
 #include "link_bench.hpp"
 
 namespace truce {
@@ -21,5 +22,17 @@ Waveform model_far_end(const model::Blocks&, const Route&, const std::vector<int
 {
     absent();
 }
+
+namespace model {
+
+std::vector<std::string> route_files(const std::string&) { absent(); }
+
+std::vector<TapComparison> compare_taps(const Blocks&, const TrimCodes&, const std::vector<std::string>&, bool,
+                                        const Noise&)
+{
+    absent();
+}
+
+}  // namespace model
 
 }  // namespace truce

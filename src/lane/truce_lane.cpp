@@ -20,6 +20,7 @@
 #include "characterise.hpp"
 #include "eye.hpp"
 #include "lane_deck.hpp"
+#include "link.hpp"
 #include "link_bench.hpp"
 #include "power_up.hpp"
 #include "prbs.hpp"
@@ -354,6 +355,22 @@ int main(int argc, char** argv)
                      "bench's own PRBS7, and no model_error_pct");
             deck.settings = truce::preset_settings(mode);
             deck.words = truce::pack_words(truce::prbs7(timing.words * truce::word_bits));
+        }
+
+        // Three taps against four on the model, every route of the mode
+        if (logic) {
+            std::vector<std::string> paths = {short_mode ? short_path : long_path};
+            if (!short_mode)
+                for (const std::string& path : truce::model::route_files((root / "tests/cases/routes").string()))
+                    paths.push_back(path);
+            for (const auto& taps : truce::model::compare_taps(blocks, deck.settings.codes, paths, short_mode)) {
+                progress("route " + taps.route + ": three taps " + truce::model::describe(taps.three) + ", four taps " +
+                         truce::model::describe(taps.four) + ", " + std::to_string(taps.cpu_seconds) + " s CPU");
+                std::printf("taps_%s_three_mv = %.1f\n", taps.route.c_str(), taps.three_1e12 * 1e3);
+                std::printf("taps_%s_four_mv = %.1f\n", taps.route.c_str(), taps.four_1e12 * 1e3);
+                std::printf("taps_%s_post2_units = %.5g\n", taps.route.c_str(),
+                            truce::model::tap_units(taps.four, truce::Tap::post2));
+            }
         }
         if (deck.words.size() != timing.words)
             throw std::runtime_error("the logic gave " + std::to_string(deck.words.size()) + " words, the run needs " +

@@ -106,7 +106,7 @@ double at(const std::vector<double>& wave, double step, double t)
 }
 
 // Shift of the stream of a tap against main, in UI (pre leads)
-int tap_lead(Tap tap)
+constexpr int tap_lead(Tap tap)
 {
     switch (tap) {
     case Tap::pre: return 1;
@@ -117,6 +117,9 @@ int tap_lead(Tap tap)
     }
     return 0;
 }
+
+// Streams from pre, the earliest, to post2, the latest
+constexpr std::size_t stream_count = tap_lead(Tap::pre) - tap_lead(Tap::post2) + 1;
 
 void check_codes(const TrimCodes& codes)
 {
@@ -262,18 +265,18 @@ BitEdges Link::bit_edges(const Taps& taps, const TrimCodes& codes) const
 {
     check_codes(codes);
     BitEdges edges;
-    const std::size_t length = rise_.size() + 2 * phases_per_ui;
+    const std::size_t length = rise_.size() + (stream_count - 1) * phases_per_ui;
     for (auto* wave : {&edges.rise, &edges.fall, &edges.rise_after_fall, &edges.fall_after_rise})
         wave->assign(length, 0.0);
 
     // Sum the currents of cells that share a tap and a sign
-    std::array<std::array<double, 2>, 3> weight{};
+    std::array<std::array<double, 2>, stream_count> weight{};
     for (int cell = 0; cell < cell_count; ++cell) {
         const CellTap& setting = taps[cell];
         if (setting.tap == Tap::off)
             continue;
         const int code = cell < unit_count ? codes[cell] : blocks_.edge_code;
-        weight[static_cast<std::size_t>(1 - tap_lead(setting.tap))][setting.sign] +=
+        weight[static_cast<std::size_t>(tap_lead(Tap::pre) - tap_lead(setting.tap))][setting.sign] +=
             current_weight(blocks_, cell, code);
     }
 
@@ -282,7 +285,7 @@ BitEdges Link::bit_edges(const Taps& taps, const TrimCodes& codes) const
         for (std::size_t j = offset; j < length; ++j)
             sum[j] += w * wave[std::min(j - offset, wave.size() - 1)];
     };
-    for (std::size_t lag = 0; lag < 3; ++lag)
+    for (std::size_t lag = 0; lag < stream_count; ++lag)
         for (int sign = 0; sign < 2; ++sign) {
             const double w = weight[lag][static_cast<std::size_t>(sign)];
             if (w == 0.0)

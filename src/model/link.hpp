@@ -119,18 +119,39 @@ struct Training {
     Taps taps;
     double eye_1e12 = 0.0;
     std::vector<TrainingStep> trace;
+    TrainingStep three_tap;              // the result before post2 was searched
 };
 
 // Cells and taps that training may use. Short-route mode keeps the cells of its preset and gates the
-// pre mux clock, so training there never turns on another cell or uses the pre tap.
+// pre and post2 mux clocks, so training there never turns on another cell or uses pre or post2.
 struct TrainingSpace {
     std::array<bool, cell_count> cells{true, true, true, true, true, true, true, true, true, true, true, true};
     bool pre = true;
+    bool post2 = true;
 };
 TrainingSpace short_route_space();
 
+// Search pre, main and post from the start, which must not use post2, then settings that put a cell
+// on post2 from that result. A post2 setting is kept only where it raises the eye.
 Training train(const Link& link, const TrimCodes& codes, const Taps& start, const Noise& noise = {},
                const TrainingSpace& space = {});
+
+// Eyes at 1e-12 of the whole bathtub after training from the mode's preset, with three taps (post2
+// forbidden) and with four. Short-route mode gates post2, so there the two are equal.
+struct TapComparison {
+    std::string route;                   // the route file's name
+    Taps three;
+    Taps four;
+    double three_1e12 = 0.0;             // V
+    double four_1e12 = 0.0;              // V
+    double cpu_seconds = 0.0;
+};
+std::vector<TapComparison> compare_taps(const Blocks& blocks, const TrimCodes& codes,
+                                        const std::vector<std::string>& route_paths, bool short_mode,
+                                        const Noise& noise = {});
+
+// Route files (*.toml) of a folder in name order; a folder with none throws
+std::vector<std::string> route_files(const std::string& folder);
 
 // x^31 + x^28 + 1, seed all ones: b[n] = b[n-28] xor b[n-31]
 std::vector<int> prbs31(std::size_t count);
@@ -162,5 +183,8 @@ std::string estimate_label(const Noise& noise);
 void write_bathtub_csv(std::ostream& out, const StatEye& eye);
 void write_training_csv(std::ostream& out, const Training& training);
 std::string describe(const Taps& taps);
+
+// Signed weight of the cells on a tap, in units
+double tap_units(const Taps& taps, Tap tap);
 
 }  // namespace truce::model

@@ -52,27 +52,24 @@ void write_training_csv(std::ostream& out, const Training& training)
 
 std::string describe(const Taps& taps)
 {
-    double pre = 0.0;
-    double main = 0.0;
-    double post = 0.0;
-    double post2 = 0.0;
     std::string cells;
     for (int cell = 0; cell < cell_count; ++cell) {
         const CellTap& setting = taps[cell];
-        const double weight = setting.sign ? -cell_weight(cell) : cell_weight(cell);
-        if (setting.tap == Tap::pre)
-            pre += weight;
-        else if (setting.tap == Tap::main)
-            main += weight;
-        else if (setting.tap == Tap::post)
-            post += weight;
-        else if (setting.tap == Tap::post2)
-            post2 += weight;
         cells += std::string(cell ? " " : "") + tap_name(setting.tap) +
                  (setting.sign && setting.tap != Tap::off ? "-" : "");
     }
-    return "pre " + format("%+.4g", pre) + ", main " + format("%+.4g", main) + ", post " + format("%+.4g", post) +
-           ", post2 " + format("%+.4g", post2) + " units (cells " + cells + ")";
+    return "pre " + format("%+.4g", tap_units(taps, Tap::pre)) + ", main " + format("%+.4g", tap_units(taps, Tap::main)) +
+           ", post " + format("%+.4g", tap_units(taps, Tap::post)) + ", post2 " +
+           format("%+.4g", tap_units(taps, Tap::post2)) + " units (cells " + cells + ")";
+}
+
+double tap_units(const Taps& taps, Tap tap)
+{
+    double sum = 0.0;
+    for (int cell = 0; cell < cell_count; ++cell)
+        if (taps[cell].tap == tap)
+            sum += taps[cell].sign ? -cell_weight(cell) : cell_weight(cell);
+    return sum;
 }
 
 }  // namespace truce::model

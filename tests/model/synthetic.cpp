@@ -39,7 +39,7 @@ Shape ramp(double at, double duration)
 }
 
 truce::model::Blocks blocks(const Shape& rise, const Shape& fall, const Shape& rise_after_fall,
-                            const Shape& fall_after_rise)
+                            const Shape& fall_after_rise, std::size_t samples)
 {
     truce::model::Blocks result;
     result.corner = "synthetic";
@@ -56,7 +56,7 @@ truce::model::Blocks blocks(const Shape& rise, const Shape& fall, const Shape& r
     // Edges of a unit
     auto& edge = result.edge;
     edge.step = edge_step;
-    for (std::size_t j = 0; j < edge_samples; ++j) {
+    for (std::size_t j = 0; j < samples; ++j) {
         const double t = static_cast<double>(j) * edge_step;
         edge.rise.push_back(unit_volts * rise(t));
         edge.fall.push_back(-unit_volts * fall(t));

@@ -23,7 +23,7 @@ Shape ramp(double at, double duration);
 // A unit with these shapes, fine cells at their weights, a resistive 100 ohm array and realistic
 // trim currents; edges after a change take the clean shapes unless given their own
 truce::model::Blocks blocks(const Shape& rise, const Shape& fall, const Shape& rise_after_fall,
-                            const Shape& fall_after_rise);
+                            const Shape& fall_after_rise, std::size_t samples = edge_samples);
 truce::model::Blocks blocks(const Shape& rise, const Shape& fall);
 truce::model::Blocks blocks();
 

@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <iostream>
 #include <stdexcept>
@@ -151,7 +152,7 @@ TEST_CASE("an edge a UI after a change takes its own record")
     }
 }
 
-TEST_CASE("pre leads main by a UI and post lags it by a UI")
+TEST_CASE("pre leads main by a UI, post lags it by a UI and post2 by two")
 {
     const Link link(synthetic::blocks(), synthetic::matched_line(line_delay));
     const auto bits = step_bits(6, 14);
@@ -161,8 +162,58 @@ TEST_CASE("pre leads main by a UI and post lags it by a UI")
     const double pre = half_height(truce::Tap::pre);
     const double main = half_height(truce::Tap::main);
     const double post = half_height(truce::Tap::post);
+    const double post2 = half_height(truce::Tap::post2);
     REQUIRE_THAT(main - pre, WithinAbs(unit_interval, 1e-12));
     REQUIRE_THAT(post - main, WithinAbs(unit_interval, 1e-12));
+    REQUIRE_THAT(post2 - main, WithinAbs(2 * unit_interval, 1e-12));
+}
+
+TEST_CASE("a cell on post2 gives the main pulse two UIs late, inverted by its sign")
+{
+    // Unequal edges, so that a set sign shows as the other edge
+    const Link link(synthetic::blocks(synthetic::single_pole(edge_at, 50e-12), synthetic::single_pole(edge_at, 150e-12)),
+                    synthetic::matched_line(line_delay));
+    std::vector<int> bits(16, 0);
+    bits[5] = 1;
+    const double late = 2 * unit_interval;
+    for (bool sign : {false, true}) {
+        INFO("sign " << sign);
+        const auto main = link.far_end(bits, one_cell(3, truce::Tap::main, sign), edge_codes(), fine_step);
+        const auto post2 = link.far_end(bits, one_cell(3, truce::Tap::post2, sign), edge_codes(), fine_step);
+        const auto plain = link.far_end(bits, one_cell(3, truce::Tap::post2, false), edge_codes(), fine_step);
+        double worst = 0.0;
+        double peak = 0.0;
+        for (double t = 0.0; t < main.time.back() - late; t += 5e-12) {
+            worst = std::max(worst, std::abs(truce::sample(post2, t + late) - truce::sample(main, t)));
+            peak = std::max(peak, std::abs(truce::sample(main, t)));
+        }
+        REQUIRE(peak > 0.5 * synthetic::unit_volts);
+        REQUIRE(worst < 1e-3 * synthetic::unit_volts);
+
+        // The pulse of a set sign falls where the plain one rises
+        const double top = 5 * unit_interval + late + edge_at + line_delay + unit_interval;
+        REQUIRE(truce::sample(plain, top) > 0.5 * synthetic::unit_volts);
+        if (sign)
+            REQUIRE(truce::sample(post2, top) < -0.5 * synthetic::unit_volts);
+    }
+}
+
+TEST_CASE("the record of a post2 cell holds its whole response")
+{
+    const Link link(synthetic::blocks(), truce::read_route(std::string(TRUCE_SOURCE_DIR) + "/channel/long.toml"));
+    const auto main = link.bit_edges(one_cell(0, truce::Tap::main), edge_codes());
+    const auto post2 = link.bit_edges(one_cell(0, truce::Tap::post2), edge_codes());
+    const std::size_t shift = 2 * truce::model::phases_per_ui;
+    REQUIRE(post2.rise.size() == main.rise.size());
+    for (std::size_t j = 0; j + shift < main.rise.size(); j += 7)
+        REQUIRE(post2.rise[j + shift] == main.rise[j]);
+    for (std::size_t j = 0; j < shift; ++j)
+        REQUIRE(post2.fall[j] == 0.0);
+
+    // The last sample of post2's record is the end of the unit's own response
+    REQUIRE(post2.rise.back() == main.rise.back());
+    REQUIRE(post2.fall_after_rise.back() == main.fall_after_rise.back());
+    REQUIRE(post2.high == main.high);
 }
 
 TEST_CASE("trim codes scale the units and fine cells take a unit's edge by their current")

@@ -242,3 +242,43 @@ TEST_CASE("garbled edges or noise throw")
     REQUIRE_THROWS_AS(truce::model::statistical_eye(inverted, {}), std::invalid_argument);
     REQUIRE_THROWS_AS(link.stat_eye(truce::Taps{}, edge_codes()), std::invalid_argument);
 }
+
+TEST_CASE("taps moved two UIs later give the same eye two UIs later")
+{
+    const Link link(synthetic::blocks(), truce::read_route(std::string(TRUCE_SOURCE_DIR) + "/channel/short.toml"));
+    const Noise noise;
+
+    // Main and pre move to post2 and post
+    truce::Taps early{};
+    truce::Taps late{};
+    for (int cell = 0; cell < 6; ++cell) {
+        early[cell] = {truce::Tap::main, false};
+        late[cell] = {truce::Tap::post2, false};
+    }
+    early[6] = {truce::Tap::pre, true};
+    late[6] = {truce::Tap::post, true};
+
+    const auto first = link.stat_eye(early, edge_codes(), noise);
+    const auto second = link.stat_eye(late, edge_codes(), noise);
+    std::cout << "short route, main 6 and pre -1 units: " << first.height_1e12 * 1e3 << " mV at "
+              << (first.delay + first.best_phase) * 1e12 << " ps; on post2 and post: " << second.height_1e12 * 1e3
+              << " mV at " << (second.delay + second.best_phase) * 1e12 << " ps" << std::endl;
+    // The voltage grid spans two more cursors for the later taps, so the heights differ by a few uV
+    REQUIRE(first.height_1e12 > 100e-3);
+    REQUIRE_THAT(second.height_1e12, WithinAbs(first.height_1e12, 20e-6));
+    REQUIRE_THAT(second.delay + second.best_phase - first.delay - first.best_phase,
+                 WithinAbs(2 * unit_interval, 1e-13));
+
+    const auto first_peak = truce::model::peak_distortion(link.bit_edges(early, edge_codes()), noise.volts_rms);
+    const auto second_peak = truce::model::peak_distortion(link.bit_edges(late, edge_codes()), noise.volts_rms);
+    REQUIRE_THAT(second_peak.height, WithinAbs(first_peak.height, 1e-9));
+
+    // The long run finds the eye where the statistical eye put it, and not two UIs early
+    const auto run = truce::model::long_run(link, late, edge_codes(), 20'000, noise);
+    const auto early_run =
+        truce::model::long_run(link, late, edge_codes(), 20'000, first.delay + first.best_phase, noise);
+    std::cout << "  PRBS31 on post2 and post: " << run.errors << " errors at its best phase, " << early_run.errors
+              << " two UIs early, in " << run.bits << " bits" << std::endl;
+    REQUIRE(run.errors == 0);
+    REQUIRE(early_run.errors > 2'000);
+}

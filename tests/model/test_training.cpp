@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <ctime>
 #include <filesystem>
@@ -40,6 +41,35 @@ struct Case {
     std::filesystem::path route;
     bool long_mode;
 };
+
+// A unit whose pad step takes a share of its swing two UIs late, as an echo would
+truce::model::Blocks late_echo_blocks(double share)
+{
+    const auto shape = [share](double t) {
+        return (1.0 - share) * synthetic::smooth_step(t) + share * synthetic::smooth_step(t - 2 * truce::model::unit_interval);
+    };
+    return synthetic::blocks(shape, shape);
+}
+
+// A unit whose pad step creeps up by a share two and four UIs late, a resonance at half the bit
+// rate. Its pulse has cursors 1, 0, a, 0, a: the post2 tap shortens that, the post tap cannot.
+truce::model::Blocks even_echo_blocks(double share)
+{
+    const double ui = truce::model::unit_interval;
+    const auto shape = [share, ui](double t) {
+        const auto rise = [](double at) { return 0.5 * (synthetic::smooth_step(at) + 1.0); };
+        return 2.0 * (rise(t) + share * rise(t - 2 * ui) + share * rise(t - 4 * ui)) / (1.0 + 2.0 * share) - 1.0;
+    };
+    return synthetic::blocks(shape, shape, shape, shape, 2000);
+}
+
+bool on_post2(const truce::Taps& taps)
+{
+    for (const auto& setting : taps)
+        if (setting.tap == truce::Tap::post2)
+            return true;
+    return false;
+}
 
 }  // namespace
 
@@ -188,6 +218,7 @@ TEST_CASE("short-route training keeps to the cells and taps of its mode")
     for (int cell = 0; cell < truce::cell_count; ++cell)
         CHECK(space.cells[cell] == (preset[cell].tap != truce::Tap::off));
     CHECK_FALSE(space.pre);
+    CHECK_FALSE(space.post2);
 
     // Train within it
     const auto training = truce::model::train(link, edge_codes(), preset, {}, space);
@@ -196,6 +227,7 @@ TEST_CASE("short-route training keeps to the cells and taps of its mode")
     CHECK(training.eye_1e12 >= training.trace.front().eye_1e12);
     for (int cell = 0; cell < truce::cell_count; ++cell) {
         CHECK(training.taps[cell].tap != truce::Tap::pre);
+        CHECK(training.taps[cell].tap != truce::Tap::post2);
         if (!space.cells[cell])
             CHECK(training.taps[cell].tap == truce::Tap::off);
     }
@@ -206,4 +238,128 @@ TEST_CASE("short-route training keeps to the cells and taps of its mode")
 
     // A start outside the space is refused
     CHECK_THROWS(truce::model::train(link, edge_codes(), truce::long_preset(), {}, space));
+
+    // Short-route mode gates post2 even where it would help
+    const Link echo(late_echo_blocks(0.2), route);
+    const auto gated = truce::model::train(echo, edge_codes(), preset, {}, space);
+    CHECK_FALSE(on_post2(gated.taps));
+    CHECK(gated.taps == gated.three_tap.taps);
+    CHECK(gated.eye_1e12 == gated.three_tap.eye_1e12);
+}
+
+TEST_CASE("post2 takes current only where it raises the eye")
+{
+    const truce::Route line = synthetic::matched_line(600e-12);
+    truce::model::TrainingSpace three_only;
+    three_only.post2 = false;
+
+    // No ISI at all: the four-tap search must leave the three-tap result as it is
+    {
+        const Link link(synthetic::blocks(), line);
+        const auto four = truce::model::train(link, edge_codes(), truce::long_preset());
+        const auto three = truce::model::train(link, edge_codes(), truce::long_preset(), {}, three_only);
+        std::cout << "matched line: three taps " << three.eye_1e12 * 1e3 << " mV, four taps " << four.eye_1e12 * 1e3
+                  << " mV, " << truce::model::describe(four.taps) << std::endl;
+        REQUIRE(four.taps == three.taps);
+        REQUIRE(four.eye_1e12 == three.eye_1e12);
+        REQUIRE(four.three_tap.taps == three.taps);
+        REQUIRE_FALSE(on_post2(four.taps));
+        REQUIRE(three.three_tap.taps == three.taps);
+    }
+
+    // Echoes of the step two and four UIs late: post2 cancels part of them with the opposite sign
+    {
+        const Link link(even_echo_blocks(0.3), line);
+        const auto four = truce::model::train(link, edge_codes(), truce::long_preset());
+        const auto three = truce::model::train(link, edge_codes(), truce::long_preset(), {}, three_only);
+        const double post2 = truce::model::tap_units(four.taps, truce::Tap::post2);
+        const double main = truce::model::tap_units(four.taps, truce::Tap::main);
+        std::cout << "echoes two and four UIs late: three taps " << three.eye_1e12 * 1e3 << " mV, four taps "
+                  << four.eye_1e12 * 1e3 << " mV, " << truce::model::describe(four.taps) << std::endl;
+        REQUIRE(four.three_tap.taps == three.taps);
+        REQUIRE(four.three_tap.eye_1e12 == three.eye_1e12);
+        REQUIRE(four.eye_1e12 > three.eye_1e12 + 10e-3);
+        REQUIRE(post2 < -0.1 * main);
+        REQUIRE(post2 > -0.4 * main);
+
+        // Every step after the three-tap result puts a cell on post2 and raises the eye
+        bool after = false;
+        for (std::size_t n = 1; n < four.trace.size(); ++n) {
+            REQUIRE(four.trace[n].eye_1e12 > four.trace[n - 1].eye_1e12 + 1e-5);
+            if (after)
+                REQUIRE(on_post2(four.trace[n].taps));
+            after = after || four.trace[n].taps == four.three_tap.taps;
+        }
+        REQUIRE(after);
+    }
+}
+
+TEST_CASE("training refuses a start on post2")
+{
+    const Link link(synthetic::blocks(), synthetic::matched_line(600e-12));
+    truce::Taps start = truce::long_preset();
+    start[11] = {truce::Tap::post2, true};
+    REQUIRE_THROWS_AS(truce::model::train(link, edge_codes(), start), std::invalid_argument);
+}
+
+TEST_CASE("three taps are compared with four on every route of a folder")
+{
+    const auto blocks = synthetic::blocks();
+    const auto paths = truce::model::route_files((source_dir / "tests/cases/routes").string());
+    REQUIRE(paths.size() >= 5);
+    REQUIRE(std::is_sorted(paths.begin(), paths.end()));
+
+    // Long-route mode on the long route and one test route
+    const auto long_mode = truce::model::compare_taps(
+        blocks, edge_codes(), {(source_dir / "channel/long.toml").string(), paths.front()}, false);
+    REQUIRE(long_mode.size() == 2);
+    REQUIRE(long_mode[0].route == "long");
+    for (const auto& taps : long_mode) {
+        std::cout << "synthetic blocks, " << taps.route << ": three taps " << taps.three_1e12 * 1e3
+                  << " mV, four taps " << taps.four_1e12 * 1e3 << " mV, post2 "
+                  << truce::model::tap_units(taps.four, truce::Tap::post2) << " units, " << taps.cpu_seconds
+                  << " s CPU" << std::endl;
+        REQUIRE_FALSE(on_post2(taps.three));
+        if (taps.four == taps.three)
+            REQUIRE(taps.four_1e12 == taps.three_1e12);
+        else
+            REQUIRE(on_post2(taps.four));
+        REQUIRE(taps.four_1e12 > taps.three_1e12 - 0.5e-3);
+    }
+
+    // Short-route mode gates post2, so its two results are one
+    const auto short_mode =
+        truce::model::compare_taps(blocks, edge_codes(), {(source_dir / "channel/short.toml").string()}, true);
+    REQUIRE(short_mode.size() == 1);
+    REQUIRE(short_mode[0].route == "short");
+    REQUIRE(short_mode[0].four == short_mode[0].three);
+    REQUIRE(short_mode[0].four_1e12 == short_mode[0].three_1e12);
+    REQUIRE(short_mode[0].four_1e12 > 25e-3);
+}
+
+TEST_CASE("a missing route folder, a name unfit for a figure or a repeated route throws")
+{
+    const auto blocks = synthetic::blocks();
+    const std::filesystem::path work = TRUCE_WORK_DIR;
+    std::filesystem::create_directories(work / "no_routes");
+    REQUIRE_THROWS_AS(truce::model::route_files((work / "absent").string()), std::invalid_argument);
+    REQUIRE_THROWS_AS(truce::model::route_files((work / "no_routes").string()), std::invalid_argument);
+
+    // A name with a dash would make a figure name that the sign-off cannot read
+    const auto short_route = source_dir / "channel/short.toml";
+    std::ifstream in(short_route);
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string renamed = text.str();
+    const auto at = renamed.find("name = \"short\"");
+    REQUIRE(at != std::string::npos);
+    renamed.replace(at, 14, "name = \"short-2\"");
+    const auto dashed = work / "dashed.toml";
+    std::ofstream(dashed) << renamed;
+    REQUIRE_THROWS_AS(truce::model::compare_taps(blocks, edge_codes(), {dashed.string()}, true), std::invalid_argument);
+
+    REQUIRE_THROWS_AS(truce::model::compare_taps(blocks, edge_codes(), {short_route.string(), short_route.string()}, true),
+                      std::invalid_argument);
+    REQUIRE_THROWS_AS(truce::model::compare_taps(blocks, edge_codes(), {}, true), std::invalid_argument);
+    REQUIRE_THROWS(truce::model::compare_taps(blocks, edge_codes(), {(work / "absent.toml").string()}, true));
 }
