@@ -890,6 +890,25 @@ Circuit fault read as a crash
    bench now prints the count of units left at a range limit (``trim_failed_units``), a row of its own,
    and the fault fails that row.
 
+Post2 outside the driver's record
+   The sum of the cells' edges kept one slot for each of three streams and a record two UIs longer than a
+   unit's response. A cell on post2 landed past the last slot, and its response would have lost its last
+   UI. The record now holds one slot a stream from pre to post2 and is three UIs longer than the unit's
+   response, and a test checks that a post2 cell ends on the unit's own last sample.
+
+Single echo that post2 cannot cancel
+   A first training test used a unit whose step took 20 % of its swing two UIs late and expected post2
+   to gain at least 10 mV. It gained 1.5 mV (449.4 against 450.9 mV, post2 at −1 17/32 units), because
+   the driver's current is fixed. Cancelling one cursor of a share a costs the same share of main, so the
+   peak-distortion eye stays at 1 − a either way. The test unit now has echoes two and four UIs late, a
+   cursor train that post2 shortens, and gains 38 mV.
+
+Post2 fine spread at twice the cost
+   Spreading the five fine cells over all five settings in the post2 pass ranked 2101 settings more and
+   took about 4.5 CPU seconds a route with the synthetic blocks, against about 1.5 for the three-tap
+   search. Each fine cell is now spread only over its own setting, main, post and post2, which found the
+   same taps on the long and short routes (138.8 and 498.9 mV) in about 3 CPU seconds a route.
+
 Logic
 -----
 

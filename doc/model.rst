@@ -56,7 +56,7 @@ model's own transfer), and edges older than the record are taken at their DC lev
 Far end
 -------
 
-A cell on pre carries bit n+1 while main carries bit n, and post carries bit n-1. A set sign swaps the
+A cell on pre carries bit n+1 while main carries bit n, post carries bit n-1 and post2 bit n-2. A set sign swaps the
 switch pair, so the cell gives its falling edge for a rising bit. An off cell carries nothing. Every cell
 steers its current with a unit's edge, scaled by its current against the unit's at the edge code: unit u
 by ``unit_current[u][code] / unit_current[u][edge_code]``, and a fine cell by its ``fine_current`` over
@@ -105,7 +105,8 @@ the eye and is used to rank settings.
 Training
 --------
 
-``train`` searches the register space for the largest eye at 1e-12 in three stages:
+``train`` searches the register space for the largest eye at 1e-12. It first searches pre, main and
+post in three stages:
 
 1. Every split of the seven units over pre, main and post with a sign, main positive, is ranked by peak
    distortion with the fine cells as given, and the best eight are judged on the statistical eye.
@@ -118,6 +119,117 @@ Every setting that raises the eye by more than 10 uV is kept as a step of the tr
 starts with the preset, so you can print the preset's eye (review finding R5) and the trained eye from
 one call. ``write_training_csv`` writes the trace and ``write_bathtub_csv`` the bathtub, each with a
 header line, for gnuplot.
+
+The result of these stages is kept as ``three_tap``. Training then runs the same three stages again from
+it, with post2 added to the unit splits and to the moves of stage 3, and with each fine cell spread over
+its own setting, main, post and post2. This pass considers only settings that put a cell on post2, and
+it keeps one only where the eye at 1e-12 rises by more than 10 uV. Current therefore moves from main to
+post2 only where post2 raises the eye, and on a route where it does not, the trained taps are exactly
+the three-tap result. The starting taps must not use post2.
+
+``short_route_space`` keeps the cells of the short-route preset and forbids pre and post2, because
+short-route mode gates both muxes. In that mode the two results are equal by construction.
+
+Three taps against four
+-----------------------
+
+``compare_taps`` trains every route of a list from the mode's preset and gives the eye at 1e-12 of the
+whole bathtub for the three-tap result and for the trained taps, with the post2 weight. The ``lane``
+bench runs it on the long route and on every route file in ``tests/cases/routes`` in long-route mode,
+and ``lane_short`` on the short route in short-route mode, with the blocks they characterised and the
+trim codes of the logic's bring-up. They print, for every route by the ``name`` of its file:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Meaning
+   * - ``taps_<route>_three_mv``
+     - Eye at 1e-12 with three taps (post2 forbidden), mV
+   * - ``taps_<route>_four_mv``
+     - Eye at 1e-12 with four taps, mV
+   * - ``taps_<route>_post2_units``
+     - Signed weight of the cells on post2 after training, in units
+
+A route name must hold only letters, digits and underscores, because it becomes part of a figure name.
+A route file added to ``tests/cases/routes`` is picked up without a change of code.
+
+The table below comes from the model with the blocks characterised at tt and the trim codes of the
+logic's bring-up (all at code 5), 2 mV rms noise and 2 ps rms jitter. The short route comes from
+``taskset -c 6 signoff sim signoff/truce.toml lane_short --corner tt``. The long-route mode rows come
+from the ``lane`` bench of a scratch copy of ``signoff/truce.toml`` whose lane command adds ``--taps
+preset`` (``signoff sim ... lane --corner tt``, on core 6). That option keeps the transistor lane on
+the preset and leaves the comparison unchanged, because the comparison trains on its own from the same
+blocks and codes. Both runs characterise the drawn array from its extraction. The three-tap eye of the
+short route equals the ``model_eye_1e12_short`` row of its own run, and that of the long route equals the
+``model_eye_1e12_long`` row at tt of the sign-off of commit 986c32b (129.1 mV), trained with three taps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Mode
+     - Three taps
+     - Four taps
+     - Gain
+     - Post2 after training
+     - CPU
+   * - ``long``
+     - long-route
+     - 129.1 mV
+     - 130.7 mV
+     - 1.6 mV
+     - −1/8 unit
+     - 3.5 s
+   * - ``short``
+     - short-route
+     - 195.3 mV
+     - 195.3 mV
+     - 0, post2 gated
+     - off
+     - 0.2 s
+   * - ``board_14db``
+     - long-route
+     - 140.4 mV
+     - 140.4 mV
+     - 0
+     - off
+     - 3.9 s
+   * - ``fit_board_1m``
+     - long-route
+     - 106.3 mV
+     - 106.3 mV
+     - under 0.1 mV
+     - −1/32 unit
+     - 5.1 s
+   * - ``fit_board_1m5``
+     - long-route
+     - 25.8 mV
+     - 25.8 mV
+     - 0
+     - off
+     - 4.5 s
+   * - ``fit_lossy_board``
+     - long-route
+     - 120.1 mV
+     - 120.6 mV
+     - 0.5 mV
+     - −1/32 unit
+     - 3.8 s
+   * - ``long_16db``
+     - long-route
+     - 99.1 mV
+     - 99.6 mV
+     - 0.5 mV
+     - −1/16 unit
+     - 4.1 s
+
+On ``fit_board_1m`` post2 raised the eye that training judges, read over 8 phases either side of the
+ranked phase, by more than 10 uV, while the whole bathtub moved by less than the 0.1 mV that the figures
+print. The six routes of long-route mode took 24.9 CPU seconds in all. The fourth tap adds little on
+these routes, as the lane architecture (section "Fourth tap") expects, because main already carries
+most of the fixed current.
 
 Long runs
 ---------
@@ -143,7 +255,12 @@ throw. Peak distortion is checked against the worst of 30,000 random bits throug
 edges after a change that differ from the clean ones in both orders. The bathtub is also checked against
 long runs of a million random bits at the phases where it estimates 1e-3, on both sides of the eye, with
 equal edges, with a rise three times faster than the fall and with edges after a change three times
-faster than the clean ones, and the counts agree within 15 %. The test routes in ``tests/cases/routes``
+faster than the clean ones, and the counts agree within 15 %. A cell on post2 must give the main pulse
+exactly two UIs late, inverted by a set sign, and taps moved two UIs later (main to post2, pre to post)
+must give the same statistical eye, peak distortion and long run two UIs later. Training must leave the
+three-tap result exactly as it is on a matched line, where post2 cannot help, and must gain with post2
+of the opposite sign on a unit whose step creeps up by 30 % two and four UIs late (a resonance at half
+the bit rate, 120.4 mV with three taps and 158.3 mV with four, post2 at −1 unit against main 5). The test routes in ``tests/cases/routes``
 are a board-dominated route of 14.0 dB at 1.5 GHz with 1.1 dB of DC loss and the long route with a longer
 board at 16.0 dB.
 
@@ -164,14 +281,14 @@ needs the blocks characterised at each corner.
      - 14.0 dB
      - long
      - 97.4 mV
-     - 137.6 mV
-     - pre −1/32, main 5 and 11/16, post −2 1/4
+     - 138.8 mV
+     - pre −1/32, main 5 and 3/4, post −2 1/8, post2 −1/16
    * - ``channel/short.toml``
      - 4.0 dB
      - short
      - 157.3 mV
-     - 498.3 mV
-     - main 7 and 21/32, post −5/16
+     - 498.9 mV
+     - main 7 and 5/8, post −9/32, post2 −1/16
    * - ``board_14db``
      - 14.0 dB
      - long
@@ -185,5 +302,8 @@ needs the blocks characterised at each corner.
      - 103.6 mV
      - pre −3/32, main 5 and 3/8, post −2 1/2
 
-Training takes 1 to 2 CPU seconds a route on this shared machine, and a million PRBS31 bits about 1 CPU
-second.
+The short route here is trained over every cell and tap, not in the short-route space. Without post2 the
+long route reaches 137.6 mV and the short route 498.3 mV, and the other two routes keep post2 off.
+
+Training takes 1.5 to 3 CPU seconds a route on this shared machine, of which about half is the post2
+pass, and a million PRBS31 bits about 1 CPU second.
