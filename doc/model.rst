@@ -158,8 +158,8 @@ A route file added to ``tests/cases/routes`` is picked up without a change of co
 The table below comes from the model with the blocks characterised at tt and the trim codes of the
 logic's bring-up (all at code 5), 2 mV rms noise and 2 ps rms jitter. The short route comes from
 ``taskset -c 6 signoff sim signoff/truce.toml lane_short --corner tt``. The long-route mode rows come
-from the ``lane`` bench of a scratch copy of ``signoff/truce.toml`` whose lane command adds ``--taps
-preset`` (``signoff sim ... lane --corner tt``, on core 6). That option keeps the transistor lane on
+from the ``lane`` bench at 27 °C of a scratch copy of ``signoff/truce.toml`` whose lane command adds
+``--taps preset`` (``signoff sim ... lane --corner tt``, on core 6). That option keeps the transistor lane on
 the preset and leaves the comparison unchanged, because the comparison trains on its own from the same
 blocks and codes. Both runs characterise the drawn array from its extraction. The three-tap eye of the
 short route equals the ``model_eye_1e12_short`` row of its own run, and that of the long route equals the
@@ -227,9 +227,9 @@ short route equals the ``model_eye_1e12_short`` row of its own run, and that of 
 
 On ``fit_board_1m`` post2 raised the eye that training judges, read over 8 phases either side of the
 ranked phase, by more than 10 uV, while the whole bathtub moved by less than the 0.1 mV that the figures
-print. The six routes of long-route mode took 24.9 CPU seconds in all. The fourth tap adds little on
-these routes, as the lane architecture (section "Fourth tap") expects, because main already carries
-most of the fixed current.
+print. The six routes of long-route mode took 24.9 CPU seconds in all, within a bench of 520.9. The
+fourth tap adds little on these routes, as the lane architecture (section "Fourth tap") expects,
+because main already carries most of the fixed current.
 
 Long runs
 ---------
