@@ -896,6 +896,14 @@ Post2 outside the driver's record
    UI. The record now holds one slot a stream from pre to post2 and is three UIs longer than the unit's
    response, and a test checks that a post2 cell ends on the unit's own last sample.
 
+Trained post2 lost in a two-bit tap field
+   With post2 in the training, ``signoff sim signoff/truce.toml lane --corner tt --at temp=27`` trained
+   post2 at −1/8 unit on the long route (the 1/8 cell), and the Verilated logic could not hold it. Its
+   cell registers kept the tap in bits [1:0] and the sign in bit 2, so the written 4 | 4 read back as a
+   cell turned off, and the bench stopped with "the lane did not return to mission data with the written
+   taps". The cell registers now keep the tap in bits [2:0] (4 is post2) and the sign in bit 3, and the
+   lane has a post2 pin for each cell.
+
 Single echo that post2 cannot cancel
    A first training test used a unit whose step took 20 % of its swing two UIs late and expected post2
    to gain at least 10 mV. It gained 1.5 mV (449.4 against 450.9 mV, post2 at −1 17/32 units), because
