@@ -56,8 +56,8 @@ model's own transfer), and edges older than the record are taken at their DC lev
 Far end
 -------
 
-A cell on pre carries bit n+1 while main carries bit n, post carries bit n-1 and post2 bit n-2. A set sign swaps the
-switch pair, so the cell gives its falling edge for a rising bit. An off cell carries nothing. Every cell
+A cell on pre carries bit n+1 while main carries bit n, post carries bit n-1 and post2 bit n-2. A set
+sign swaps the switch pair, so the cell gives its falling edge for a rising bit. An off cell carries nothing. Every cell
 steers its current with a unit's edge, scaled by its current against the unit's at the edge code: unit u
 by ``unit_current[u][code] / unit_current[u][edge_code]``, and a fine cell by its ``fine_current`` over
 the mean unit current. Summed over the cells, every change of the serial data adds a rise response or a
