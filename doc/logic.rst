@@ -2,12 +2,14 @@ Logic benches and flow
 ======================
 
 The logic benches simulate RTL, which no analog corner bears on. ``signoff sim signoff/truce.toml logic
---corner tt`` runs the Verilator bench, whose 26 cases in ``tests/cases/logic/`` close the trim loop around
+--corner tt`` runs the Verilator bench, whose 31 cases in ``tests/cases/logic/`` close the trim loop around
 a comparator model with offset, noise, offset legs and sub-cycle decision times, and the Icarus reset
 bench. The bench reads every unit's search code and quarter from the comparator's own decisions, applies
 the placement rule to them and checks the written codes, the PLACEMENT register and that no trim register
-holds a code above 10. Both end with 0 failures and 0 unknown outputs, in 0.8 s of CPU in a working tree
-(``signoff sim signoff/truce.toml logic``).
+holds a code above 10. Five cases cover post2: every tap value written to every cell in both modes
+(5 to 7 read back as off), mode changes with cells on post2, moves to and from post2, and presets with
+no cell on post2. Both benches end with 0 failures and 0 unknown outputs, in 0.8 s of CPU in a working
+tree (``taskset -c 5 signoff sim signoff/truce.toml logic --corner tt``).
 
 Logic flow
 ----------
@@ -43,7 +45,7 @@ cores unless you set ``NUM_CORES``. The flow settings are in ``flow/config.mk`` 
    * - Repair margin
      - 0.1 ns setup and hold
    * - Core
-     - 30 % utilisation, placement density 0.5
+     - 30 % utilisation, placement density 0.5, 4 µm between the core and the pins
    * - Cell padding
      - one site on each side, in global and detailed placement
    * - Global routing capacity
@@ -65,8 +67,8 @@ detailed routing. The script runs the tools on jemalloc (``libjemalloc.so.2``, D
 ``libjemalloc2``) and stops if it is missing, because pin access spends about a third of its CPU in
 glibc's malloc and free.
 
-The figures below come from ``taskset -c 2 signoff sim signoff/truce.toml logic_flow --out
-build/sim-logic_flow`` in a working tree, which ran the flow's two threads on one core. The slack figures
+The figures below come from ``NUM_CORES=1 taskset -c 5 signoff sim signoff/truce.toml logic_flow
+--corner tt`` in a working tree, with post2 in the logic. The slack figures
 come from OpenSTA on the final database with the parasitics that the flow extracts once, with its own
 rules, for both corners. The violations are those of the detailed router and of the antenna check.
 
@@ -80,20 +82,22 @@ rules, for both corners. The violations are those of the detailed router and of 
      - 0
      - 0
    * - Setup slack, slow corner
-     - 0.234 ns
+     - 0.228 ns
      - ≥ 0
    * - Hold slack, slow corner
-     - 0.486 ns
+     - 0.530 ns
      - ≥ 0
    * - Setup slack, fast corner
-     - 2.180 ns
+     - 2.160 ns
      - ≥ 0
    * - Hold slack, fast corner
-     - 0.119 ns
+     - 0.159 ns
      - ≥ 0
 
-The routed logic has 563 flip-flops, 2029 other logic cells, 453 repair buffers and 130 clock buffers
-and inverters, plus 8 antenna diodes and 1186 tap cells, 34 917 µm² in all on a core of 91 663 µm². The
-flow took 334 s of CPU and 337 s of wall time. Threshold placement added 135 flip-flops to the 428 of
+The routed logic has 599 flip-flops, 2009 other logic cells and 78 inverters, 446 repair buffers and
+131 clock buffers and inverters, plus 7 antenna diodes and 1276 tap cells, 36 494 µm² in all on a core
+of 97 136 µm². The flow took 414 s of CPU and 416 s of wall time. The fourth tap added 36 flip-flops (its
+tap bits, the post2 outputs and an on bit beside every cell's tap). Before it, the logic had 563
+flip-flops on a core of 91 663 µm², and its flow took 334 s of CPU. Threshold placement added 135 flip-flops to the 428 of
 the logic before it, whose flow took 297 s of CPU on two cores (``taskset -c 4,5 signoff sim
 signoff/truce.toml logic_flow``).

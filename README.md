@@ -261,7 +261,7 @@ given in [doc/ci.rst](doc/ci.rst).
 | rst | in | holds ser16 and the latch bank while high; ckpar keeps running |
 | d[15:0] | in | parallel data, launched on the rising edge of ckpar; d0 is sent first |
 | ckpar | out | 187.5 MHz clock for the logic |
-| short_mode | in | gates the pre mux clock; every latch stays clocked |
+| short_mode | in | gates the clocks of the pre and post2 muxes and of the two latches that only post2 uses; the other seven latches stay clocked |
 | pre[i], main[i], post[i], post2[i], sign[i] | in | one-hot tap of cell i and its sign (1 inverts); cells 0 to 6 are units, 7 to 11 the fine cells from 1/2 to 1/32 |
 | trim[u][9:0] | in | thermometric leg enables of unit u (code 5 has legs 0 to 4 on) |
 | sense[u] | in | steers unit u into the sense resistor and holds its switch pair off |
