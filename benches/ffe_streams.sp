@@ -94,9 +94,9 @@ res es_src es 200
 ros os_src os 200
 
 * banks under test
-xlong60 e60 o60 ck ckb rst mode_long pre60 preb60 main60 mainb60 post60 postb60 vdd_long60 0 ffe_streams
-xlong560 e560 o560 ck ckb rst mode_long pre560 preb560 main560 mainb560 post560 postb560 vdd_long560 0 ffe_streams
-xshort es os ck ckb rst mode_short pres prebs mains mainbs posts postbs vdd_short 0 ffe_streams
+xlong60 e60 o60 ck ckb rst mode_long pre60 preb60 main60 mainb60 post60 postb60 post260 post2b60 vdd_long60 0 ffe_streams
+xlong560 e560 o560 ck ckb rst mode_long pre560 preb560 main560 mainb560 post560 postb560 post2560 post2b560 vdd_long560 0 ffe_streams
+xshort es os ck ckb rst mode_short pres prebs mains mainbs posts postbs post2s post2bs vdd_short 0 ffe_streams
 
 * predriver loads on every stream
 xload1 pre60 vdd_load 0 stream_load
@@ -117,6 +117,12 @@ xload15 mains vdd_load 0 stream_load
 xload16 mainbs vdd_load 0 stream_load
 xload17 posts vdd_load 0 stream_load
 xload18 postbs vdd_load 0 stream_load
+xload19 post260 vdd_load 0 stream_load
+xload20 post2b60 vdd_load 0 stream_load
+xload21 post2560 vdd_load 0 stream_load
+xload22 post2b560 vdd_load 0 stream_load
+xload23 post2s vdd_load 0 stream_load
+xload24 post2bs vdd_load 0 stream_load
 
 .control
 set num_threads=1
@@ -124,11 +130,11 @@ set bench = ffe_streams
 set even_odd = ( main60 mainb60 )
 save v(ck) v(vdd_load) i(vlong60) i(vshort)
 save v(e60) v(o60) v(e560) v(o560)
-save v(pre60) v(preb60) v(main60) v(mainb60) v(post60) v(postb60)
-save v(pre560) v(preb560) v(main560) v(mainb560) v(post560) v(postb560)
-save v(pres) v(prebs) v(mains) v(mainbs) v(posts) v(postbs)
-save v(xlong60.em) v(xlong60.os) v(xlong60.ol) v(xlong60.es) v(xlong60.el) v(xlong60.oh)
-save v(xlong560.em) v(xlong560.os) v(xlong560.ol) v(xlong560.es) v(xlong560.el) v(xlong560.oh)
+save v(pre60) v(preb60) v(main60) v(mainb60) v(post60) v(postb60) v(post260) v(post2b60)
+save v(pre560) v(preb560) v(main560) v(mainb560) v(post560) v(postb560) v(post2560) v(post2b560)
+save v(pres) v(prebs) v(mains) v(mainbs) v(posts) v(postbs) v(post2s) v(post2bs)
+save v(xlong60.em) v(xlong60.os) v(xlong60.ol) v(xlong60.es) v(xlong60.el) v(xlong60.oh) v(xlong60.elh) v(xlong60.ohl)
+save v(xlong560.em) v(xlong560.os) v(xlong560.ol) v(xlong560.es) v(xlong560.el) v(xlong560.oh) v(xlong560.elh) v(xlong560.ohl)
 
 * simulate 51 ck periods
 echo "ffe_streams: transient"
@@ -160,7 +166,7 @@ let power_short_mw = -ishort*vsup*1000
 * find the slowest output edge
 echo "ffe_streams: output edges"
 let slew = 0
-foreach stream pre60 preb60 main60 mainb60 post60 postb60 pre560 main560 post560 mains mainbs posts postbs
+foreach stream pre60 preb60 main60 mainb60 post60 postb60 post260 post2b60 pre560 main560 post560 post2560 mains mainbs posts postbs
   foreach edge 8 16
     let edge_time = 1
     meas tran edge_time trig v($stream) val=$&v20 rise=$edge targ v($stream) val=$&v80 rise=$edge > /dev/null
@@ -215,7 +221,7 @@ let hold_slack_bank_ps = hold_bank*1e12
 echo "ffe_streams: mux input timing"
 let setup_mux = 1
 let hold_mux = 1
-foreach signal xlong60.em xlong60.ol xlong60.el xlong560.em xlong560.ol xlong560.el
+foreach signal xlong60.em xlong60.ol xlong60.el xlong60.ohl xlong560.em xlong560.ol xlong560.el xlong560.ohl
   let x = v($signal)
   let x0 = x[0,$&before]
   let x1 = x[1,$&last]
@@ -232,7 +238,7 @@ foreach signal xlong60.em xlong60.ol xlong60.el xlong560.em xlong560.ol xlong560
     let hold_mux = hold
   end
 end
-foreach signal xlong60.os xlong60.es xlong60.oh xlong560.os xlong560.es xlong560.oh
+foreach signal xlong60.os xlong60.es xlong60.oh xlong60.elh xlong560.os xlong560.es xlong560.oh xlong560.elh
   let x = v($signal)
   let x0 = x[0,$&before]
   let x1 = x[1,$&last]
@@ -254,10 +260,10 @@ let hold_slack_mux_ps = hold_mux*1e12
 
 * measure output delay from ck and its spread on the D = 60 ps bank
 echo "ffe_streams: output alignment"
-compose delays values 0 0 0 0 0 0
+compose delays values 0 0 0 0 0 0 0 0
 let index = 0
 let spread = 0
-foreach stream pre60 preb60 main60 mainb60 post60 postb60
+foreach stream pre60 preb60 main60 mainb60 post60 postb60 post260 post2b60
   let x = v($stream)
   let x0 = x[0,$&before]
   let x1 = x[1,$&last]
@@ -277,20 +283,21 @@ let delay_ps = mean(delays)*1e12
 let skew_ps = (vecmax(delays) - vecmin(delays))*1e12
 let jitter_pp_ps = spread*1e12
 
-* compare every stream with the sent bits, shifted -1, 0 and +1 UI
-* bit n is sent in the half period that starts n + 2 (pre), n + 3 (main) or n + 4 (post) UI after ck_rise
+* compare every stream with the sent bits, shifted -1, 0, +1 and +2 UI
+* bit n is sent in the half period that starts n + 2 (pre), n + 3 (main), n + 4 (post) or n + 5 (post2)
+* UI after ck_rise
 echo "ffe_streams: bit check"
 compose sent values 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1
-set complements = ( preb60 mainb60 postb60 preb560 mainb560 postb560 mainbs postbs )
-compose shifts values 2 3 4 2 3 4 3 4
-compose tallies values 0 1 2 0 1 2 3 4
-compose errors values 0 0 0 0 0
+set complements = ( preb60 mainb60 postb60 post2b60 preb560 mainb560 postb560 post2b560 mainbs postbs )
+compose shifts values 2 3 4 5 2 3 4 5 3 4
+compose tallies values 0 1 2 5 0 1 2 5 3 4
+compose errors values 0 0 0 0 0 0
 let first = 10
 let final = 92
 let bits_compared = final - first
 let complement_errors = 0
 let index = 0
-foreach stream pre60 main60 post60 pre560 main560 post560 mains posts
+foreach stream pre60 main60 post60 post260 pre560 main560 post560 post2560 mains posts
   let number = index + 1
   let x = v($stream)
   let xb = v($complements[$&number])
@@ -313,10 +320,13 @@ foreach stream pre60 main60 post60 pre560 main560 post560 mains posts
   let index = index + 1
 end
 
-* check that the gated pre mux holds pre low and preb high
+* check that the gated pre and post2 muxes hold their outputs low and complements high
 let held = v(pres)
 let heldb = v(prebs)
 let short_pre_not_held = vecmax(warm*(held[0,$&before] gt vhalf)) + vecmax(warm*(heldb[0,$&before] lt vhalf))
+let held = v(post2s)
+let heldb = v(post2bs)
+let short_post2_not_held = vecmax(warm*(held[0,$&before] gt vhalf)) + vecmax(warm*(heldb[0,$&before] lt vhalf))
 
 * print figures
 let errors_pre = errors[0]
@@ -324,7 +334,9 @@ let errors_main = errors[1]
 let errors_post = errors[2]
 let errors_short_main = errors[3]
 let errors_short_post = errors[4]
-print errors_pre errors_main errors_post errors_short_main errors_short_post short_pre_not_held complement_errors bits_compared
+let errors_post2 = errors[5]
+print errors_pre errors_main errors_post errors_post2 errors_short_main errors_short_post
+print short_pre_not_held short_post2_not_held complement_errors bits_compared
 print setup_slack_bank_ps hold_slack_bank_ps setup_slack_mux_ps hold_slack_mux_ps
 print out_2080_ps delay_ps skew_ps jitter_pp_ps power_long_mw power_short_mw
 .endc

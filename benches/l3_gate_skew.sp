@@ -19,7 +19,7 @@ rck ck_src ck 50
 vckb ckb_src 0 pulse({vdd} 0 {tck-15p} 30p 30p {per/2-30p} {per})
 rckb ckb_src ckb 50
 
-* Half-rate data, the same on all three muxes, so every stream rises at UI 1 and 7 and falls
+* Half-rate data, the same on all four muxes, so every stream rises at UI 1 and 7 and falls
 * at UI 2 and 9. Both measured rising edges come from lo. hi is selected while ck is high and
 * lo while it is low, and each changes a quarter period ahead of its selection.
 vhidata hi_src 0 pwl(0 0 2.7n 0 2.74n {vdd} 3.367n {vdd} 3.407n 0)
@@ -33,9 +33,11 @@ xwl_lodata lodata 0 wl_hr_latch
 xmpre hidata lodata ck ckb lo spre spreb vdd 0 mux2_fr
 xmmain hidata lodata ck ckb lo smain smainb vdd 0 mux2_fr
 xmpost hidata lodata ck ckb lo spost spostb vdd 0 mux2_fr
+xmpost2 hidata lodata ck ckb lo spost2 spost2b vdd 0 mux2_fr
 xwl_pre spre spreb 0 wl_mux2_fr
 xwl_main smain smainb 0 wl_mux2_fr
 xwl_post spost spostb 0 wl_mux2_fr
+xwl_post2 spost2 spost2b 0 wl_mux2_fr
 
 * Taps of the long-route preset until 1.6 ns, then all twelve cells on main with sign 0
 * Cells 0 to 4 and 9 to 11 stay on main. Cells 5 and 6 leave post and cells 7 and 8 leave pre.
@@ -47,29 +49,29 @@ vto to_src 0 pwl(0 0 1.6n 0 1.64n {vdd})
 rto to_src to 200
 
 * predrivers, one per cell
-xpredrv0 spre spreb smain smainb spost spostb lo hi lo lo lo gp0 gn0 cen0 vdd 0 predrv scale=1
+xpredrv0 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo lo gp0 gn0 cen0 vdd 0 predrv scale=1
 xwl_predrv0 gp0 gn0 cen0 0 wl_predrv
-xpredrv1 spre spreb smain smainb spost spostb lo hi lo lo lo gp1 gn1 cen1 vdd 0 predrv scale=1
+xpredrv1 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo lo gp1 gn1 cen1 vdd 0 predrv scale=1
 xwl_predrv1 gp1 gn1 cen1 0 wl_predrv
-xpredrv2 spre spreb smain smainb spost spostb lo hi lo lo lo gp2 gn2 cen2 vdd 0 predrv scale=1
+xpredrv2 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo lo gp2 gn2 cen2 vdd 0 predrv scale=1
 xwl_predrv2 gp2 gn2 cen2 0 wl_predrv
-xpredrv3 spre spreb smain smainb spost spostb lo hi lo lo lo gp3 gn3 cen3 vdd 0 predrv scale=1
+xpredrv3 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo lo gp3 gn3 cen3 vdd 0 predrv scale=1
 xwl_predrv3 gp3 gn3 cen3 0 wl_predrv
-xpredrv4 spre spreb smain smainb spost spostb lo hi lo lo lo gp4 gn4 cen4 vdd 0 predrv scale=1
+xpredrv4 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo lo gp4 gn4 cen4 vdd 0 predrv scale=1
 xwl_predrv4 gp4 gn4 cen4 0 wl_predrv
-xpredrv5 spre spreb smain smainb spost spostb lo to from from lo gp5 gn5 cen5 vdd 0 predrv scale=1
+xpredrv5 spre spreb smain smainb spost spostb spost2 spost2b lo to from lo from lo gp5 gn5 cen5 vdd 0 predrv scale=1
 xwl_predrv5 gp5 gn5 cen5 0 wl_predrv
-xpredrv6 spre spreb smain smainb spost spostb lo to from from lo gp6 gn6 cen6 vdd 0 predrv scale=1
+xpredrv6 spre spreb smain smainb spost spostb spost2 spost2b lo to from lo from lo gp6 gn6 cen6 vdd 0 predrv scale=1
 xwl_predrv6 gp6 gn6 cen6 0 wl_predrv
-xpredrv7 spre spreb smain smainb spost spostb from to lo from 0 gp7 gn7 cen7 vdd 0 predrv scale=0.5
+xpredrv7 spre spreb smain smainb spost spostb spost2 spost2b from to lo lo from 0 gp7 gn7 cen7 vdd 0 predrv scale=0.5
 xwl_predrv7 gp7 gn7 cen7 0 wl_predrv
-xpredrv8 spre spreb smain smainb spost spostb from to lo from 0 gp8 gn8 cen8 vdd 0 predrv scale=0.25
+xpredrv8 spre spreb smain smainb spost spostb spost2 spost2b from to lo lo from 0 gp8 gn8 cen8 vdd 0 predrv scale=0.25
 xwl_predrv8 gp8 gn8 cen8 0 wl_predrv
-xpredrv9 spre spreb smain smainb spost spostb lo hi lo lo 0 gp9 gn9 cen9 vdd 0 predrv scale=0.125
+xpredrv9 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo 0 gp9 gn9 cen9 vdd 0 predrv scale=0.125
 xwl_predrv9 gp9 gn9 cen9 0 wl_predrv
-xpredrv10 spre spreb smain smainb spost spostb lo hi lo lo 0 gp10 gn10 cen10 vdd 0 predrv scale=0.0625
+xpredrv10 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo 0 gp10 gn10 cen10 vdd 0 predrv scale=0.0625
 xwl_predrv10 gp10 gn10 cen10 0 wl_predrv
-xpredrv11 spre spreb smain smainb spost spostb lo hi lo lo 0 gp11 gn11 cen11 vdd 0 predrv scale=0.03125
+xpredrv11 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo 0 gp11 gn11 cen11 vdd 0 predrv scale=0.03125
 xwl_predrv11 gp11 gn11 cen11 0 wl_predrv
 
 * output stage at trim code 5, pads and the matched far end

@@ -21,6 +21,8 @@ vscale sscale 0 pwl(0 0 40p {vdd} 1333.3p {vdd} 1373.3p 0 2333.3p 0 2373.3p {vdd
 vscaleb sscaleb 0 pwl(0 {vdd} 40p 0 1333.3p 0 1373.3p {vdd} 2333.3p {vdd} 2373.3p 0 2666.7p 0 2706.7p {vdd} 3333.3p {vdd} 3373.3p 0 4000p 0 4040p {vdd} 4333.3p {vdd} 4373.3p 0 4666.7p 0 4706.7p {vdd} 5000p {vdd}) r=0
 vpost spost 0 pwl(0 0 40p {vdd} 1333.3p {vdd} 1373.3p 0 2333.3p 0 2373.3p {vdd} 2666.7p {vdd} 2706.7p 0 3333.3p 0 3373.3p {vdd} 4000p {vdd} 4040p 0 4333.3p 0 4373.3p {vdd} 4666.7p {vdd} 4706.7p 0 5000p 0) r=0
 vpostb spostb 0 pwl(0 {vdd} 40p 0 1333.3p 0 1373.3p {vdd} 2333.3p {vdd} 2373.3p 0 2666.7p 0 2706.7p {vdd} 3333.3p {vdd} 3373.3p 0 4000p 0 4040p {vdd} 4333.3p {vdd} 4373.3p 0 4666.7p 0 4706.7p {vdd} 5000p {vdd}) r=0
+vpost2 spost2 0 pwl(0 0 40p {vdd} 1333.3p {vdd} 1373.3p 0 2333.3p 0 2373.3p {vdd} 2666.7p {vdd} 2706.7p 0 3333.3p 0 3373.3p {vdd} 4000p {vdd} 4040p 0 4333.3p 0 4373.3p {vdd} 4666.7p {vdd} 4706.7p 0 5000p 0) r=0
+vpost2b spost2b 0 pwl(0 {vdd} 40p 0 1333.3p 0 1373.3p {vdd} 2333.3p {vdd} 2373.3p 0 2666.7p 0 2706.7p {vdd} 3333.3p {vdd} 3373.3p 0 4000p 0 4040p {vdd} 4333.3p {vdd} 4373.3p 0 4666.7p 0 4706.7p {vdd} 5000p {vdd}) r=0
 
 * Source impedance and stream wiring
 rpre spre dpre 200
@@ -29,11 +31,14 @@ rmain smain dmain 200
 rmainb smainb dmainb 200
 rpost spost dpost 200
 rpostb spostb dpostb 200
+rpost2 spost2 dpost2 200
+rpost2b spost2b dpost2b 200
 rscale sscale dscale 200
 rscaleb sscaleb dscaleb 200
 xwl_pre dpre dpreb 0 wl_mux2_fr
 xwl_main dmain dmainb 0 wl_mux2_fr
 xwl_post dpost dpostb 0 wl_mux2_fr
+xwl_post2 dpost2 dpost2b 0 wl_mux2_fr
 xwl_scale dscale dscaleb 0 wl_mux2_fr
 
 * Ammeters on a selected and an idle pin of one cell
@@ -41,24 +46,24 @@ vselected dmain dmain_meter 0
 vidle dpre dpre_meter 0
 
 * Unit cells, every tap and sign
-xprepos dpre dpreb dmain dmainb dpost dpostb hi 0 0 0 0 gp_prepos gn_prepos cen_prepos vdd_prepos 0 predrv scale=1
-xpreneg dpre dpreb dmain dmainb dpost dpostb hi 0 0 hi 0 gp_preneg gn_preneg cen_preneg vdd_preneg 0 predrv scale=1
-xmainpos dpre_meter dpreb dmain_meter dmainb dpost dpostb 0 hi 0 0 0 gp_mainpos gn_mainpos cen_mainpos vdd_mainpos 0 predrv scale=1
-xmainneg dpre dpreb dmain dmainb dpost dpostb 0 hi 0 hi 0 gp_mainneg gn_mainneg cen_mainneg vdd_mainneg 0 predrv scale=1
-xpostpos dpre dpreb dmain dmainb dpost dpostb 0 0 hi 0 0 gp_postpos gn_postpos cen_postpos vdd_postpos 0 predrv scale=1
-xpostneg dpre dpreb dmain dmainb dpost dpostb 0 0 hi hi 0 gp_postneg gn_postneg cen_postneg vdd_postneg 0 predrv scale=1
+xprepos dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b hi 0 0 0 0 0 gp_prepos gn_prepos cen_prepos vdd_prepos 0 predrv scale=1
+xpreneg dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b hi 0 0 0 hi 0 gp_preneg gn_preneg cen_preneg vdd_preneg 0 predrv scale=1
+xmainpos dpre_meter dpreb dmain_meter dmainb dpost dpostb dpost2 dpost2b 0 hi 0 0 0 0 gp_mainpos gn_mainpos cen_mainpos vdd_mainpos 0 predrv scale=1
+xmainneg dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b 0 hi 0 0 hi 0 gp_mainneg gn_mainneg cen_mainneg vdd_mainneg 0 predrv scale=1
+xpostpos dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b 0 0 hi 0 0 0 gp_postpos gn_postpos cen_postpos vdd_postpos 0 predrv scale=1
+xpostneg dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b 0 0 hi 0 hi 0 gp_postneg gn_postneg cen_postneg vdd_postneg 0 predrv scale=1
 
 * Every scale on the copy of main
-xscale1 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale1 gn_scale1 cen_scale1 vdd_scale1 0 predrv scale=1
-xscale2 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale2 gn_scale2 cen_scale2 vdd_scale2 0 predrv scale=0.5
-xscale4 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale4 gn_scale4 cen_scale4 vdd_scale4 0 predrv scale=0.25
-xscale8 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale8 gn_scale8 cen_scale8 vdd_scale8 0 predrv scale=0.125
-xscale16 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale16 gn_scale16 cen_scale16 vdd_scale16 0 predrv scale=0.0625
-xscale32 0 hi dscale dscaleb 0 hi 0 hi 0 0 0 gp_scale32 gn_scale32 cen_scale32 vdd_scale32 0 predrv scale=0.03125
+xscale1 0 hi dscale dscaleb 0 hi 0 hi 0 hi 0 0 0 0 gp_scale1 gn_scale1 cen_scale1 vdd_scale1 0 predrv scale=1
+xscale2 0 hi dscale dscaleb 0 hi 0 hi 0 hi 0 0 0 0 gp_scale2 gn_scale2 cen_scale2 vdd_scale2 0 predrv scale=0.5
+xscale4 0 hi dscale dscaleb 0 hi 0 hi 0 hi 0 0 0 0 gp_scale4 gn_scale4 cen_scale4 vdd_scale4 0 predrv scale=0.25
+xscale8 0 hi dscale dscaleb 0 hi 0 hi 0 hi 0 0 0 0 gp_scale8 gn_scale8 cen_scale8 vdd_scale8 0 predrv scale=0.125
+xscale16 0 hi dscale dscaleb 0 hi 0 hi 0 hi 0 0 0 0 gp_scale16 gn_scale16 cen_scale16 vdd_scale16 0 predrv scale=0.0625
+xscale32 0 hi dscale dscaleb 0 hi 0 hi 0 hi 0 0 0 0 gp_scale32 gn_scale32 cen_scale32 vdd_scale32 0 predrv scale=0.03125
 
 * Cells with no tap and under sense
-xoff dpre dpreb dmain dmainb dpost dpostb 0 0 0 0 0 gp_off gn_off cen_off vdd_off 0 predrv scale=1
-xsense dpre dpreb dmain dmainb dpost dpostb 0 hi 0 0 hi gp_sense gn_sense cen_sense vdd_sense 0 predrv scale=1
+xoff dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b 0 0 0 0 0 0 gp_off gn_off cen_off vdd_off 0 predrv scale=1
+xsense dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b 0 hi 0 0 0 hi gp_sense gn_sense cen_sense vdd_sense 0 predrv scale=1
 
 * Switch pairs as in the output array, drains at the pad level and sources on the common node
 xswp_prepos pad gp_prepos com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16

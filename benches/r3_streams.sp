@@ -6,7 +6,7 @@ rmode modes short_mode 1k
 
 .control
 set bench = r3_streams
-set streams = ( pre main post )
+set streams = ( pre main post post2 )
 set even_odd = ( main mainb )
 let first = 0
 .endc
@@ -18,7 +18,8 @@ let first = 0
 let errors_pre = errors[0]
 let errors_main = errors[1]
 let errors_post = errors[2]
-print errors_pre errors_main errors_post bits_compared
+let errors_post2 = errors[3]
+print errors_pre errors_main errors_post errors_post2 bits_compared
 print setup_slack_bank_ps hold_slack_bank_ps setup_slack_mux_ps hold_slack_mux_ps
 print errors_main_off_by_one d_max_ps d_min_ps skew_ps power_bank_mw
 .endc

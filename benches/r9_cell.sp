@@ -64,38 +64,41 @@ rmain smain dmain 200
 rmainb smainb dmainb 200
 xwl_main dmain dmainb 0 wl_mux2_fr
 
-* park the pre and post streams
+* park the pre, post and post2 streams
 rpre loin dpre 200
 rpreb hiin dpreb 200
 rpost loin dpost 200
 rpostb hiin dpostb 200
+rpost2 loin dpost2 200
+rpost2b hiin dpost2b 200
 xwl_pre dpre dpreb 0 wl_mux2_fr
 xwl_post dpost dpostb 0 wl_mux2_fr
+xwl_post2 dpost2 dpost2b 0 wl_mux2_fr
 
 * put every cell on main with sign 0 so that all kicks add
-xpredrv0 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp0 gn0 cen0 vdd 0 predrv scale=1
+xpredrv0 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp0 gn0 cen0 vdd 0 predrv scale=1
 xwl_predrv0 gp0 gn0 cen0 0 wl_predrv
-xpredrv1 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp1 gn1 cen1 vdd 0 predrv scale=1
+xpredrv1 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp1 gn1 cen1 vdd 0 predrv scale=1
 xwl_predrv1 gp1 gn1 cen1 0 wl_predrv
-xpredrv2 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp2 gn2 cen2 vdd 0 predrv scale=1
+xpredrv2 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp2 gn2 cen2 vdd 0 predrv scale=1
 xwl_predrv2 gp2 gn2 cen2 0 wl_predrv
-xpredrv3 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp3 gn3 cen3 vdd 0 predrv scale=1
+xpredrv3 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp3 gn3 cen3 vdd 0 predrv scale=1
 xwl_predrv3 gp3 gn3 cen3 0 wl_predrv
-xpredrv4 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp4 gn4 cen4 vdd 0 predrv scale=1
+xpredrv4 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp4 gn4 cen4 vdd 0 predrv scale=1
 xwl_predrv4 gp4 gn4 cen4 0 wl_predrv
-xpredrv5 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp5 gn5 cen5 vdd 0 predrv scale=1
+xpredrv5 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp5 gn5 cen5 vdd 0 predrv scale=1
 xwl_predrv5 gp5 gn5 cen5 0 wl_predrv
-xpredrv6 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp6 gn6 cen6 vdd 0 predrv scale=1
+xpredrv6 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp6 gn6 cen6 vdd 0 predrv scale=1
 xwl_predrv6 gp6 gn6 cen6 0 wl_predrv
-xpredrv7 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp7 gn7 cen7 vdd 0 predrv scale=0.5
+xpredrv7 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp7 gn7 cen7 vdd 0 predrv scale=0.5
 xwl_predrv7 gp7 gn7 cen7 0 wl_predrv
-xpredrv8 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp8 gn8 cen8 vdd 0 predrv scale=0.25
+xpredrv8 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp8 gn8 cen8 vdd 0 predrv scale=0.25
 xwl_predrv8 gp8 gn8 cen8 0 wl_predrv
-xpredrv9 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp9 gn9 cen9 vdd 0 predrv scale=0.125
+xpredrv9 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp9 gn9 cen9 vdd 0 predrv scale=0.125
 xwl_predrv9 gp9 gn9 cen9 0 wl_predrv
-xpredrv10 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp10 gn10 cen10 vdd 0 predrv scale=0.0625
+xpredrv10 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp10 gn10 cen10 vdd 0 predrv scale=0.0625
 xwl_predrv10 gp10 gn10 cen10 0 wl_predrv
-xpredrv11 dpre dpreb dmain dmainb dpost dpostb lo hi lo lo lo gp11 gn11 cen11 vdd 0 predrv scale=0.03125
+xpredrv11 dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b lo hi lo lo lo lo gp11 gn11 cen11 vdd 0 predrv scale=0.03125
 xwl_predrv11 gp11 gn11 cen11 0 wl_predrv
 
 * add the pads and the matched far end

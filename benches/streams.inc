@@ -52,7 +52,7 @@ xdiv ck ckb div_rst cko ckbo ck750 ck750b ck375 ck375b ck187 ck187b ckpar vddc 0
 xwl_div cko ckbo ck750 ck750b ck375 ck375b ck187 ck187b ckpar 0 wl_clkdiv
 xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ck750 ck750b ck375 ck375b ck187 ck187b rst e o vddt 0 ser16
-xbank e o cko ckbo rst short_mode pre preb main mainb post postb vddb 0 ffe_streams
+xbank e o cko ckbo rst short_mode pre preb main mainb post postb post2 post2b vddb 0 ffe_streams
 
 * predriver loads
 xload1 pre vddl 0 stream_load
@@ -61,13 +61,15 @@ xload3 main vddl 0 stream_load
 xload4 mainb vddl 0 stream_load
 xload5 post vddl 0 stream_load
 xload6 postb vddl 0 stream_load
+xload7 post2 vddl 0 stream_load
+xload8 post2b vddl 0 stream_load
 
 .control
 save v(ck) v(cko) v(vddb) v(e) v(o) i(vddb)
-save v(pre) v(preb) v(main) v(mainb) v(post) v(postb)
-save v(xbank.em) v(xbank.os) v(xbank.ol) v(xbank.es) v(xbank.el) v(xbank.oh)
+save v(pre) v(preb) v(main) v(mainb) v(post) v(postb) v(post2) v(post2b)
+save v(xbank.em) v(xbank.os) v(xbank.ol) v(xbank.es) v(xbank.el) v(xbank.oh) v(xbank.elh) v(xbank.ohl)
 
-* simulate until the last post bit has left
+* simulate until the last post2 bit has left
 echo "$bench: transient through the compared bits"
 let tstop = tstart + 95*tck
 tran 5p $&tstop 0 20p
@@ -148,7 +150,7 @@ let hold_slack_bank_ps = hold_bank*1e12
 echo "$bench: bank to mux timing"
 let setup_mux = per
 let hold_mux = per
-foreach signal xbank.em xbank.ol xbank.el
+foreach signal xbank.em xbank.ol xbank.el xbank.ohl
   let x = v($signal)
   let x0 = x[0,$&before]
   let x1 = x[1,$&last]
@@ -165,7 +167,7 @@ foreach signal xbank.em xbank.ol xbank.el
     let hold_mux = hold
   end
 end
-foreach signal xbank.os xbank.es xbank.oh
+foreach signal xbank.os xbank.es xbank.oh xbank.elh
   let x = v($signal)
   let x0 = x[0,$&before]
   let x1 = x[1,$&last]
@@ -187,7 +189,7 @@ let hold_slack_mux_ps = hold_mux*1e12
 
 * measure each stream's delay from cko
 echo "$bench: stream alignment"
-compose delays values 0 0 0
+compose delays values 0 0 0 0
 let index = first
 foreach stream $streams
   let x = v($stream)
@@ -200,15 +202,16 @@ foreach stream $streams
   let delays[index] = mean(hit*offset)/mean(hit)
   let index = index + 1
 end
-let used = delays[$&first,2]
+let final = index - 1
+let used = delays[$&first,$&final]
 let skew_ps = (vecmax(used) - vecmin(used))*1e12
 
-* compare pre, main and post with the sent bits shifted -1, 0 and +1 UI, as far as they run
+* compare pre, main, post and post2 with the sent bits shifted -1, 0, +1 and +2 UI, as far as they run
 * main is also compared one bit off, which must give many errors, to show that the check can fail
 * Bit n leaves main in the half period that starts 45 + n UI after the first cko rising edge.
 echo "$bench: bit check"
-set complements = ( preb mainb postb )
-compose errors values 0 0 0
+set complements = ( preb mainb postb post2b )
+compose errors values 0 0 0 0
 let errors_main_off_by_one = 0
 let bits_compared = 127
 let index = first

@@ -1,5 +1,5 @@
 * FFE stream latch bank
-.subckt ffe_streams e o ck ckb rst short_mode pre preb main mainb post postb vdd vss
+.subckt ffe_streams e o ck ckb rst short_mode pre preb main mainb post postb post2 post2b vdd vss
 
 * capture e and o on the same ck rising edge
 xem e ckb ck rst em vdd vss hr_latch
@@ -12,6 +12,10 @@ xol os ckb ck rst ol vdd vss hr_latch
 xel es ckb ck rst el vdd vss hr_latch
 xoh ol ck ckb rst oh vdd vss hr_latch
 
+* delay the post inputs by half a period for post2
+xelh el ck ckb rst elh vdd vss hr_latch
+xohl oh ckb ck rst ohl vdd vss hr_latch
+
 * latch output wiring
 xwl_em em vss wl_hr_latch
 xwl_es es vss wl_hr_latch
@@ -20,15 +24,19 @@ xwl_os os vss wl_hr_latch
 xwl_ol ol vss wl_hr_latch
 xwl_el el vss wl_hr_latch
 xwl_oh oh vss wl_hr_latch
+xwl_elh elh vss wl_hr_latch
+xwl_ohl ohl vss wl_hr_latch
 
 * final muxes
-* only the pre mux is gated in short-route mode, because main and post use the same latches
+* pre and post2 are gated in short-route mode, while main and post keep the latches they share with pre
 xpre em os ck ckb short_mode pre preb vdd vss mux2_fr
 xmain ol es ck ckb vss main mainb vdd vss mux2_fr
 xpost el oh ck ckb vss post postb vdd vss mux2_fr
+xpost2 ohl elh ck ckb short_mode post2 post2b vdd vss mux2_fr
 
 * stream wiring to the predrivers
 xwl_pre pre preb vss wl_mux2_fr
 xwl_main main mainb vss wl_mux2_fr
 xwl_post post postb vss wl_mux2_fr
+xwl_post2 post2 post2b vss wl_mux2_fr
 .ends ffe_streams

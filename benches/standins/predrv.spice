@@ -1,16 +1,17 @@
 * Predriver stand-in
-.subckt predrv dpre dpreb dmain dmainb dpost dpostb selpre selmain selpost sign sense gp gn cen vdd vss scale=1
-ain [dpre dmain dpost selpre selmain selpost sign sense] [dp dm ds spre smain spost dsign dsense] pdrv_adc
+.subckt predrv dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b selpre selmain selpost selpost2 sign sense gp gn cen vdd vss scale=1
+ain [dpre dmain dpost dpost2 selpre selmain selpost selpost2 sign sense] [dp dm ds ds2 spre smain spost spost2 dsign dsense] pdrv_adc
 
 * pick the tap, apply the sign
 aand1 [dp spre] t1 pdrv_and
 aand2 [dm smain] t2 pdrv_and
 aand3 [ds spost] t3 pdrv_and
-aor [t1 t2 t3] tap pdrv_or
+aand4 [ds2 spost2] t4 pdrv_and
+aor [t1 t2 t3 t4] tap pdrv_or
 axor [tap dsign] bit pdrv_xor
 
 * both gates low when off or under trim
-aany [spre smain spost] any pdrv_or
+aany [spre smain spost spost2] any pdrv_or
 asense dsense sensen pdrv_inv
 ainv bit bitn pdrv_inv
 agn [bit any sensen] dgn pdrv_and

@@ -3,18 +3,19 @@
 * (1 - scale), plus extra_sign while sign is set, plus extra_mid while sign is clear on cells of
 * scale 1/4 and 1/2. With sign set, the bit takes extra_rise more on its rising edges and
 * extra_fall more on its falling ones. A cell whose scale is below dead_below never moves its gates.
-.subckt predrv dpre dpreb dmain dmainb dpost dpostb selpre selmain selpost sign sense gp gn cen vdd vss scale=1
+.subckt predrv dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b selpre selmain selpost selpost2 sign sense gp gn cen vdd vss scale=1
 .param dbase = {300p + skew_scale * (1 - scale)}
 .param dsigned = {dbase + extra_sign}
 .param dmid = {dbase + ((scale > 0.2) && (scale < 0.6) ? extra_mid : 0)}
 valive alive_a vss {scale > dead_below ? 1.8 : 0}
-ain [dpre dmain dpost selpre selmain selpost sign sense alive_a] [dp dm ds spre smain spost dsign dsense alive] tpd_adc
+ain [dpre dmain dpost dpost2 selpre selmain selpost selpost2 sign sense alive_a] [dp dm ds ds2 spre smain spost spost2 dsign dsense alive] tpd_adc
 
 * pick the tap, apply the sign
 aand1 [dp spre] t1 tpd_and
 aand2 [dm smain] t2 tpd_and
 aand3 [ds spost] t3 tpd_and
-aor [t1 t2 t3] tap tpd_or
+aand4 [ds2 spost2] t4 tpd_and
+aor [t1 t2 t3 t4] tap tpd_or
 axor [tap dsign] bit tpd_xor
 
 * delay by sign and scale
@@ -26,7 +27,7 @@ aand_mid [bit_mid dsignn] b2 tpd_and
 aor_delayed [b1 b2] bitd tpd_or
 
 * both gates low when off, under trim or dead
-aany [spre smain spost] any tpd_or
+aany [spre smain spost spost2] any tpd_or
 asense dsense sensen tpd_inv
 ainv bitd bitn tpd_inv
 abuf bitd bitt tpd_buf
