@@ -19,12 +19,13 @@ rck ck_src ck 50
 vckb ckb_src 0 pulse({vdd} 0 {tck-15p} 30p 30p {per/2-30p} {per})
 rckb ckb_src ckb 50
 
-* Half-rate data, the same on all four muxes, so every stream rises at UI 1 and 7 and falls
-* at UI 2 and 9. Both measured rising edges come from lo. hi is selected while ck is high and
+* Half-rate data, the same on all four muxes, so every stream rises at UI 1, 7 and 15 and falls
+* at UI 2, 9 and 17. Both measured rising edges come from lo. hi is selected while ck is high and
 * lo while it is low, and each changes a quarter period ahead of its selection.
-vhidata hi_src 0 pwl(0 0 2.7n 0 2.74n {vdd} 3.367n {vdd} 3.407n 0)
+vhidata hi_src 0 pwl(0 0 2.7n 0 2.74n {vdd} 3.367n {vdd} 3.407n 0 5.367n 0 5.407n {vdd} 6.033n {vdd} 6.073n 0)
 rhidata hi_src hidata 200
-vlodata lo_src 0 pwl(0 0 0.367n 0 0.407n {vdd} 1.033n {vdd} 1.073n 0 2.367n 0 2.407n {vdd} 3.033n {vdd} 3.073n 0)
+vlodata lo_src 0 pwl(0 0 0.367n 0 0.407n {vdd} 1.033n {vdd} 1.073n 0 2.367n 0 2.407n {vdd} 3.033n {vdd} 3.073n 0
++ 5.033n 0 5.073n {vdd} 5.7n {vdd} 5.74n 0)
 rlodata lo_src lodata 200
 xwl_hidata hidata 0 wl_hr_latch
 xwl_lodata lodata 0 wl_hr_latch
@@ -39,39 +40,45 @@ xwl_main smain smainb 0 wl_mux2_fr
 xwl_post spost spostb 0 wl_mux2_fr
 xwl_post2 spost2 spost2b 0 wl_mux2_fr
 
-* Taps of the long-route preset until 1.6 ns, then all twelve cells on main with sign 0
+* Taps of the long-route preset until 1.6 ns, all twelve cells on main with sign 0 until 4.2 ns,
+* then all twelve on post2 with sign 0
 * Cells 0 to 4 and 9 to 11 stay on main. Cells 5 and 6 leave post and cells 7 and 8 leave pre.
 * Their gates flip at the change, which is held a whole ns ahead of the next edge because
-* a gate edge that follows another closely comes out a little early.
+* a gate edge that follows another closely comes out a little early. Main and post2 carry the
+* same bits, so the move to post2 flips no gate.
 vfrom from_src 0 pwl(0 {vdd} 1.6n {vdd} 1.64n 0)
 rfrom from_src from 200
-vto to_src 0 pwl(0 0 1.6n 0 1.64n {vdd})
+vto to_src 0 pwl(0 0 1.6n 0 1.64n {vdd} 4.2n {vdd} 4.24n 0)
 rto to_src to 200
+vstay stay_src 0 pwl(0 {vdd} 4.2n {vdd} 4.24n 0)
+rstay stay_src stay 200
+vlast last_src 0 pwl(0 0 4.2n 0 4.24n {vdd})
+rlast last_src last 200
 
 * predrivers, one per cell
-xpredrv0 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo lo gp0 gn0 cen0 vdd 0 predrv scale=1
+xpredrv0 spre spreb smain smainb spost spostb spost2 spost2b lo stay lo last lo lo gp0 gn0 cen0 vdd 0 predrv scale=1
 xwl_predrv0 gp0 gn0 cen0 0 wl_predrv
-xpredrv1 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo lo gp1 gn1 cen1 vdd 0 predrv scale=1
+xpredrv1 spre spreb smain smainb spost spostb spost2 spost2b lo stay lo last lo lo gp1 gn1 cen1 vdd 0 predrv scale=1
 xwl_predrv1 gp1 gn1 cen1 0 wl_predrv
-xpredrv2 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo lo gp2 gn2 cen2 vdd 0 predrv scale=1
+xpredrv2 spre spreb smain smainb spost spostb spost2 spost2b lo stay lo last lo lo gp2 gn2 cen2 vdd 0 predrv scale=1
 xwl_predrv2 gp2 gn2 cen2 0 wl_predrv
-xpredrv3 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo lo gp3 gn3 cen3 vdd 0 predrv scale=1
+xpredrv3 spre spreb smain smainb spost spostb spost2 spost2b lo stay lo last lo lo gp3 gn3 cen3 vdd 0 predrv scale=1
 xwl_predrv3 gp3 gn3 cen3 0 wl_predrv
-xpredrv4 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo lo gp4 gn4 cen4 vdd 0 predrv scale=1
+xpredrv4 spre spreb smain smainb spost spostb spost2 spost2b lo stay lo last lo lo gp4 gn4 cen4 vdd 0 predrv scale=1
 xwl_predrv4 gp4 gn4 cen4 0 wl_predrv
-xpredrv5 spre spreb smain smainb spost spostb spost2 spost2b lo to from lo from lo gp5 gn5 cen5 vdd 0 predrv scale=1
+xpredrv5 spre spreb smain smainb spost spostb spost2 spost2b lo to from last from lo gp5 gn5 cen5 vdd 0 predrv scale=1
 xwl_predrv5 gp5 gn5 cen5 0 wl_predrv
-xpredrv6 spre spreb smain smainb spost spostb spost2 spost2b lo to from lo from lo gp6 gn6 cen6 vdd 0 predrv scale=1
+xpredrv6 spre spreb smain smainb spost spostb spost2 spost2b lo to from last from lo gp6 gn6 cen6 vdd 0 predrv scale=1
 xwl_predrv6 gp6 gn6 cen6 0 wl_predrv
-xpredrv7 spre spreb smain smainb spost spostb spost2 spost2b from to lo lo from 0 gp7 gn7 cen7 vdd 0 predrv scale=0.5
+xpredrv7 spre spreb smain smainb spost spostb spost2 spost2b from to lo last from 0 gp7 gn7 cen7 vdd 0 predrv scale=0.5
 xwl_predrv7 gp7 gn7 cen7 0 wl_predrv
-xpredrv8 spre spreb smain smainb spost spostb spost2 spost2b from to lo lo from 0 gp8 gn8 cen8 vdd 0 predrv scale=0.25
+xpredrv8 spre spreb smain smainb spost spostb spost2 spost2b from to lo last from 0 gp8 gn8 cen8 vdd 0 predrv scale=0.25
 xwl_predrv8 gp8 gn8 cen8 0 wl_predrv
-xpredrv9 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo 0 gp9 gn9 cen9 vdd 0 predrv scale=0.125
+xpredrv9 spre spreb smain smainb spost spostb spost2 spost2b lo stay lo last lo 0 gp9 gn9 cen9 vdd 0 predrv scale=0.125
 xwl_predrv9 gp9 gn9 cen9 0 wl_predrv
-xpredrv10 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo 0 gp10 gn10 cen10 vdd 0 predrv scale=0.0625
+xpredrv10 spre spreb smain smainb spost spostb spost2 spost2b lo stay lo last lo 0 gp10 gn10 cen10 vdd 0 predrv scale=0.0625
 xwl_predrv10 gp10 gn10 cen10 0 wl_predrv
-xpredrv11 spre spreb smain smainb spost spostb spost2 spost2b lo hi lo lo lo 0 gp11 gn11 cen11 vdd 0 predrv scale=0.03125
+xpredrv11 spre spreb smain smainb spost spostb spost2 spost2b lo stay lo last lo 0 gp11 gn11 cen11 vdd 0 predrv scale=0.03125
 xwl_predrv11 gp11 gn11 cen11 0 wl_predrv
 
 * output stage at trim code 5, pads and the matched far end
@@ -102,8 +109,8 @@ rfar padp padn 100
 .options klu bypass=1 reltol=2e-3
 .control
 set num_threads=1
-echo "l3_gate_skew: long-route preset to 1.6 ns, twelve cells on main after it"
-tran 1p 4.2n 0 20p
+echo "l3_gate_skew: long-route preset to 1.6 ns, twelve cells on main to 4.2 ns, twelve on post2 after it"
+tran 1p 7n 0 20p
 let vhalf = 0.5 * mean(v(vdd))
 let failures = 0
 
@@ -111,15 +118,20 @@ let failures = 0
 * The gate that follows the stream (gn at sign 0, gp at sign 1) rises on a rising stream edge,
 * and the other gate falls. Each group of twelve edges is compared within itself.
 set signs_long = ( 0 0 0 0 0 1 1 1 1 0 0 0 )
-set windows = ( long one_tap )
-let starts = vector(2)
+set windows = ( long one_tap post2 )
+let starts = vector(3)
 let starts[0] = 0.4n
 let starts[1] = 2.75n
-let skew = vector(2)
+let starts[2] = 5.42n
+let limits = vector(3)
+let limits[0] = 1.6n
+let limits[1] = 4.2n
+let limits[2] = 7n
+let skew = vector(3)
 let w = 0
-while w < 2
+while w < 3
   let td = starts[w]
-  let limit = 1.6n + w * 2.6n
+  let limit = limits[w]
   let k = w + 1
   set name = $windows[$&k]
   let group_min = vector(4) * 0 + 1
@@ -129,7 +141,7 @@ while w < 2
     let j = cell + 1
     set c = "$&cell"
     set s = $signs_long[$&j]
-    if w = 1
+    if w > 0
       set s = 0
     end
     if $s = 0

@@ -11,8 +11,8 @@ vpad pad 0 1.3
 vcom com 0 0.6
 
 * Streams, PRBS4 at 3 Gb/s, aligned so every cell sees the same edges
-* The scale set runs on its own copy of main with its pre and post pins held, so the three tap
-* streams carry eight cells each.
+* The scale set runs on its own copy of main with its other pins held, so the four tap streams
+* carry ten cells each.
 vpre spre 0 pwl(0 0 40p {vdd} 1333.3p {vdd} 1373.3p 0 2333.3p 0 2373.3p {vdd} 2666.7p {vdd} 2706.7p 0 3333.3p 0 3373.3p {vdd} 4000p {vdd} 4040p 0 4333.3p 0 4373.3p {vdd} 4666.7p {vdd} 4706.7p 0 5000p 0) r=0
 vpreb spreb 0 pwl(0 {vdd} 40p 0 1333.3p 0 1373.3p {vdd} 2333.3p {vdd} 2373.3p 0 2666.7p 0 2706.7p {vdd} 3333.3p {vdd} 3373.3p 0 4000p 0 4040p {vdd} 4333.3p {vdd} 4373.3p 0 4666.7p 0 4706.7p {vdd} 5000p {vdd}) r=0
 vmain smain 0 pwl(0 0 40p {vdd} 1333.3p {vdd} 1373.3p 0 2333.3p 0 2373.3p {vdd} 2666.7p {vdd} 2706.7p 0 3333.3p 0 3373.3p {vdd} 4000p {vdd} 4040p 0 4333.3p 0 4373.3p {vdd} 4666.7p {vdd} 4706.7p 0 5000p 0) r=0
@@ -41,17 +41,20 @@ xwl_post dpost dpostb 0 wl_mux2_fr
 xwl_post2 dpost2 dpost2b 0 wl_mux2_fr
 xwl_scale dscale dscaleb 0 wl_mux2_fr
 
-* Ammeters on a selected and an idle pin of one cell
+* Ammeters on a selected and two idle pins of one cell
 vselected dmain dmain_meter 0
 vidle dpre dpre_meter 0
+vidle_post2 dpost2 dpost2_meter 0
 
 * Unit cells, every tap and sign
 xprepos dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b hi 0 0 0 0 0 gp_prepos gn_prepos cen_prepos vdd_prepos 0 predrv scale=1
 xpreneg dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b hi 0 0 0 hi 0 gp_preneg gn_preneg cen_preneg vdd_preneg 0 predrv scale=1
-xmainpos dpre_meter dpreb dmain_meter dmainb dpost dpostb dpost2 dpost2b 0 hi 0 0 0 0 gp_mainpos gn_mainpos cen_mainpos vdd_mainpos 0 predrv scale=1
+xmainpos dpre_meter dpreb dmain_meter dmainb dpost dpostb dpost2_meter dpost2b 0 hi 0 0 0 0 gp_mainpos gn_mainpos cen_mainpos vdd_mainpos 0 predrv scale=1
 xmainneg dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b 0 hi 0 0 hi 0 gp_mainneg gn_mainneg cen_mainneg vdd_mainneg 0 predrv scale=1
 xpostpos dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b 0 0 hi 0 0 0 gp_postpos gn_postpos cen_postpos vdd_postpos 0 predrv scale=1
 xpostneg dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b 0 0 hi 0 hi 0 gp_postneg gn_postneg cen_postneg vdd_postneg 0 predrv scale=1
+xpost2pos dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b 0 0 0 hi 0 0 gp_post2pos gn_post2pos cen_post2pos vdd_post2pos 0 predrv scale=1
+xpost2neg dpre dpreb dmain dmainb dpost dpostb dpost2 dpost2b 0 0 0 hi hi 0 gp_post2neg gn_post2neg cen_post2neg vdd_post2neg 0 predrv scale=1
 
 * Every scale on the copy of main
 xscale1 0 hi dscale dscaleb 0 hi 0 hi 0 hi 0 0 0 0 gp_scale1 gn_scale1 cen_scale1 vdd_scale1 0 predrv scale=1
@@ -77,7 +80,11 @@ xswn_mainneg pad gn_mainneg com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 a
 xswp_postpos pad gp_postpos com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xswn_postpos pad gn_postpos com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xswp_postneg pad gp_postneg com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswp_post2pos pad gp_post2pos com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswp_post2neg pad gp_post2neg com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xswn_postneg pad gn_postneg com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswn_post2pos pad gn_post2pos com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xswn_post2neg pad gn_post2neg com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xswp_scale1 pad gp_scale1 com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xswn_scale1 pad gn_scale1 com 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xswp_scale2 pad gp_scale2 com 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -102,6 +109,8 @@ xwl_mainpos gp_mainpos gn_mainpos cen_mainpos 0 wl_predrv
 xwl_mainneg gp_mainneg gn_mainneg cen_mainneg 0 wl_predrv
 xwl_postpos gp_postpos gn_postpos cen_postpos 0 wl_predrv
 xwl_postneg gp_postneg gn_postneg cen_postneg 0 wl_predrv
+xwl_post2pos gp_post2pos gn_post2pos cen_post2pos 0 wl_predrv
+xwl_post2neg gp_post2neg gn_post2neg cen_post2neg 0 wl_predrv
 xwl_scale1 gp_scale1 gn_scale1 cen_scale1 0 wl_predrv
 xwl_scale2 gp_scale2 gn_scale2 cen_scale2 0 wl_predrv
 xwl_scale4 gp_scale4 gn_scale4 cen_scale4 0 wl_predrv
@@ -118,6 +127,8 @@ vmainpos vdd_mainpos 0 {vdd}
 vmainneg vdd_mainneg 0 {vdd}
 vpostpos vdd_postpos 0 {vdd}
 vpostneg vdd_postneg 0 {vdd}
+vpost2pos vdd_post2pos 0 {vdd}
+vpost2neg vdd_post2neg 0 {vdd}
 vscale1 vdd_scale1 0 {vdd}
 vscale2 vdd_scale2 0 {vdd}
 vscale4 vdd_scale4 0 {vdd}
@@ -140,9 +151,9 @@ let t0 = 1.25n
 let ui = 333.333p
 let failures = 0
 
-set cells = ( prepos preneg mainpos mainneg postpos postneg scale1 scale2 scale4 scale8 scale16 scale32 )
-set taps = ( pre pre main main post post scale scale scale scale scale scale )
-set signs = ( 1 -1 1 -1 1 -1 1 1 1 1 1 1 )
+set cells = ( prepos preneg mainpos mainneg postpos postneg post2pos post2neg scale1 scale2 scale4 scale8 scale16 scale32 )
+set taps = ( pre pre main main post post post2 post2 scale scale scale scale scale scale )
+set signs = ( 1 -1 1 -1 1 -1 1 -1 1 1 1 1 1 1 )
 let unit_min = 1e6
 let unit_max = 0
 let scale_min = 1e6
@@ -154,7 +165,7 @@ let jitter = 0
 
 echo "predrv: delays per tap, sign and scale"
 let i = 1
-while i <= 12
+while i <= 14
   set c = $cells[$&i]
   set t = $taps[$&i]
   set s = $signs[$&i]
@@ -184,7 +195,7 @@ while i <= 12
   echo "delay_{$c}_rise_ps = $&rise_ps"
   echo "delay_{$c}_fall_ps = $&fall_ps"
   let jitter = max(jitter, (edge_max - edge_min) * 1e12)
-  if i <= 6
+  if i <= 8
     let unit_min = min(min(unit_min, rise_ps), fall_ps)
     let unit_max = max(max(unit_max, rise_ps), fall_ps)
     let k = 1
@@ -200,7 +211,7 @@ while i <= 12
       let k = k + 1
     end
   end
-  if i >= 7
+  if i >= 9
     let scale_min = min(min(scale_min, rise_ps), fall_ps)
     let scale_max = max(max(scale_max, rise_ps), fall_ps)
   end
@@ -266,15 +277,19 @@ echo "power_long_mw = $&long_mw"
 echo "predrv: stream pin capacitance on a rising edge"
 let q_selected = -1
 let q_idle = -1
+let q_idle_post2 = -1
 meas tran q_selected integ i(vselected) from=2.25n to=2.55n
 meas tran q_idle integ i(vidle) from=2.25n to=2.55n
-if q_selected < 0 or q_idle < 0
+meas tran q_idle_post2 integ i(vidle_post2) from=2.25n to=2.55n
+if q_selected < 0 or q_idle < 0 or q_idle_post2 < 0
   let failures = failures + 1
 end
 let cin_selected_ff = q_selected / vsup * 1e15
 let cin_idle_ff = q_idle / vsup * 1e15
+let cin_idle_post2_ff = q_idle_post2 / vsup * 1e15
 echo "cin_selected_ff = $&cin_selected_ff"
 echo "cin_idle_ff = $&cin_idle_ff"
+echo "cin_idle_post2_ff = $&cin_idle_post2_ff"
 
 echo "predrv: cells with no tap and under sense"
 let off_gate_mv = 1e3 * max(vecmax(v(gn_off)), vecmax(v(gp_off)))

@@ -13,8 +13,12 @@ xel es ckb ck rst el vdd vss hr_latch
 xoh ol ck ckb rst oh vdd vss hr_latch
 
 * delay the post inputs by half a period for post2
-xelh el ck ckb rst elh vdd vss hr_latch
-xohl oh ckb ck rst ohl vdd vss hr_latch
+* These two latches run on a gated copy of ck and ckb, built like the mux clock gate, so they stop in
+* short-route mode and still switch within a gate delay of main's latches. hr_latch has no enable of its own.
+xgate ck ckb short_mode ckh ckhb ckl cklb vdd vss ck_gate
+xelh el ckh ckhb rst elh vdd vss hr_latch
+xohl oh ckl cklb rst ohl vdd vss hr_latch
+xwl_gate ckh ckhb ckl cklb vss wl_ck_gate
 
 * latch output wiring
 xwl_em em vss wl_hr_latch

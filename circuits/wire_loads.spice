@@ -2,7 +2,7 @@
 * One subcircuit per block, placed by the level above on the block's outputs.
 * A block loses its entry here once it is drawn and extracted.
 
-* clock spine to three final muxes and seven latches, about 150 um each
+* clock spine to four final muxes, seven latches and the post2 latch clock gate, about 150 um each
 .subckt wl_clkdiv ck_b ckb_b ck750 ck750b ck375 ck375b ck187 ck187b ckpar vss
 c1 ck_b vss 30f
 c2 ckb_b vss 30f
@@ -24,6 +24,14 @@ c1 out vss 5f
 .subckt wl_hr_latch q vss
 c1 q vss 5f
 .ends wl_hr_latch
+
+* gated clocks to the two post2 latches beside the gate
+.subckt wl_ck_gate ckh ckhb ckl cklb vss
+c1 ckh vss 3f
+c2 ckhb vss 3f
+c3 ckl vss 3f
+c4 cklb vss 3f
+.ends wl_ck_gate
 
 * each stream runs along twelve predrivers, about 200 um
 .subckt wl_mux2_fr out outb vss

@@ -45,7 +45,7 @@ expect() {
   fi
 }
 
-for name in scale_4ps scale_8ps sign_6ps mid_5ps rise_3ps fall_4ps dead_cell; do
+for name in scale_4ps scale_8ps sign_6ps mid_5ps post2_5ps rise_3ps fall_4ps dead_cell; do
   echo "l3 test: running $name"
   run_case "$name" || failures=$((failures + 1))
 done
@@ -55,10 +55,16 @@ expect scale_4ps gate_skew_ps 3.875
 expect scale_8ps gate_skew_ps 7.75
 expect sign_6ps gate_skew_long_ps 6
 expect sign_6ps gate_skew_one_tap_ps 0
+expect sign_6ps gate_skew_post2_ps 0
 expect sign_6ps gate_skew_ps 6
 expect mid_5ps gate_skew_long_ps 0
 expect mid_5ps gate_skew_one_tap_ps 5
+expect mid_5ps gate_skew_post2_ps 5
 expect mid_5ps gate_skew_ps 5
+expect post2_5ps gate_skew_long_ps 0
+expect post2_5ps gate_skew_one_tap_ps 0
+expect post2_5ps gate_skew_post2_ps 5
+expect post2_5ps gate_skew_ps 5
 expect rise_3ps gate_skew_ps 3
 expect fall_4ps gate_skew_ps 4
 

@@ -1,2 +1,2 @@
-* Small cells late by up to 3.875 ps in both windows
-.param skew_scale=4p extra_sign=0 extra_mid=0 extra_rise=0 extra_fall=0 dead_below=0
+* Small cells late by up to 3.875 ps in every window
+.param skew_scale=4p extra_sign=0 extra_mid=0 extra_rise=0 extra_fall=0 extra_post2=0 dead_below=0
