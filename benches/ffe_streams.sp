@@ -6,10 +6,10 @@
 .include circuits/wire_loads.spice
 .include circuits/ffe_streams.spice
 
-* predriver input stand-in, twelve minimum inverters on one stream
+* predriver input stand-in, the pin inverters of twelve predrivers on one stream
 .subckt stream_load a vdd vss
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=12
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=12
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=12
 .ends stream_load
 
 .param per=0.666667n tck=1n
@@ -258,6 +258,30 @@ end
 let setup_slack_mux_ps = setup_mux*1e12
 let hold_slack_mux_ps = hold_mux*1e12
 
+* repeat the setup check on the two post2 latches alone
+let setup_post2 = 1
+foreach signal xlong60.ohl xlong560.ohl
+  let x = v($signal)
+  let x0 = x[0,$&before]
+  let x1 = x[1,$&last]
+  let hit = warm*abs((x1 gt vhalf) - (x0 gt vhalf))
+  let crossing = t0 + step*(vhalf - x0)/(x1 - x0 + 1 - hit)
+  let offset = crossing - low_center
+  let offset = offset - per*floor(offset/per + 0.5)
+  let setup_post2 = min(setup_post2, vecmin(hit*(low_half - offset) + 1 - hit))
+end
+foreach signal xlong60.elh xlong560.elh
+  let x = v($signal)
+  let x0 = x[0,$&before]
+  let x1 = x[1,$&last]
+  let hit = warm*abs((x1 gt vhalf) - (x0 gt vhalf))
+  let crossing = t0 + step*(vhalf - x0)/(x1 - x0 + 1 - hit)
+  let offset = crossing - high_center
+  let offset = offset - per*floor(offset/per + 0.5)
+  let setup_post2 = min(setup_post2, vecmin(hit*(high_half - offset) + 1 - hit))
+end
+let setup_slack_post2_ps = setup_post2*1e12
+
 * measure output delay from ck and its spread on the D = 60 ps bank
 echo "ffe_streams: output alignment"
 compose delays values 0 0 0 0 0 0 0 0
@@ -337,7 +361,7 @@ let errors_short_post = errors[4]
 let errors_post2 = errors[5]
 print errors_pre errors_main errors_post errors_post2 errors_short_main errors_short_post
 print short_pre_not_held short_post2_not_held complement_errors bits_compared
-print setup_slack_bank_ps hold_slack_bank_ps setup_slack_mux_ps hold_slack_mux_ps
+print setup_slack_bank_ps hold_slack_bank_ps setup_slack_mux_ps hold_slack_mux_ps setup_slack_post2_ps
 print out_2080_ps delay_ps skew_ps jitter_pp_ps power_long_mw power_short_mw
 .endc
 

@@ -12,10 +12,10 @@
 .include circuits/ser16.spice
 .include circuits/ffe_streams.spice
 
-* predriver input stand-in, twelve minimum inverters on one stream
+* predriver input stand-in, the pin inverters of twelve predrivers on one stream
 .subckt stream_load a vdd vss
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=12
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=12
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=12
 .ends stream_load
 
 * timing, edges of ck counted from the first rising edge

@@ -7,7 +7,7 @@
 * The 8 fF of wire does not scale with the cell, so the chain follows this load and not scale.
 * The small cells still ran late at the gates, the rising edge more than the falling one, so
 * the last pull-up is sized as if 6 fF more were fixed and the last pull-down 2.5 fF more.
-* That holds the 24 gate edges within 2.4 ps at tt and 6.1 ps at ss (l3_gate_skew).
+* That holds the 24 gate edges within 2.1 ps at tt and 5.9 ps at ss (l3_gate_skew), whatever the tap.
 .param loadr = {(14 + 18.9*scale) / 32.9}
 .param loadf = {(10.5 + 18.9*scale) / 29.4}
 .param load2 = {(12.4*loadr + 2.7*loadf) / 15.1}
@@ -117,24 +117,26 @@ xcen_pb cen sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * Buffer every stream pin
 * Each pin sees one inverter gate in every cell whatever its tap, so the load on a stream
 * does not depend on the preset. The inverters run in cells that are off as well.
-* At 0.6/1.2 um a pin takes 2.3 fF, so a stream carries about 58 fF with its wire. Minimum
-* inverters gave 16 ps more delay and twice the pattern jitter through the pass gates.
-xin_pre_n ypre dpre vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xin_pre_p ypre dpre vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xin_preb_n ypreb dpreb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xin_preb_p ypreb dpreb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xin_main_n ymain dmain vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xin_main_p ymain dmain vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xin_mainb_n ymainb dmainb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xin_mainb_p ymainb dmainb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xin_post_n ypost dpost vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xin_post_p ypost dpost vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xin_postb_n ypostb dpostb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xin_postb_p ypostb dpostb vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xin_post2_n ypost2 dpost2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xin_post2_p ypost2 dpost2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xin_post2b_n ypost2b dpost2b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xin_post2b_p ypost2b dpost2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* At 0.8/1.6 um a pin takes 3.0 fF, so a stream carries about 66 fF with its wire. The fourth
+* pass gate on each mux node raised the pattern jitter at ss from 3.0 to 4.8 ps behind 0.6/1.2 um
+* inverters, and 0.8/1.6 um brings it to 2.6 ps. Minimum inverters gave 16 ps more delay and twice
+* the pattern jitter through the pass gates.
+xin_pre_n ypre dpre vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xin_pre_p ypre dpre vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xin_preb_n ypreb dpreb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xin_preb_p ypreb dpreb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xin_main_n ymain dmain vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xin_main_p ymain dmain vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xin_mainb_n ymainb dmainb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xin_mainb_p ymainb dmainb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xin_post_n ypost dpost vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xin_post_p ypost dpost vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xin_postb_n ypostb dpostb vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xin_postb_p ypostb dpostb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xin_post2_n ypost2 dpost2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xin_post2_p ypost2 dpost2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xin_post2b_n ypost2b dpost2b vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xin_post2b_p ypost2b dpost2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * Select the stream for gn
 * The buffers invert, so each pass gate takes the buffer of the other pin of the pair.
@@ -181,7 +183,7 @@ xpark_gp gp_mux active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * Drive gn
 * The first stage is fixed so the buffers see the same load at every scale. Its threshold sits
 * near mid-rail, because a low one let the slow tail of the mux node set the delay (7.7 ps of
-* pattern jitter at ss against 2.9 ps here).
+* pattern jitter at ss against 2.9 ps, with three taps).
 xgn_first_n gn_first gn_mux vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xgn_first_p gn_first gn_mux vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * Gate-only trim tops the second stage up to its unit size, so the first stage sees the

@@ -99,6 +99,14 @@ Small cells late at the switch gates
    is 2.4 ps at tt and 6.1 ps at ss, and the predriver bench's delay spread over the six scales, 8.5 ps
    at ss before, is 4.25 ps.
 
+Pattern jitter from the fourth pass gate
+   The post2 tap put two more pass gates, one for each sign, on each mux node. Behind the 0.6/1.2 um
+   pin inverters the predriver bench then read 4.8 ps of pattern jitter at ss, against 3.0 ps with
+   three taps, and pass gates widened to 0.6 um read 5.7 ps. The pin inverters are now 0.8/1.6 um. They
+   read 2.6 ps at ss and take 3.0 fF a pin, so a stream carries about 66 fF with its wire, the load
+   that the mux2_fr output stage was sized for. The stream decks now load each stream with these
+   inverters, where they used minimum ones.
+
 Latch bank and final muxes
 --------------------------
 
@@ -159,6 +167,20 @@ Even and odd UIs read through pattern jitter
    compares only crossings of the same polarity and the same bit n-2, and its test includes a pattern
    with this history and no even and odd error. The 13 ps history effect itself remains in the output
    jitter (``jitter_pp_ps``).
+
+Post2 latches clocked in short-route mode
+   The first cut of the post2 path clocked its two latches from ck and ckb like the other seven, so
+   they kept running in short-route mode behind the gated post2 mux. The ffe_streams bench read
+   1.995 mW for the short-route bank at tt, against 1.844 mW without the post2 path. hr_latch has no
+   enable, so the two latches now take their clocks from ck_gate, two pairs of the stacked inverter of
+   the mux2_fr clock gate, held closed while short_mode is high. The bench then reads 1.905 mW in
+   short-route mode. The held latches still present their inputs to el and oh, which keep running. In
+   long-route mode the bank and muxes draw 1.98 mA at tt with the post2 path against 1.40 mA without it
+   (3.555 and 2.516 mW), and part of the rise is the clock load of the two latches, which ck_gate
+   drives from the bank supply. These figures use the minimum-inverter stream loads that the bench had
+   then, and with the present loads the bank reads 3.897 mW in long-route and 2.075 mW in short-route
+   mode. The post2 latch outputs settle 217 ps (tt) and 181 ps (ss) ahead of their selecting edge. The
+   path adds 100 devices to the bank (two hr_latch, one mux2_fr and ck_gate) and 30 to each predriver.
 
 Clock divider and tree
 ----------------------
