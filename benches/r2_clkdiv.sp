@@ -39,9 +39,9 @@ xlrst rst nlrst vddl 0 gate_load wn=0.42 wp=0.84
 xdiv ck ckb div_rst cko ckbo ck750 ck750b ck375 ck375b ck187 ck187b ckpar vdd 0 clkdiv
 xwl_div cko ckbo ck750 ck750b ck375 ck375b ck187 ck187b ckpar 0 wl_clkdiv
 
-* clock pins of seven hr_latch and three mux2_fr, about 80 fF a phase
-xlck cko nlck vddl 0 gate_load wn=21 wp=42
-xlckb ckbo nlckb vddl 0 gate_load wn=21 wp=42
+* clock pins of seven hr_latch, four mux2_fr and the post2 latch clock gate, about 105 fF a phase
+xlck cko nlck vddl 0 gate_load wn=27 wp=55
+xlckb ckbo nlckb vddl 0 gate_load wn=27 wp=55
 * clock pins of the tree, about 10 fF for each ser_mux2
 xl750 ck750 nl750 vddl 0 gate_load wn=5.4 wp=10.8
 xl750b ck750b nl750b vddl 0 gate_load wn=5.4 wp=10.8

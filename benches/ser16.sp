@@ -42,9 +42,9 @@ xwl_div cko ckbo ck750 ck750b ck375 ck375b ck187 ck187b ckpar 0 wl_clkdiv
 xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ck750 ck750b ck375 ck375b ck187 ck187b rst e o vddt 0 ser16
 
-* clock pins of seven hr_latch and three mux2_fr, about 80 fF a phase
-xlck cko nlck vddl 0 gate_load wn=21 wp=42
-xlckb ckbo nlckb vddl 0 gate_load wn=21 wp=42
+* clock pins of seven hr_latch, four mux2_fr and the post2 latch clock gate, about 105 fF a phase
+xlck cko nlck vddl 0 gate_load wn=27 wp=55
+xlckb ckbo nlckb vddl 0 gate_load wn=27 wp=55
 * two hr_latch data inputs on each of e and o, about 10 fF
 xle e nle vddl 0 gate_load wn=2.7 wp=5.4
 xlo o nlo vddl 0 gate_load wn=2.7 wp=5.4
