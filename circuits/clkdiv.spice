@@ -3,16 +3,18 @@
 
 * drive the latch and mux clock spine
 * Two inverters a phase, so the rising and falling delays each pass one n and one p pull and the duty cycle holds at ss and ff.
-* 3/9 um, fan-out 3 into the drivers
-xiap ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xian ckn ck vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xibp ckbn ckb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xibn ckbn ckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 8/24 um, fan-out 4 into 110 fF of spine and clock pins
-xoap cko ckn vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xoan cko ckn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xobp ckbo ckbn vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xobn ckbo ckbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 3.3/10 um, fan-out 3 into the drivers
+xiap ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xian ckn ck vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xibp ckbn ckb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xibn ckbn ckb vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+* 10/30 um, fan-out 4 into 135 fF of spine and clock pins
+* The spine edge sets the even and odd UI error through the mux clock gates. With the fourth mux and
+* the post2 latch clock gate on 8/24 um drivers, r4_streams_short read 4.1 ps at ss against 2.9 ps here.
+xoap cko ckn vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xoan cko ckn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xobp ckbo ckbn vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xobn ckbo ckbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * divide by 2 on ck rising
 * The flip-flop is clocked from the pins, not the spine, to keep the spine off the path to e and o.

@@ -201,6 +201,14 @@ Duty cycle of a one-inverter clock spine
    +8.8 ps at ss and -6 ps at ff because the p/n strength ratio moves with corner and temperature. A
    cross-coupled pair did not help. Two larger inverters per phase hold the error within 2.3 ps.
 
+Spine driver loaded by the fourth mux
+   The fourth mux and the post2 latch clock gate added about 25 fF to each phase of the clock spine.
+   The 8/24 um spine drivers then ran at a fan-out of about 5, and with the slower spine edge
+   r4_streams_short read 4.0 ps of even and odd UI error at tt and 4.1 ps at ss, against 2.0 and 2.7 ps
+   with three muxes. The spine drivers are now 10/30 um
+   with a 3.3/10 um first stage, which reads 2.2 ps at tt and 2.9 ps at ss, and the duty cycle of cko
+   stays within 0.5 % of 50 % (r2_clkdiv).
+
 Hold at the latch bank at ff
    Hold of e and o at cko was 83 ps at ff, because the four edges of e differed by up to 45 ps. Narrower
    NMOS devices in the divide-by-2 slave and the mux select raised the shortest delay without raising the
