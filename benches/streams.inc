@@ -187,6 +187,30 @@ end
 let setup_slack_mux_ps = setup_mux*1e12
 let hold_slack_mux_ps = hold_mux*1e12
 
+* repeat the setup check on the two post2 latches alone
+let setup_post2 = per
+foreach signal xbank.ohl
+  let x = v($signal)
+  let x0 = x[0,$&before]
+  let x1 = x[1,$&last]
+  let hit = warm*abs((x1 gt vhalf) - (x0 gt vhalf))
+  let crossing = t0 + step*(vhalf - x0)/(x1 - x0 + 1 - hit)
+  let offset = crossing - low_center
+  let offset = offset - per*floor(offset/per + 0.5)
+  let setup_post2 = min(setup_post2, vecmin(hit*(low_half - offset) + 1 - hit))
+end
+foreach signal xbank.elh
+  let x = v($signal)
+  let x0 = x[0,$&before]
+  let x1 = x[1,$&last]
+  let hit = warm*abs((x1 gt vhalf) - (x0 gt vhalf))
+  let crossing = t0 + step*(vhalf - x0)/(x1 - x0 + 1 - hit)
+  let offset = crossing - high_center
+  let offset = offset - per*floor(offset/per + 0.5)
+  let setup_post2 = min(setup_post2, vecmin(hit*(high_half - offset) + 1 - hit))
+end
+let setup_slack_post2_ps = setup_post2*1e12
+
 * measure each stream's delay from cko
 echo "$bench: stream alignment"
 compose delays values 0 0 0 0

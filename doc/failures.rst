@@ -179,8 +179,11 @@ Post2 latches clocked in short-route mode
    (3.555 and 2.516 mW), and part of the rise is the clock load of the two latches, which ck_gate
    drives from the bank supply. These figures use the minimum-inverter stream loads that the bench had
    then, and with the present loads the bank reads 3.897 mW in long-route and 2.075 mW in short-route
-   mode. The post2 latch outputs settle 217 ps (tt) and 181 ps (ss) ahead of their selecting edge. The
-   path adds 100 devices to the bank (two hr_latch, one mux2_fr and ck_gate) and 30 to each predriver.
+   mode. The post2 latch outputs settle 217 ps (tt) and 181 ps (ss) ahead of their selecting edge in
+   that bench. Behind the real divider, r3_streams reads 164.9 ps at ss for the post2 latches, whose
+   clocks pass through ck_gate. That is now the smallest mux setup of the bank, which read 202.5 ps
+   without the post2 path. The path adds 100 devices to the bank (two hr_latch, one mux2_fr and
+   ck_gate) and 30 to each predriver.
 
 Clock divider and tree
 ----------------------
@@ -205,9 +208,8 @@ Spine driver loaded by the fourth mux
    The fourth mux and the post2 latch clock gate added about 25 fF to each phase of the clock spine.
    The 8/24 um spine drivers then ran at a fan-out of about 5, and with the slower spine edge
    r4_streams_short read 4.0 ps of even and odd UI error at tt and 4.1 ps at ss, against 2.0 and 2.7 ps
-   with three muxes. The spine drivers are now 10/30 um
-   with a 3.3/10 um first stage, which reads 2.2 ps at tt and 2.9 ps at ss, and the duty cycle of cko
-   stays within 0.5 % of 50 % (r2_clkdiv).
+   with three muxes. The spine drivers are now 10/30 um with a 3.3/10 um first stage, which reads
+   2.2 ps at tt and 2.9 ps at ss, and the duty cycle of cko stays within 0.5 % of 50 % (r2_clkdiv).
 
 Hold at the latch bank at ff
    Hold of e and o at cko was 83 ps at ff, because the four edges of e differed by up to 45 ps. Narrower
