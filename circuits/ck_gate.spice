@@ -7,9 +7,9 @@ xmp1 offb off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xmn1 offb off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ckh from ckb and ckhb from ck, for a latch open while ck is high
-* The same stacked inverter as the mux2_fr clock gate, so the gated latches keep the timing of
-* main's latches at every corner. While off, ckh is held low and ckhb high.
-* 3/1.5 um stacks drive the 4.4 um of transmission gate and keeper on each phase
+* Each output is the stacked inverter of the mux2_fr clock gate with one forcing device. While off,
+* ckh is held low and ckhb high, so the latch holds.
+* 3/1.5 um stacks drive 2.4 um (ckh, ckl) or 4.4 um (ckhb, cklb) of transmission gate and keeper
 xmp2 n1 off vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmp3 ckh ckb n1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn3 ckh ckb n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

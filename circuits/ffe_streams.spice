@@ -13,8 +13,9 @@ xel es ckb ck rst el vdd vss hr_latch
 xoh ol ck ckb rst oh vdd vss hr_latch
 
 * delay the post inputs by half a period for post2
-* These two latches run on a gated copy of ck and ckb, built like the mux clock gate, so they stop in
-* short-route mode and still switch within a gate delay of main's latches. hr_latch has no enable of its own.
+* hr_latch has no enable, so these two run on a gated copy of ck and ckb, built like the mux clock gate.
+* They stop in short-route mode, and the one gate delay leaves their outputs settled 165 ps before the
+* post2 select edge at ss (r3_streams).
 xgate ck ckb short_mode ckh ckhb ckl cklb vdd vss ck_gate
 xelh el ckh ckhb rst elh vdd vss hr_latch
 xohl oh ckl cklb rst ohl vdd vss hr_latch

@@ -117,8 +117,8 @@ xcen_pb cen sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * Buffer every stream pin
 * Each pin sees one inverter gate in every cell whatever its tap, so the load on a stream
 * does not depend on the preset. The inverters run in cells that are off as well.
-* At 0.8/1.6 um a pin takes 3.0 fF, so a stream carries about 66 fF with its wire. The fourth
-* pass gate on each mux node raised the pattern jitter at ss from 3.0 to 4.8 ps behind 0.6/1.2 um
+* At 0.8/1.6 um a pin takes 3.0 fF, so a stream carries about 66 fF with its wire. The post2
+* pass gates on each mux node raised the pattern jitter at ss from 3.0 to 4.8 ps behind 0.6/1.2 um
 * inverters, and 0.8/1.6 um brings it to 2.6 ps. Minimum inverters gave 16 ps more delay and twice
 * the pattern jitter through the pass gates.
 xin_pre_n ypre dpre vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
