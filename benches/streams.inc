@@ -12,10 +12,10 @@
 .include circuits/ser16.spice
 .include circuits/ffe_streams.spice
 
-* predriver input stand-in, twelve minimum inverters on one stream
+* predriver input stand-in, the pin inverters of twelve predrivers on one stream
 .subckt stream_load a vdd vss
-xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=12
-xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=12
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=12
 .ends stream_load
 
 * timing, edges of ck counted from the first rising edge
@@ -52,7 +52,7 @@ xdiv ck ckb div_rst cko ckbo ck750 ck750b ck375 ck375b ck187 ck187b ckpar vddc 0
 xwl_div cko ckbo ck750 ck750b ck375 ck375b ck187 ck187b ckpar 0 wl_clkdiv
 xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + ck750 ck750b ck375 ck375b ck187 ck187b rst e o vddt 0 ser16
-xbank e o cko ckbo rst short_mode pre preb main mainb post postb vddb 0 ffe_streams
+xbank e o cko ckbo rst short_mode pre preb main mainb post postb post2 post2b vddb 0 ffe_streams
 
 * predriver loads
 xload1 pre vddl 0 stream_load
@@ -61,13 +61,15 @@ xload3 main vddl 0 stream_load
 xload4 mainb vddl 0 stream_load
 xload5 post vddl 0 stream_load
 xload6 postb vddl 0 stream_load
+xload7 post2 vddl 0 stream_load
+xload8 post2b vddl 0 stream_load
 
 .control
 save v(ck) v(cko) v(vddb) v(e) v(o) i(vddb)
-save v(pre) v(preb) v(main) v(mainb) v(post) v(postb)
-save v(xbank.em) v(xbank.os) v(xbank.ol) v(xbank.es) v(xbank.el) v(xbank.oh)
+save v(pre) v(preb) v(main) v(mainb) v(post) v(postb) v(post2) v(post2b)
+save v(xbank.em) v(xbank.os) v(xbank.ol) v(xbank.es) v(xbank.el) v(xbank.oh) v(xbank.elh) v(xbank.ohl)
 
-* simulate until the last post bit has left
+* simulate until the last post2 bit has left
 echo "$bench: transient through the compared bits"
 let tstop = tstart + 95*tck
 tran 5p $&tstop 0 20p
@@ -148,7 +150,7 @@ let hold_slack_bank_ps = hold_bank*1e12
 echo "$bench: bank to mux timing"
 let setup_mux = per
 let hold_mux = per
-foreach signal xbank.em xbank.ol xbank.el
+foreach signal xbank.em xbank.ol xbank.el xbank.ohl
   let x = v($signal)
   let x0 = x[0,$&before]
   let x1 = x[1,$&last]
@@ -165,7 +167,7 @@ foreach signal xbank.em xbank.ol xbank.el
     let hold_mux = hold
   end
 end
-foreach signal xbank.os xbank.es xbank.oh
+foreach signal xbank.os xbank.es xbank.oh xbank.elh
   let x = v($signal)
   let x0 = x[0,$&before]
   let x1 = x[1,$&last]
@@ -185,9 +187,33 @@ end
 let setup_slack_mux_ps = setup_mux*1e12
 let hold_slack_mux_ps = hold_mux*1e12
 
+* repeat the setup check on the two post2 latches alone
+let setup_post2 = per
+foreach signal xbank.ohl
+  let x = v($signal)
+  let x0 = x[0,$&before]
+  let x1 = x[1,$&last]
+  let hit = warm*abs((x1 gt vhalf) - (x0 gt vhalf))
+  let crossing = t0 + step*(vhalf - x0)/(x1 - x0 + 1 - hit)
+  let offset = crossing - low_center
+  let offset = offset - per*floor(offset/per + 0.5)
+  let setup_post2 = min(setup_post2, vecmin(hit*(low_half - offset) + 1 - hit))
+end
+foreach signal xbank.elh
+  let x = v($signal)
+  let x0 = x[0,$&before]
+  let x1 = x[1,$&last]
+  let hit = warm*abs((x1 gt vhalf) - (x0 gt vhalf))
+  let crossing = t0 + step*(vhalf - x0)/(x1 - x0 + 1 - hit)
+  let offset = crossing - high_center
+  let offset = offset - per*floor(offset/per + 0.5)
+  let setup_post2 = min(setup_post2, vecmin(hit*(high_half - offset) + 1 - hit))
+end
+let setup_slack_post2_ps = setup_post2*1e12
+
 * measure each stream's delay from cko
 echo "$bench: stream alignment"
-compose delays values 0 0 0
+compose delays values 0 0 0 0
 let index = first
 foreach stream $streams
   let x = v($stream)
@@ -200,15 +226,16 @@ foreach stream $streams
   let delays[index] = mean(hit*offset)/mean(hit)
   let index = index + 1
 end
-let used = delays[$&first,2]
+let final = index - 1
+let used = delays[$&first,$&final]
 let skew_ps = (vecmax(used) - vecmin(used))*1e12
 
-* compare pre, main and post with the sent bits shifted -1, 0 and +1 UI, as far as they run
+* compare pre, main, post and post2 with the sent bits shifted -1, 0, +1 and +2 UI, as far as they run
 * main is also compared one bit off, which must give many errors, to show that the check can fail
 * Bit n leaves main in the half period that starts 45 + n UI after the first cko rising edge.
 echo "$bench: bit check"
-set complements = ( preb mainb postb )
-compose errors values 0 0 0
+set complements = ( preb mainb postb post2b )
+compose errors values 0 0 0 0
 let errors_main_off_by_one = 0
 let bits_compared = 127
 let index = first
