@@ -14,44 +14,44 @@ The block benches give the figures below, against the block budgets of the lane 
      - Budget
    * - clkdiv
      - duty cycle of cko (``r2_clkdiv``)
-     - 50.13 %
-     - 49.65 %
-     - 49.63 %
+     - 50.04 %
+     - 49.53 %
+     - 49.55 %
      - 50 ± 1.5 %
    * - ser16
      - ck edge to e and o settled, worst bit (``ser16``)
-     - 326 ps
-     - 484 ps
-     - 230 ps (shortest)
+     - 326.1 ps
+     - 482.7 ps
+     - 230 ps (shortest), before the fourth tap
      - ≤ 560 ps at ss, ≥ 60 ps at ff
    * - mux2_fr
      - output 20–80 % (``ffe_streams``)
-     - 46.5 ps
-     - 56.1 ps
-     - 39.4 ps
+     - 57.5 ps
+     - 70.2 ps
+     - 39.4 ps, before the fourth tap
      - ≤ 60 ps at tt
    * - predrv
      - delay spread over taps and signs (``predrv``)
-     - 0.0005 ps
      - 0.004 ps
-     - 0.0002 ps
+     - 0.026 ps
+     - 0.0002 ps, before the fourth tap
      - ±3 ps
    * - predrv
      - delay spread over the six cell scales (``predrv``)
-     - 1.40 ps
-     - 4.25 ps
-     - 3.86 ps
+     - 1.43 ps
+     - 4.58 ps
+     - 3.86 ps, before the fourth tap
      - 5 ps at tt, 8 ps at ss
    * - predrv
      - load on a selected / idle stream pin (``predrv``)
-     - 2.29 / 2.29 fF
-     - 2.28 / 2.31 fF
-     - 2.31 / 2.31 fF
+     - 3.04 / 3.04 fF
+     - not rerun
+     - 2.31 / 2.31 fF, before the fourth tap
      - equal
    * - predrv
      - gate crossing, share of vdd (``predrv``)
      - 0.99
-     - 0.99
+     - 0.996
      - 0.99
      - near the top rail
    * - drv_sources
@@ -103,8 +103,13 @@ The block benches give the figures below, against the block budgets of the lane 
      - 0.97 ns
      - ≤ 5 ns
 
-These block figures were recorded on the schematic with the array's wire loads, before the output array
-was drawn, except in the rows that name their run. The figures that the review decks hold as rows are in
+The clkdiv, ser16, mux2_fr and predrv figures at tt and ss come from ``signoff sim benches/blocks.toml
+BENCH --corner C`` (``r2_clkdiv`` from ``signoff/truce.toml``) on the schematic with the fourth tap in
+place, and the ff figures of those rows that say so from the same benches before it. The mux2_fr edge
+rose from 46.5 to 57.5 ps at tt because the stream load in the deck is now the predriver's own pin
+inverter (0.8/1.6 µm, 3.0 fF a pin), where minimum inverters had stood in. The other block figures were
+recorded on the schematic with the array's wire loads, before the output array was drawn, except in the
+rows that name their run. The figures that the review decks hold as rows are in
 the results tables of the README.
 
 The ``r4_streams_short``, ``r2_clkdiv``, ``r8_headroom``, ``r9_cell``, ``r11_enable_step``,

@@ -4,15 +4,15 @@ Truce is a 3.0 GBd NRZ transmitter lane in SKY130 at 1.8 V (±5 %, −40 to 125 
 of switch and retimer chips. A 32-bit word enters at 93.75 MHz and is serialised at half rate. It leaves
 as a differential current-mode signal from a 16 mA segmented current-steering driver (3+5 segmentation)
 into 50 Ω near-end terminations, a package or board route and a 100 Ω far end. Registers assign each of
-the driver's twelve cells, with a sign, to the pre, main or post tap of a 3-tap FFE. Every block of the
+the driver's twelve cells, with a sign, to the pre, main, post or post2 tap of a 4-tap FFE. Every block of the
 data path is hand-written SPICE on the kit's 1.8 V devices, sized from gm/ID and delay tables that
 ngspice makes from the kit models.
 
 ```
- d[15:0] @187.5M           E, O @1.5G              pre/main/post @3G
+ d[15:0] @187.5M           E, O @1.5G              pre/main/post/post2 @3G
  ───────► ser16 (16:2 tree) ──────► ffe_streams ──────────────► predrv x12 ──► drv_array ──► padp/padn ──► route ──► far end
-              ▲ ck750 ck375 ck187     (hr_latch x7,    tap, sign     (switch pairs,    200 fF pads    100 Ω
-              │                        mux2_fr x3)     per cell       cascodes, sense   RLGC route     200 fF a side
+              ▲ ck750 ck375 ck187     (hr_latch x9,    tap, sign     (switch pairs,    200 fF pads    100 Ω
+              │                        mux2_fr x4)     per cell       cascodes, sense   RLGC route     200 fF a side
   ckpar ◄─ clkdiv ◄── ck, ckb 1.5 GHz                                 switches, terms)
                      iref ──► bias ──► drv_sources (units at 90 %, trim legs, fine cells, reference cell, offset legs)
   cmp_out ◄── trim_comp (300 Ω sense and reference resistors, StrongARM) ◄── sense switch of the unit under trim
