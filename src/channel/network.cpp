@@ -24,8 +24,8 @@ struct Branch {
 };
 
 // Series arm Za of one constant-resistance bridged-T. The shunt arm is its
-// dual R0^2 / Za, so each section is matched to 50 ohm at every frequency in
-// the differential mode.
+// dual R0^2 / Za, so each section is matched to R0 at every frequency in the
+// differential mode.
 // Reflections from the route's own impedance are therefore not reproduced,
 // only their effect on S21 between matched ports.
 struct Section {
@@ -37,6 +37,7 @@ struct Section {
 // Loss sections in cascade: copies of one fitted arm, then pole sections whose
 // series arm is a single inductor, then the delay line
 struct Network {
+    double impedance = port_impedance;  // R0 of the sections and z0 of the line
     double delay = 0.0;
     int sections = 0;
     Section section;
@@ -54,6 +55,17 @@ struct Shape {
     int elements = 0;
 };
 
+// What one group of loss sections is fitted to: a route between ports of the
+// given impedance, or, when whole is set, the whole route divided by the rest
+// of the network behind the group
+struct Target {
+    std::string name;
+    Route route;
+    double impedance = port_impedance;
+    const Route* whole = nullptr;
+    std::vector<Network> rest;
+};
+
 constexpr double check_low = 10e6;
 constexpr double check_high = 6e9;
 constexpr double fit_low = 1e6;
@@ -64,6 +76,14 @@ constexpr int most_sections = 8;
 constexpr int most_pole_sections = 32;
 constexpr int most_elements = 700;
 constexpr double pole_frequencies[] = {10e9, 14e9};
+constexpr double step_tolerance = 0.02;
+constexpr double carrier_loss = 0.1;  // Np at check_high, for loss sections of its own
+
+// Traces of one impedance in a row
+struct Run {
+    Route route;
+    double impedance = 0.0;
+};
 
 std::vector<double> log_grid(double low, double high, int points)
 {
@@ -102,6 +122,38 @@ double delay_at(const Route& route, double f_hz)
     return delay;
 }
 
+double delay_at(const Target& target, double f_hz)
+{
+    if (target.whole == nullptr) {
+        return delay_at(target.route, f_hz);
+    }
+    double delay = delay_at(*target.whole, f_hz);
+    for (const Network& stage : target.rest) {
+        delay -= stage.delay;
+    }
+    return delay;
+}
+
+// S21 of a route between matched ports of the given impedance
+Complex s21_between(const Route& route, double f_hz, double impedance)
+{
+    Abcd total = {1.0, 0.0, 0.0, 1.0};
+    for (const Trace& trace : route.traces) {
+        total = multiply(total, line_abcd(trace, f_hz));
+    }
+    return 2.0 / (total[0] + total[1] / impedance + total[2] * impedance + total[3]);
+}
+
+Complex cascade_s21(const std::vector<Network>& stages, double f_hz);
+
+Complex s21_target(const Target& target, double f_hz)
+{
+    if (target.whole == nullptr) {
+        return s21_between(target.route, f_hz, target.impedance);
+    }
+    return s21_analytic(*target.whole, f_hz) / cascade_s21(target.rest, f_hz);
+}
+
 // Elements of the whole subcircuit at most, both lines and the shunt arms
 int element_count(int sections, int count, int poles)
 {
@@ -116,14 +168,14 @@ Complex log_pole(double f_hz, double pole_frequency)
 
 // ln S21 with the delay and the pole sections taken out, phase unwrapped upward
 // from the lowest frequency
-std::vector<Complex> log_transfer(const Route& route, double delay,
+std::vector<Complex> log_transfer(const Target& target, double delay,
                                   const std::vector<double>& freqs, int poles = 0,
                                   double pole_frequency = 1.0)
 {
     std::vector<Complex> result;
     double previous = 0.0;
     for (double f : freqs) {
-        const Complex h = s21_analytic(route, f) * std::exp(Complex(0.0, 2 * pi * f * delay));
+        const Complex h = s21_target(target, f) * std::exp(Complex(0.0, 2 * pi * f * delay));
         double phase = std::arg(h);
         phase += 2 * pi * std::round((previous - phase) / (2 * pi));
         previous = phase;
@@ -227,7 +279,7 @@ bool fit_arm(const std::vector<double>& freqs, const std::vector<Complex>& targe
 
 // Best arm for a given section and pole count over all pole spans
 double fit_sections(const std::vector<double>& freqs, const std::vector<Complex>& transfer,
-                    int sections, int count, Section& best)
+                    double impedance, int sections, int count, Section& best)
 {
     static const std::vector<double> corners = log_grid(3e6, 3e10, 17);
 
@@ -235,9 +287,9 @@ double fit_sections(const std::vector<double>& freqs, const std::vector<Complex>
     std::vector<Complex> target;
     std::vector<double> weight;
     for (const Complex& value : transfer) {
-        const Complex arm = port_impedance * (std::exp(-value / double(sections)) - 1.0);
+        const Complex arm = impedance * (std::exp(-value / double(sections)) - 1.0);
         target.push_back(arm);
-        weight.push_back(sections / std::abs(port_impedance + arm));
+        weight.push_back(sections / std::abs(impedance + arm));
     }
 
     double lowest = std::numeric_limits<double>::infinity();
@@ -260,7 +312,7 @@ double fit_sections(const std::vector<double>& freqs, const std::vector<Complex>
                     continue;
                 }
                 const Complex fitted =
-                    -double(sections) * std::log(1.0 + series_arm(arm, freqs[i]) / port_impedance);
+                    -double(sections) * std::log(1.0 + series_arm(arm, freqs[i]) / impedance);
                 error = std::max(error, std::abs(fitted - transfer[i]));
             }
             if (error < lowest) {
@@ -274,18 +326,18 @@ double fit_sections(const std::vector<double>& freqs, const std::vector<Complex>
 
 // Golden-section search of the delay taken out, for one shape (Kiefer, "Sequential
 // minimax search for a maximum", Proceedings of the AMS 4, 1953)
-double best_delay(const Route& route, const std::vector<double>& freqs, const Shape& shape,
-                  double resolution = 0.2e-12)
+double best_delay(const Target& target, double impedance, const std::vector<double>& freqs,
+                  const Shape& shape, double resolution = 0.2e-12)
 {
     auto error_at = [&](double delay) {
         Section arm;
         return fit_sections(
-            freqs, log_transfer(route, delay, freqs, shape.poles, shape.pole_frequency),
-            shape.sections, shape.count, arm);
+            freqs, log_transfer(target, delay, freqs, shape.poles, shape.pole_frequency),
+            impedance, shape.sections, shape.count, arm);
     };
     const double ratio = (std::sqrt(5.0) - 1) / 2;
-    double low = delay_at(route, fit_high * 1e3);
-    double high = delay_at(route, fit_high);
+    double low = delay_at(target, fit_high * 1e3);
+    double high = delay_at(target, fit_high);
     double left = high - ratio * (high - low);
     double right = low + ratio * (high - low);
     double left_error = error_at(left);
@@ -317,18 +369,19 @@ double best_delay(const Route& route, const std::vector<double>& freqs, const Sh
 // a few fitted copies carry the loss shape. Both are constant-resistance bridged-T
 // sections (Zobel, "Distortion correction in electrical circuits with constant
 // resistance recurrent networks", Bell System Technical Journal 7, 1928).
-Network build(const Route& route)
+Network build(const Target& target, double impedance, double allowed)
 {
     const std::vector<double> freqs = log_grid(fit_low, fit_high, 160);
 
     // Use a bare line for a lossless route
     Network network;
-    network.delay = delay_at(route, fit_high);
+    network.impedance = impedance;
+    network.delay = delay_at(target, fit_high);
     double largest = 0.0;
-    for (const Complex& value : log_transfer(route, network.delay, freqs)) {
+    for (const Complex& value : log_transfer(target, network.delay, freqs)) {
         largest = std::max(largest, std::abs(value));
     }
-    if (largest < tolerance) {
+    if (largest < allowed) {
         return network;
     }
 
@@ -364,22 +417,24 @@ Network build(const Route& route)
             Shape probe = shape;
             probe.sections = shape.poles == 0 ? 4 : 2;
             probe.count = 4;
-            rough[group] = log_transfer(route, best_delay(route, freqs, probe, 2e-12), freqs,
-                                        shape.poles, shape.pole_frequency);
+            rough[group] =
+                log_transfer(target, best_delay(target, impedance, freqs, probe, 2e-12), freqs,
+                             shape.poles, shape.pole_frequency);
         }
         Section arm;
-        double error = fit_sections(freqs, rough[group], shape.sections, shape.count, arm);
+        double error =
+            fit_sections(freqs, rough[group], impedance, shape.sections, shape.count, arm);
         closest = std::min(closest, error);
-        if (error > 4 * tolerance) {
+        if (error > 4 * allowed) {
             continue;
         }
 
-        const double delay = best_delay(route, freqs, shape);
+        const double delay = best_delay(target, impedance, freqs, shape);
         error = fit_sections(
-            freqs, log_transfer(route, delay, freqs, shape.poles, shape.pole_frequency),
-            shape.sections, shape.count, arm);
+            freqs, log_transfer(target, delay, freqs, shape.poles, shape.pole_frequency),
+            impedance, shape.sections, shape.count, arm);
         closest = std::min(closest, error);
-        if (error < tolerance) {
+        if (error < allowed) {
             network.delay = delay;
             network.sections = shape.sections;
             network.section = arm;
@@ -390,19 +445,171 @@ Network build(const Route& route)
         }
     }
     if (network.sections == 0) {
-        throw std::runtime_error("route " + route.name + ": no network within " +
-                                 std::to_string(tolerance) + " of ln S21, closest " +
+        throw std::runtime_error("route " + target.name + ": no network within " +
+                                 std::to_string(allowed) + " of ln S21, closest " +
                                  std::to_string(closest));
     }
     return network;
 }
 
+// Split the route where sqrt(L / C) steps by more than step_tolerance from the
+// first trace of a run, and give each run the impedance of its total L and C
+std::vector<Run> split_runs(const Route& route)
+{
+    std::vector<Run> runs;
+    double first = 0.0;
+    for (const Trace& trace : route.traces) {
+        const double impedance = std::sqrt(trace.inductance / trace.capacitance);
+        if (runs.empty() || std::abs(impedance / first - 1.0) > step_tolerance) {
+            Run run;
+            run.route.name = route.name + " from " + trace.name;
+            runs.push_back(run);
+            first = impedance;
+        }
+        runs.back().route.traces.push_back(trace);
+    }
+
+    for (Run& run : runs) {
+        double inductance = 0.0;
+        double capacitance = 0.0;
+        for (const Trace& trace : run.route.traces) {
+            inductance += trace.inductance * trace.length;
+            capacitance += trace.capacitance * trace.length;
+        }
+        run.impedance = std::sqrt(inductance / capacitance);
+    }
+    return runs;
+}
+
+// S21 of the loss sections of one stage, without its line
+Complex loss_transfer(const Network& network, double f_hz)
+{
+    Complex s21 = 1.0;
+    for (int s = 0; s < network.sections; ++s) {
+        s21 /= 1.0 + series_arm(network.section, f_hz) / network.impedance;
+    }
+    if (network.poles > 0) {
+        s21 *= std::exp(double(network.poles) * log_pole(f_hz, network.pole_frequency));
+    }
+    return s21;
+}
+
+// Stages in cascade between 50 ohm ports, each a matched two-port then its line
+Complex cascade_s21(const std::vector<Network>& stages, double f_hz)
+{
+    Abcd total = {1.0, 0.0, 0.0, 1.0};
+    for (const Network& stage : stages) {
+        const Complex h = loss_transfer(stage, f_hz);
+        const double z = stage.impedance;
+        const Complex even = (1.0 / h + h) / 2.0;
+        const Complex odd = (1.0 / h - h) / 2.0;
+        total = multiply(total, {even, z * odd, odd / z, even});
+
+        const double theta = 2 * pi * f_hz * stage.delay;
+        const Complex j(0.0, 1.0);
+        total = multiply(total, {std::cos(theta), j * z * std::sin(theta),
+                                 j * std::sin(theta) / z, std::cos(theta)});
+    }
+    return s21_from_abcd(total);
+}
+
+// Worst |ln S21| error of the stages against the analytic route over the check
+// band. The step is fine enough to follow the ripple of the steps and to unwrap
+// the phase of the ratio.
+double cascade_error(const Route& route, const std::vector<Network>& stages)
+{
+    const double step = 5e6;
+    double worst = 0.0;
+    double previous = 0.0;
+    for (double f = check_low; f <= check_high * (1 + 1e-9); f += step) {
+        const Complex ratio = cascade_s21(stages, f) / s21_analytic(route, f);
+        double phase = std::arg(ratio);
+        phase += 2 * pi * std::round((previous - phase) / (2 * pi));
+        previous = phase;
+        worst = std::max(worst, std::abs(Complex(std::log(std::abs(ratio)), phase)));
+    }
+    return worst;
+}
+
+// Fit a route whose runs differ in impedance. Each run becomes a lossless line of
+// its own impedance, so the steps between the lines reflect as the route does.
+// The lines take the delay of their run at the top of the dielectric model,
+// which is the least it can have, so whatever delay is left over is never negative.
+// A lossy interior run gets loss sections of its own, matched at its impedance,
+// because its loss damps the echoes between its steps. A short connector or via
+// gets none.
+// Everything else goes into one group of sections at the near end, matched to the
+// 50 ohm port, and fitted to the analytic S21 divided by the S21 of all that
+// follows. A matched two-port at the port multiplies S21 exactly, so the network
+// is as close to the route as that one fit is, and the complex line impedances at
+// low frequency, which matched sections at each run's impedance miss by up to
+// 0.03 of ln S21, end up in it too.
+std::vector<Network> build_stages(const Route& route, const std::vector<Run>& runs)
+{
+    std::vector<Network> rest;
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        const Run& run = runs[i];
+        const bool interior = i > 0 && i + 1 < runs.size();
+        const double loss = -std::log(std::abs(s21_between(run.route, check_high, run.impedance)));
+
+        // Fit a lossy interior run on its own
+        if (interior && loss >= carrier_loss) {
+            Target target;
+            target.name = run.route.name;
+            target.route = run.route;
+            target.impedance = run.impedance;
+            rest.push_back(build(target, run.impedance, tolerance));
+            continue;
+        }
+
+        Network line;
+        line.impedance = run.impedance;
+        line.delay = delay_at(run.route, fit_high * 1e3);
+        rest.push_back(line);
+    }
+
+    // Fit the near-end group, tighter each round the check misses between fit points
+    Target target;
+    target.name = route.name;
+    target.whole = &route;
+    target.rest = rest;
+    double allowed = tolerance;
+    double error = 0.0;
+    for (int round = 0; round < 3; ++round) {
+        std::vector<Network> stages = {build(target, port_impedance, allowed)};
+        stages.insert(stages.end(), rest.begin(), rest.end());
+        error = cascade_error(route, stages);
+        if (error < tolerance) {
+            return stages;
+        }
+        allowed *= 0.8;
+    }
+    throw std::runtime_error("route " + route.name + ": no network within " +
+                             std::to_string(tolerance) + " of ln S21, closest " +
+                             std::to_string(error));
+}
+
+// Keep the single matched network of a route of one impedance, whose written
+// form must not change
+std::vector<Network> build(const Route& route)
+{
+    const std::vector<Run> runs = split_runs(route);
+    if (runs.size() == 1 &&
+        std::abs(runs.front().impedance / port_impedance - 1.0) <= step_tolerance) {
+        Target target;
+        target.name = route.name;
+        target.route = route;
+        return {build(target, port_impedance, tolerance)};
+    }
+    return build_stages(route, runs);
+}
+
 // Keep the last network, s21_network is called once per frequency
-Network cached_build(const Route& route)
+std::vector<Network> cached_build(const Route& route)
 {
     static std::mutex lock;
     static std::string key;
-    static Network network;
+    static std::vector<Network> stages;
 
     std::ostringstream text;
     text.precision(17);
@@ -415,10 +622,15 @@ Network cached_build(const Route& route)
 
     const std::lock_guard<std::mutex> guard(lock);
     if (text.str() != key) {
-        network = build(route);
+        stages = build(route);
         key = text.str();
     }
-    return network;
+    return stages;
+}
+
+bool single(const std::vector<Network>& stages)
+{
+    return stages.size() == 1 && stages.front().impedance == port_impedance;
 }
 
 std::string format(double value)
@@ -441,10 +653,10 @@ public:
              << '\n';
     }
 
-    void line(const std::string& from, const std::string& to, double delay)
+    void line(const std::string& from, const std::string& to, double impedance, double delay)
     {
         out_ << 'T' << prefix_ << ++elements_ << ' ' << from << " ref " << to
-             << " ref z0=" << format(port_impedance) << " td=" << format(delay) << " rel=10\n";
+             << " ref z0=" << format(impedance) << " td=" << format(delay) << " rel=10\n";
     }
 
     int elements() const { return elements_; }
@@ -458,10 +670,9 @@ private:
 };
 
 // Through path of one bridged-T section, returns the middle node
-std::string write_through(GroupWriter& writer, const Section& arm, const std::string& at,
-                          const std::string& next)
+std::string write_through(GroupWriter& writer, const Section& arm, double r0,
+                          const std::string& at, const std::string& next)
 {
-    const double r0 = port_impedance;
     const std::string middle = writer.node();
 
     // Bridged-T resistors
@@ -495,10 +706,9 @@ std::string write_through(GroupWriter& writer, const Section& arm, const std::st
 // Place one shunt arm across the pair at twice the dual impedance instead of one
 // to ref a side, to avoid a DC path to ground. This is exact for the differential
 // mode, whose midpoint is a virtual ground.
-void write_shunt(GroupWriter& writer, const Section& arm, const std::string& positive,
-                 const std::string& negative)
+void write_shunt(GroupWriter& writer, const Section& arm, double r0,
+                 const std::string& positive, const std::string& negative)
 {
-    const double r0 = port_impedance;
     if (arm.resistance > 0) {
         writer.element('R', positive, negative, 2 * r0 * r0 / arm.resistance);
     }
@@ -516,42 +726,67 @@ void write_shunt(GroupWriter& writer, const Section& arm, const std::string& pos
 Section pole_arm(const Network& network)
 {
     Section arm;
-    arm.inductance = port_impedance / (2 * pi * network.pole_frequency);
+    arm.inductance = network.impedance / (2 * pi * network.pole_frequency);
     return arm;
 }
 
 NetworkSize emit(std::ostream& out, const Route& route, const std::string& subckt)
 {
-    const Network network = cached_build(route);
-    const int total = network.sections + network.poles;
+    const std::vector<Network> stages = cached_build(route);
+    int total = 0;
+    for (const Network& stage : stages) {
+        total += stage.sections + stage.poles;
+    }
 
     out << "* Route " << route.name << " (generated), " << total << " bridged-T section"
-        << (total == 1 ? "" : "s") << " and 50 ohm lossless lines\n";
+        << (total == 1 ? "" : "s");
+    if (single(stages)) {
+        out << " and 50 ohm lossless lines\n";
+    } else {
+        out << " and lossless lines of";
+        for (std::size_t i = 0; i < stages.size(); ++i) {
+            out << (i == 0 ? " " : i + 1 == stages.size() ? " and " : ", ")
+                << format(stages[i].impedance);
+        }
+        out << " ohm\n";
+    }
     out << ".subckt " << subckt << " inp inn outp outn ref\n";
     GroupWriter positive(out, "p");
     GroupWriter negative(out, "n");
     GroupWriter shunt(out, "d");
 
-    // Sections in cascade, shunt arms across the pair
-    std::vector<Section> arms(network.sections, network.section);
-    arms.insert(arms.end(), network.poles, pole_arm(network));
     std::string at_positive = "inp";
     std::string at_negative = "inn";
-    for (const Section& arm : arms) {
-        const std::string next_positive = positive.node();
-        const std::string next_negative = negative.node();
-        const std::string middle_positive =
-            write_through(positive, arm, at_positive, next_positive);
-        const std::string middle_negative =
-            write_through(negative, arm, at_negative, next_negative);
-        write_shunt(shunt, arm, middle_positive, middle_negative);
-        at_positive = next_positive;
-        at_negative = next_negative;
-    }
+    for (std::size_t i = 0; i < stages.size(); ++i) {
+        const Network& network = stages[i];
 
-    // Delay lines
-    positive.line(at_positive, "outp", network.delay);
-    negative.line(at_negative, "outn", network.delay);
+        // Sections in cascade, shunt arms across the pair
+        std::vector<Section> arms(network.sections, network.section);
+        arms.insert(arms.end(), network.poles, pole_arm(network));
+        for (const Section& arm : arms) {
+            const std::string next_positive = positive.node();
+            const std::string next_negative = negative.node();
+            const std::string middle_positive =
+                write_through(positive, arm, network.impedance, at_positive, next_positive);
+            const std::string middle_negative =
+                write_through(negative, arm, network.impedance, at_negative, next_negative);
+            write_shunt(shunt, arm, network.impedance, middle_positive, middle_negative);
+            at_positive = next_positive;
+            at_negative = next_negative;
+        }
+
+        // Delay lines, none where the near-end group keeps no delay
+        const bool last = i + 1 == stages.size();
+        if (!last && network.delay <= 0) {
+            continue;
+        }
+        const std::string end_positive = last ? "outp" : positive.node();
+        const std::string end_negative = last ? "outn" : negative.node();
+        positive.line(at_positive, end_positive, network.impedance, network.delay);
+        negative.line(at_negative, end_negative, network.impedance, network.delay);
+        at_positive = end_positive;
+        at_negative = end_negative;
+    }
     out << ".ends " << subckt << '\n';
 
     NetworkSize size;
@@ -565,7 +800,12 @@ NetworkSize emit(std::ostream& out, const Route& route, const std::string& subck
 
 std::complex<double> s21_network(const Route& route, double f_hz)
 {
-    const Network network = cached_build(route);
+    const std::vector<Network> stages = cached_build(route);
+    if (!single(stages)) {
+        return cascade_s21(stages, f_hz);
+    }
+
+    const Network& network = stages.front();
     Complex s21 = std::exp(Complex(0.0, -2 * pi * f_hz * network.delay));
     for (int s = 0; s < network.sections; ++s) {
         s21 /= 1.0 + series_arm(network.section, f_hz) / port_impedance;

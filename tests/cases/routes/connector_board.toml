@@ -1,18 +1,5 @@
-# Package, board, a 70 ohm connector and more board, 14 dB at 1.5 GHz
+# Board, a 70 ohm connector and more board, 14 dB at 1.5 GHz
 name = "connector_board"
-
-# Fine-line package stripline, 6 um by 5 um copper in build-up film (er 3.3)
-[[trace]]
-name = "package"
-dc_resistance = 573.0          # ohm/m
-skin_resistance = 420.0        # ohm/m at 1 GHz
-inductance = 303.0e-9          # H/m
-capacitance = 121.2e-12        # F/m at reference_frequency
-loss_tangent = 0.020
-reference_frequency = 1.0e9    # Hz
-dielectric_low = 1.0e3         # Hz
-dielectric_high = 1.0e12       # Hz
-length = 0.0443                # m
 
 # Board stripline before the connector, 89 um by 17 um copper in FR-4 (er 4.2)
 [[trace]]
@@ -25,7 +12,7 @@ loss_tangent = 0.022
 reference_frequency = 1.0e9    # Hz
 dielectric_low = 1.0e3         # Hz
 dielectric_high = 1.0e12       # Hz
-length = 0.3457                # m
+length = 0.4940                # m
 
 # Board-to-board connector with its footprint, 70 ohm pin pair of 0.3 mm by 0.2 mm phosphor bronze in LCP (er 3.5)
 [[trace]]
@@ -51,4 +38,4 @@ loss_tangent = 0.022
 reference_frequency = 1.0e9    # Hz
 dielectric_low = 1.0e3         # Hz
 dielectric_high = 1.0e12       # Hz
-length = 0.3457                # m
+length = 0.4940                # m
