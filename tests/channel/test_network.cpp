@@ -239,3 +239,18 @@ TEST_CASE("A route on a lossier board gets a network that follows it")
 {
     check_case("fit_lossy_board");
 }
+
+TEST_CASE("A board route with a 70 ohm connector gets a network that follows it")
+{
+    check_case("connector_board");
+}
+
+TEST_CASE("A route with 38 ohm vias gets a network that follows it")
+{
+    check_case("via_board");
+}
+
+TEST_CASE("A 20 dB route with a 70 ohm connector gets a network that follows it")
+{
+    check_case("connector_20db");
+}

@@ -4,8 +4,10 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <complex>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -241,5 +243,112 @@ TEST_CASE("The project routes keep their small networks")
         std::cout << "route: " << name << " network has " << size.sections << " sections and "
                   << size.elements << " elements, at most " << elements << " allowed\n";
         CHECK(size.elements <= elements);
+    }
+}
+
+namespace {
+
+truce::Route case_route(const std::string& name)
+{
+    return truce::read_route(source_dir + "/tests/cases/routes/" + name + ".toml");
+}
+
+// Worst |ln S21| error of the network against the analytic line, 10 MHz to 6 GHz,
+// with the phase of the ratio unwrapped on a grid fine enough for the echoes
+double worst_log_error(const truce::Route& route)
+{
+    double worst = 0.0;
+    double previous = 0.0;
+    for (double f = 10e6; f <= 6e9 + 1.0; f += 5e6) {
+        const std::complex<double> ratio = truce::s21_network(route, f) / truce::s21_analytic(route, f);
+        double phase = std::arg(ratio);
+        phase += 2 * std::numbers::pi * std::round((previous - phase) / (2 * std::numbers::pi));
+        previous = phase;
+        worst = std::max(worst, std::abs(std::complex<double>(std::log(std::abs(ratio)), phase)));
+    }
+    return worst;
+}
+
+// z0 of every T line in a written subcircuit
+std::vector<double> line_impedances(const std::string& text)
+{
+    std::vector<double> impedances;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        const std::size_t at = line.find(" z0=");
+        if (!line.empty() && line[0] == 'T' && at != std::string::npos) {
+            impedances.push_back(std::stod(line.substr(at + 4)));
+        }
+    }
+    return impedances;
+}
+
+// Lossless 50, 70 and 50 ohm lines, the middle one a quarter wave at 1 GHz
+truce::Route lossless_step()
+{
+    truce::Route route;
+    route.name = "lossless_step";
+    for (double impedance : {50.0, 70.0, 50.0}) {
+        truce::Trace trace;
+        const double delay = 1 / std::sqrt(4.2) / 299792458.0;  // s/m
+        trace.inductance = impedance * delay;
+        trace.capacitance = delay / impedance;
+        trace.length = 0.1;
+        route.traces.push_back(trace);
+    }
+    route.traces[1].length = 0.25 / (1e9 * route.traces[1].inductance / 70.0);
+    return route;
+}
+
+}  // namespace
+
+TEST_CASE("Networks of routes with impedance steps follow the analytic S21")
+{
+    for (const char* name : {"connector_board", "via_board", "connector_20db"}) {
+        const truce::Route route = case_route(name);
+        const truce::NetworkSize size = truce::network_size(route);
+        const double worst = worst_log_error(route);
+        std::cout << "route: " << name << " loses " << loss_db(route, 1.5e9)
+                  << " dB at 1.5 GHz, network of " << size.sections << " sections, "
+                  << size.elements << " elements and " << size.nodes
+                  << " nodes, worst ln S21 error " << worst << '\n';
+        CHECK(worst <= 0.015);
+    }
+}
+
+TEST_CASE("A 70 ohm connector between two board sections gets a network")
+{
+    const truce::Route route = case_route("connector_board");
+    std::ostringstream out;
+    REQUIRE_NOTHROW(truce::write_spice(out, route, "route"));
+    const std::vector<double> impedances = line_impedances(out.str());
+    std::cout << "route: connector_board network has " << impedances.size() << " lines\n";
+
+    // The connector is a line of its own impedance between board lines
+    REQUIRE(impedances.size() >= 6);
+    CHECK(*std::max_element(impedances.begin(), impedances.end()) ==
+          Catch::Approx(70.0).epsilon(0.01));
+    CHECK(*std::min_element(impedances.begin(), impedances.end()) ==
+          Catch::Approx(50.0).epsilon(0.01));
+    CHECK(std::abs(loss_db(route, 1.5e9) - 14.0) <= 0.1);
+}
+
+TEST_CASE("A lossless quarter-wave 70 ohm section gives its known dip in S21")
+{
+    // At a quarter wave the section shows 70^2 / 50 ohm to the source
+    const truce::Route route = lossless_step();
+    const double load = 70.0 * 70.0 / 50.0;
+    const double reflection = (load - 50.0) / (load + 50.0);
+    const double expected = std::sqrt(1 - reflection * reflection);
+    const double dip = std::abs(truce::s21_network(route, 1e9));
+    std::cout << "route: lossless step, |S21| at the quarter wave " << dip << ", expected "
+              << expected << '\n';
+    CHECK(std::abs(truce::s21_analytic(route, 1e9)) == Catch::Approx(expected).margin(1e-6));
+    CHECK(dip == Catch::Approx(expected).margin(1e-6));
+
+    // Both agree everywhere, with no loss to fit
+    for (double f : {1e7, 3e8, 2e9, 4.5e9, 6e9}) {
+        CHECK(std::abs(truce::s21_network(route, f) - truce::s21_analytic(route, f)) < 1e-6);
     }
 }
