@@ -40,8 +40,11 @@ std::complex<double> s21_analytic(const Route& route, double f_hz);
 // outp and inn to outn, ref is ground. The pair is a cascade of 100 ohm
 // differential bridged-T sections fitted to S21 with the delay taken out, with
 // their shunt arms across the pair, followed by a lossless T line a side
-// carrying that delay. The differential S21 between 100 ohm ports equals the
-// single-ended S21 of one line. Neither line has a DC path to ref.
+// carrying that delay. A route whose sections differ in impedance becomes
+// lossless lines of each run's impedance, with matched sections in front of the
+// lossy interior runs and one fitted group at the near end. The differential S21
+// between 100 ohm ports equals the single-ended S21 of one line. Neither line has
+// a DC path to ref.
 void write_spice(std::ostream& out, const Route& route, const std::string& subckt);
 
 // Exact differential S21 of the network that write_spice writes, matched

@@ -20,7 +20,11 @@ void usage()
                  "                 FILE, or to stdout when FILE is -\n"
                  "  --stop HZ      last frequency of the S21 table (6e9)\n"
                  "  --points N     points of the S21 table, linear from stop/N (200)\n"
-                 "  --info         print loss at 1.5 GHz, delay and network size to stderr\n";
+                 "  --info         print loss at 1.5 GHz, delay and network size to stderr\n"
+                 "Sections that differ in impedance from their neighbours are written as lossless\n"
+                 "lines of their own impedance, so the network reflects at the steps as the route\n"
+                 "does. The network is within 0.015 of ln S21 from 10 MHz to 6 GHz, or none is\n"
+                 "written and the exit status is 1.\n";
 }
 
 void write_s21(std::ostream& out, const truce::Route& route, double stop, int points)

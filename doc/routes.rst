@@ -1,0 +1,152 @@
+Routes
+======
+
+A route is a cascade of uniform single-ended traces, each given by its RLGC values per metre and its
+length. The pair is balanced and uncoupled, so one trace of the file stands for both sides of the pair.
+The route tool ``truce_route`` (``src/channel``) reads such a file and writes the route as a SPICE
+subcircuit for the lane deck, and the link model reads the same file and solves it as exact lines.
+
+Route files
+-----------
+
+A route file is TOML with a ``name`` and one ``[[trace]]`` table for each section, from the driver pads
+to the far end. Give each section a comment line that says what it is and where its values come from
+(geometry and dielectric constant), as the files in ``channel/`` and ``tests/cases/routes/`` do. Unknown
+keys are refused, so a misspelt key stops the tool.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Key
+     - Unit
+     - Meaning
+   * - ``dc_resistance``
+     - ohm/m
+     - resistance at DC
+   * - ``skin_resistance``
+     - ohm/m
+     - skin resistance at 1 GHz, scaled with the square root of frequency
+   * - ``inductance``
+     - H/m
+     - external inductance
+   * - ``capacitance``
+     - F/m
+     - capacitance at ``reference_frequency``
+   * - ``loss_tangent``
+     -
+     - loss tangent at ``reference_frequency``, below 0.2
+   * - ``reference_frequency``
+     - Hz
+     - 1e9 unless given
+   * - ``dielectric_low``, ``dielectric_high``
+     - Hz
+     - corners of the Djordjevic-Sarkar dielectric, 1e3 and 1e12 unless given
+   * - ``length``
+     - m
+     - length of the section
+
+Running the tool
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Option
+     - Output
+   * - ``--subckt NAME``
+     - the network as ``.subckt NAME inp inn outp outn ref`` on stdout
+   * - ``--s21 FILE``
+     - analytic and network S21 in dB and degrees, to FILE or to stdout for ``-``
+   * - ``--stop HZ``, ``--points N``
+     - last frequency (6e9) and number of points (200) of the S21 table
+   * - ``--info``
+     - loss at 1.5 GHz, delay, sections, elements and internal nodes on stderr
+
+For example, ``build/bin/truce_route channel/long.toml --subckt route_long --info`` writes the long
+route. The tool exits with status 1 and names the closest error when it finds no network.
+
+Network
+-------
+
+The network is accurate to 0.015 of ln S21 (in nepers and radians) against the analytic S21 between
+matched ports from 10 MHz to 6 GHz. In ngspice its differential S21 stays within 0.3 dB of the analytic
+line to 6 GHz, and its response to a 333 ps pulse stays within 2 % of the peak and 1 % rms of the
+inverse FFT of the analytic S21. Neither line of the pair has a DC path to ``ref``.
+
+When every section is within 2 % of 50 ohm (``sqrt(L/C)``), as on the project's two routes, the network
+is a cascade of constant-resistance bridged-T sections matched to 50 ohm and fitted to S21 with the
+delay taken out, followed by one 50 ohm lossless T line a side (``rel=10``) that carries the delay. The
+tool searches shapes from the smallest element count upward and keeps the first that fits.
+
+A matched network cannot reflect, so it cannot follow a route whose sections differ in impedance, such
+as a 70 ohm connector or a 38 ohm via. For such a route the tool splits the traces into runs of one
+impedance and writes each run as a lossless line of that impedance, so the reflections at the steps come
+out of the circuit itself. The network is built in three parts:
+
+1. A lossy run between two other runs gets bridged-T sections of its own, matched at its impedance,
+   because its loss damps the echoes between the steps on either side of it. A run that loses less
+   than 0.1 Np at 6 GHz (a connector or a via) gets none.
+2. The lines of the other runs take their delay at the top of the dielectric model, the least they can
+   have.
+3. One group of sections at the near end, matched to the 50 ohm port, carries the rest. It is fitted to
+   the analytic S21 divided by the S21 of everything behind it. Because a matched two-port at the port
+   multiplies S21 exactly, this one fit sets the accuracy of the whole network, and it also takes up the
+   complex line impedance of lossy traces at low frequency.
+
+The network is checked against the analytic S21 every 5 MHz before it is written, so that echoes
+between the fit frequencies are seen.
+
+Results
+-------
+
+Every figure comes from the analytic line and the written network (``build/bin/test_channel``, the
+tests named in the last column) and from ngspice runs of the written network in the same tests. The
+project routes and the earlier test routes are written exactly as before the steps were handled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 10 10 12 12 18
+
+   * - Route
+     - Loss at 1.5 GHz
+     - Sections
+     - Elements
+     - Nodes
+     - Worst ln S21 error
+     - ac error in ngspice
+     - Pulse rms error
+   * - ``connector_board``
+     - 14.02 dB
+     - 10
+     - 132
+     - 74
+     - 0.0138
+     - 0.117 dB
+     - 0.137 % of peak
+   * - ``via_board``
+     - 14.00 dB
+     - 10
+     - 124
+     - 72
+     - 0.0136
+     - 0.113 dB
+     - 0.083 % of peak
+   * - ``connector_20db``
+     - 20.00 dB
+     - 12
+     - 146
+     - 82
+     - 0.0143
+     - 0.117 dB
+     - 0.053 % of peak
+
+Limits
+------
+
+Lossless lines reflect as the route does only where each trace is close to its nominal impedance. The
+fine-line package (573 ohm/m at DC) is far from it below about 1 GHz, so its echo with a step is not
+reproduced. A 14 dB route of package, 0.35 m of board, a 20 mm connector at 70 ohm and 0.35 m of board
+comes within 0.0177 of ln S21 only, and the tool refuses it. With 0.57 m of board on each side
+(``connector_20db``) the echo is damped enough to fit.
