@@ -338,6 +338,10 @@ double best_delay(const Target& target, double impedance, const std::vector<doub
     const double ratio = (std::sqrt(5.0) - 1) / 2;
     double low = delay_at(target, fit_high * 1e3);
     double high = delay_at(target, fit_high);
+
+    // Keep the delay written as a line from going negative. A near-end group can
+    // reach below zero when a lossy interior run took more delay than its least.
+    low = std::max(low, 0.0);
     double left = high - ratio * (high - low);
     double right = low + ratio * (high - low);
     double left_error = error_at(left);
@@ -578,6 +582,11 @@ std::vector<Network> build_stages(const Route& route, const std::vector<Run>& ru
     for (int round = 0; round < 3; ++round) {
         std::vector<Network> stages = {build(target, port_impedance, allowed)};
         stages.insert(stages.end(), rest.begin(), rest.end());
+
+        // Drop a near-end delay that is only rounding, as on a lossless route
+        if (stages.front().delay < 1e-15) {
+            stages.front().delay = 0.0;
+        }
         error = cascade_error(route, stages);
         if (error < tolerance) {
             return stages;

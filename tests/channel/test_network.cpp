@@ -254,3 +254,21 @@ TEST_CASE("A 20 dB route with a 70 ohm connector gets a network that follows it"
 {
     check_case("connector_20db");
 }
+
+TEST_CASE("A lossless quarter-wave 70 ohm section keeps its dip in ac")
+{
+    // The dip is 0.48 dB, above the 0.3 dB that check_ac allows, so a network
+    // that does not reflect at the steps fails here
+    truce::Route route;
+    route.name = "lossless_step";
+    const double delay = 1 / std::sqrt(4.2) / 299792458.0;  // s/m
+    for (double impedance : {50.0, 70.0, 50.0}) {
+        truce::Trace trace;
+        trace.inductance = impedance * delay;
+        trace.capacitance = delay / impedance;
+        trace.length = 0.1;
+        route.traces.push_back(trace);
+    }
+    route.traces[1].length = 0.25 / (1e9 * delay);
+    check_ac("lossless_step", route);
+}
