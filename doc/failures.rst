@@ -246,6 +246,17 @@ No network for a lossier route
    went from 274 to 100 elements, 2 cm and 1 m fits in 126 and 2 cm and 1.5 m (22.4 dB) in 236. Three
    routes in ``tests/cases/routes`` run the ac, pulse and DC tests.
 
+No network for a route with a connector
+   ``truce_route`` wrote no network for 0.49 m of board, a 20 mm connector at 70 ohm and 0.49 m of
+   board (14 dB at 1.5 GHz, closest 0.020 of ln S21 against 0.015). A cascade of matched sections
+   cannot reflect, and the two steps of the connector put an echo into S21 that no smooth fit follows.
+   Each run of one impedance is now a lossless line of that impedance, so the steps reflect in the
+   circuit itself. Matched sections at each run's own impedance then still missed by up to 0.03 of
+   ln S21 at low frequency, where the lossy lines' impedance is complex and no longer that of their
+   run. One group of sections matched to the port now takes everything but the lines and the lossy
+   interior runs, fitted to the analytic S21 divided by that of the rest of the network. The route
+   fits in 132 elements within 0.0138.
+
 Lane bench
 ----------
 

@@ -101,9 +101,10 @@ between the fit frequencies are seen.
 Results
 -------
 
-Every figure comes from the analytic line and the written network (``build/bin/test_channel``, the
-tests named in the last column) and from ngspice runs of the written network in the same tests. The
-project routes and the earlier test routes are written exactly as before the steps were handled.
+The figures below come from ``build/bin/test_channel`` on commit f736cff. The worst ln S21 error
+compares ``s21_network`` with ``s21_analytic`` every 5 MHz from 10 MHz to 6 GHz. The ac error and the
+pulse error come from ngspice runs of the written network against the analytic line. The project
+routes and the earlier test routes are written byte for byte as before the steps were handled.
 
 .. list-table::
    :header-rows: 1
@@ -130,9 +131,9 @@ project routes and the earlier test routes are written exactly as before the ste
      - 10
      - 124
      - 72
-     - 0.0136
+     - 0.0142
      - 0.113 dB
-     - 0.083 % of peak
+     - 0.087 % of peak
    * - ``connector_20db``
      - 20.00 dB
      - 12
@@ -148,5 +149,6 @@ Limits
 Lossless lines reflect as the route does only where each trace is close to its nominal impedance. The
 fine-line package (573 ohm/m at DC) is far from it below about 1 GHz, so its echo with a step is not
 reproduced. A 14 dB route of package, 0.35 m of board, a 20 mm connector at 70 ohm and 0.35 m of board
-comes within 0.0177 of ln S21 only, and the tool refuses it. With 0.57 m of board on each side
+comes within 0.0177 of ln S21 only (``truce_route ROUTE --info`` on commit f736cff), and the tool
+refuses it. With 0.57 m of board on each side
 (``connector_20db``) the echo is damped enough to fit.
