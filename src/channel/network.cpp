@@ -44,6 +44,8 @@ struct Network {
     int poles = 0;
     double pole_frequency = 0.0;  // Hz, of each pole section, R0 / (2 pi L)
     double error = 0.0;           // worst |ln S21 error| over the check band
+    int cells = 0;                // line pieces with lumped loss, in place of sections
+    Section cell_arm;             // series loss between two pieces
 };
 
 // One shape of network tried by the search
@@ -77,12 +79,14 @@ constexpr int most_pole_sections = 32;
 constexpr int most_elements = 700;
 constexpr double pole_frequencies[] = {10e9, 14e9};
 constexpr double step_tolerance = 0.02;
+constexpr double ladder_departure = 0.05;
 constexpr double carrier_loss = 0.1;  // Np at check_high, for loss sections of its own
 
 // Traces of one impedance in a row
 struct Run {
     Route route;
     double impedance = 0.0;
+    bool ladder = false;
 };
 
 std::vector<double> log_grid(double low, double high, int points)
@@ -456,17 +460,31 @@ Network build(const Target& target, double impedance, double allowed)
     return network;
 }
 
+// A trace whose own impedance at 1 GHz is off sqrt(L / C) by more than
+// ladder_departure, as on the fine-line package, reflects in a way no lossless
+// line can
+bool departs(const Trace& trace)
+{
+    const Complex own = std::sqrt(series_impedance(trace, 1e9) / shunt_admittance(trace, 1e9));
+    return std::abs(std::abs(own) / std::sqrt(trace.inductance / trace.capacitance) - 1.0) >
+           ladder_departure;
+}
+
 // Split the route where sqrt(L / C) steps by more than step_tolerance from the
-// first trace of a run, and give each run the impedance of its total L and C
-std::vector<Run> split_runs(const Route& route)
+// first trace of a run, and give each run the impedance of its total L and C.
+// With ladders, a trace that departs is a run of its own.
+std::vector<Run> split_runs(const Route& route, bool ladders)
 {
     std::vector<Run> runs;
     double first = 0.0;
     for (const Trace& trace : route.traces) {
         const double impedance = std::sqrt(trace.inductance / trace.capacitance);
-        if (runs.empty() || std::abs(impedance / first - 1.0) > step_tolerance) {
+        const bool ladder = ladders && departs(trace);
+        if (runs.empty() || ladder || runs.back().ladder ||
+            std::abs(impedance / first - 1.0) > step_tolerance) {
             Run run;
             run.route.name = route.name + " from " + trace.name;
+            run.ladder = ladder;
             runs.push_back(run);
             first = impedance;
         }
@@ -483,6 +501,55 @@ std::vector<Run> split_runs(const Route& route)
         run.impedance = std::sqrt(inductance / capacitance);
     }
     return runs;
+}
+
+// Series arm with every element halved, for the end cells of a ladder
+Section half(const Section& arm)
+{
+    Section result = arm;
+    result.resistance /= 2;
+    result.inductance /= 2;
+    for (Branch& branch : result.branches) {
+        branch.resistance /= 2;
+        branch.inductance /= 2;
+    }
+    return result;
+}
+
+// Write a departing trace as pieces of lossless line with its series loss lumped
+// between them, half of it at each end, so the loss reflects along the trace as
+// it does on the lossy line. The skin resistance is fitted by one R-L branch at
+// 1 GHz. Pieces under half a period at fit_high keep the stopband of the lumps
+// above the fit. The dielectric loss is left to the near-end group.
+Network ladder(const Run& run)
+{
+    const Trace& trace = run.route.traces.front();
+    const std::vector<double> freqs = log_grid(fit_low, fit_high, 160);
+    std::vector<Complex> target;
+    std::vector<double> weight;
+    for (double f : freqs) {
+        target.push_back(trace.dc_resistance + skin_impedance(trace, f));
+        weight.push_back(1.0 / std::abs(target.back()));
+    }
+    Section arm;
+    if (!fit_arm(freqs, target, weight, {1e9}, arm)) {
+        throw std::runtime_error("route " + run.route.name + ": no fit of the series loss");
+    }
+
+    // Take the least delay of the trace, so the near-end group adds the rest
+    Network network;
+    network.impedance = run.impedance;
+    network.delay = delay_at(run.route, fit_high * 1e3);
+    network.cells = std::max(2, static_cast<int>(std::ceil(network.delay * 2 * fit_high)));
+    const double length = trace.length / network.cells;
+    network.cell_arm = arm;
+    network.cell_arm.resistance *= length;
+    network.cell_arm.inductance *= length;
+    for (Branch& branch : network.cell_arm.branches) {
+        branch.resistance *= length;
+        branch.inductance *= length;
+    }
+    return network;
 }
 
 // S21 of the loss sections of one stage, without its line
@@ -503,6 +570,22 @@ Complex cascade_s21(const std::vector<Network>& stages, double f_hz)
 {
     Abcd total = {1.0, 0.0, 0.0, 1.0};
     for (const Network& stage : stages) {
+        if (stage.cells > 0) {
+            const Complex end = series_arm(half(stage.cell_arm), f_hz);
+            const Complex middle = series_arm(stage.cell_arm, f_hz);
+            const double theta = 2 * pi * f_hz * stage.delay / stage.cells;
+            const double z = stage.impedance;
+            const Complex j(0.0, 1.0);
+            const Abcd piece = {std::cos(theta), j * z * std::sin(theta), j * std::sin(theta) / z,
+                                std::cos(theta)};
+            total = multiply(total, {1.0, end, 0.0, 1.0});
+            for (int c = 0; c < stage.cells; ++c) {
+                total = multiply(total, piece);
+                total = multiply(total, {1.0, c + 1 == stage.cells ? end : middle, 0.0, 1.0});
+            }
+            continue;
+        }
+
         const Complex h = loss_transfer(stage, f_hz);
         const double z = stage.impedance;
         const Complex even = (1.0 / h + h) / 2.0;
@@ -556,6 +639,11 @@ std::vector<Network> build_stages(const Route& route, const std::vector<Run>& ru
         const bool interior = i > 0 && i + 1 < runs.size();
         const double loss = -std::log(std::abs(s21_between(run.route, check_high, run.impedance)));
 
+        if (run.ladder) {
+            rest.push_back(ladder(run));
+            continue;
+        }
+
         // Fit a lossy interior run on its own
         if (interior && loss >= carrier_loss) {
             Target target;
@@ -602,7 +690,7 @@ std::vector<Network> build_stages(const Route& route, const std::vector<Run>& ru
 // form must not change
 std::vector<Network> build(const Route& route)
 {
-    const std::vector<Run> runs = split_runs(route);
+    const std::vector<Run> runs = split_runs(route, false);
     if (runs.size() == 1 &&
         std::abs(runs.front().impedance / port_impedance - 1.0) <= step_tolerance) {
         Target target;
@@ -610,7 +698,17 @@ std::vector<Network> build(const Route& route)
         target.route = route;
         return {build(target, port_impedance, tolerance)};
     }
-    return build_stages(route, runs);
+
+    // Try lossless lines alone first, they give the smaller network
+    try {
+        return build_stages(route, runs);
+    } catch (const std::runtime_error&) {
+        const std::vector<Run> pieces = split_runs(route, true);
+        if (pieces.size() == runs.size()) {
+            throw;
+        }
+        return build_stages(route, pieces);
+    }
 }
 
 // Keep the last network, s21_network is called once per frequency
@@ -678,6 +776,9 @@ private:
     int nodes_ = 0;
 };
 
+void write_arm(GroupWriter& writer, const Section& arm, const std::string& at,
+               const std::string& next);
+
 // Through path of one bridged-T section, returns the middle node
 std::string write_through(GroupWriter& writer, const Section& arm, double r0,
                           const std::string& at, const std::string& next)
@@ -688,7 +789,14 @@ std::string write_through(GroupWriter& writer, const Section& arm, double r0,
     writer.element('R', at, middle, r0);
     writer.element('R', middle, next, r0);
 
-    // Series arm
+    write_arm(writer, arm, at, next);
+    return middle;
+}
+
+// Series arm from at to next
+void write_arm(GroupWriter& writer, const Section& arm, const std::string& at,
+               const std::string& next)
+{
     std::string from = at;
     auto step = [&](bool last) { return last ? next : writer.node(); };
     const std::size_t parts = (arm.resistance > 0) + (arm.inductance > 0) + arm.branches.size();
@@ -709,7 +817,6 @@ std::string write_through(GroupWriter& writer, const Section& arm, double r0,
         writer.element('L', from, to, branch.inductance);
         from = to;
     }
-    return middle;
 }
 
 // Place one shunt arm across the pair at twice the dual impedance instead of one
@@ -768,6 +875,30 @@ NetworkSize emit(std::ostream& out, const Route& route, const std::string& subck
     std::string at_negative = "inn";
     for (std::size_t i = 0; i < stages.size(); ++i) {
         const Network& network = stages[i];
+        const bool last = i + 1 == stages.size();
+
+        // Line pieces with the series loss between them
+        if (network.cells > 0) {
+            const Section end = half(network.cell_arm);
+            const double piece = network.delay / network.cells;
+            for (int c = 0; c <= network.cells; ++c) {
+                const bool outer = c == 0 || c == network.cells;
+                const bool done = last && c == network.cells;
+                const std::string arm_positive = done ? "outp" : positive.node();
+                const std::string arm_negative = done ? "outn" : negative.node();
+                write_arm(positive, outer ? end : network.cell_arm, at_positive, arm_positive);
+                write_arm(negative, outer ? end : network.cell_arm, at_negative, arm_negative);
+                at_positive = arm_positive;
+                at_negative = arm_negative;
+                if (c < network.cells) {
+                    at_positive = positive.node();
+                    at_negative = negative.node();
+                    positive.line(arm_positive, at_positive, network.impedance, piece);
+                    negative.line(arm_negative, at_negative, network.impedance, piece);
+                }
+            }
+            continue;
+        }
 
         // Sections in cascade, shunt arms across the pair
         std::vector<Section> arms(network.sections, network.section);
@@ -785,7 +916,6 @@ NetworkSize emit(std::ostream& out, const Route& route, const std::string& subck
         }
 
         // Delay lines, none where the near-end group keeps no delay
-        const bool last = i + 1 == stages.size();
         if (!last && network.delay <= 0) {
             continue;
         }

@@ -255,6 +255,11 @@ TEST_CASE("A 20 dB route with a 70 ohm connector gets a network that follows it"
     check_case("connector_20db");
 }
 
+TEST_CASE("A route with a 70 ohm connector near the package gets a network that follows it")
+{
+    check_case("connector_package");
+}
+
 TEST_CASE("A lossless quarter-wave 70 ohm section keeps its dip in ac")
 {
     // The dip is 0.48 dB, above the 0.3 dB that check_ac allows, so a network

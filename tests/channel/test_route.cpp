@@ -305,7 +305,7 @@ truce::Route lossless_step()
 
 TEST_CASE("Networks of routes with impedance steps follow the analytic S21")
 {
-    for (const char* name : {"connector_board", "via_board", "connector_20db"}) {
+    for (const char* name : {"connector_board", "via_board", "connector_20db", "connector_package"}) {
         const truce::Route route = case_route(name);
         const truce::NetworkSize size = truce::network_size(route);
         const double worst = worst_log_error(route);

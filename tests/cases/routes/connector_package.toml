@@ -1,0 +1,54 @@
+# Package, 0.35 m of board, a 70 ohm connector and 0.35 m of board, 14 dB at 1.5 GHz
+name = "connector_package"
+
+# Fine-line package stripline, 6 um by 5 um copper in build-up film (er 3.3)
+[[trace]]
+name = "package"
+dc_resistance = 573.0          # ohm/m
+skin_resistance = 420.0        # ohm/m at 1 GHz
+inductance = 303.0e-9          # H/m
+capacitance = 121.2e-12        # F/m at reference_frequency
+loss_tangent = 0.020
+reference_frequency = 1.0e9    # Hz
+dielectric_low = 1.0e3         # Hz
+dielectric_high = 1.0e12       # Hz
+length = 0.0443                # m
+
+# Board stripline before the connector, 89 um by 17 um copper in FR-4 (er 4.2)
+[[trace]]
+name = "board_near"
+dc_resistance = 11.4           # ohm/m
+skin_resistance = 62.0         # ohm/m at 1 GHz
+inductance = 341.8e-9          # H/m
+capacitance = 136.7e-12        # F/m at reference_frequency
+loss_tangent = 0.022
+reference_frequency = 1.0e9    # Hz
+dielectric_low = 1.0e3         # Hz
+dielectric_high = 1.0e12       # Hz
+length = 0.3457                # m
+
+# Board-to-board connector with its footprint, 70 ohm pin pair of 0.3 mm by 0.2 mm phosphor bronze in LCP (er 3.5)
+[[trace]]
+name = "connector"
+dc_resistance = 1.8            # ohm/m
+skin_resistance = 30.0         # ohm/m at 1 GHz
+inductance = 436.8e-9          # H/m
+capacitance = 89.15e-12        # F/m at reference_frequency
+loss_tangent = 0.004
+reference_frequency = 1.0e9    # Hz
+dielectric_low = 1.0e3         # Hz
+dielectric_high = 1.0e12       # Hz
+length = 0.020                 # m
+
+# Board stripline after the connector, as before it
+[[trace]]
+name = "board_far"
+dc_resistance = 11.4           # ohm/m
+skin_resistance = 62.0         # ohm/m at 1 GHz
+inductance = 341.8e-9          # H/m
+capacitance = 136.7e-12        # F/m at reference_frequency
+loss_tangent = 0.022
+reference_frequency = 1.0e9    # Hz
+dielectric_low = 1.0e3         # Hz
+dielectric_high = 1.0e12       # Hz
+length = 0.3457                # m
