@@ -79,14 +79,14 @@ constexpr int most_pole_sections = 32;
 constexpr int most_elements = 700;
 constexpr double pole_frequencies[] = {10e9, 14e9};
 constexpr double step_tolerance = 0.02;
-constexpr double ladder_departure = 0.05;
+constexpr double lumped_departure = 0.05;
 constexpr double carrier_loss = 0.1;  // Np at check_high, for loss sections of its own
 
 // Traces of one impedance in a row
 struct Run {
     Route route;
     double impedance = 0.0;
-    bool ladder = false;
+    bool lumped = false;
 };
 
 std::vector<double> log_grid(double low, double high, int points)
@@ -461,30 +461,30 @@ Network build(const Target& target, double impedance, double allowed)
 }
 
 // A trace whose own impedance at 1 GHz is off sqrt(L / C) by more than
-// ladder_departure, as on the fine-line package, reflects in a way no lossless
+// lumped_departure, as on the fine-line package, reflects in a way no lossless
 // line can
 bool departs(const Trace& trace)
 {
     const Complex own = std::sqrt(series_impedance(trace, 1e9) / shunt_admittance(trace, 1e9));
     return std::abs(std::abs(own) / std::sqrt(trace.inductance / trace.capacitance) - 1.0) >
-           ladder_departure;
+           lumped_departure;
 }
 
 // Split the route where sqrt(L / C) steps by more than step_tolerance from the
 // first trace of a run, and give each run the impedance of its total L and C.
-// With ladders, a trace that departs is a run of its own.
-std::vector<Run> split_runs(const Route& route, bool ladders)
+// With lumps, a trace that departs is a run of its own.
+std::vector<Run> split_runs(const Route& route, bool lumps)
 {
     std::vector<Run> runs;
     double first = 0.0;
     for (const Trace& trace : route.traces) {
         const double impedance = std::sqrt(trace.inductance / trace.capacitance);
-        const bool ladder = ladders && departs(trace);
-        if (runs.empty() || ladder || runs.back().ladder ||
+        const bool lumped = lumps && departs(trace);
+        if (runs.empty() || lumped || runs.back().lumped ||
             std::abs(impedance / first - 1.0) > step_tolerance) {
             Run run;
             run.route.name = route.name + " from " + trace.name;
-            run.ladder = ladder;
+            run.lumped = lumped;
             runs.push_back(run);
             first = impedance;
         }
@@ -503,7 +503,7 @@ std::vector<Run> split_runs(const Route& route, bool ladders)
     return runs;
 }
 
-// Series arm with every element halved, for the end cells of a ladder
+// Series arm with every element halved, for both ends of a lumped line
 Section half(const Section& arm)
 {
     Section result = arm;
@@ -521,7 +521,7 @@ Section half(const Section& arm)
 // it does on the lossy line. The skin resistance is fitted by one R-L branch at
 // 1 GHz. Pieces under half a period at fit_high keep the stopband of the lumps
 // above the fit. The dielectric loss is left to the near-end group.
-Network ladder(const Run& run)
+Network lumped_line(const Run& run)
 {
     const Trace& trace = run.route.traces.front();
     const std::vector<double> freqs = log_grid(fit_low, fit_high, 160);
@@ -639,8 +639,8 @@ std::vector<Network> build_stages(const Route& route, const std::vector<Run>& ru
         const bool interior = i > 0 && i + 1 < runs.size();
         const double loss = -std::log(std::abs(s21_between(run.route, check_high, run.impedance)));
 
-        if (run.ladder) {
-            rest.push_back(ladder(run));
+        if (run.lumped) {
+            rest.push_back(lumped_line(run));
             continue;
         }
 
@@ -699,7 +699,9 @@ std::vector<Network> build(const Route& route)
         return {build(target, port_impedance, tolerance)};
     }
 
-    // Try lossless lines alone first, they give the smaller network
+    // Try lossless lines alone first, they give the smaller network. A lossy
+    // package near a step echoes more than they can carry (0.0177 of ln S21 with a
+    // connector 0.35 m from it), so the second try lumps the loss of such traces.
     try {
         return build_stages(route, runs);
     } catch (const std::runtime_error&) {
