@@ -561,18 +561,18 @@ Review of the trained lane and of the revised plan
      - blocks a user's own route
      - Each run of one impedance is written as a lossless line of that impedance. A lossy interior run
        gets matched sections of its own, and one group at the near end, matched to the port, is
-       fitted to the analytic S21 divided by that of the rest. Routes of one impedance are written as
-       before.
+       fitted to the analytic S21 divided by that of the rest. Where that misses, the lossy package is
+       written as line pieces with its series loss lumped between them. Routes of one impedance are
+       written as before.
      - Routes ``connector_board`` (board, 20 mm at 70 ohm, board, 14.0 dB), ``via_board`` (package,
-       two 38 ohm vias and board, 14.0 dB) and ``connector_20db`` (package, board, connector and board,
-       20.0 dB) in ``tests/cases/routes``. ``build/bin/test_channel`` on commit f736cff read the
-       network within 0.0138, 0.0142 and 0.0143 of the analytic ln S21 to 6 GHz, and in ngspice within
-       0.117, 0.113 and 0.117 dB in ac and 0.137, 0.087 and 0.053 % of peak rms for a 333 ps pulse, in
-       132, 124 and 146 elements. Before the change ``connector_board`` had no network (closest 0.020).
-       The networks of ``channel/long.toml``, ``channel/short.toml`` and the five earlier test routes
-       are byte for byte those of commit 17eed51. A 14 dB route with the connector 0.35 m from the
-       package is still refused (closest 0.0177), because a lossless line does not reflect as the
-       lossy package does (Routes, section "Limits").
+       two 38 ohm vias and board, 14.0 dB), ``connector_20db`` (package, board, connector and board,
+       20.0 dB) and ``connector_package`` (the connector 0.35 m from the package, 14.0 dB) in
+       ``tests/cases/routes``. ``build/bin/test_channel`` on commit 5dfb4fc read the network within
+       0.0138, 0.0142, 0.0143 and 0.0122 of the analytic ln S21 to 6 GHz, and in ngspice within 0.117,
+       0.113, 0.117 and 0.091 dB in ac and 0.137, 0.087, 0.053 and 0.079 % of peak rms for a 333 ps
+       pulse, in 132, 124, 146 and 188 elements. Before the change ``connector_board`` had no network
+       (closest 0.020). The networks of ``channel/long.toml``, ``channel/short.toml`` and the five
+       earlier test routes are byte for byte those of commit 17eed51.
    * - A1
      - The CI budget did not add up. The trim bench and its fault reran 48 samples, and the flow
        alone took 17 to 22 CPU-minutes.

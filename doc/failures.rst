@@ -257,6 +257,15 @@ No network for a route with a connector
    interior runs, fitted to the analytic S21 divided by that of the rest of the network. The route
    fits in 132 elements within 0.0138.
 
+Connector near the package
+   With the package, 0.35 m of board, the same connector and 0.35 m of board (14 dB), the lossless
+   lines still missed by 0.0177 of ln S21. Below about 1 GHz the package's series resistance is close
+   to its reactance, so its impedance is some 15 % off ``sqrt(L/C)`` and it reflects the connector's
+   echo, which a lossless 50 ohm line does not. An RLC ladder of seven cells for the package was
+   84 degrees off its phase at 6 GHz and cut off below 10 GHz. The package is now written as six pieces of lossless line with its series
+   loss lumped between them, tried only when the lossless lines miss. The route fits in 188 elements
+   within 0.0122.
+
 Lane bench
 ----------
 

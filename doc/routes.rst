@@ -98,10 +98,16 @@ out of the circuit itself. The network is built in three parts:
 The network is checked against the analytic S21 every 5 MHz before it is written, so that echoes
 between the fit frequencies are seen.
 
+A trace whose impedance at 1 GHz is more than 5 % off ``sqrt(L/C)``, such as the fine-line package,
+reflects at low frequency as no lossless line does. When the network above misses, the tool writes each
+such trace as pieces of lossless line with its series loss lumped between them, half of it at each end,
+and fits again. The pieces are shorter than half a period at 10 GHz, so the stopband of the lumps lies
+above the fit. This costs about 70 elements for the package, so the tool tries it only when it must.
+
 Results
 -------
 
-The figures below come from ``build/bin/test_channel`` on commit f736cff. The worst ln S21 error
+The figures below come from ``build/bin/test_channel`` on commit 5dfb4fc. The worst ln S21 error
 compares ``s21_network`` with ``s21_analytic`` every 5 MHz from 10 MHz to 6 GHz. The ac error and the
 pulse error come from ngspice runs of the written network against the analytic line. The project
 routes and the earlier test routes are written byte for byte as before the steps were handled.
@@ -142,13 +148,19 @@ routes and the earlier test routes are written byte for byte as before the steps
      - 0.0143
      - 0.117 dB
      - 0.053 % of peak
+   * - ``connector_package``
+     - 13.97 dB
+     - 10
+     - 188
+     - 122
+     - 0.0122
+     - 0.091 dB
+     - 0.079 % of peak
 
 Limits
 ------
 
-Lossless lines reflect as the route does only where each trace is close to its nominal impedance. The
-fine-line package (573 ohm/m at DC) is far from it below about 1 GHz, so its echo with a step is not
-reproduced. A 14 dB route of package, 0.35 m of board, a 20 mm connector at 70 ohm and 0.35 m of board
-comes within 0.0177 of ln S21 only (``truce_route ROUTE --info`` on commit f736cff), and the tool
-refuses it. With 0.57 m of board on each side
-(``connector_20db``) the echo is damped enough to fit.
+The route is fitted with the pair uncoupled and each trace single-ended, and the fit covers 10 MHz to
+6 GHz only. A route whose network would need more than the tool's largest shapes (eight fitted copies
+of a six-pole arm, 32 pole sections and 700 elements in one group) is refused with the closest error
+found. Every route in ``tests/cases/routes`` fits, the lossiest with 22.4 dB at 1.5 GHz.
