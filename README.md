@@ -335,7 +335,7 @@ The logic benches and the logic flow are described in [doc/logic.rst](doc/logic.
 | `circuits/` | one leaf block a file, the level files `ser16`, `ffe_streams` and `lane`, and `wire_loads.spice` |
 | `benches/` | block and review decks, stand-ins for development, the eye plot, and the configurations of the block benches (`blocks.toml`), of the lane at the extra corners (`extra/extra.toml`) and of the headroom deck on the array's rc extraction (`rc/rc.toml`) |
 | `channel/` | the short and long routes as RLGC text |
-| `src/channel/` | route library and `truce_route`, which writes a route as a SPICE network |
+| `src/channel/` | route library and `truce_route`, which writes a route as a SPICE network, described in [doc/routes.rst](doc/routes.rst) |
 | `src/lane/` | the `truce_lane` command bench (model, lane and lane_short), its characterisation and power-up decks, the output stage network that the current deck and the trim bench share, its eye and stream measurements and `truce_pwl` |
 | `src/model/` | the link model: route, far-end waveform, statistical eye, training and long runs |
 | `rtl/` | the SystemVerilog logic, one module a file |
