@@ -26,10 +26,12 @@ constexpr double load_ohms = 100.0;
 // Bit 0 of the edge pattern is selected by the second ck falling edge, once the clock buffers run
 constexpr double first_edge_periods = 1.5;
 
-// Edge pattern: a clean rise at bit 3, a fall and a rise after it at 8 and 9, a clean fall at 14,
-// a rise and a fall after it at 19 and 20. Each record runs five UI up to the next change, whose
-// pre edge reaches the pads at least a UI after its own ck edge.
-const std::vector<int> edge_bits = {0, 0, 0, 1, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0};
+// Edge pattern: a clean rise at bit 3, a fall and a rise after it at 9 and 10, a clean fall at 16,
+// a rise and a fall after it at 22 and 23. Each record runs five UI up to the next change, whose
+// pre edge reaches the pads at least a UI after its own ck edge. Every change lies five UI ahead
+// of the level that a later record starts from, so its post2 edge, two UIs late, has settled.
+const std::vector<int> edge_bits = {0, 0, 0, 1, 1, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1,
+                                    1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0};
 constexpr int record_ui = 5;
 
 std::string number(double value)
@@ -127,9 +129,9 @@ EdgePlan edge_plan()
     plan.bits = edge_bits;
     plan.first_edge = clock_edge / 2.0 + first_edge_periods * ck_period;
     plan.rise = 3;
-    plan.fall = 14;
-    plan.rise_after_fall = 9;
-    plan.fall_after_rise = 20;
+    plan.fall = 16;
+    plan.rise_after_fall = 10;
+    plan.fall_after_rise = 23;
     plan.step = unit_interval / 100.0;
     plan.samples = static_cast<std::size_t>(record_ui) * 100;
     plan.stop = plan.first_edge + static_cast<double>(plan.fall_after_rise + record_ui + 1) * unit_interval;
@@ -307,11 +309,12 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
 
     // Bit k is selected from the ck edge first_edge + k UI: lo from falling edges, hi from rising ones.
     // Each input changes in the middle of the UI in which the other input is selected. Pre carries
-    // the next bit and post the last one, as the latch bank gives them.
+    // the next bit, post the last one and post2 the one before, as the latch bank gives them.
     const long count = static_cast<long>(plan.bits.size());
     auto bit = [&](long k) { return k >= 0 && k < count ? plan.bits[static_cast<std::size_t>(k)] : 0; };
     auto level = [&](int value) { return value ? number(vdd) : std::string("0"); };
-    const std::array<std::pair<const char*, int>, 3> streams = {{{"pre", 1}, {"main", 0}, {"post", -1}}};
+    const std::array<std::pair<const char*, int>, 4> streams = {
+        {{"pre", 1}, {"main", 0}, {"post", -1}, {"post2", -2}}};
     for (const auto& [name, lead] : streams) {
         for (int odd = 0; odd < 2; ++odd) {
             const std::string input = std::string(name) + (odd ? "_hi" : "_lo");
@@ -329,8 +332,8 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
             out << "r" << input << " " << input << "_src " << input << " 200\n";
         }
 
-        // The pre mux is clock-gated in short-route mode, as in the lane
-        const bool gated = lead == 1 && deck.mission.short_mode;
+        // The pre and post2 muxes are clock-gated in short-route mode, as in the lane
+        const bool gated = (lead == 1 || lead == -2) && deck.mission.short_mode;
         out << "x" << name << " " << name << "_hi " << name << "_lo ck_b ckb_b " << (gated ? "tie_high" : "0")
             << " s" << name << " s" << name << "b vdd 0 mux2_fr\n";
         out << "xwl_" << name << " s" << name << " s" << name << "b 0 wl_mux2_fr\n\n";
@@ -343,8 +346,9 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
         const CellTap& tap = taps[static_cast<std::size_t>(cell)];
         const std::string c = std::to_string(cell);
         auto pin = [](bool high) { return high ? " tie_high" : " tie_low"; };
-        out << "xpredrv" << c << " spre spreb smain smainb spost spostb" << pin(tap.tap == Tap::pre)
-            << pin(tap.tap == Tap::main) << pin(tap.tap == Tap::post) << pin(tap.sign)
+        out << "xpredrv" << c << " spre spreb smain smainb spost spostb spost2 spost2b" << pin(tap.tap == Tap::pre)
+            << pin(tap.tap == Tap::main) << pin(tap.tap == Tap::post) << pin(tap.tap == Tap::post2)
+            << pin(tap.sign)
             << (cell < unit_count ? " sense" + c : std::string(" 0")) << " gp" << c << " gn" << c << " cen" << c
             << " vdd 0 predrv scale=" << deck.scales[cell] << "\n";
         out << "xwl_predrv" << c << " gp" << c << " gn" << c << " cen" << c << " 0 wl_predrv\n";
@@ -574,24 +578,27 @@ void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, const Tap
     const auto rise_after_fall = less_earlier(record(plan.rise_after_fall, before(plan.rise_after_fall - 1)), fall);
     const auto fall_after_rise = less_earlier(record(plan.fall_after_rise, before(plan.fall_after_rise - 1)), rise);
 
-    // Weights of the mission taps by lead and sign, in units of a unit at the edge code
+    // Weights of the mission taps by lag (pre, main, post, post2) and sign, in units of a unit at the edge code
     blocks.edge_code = reset_code;
-    std::array<std::array<double, 2>, 3> weight{};
+    constexpr std::size_t lags = 4;
+    std::array<std::array<double, 2>, lags> weight{};
     for (int cell = 0; cell < cell_count; ++cell) {
         const CellTap& tap = mission[static_cast<std::size_t>(cell)];
         if (tap.tap == Tap::off)
             continue;
-        const std::size_t lead = tap.tap == Tap::pre ? 0 : tap.tap == Tap::main ? 1 : 2;
-        weight[lead][tap.sign ? 1 : 0] += model::current_weight(blocks, cell, reset_code);
+        const std::size_t lag = tap.tap == Tap::pre ? 0 : tap.tap == Tap::main ? 1 : tap.tap == Tap::post ? 2 : 3;
+        weight[lag][tap.sign ? 1 : 0] += model::current_weight(blocks, cell, reset_code);
     }
     const double main = weight[1][0];
-    const double others = weight[0][0] + weight[0][1] + weight[1][1] + weight[2][0] + weight[2][1];
+    double others = weight[1][1];
+    for (std::size_t lag : {0, 2, 3})
+        others += weight[lag][0] + weight[lag][1];
     if (!(main > others) || !std::isfinite(main))
         throw std::runtime_error("main of the mission taps must carry more current than the other taps together");
 
-    // The pads sum every cell's edge: pre a UI early, post a UI late, and a set sign taking the
-    // other edge of the pair. Solve for a unit's pair of edges by fixed-point iteration, which
-    // converges because main outweighs the rest.
+    // The pads sum every cell's edge: pre a UI early, post a UI late, post2 two UIs late, and a set
+    // sign taking the other edge of the pair. Solve for a unit's pair of edges by fixed-point
+    // iteration, which converges because main outweighs the rest.
     auto unit_edges = [&](const std::vector<double>& up, const std::vector<double>& down) {
         const std::size_t n = plan.samples;
         std::array<std::vector<double>, 2> unit = {std::vector<double>(n, 0.0), std::vector<double>(n, 0.0)};
@@ -605,11 +612,11 @@ void read_edges(const RawPlot& plot, double vdd, const EdgePlan& plan, const Tap
             for (int kind = 0; kind < 2; ++kind)
                 for (long j = 0; j < static_cast<long>(n); ++j) {
                     double rest = (*pads[kind])[static_cast<std::size_t>(j + per_ui)];
-                    for (std::size_t lead = 0; lead < 3; ++lead) {
-                        const long shifted = j + (1 - static_cast<long>(lead)) * per_ui;
-                        if (lead != 1)
-                            rest -= weight[lead][0] * at(unit[kind], shifted);
-                        rest -= weight[lead][1] * at(unit[1 - kind], shifted);
+                    for (std::size_t lag = 0; lag < lags; ++lag) {
+                        const long shifted = j + (1 - static_cast<long>(lag)) * per_ui;
+                        if (lag != 1)
+                            rest -= weight[lag][0] * at(unit[kind], shifted);
+                        rest -= weight[lag][1] * at(unit[1 - kind], shifted);
                     }
                     next[kind][static_cast<std::size_t>(j)] = rest / main;
                     moved = std::max(moved, std::fabs(next[kind][static_cast<std::size_t>(j)] -

@@ -58,7 +58,7 @@ EdgePlan edge_plan();
 // Code sweeps and the ac run, written into one raw file with appendwrite
 void write_current_deck(std::ostream& out, const CharacterisationDeck& deck);
 
-// Three final muxes, the twelve predrivers on the mission taps and the lane's output stage, under
+// Four final muxes, the twelve predrivers on the mission taps and the lane's output stage, under
 // the plan's pattern
 void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan);
 

@@ -152,7 +152,7 @@ bool control_high(const std::string& port, const LaneSettings& settings)
     };
 
     int cell;
-    for (const char* tap : {"pre", "main", "post", "sign"})
+    for (const char* tap : {"pre", "main", "post", "post2_", "sign"})
         if ((cell = cell_index(port, tap)) >= 0)
             check(cell, 12);
     const Taps& taps = settings.taps;
@@ -160,6 +160,10 @@ bool control_high(const std::string& port, const LaneSettings& settings)
         return taps[cell].tap == Tap::pre;
     if ((cell = cell_index(port, "main")) >= 0)
         return taps[cell].tap == Tap::main;
+
+    // A post2 pin names its cell after an underscore, because post2 alone is the post pin of cell 2
+    if ((cell = cell_index(port, "post2_")) >= 0)
+        return taps[cell].tap == Tap::post2;
     if ((cell = cell_index(port, "post")) >= 0)
         return taps[cell].tap == Tap::post;
     if ((cell = cell_index(port, "sign")) >= 0)

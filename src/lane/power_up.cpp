@@ -52,7 +52,7 @@ bool cell_on(int cell, const LaneSettings& settings)
 {
     std::string index = std::to_string(cell);
     return control_high("pre" + index, settings) || control_high("main" + index, settings) ||
-           control_high("post" + index, settings);
+           control_high("post" + index, settings) || control_high("post2_" + index, settings);
 }
 
 // Node name of a raw vector, or empty for a current or the time axis

@@ -125,10 +125,10 @@ StreamNodes lane_stream_nodes()
     nodes.ckpar = "v(ckpar)";
     nodes.even = "v(xlane.e)";
     nodes.odd = "v(xlane.o)";
-    nodes.low_inputs = {"v(xlane.xffe.em)", "v(xlane.xffe.ol)", "v(xlane.xffe.el)"};
-    nodes.high_inputs = {"v(xlane.xffe.os)", "v(xlane.xffe.es)", "v(xlane.xffe.oh)"};
-    nodes.streams = {"v(xlane.spre)", "v(xlane.smain)", "v(xlane.spost)"};
-    nodes.complements = {"v(xlane.spreb)", "v(xlane.smainb)", "v(xlane.spostb)"};
+    nodes.low_inputs = {"v(xlane.xffe.em)", "v(xlane.xffe.ol)", "v(xlane.xffe.el)", "v(xlane.xffe.ohl)"};
+    nodes.high_inputs = {"v(xlane.xffe.os)", "v(xlane.xffe.es)", "v(xlane.xffe.oh)", "v(xlane.xffe.elh)"};
+    nodes.streams = {"v(xlane.spre)", "v(xlane.smain)", "v(xlane.spost)", "v(xlane.spost2)"};
+    nodes.complements = {"v(xlane.spreb)", "v(xlane.smainb)", "v(xlane.spostb)", "v(xlane.spost2b)"};
     return nodes;
 }
 
@@ -152,7 +152,7 @@ StreamWaves read_stream_waves(const RawPlot& plot, const StreamNodes& nodes)
     waves.ckpar = wave(nodes.ckpar);
     waves.even = wave(nodes.even);
     waves.odd = wave(nodes.odd);
-    for (std::size_t s = 0; s < 3; ++s) {
+    for (std::size_t s = 0; s < stream_count; ++s) {
         waves.low_inputs[s] = wave(nodes.low_inputs[s]);
         waves.high_inputs[s] = wave(nodes.high_inputs[s]);
         waves.streams[s] = wave(nodes.streams[s]);
@@ -198,7 +198,7 @@ StreamResult measure_streams(const StreamWaves& waves, const std::vector<int>& s
     Slack mux;
     auto low = windows(falls, rises);
     auto high = windows(rises, falls);
-    for (std::size_t s = 0; s < 3; ++s) {
+    for (std::size_t s = 0; s < stream_count; ++s) {
         Slack input;
         window_slack(after(crossings(waves.low_inputs[s], level, Direction::both), setup.settled), low, input);
         window_slack(after(crossings(waves.high_inputs[s], level, Direction::both), setup.settled), high, input);
@@ -210,29 +210,33 @@ StreamResult measure_streams(const StreamWaves& waves, const std::vector<int>& s
     result.hold_mux = mux.hold;
 
     // Stream delays after the bank clock edge
-    for (std::size_t s = 0; s < 3; ++s)
+    for (std::size_t s = 0; s < stream_count; ++s)
         result.delay[s] =
             stream_delay(after(crossings(waves.streams[s], level, Direction::both), setup.settled), result.anchor, ui);
 
-    // Compare pre, main and post with the sent bits one UI early, on time and one UI late
+    // Compare each stream with the sent bits shifted by its lag, over the whole window
     auto when = [&](std::size_t s, std::size_t n) {
-        return result.anchor +
-               (main_latency_ui + static_cast<double>(s) - 1.0 + static_cast<double>(n) + 0.5) * ui + result.delay[s];
+        return result.anchor + (main_latency_ui + stream_lag_ui[s] + static_cast<double>(n) + 0.5) * ui +
+               result.delay[s];
     };
-    for (std::size_t n = 0; n + 1 < sent.size(); ++n) {
-        if (when(0, n) < setup.compare_start)
-            continue;
-        if (when(2, n) > setup.compare_end)
-            break;
-        for (std::size_t s = 0; s < 3; ++s) {
-            int bit = sample(waves.streams[s], when(s, n)) > level;
-            int complement = sample(waves.complements[s], when(s, n)) > level;
+    result.bits = std::numeric_limits<std::size_t>::max();
+    for (std::size_t s = 0; s < stream_count; ++s) {
+        std::size_t compared = 0;
+        for (std::size_t n = 0; n + 1 < sent.size(); ++n) {
+            const double t = when(s, n);
+            if (t < setup.compare_start)
+                continue;
+            if (t > setup.compare_end)
+                break;
+            int bit = sample(waves.streams[s], t) > level;
+            int complement = sample(waves.complements[s], t) > level;
             if (bit != sent[n] || complement == sent[n])
                 ++result.errors[s];
-            if (s == 1 && bit != sent[n + 1])
+            if (stream_lag_ui[s] == 0 && bit != sent[n + 1])
                 ++result.main_errors_shifted;
+            ++compared;
         }
-        ++result.bits;
+        result.bits = std::min(result.bits, compared);
     }
     if (result.bits == 0)
         throw std::runtime_error("no sent bit falls inside the stream compare window");

@@ -12,18 +12,24 @@
 namespace truce {
 
 // Bit 0 of a word leaves main this many UIs after the bank clock's rising edge on the ck edge that
-// raises ckpar to take the word. Pre leaves one UI earlier and post one UI later.
+// raises ckpar to take the word.
 constexpr int main_latency_ui = 23;
 
-// Vector names in the raw file, streams in the order pre, main, post
+// Streams in the order pre, main, post, post2, and the UIs by which each lags main
+constexpr std::size_t stream_count = 4;
+constexpr std::array<int, stream_count> stream_lag_ui = {-1, 0, 1, 2};
+
+using StreamNames = std::array<std::string, stream_count>;
+
+// Vector names in the raw file
 struct StreamNodes {
-    std::string clock;                       // the latch bank's ck
+    std::string clock;          // the latch bank's ck
     std::string ckpar;
-    std::string even, odd;                   // e and o from the tree
-    std::array<std::string, 3> low_inputs;   // mux inputs that may move only while the clock is low
-    std::array<std::string, 3> high_inputs;  // mux inputs that may move only while the clock is high
-    std::array<std::string, 3> streams;
-    std::array<std::string, 3> complements;
+    std::string even, odd;      // e and o from the tree
+    StreamNames low_inputs;     // mux inputs that may move only while the clock is low
+    StreamNames high_inputs;    // mux inputs that may move only while the clock is high
+    StreamNames streams;
+    StreamNames complements;
 };
 
 // Nodes of the lane deck's xlane
@@ -34,7 +40,7 @@ std::string save_list(const StreamNodes& nodes);
 
 struct StreamWaves {
     Waveform clock, ckpar, even, odd;
-    std::array<Waveform, 3> low_inputs, high_inputs, streams, complements;
+    std::array<Waveform, stream_count> low_inputs, high_inputs, streams, complements;
 };
 
 StreamWaves read_stream_waves(const RawPlot& plot, const StreamNodes& nodes);
@@ -49,15 +55,15 @@ struct StreamSetup {
 };
 
 struct StreamResult {
-    std::array<std::size_t, 3> errors{};  // pre, main and post
-    std::size_t bits = 0;                  // compared on each stream
+    std::array<std::size_t, stream_count> errors{};
+    std::size_t bits = 0;                  // fewest compared on any stream
     std::size_t main_errors_shifted = 0;   // main against the bits one UI late, many unless the check is blind
     double setup_bank = 0.0;               // seconds, worst of e and o
     double hold_bank = 0.0;
-    double setup_mux = 0.0;                // seconds, worst of the six mux inputs
+    double setup_mux = 0.0;                // seconds, worst of the eight mux inputs
     double hold_mux = 0.0;
     double anchor = 0.0;                   // bank clock edge that raises ckpar to take word 0
-    std::array<double, 3> delay{};         // of each stream after the bank clock's rising edge, modulo a UI
+    std::array<double, stream_count> delay{};   // of each stream after the bank clock's rising edge, modulo a UI
 };
 
 StreamResult measure_streams(const StreamWaves& waves, const std::vector<int>& sent, const StreamSetup& setup);

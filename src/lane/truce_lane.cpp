@@ -459,12 +459,13 @@ int main(int argc, char** argv)
             check.compare_start = timing.compare_start - delay;
             check.compare_end = timing.stop - delay;
             streams = truce::measure_streams(truce::read_stream_waves(plot, truce::lane_stream_nodes()), sent, check);
-            char line[200];
+            char line[240];
             std::snprintf(line, sizeof line,
-                          "streams from the bank clock edge at %.3f ns, delays %.1f / %.1f / %.1f ps, main one UI "
-                          "off gives %zu errors in %zu bits",
+                          "streams from the bank clock edge at %.3f ns, delays %.1f / %.1f / %.1f / %.1f ps (pre, "
+                          "main, post, post2), main one UI off gives %zu errors in %zu bits",
                           streams->anchor * 1e9, streams->delay[0] * 1e12, streams->delay[1] * 1e12,
-                          streams->delay[2] * 1e12, streams->main_errors_shifted, streams->bits);
+                          streams->delay[2] * 1e12, streams->delay[3] * 1e12, streams->main_errors_shifted,
+                          streams->bits);
             progress(line);
             if (streams->main_errors_shifted == 0)
                 throw std::runtime_error("the stream check does not see main shifted by one UI");
@@ -494,6 +495,7 @@ int main(int argc, char** argv)
             std::printf("errors_pre = %zu\n", streams->errors[0]);
             std::printf("errors_main = %zu\n", streams->errors[1]);
             std::printf("errors_post = %zu\n", streams->errors[2]);
+            std::printf("errors_post2 = %zu\n", streams->errors[3]);
             std::printf("stream_bits = %zu\n", streams->bits);
             std::printf("setup_slack_bank_ps = %.1f\n", streams->setup_bank * 1e12);
             std::printf("hold_slack_bank_ps = %.1f\n", streams->hold_bank * 1e12);

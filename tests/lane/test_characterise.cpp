@@ -132,7 +132,7 @@ struct EdgeCase {
 };
 
 // Edge transient of the mission taps: every cell steps by its current times the unit's edge, pre a
-// UI early, post a UI late, a set sign taking the other edge of the pair
+// UI early, post a UI late, post2 two UIs late, a set sign taking the other edge of the pair
 truce::RawPlot edge_plot(const truce::EdgePlan& plan, const truce::model::Blocks& blocks, const KnownEdges& known,
                          const EdgeCase& edge_case = {})
 {
@@ -158,7 +158,10 @@ truce::RawPlot edge_plot(const truce::EdgePlan& plan, const truce::model::Blocks
             const auto& tap = edge_case.mission[static_cast<std::size_t>(cell)];
             if (tap.tap == truce::Tap::off)
                 continue;
-            const long lead = tap.tap == truce::Tap::pre ? 1 : tap.tap == truce::Tap::main ? 0 : -1;
+            const long lead = tap.tap == truce::Tap::pre    ? 1
+                              : tap.tap == truce::Tap::main ? 0
+                              : tap.tap == truce::Tap::post ? -1
+                                                            : -2;
             const double weight = truce::model::current_weight(blocks, cell, truce::reset_code);
             auto state = [&](long k) { return bit(bits, k + lead) != static_cast<int>(tap.sign); };
             pad += weight * known.half * (state(-1) ? 1.0 : -1.0);
@@ -367,6 +370,16 @@ TEST_CASE("the edge pattern holds each kind of edge with room for its record")
         for (long j = k + 1; j < k + record && j < static_cast<long>(b.size()); ++j)
             CHECK(b[static_cast<std::size_t>(j)] == b[static_cast<std::size_t>(j - 1)]);
     CHECK(plan.stop >= plan.first_edge + (plan.fall_after_rise + record) * truce::unit_interval);
+
+    // A record starts from the level a UI before its change, or before the change it subtracts, and
+    // every earlier change lies a whole record ahead of that level
+    for (int k : {plan.rise, plan.fall, plan.rise_after_fall, plan.fall_after_rise}) {
+        INFO("record of bit " << k);
+        const int first = k == plan.rise_after_fall || k == plan.fall_after_rise ? k - 1 : k;
+        for (int j = 1; j < first; ++j)
+            if (b[static_cast<std::size_t>(j)] != b[static_cast<std::size_t>(j - 1)])
+                CHECK(j + record <= first - 1);
+    }
 }
 
 TEST_CASE("a unit's four edges come out of the mission taps")
@@ -392,6 +405,40 @@ TEST_CASE("a unit's four edges come out of the mission taps")
         CHECK_THAT(unit.fall.front() - unit.fall.back(), WithinRel(2.0 * known.half, 5e-3));
         CHECK_THAT(unit.rise.front(), WithinAbs(-known.half, 5e-3 * known.half));
         CHECK_THAT(unit.fall_after_rise.back(), WithinAbs(-known.half, 5e-3 * known.half));
+    }
+}
+
+TEST_CASE("a unit's edges come out of mission taps with a cell on post2")
+{
+    const auto plan = truce::edge_plan();
+    const KnownEdges known;
+    EdgeCase edge_case;
+    edge_case.mission = truce::long_preset();
+    edge_case.mission[5] = {truce::Tap::post2, true};
+    auto blocks = with_currents();
+    const auto plot = edge_plot(plan, blocks, known, edge_case);
+    truce::read_edges(plot, 1.8, plan, edge_case.mission, blocks);
+    CHECK_THAT(truce::half_swing(blocks.edge.rise, plan.step), WithinAbs(known.rise, 1e-12));
+    CHECK_THAT(truce::half_swing(blocks.edge.fall, plan.step), WithinAbs(known.fall, 1e-12));
+    CHECK_THAT(truce::half_swing(blocks.edge.rise_after_fall, plan.step), WithinAbs(known.rise_after_fall, 1e-12));
+    CHECK_THAT(truce::half_swing(blocks.edge.fall_after_rise, plan.step), WithinAbs(known.fall_after_rise, 1e-12));
+    CHECK_THAT(blocks.edge.rise.back() - blocks.edge.rise.front(), WithinRel(2.0 * known.half, 5e-3));
+
+    // The same pads read as if the cell sat on post, a UI early, or carried the other sign, either fail
+    // or give edges that stray from the known ones by more than 5 % of the step somewhere
+    for (auto wrong : {truce::CellTap{truce::Tap::post, true}, truce::CellTap{truce::Tap::post2, false}}) {
+        auto misread = edge_case.mission;
+        misread[5] = wrong;
+        auto other = with_currents();
+        try {
+            truce::read_edges(plot, 1.8, plan, misread, other);
+        } catch (const std::runtime_error&) {
+            continue;
+        }
+        double worst = 0.0;
+        for (std::size_t j = 0; j < plan.samples; ++j)
+            worst = std::max(worst, std::fabs(other.edge.rise[j] - blocks.edge.rise[j]));
+        CHECK(worst > 0.05 * 2.0 * known.half);
     }
 }
 
@@ -440,7 +487,7 @@ TEST_CASE("swapped, early or garbled edge transients fail")
     // A stream with a bit of its own, as a wrong data source gives
     EdgeCase extra;
     extra.stream_bits = plan.bits;
-    extra.stream_bits[16] = 1;
+    extra.stream_bits[18] = 1;
     CHECK_THROWS_WITH(truce::read_edges(edge_plot(plan, blocks, known, extra), 1.8, plan, mission, blocks),
                       ContainsSubstring("moves"));
 
@@ -504,7 +551,7 @@ TEST_CASE("predriver scales come from the lane level")
     CHECK_THROWS_AS(truce::write_edge_deck(out, deck, truce::edge_plan()), std::invalid_argument);
 }
 
-TEST_CASE("edge deck drives the lane's output stage from three muxes on the mission taps")
+TEST_CASE("edge deck drives the lane's output stage from four muxes on the mission taps")
 {
     auto deck = edge_deck(truce::Mode::long_route);
     const auto plan = truce::edge_plan();
@@ -513,7 +560,7 @@ TEST_CASE("edge deck drives the lane's output stage from three muxes on the miss
     std::string text = out.str();
 
     CHECK(text.rfind("* Truce characterisation", 0) == 0);
-    CHECK(count(text, " mux2_fr\n") == 3);
+    CHECK(count(text, " mux2_fr\n") == 4);
     CHECK(count(text, " predrv scale=") == 12);
     CHECK(count(text, " drv_array\n") == 1);
     CHECK(count(text, " drv_sources\n") == 1);
@@ -522,14 +569,23 @@ TEST_CASE("edge deck drives the lane's output stage from three muxes on the miss
     CHECK(contains(text, "rck ck_src ck 50\n"));
     CHECK(contains(text, "xclkdiv ck ckb tie_high ck_b ckb_b "));
     CHECK(contains(text, "xpre pre_hi pre_lo ck_b ckb_b 0 spre spreb vdd 0 mux2_fr\n"));
+    CHECK(contains(text, "xpost2 post2_hi post2_lo ck_b ckb_b 0 spost2 spost2b vdd 0 mux2_fr\n"));
 
     // Cells keep their preset taps and drive the stage's gates
-    CHECK(contains(text, "xpredrv0 spre spreb smain smainb spost spostb tie_low tie_high tie_low tie_low sense0 "
-                         "gp0 gn0 cen0 vdd 0 predrv scale=1\n"));
-    CHECK(contains(text, "xpredrv5 spre spreb smain smainb spost spostb tie_low tie_low tie_high tie_high sense5 "
-                         "gp5 gn5 cen5 vdd 0 predrv scale=1\n"));
-    CHECK(contains(text, "xpredrv8 spre spreb smain smainb spost spostb tie_high tie_low tie_low tie_high 0 "
-                         "gp8 gn8 cen8 vdd 0 predrv scale=0.25\n"));
+    CHECK(contains(text, "xpredrv0 spre spreb smain smainb spost spostb spost2 spost2b tie_low tie_high tie_low "
+                         "tie_low tie_low sense0 gp0 gn0 cen0 vdd 0 predrv scale=1\n"));
+    CHECK(contains(text, "xpredrv5 spre spreb smain smainb spost spostb spost2 spost2b tie_low tie_low tie_high "
+                         "tie_low tie_high sense5 gp5 gn5 cen5 vdd 0 predrv scale=1\n"));
+    CHECK(contains(text, "xpredrv8 spre spreb smain smainb spost spostb spost2 spost2b tie_high tie_low tie_low "
+                         "tie_low tie_high 0 gp8 gn8 cen8 vdd 0 predrv scale=0.25\n"));
+
+    // A cell on post2 selects the fourth stream
+    auto fourth = edge_deck(truce::Mode::long_route);
+    fourth.mission.taps[11] = {truce::Tap::post2, true};
+    std::ostringstream fourth_out;
+    truce::write_edge_deck(fourth_out, fourth, plan);
+    CHECK(contains(fourth_out.str(), "xpredrv11 spre spreb smain smainb spost spostb spost2 spost2b tie_low tie_low "
+                                     "tie_low tie_high tie_high 0 gp11 gn11 cen11 vdd 0 predrv scale=0.03125\n"));
 
     // Static controls at the mission settings: legs at the reset code, trim off
     CHECK(contains(text, "rtrim3_4 vdd trim3_4 1k\n"));
@@ -550,6 +606,12 @@ TEST_CASE("edge deck drives the lane's output stage from three muxes on the miss
                              at(plan.first_edge + 2.5 * ui + 25e-12) + " 1.71 "));
     CHECK(contains(text, "vpre_lo pre_lo_src 0 pwl(0 0 " + at(plan.first_edge + 1.5 * ui - 25e-12) + " 0 " +
                              at(plan.first_edge + 1.5 * ui + 25e-12) + " 1.71 "));
+
+    // Post2 takes it two UIs after main, on the same input
+    CHECK(contains(text, "vpost2_hi post2_hi_src 0 pwl(0 0 " + at(plan.first_edge + 4.5 * ui - 25e-12) + " 0 " +
+                             at(plan.first_edge + 4.5 * ui + 25e-12) + " 1.71 "));
+    CHECK(contains(text, "vpost2_lo post2_lo_src 0 pwl(0 0 " + at(plan.first_edge + 5.5 * ui - 25e-12) + " 0 " +
+                             at(plan.first_edge + 5.5 * ui + 25e-12) + " 1.71 "));
     CHECK(contains(text, ".tran 1p " + at(plan.stop) + " 0 10p\n"));
 
     // Without power-up voltages the deck seeks its own operating point
@@ -570,13 +632,18 @@ TEST_CASE("edge deck drives the lane's output stage from three muxes on the miss
     CHECK(count(started_text, ".ic ") == 4);
     CHECK(contains(started_text, ".tran 1p " + at(plan.stop) + " 0 10p uic\n"));
 
-    // Short-route mode gates the pre mux and keeps the short preset
+    // Short-route mode gates the pre and post2 muxes and keeps the short preset
     std::ostringstream short_out;
     truce::write_edge_deck(short_out, edge_deck(truce::Mode::short_route), plan);
     const std::string short_text = short_out.str();
     CHECK(contains(short_text, "xpre pre_hi pre_lo ck_b ckb_b tie_high spre spreb vdd 0 mux2_fr\n"));
-    CHECK(contains(short_text, "xpredrv7 spre spreb smain smainb spost spostb tie_low tie_low tie_high tie_high 0 "));
-    CHECK(contains(short_text, "xpredrv9 spre spreb smain smainb spost spostb tie_low tie_low tie_low tie_low 0 "));
+    CHECK(contains(short_text, "xmain main_hi main_lo ck_b ckb_b 0 smain smainb vdd 0 mux2_fr\n"));
+    CHECK(contains(short_text, "xpost post_hi post_lo ck_b ckb_b 0 spost spostb vdd 0 mux2_fr\n"));
+    CHECK(contains(short_text, "xpost2 post2_hi post2_lo ck_b ckb_b tie_high spost2 spost2b vdd 0 mux2_fr\n"));
+    CHECK(contains(short_text, "xpredrv7 spre spreb smain smainb spost spostb spost2 spost2b tie_low tie_low "
+                               "tie_high tie_low tie_high 0 "));
+    CHECK(contains(short_text, "xpredrv9 spre spreb smain smainb spost spostb spost2 spost2b tie_low tie_low "
+                               "tie_low tie_low tie_low 0 "));
 
     // A lane level without every cell's gates is refused
     auto small = edge_deck(truce::Mode::long_route);

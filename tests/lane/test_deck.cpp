@@ -44,6 +44,7 @@ TEST_CASE("long-route preset")
         CHECK(control_high("post" + std::to_string(cell), mode) == post);
         CHECK(control_high("pre" + std::to_string(cell), mode) == pre);
         CHECK(control_high("sign" + std::to_string(cell), mode) == (pre || post));
+        CHECK_FALSE(control_high("post2_" + std::to_string(cell), mode));
     }
     CHECK_FALSE(control_high("short_mode", mode));
     CHECK(control_high("bias_en", mode));
@@ -59,6 +60,7 @@ TEST_CASE("short-route preset")
         CHECK(control_high("post" + std::to_string(cell), mode) == (cell == 7));
         CHECK_FALSE(control_high("pre" + std::to_string(cell), mode));
         CHECK(control_high("sign" + std::to_string(cell), mode) == (cell == 7));
+        CHECK_FALSE(control_high("post2_" + std::to_string(cell), mode));
     }
     CHECK(control_high("short_mode", mode));
 }
@@ -128,6 +130,22 @@ TEST_CASE("trained taps and codes reach the ports")
 
     settings.codes[2] = 11;
     CHECK_THROWS_AS(control_high("trim2_0", settings), std::invalid_argument);
+    settings.codes[2] = 2;
+
+    // post2 is the post pin of cell 2, and post2_3 the post2 pin of cell 3
+    settings.taps[2] = {truce::Tap::post, true};
+    settings.taps[3] = {truce::Tap::post2, true};
+    CHECK(control_high("post2", settings));
+    CHECK_FALSE(control_high("post2_2", settings));
+    CHECK(control_high("post2_3", settings));
+    CHECK_FALSE(control_high("post3", settings));
+    CHECK_FALSE(control_high("main3", settings));
+    CHECK(control_high("sign3", settings));
+    for (int cell = 0; cell < truce::cell_count; ++cell)
+        if (cell != 3)
+            CHECK_FALSE(control_high("post2_" + std::to_string(cell), settings));
+    CHECK_THROWS_AS(control_high("post2_12", settings), std::invalid_argument);
+    CHECK_THROWS_AS(control_high("post2_", settings), std::invalid_argument);
     settings.codes[2] = -1;
     CHECK_THROWS_AS(control_high("trim2_0", settings), std::invalid_argument);
 }
@@ -140,7 +158,8 @@ TEST_CASE("deck drives every lane port")
     deck.level_files = {"/project/circuits/lane.spice"};
     deck.route_network = ".subckt route inp inn outp outn ref\n.ends route\n";
     deck.lane_ports = {"vdd", "vss", "iref", "bias_en", "ck", "ckb", "div_rst", "rst", "short_mode", "d0", "d15",
-                       "ckpar", "main0", "sign5", "trim2_7", "padp", "padn"};
+                       "ckpar", "main0", "post2", "post2_0", "post2_11", "sign5", "trim2_7", "padp", "padn"};
+    deck.settings.taps[11] = {truce::Tap::post2, true};
     deck.timing = truce::lane_timing(300, 1e-9);
     deck.words = truce::pack_words(truce::prbs7(deck.timing.words * truce::word_bits));
 
@@ -149,9 +168,14 @@ TEST_CASE("deck drives every lane port")
     std::string text = out.str();
     CHECK(text.rfind("* Truce lane, long route, long-route mode\n", 0) == 0);
     CHECK(contains(text, ".include /run/header.spice\n.include /run/netlist.spice\n"));
-    CHECK(contains(text, "xlane vdd 0 iref bias_en ck ckb div_rst rst short_mode d0 d15 ckpar main0 sign5 trim2_7 "
-                         "padp padn lane\n"));
+    CHECK(contains(text, "xlane vdd 0 iref bias_en ck ckb div_rst rst short_mode d0 d15 ckpar main0 post2 post2_0 "
+                         "post2_11 sign5 trim2_7 padp padn lane\n"));
     CHECK(contains(text, "rmain0 high main0 1k\n"));
+    CHECK(contains(text, "rpost2 0 post2 1k\n"));
+    CHECK(contains(text, "rpost2_0 0 post2_0 1k\n"));
+    CHECK(contains(text, "rpost2_11 high post2_11 1k\n"));
+    CHECK(contains(text, " v(xlane.spost2) "));
+    CHECK(contains(text, " v(xlane.spost2b)"));
     CHECK(contains(text, "rsign5 high sign5 1k\n"));
     CHECK(contains(text, "rtrim2_7 0 trim2_7 1k\n"));
     CHECK(contains(text, "rshort_mode 0 short_mode 1k\n"));

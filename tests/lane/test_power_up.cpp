@@ -184,6 +184,25 @@ TEST_CASE("power-up deck holds the output stage and ramps from zero")
     CHECK(contains(text, ".tran 10p 400000.0000p 0 500.0000p uic\n"));
 }
 
+TEST_CASE("a cell on post2 is on in the power-up deck")
+{
+    auto deck = small_deck();
+    deck.settings.taps[3] = {truce::Tap::post2, true};
+    std::ostringstream out;
+    truce::write_power_up_deck(out, deck);
+    std::string text = out.str();
+    CHECK(contains(text, "rcen3 vdd cen3 1k\n"));
+    CHECK(contains(text, "rgp3 vss gp3 1k\n"));
+    CHECK(contains(text, "rgn3 vdd gn3 1k\n"));
+
+    // The same cell on post2 with a positive sign steers to the other pad
+    deck.settings.taps[3] = {truce::Tap::post2, false};
+    std::ostringstream positive;
+    truce::write_power_up_deck(positive, deck);
+    CHECK(contains(positive.str(), "rgp3 vdd gp3 1k\n"));
+    CHECK(contains(positive.str(), "rgn3 vss gn3 1k\n"));
+}
+
 TEST_CASE("power-up deck rejects a wrong lane or ramp")
 {
     std::ostringstream out;

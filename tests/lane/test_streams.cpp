@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
+#include <array>
 #include <cmath>
 #include <stdexcept>
 #include <string>
@@ -57,6 +58,8 @@ truce::Waveform toggling(double offset)
 
 struct World {
     double shift_main = 0.0;          // seconds added to main's bit times
+    int post2_lag_ui = 2;             // UIs by which post2 lags main
+    bool post2_inverted = false;      // stream and complement swapped
     bool clock_inverted = false;
     double even_offset = 250e-12;     // after the clock's rising edge
     double odd_offset = 300e-12;
@@ -100,24 +103,26 @@ Built build(const World& world)
     // Tree outputs and latch outputs
     built.waves.even = toggling(world.even_offset);
     built.waves.odd = toggling(world.odd_offset);
-    for (int s = 0; s < 3; ++s) {
+    for (std::size_t s = 0; s < truce::stream_count; ++s) {
         built.waves.low_inputs[s] = toggling(period / 2.0 + world.low_offset);
         built.waves.high_inputs[s] = toggling(world.high_offset);
     }
 
-    // Streams, pre one UI early and post one UI late
-    for (int s = 0; s < 3; ++s) {
+    // Streams, pre one UI early, post one UI late and post2 two UIs late
+    const std::array<int, truce::stream_count> lag = {-1, 0, 1, world.post2_lag_ui};
+    for (std::size_t s = 0; s < truce::stream_count; ++s) {
         std::vector<std::pair<double, int>> bits, inverse;
         for (std::size_t n = 0; n < built.sent.size(); ++n) {
-            double t = built.anchor + (truce::main_latency_ui + s - 1 + static_cast<double>(n)) * ui +
+            double t = built.anchor + (truce::main_latency_ui + lag[s] + static_cast<double>(n)) * ui +
                        world.stream_delay + (s == 1 ? world.shift_main : 0.0);
             if (t > stop - ui)
                 break;
             bits.push_back({t, built.sent[n]});
             inverse.push_back({t, 1 - built.sent[n]});
         }
-        built.waves.streams[s] = levels(0, bits);
-        built.waves.complements[s] = levels(1, inverse);
+        const bool swapped = s == 3 && world.post2_inverted;
+        built.waves.streams[s] = swapped ? levels(1, inverse) : levels(0, bits);
+        built.waves.complements[s] = swapped ? levels(0, bits) : levels(1, inverse);
     }
 
     built.setup.threshold = vdd / 2.0;
@@ -140,11 +145,9 @@ TEST_CASE("streams with a known answer")
 {
     auto built = build(World{});
     auto result = truce::measure_streams(built.waves, built.sent, built.setup);
-    CHECK(result.errors[0] == 0);
-    CHECK(result.errors[1] == 0);
-    CHECK(result.errors[2] == 0);
-    CHECK(result.bits >= 138);
-    CHECK(result.bits <= 140);
+    for (std::size_t s = 0; s < truce::stream_count; ++s)
+        CHECK(result.errors[s] == 0);
+    CHECK(result.bits == 140);
     CHECK(result.main_errors_shifted > result.bits / 4);
     CHECK_THAT(result.anchor, WithinAbs(built.anchor, 0.1e-12));
     for (double delay : result.delay)
@@ -167,6 +170,27 @@ TEST_CASE("a stream one UI late gives errors")
     CHECK(result.errors[0] == 0);
     CHECK(result.errors[1] > result.bits / 4);
     CHECK(result.errors[2] == 0);
+    CHECK(result.errors[3] == 0);
+}
+
+TEST_CASE("post2 shifted by the wrong number of UIs or inverted gives errors")
+{
+    for (int lag : {0, 1, 3}) {
+        INFO("post2 lags main by " << lag << " UI");
+        World world;
+        world.post2_lag_ui = lag;
+        auto result = measure(world);
+        CHECK(result.errors[0] == 0);
+        CHECK(result.errors[1] == 0);
+        CHECK(result.errors[2] == 0);
+        CHECK(result.errors[3] > result.bits / 4);
+    }
+
+    World inverted;
+    inverted.post2_inverted = true;
+    auto result = measure(inverted);
+    CHECK(result.errors[2] == 0);
+    CHECK(result.errors[3] == result.bits);
 }
 
 TEST_CASE("a bank clock on the other edge moves the slacks")
@@ -215,6 +239,27 @@ TEST_CASE("a missing vector or a still stream fails")
     auto built = build(World{});
     built.waves.streams[2] = levels(0, {});
     CHECK_THROWS_AS(truce::measure_streams(built.waves, built.sent, built.setup), std::runtime_error);
+    auto still = build(World{});
+    still.waves.streams[3] = levels(0, {});
+    CHECK_THROWS_AS(truce::measure_streams(still.waves, still.sent, still.setup), std::runtime_error);
+
+    // Every vector present but post2
+    auto nodes = truce::lane_stream_nodes();
+    truce::RawPlot full;
+    full.variables = {"time", nodes.clock, nodes.ckpar, nodes.even, nodes.odd};
+    for (const auto* group : {&nodes.low_inputs, &nodes.high_inputs, &nodes.streams, &nodes.complements})
+        for (const auto& name : *group)
+            full.variables.push_back(name);
+    full.columns.assign(full.variables.size(), {0.0, 1e-9});
+    CHECK_NOTHROW(truce::read_stream_waves(full, nodes));
+    for (const auto& name : {nodes.streams[3], nodes.complements[3], nodes.low_inputs[3], nodes.high_inputs[3]}) {
+        INFO(name);
+        auto missing = full;
+        for (auto& variable : missing.variables)
+            if (variable == name)
+                variable = "v(other)";
+        CHECK_THROWS_AS(truce::read_stream_waves(missing, nodes), std::runtime_error);
+    }
 
     auto late = build(World{});
     late.setup.first_launch = stop;
@@ -225,7 +270,7 @@ TEST_CASE("the lane saves every stream node")
 {
     auto list = truce::save_list(truce::lane_stream_nodes());
     for (const char* name : {"v(xlane.ck_b)", "v(xlane.e)", "v(xlane.o)", "v(xlane.xffe.em)", "v(xlane.xffe.oh)",
-                             "v(xlane.smain)", "v(xlane.spostb)"})
+                             "v(xlane.smain)", "v(xlane.spostb)", "v(xlane.spost2)", "v(xlane.spost2b)"})
         CHECK(list.find(name) != std::string::npos);
     CHECK(list.find("ckpar") == std::string::npos);
 }
