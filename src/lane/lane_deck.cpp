@@ -1,6 +1,7 @@
 // Lane transient deck
 #include "lane_deck.hpp"
 
+#include <array>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -138,6 +139,40 @@ LaneSettings preset_settings(Mode mode)
     settings.short_mode = mode == Mode::short_route;
     settings.taps = settings.short_mode ? short_preset() : long_preset();
     return settings;
+}
+
+CellSetting parse_cell_setting(const std::string& text)
+{
+    auto garbled = [&](const std::string& why) {
+        return std::invalid_argument("cell setting '" + text + "' " + why + ", expected CELL=TAP such as 11=post2-");
+    };
+    const auto equals = text.find('=');
+    if (equals == std::string::npos || equals == 0)
+        throw garbled("has no cell");
+    const std::string digits = text.substr(0, equals);
+    for (char c : digits)
+        if (!std::isdigit(static_cast<unsigned char>(c)))
+            throw garbled("has no cell number");
+    if (digits.size() > 2 || std::stoi(digits) >= cell_count)
+        throw garbled("names a cell the lane does not have");
+
+    CellSetting setting;
+    setting.cell = std::stoi(digits);
+    std::string tap = text.substr(equals + 1);
+    if (!tap.empty() && tap.back() == '-') {
+        setting.tap.sign = true;
+        tap.pop_back();
+    }
+    static const std::array<std::pair<const char*, Tap>, 5> names = {
+        {{"off", Tap::off}, {"pre", Tap::pre}, {"main", Tap::main}, {"post", Tap::post}, {"post2", Tap::post2}}};
+    for (const auto& [name, value] : names)
+        if (tap == name) {
+            setting.tap.tap = value;
+            if (value == Tap::off && setting.tap.sign)
+                throw garbled("gives a sign to a cell that is off");
+            return setting;
+        }
+    throw garbled("names no tap");
 }
 
 bool control_high(const std::string& port, Mode mode) { return control_high(port, preset_settings(mode)); }

@@ -33,6 +33,14 @@ struct LaneSettings {
 // Preset taps of a mode, every unit at the reset code
 LaneSettings preset_settings(Mode mode);
 
+// One cell's tap as a user writes it: CELL=TAP with TAP one of off, pre, main, post and post2, and a
+// trailing '-' for a set sign (11=post2-)
+struct CellSetting {
+    int cell = 0;
+    CellTap tap;
+};
+CellSetting parse_cell_setting(const std::string& text);
+
 struct LaneTiming {
     double div_rst_fall;   // start of the 100 ps div_rst ramp
     double ckpar_rise;     // expected first rising edge of ckpar

@@ -13,7 +13,10 @@ namespace {
 
 bool link_built() { return false; }
 
-LogicRun logic_on_model(const model::Blocks&, const Route&, bool, std::size_t, bool) { absent(); }
+LogicRun logic_on_model(const model::Blocks&, const Route&, bool, std::size_t, bool, const std::vector<CellSetting>&)
+{
+    absent();
+}
 
 int trim_failed_units(const model::Blocks&) { absent(); }
 

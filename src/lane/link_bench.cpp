@@ -107,7 +107,7 @@ std::string run_file(const std::string& name)
 bool link_built() { return true; }
 
 LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool short_mode, std::size_t words,
-                        bool trained)
+                        bool trained, const std::vector<CellSetting>& changes)
 {
     const std::string name = short_mode ? "short" : "long";
     logic::Lane lane(trim_plant(blocks));
@@ -125,6 +125,18 @@ LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool sh
     else {
         run.settings.taps = lane.taps();
         progress("training off: the logic keeps the preset " + model::describe(run.settings.taps));
+    }
+
+    // Apply the user's cell settings and hold them in the logic
+    if (!changes.empty()) {
+        Taps taps = run.settings.taps;
+        for (const auto& change : changes)
+            taps[static_cast<std::size_t>(change.cell)] = change.tap;
+        lane.write_taps(taps);
+        if (lane.taps() != taps)
+            throw std::runtime_error("the logic's tap outputs differ from the cell settings written into it");
+        run.settings.taps = taps;
+        progress("cell settings applied: the logic holds " + model::describe(run.settings.taps));
     }
     if (lane.codes() != run.settings.codes)
         throw std::runtime_error("the trim codes moved while the taps were written");

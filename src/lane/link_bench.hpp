@@ -24,11 +24,12 @@ struct LogicRun {
 };
 
 // Bring up the logic on the model (trim against the characterised sense currents), train the
-// FFE on the route unless told to keep the preset, write the taps into the logic and read them
-// back, then record its words. The model's eyes at 1e-12 come with it, and on the long route a
-// run of the logic's PRBS31. The training trace and bathtub go to the run folder.
+// FFE on the route unless told to keep the preset, apply the given cell settings on top, write the
+// taps into the logic and read them back, then record its words. The model's eyes at 1e-12 come
+// with it, and on the long route a run of the logic's PRBS31. The training trace and bathtub go to
+// the run folder.
 LogicRun logic_on_model(const model::Blocks& blocks, const Route& route, bool short_mode, std::size_t words,
-                        bool trained = true);
+                        bool trained = true, const std::vector<CellSetting>& changes = {});
 
 // Units that bring-up in long-route mode leaves at a range limit, after bring-up in both modes
 int trim_failed_units(const model::Blocks& blocks);

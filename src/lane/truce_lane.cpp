@@ -34,6 +34,23 @@ namespace {
 // Least time from a word launch to any ckpar edge
 constexpr double launch_margin = 2e-9;
 
+const char* const usage =
+    "usage: truce_lane [--bench lane|lane_short|model] [options]\n"
+    "Characterises the corner that signoff names in SIGNOFF_*, brings the logic up and trains it on the\n"
+    "link model, then runs the transistor lane and prints its figures as name = value.\n"
+    "\n"
+    "  --bench B          lane (long route), lane_short (short route in short-route mode) or model\n"
+    "                     (current deck and bring-up only); default lane\n"
+    "  --bits N           bits compared, at least one PRBS7 period; default 300\n"
+    "  --taps T           trained (default) or preset, the mode's reset taps with training off\n"
+    "  --cell CELL=TAP    set one cell after training, as the logic's register would hold it. TAP is\n"
+    "                     off, pre, main, post or post2, with a trailing - for a set sign. Repeat it\n"
+    "                     for more cells (--cell 11=post2- puts the 1/32 cell on post2, inverted)\n"
+    "  --start S          bias (default) starts the lane from the power-up deck's voltages, zero\n"
+    "                     powers the whole lane up from zero\n"
+    "  --long-route F     route file of the long route; default channel/long.toml\n"
+    "  --short-route F    route file of the short route; default channel/short.toml\n";
+
 std::string environment(const char* name)
 {
     const char* value = std::getenv(name);
@@ -234,10 +251,15 @@ int main(int argc, char** argv)
         std::size_t bits = 300;
         bool trained = true;
         bool from_zero = false;
+        std::vector<truce::CellSetting> changes;
 
         // Parse options
         for (int i = 1; i < argc; ++i) {
             std::string option = argv[i];
+            if (option == "--help" || option == "-h") {
+                std::cout << usage;
+                return 0;
+            }
             if (i + 1 >= argc)
                 throw std::runtime_error("missing value after " + option);
             std::string value = argv[++i];
@@ -253,11 +275,15 @@ int main(int argc, char** argv)
                 from_zero = value == "zero";
             else if (option == "--bits")
                 bits = static_cast<std::size_t>(parse_positive(value, "bit count"));
+            else if (option == "--cell")
+                changes.push_back(truce::parse_cell_setting(value));
             else
-                throw std::runtime_error("unknown option " + option);
+                throw std::runtime_error("unknown option " + option + " (see --help)");
         }
         if (bench != "model" && bench != "lane" && bench != "lane_short")
             throw std::runtime_error("--bench must be model, lane or lane_short");
+        if (!changes.empty() && bench == "model")
+            throw std::runtime_error("--cell needs a lane bench");
         const bool short_mode = bench == "lane_short";
         truce::Mode mode = short_mode ? truce::Mode::short_route : truce::Mode::long_route;
 
@@ -344,7 +370,7 @@ int main(int argc, char** argv)
         // Take the codes, taps and words from the logic on the model
         std::optional<truce::LogicRun> logic;
         if (truce::link_built()) {
-            logic = truce::logic_on_model(blocks, route, short_mode, timing.words, trained);
+            logic = truce::logic_on_model(blocks, route, short_mode, timing.words, trained, changes);
             deck.settings = logic->settings;
             deck.words = logic->words;
             int phase = truce::prbs7_phase(truce::serial_bits(deck.words));
@@ -353,6 +379,8 @@ int main(int argc, char** argv)
             progress("the link model and the logic are not in this build: preset taps, reset codes and the "
                      "bench's own PRBS7, and no model_error_pct");
             deck.settings = truce::preset_settings(mode);
+            for (const auto& change : changes)
+                deck.settings.taps[static_cast<std::size_t>(change.cell)] = change.tap;
             deck.words = truce::pack_words(truce::prbs7(timing.words * truce::word_bits));
         }
         if (deck.words.size() != timing.words)

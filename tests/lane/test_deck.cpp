@@ -195,3 +195,22 @@ TEST_CASE("deck drives every lane port")
         deck.lane_ports = ports;
     }
 }
+
+TEST_CASE("cell settings as a user writes them")
+{
+    auto setting = truce::parse_cell_setting("11=post2-");
+    CHECK(setting.cell == 11);
+    CHECK(setting.tap == truce::CellTap{truce::Tap::post2, true});
+    setting = truce::parse_cell_setting("2=post");
+    CHECK(setting.cell == 2);
+    CHECK(setting.tap == truce::CellTap{truce::Tap::post, false});
+    CHECK(truce::parse_cell_setting("0=pre-").tap == truce::CellTap{truce::Tap::pre, true});
+    CHECK(truce::parse_cell_setting("7=main").tap == truce::CellTap{truce::Tap::main, false});
+    CHECK(truce::parse_cell_setting("9=off").tap == truce::CellTap{});
+
+    for (const char* text : {"", "11", "=post2", "12=main", "-1=main", "1x=main", "3=post3", "3=", "3=-", "4=off-",
+                             "5=post2--", "5=Post2", "100=main"}) {
+        INFO(text);
+        CHECK_THROWS_AS(truce::parse_cell_setting(text), std::invalid_argument);
+    }
+}
