@@ -275,7 +275,10 @@ std::array<std::string, cell_count> predriver_scales(const std::string& lane_pat
     return scales;
 }
 
-void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan)
+namespace {
+
+// Supplies, clock buffer, final muxes and predrivers of the edge deck
+void write_front_end(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan)
 {
     for (int cell = 0; cell < cell_count; ++cell)
         if (deck.scales[cell].empty())
@@ -286,7 +289,6 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
     const double vdd = deck.vdd;
     const Taps& taps = deck.mission.taps;
 
-    out << "* Truce characterisation, pad edges of a unit among the mission taps\n\n";
     out << ".include " << deck.header << "\n";
     out << ".include " << deck.netlist << "\n";
     out << ".include " << deck.wire_loads << "\n\n";
@@ -354,6 +356,72 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
         out << "xwl_predrv" << c << " gp" << c << " gn" << c << " cen" << c << " 0 wl_predrv\n";
     }
     out << "\n";
+}
+
+bool shared_with_output_stage(const std::string& node)
+{
+    for (const char* prefix : {"gp", "gn", "cen", "sense"})
+        if (cell_index(node, prefix) >= 0)
+            return true;
+    return node == "vdd";
+}
+
+}  // namespace
+
+void write_front_end_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan)
+{
+    out << "* Truce characterisation, front end of the edge deck at its start\n\n";
+    write_front_end(out, deck, plan);
+
+    // Sense pins at their mission level, as the output stage's controls hold them
+    for (int unit = 0; unit < unit_count; ++unit) {
+        const std::string port = "sense" + std::to_string(unit);
+        out << "r" << port << " " << (control_high(port, deck.mission) ? "vdd" : "0") << " " << port << " 1k\n";
+    }
+    out << "\n.options klu\n";
+    out << ".op\n";
+    out << ".end\n";
+}
+
+std::vector<NodeVoltage> front_end_voltages(const RawPlot& plot)
+{
+    if (plot.complex() || plot.name.find("Operating Point") == std::string::npos)
+        throw std::runtime_error("the front-end raw file holds '" + plot.name + "', not an operating point");
+    if (plot.columns.empty() || plot.columns[0].size() != 1)
+        throw std::runtime_error("the front-end operating point does not hold exactly one point");
+
+    // Keep the nodes of the front end's own instances and nets, one level deep
+    std::vector<NodeVoltage> voltages;
+    std::array<bool, cell_count> found{};
+    for (std::size_t i = 0; i < plot.variables.size(); ++i) {
+        std::string node = lowercase(plot.variables[i]);
+        if (node.size() > 3 && node.compare(0, 2, "v(") == 0 && node.back() == ')')
+            node = node.substr(2, node.size() - 3);
+        const bool source = node == "high" || (node.size() > 4 && node.compare(node.size() - 4, 4, "_src") == 0);
+        if (node.find_first_of("#()") != std::string::npos || std::count(node.begin(), node.end(), '.') > 1 ||
+            shared_with_output_stage(node) || source)
+            continue;
+        const double volts = plot.columns[i][0];
+        if (!std::isfinite(volts))
+            throw std::runtime_error("front-end node " + node + " has a voltage that is not a number");
+        if (node.rfind("xpredrv", 0) == 0) {
+            const int cell = cell_index(node.substr(0, node.find('.')), "xpredrv");
+            if (cell >= 0 && cell < cell_count && node.find('.') != std::string::npos)
+                found[static_cast<std::size_t>(cell)] = true;
+        }
+        voltages.push_back({node, volts});
+    }
+    for (int cell = 0; cell < cell_count; ++cell)
+        if (!found[static_cast<std::size_t>(cell)])
+            throw std::runtime_error("the front-end operating point holds no node of predriver " +
+                                     std::to_string(cell));
+    return voltages;
+}
+
+void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan)
+{
+    out << "* Truce characterisation, pad edges of a unit among the mission taps\n\n";
+    write_front_end(out, deck, plan);
 
     // The lane's own output stage, with its static controls at the mission settings
     const auto ports = write_output_stage(out, deck.lane_file, "edge_stage");
@@ -390,6 +458,14 @@ void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const 
         } else if (node == "farp" || node == "farn" || node.find('.') != std::string::npos)
             continue;
         out << ".ic v(" << node << ")=" << number(voltage.volts) << "\n";
+        uic = true;
+    }
+
+    // Start the predrivers, muxes and clock buffer from their own operating point. From 0 V the
+    // predrivers of cells that are off switched their cascodes on for about 0.5 ns, which pulled vbc
+    // down by 62 mV in short-route mode, and the edges came out 2 % small while it recovered.
+    for (const auto& voltage : deck.front_end) {
+        out << ".ic v(" << voltage.node << ")=" << number(voltage.volts) << "\n";
         uic = true;
     }
 

@@ -23,6 +23,7 @@ struct CharacterisationDeck {
     std::string lane_file;                          // lane level, whose output stage the edge deck copies
     LaneSettings mission = preset_settings(Mode::long_route);   // taps and codes of the edge deck's cells
     std::vector<NodeVoltage> start;   // power-up deck's voltages at the mission settings, for the edge deck
+    std::vector<NodeVoltage> front_end;   // the front end's operating point at the pattern's start
 };
 
 // Predriver scale of every cell, as the lane level places them
@@ -61,6 +62,14 @@ void write_current_deck(std::ostream& out, const CharacterisationDeck& deck);
 // Four final muxes, the twelve predrivers on the mission taps and the lane's output stage, under
 // the plan's pattern
 void write_edge_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan);
+
+// The edge deck's supplies, clock buffer, final muxes and predrivers alone, for their operating point
+// at the pattern's start
+void write_front_end_deck(std::ostream& out, const CharacterisationDeck& deck, const EdgePlan& plan);
+
+// Voltages of the front end's nodes from its operating point, without the nets that the output stage
+// starts from its own power-up deck
+std::vector<NodeVoltage> front_end_voltages(const RawPlot& plot);
 
 // Fill the currents, resistors and impedance from the plots of the current deck
 void read_currents(const std::vector<RawPlot>& plots, model::Blocks& blocks);

@@ -170,10 +170,18 @@ truce::model::Blocks characterise(const fs::path& dir, const truce::Characterisa
     run_ngspice(dir, "currents.sp", "", "currents.log");
     truce::read_currents(truce::read_raw_plots((dir / deck.raw).string()), blocks);
 
-    // Pad edges of every cell scale
+    // Pad edges of every cell scale, from the front end's operating point
     if (edges) {
         auto plan = truce::edge_plan();
-        write_file(dir / "edges.sp", [&](std::ostream& out) { truce::write_edge_deck(out, deck, plan); });
+        write_file(dir / "front_end.sp", [&](std::ostream& out) { truce::write_front_end_deck(out, deck, plan); });
+        fs::remove(dir / "front_end.raw");
+        progress("solving the front end's start (front_end.sp)");
+        run_ngspice(dir, "front_end.sp", "front_end.raw", "front_end.log");
+        truce::CharacterisationDeck started = deck;
+        started.front_end = truce::front_end_voltages(truce::read_raw_plots((dir / "front_end.raw").string()).at(0));
+        progress(std::to_string(started.front_end.size()) + " front-end start voltages");
+
+        write_file(dir / "edges.sp", [&](std::ostream& out) { truce::write_edge_deck(out, started, plan); });
         fs::remove(dir / "edges.raw");
         progress("characterising pad edges (edges.sp)");
         run_ngspice(dir, "edges.sp", "edges.raw", "edges.log");

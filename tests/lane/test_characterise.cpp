@@ -521,6 +521,80 @@ TEST_CASE("swapped, early or garbled edge transients fail")
     CHECK_THROWS_WITH(truce::read_edges(plot, 1.8, plan, even, blocks), ContainsSubstring("main of the mission taps"));
 }
 
+TEST_CASE("the front-end deck solves the edge deck's front end alone")
+{
+    const auto plan = truce::edge_plan();
+    std::ostringstream out;
+    truce::write_front_end_deck(out, edge_deck(truce::Mode::short_route), plan);
+    const std::string text = out.str();
+    CHECK(text.rfind("* Truce characterisation, front end", 0) == 0);
+    CHECK(count(text, " mux2_fr\n") == 4);
+    CHECK(count(text, " predrv scale=") == 12);
+    CHECK(contains(text, "xclkdiv ck ckb tie_high "));
+    CHECK(contains(text, "rsense0 0 sense0 1k\n"));
+    CHECK(contains(text, "rsense6 0 sense6 1k\n"));
+    CHECK(contains(text, "\n.op\n"));
+    CHECK_FALSE(contains(text, "drv_array"));
+    CHECK_FALSE(contains(text, "drv_sources"));
+    CHECK_FALSE(contains(text, ".tran"));
+    CHECK_FALSE(contains(text, ".ic "));
+}
+
+TEST_CASE("front-end voltages start the edge deck")
+{
+    truce::RawPlot plot;
+    plot.name = "Operating Point";
+    plot.variables = {"v(vdd)", "v(ck_src)", "v(high)", "v(tie_high)", "v(spre)", "v(gp3)", "v(cen3)", "v(sense2)",
+                      "v(xpre.q)", "v(xpredrv0.xsense_b_n.d)", "vsupply#branch", "i(vck)"};
+    std::vector<double> values = {1.8, 0.0, 1.8, 1.79, 0.01, 1.8, 0.0, 0.0, 1.7, 0.9, -1e-3, 0.0};
+    for (int cell = 0; cell < truce::cell_count; ++cell) {
+        plot.variables.push_back("v(xpredrv" + std::to_string(cell) + ".active)");
+        values.push_back(cell == 3 ? 0.02 : 1.78);
+    }
+    for (double value : values)
+        plot.columns.push_back({value});
+
+    auto voltages = truce::front_end_voltages(plot);
+    auto has = [&](const std::string& node, double volts) {
+        return std::any_of(voltages.begin(), voltages.end(), [&](const truce::NodeVoltage& voltage) {
+            return voltage.node == node && voltage.volts == volts;
+        });
+    };
+    CHECK(voltages.size() == 15);
+    CHECK(has("tie_high", 1.79));
+    CHECK(has("spre", 0.01));
+    CHECK(has("xpre.q", 1.7));
+    CHECK(has("xpredrv3.active", 0.02));
+    CHECK(has("xpredrv11.active", 1.78));
+    for (const char* left_out : {"vdd", "ck_src", "high", "gp3", "cen3", "sense2", "xpredrv0.xsense_b_n.d"})
+        CHECK_FALSE(std::any_of(voltages.begin(), voltages.end(),
+                                [&](const truce::NodeVoltage& voltage) { return voltage.node == left_out; }));
+
+    // The edge deck starts from them with uic
+    auto deck = edge_deck(truce::Mode::short_route);
+    deck.front_end = voltages;
+    std::ostringstream out;
+    truce::write_edge_deck(out, deck, truce::edge_plan());
+    CHECK(contains(out.str(), ".ic v(xpredrv3.active)=0.02\n"));
+    CHECK(contains(out.str(), " uic\n"));
+
+    // A predriver missing, a value that is not a number, or a transient in place of the operating point
+    auto missing = plot;
+    missing.variables.back() = "v(other)";
+    CHECK_THROWS_AS(truce::front_end_voltages(missing), std::runtime_error);
+    auto garbled = plot;
+    garbled.columns[4][0] = std::nan("");
+    CHECK_THROWS_AS(truce::front_end_voltages(garbled), std::runtime_error);
+    auto transient = plot;
+    transient.name = "Transient Analysis";
+    CHECK_THROWS_AS(truce::front_end_voltages(transient), std::runtime_error);
+    auto two = plot;
+    two.columns[0].push_back(1.8);
+    for (auto& column : two.columns)
+        column.resize(2, 0.0);
+    CHECK_THROWS_AS(truce::front_end_voltages(two), std::runtime_error);
+}
+
 TEST_CASE("the half-swing time of a known record")
 {
     const double step = 1e-12;
