@@ -867,6 +867,28 @@ Edge deck started from its own operating point
    decoupling, and a unit's edge at ss and 125 °C came out at ±54.6 mV against ±53.9 mV. vdd now keeps its
    start voltage.
 
+Predrivers started from 0 V in the edge deck
+   The edge deck started the output stage from its power-up deck's voltages and everything else from
+   0 V. With the four-tap predriver, the predrivers of cells that are off raised their switch gates
+   and cascode enables for about 0.5 ns at the start, which pulled vbc from 1.135 V down to 1.073 V.
+   In short-route mode eight cells are off, and vbc was still 13 mV low at the end of the 10 ns deck,
+   so the pad levels drifted by 4 % over the pattern and a unit's edge came out at ±48.4 mV against
+   ±49.4 mV before the fourth tap. ``signoff sim signoff/truce.toml lane_short --corner tt`` then read
+   the model 5.3 % below the transistors, over the 5 % of its row. The three-tap predriver did the
+   same for a shorter time and pulled vbc down by 12 mV. A short operating point of the predrivers,
+   final muxes and clock buffer alone (``front_end.sp``) now gives their start voltages, and vbc stays
+   within 1 mV of its start. The rerun gave ±49.7 mV and the model 2.6 % below the transistors.
+
+Edge pattern too short for a post2 cell
+   A record after a change starts from the pad level a UI before the change that it subtracts. The
+   three-tap pattern took that level at bit 7, four UI after the clean rise at bit 3, whose post2 edge
+   leaves two UIs late and reached the pads after bit 7 in the unit test's edges. With a unit of the
+   long preset moved to post2 the test stopped with "the edges of a unit do not share one step". The
+   pattern now holds six equal bits after each clean edge, so every change lies a whole record of
+   five UI ahead of the level that a later record starts from, and the pattern's test checks that
+   spacing. The presets keep post2 off, so no lane run met this. On the same circuits the longer
+   pattern moved a unit's half-swing times by at most 0.3 ps (``lane_short`` at tt).
+
 Link model
 ----------
 
