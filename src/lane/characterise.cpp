@@ -349,8 +349,7 @@ void write_front_end(std::ostream& out, const CharacterisationDeck& deck, const 
         const std::string c = std::to_string(cell);
         auto pin = [](bool high) { return high ? " tie_high" : " tie_low"; };
         out << "xpredrv" << c << " spre spreb smain smainb spost spostb spost2 spost2b" << pin(tap.tap == Tap::pre)
-            << pin(tap.tap == Tap::main) << pin(tap.tap == Tap::post) << pin(tap.tap == Tap::post2)
-            << pin(tap.sign)
+            << pin(tap.tap == Tap::main) << pin(tap.tap == Tap::post) << pin(tap.tap == Tap::post2) << pin(tap.sign)
             << (cell < unit_count ? " sense" + c : std::string(" 0")) << " gp" << c << " gn" << c << " cen" << c
             << " vdd 0 predrv scale=" << deck.scales[cell] << "\n";
         out << "xwl_predrv" << c << " gp" << c << " gn" << c << " cen" << c << " 0 wl_predrv\n";
