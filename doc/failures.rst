@@ -99,6 +99,14 @@ Small cells late at the switch gates
    is 2.4 ps at tt and 6.1 ps at ss, and the predriver bench's delay spread over the six scales, 8.5 ps
    at ss before, is 4.25 ps.
 
+Pattern jitter from the fourth pass gate
+   The post2 tap put two more pass gates, one for each sign, on each mux node. Behind the 0.6/1.2 um
+   pin inverters the predriver bench then read 4.8 ps of pattern jitter at ss, against 3.0 ps with
+   three taps, and pass gates widened to 0.6 um read 5.7 ps. The pin inverters are now 0.8/1.6 um. They
+   read 2.6 ps at ss and take 3.0 fF a pin, so a stream carries about 66 fF with its wire, the load
+   that the mux2_fr output stage was sized for. The stream decks now load each stream with these
+   inverters, where they used minimum ones.
+
 Latch bank and final muxes
 --------------------------
 
@@ -160,6 +168,23 @@ Even and odd UIs read through pattern jitter
    with this history and no even and odd error. The 13 ps history effect itself remains in the output
    jitter (``jitter_pp_ps``).
 
+Post2 latches clocked in short-route mode
+   The first cut of the post2 path clocked its two latches from ck and ckb like the other seven, so
+   they kept running in short-route mode behind the gated post2 mux. The ffe_streams bench read
+   1.995 mW for the short-route bank at tt, against 1.844 mW without the post2 path. hr_latch has no
+   enable, so the two latches now take their clocks from ck_gate, two pairs of the stacked inverter of
+   the mux2_fr clock gate, held closed while short_mode is high. The bench then reads 1.905 mW in
+   short-route mode. The held latches still present their inputs to el and oh, which keep running. In
+   long-route mode the bank and muxes draw 1.98 mA at tt with the post2 path against 1.40 mA without it
+   (3.555 and 2.516 mW), and part of the rise is the clock load of the two latches, which ck_gate
+   drives from the bank supply. These figures use the minimum-inverter stream loads that the bench had
+   then, and with the present loads the bank reads 3.897 mW in long-route and 2.075 mW in short-route
+   mode. The post2 latch outputs settle 217 ps (tt) and 181 ps (ss) ahead of their selecting edge in
+   that bench. Behind the real divider, r3_streams reads 164.9 ps at ss for the post2 latches, whose
+   clocks pass through ck_gate. That is now the smallest mux setup of the bank, which read 202.5 ps
+   without the post2 path. The path adds 100 devices to the bank (two hr_latch, one mux2_fr and
+   ck_gate) and 30 to each predriver.
+
 Clock divider and tree
 ----------------------
 
@@ -178,6 +203,13 @@ Duty cycle of a one-inverter clock spine
    A single inverter per phase was 54 ps faster than the two-stage buffer, but its duty-cycle error was
    +8.8 ps at ss and -6 ps at ff because the p/n strength ratio moves with corner and temperature. A
    cross-coupled pair did not help. Two larger inverters per phase hold the error within 2.3 ps.
+
+Spine driver loaded by the fourth mux
+   The fourth mux and the post2 latch clock gate added about 25 fF to each phase of the clock spine.
+   The 8/24 um spine drivers then ran at a fan-out of about 5, and with the slower spine edge
+   r4_streams_short read 4.0 ps of even and odd UI error at tt and 4.1 ps at ss, against 2.0 and 2.7 ps
+   with three muxes. The spine drivers are now 10/30 um with a 3.3/10 um first stage, which reads
+   2.2 ps at tt and 2.9 ps at ss, and the duty cycle of cko stays within 0.5 % of 50 % (r2_clkdiv).
 
 Hold at the latch bank at ff
    Hold of e and o at cko was 83 ps at ff, because the four edges of e differed by up to 45 ps. Narrower
