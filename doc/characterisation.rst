@@ -30,7 +30,7 @@ mode's preset (the long-route preset for ``lane``, the short-route preset for ``
 with its own stream, so the pads, the common nodes and the switches move as they move in the lane. The
 pattern holds a rise and a fall after two equal bits, and a rise and a fall a UI after a change of the
 other direction. The bench takes each of the four responses from the ck edge that selects it, less the
-earlier edge where one precedes it, and solves the preset's sum of pre, main and post cells for a unit's
+earlier edge where one precedes it, and solves the preset's sum of pre, main, post and post2 cells for a unit's
 edge. Fine cells take the unit's edge scaled by their current. An edge a UI after a change gets its own
 response because the whole driver then swings between the ends of its range, and its pads move 9 to 28 ps
 earlier than after two equal bits (section "Edges at the mission operating point"). The bench checks that
@@ -72,10 +72,10 @@ adds about 150 ns to a 73 ns run, it is used only by ``make lane-extra-corners``
 -j 2 lane-extra-corners`` runs two at a time and goes on past a failed run.
 
 ``lane`` also checks the tree, the latch bank and the final muxes inside the lane, on the same waveforms
-and with the real predriver loads. The deck saves e, o, the bank clock, the six latch outputs at the muxes
-and the three streams with their complements. A word is taken on the first ckpar rising edge after its
+and with the real predriver loads. The deck saves e, o, the bank clock, the eight latch outputs at the muxes
+and the four streams with their complements. A word is taken on the first ckpar rising edge after its
 launch, and bit 0 of that word leaves main 23 UI after the bank clock edge that raised ckpar (pre one UI
-earlier, post one UI later). The bits are compared at mid-UI, from the bits that feed the first compared
+earlier, post one UI and post2 two UIs later). The bits are compared at mid-UI, from the bits that feed the first compared
 far-end bit to the end of the run.
 
 .. list-table::
@@ -83,14 +83,14 @@ far-end bit to the end of the run.
 
    * - Figure
      - Meaning
-   * - ``errors_pre``, ``errors_main``, ``errors_post``
-     - stream or complement on the wrong side of half the supply, against the sent bits one UI early, on time and one UI late
+   * - ``errors_pre``, ``errors_main``, ``errors_post``, ``errors_post2``
+     - stream or complement on the wrong side of half the supply, against the sent bits one UI early, on time, one UI late and two UIs late
    * - ``stream_bits``
-     - bits compared on each stream
+     - fewest bits compared on any of the four streams
    * - ``setup_slack_bank_ps``, ``hold_slack_bank_ps``
      - worst time from an e or o crossing to the next bank clock rising edge, and from the one before
    * - ``setup_slack_mux_ps``, ``hold_slack_mux_ps``
-     - worst time from a latch output crossing to the end of its select window, and from its start (em, ol and el move while the bank clock is low, os, es and oh while it is high)
+     - worst time from a latch output crossing to the end of its select window, and from its start (em, ol, el and ohl move while the bank clock is low, os, es, oh and elh while it is high)
 
 Crossings count from two ck periods after rst falls. The even and odd UI figure stays in the stream decks,
 because the lane's trapezoidal rule and device bypass misread it.

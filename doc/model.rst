@@ -135,9 +135,10 @@ Three taps against four
 
 ``compare_taps`` trains every route of a list from the mode's preset and gives the eye at 1e-12 of the
 whole bathtub for the three-tap result and for the trained taps, with the post2 weight. The ``lane``
-bench runs it on the long route and on every route file in ``tests/cases/routes`` in long-route mode,
-and ``lane_short`` on the short route in short-route mode, with the blocks they characterised and the
-trim codes of the logic's bring-up. They print, for every route by the ``name`` of its file:
+bench runs it on the long route at every corner and, at the corner given by ``--routes-at`` (tt in
+``signoff/truce.toml``), on every route file in ``tests/cases/routes`` in long-route mode, and
+``lane_short`` on the short route in short-route mode, with the blocks they characterised and the trim
+codes of the logic's bring-up. They print, for every route by the ``name`` of its file:
 
 .. list-table::
    :header-rows: 1

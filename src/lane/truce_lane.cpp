@@ -49,6 +49,8 @@ const char* const usage =
     "                     for more cells (--cell 11=post2- puts the 1/32 cell on post2, inverted)\n"
     "  --start S          bias (default) starts the lane from the power-up deck's voltages, zero\n"
     "                     powers the whole lane up from zero\n"
+    "  --routes-at C      train on the routes of tests/cases/routes with three taps and with four only\n"
+    "                     at corner C; by default at every corner\n"
     "  --long-route F     route file of the long route; default channel/long.toml\n"
     "  --short-route F    route file of the short route; default channel/short.toml\n";
 
@@ -261,6 +263,7 @@ int main(int argc, char** argv)
         bool trained = true;
         bool from_zero = false;
         std::vector<truce::CellSetting> changes;
+        std::string routes_corner;
 
         // Parse options
         for (int i = 1; i < argc; ++i) {
@@ -286,6 +289,8 @@ int main(int argc, char** argv)
                 bits = static_cast<std::size_t>(parse_positive(value, "bit count"));
             else if (option == "--cell")
                 changes.push_back(truce::parse_cell_setting(value));
+            else if (option == "--routes-at")
+                routes_corner = value;
             else
                 throw std::runtime_error("unknown option " + option + " (see --help)");
         }
@@ -396,7 +401,7 @@ int main(int argc, char** argv)
         // Three taps against four on the model, every route of the mode
         if (logic) {
             std::vector<std::string> paths = {short_mode ? short_path : long_path};
-            if (!short_mode)
+            if (!short_mode && (routes_corner.empty() || routes_corner == corner))
                 for (const std::string& path : truce::model::route_files((root / "tests/cases/routes").string()))
                     paths.push_back(path);
             for (const auto& taps : truce::model::compare_taps(blocks, deck.settings.codes, paths, short_mode)) {
