@@ -19,9 +19,11 @@ CI run
 
 ``.ci/run`` installs the packages, builds everything, runs the unit tests and then ``signoff run`` on both
 configurations, and prints every bench's CPU time, the pending list and its own wall and CPU time. On a
-fresh clone of commit 986c32b with an empty HOME, limited to two cores (``taskset -c 0,1 bash .ci/run``),
-it took 47.6 minutes of wall time and 93.0 CPU-minutes, with nothing else running on the machine, and
-both configurations ended ``SIGNOFF PASS``. The CPU went as follows.
+fresh clone of commit 53992c1 with an empty HOME, limited to two cores (``taskset -c 0,1 bash .ci/run``),
+it took 68.5 minutes of wall time and 133.0 CPU-minutes (129.5 user and 3.5 system), with nothing else
+running on the machine, and both configurations ended ``SIGNOFF PASS``. That is over the 60 minutes of
+the lane architecture, because the fourth tap made every lane run dearer, so ``ci-two-core-wall`` is in
+``signoff/pending``. The CPU of the benches went as follows.
 
 .. list-table::
    :header-rows: 1
@@ -30,38 +32,38 @@ both configurations ended ``SIGNOFF PASS``. The CPU went as follows.
      - CPU-minutes
      - Budget
    * - Packages, build, tables, layout, unit tests, DRC, LVS and extraction
-     - about 8.5
+     - about 12.7
      - 10
    * - drv_array return loss
-     - 1.0
+     - 1.3
      - 4
    * - ``lane`` and ``lane_short``, eight runs
-     - 49.0
+     - 79.7
      - 56
    * - ``model`` at three corners
-     - 1.3
+     - 1.5
      - 3
-   * - ``trim``, 24 samples (17.8 to 29.0 s a sample) and ``trim_loop``
-     - 8.5
+   * - ``trim``, 24 samples and ``trim_loop``
+     - 10.5
      - 10
    * - review decks
-     - 14.6
+     - 17.5
      - 18
    * - ``logic`` and ``logic_flow``
-     - 6.9
+     - 7.0
      - 8
    * - faults
-     - 3.2
+     - 2.8
      - 8
    * - Total
-     - 93.0
+     - 133.0
      - 117
 
-The budget column is the CPU budget of the lane architecture. Every part is within its line. The trim
-bench also has a budget of 25 s a sample, which two ff samples exceed, so it stays in
-``signoff/pending`` (trim-cpu). Two earlier runs of the same kind, on commits 11fe186 and e1e57b5, gave
-identical figures for the same code but 15 to 30 % apart in each part's CPU, so the CPU of a part moves
-that much from run to run.
+The budget column is the CPU budget of the lane architecture. The first row is the rest of the run's CPU
+after the benches. The lanes, the build and trim are over their lines. Before the fourth tap, a run of
+the same kind on commit 986c32b took 47.6 minutes and 93.0 CPU-minutes, with the lanes at 49.0. Earlier
+runs of the same kind gave identical figures for the same code but 15 to 30 % apart in each part's CPU,
+so the CPU of a part moves that much from run to run.
 
 Datasheet
 ---------

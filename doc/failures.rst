@@ -497,6 +497,30 @@ Lane at the extra corners
    are within 0.5 % of their final values, and 0.5 % of vbn is about 4 % of the source current at the
    sources' gm/ID of 11, so its bias is likely still short of its final current when the window opens.
 
+Lane runs with the fourth tap
+   With post2 in the lane, ``lane`` at tt took 631 s of CPU and ``lane_short`` at tt 533 s in the CI run
+   on a fresh clone of commit 53992c1 on two cores, against 445 and 350 s in the CI run of commit
+   986c32b, and the eight lane runs took 79.7 CPU-minutes against 49.0. The lane deck carries about 460
+   more transistors (the post2 latches, mux and clock gate, and 30 in each predriver), the post2 pins of
+   every predriver switch, and the edge deck's pattern is 3 UI longer so that post2's edges settle.
+   Three settings of the lane deck were tried at tt in scratch builds, each run beside five to seven
+   other lane runs, so their CPU times are not comparable with CI's. The time points in the lane deck's
+   raw file are given instead, 5163 with the kept settings:
+
+   * reltol 3e-3, trtol 10, or both: 4955 to 4957 points at tt and 4849 against 5190 for ``lane_short``
+     at ff, the eye within 0.3 mV and the model against transistors 4.6 % at ``lane_short`` ff (4.5 %
+     with the kept settings). Not kept, because 4 to 7 % of the lane deck does not bring CI within its
+     hour and the short-route ff figure sits near its 5 % row.
+   * vntol 1e-5 V and abstol 1e-10 A: 5158 points, as found before. Not kept.
+   * A 30 ps step cap with the settings above: 3852 points at tt and the eye 1.3 mV lower, but at
+     ``lane_short`` ff 4374 points took 763 s of lane deck against 587 s with the 20 ps cap beside the
+     same other runs, because each point took more Newton iterations, and the model against
+     transistors read 4.9 %. Not kept.
+
+   The training of the test routes with three and four taps, about 35 s of CPU a run, now runs at tt
+   alone (``--routes-at tt``). CI still took 68.5 minutes on two cores, so ``ci-two-core-wall`` is in
+   ``signoff/pending``.
+
 Block and review decks
 ----------------------
 

@@ -67,26 +67,27 @@ pad over both temperatures.
 | PRBS7 bits compared, long route, transistors, typical corner (`prbs7_long_bits_typical`) | 127 bits | | | | | ≥ 127 bits | met |
 | PRBS7 bit errors, long route, extracted array, every corner (`prbs7_long_errors`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | PRBS7 bits compared, long route, every corner (`prbs7_long_bits`) | 127 bits | 127 bits | | | 127 bits | ≥ 127 bits | met |
-| Far-end differential eye height, long route, slow corner, extracted array (`eye_height_long_slow`) | | | 143.8 mV | 156.5 mV | | ≥ 60 mV | met |
-| Far-end eye width, long route, slow corner, extracted array (`eye_width_long_slow`) | | | 0.93 UI | 0.93 UI | | ≥ 0.4 UI | met |
-| Far-end eye width, long route, slow corner (stretch) (`eye_width_long_slow_stretch`) | | | 0.93 UI | 0.93 UI | | ≥ 0.5 UI | met (stretch) |
-| Energy per bit in long-route mode, transistors (`energy_long`) | 12.78 pJ/bit | 12.1 pJ/bit | | | 13.56 pJ/bit | ≤ 45 pJ/bit | met |
-| Estimated eye height at 1e-12, long route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_long`) | 129.1 mV | 127.3 mV | | | 122.1 mV | ≥ 25 mV | met |
-| Far-end eye height, model against transistors, long route (`model_agreement_long`) | 3.3 % | 4.1 % | | | 1 % | ≤ 20 % | met |
-| Far-end eye height, model against transistors, long route, the model's edges measured with the array at its mission operating point (the lane architecture, section "Link model") (`model_agreement_long_mission`) | 3.3 % | 4.1 % | | | 1 % | ≤ 5 % | met |
+| Far-end differential eye height, long route, slow corner, extracted array (`eye_height_long_slow`) | | | 131.2 mV | 151.7 mV | | ≥ 60 mV | met |
+| Far-end eye width, long route, slow corner, extracted array (`eye_width_long_slow`) | | | 0.91 UI | 0.94 UI | | ≥ 0.4 UI | met |
+| Far-end eye width, long route, slow corner (stretch) (`eye_width_long_slow_stretch`) | | | 0.91 UI | 0.94 UI | | ≥ 0.5 UI | met (stretch) |
+| Energy per bit in long-route mode, transistors (`energy_long`) | 13.44 pJ/bit | 12.72 pJ/bit | | | 14.25 pJ/bit | ≤ 45 pJ/bit | met |
+| Estimated eye height at 1e-12, long route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_long`) | 129.8 mV | 122.9 mV | | | 125.4 mV | ≥ 25 mV | met |
+| Far-end eye height, model against transistors, long route (`model_agreement_long`) | 1.8 % | 3.4 % | | | 0.6 % | ≤ 20 % | met |
+| Far-end eye height, model against transistors, long route, the model's edges measured with the array at its mission operating point (the lane architecture, section "Link model") (`model_agreement_long_mission`) | 1.8 % | 3.4 % | | | 0.6 % | ≤ 5 % | met |
 | Pre stream against the sent bits shifted by one UI early, read inside the lane (`r3_errors_pre`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Main stream against the sent bits (`r3_errors_main`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Post stream against the sent bits shifted by one UI late (`r3_errors_post`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
-| Bits compared on each stream (`r3_bits`) | 127 bits | 127 bits | | | 127 bits | ≥ 127 bits | met |
-| Setup slack of e and o at the latch bank (`r3_setup_slack_bank`) | 468.3 ps | 347.3 ps | | | 518.4 ps | ≥ 100 ps | met |
-| Hold slack of e and o at the latch bank (`r3_hold_slack_bank`) | 176.7 ps | 225.7 ps | | | 127 ps | ≥ 100 ps | met |
-| Latch outputs settled ahead of the selecting edge of the final muxes (`r3_setup_slack_mux`) | 242.1 ps | 206.7 ps | | | 262.8 ps | ≥ 80 ps | met |
-| Far-end differential eye height, long route (`lane.eye_height_mv`) | 160.4 mV | 156.5 mV | 143.8 mV | 156.5 mV | 155 mV | none | no row |
-| Far-end eye width, long route (`lane.eye_width_ui`) | 0.89 UI | 0.93 UI | 0.93 UI | 0.93 UI | 0.88 UI | none | no row |
-| Estimated eye height at 1e-12, long route, preset taps (model) (`lane.preset_eye_1e12_long_mv`) | 96 mV | 108.3 mV | 96.2 mV | 108.3 mV | 84.7 mV | none | no row |
+| Post2 stream against the sent bits shifted by two UIs late (`r3_errors_post2`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
+| Fewest bits compared on any of the four streams (`r3_bits`) | 129 bits | 129 bits | | | 129 bits | ≥ 127 bits | met |
+| Setup slack of e and o at the latch bank (`r3_setup_slack_bank`) | 472.3 ps | 352.2 ps | | | 522.6 ps | ≥ 100 ps | met |
+| Hold slack of e and o at the latch bank (`r3_hold_slack_bank`) | 172.6 ps | 220.4 ps | | | 123.1 ps | ≥ 100 ps | met |
+| Latch outputs settled ahead of the selecting edge of the final muxes (`r3_setup_slack_mux`) | 210.2 ps | 167.3 ps | | | 238.1 ps | ≥ 80 ps | met |
+| Far-end differential eye height, long route (`lane.eye_height_mv`) | 167.7 mV | 151.7 mV | 131.2 mV | 151.7 mV | 157.7 mV | none | no row |
+| Far-end eye width, long route (`lane.eye_width_ui`) | 0.92 UI | 0.94 UI | 0.91 UI | 0.94 UI | 0.91 UI | none | no row |
+| Estimated eye height at 1e-12, long route, preset taps (model) (`lane.preset_eye_1e12_long_mv`) | 96.3 mV | 101.6 mV | 85.6 mV | 101.6 mV | 84.9 mV | none | no row |
 | Errors in 10⁶ bits of the logic's PRBS31 through the model, long route, trained taps (`lane.prbs31_errors`) | 0 bits | 0 bits | 0 bits | 0 bits | 0 bits | none | no row |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the extracted array except `model_eye_1e12_long`, `model_agreement_long`, `model_agreement_long_mission`, `lane.preset_eye_1e12_long_mv` and `lane.prbs31_errors` (model).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 53992c1 on two cores. Every figure comes from the extracted array except `model_eye_1e12_long`, `model_agreement_long`, `model_agreement_long_mission`, `lane.preset_eye_1e12_long_mv` and `lane.prbs31_errors` (model).
 
 ### Lane, short route
 
@@ -94,16 +95,16 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32
 |---|---|---|---|---|---|
 | PRBS7 bit errors, short route in short-route mode, every corner (`prbs7_short_errors`) | 0 bits | 0 bits | 0 bits | ≤ 0 bits | met |
 | PRBS7 bits compared, short route in short-route mode, every corner (`prbs7_short_bits`) | 127 bits | 127 bits | 127 bits | ≥ 127 bits | met |
-| Energy per bit in short-route mode, transistors (`energy_short`) | 6.45 pJ/bit | 6.09 pJ/bit | 6.87 pJ/bit | ≤ 30 pJ/bit | met |
-| Energy per bit in short-route mode (stretch) (`energy_short_stretch`) | 6.45 pJ/bit | 6.09 pJ/bit | 6.87 pJ/bit | ≤ 20 pJ/bit | met (stretch) |
-| Estimated eye height at 1e-12, short route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_short`) | 195.3 mV | 201.8 mV | 181.4 mV | ≥ 25 mV | met |
-| Far-end eye height, model against transistors, short route (`model_agreement_short`) | 3.5 % | 3.2 % | 4.1 % | ≤ 20 % | met |
-| Far-end eye height, model against transistors, short route, the model's edges measured with the array at its mission operating point (the lane architecture, section "Link model") (`model_agreement_short_mission`) | 3.5 % | 3.2 % | 4.1 % | ≤ 5 % | met |
-| Far-end differential eye height, short route (`lane_short.eye_height_mv`) | 232.2 mV | 238.3 mV | 218.9 mV | none | no row |
-| Far-end eye width, short route (`lane_short.eye_width_ui`) | 0.95 UI | 0.89 UI | 0.96 UI | none | no row |
-| Estimated eye height at 1e-12, short route, preset taps (model) (`lane_short.preset_eye_1e12_short_mv`) | 155.1 mV | 175.2 mV | 137.2 mV | none | no row |
+| Energy per bit in short-route mode, transistors (`energy_short`) | 6.63 pJ/bit | 6.26 pJ/bit | 7.07 pJ/bit | ≤ 30 pJ/bit | met |
+| Energy per bit in short-route mode (stretch) (`energy_short_stretch`) | 6.63 pJ/bit | 6.26 pJ/bit | 7.07 pJ/bit | ≤ 20 pJ/bit | met (stretch) |
+| Estimated eye height at 1e-12, short route, 2 ps rms jitter and 2 mV rms noise (model) (`model_eye_1e12_short`) | 195.5 mV | 198 mV | 182.3 mV | ≥ 25 mV | met |
+| Far-end eye height, model against transistors, short route (`model_agreement_short`) | 3.1 % | 2.8 % | 4.5 % | ≤ 20 % | met |
+| Far-end eye height, model against transistors, short route, the model's edges measured with the array at its mission operating point (the lane architecture, section "Link model") (`model_agreement_short_mission`) | 3.1 % | 2.8 % | 4.5 % | ≤ 5 % | met |
+| Far-end differential eye height, short route (`lane_short.eye_height_mv`) | 231.1 mV | 233.9 mV | 219.8 mV | none | no row |
+| Far-end eye width, short route (`lane_short.eye_width_ui`) | 0.94 UI | 0.89 UI | 0.96 UI | none | no row |
+| Estimated eye height at 1e-12, short route, preset taps (model) (`lane_short.preset_eye_1e12_short_mv`) | 156 mV | 176.2 mV | 138 mV | none | no row |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the extracted array except `model_eye_1e12_short`, `model_agreement_short`, `model_agreement_short_mission` and `lane_short.preset_eye_1e12_short_mv` (model).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 53992c1 on two cores. Every figure comes from the extracted array except `model_eye_1e12_short`, `model_agreement_short`, `model_agreement_short_mission` and `lane_short.preset_eye_1e12_short_mv` (model).
 
 ### Link model
 
@@ -111,7 +112,7 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32
 |---|---|---|---|---|---|
 | Units that the logic's trim loop leaves at a range limit on the model, from the corner's characterised currents (`model_trim_failed_units`) | 0 units | 0 units | 0 units | ≤ 0 units | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the model.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 53992c1 on two cores. Every figure comes from the model.
 
 ### Pad
 
@@ -120,7 +121,7 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32
 | Differential return loss at the pad, worst from 10 MHz to 1.5 GHz (`return_loss`) | 18.76 dB | 18 dB | 17.86 dB | 16.43 dB | 16.99 dB | 17.46 dB | ≥ 12 dB | met |
 | Differential return loss at the pad with the extracted array and 200 fF of pad and ESD a side, worst from 10 MHz to 1.5 GHz (`return_loss_array`) | 18.76 dB | 18 dB | 17.86 dB | 16.43 dB | 16.99 dB | 17.46 dB | ≥ 12 dB | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores and signoff run signoff/drv_array.toml in the same CI run. Every figure comes from the extracted array.
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 53992c1 on two cores and signoff run signoff/drv_array.toml in the same CI run. Every figure comes from the extracted array.
 
 ### Trim
 
@@ -133,7 +134,7 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32
 | 99th percentile over the same dice of the worst unit-cell weight error after trim (model) (`trim_loop_error_p99`) | 1.045 % | | | none | measured (stretch) |
 | Spread over the seven units of the mission less trim current at the final code, of a unit (`trim_to_mission_spread`) | 0.0174 to 0.0331 % | 0.0158 to 0.0277 % | 0.0174 to 0.0323 % | ≤ 0.1 % | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the extracted array except `trim_loop` (model).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 53992c1 on two cores. Every figure comes from the extracted array except `trim_loop` (model).
 
 ### Logic
 
@@ -142,12 +143,12 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32
 | Failed checks of the self-checking logic bench around the model (`logic_bench_failures`) | 0 checks | ≤ 0 checks | met |
 | Outputs still unknown after reset in Icarus (`logic_reset_unknowns`) | 0 outputs | ≤ 0 outputs | met |
 | Violations after detailed routing of the logic (`logic_route_violations`) | 0 violations | ≤ 0 violations | met |
-| Worst setup slack of the routed logic, slow corner, 5 % derate (`logic_setup_slack_slow`) | 0.234 ns | ≥ 0 ns | met |
-| Worst hold slack of the routed logic, slow corner, 5 % derate (`logic_hold_slack_slow`) | 0.486 ns | ≥ 0 ns | met |
-| Worst setup slack of the routed logic, fast corner, 5 % derate (`logic_setup_slack_fast`) | 2.18 ns | ≥ 0 ns | met |
-| Worst hold slack of the routed logic, fast corner, 5 % derate (`logic_hold_slack_fast`) | 0.119 ns | ≥ 0 ns | met |
+| Worst setup slack of the routed logic, slow corner, 5 % derate (`logic_setup_slack_slow`) | 0.228 ns | ≥ 0 ns | met |
+| Worst hold slack of the routed logic, slow corner, 5 % derate (`logic_hold_slack_slow`) | 0.53 ns | ≥ 0 ns | met |
+| Worst setup slack of the routed logic, fast corner, 5 % derate (`logic_setup_slack_fast`) | 2.16 ns | ≥ 0 ns | met |
+| Worst hold slack of the routed logic, fast corner, 5 % derate (`logic_hold_slack_fast`) | 0.159 ns | ≥ 0 ns | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the flow except `logic` (RTL).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 53992c1 on two cores. Every figure comes from the flow except `logic` (RTL).
 
 ### Review rows
 
@@ -158,17 +159,18 @@ From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32
 | Main stream in short-route mode (`r4_errors_main`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Post stream in short-route mode (`r4_errors_post`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
 | Pre mux output moving while its clock is gated in short-route mode (`r4_pre_held`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
-| Even UI less odd UI on main and mainb in short-route mode, worst over edge polarity, crossings with the same bit two UIs back compared (`r4_even_odd_ui`) | 1.981 ps | 2.73 ps | | | 1.882 ps | ≤ 5 ps | met |
+| Post2 mux output moving while its clock and its two latches are gated in short-route mode (`r4_post2_held`) | 0 bits | 0 bits | | | 0 bits | ≤ 0 bits | met |
+| Even UI less odd UI on main and mainb in short-route mode, worst over edge polarity, crossings with the same bit two UIs back compared (`r4_even_odd_ui`) | 2.201 ps | 2.915 ps | | | 1.683 ps | ≤ 5 ps | met |
 | VDS - VDSsat of the worst source, all current on one side, worst of trim codes 5 and 9 (`r8_source_margin`) | | | 58.77 mV | 89.34 mV | | ≥ 50 mV | met |
 | VDS - VDSsat of the worst cascode, all current on one side, worst of trim codes 5 and 9 (`r8_cascode_margin`) | | | 273.3 mV | 75.58 mV | | ≥ 50 mV | met |
-| Peak kick on vbn with twelve cells under PRBS7, worst of trim codes 5 and 9 (`r9_kick_vbn`) | | 2.931 mV | | | | ≤ 5 mV | met |
-| Peak kick on vbc with twelve cells under PRBS7, worst of trim codes 5 and 9 (`r9_kick_vbc`) | | 3.407 mV | | | | ≤ 5 mV | met |
+| Peak kick on vbn with twelve cells under PRBS7, worst of trim codes 5 and 9 (`r9_kick_vbn`) | | 3.121 mV | | | | ≤ 5 mV | met |
+| Peak kick on vbc with twelve cells under PRBS7, worst of trim codes 5 and 9 (`r9_kick_vbc`) | | 3.791 mV | | | | ≤ 5 mV | met |
 | 187.5 MHz logic cycles until every cell current stays within 0.5 % of its final value, after the step from trim of unit 6 to the long-route preset; max is the sequencer's BIAS_WAIT, for which rst stays high (`r11_settle_trim_to_long`) | | | 10 cycles | 11 cycles | | ≤ 256 cycles | met |
 | 187.5 MHz logic cycles until every cell current stays within 0.5 % of its final value, after the step from the short-route to the long-route preset; max is the sequencer's BIAS_WAIT (`r11_settle_short_to_long`) | | | 9 cycles | 10 cycles | | ≤ 256 cycles | met |
-| Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_typical`) | 2.215 ps | | | | | ≤ 5 ps | met |
-| Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_slow`) | | 5.895 ps | | | | ≤ 8 ps | met |
+| Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_typical`) | 2.129 ps | | | | | ≤ 5 ps | met |
+| Spread of the switch gate edges at half supply over the twelve cells, long-route preset and twelve cells on main (`l3_gate_skew_slow`) | | 5.908 ps | | | | ≤ 8 ps | met |
 
-From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 986c32b on two cores. Every figure comes from the extracted array except `r2_clkdiv` and `r4_streams_short` (schematic).
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 53992c1 on two cores. Every figure comes from the extracted array except `r2_clkdiv` and `r4_streams_short` (schematic).
 
 <!-- end of the generated datasheet -->
 
@@ -177,6 +179,49 @@ point are given in [doc/characterisation.rst](doc/characterisation.rst). The blo
 decks are in [doc/blocks.rst](doc/blocks.rst), and the crossed corners and the lane at the extra corners
 in [doc/crossed_corners.rst](doc/crossed_corners.rst). The drawn output array, its wiring for the currents
 and its headroom on the rc extraction are described in [doc/layout.rst](doc/layout.rst).
+
+### Fourth tap
+
+Post2 carries bit n−2, two UIs after main, from two more latches and a fourth final mux. Short-route mode
+gates it with pre. Training first finds the best setting of pre, main and post, then tries post2 and keeps
+a setting that uses it only where the model's eye at 1e-12 rises, so current leaves main for post2 only
+where post2 helps (see [doc/model.rst](doc/model.rst)). The table gives the model's eye at 1e-12 after
+training with three taps and with four, at tt with the blocks and trim codes of the lane bench, for both
+project routes and every route in `tests/cases/routes/`. Loss is the route's own at 1.5 GHz (`truce_route
+ROUTE --info`).
+
+| Route | Loss at 1.5 GHz | Mode | Three taps | Four taps | Post2 after training |
+|---|---|---|---|---|---|
+| `long` (project) | 14.0 dB | long-route | 127.8 mV | 129.8 mV | −1/8 unit |
+| `short` (project) | 4.0 dB | short-route | 195.5 mV | 195.5 mV | off (gated) |
+| `board_14db` | 14.0 dB | long-route | 139.2 mV | 139.2 mV | off |
+| `connector_board` | 14.0 dB | long-route | 135.3 mV | 135.4 mV | −1/32 unit |
+| `connector_package` | 14.0 dB | long-route | 130.1 mV | 131.4 mV | −1/16 unit |
+| `via_board` | 14.0 dB | long-route | 127.9 mV | 129.7 mV | −1/8 unit |
+| `fit_lossy_board` | 14.6 dB | long-route | 119.3 mV | 119.7 mV | −1/32 unit |
+| `fit_board_1m` | 15.5 dB | long-route | 105.1 mV | 105.1 mV | off |
+| `long_16db` | 16.0 dB | long-route | 98.2 mV | 98.5 mV | −1/16 unit |
+| `connector_20db` | 20.0 dB | long-route | 43.6 mV | 43.6 mV | +1/32 unit |
+| `fit_board_1m5` | 22.4 dB | long-route | 25.1 mV | 25.1 mV | off |
+
+From signoff run signoff/truce.toml in .ci/run on a fresh clone of commit 53992c1 on two cores, figures
+`taps_<route>_three_mv`, `taps_<route>_four_mv` and `taps_<route>_post2_units` of the `lane` and
+`lane_short` benches (model). Short-route mode gates post2, so its two figures are equal by construction.
+Where post2 is on and the two figures are equal (`connector_20db`), the eye that training judges near its
+ranked phase rose by more than 10 µV, while the eye over the whole bathtub moved by less than the 0.1 mV
+printed.
+
+Post2 gains at most 2 mV on these routes, because main already carries most of the fixed 16 mA, as the
+lane architecture (section "Fourth tap") expects.
+
+Post2 costs energy in long-route mode whether or not a cell is on it, because its latches, mux and the
+post2 pins of every predriver run. The `lane` bench at tt read 13.44 pJ/bit in the same run, with −1/8
+unit on post2, against 12.78 pJ/bit before the fourth tap (the same bench in the CI run of commit
+986c32b), so the tap costs about 0.66 pJ/bit (5 %). It adds 100 transistors to the latch bank (two
+latches, a mux and their clock gate) and 30 to each predriver. In the `ffe_streams` bench at tt (`signoff
+sim benches/blocks.toml ffe_streams --corner tt`, schematic) the bank and its muxes drew 1.98 mA in
+long-route mode against 1.40 mA before, and 1.058 mA in short-route mode against 1.024 mA, both with the
+minimum stream loads that the bench used before the fourth tap.
 
 ## Running it
 
@@ -246,8 +291,9 @@ Specification. Only its last line `SIGNOFF PASS` is signed off. Until every row 
 with its reason.
 
 `.ci/run` installs the packages, builds everything, runs the unit tests and then `signoff run` on both
-configurations. Its run on a fresh clone of commit 986c32b on two cores, with its wall and CPU time, is
-given in [doc/ci.rst](doc/ci.rst).
+configurations. Its run on a fresh clone of commit 53992c1 on two cores took 68.5 minutes, over the 60
+minutes that CI allows (`ci-two-core-wall` in `signoff/pending`). Its CPU time is given in
+[doc/ci.rst](doc/ci.rst).
 
 ## Ports
 
