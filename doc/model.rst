@@ -156,81 +156,11 @@ codes of the logic's bring-up. They print, for every route by the ``name`` of it
 A route name must hold only letters, digits and underscores, because it becomes part of a figure name.
 A route file added to ``tests/cases/routes`` is picked up without a change of code.
 
-The table below comes from the model with the blocks characterised at tt and the trim codes of the
-logic's bring-up (all at code 5), 2 mV rms noise and 2 ps rms jitter. The short route comes from
-``taskset -c 6 signoff sim signoff/truce.toml lane_short --corner tt``. The long-route mode rows come
-from the ``lane`` bench at 27 °C of a scratch copy of ``signoff/truce.toml`` whose lane command adds
-``--taps preset`` (``signoff sim ... lane --corner tt``, on core 6). That option keeps the transistor lane on
-the preset and leaves the comparison unchanged, because the comparison trains on its own from the same
-blocks and codes. Both runs characterise the drawn array from its extraction. The three-tap eye of the
-short route equals the ``model_eye_1e12_short`` row of its own run, and that of the long route equals the
-``model_eye_1e12_long`` row at tt of the sign-off of commit 986c32b (129.1 mV), trained with three taps.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Route
-     - Mode
-     - Three taps
-     - Four taps
-     - Gain
-     - Post2 after training
-     - CPU
-   * - ``long``
-     - long-route
-     - 129.1 mV
-     - 130.7 mV
-     - 1.6 mV
-     - −1/8 unit
-     - 3.5 s
-   * - ``short``
-     - short-route
-     - 195.3 mV
-     - 195.3 mV
-     - 0, post2 gated
-     - off
-     - 0.2 s
-   * - ``board_14db``
-     - long-route
-     - 140.4 mV
-     - 140.4 mV
-     - 0
-     - off
-     - 3.9 s
-   * - ``fit_board_1m``
-     - long-route
-     - 106.3 mV
-     - 106.3 mV
-     - under 0.1 mV
-     - −1/32 unit
-     - 5.1 s
-   * - ``fit_board_1m5``
-     - long-route
-     - 25.8 mV
-     - 25.8 mV
-     - 0
-     - off
-     - 4.5 s
-   * - ``fit_lossy_board``
-     - long-route
-     - 120.1 mV
-     - 120.6 mV
-     - 0.5 mV
-     - −1/32 unit
-     - 3.8 s
-   * - ``long_16db``
-     - long-route
-     - 99.1 mV
-     - 99.6 mV
-     - 0.5 mV
-     - −1/16 unit
-     - 4.1 s
-
-On ``fit_board_1m`` post2 raised the eye that training judges, read over 8 phases either side of the
-ranked phase, by more than 10 uV, while the whole bathtub moved by less than the 0.1 mV that the figures
-print. The six routes of long-route mode took 24.9 CPU seconds in all, within a bench of 520.9. The
-fourth tap adds little on these routes, as the lane architecture (section "Fourth tap") expects,
-because main already carries most of the fixed current.
+The README (section "Fourth tap") gives these figures for every route from the CI run that it names.
+Where post2 is on and the two figures are equal, the eye that training judges, read over 8 phases either
+side of the ranked phase, rose by more than 10 uV while the whole bathtub moved by less than the 0.1 mV
+that the figures print. In a working-tree run of the ``lane`` bench at tt, six routes in long-route mode
+took 24.9 CPU seconds in all, within a bench of 520.9 s.
 
 Long runs
 ---------
